@@ -1,0 +1,1 @@
+"""kerfrac bench and measurement support."""

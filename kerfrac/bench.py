@@ -1,0 +1,115 @@
+"""Bench plumbing shared by the command benches"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ANALOG = ROOT / "analog"
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 0.700, "temp": 25, "rscale": 1.0, "cscale": 1.0},
+    "ss": {"process": "ss", "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.2},
+    "ff": {"process": "ff", "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.8},
+}
+
+WIRE_LOAD = "0.15f"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Corner, run folder, header and leaf netlist of one bench run.
+
+    Under signoff the environment names all of them. Run by hand, the
+    header and the leaf netlist are written into the run folder.
+    """
+
+    def __init__(self, leaves, corner=None, folder=None, wire=WIRE_LOAD):
+        env_corner = os.environ.get("SIGNOFF_CORNER")
+        self.under_signoff = bool(env_corner)
+        self.wire = wire
+        if self.under_signoff:
+            self.corner = env_corner
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.rscale = float(os.environ["SIGNOFF_RSCALE"])
+            self.cscale = float(os.environ["SIGNOFF_CSCALE"])
+            self.seed = os.environ.get("SIGNOFF_SEED") or "1"
+        else:
+            self.corner = corner or "tt"
+            if self.corner not in CORNERS:
+                raise BenchError(f"unknown corner {self.corner}")
+            values = CORNERS[self.corner]
+            self.folder = pathlib.Path(folder or f"build/bench/{self.corner}").resolve()
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.vdd = values["vdd"]
+            self.temp = values["temp"]
+            self.rscale = values["rscale"]
+            self.cscale = values["cscale"]
+            self.seed = "1"
+            self.header = self.folder / "header.spice"
+            self.header.write_text(
+                f"* {self.corner}\n"
+                f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/7nm_{values['process'].upper()}.pm\n"
+                f".temp {self.temp}\n.param vdd={self.vdd}\n"
+                f".param rscale={self.rscale}\n.param cscale={self.cscale}\n")
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("".join((ANALOG / f"{leaf}.sp").read_text() + "\n" for leaf in leaves))
+            init = self.folder / "spice"
+            init.mkdir(exist_ok=True)
+            osdi = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi"
+            (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+            os.environ["SPICE_USERINIT_DIR"] = str(init)
+
+    def preamble(self, parents=()):
+        """Deck lines that load models, leaves, parents and the wire load."""
+        lines = [f".include {self.header}", f".param cwire={self.wire}", f".include {self.netlist}"]
+        lines += [f".include {ANALOG / (parent + '.sp')}" for parent in parents]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, deck, timeout=3600):
+        """Run one deck in batch mode and return its log text."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log = self.folder / f"{name}.log"
+        try:
+            result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder,
+                                    capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise BenchError(f"{name}: ngspice ran past {timeout} s") from error
+        text = result.stdout + result.stderr
+        log.write_text(text)
+        check_log(text, name, result.returncode)
+        return text
+
+
+_FATAL = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*singular matrix|.*simulation interrupted"
+                    r"|.*aborted|.*unable to open input file|.*mismatched xspice)")
+
+
+def check_log(text, name, code=0):
+    """Raise when ngspice failed, which it often reports with exit code 0."""
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exited with {code}")
+    bad = _FATAL.search(text)
+    if bad:
+        raise BenchError(f"{name}: {bad.group(0).strip()}")
+
+
+def report(name, value, unit=""):
+    """Print one figure in the form signoff reads."""
+    if value is None or value != value:
+        raise BenchError(f"{name}: no value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def progress(text):
+    print(f"# {text}", file=sys.stderr, flush=True)

@@ -1,0 +1,62 @@
+"""Waveform files"""
+
+import math
+import pathlib
+
+import numpy as np
+
+
+def read(path, vectors=(), min_rows=2):
+    """Read an ngspice wrdata file into arrays keyed by vector name.
+
+    The file must be written with `set wr_singlescale` and `set wr_vecnames`,
+    so it holds one header line of names and one column a vector, the scale
+    (time) first. Names are matched in lower case, as ngspice writes them.
+    """
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    # Read the header
+    names = [name.lower() for name in lines[0].split()]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated vector names in the header")
+    try:
+        float(names[0])
+    except ValueError:
+        pass
+    else:
+        raise ValueError(f"{path}: no header line (write the file with wr_vecnames)")
+
+    # Parse every row
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: value not finite")
+        rows.append(values)
+
+    if len(rows) < min_rows:
+        raise ValueError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
+
+    table = np.array(rows, dtype=float).reshape(len(rows), len(names))
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: {names[0]} does not increase")
+
+    waves = {name: table[:, column] for column, name in enumerate(names)}
+    missing = [name for name in vectors if name.lower() not in waves]
+    if missing:
+        raise ValueError(f"{path}: missing vectors {', '.join(missing)}")
+    return waves

@@ -1,0 +1,120 @@
+"""Waveform file tests"""
+
+import pathlib
+
+import numpy as np
+import pytest
+
+from kerfrac import measure, waves
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+NAMES = ["time", "v(fb)", "i(vdd)"]
+
+
+def write_table(path, names, rows):
+    """Write rows in the column layout of ngspice's wrdata."""
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def good_rows():
+    t = np.arange(8) * 1e-10
+    return [[time, 0.7 * (k % 2), -1e-3] for k, time in enumerate(t)]
+
+
+# Normal files
+
+def test_reads_vectors_by_name(tmp_path):
+    path = write_table(tmp_path / "good.txt", NAMES, good_rows())
+    data = waves.read(path, vectors=["v(fb)", "i(vdd)"], min_rows=8)
+    assert sorted(data) == sorted(NAMES)
+    np.testing.assert_allclose(data["time"], np.arange(8) * 1e-10, rtol=1e-8)
+    np.testing.assert_array_equal(data["v(fb)"], [0.0, 0.7] * 4)
+    np.testing.assert_array_equal(data["i(vdd)"], np.full(8, -1e-3))
+
+
+def test_vector_names_ignore_case(tmp_path):
+    path = write_table(tmp_path / "upper.txt", ["time", "V(FB)"], [[0.0, 1.0], [1e-9, 2.0]])
+    assert "v(fb)" in waves.read(path, vectors=["V(fb)"])
+
+
+def test_reads_ngspice_file():
+    # Written by tests/cases/wrdata_rc.sp: a 0.7 V pulse with 1 ns period into 1 kOhm and 0.1 pF
+    data = waves.read(CASES / "wrdata_rc.txt", vectors=["v(in)", "v(out)", "i(vin)"], min_rows=100)
+    assert data["time"][0] == 0.0
+    assert data["time"][-1] == pytest.approx(2e-9, rel=1e-9)
+    rise = measure.crossings(data["time"], data["v(in)"], 0.35)
+    np.testing.assert_allclose(rise, [0.105e-9, 1.105e-9], rtol=1e-6)
+
+    # The source delivers charge while the input is high, so its current reads negative
+    charging = (data["time"] > 0.2e-9) & (data["time"] < 0.6e-9)
+    assert np.all(data["i(vin)"][charging] < 0)
+    assert np.all(data["v(out)"] <= 0.7 + 1e-9)
+
+
+# Bad files
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        waves.read(tmp_path / "absent.txt")
+
+
+def test_empty_file_raises(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("\n")
+    with pytest.raises(ValueError, match="empty"):
+        waves.read(path)
+
+
+def test_missing_vector_raises(tmp_path):
+    path = write_table(tmp_path / "good.txt", NAMES, good_rows())
+    with pytest.raises(ValueError, match="v\\(ref\\)"):
+        waves.read(path, vectors=["v(fb)", "v(ref)"])
+
+
+def test_header_missing_raises(tmp_path):
+    path = write_table(tmp_path / "bare.txt", NAMES, good_rows())
+    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(ValueError, match="header"):
+        waves.read(path)
+
+
+def test_garbled_line_raises(tmp_path):
+    path = write_table(tmp_path / "garbled.txt", NAMES, good_rows())
+    lines = path.read_text().splitlines()
+    lines[4] = lines[4].replace("e-10", "e-1O")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match=":5:"):
+        waves.read(path)
+
+
+def test_truncated_file_raises(tmp_path):
+    path = write_table(tmp_path / "cut.txt", NAMES, good_rows())
+    text = path.read_text()
+    path.write_text(text[: len(text) - 20])
+    with pytest.raises(ValueError, match="fields"):
+        waves.read(path)
+
+
+def test_non_finite_value_raises(tmp_path):
+    rows = good_rows()
+    rows[3][1] = float("nan")
+    path = write_table(tmp_path / "nan.txt", NAMES, rows)
+    with pytest.raises(ValueError, match="not finite"):
+        waves.read(path)
+
+
+def test_time_not_increasing_raises(tmp_path):
+    rows = good_rows()
+    rows[5][0] = rows[4][0]
+    path = write_table(tmp_path / "stall.txt", NAMES, rows)
+    with pytest.raises(ValueError, match="does not increase"):
+        waves.read(path)
+
+
+def test_too_few_rows_raises(tmp_path):
+    path = write_table(tmp_path / "short.txt", NAMES, good_rows())
+    with pytest.raises(ValueError, match="8 rows"):
+        waves.read(path, min_rows=9)
