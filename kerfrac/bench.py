@@ -97,11 +97,11 @@ _FATAL = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*singular ma
 
 def check_log(text, name, code=0):
     """Raise when ngspice failed, which it often reports with exit code 0."""
-    if code != 0:
-        raise BenchError(f"{name}: ngspice exited with {code}")
     bad = _FATAL.search(text)
     if bad:
         raise BenchError(f"{name}: {bad.group(0).strip()}")
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exited with {code}")
 
 
 def report(name, value, unit=""):

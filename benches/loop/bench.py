@@ -3,6 +3,7 @@
 import argparse
 import importlib.util
 import math
+import re
 import pathlib
 import resource
 import subprocess
@@ -11,7 +12,7 @@ import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from kerfrac import measure, waves  # noqa: E402
+from kerfrac import measure, waves, xspice  # noqa: E402
 from kerfrac.bench import ROOT, BenchError, Setup, progress, report  # noqa: E402
 
 FREF = 250e6
@@ -19,18 +20,25 @@ TREF = 1 / FREF
 
 LEAVES = [
     "bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet",
-    "vco_stage", "d2s", "div23", "retime_ff",
-    "pi_unit", "schmitt", "mux2", "code_latch",
+    "vco_stage", "vco_tap", "d2s", "div23", "retime_ff",
+    "schmitt", "mux2", "code_latch",
 ]
-PARENTS = ["cp", "vco", "divider", "phase3", "dtc_stage", "code_reg", "dtc"]
+PARENTS = ["cp", "vco", "divider", "phase3", "pi_unit", "dtc_stage", "code_reg", "dtc"]
 
 SETTLE_N, SETTLE_F = 12, 2592
 CANCEL_N, CANCEL_F = 15, 2592
 POWER_N, POWER_F = 16, 0
 
+# Band search: frequency ratio between bands; control steps of the fit runs
+BAND_RATIO = 1.13
+STAIR = 1.4e-9
+STAIR_SETTLE = 0.4e-9
+
 # Behavioural divider edge: tanh width and FB2 delay, in oscillator cycles
 EDGE_WIDTH = 0.01
 FB2_DELAY = 1.5
+S0 = 8
+SETTLE_TIME = 0.6e-6
 
 
 def load(block):
@@ -40,6 +48,30 @@ def load(block):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def run_steps(setup, name, make_deck):
+    """Run a deck at the loop's largest step, and again at shorter ones if the step collapses.
+
+    On this kit a long step across a switching edge can leave the models unable to
+    converge again, so a collapsed step is retried.
+    """
+    for step in MAX_STEPS:
+        try:
+            return setup.run(name, make_deck(step))
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or step == MAX_STEPS[-1]:
+                raise
+            progress(f"{name}: the step collapsed at a largest step of {step}, run again shorter")
+    raise BenchError(f"{name}: no step given")
+
+
+def read_run(path, vectors, stop):
+    """Waveforms of a run that must have reached its stop time; ngspice can end early without an error."""
+    data = waves.read(path, vectors)
+    if data["time"][-1] < 0.999 * stop:
+        raise BenchError(f"{path.name}: the run ended at {data['time'][-1]*1e9:.3f} ns of {stop*1e9:.3f} ns")
+    return data
 
 
 def cpu_seconds():
@@ -52,17 +84,13 @@ def ratio(n, f):
     return n + f / 8192
 
 
-def build_cosim(setup, wrapper, **params):
-    """Compile a co-simulation wrapper with its parameters into the run folder."""
-    name = wrapper + "_" + "_".join(f"{key}{value}" for key, value in params.items())
-    target = setup.folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(target)]
-    command += [f"-P{wrapper}.{key}={value}" for key, value in params.items()]
-    command += [str(ROOT / "rtl/dsm.sv"), str(ROOT / "rtl/scaler.sv"), str(ROOT / f"benches/loop/{wrapper}.v")]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or not target.exists():
-        raise BenchError(f"iverilog failed for {wrapper}: {result.stderr.strip()}")
-    return target
+RTL = [ROOT / "rtl/dsm.sv", ROOT / "rtl/scaler.sv"]
+
+
+def logic_lines(setup, top, parameters, inputs, outputs, prefix):
+    """The logic that acts in a run, synthesised and mapped to XSPICE primitives."""
+    netlist = xspice.synthesise(RTL + [ROOT / f"benches/loop/{top}.v"], top, parameters, setup.folder)
+    return xspice.netlist(netlist, top, inputs, outputs, prefix)
 
 
 def driver_cells():
@@ -115,36 +143,45 @@ class Fit:
         self.dtc = load("dtc")
         self.pump = load("pfdcp")
 
-    def band_curve(self, target_hz):
-        """Pick the band that holds the target nearest mid-window, and fit f(VCTRL) there."""
-        vdd = self.setup.vdd
-        low, high = 0.2, vdd - 0.2
-        middle = (low + high) / 2
-        band = 8
-        tried = {}
-        for _ in range(6):
-            if band in tried:
-                break
-            f_low = self.vco.measure(self.setup, band, low)
-            f_high = self.vco.measure(self.setup, band, high)
-            tried[band] = (f_low, f_high)
-            progress(f"band {band}: {f_low/1e9:.3f} to {f_high/1e9:.3f} GHz")
-            if target_hz < f_low and band > 0:
-                band -= 1
-            elif target_hz > f_high and band < 15:
-                band += 1
-            else:
-                break
-        f_low, f_high = tried[band]
-        if not f_low <= target_hz <= f_high:
-            raise BenchError(f"no band holds {target_hz/1e9:.4f} GHz (band {band}: {f_low/1e9:.3f} to {f_high/1e9:.3f})")
+    def staircase(self, band, levels, stair=None):
+        """Frequencies at several control voltages from one run, the control stepped between them."""
+        stair = stair or STAIR
+        points = []
+        for k, level in enumerate(levels):
+            start = k * stair
+            points += [f"{start + (0.02e-9 if k else 0):.4e} {level:.5f}", f"{start + stair:.4e} {level:.5f}"]
+        stop = stair * len(levels)
+        data = self.vco.simulate(self.setup, band, f"PWL({' '.join(points)})", stop=stop, name=f"stair_band{band}")
+        edges = measure.crossings(data[:, 0], data[:, 1], self.setup.vdd / 2)
+        windows = [edges[(edges > k * stair + STAIR_SETTLE) & (edges < (k + 1) * stair)] for k in range(len(levels))]
+        if min(len(window) for window in windows) < 4:
+            if stair > 4 * STAIR:
+                raise BenchError(f"band {band}: too few oscillator edges to measure its frequency")
+            return self.staircase(band, levels, 2 * stair)
+        return [measure.frequency(window) for window in windows]
 
-        # Three points about the crossing for a quadratic
-        guess = low + (target_hz - f_low) / (f_high - f_low) * (high - low)
-        points = [max(low, guess - 0.03), guess, min(high, guess + 0.03)]
-        freqs = [self.vco.measure(self.setup, band, v) for v in points]
+    def band_curve(self, target_hz, band=11):
+        """Pick the band whose window holds the target nearest its middle, and fit f(VCTRL) there."""
+        low, high = 0.2, self.setup.vdd - 0.2
+        levels = [low + (high - low) * k / 4 for k in (1, 2, 3)]
+        curves = {}
+        while band not in curves:
+            curves[band] = self.staircase(band, levels)
+            progress(f"band {band}: {', '.join(f'{f/1e9:.3f}' for f in curves[band])} GHz "
+                     f"at {', '.join(f'{v:.3f}' for v in levels)} V")
+            step = round(math.log(target_hz / curves[band][1]) / math.log(BAND_RATIO))
+            band = max(0, min(15, band + step))
+        band = min(curves, key=lambda b: abs(math.log(target_hz / curves[b][1])))
+        coeffs = fit_quadratic(levels, curves[band])
+        vctrl = solve_quadratic(coeffs, target_hz, levels[1])
+        if not low <= vctrl <= high:
+            raise BenchError(f"{target_hz/1e9:.4f} GHz needs VCTRL {vctrl:.3f} V in band {band}, outside the window")
+
+        # Refine about the target
+        points = [vctrl - 0.02, vctrl, vctrl + 0.02]
+        freqs = self.staircase(band, points)
         coeffs = fit_quadratic(points, freqs)
-        vctrl = solve_quadratic(coeffs, target_hz, guess)
+        vctrl = solve_quadratic(coeffs, target_hz, vctrl)
         gain = coeffs[1] + 2 * coeffs[2] * vctrl
         progress(f"band {band}: VCTRL {vctrl:.4f} V for {target_hz/1e9:.4f} GHz, Kvco {gain/1e9:.3f} GHz/V")
         return {"band": band, "vctrl": vctrl, "kvco": gain, "coeffs": coeffs, "points": points, "freqs": freqs}
@@ -189,15 +226,6 @@ def pump_code(kvco, n_ratio, rscale):
     return max(0, min(15, round(current / 2.5e-6) - 1))
 
 
-def range_code(freq_hz):
-    """Interpolator bank setting by frequency, as the logic derives it from the band."""
-    if freq_hz < 2.5e9:
-        return 3
-    if freq_hz < 3.0e9:
-        return 2
-    if freq_hz < 3.5e9:
-        return 1
-    return 0
 
 
 # ---------------------------------------------------------------- settling run
@@ -216,7 +244,7 @@ Cw_early early 0 {{1f*cscale}}
 Cw_phase_ok phase_ok 0 {{1f*cscale}}
 {static_bits('icp', icp, 4)}
 Vhold hold 0 {hold_level}
-Vcp_en cp_en 0 {cp_enable}
+{"" if cp_enable is None else f"Vcp_en cp_en 0 {cp_enable}"}
 """
 
 
@@ -229,15 +257,13 @@ Cw_ref REF 0 {{cwire*cscale}}
 """
 
 
-def settling_deck(setup, fit, dtc, icp, gain_word, vvp, stop, step_error):
+def settling_deck(setup, fit, dtc, icp, logic, stop, step_error, step):
     """Behavioural fractional divider (fitted oscillator, divider, phase3 and converter) around the transistor loop."""
     c0, c1, c2 = fit["coeffs"]
     frequency = c0 + c1 * fit["vctrl"] + c2 * fit["vctrl"] ** 2
-    s0 = 8
-    first_fb = s0 / frequency
-    names = ["arm"] + [f"s{bit}" for bit in range(15, -1, -1)] + [f"code{bit}" for bit in range(6, -1, -1)]
-    names += [f"mod{bit}" for bit in range(4, -1, -1)] + [f"residue{bit}" for bit in range(6, -1, -1)]
-    count = " + ".join(f"{2**bit}*v(s{bit})" for bit in range(16))
+    first_fb = S0 / frequency
+    names = ["arm"] + [f"s{bit}" for bit in range(12, -1, -1)] + [f"code{bit}" for bit in range(6, -1, -1)]
+    count = " + ".join(f"{2**bit}*v(s{bit})" for bit in range(13))
     code = " + ".join(f"{2**bit}*v(code{bit})" for bit in range(7))
     return f"""* kerfrac settling run
 {setup.preamble(parents=['cp'])}
@@ -258,20 +284,18 @@ Bfb2 fb2_raw 0 V = {{vdd}}*0.5*(1+tanh((v(vphase)-v(vthreshold)-{FB2_DELAY})/{ED
 xfb_driver fb_raw FB VDD 0 pad_driver
 Cw_fb FB 0 {{cwire*cscale}}
 
-* Accumulator and target counter in co-simulation
+* Accumulator, scaler and target counter, synthesised
 Vrst rst_n 0 PWL(0 0 100p 0 120p {{vdd}})
 aadc [rst_n FB fb2_raw] [d_rst_n d_fb d_fb2] adc_half
 {dac_bits(names)}
-.model behave d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=20p
-alogic [d_rst_n d_fb d_fb2] [{' '.join('d_' + name for name in names)}] behave
-
+{logic}
 .ic v(VCTRL)={fit['vctrl']:.6f} v(xlf.vc1)={fit['vctrl']:.6f} v(vphase)=0
-.options method=trap
+.options method=gear reltol=2e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop:.6e} 0 5p
+tran 1p {stop:.6e} 0 {step}
 wrdata settle.txt v(REF) v(FB) v(VCTRL)
 .endc
 .end
@@ -279,17 +303,21 @@ wrdata settle.txt v(REF) v(FB) v(VCTRL)
 
 
 def settling_run(setup, fit, dtc, icp, gain_word):
-    stop = 1e-6 + 4e-9
-    vvp = build_cosim(setup, "cosim_behave", N=SETTLE_N, F=SETTLE_F, GAIN=gain_word, S0=8)
-    deck = settling_deck(setup, fit, dtc, icp, gain_word, vvp, stop, step_error=100e-12)
-    progress("settling run: 1 us from a 100 ps phase error, behavioural fractional divider")
+    stop = SETTLE_TIME
+    names = {"ARM": ["d_arm"], "S": [f"d_s{bit}" for bit in range(12, -1, -1)],
+             "CODE": [f"d_code{bit}" for bit in range(6, -1, -1)]}
+    logic = logic_lines(setup, "behave_logic", {"N": SETTLE_N, "F": SETTLE_F, "GAIN": gain_word, "S0": S0},
+                        {"RST_N": ["d_rst_n"], "FB": ["d_fb"], "FB2": ["d_fb2"]}, names, "lb_")
+    def deck(step):
+        return settling_deck(setup, fit, dtc, icp, logic, stop, 100e-12, step)
+    progress(f"settling run: {SETTLE_TIME*1e9:.0f} ns from a 100 ps phase error, behavioural fractional divider")
     started = cpu_seconds()
-    setup.run("settle", deck)
-    data = waves.read(setup.folder / "settle.txt", ["v(ref)", "v(fb)", "v(vctrl)"])
+    run_steps(setup, "settle", deck)
+    data = read_run(setup.folder / "settle.txt", ["v(ref)", "v(fb)", "v(vctrl)"], stop)
     ref_edges = measure.crossings(data["time"], data["v(ref)"], setup.vdd / 2)
     fb_edges = measure.crossings(data["time"], data["v(fb)"], setup.vdd / 2)
     errors = measure.phase_errors(ref_edges, fb_edges)
-    if len(errors) < 200:
+    if len(errors) < int(0.9 * SETTLE_TIME / TREF):
         raise BenchError(f"settling run: only {len(errors)} reference cycles paired")
     lock_error = measure.rms_about_mean(errors[-32:])
     progress(f"settling run: {len(errors)} cycles, first error {errors[0]*1e12:.1f} ps, "
@@ -299,33 +327,31 @@ def settling_run(setup, fit, dtc, icp, gain_word):
 
 # ---------------------------------------------------------------- transistor run
 
-def transistor_deck(setup, fit, icp, range_bits, vvp, stop, ref_first=None, enable_at=None, probes=()):
-    """The whole loop on transistors, with the accumulator and scaler in co-simulation.
+def transistor_deck(setup, fit, icp, range_bits, logic, stop, state, step, probes=()):
+    """The whole loop on transistors, with the synthesised accumulator and scaler.
 
-    Without ref_first the pump stays off and no reference runs, which finds the
-    feedback edges that the closed run aligns its reference to.
+    The reference comes from a digital generator that starts one period after a
+    settled feedback edge, so the run starts in lock without a second pass to find
+    that edge. It reaches the detector through the pad driver like any reference.
     """
     names = [f"mod{bit}" for bit in range(4, -1, -1)] + [f"code{bit}" for bit in range(6, -1, -1)]
-    if ref_first is None:
-        reference = "Vref REF 0 0\n"
-        enable = "0"
-    else:
-        reference = reference_source(ref_first)
-        enable = f"PWL(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {{vdd}})"
-    saved = " ".join(["v(REF)", "v(FB)", "v(DIVOUT)", "v(DIVCK)", "v(FBCLK)", "v(VCTRL)", "v(up)", "v(dn)", "i(Vdd)"]
-                     + [f"v({name})" for name in names] + list(probes))
+    saved = " ".join(["v(REF)", "v(FB)", "v(DIVOUT)", "v(DIVCK)", "v(FBCLK)", "v(VCTRL)", "v(xlf.vc1)", "v(up)", "v(dn)",
+                      "i(Vdd)"] + [f"v({name})" for name in names] + list(probes))
     return f"""* kerfrac loop on transistors
 {setup.preamble(parents=PARENTS)}
 {driver_cells()}
 {BRIDGES}
 Vdd VDD 0 {{vdd}}
-{reference}
-{loop_core(icp, cp_enable=enable)}
+{loop_core(icp, cp_enable=None)}
 
-* Oscillator, output buffer and spine
+{reference_generator()}
+xref_driver ref_src REF VDD 0 pad_driver
+Cw_ref REF 0 {{cwire*cscale}}
+
+* Oscillator, started from its stopped state, output buffer and spine
 xvco VCTRL vco_en {bus('band', 4)} outp outn DIVCK phck phck_b VDD 0 vco
 {static_bits('band', fit['band'], 4)}
-Vvco_en vco_en 0 {{vdd}}
+Vvco_en vco_en 0 PWL(0 0 50p 0 70p {{vdd}})
 xd2s outp outn CLKOUT VDD 0 d2s
 Cspine CLKOUT 0 {{25f*cscale}}
 
@@ -335,31 +361,44 @@ xphase3 DIVOUT phck phck_b p0 p05 p1 FBCLK VDD 0 phase3
 xdtc p0 p05 p1 {bus('code', 7)} {bus('range', 2)} FB VDD 0 dtc
 {static_bits('range', range_bits, 2)}
 
-* Accumulator and scaler in co-simulation
+* Accumulator and scaler, synthesised
 Vrst rst_n 0 PWL(0 0 100p 0 120p {{vdd}})
 aadc [rst_n FBCLK] [d_rst_n d_fbclk] adc_half
 {dac_bits(names)}
-.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=20p
-alogic [d_rst_n d_fbclk] [{' '.join('d_' + name for name in names)}] logic
-
-.ic v(VCTRL)={fit['vctrl']:.6f} v(xlf.vc1)={fit['vctrl']:.6f}
-.options method=trap
+{logic}
+{VCO_STOPPED}
++ v(VCTRL)={fit['vctrl']:.6f} v(xlf.vc1)={fit['vctrl']:.6f} v(VDD)={{vdd}}
+{state}
+.options method=gear reltol=2e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6e} 0 2p
+tran 1p {stop:.6e} 0 {step} uic
 wrdata transistor.txt {saved}
 .endc
 .end
 """
 
 
+# The ring's stopped state, as the oscillator leaves it with EN low
+VCO_STOPPED = """.ic v(xvco.di_run)=0 v(xvco.di_stop)={vdd} v(vco_en)=0
++ v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd} v(xvco.ring2p)={vdd} v(xvco.ring2n)=0
++ v(xvco.ring3p)={vdd} v(xvco.ring3n)={vdd} v(xvco.ring4p)=0 v(xvco.ring4n)={vdd}"""
+
+
 LF_C1 = 30e-12
 LF_C2 = 1.5e-12
 OFFSET = -20e-12
 CYCLES = 10
+# Largest time steps, tried in turn
+MAX_STEPS = ("3p", "2p", "1.4p")
+POWER_CYCLES = 5
 SETTLED_EDGE = 2
+# Counter flop, half the dac edge and the pad driver, from feedback edge to reference edge
+REFERENCE_PATH = 22e-12
+GATE_DELAY = 1e-12
+ENABLE_DELAY = 150e-12
 
 
 def bus_value(data, prefix, width, at, vdd):
@@ -372,49 +411,94 @@ def bus_value(data, prefix, width, at, vdd):
     return int(value)
 
 
-def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, probes=()):
-    """Ten reference cycles of the whole loop on transistors, started in lock."""
-    vdd = setup.vdd
-    vvp = build_cosim(setup, "cosim_loop", N=n, F=f, GAIN=gain_word)
-    names = ["v(ref)", "v(fb)", "v(divout)", "v(divck)", "v(fbclk)", "v(vctrl)", "v(up)", "v(dn)"]
+def reference_generator():
+    """Bench reference: a digital ring of exact period, started a set delay after feedback edge SETTLED_EDGE."""
+    delay = TREF - OFFSET - REFERENCE_PATH
+    half = TREF / 2 - GATE_DELAY
+    flops = "\n".join(f"aref_count{k} d_one d_fb NULL NULL d_count{k} NULL ref_dff" for k in [1])
+    chain = [f"aref_count{k} d_count{k-1} d_fb NULL NULL d_count{k} NULL ref_dff" for k in range(2, SETTLED_EDGE + 1)]
+    return f"""* Reference aligned to a settled feedback edge
+aref_adc [FB] [d_fb] adc_half
+aref_one d_one ref_pullup
+{flops}
+{chr(10).join(chain)}
+aref_delay d_count{SETTLED_EDGE} d_start ref_delay
+aref_ring [d_start d_ring_b] d_ref ref_and
+aref_ring_inv d_ref d_ring_b ref_half
+aref_enable d_start d_cp_en ref_enable
+adac_ref [d_ref d_cp_en] [ref_src cp_en] dac20
+.model ref_pullup d_pullup
+.model ref_dff d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model ref_delay d_buffer(rise_delay={delay:.6e} fall_delay={delay:.6e})
+.model ref_and d_and(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
+.model ref_half d_inverter(rise_delay={half:.6e} fall_delay={half:.6e})
+.model ref_enable d_buffer(rise_delay={ENABLE_DELAY:.6e} fall_delay={ENABLE_DELAY:.6e})
+"""
 
-    # Find the feedback edges with the pump off
-    started = cpu_seconds()
-    stop = (SETTLED_EDGE + 1.5) * TREF
-    setup.run(f"{label}_open", transistor_deck(setup, fit, icp, range_bits, vvp, stop))
-    (setup.folder / "transistor.txt").rename(setup.folder / f"{label}_open.txt")
-    data = waves.read(setup.folder / f"{label}_open.txt", names)
-    fb_edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
-    divck = measure.crossings(data["time"], data["v(divck)"], vdd / 2)
-    if len(fb_edges) <= SETTLED_EDGE:
-        raise BenchError(f"{label}: only {len(fb_edges)} feedback edges in {stop*1e9:.1f} ns with the pump off")
-    tail = divck[divck > divck[-1] - 4e-9]
-    progress(f"{label}: oscillator {measure.frequency(tail)/1e9:.4f} GHz with the pump off, "
-             f"feedback edges at {', '.join(f'{edge*1e9:.3f}' for edge in fb_edges)} ns, cpu {cpu_seconds()-started:.0f} s")
 
-    # Close the loop with the reference aligned to a settled edge
-    ref_first = fb_edges[SETTLED_EDGE] - OFFSET
-    enable_at = ref_first + 150e-12
-    stop = ref_first + (CYCLES + 0.6) * TREF
+def pump_state(setup, icp, vctrl):
+    """Operating point of bias, pump and filter with VCTRL held, as .ic lines for a run started with uic.
+
+    The whole loop's operating point does not converge with the ring stopped and the
+    flops undefined, and a run from all-zero nodes would spend about 100 ns settling
+    the pump's replica loop, so the run starts from this state instead.
+    """
+    deck = f"""* pump operating point
+{setup.preamble(parents=['cp'])}
+Vdd VDD 0 {{vdd}}
+xbias isnk VDD 0 bias
+xcp up up_b dn dn_b cp_en {bus('icp', 4)} isnk vhold VDD 0 cp
+{static_bits('icp', icp, 4)}
+Vcp_en cp_en 0 {{vdd}}
+Vup up 0 0
+Vup_b up_b 0 {{vdd}}
+Vdn dn 0 0
+Vdn_b dn_b 0 {{vdd}}
+Vhold vhold 0 {vctrl:.6f}
+.control
+set num_threads=1
+op
+print all
+.endc
+.end
+"""
+    log = setup.run("pump_state", deck)
+    lines = []
+    for match in re.finditer(r"^\s*(x(?:bias|cp)\.[a-z0-9_.]+)\s*=\s*([-+0-9.e]+)\s*$", log, re.MULTILINE):
+        lines.append(f"+ v({match.group(1)})={float(match.group(2)):.6g}")
+    if len(lines) < 5:
+        raise BenchError("pump_state: the operating point gave too few node voltages")
+    return "\n".join(lines)
+
+
+def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=CYCLES, probes=()):
+    """Reference cycles of the whole loop on transistors, started in lock."""
+    names = {"MOD": [f"d_mod{bit}" for bit in range(4, -1, -1)], "RESIDUE": [f"d_code{bit}" for bit in range(6, -1, -1)]}
+    logic = logic_lines(setup, "loop_logic", {"N": n, "F": f, "GAIN": gain_word},
+                        {"RST_N": ["d_rst_n"], "FBCLK": ["d_fbclk"]}, names, "ll_")
+    stop = (SETTLED_EDGE + cycles + 2) * TREF
     started = cpu_seconds()
-    setup.run(label, transistor_deck(setup, fit, icp, range_bits, vvp, stop, ref_first, enable_at, probes))
+    progress(f"{label}: whole loop on transistors for {stop*1e9:.0f} ns at N = {n} + {f}/8192")
+    state = pump_state(setup, icp, fit["vctrl"])
+    run_steps(setup, label, lambda step: transistor_deck(setup, fit, icp, range_bits, logic, stop, state, step, probes))
     (setup.folder / "transistor.txt").rename(setup.folder / f"{label}.txt")
     cpu = cpu_seconds() - started
-    extra = [f"v({name})" for name in [f"mod{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(7)]]
-    data = waves.read(setup.folder / f"{label}.txt", names + ["v(xlf.vc1)", "i(vdd)"] + extra)
-    return analyse(data, vdd, n, f, label, cpu, setup.cscale)
+    names = ["v(ref)", "v(fb)", "v(divout)", "v(divck)", "v(fbclk)", "v(vctrl)", "v(xlf.vc1)", "v(up)", "v(dn)", "i(vdd)"]
+    names += [f"v(mod{bit})" for bit in range(5)] + [f"v(code{bit})" for bit in range(7)]
+    data = read_run(setup.folder / f"{label}.txt", names, stop)
+    return analyse(data, setup.vdd, n, f, label, cpu, setup.cscale, cycles)
 
 
-def analyse(data, vdd, n, f, label, cpu, cscale):
+def analyse(data, vdd, n, f, label, cpu, cscale, cycles):
     import numpy
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2)
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2)
     divout = measure.crossings(t, data["v(divout)"], vdd / 2)
     divck = measure.crossings(t, data["v(divck)"], vdd / 2)
-    if len(ref_edges) < CYCLES + 1:
-        raise BenchError(f"{label}: {len(ref_edges)} reference edges, {CYCLES + 1} needed")
-    ref_edges = ref_edges[:CYCLES + 1]
+    if len(ref_edges) < cycles + 1:
+        raise BenchError(f"{label}: {len(ref_edges)} reference edges, {cycles + 1} needed")
+    ref_edges = ref_edges[:cycles + 1]
     errors = measure.phase_errors(ref_edges, fb_edges)
 
     # Oscillator counts against the modulus in force
@@ -431,7 +515,7 @@ def analyse(data, vdd, n, f, label, cpu, cscale):
     c1, c2 = LF_C1 * cscale, LF_C2 * cscale
     sign_errors = 0
     charges = []
-    for k in range(1, CYCLES + 1):
+    for k in range(1, cycles + 1):
         start, end = ref_edges[k] - 1e-9, ref_edges[k] + 2e-9
         dv1 = numpy.interp(end, t, data["v(xlf.vc1)"]) - numpy.interp(start, t, data["v(xlf.vc1)"])
         dv2 = numpy.interp(end, t, data["v(vctrl)"]) - numpy.interp(start, t, data["v(vctrl)"])
@@ -466,7 +550,7 @@ def main():
     settle_hz = ratio(SETTLE_N, SETTLE_F) * FREF
     cancel_hz = ratio(CANCEL_N, CANCEL_F) * FREF
     settle_band = fit.band_curve(settle_hz)
-    settle_range = range_code(settle_hz)
+    settle_range = fit.dtc.range_for(settle_hz, setup.corner)
     settle_dtc = fit.converter(settle_hz, settle_range)
     icp = pump_code(settle_band["kvco"], ratio(SETTLE_N, SETTLE_F), setup.rscale)
     fit.pump_current(icp)
@@ -482,7 +566,7 @@ def main():
 
     if not args.skip_transistor:
         cancel_band = fit.band_curve(cancel_hz)
-        cancel_range = range_code(cancel_hz)
+        cancel_range = fit.dtc.range_for(cancel_hz, setup.corner)
         cancel_dtc = fit.converter(cancel_hz, cancel_range)
         cancel_gain = round(2048 / cancel_dtc["gain"])
         cancel_icp = pump_code(cancel_band["kvco"], ratio(CANCEL_N, CANCEL_F), setup.rscale)
@@ -495,12 +579,13 @@ def main():
         if setup.corner == "tt":
             power_hz = ratio(POWER_N, POWER_F) * FREF
             power_band = fit.band_curve(power_hz)
-            power_range = range_code(power_hz)
+            power_range = fit.dtc.range_for(power_hz, setup.corner)
             power_icp = pump_code(power_band["kvco"], ratio(POWER_N, POWER_F), setup.rscale)
-            result = transistor_run(setup, power_band, power_icp, power_range, 2048, POWER_N, POWER_F, "power")
+            result = transistor_run(setup, power_band, power_icp, power_range, 2048, POWER_N, POWER_F, "power",
+                                    cycles=POWER_CYCLES)
             figures["power_mw"] = (result["power"] * 1e3,
                                    f"power run: whole loop on transistors in lock at 4.0 GHz, N = {POWER_N}, "
-                                   f"supply power over {CYCLES - 1} reference cycles")
+                                   f"supply power over {POWER_CYCLES - 1} reference cycles")
 
     for name, (value, source) in figures.items():
         progress(f"{name} from the {source}")
@@ -511,6 +596,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,39 @@
+* bang-bang phase detector
+* NAND mutual exclusion element, then a NAND set-reset latch that holds EARLY until the next decision
+
+.subckt bbpd REF FB EARLY VDD VSS
+
+* mutual exclusion element
+* The two halves are identical and each request enters at the bottom of its stack, so the
+* only offset left is the load on each side. do_ref_b and do_fb_b each drive one gate of
+* the other half and one gate of the latch.
+Npref_req   do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=2  $ 2 fins: symmetric with the FB half
+Npref_fb    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=2  $ 2 fins: cross-coupled
+Nnref_fb    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=2  $ 2 fins: cross-coupled
+Nnref_req   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=2  $ 2 fins: request at the bottom of the stack
+Npfb_req    do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=2  $ 2 fins: same as npref_req
+Npfb_ref    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=2  $ 2 fins: same as npref_fb
+Nnfb_ref    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=2  $ 2 fins: same as nnref_fb
+Nnfb_req    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=2  $ 2 fins: same as nnref_req
+
+* hold latch, set when FB wins
+Npset_in    EARLY      do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1  $ 1 fin: decision is already made, speed is not needed
+Npset_fb    EARLY      do_late    VDD         VDD  pmos_lvt l=20n nfin=1  $ 1 fin: same
+Nnset_fb    EARLY      do_late    di_set_mid  VSS  nmos_lvt l=20n nfin=1  $ 1 fin: same
+Nnset_in    di_set_mid do_fb_b    VSS         VSS  nmos_lvt l=20n nfin=1  $ 1 fin: same
+Npreset_in  do_late    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1  $ 1 fin: mirror of the set gate, loads the mutex equally
+Npreset_fb  do_late    EARLY      VDD         VDD  pmos_lvt l=20n nfin=1  $ 1 fin: same
+Nnreset_fb  do_late    EARLY      di_reset_mid VSS nmos_lvt l=20n nfin=1  $ 1 fin: same
+Nnreset_in  di_reset_mid do_ref_b VSS         VSS  nmos_lvt l=20n nfin=1  $ 1 fin: same
+
+* wire loads
+Cw_do_ref_b      do_ref_b      VSS {cwire*cscale}
+Cw_do_fb_b       do_fb_b       VSS {cwire*cscale}
+Cw_di_ref_mid    di_ref_mid    VSS {cwire*cscale}
+Cw_di_fb_mid     di_fb_mid     VSS {cwire*cscale}
+Cw_EARLY         EARLY         VSS {cwire*cscale}
+Cw_do_late       do_late       VSS {cwire*cscale}
+Cw_di_set_mid    di_set_mid    VSS {cwire*cscale}
+Cw_di_reset_mid  di_reset_mid  VSS {cwire*cscale}
+
+.ends bbpd

@@ -1,0 +1,52 @@
+# kerfrac
+
+kerfrac is a fractional-N clock generator for one tile of a many-tile accelerator. It multiplies a 250 MHz reference by N.F from 8.0 to 16.0, so the tile's clock runs from 2.0 to 4.0 GHz, and it is built on the ASAP7 predictive FinFET kit at 0.7 V ±5% from −40 to 125 °C. The analog blocks are hand-written SPICE subcircuits and the logic is synthesisable SystemVerilog.
+
+The loop removes the accumulator's phase error in time, ahead of the detector, with a digital-to-time converter whose range comes from the oscillator itself. A three-phase generator retimes the divider's edge at 0, 0.5 and 1 oscillator period, and six pipelined interpolator stages halve that spacing to one 128th of a period. The converter's full scale is therefore one oscillator period at every frequency, corner and temperature, and the gain trim only has to remove what is left.
+
+```
+ REF ──┬──────────────► PFD ──UP/DN──► CP ──► LF ──VCTRL──► VCO ──OP/ON──► D2S ──► CLKOUT (25 fF spine)
+       │                 ▲   │          ▲ ICP      ▲ VSET    │ ▲ BAND
+       │                 │   └► LOCKDET ─► PHASE_OK│ (HOLD)  │
+       │   RESIDUE ──► DTC ◄── P0 P05 P1 ── PHASE3 ◄── DIVOUT ── DIVIDER ◄── VCO
+       │                 │ FB               │ FBCLK (P1)        ▲ MOD[4:0]
+       └──────► BBPD ◄───┘                  ▼                   │
+                  └── EARLY ──────────► LOGIC: accumulator, scaler
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The machine needs the tools that this project does not install itself: `signoff` (the project's sign-off command), ngspice 45 with the OSDI BSIM-CMG model, Icarus Verilog 13 and Verilator, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is required: the project's benches are judged by it, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+Run the typical-corner loop (the main job, about LOOP_MINUTES minutes of CPU):
+
+```
+make loop-tt
+```
+
+Run the tests, which build the RTL, run the pytest cases and run `signoff run signoff/kerfrac.toml` whole:
+
+```
+make test
+```
+
+`.ci/run` installs the Python packages in requirements.txt, prints signoff/pending and calls `make test`.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| analog/ | One subcircuit a file. Leaf cells are listed in the sign-off configuration, and decks include the parents. |
+| rtl/ | Accumulator (dsm) and code scaler (scaler) |
+| benches/ | Command benches for sign-off, one folder each |
+| kerfrac/ | Bench plumbing and the measurement code, with tests in tests/ |
+| signoff/ | Sign-off configuration, the locked limits (a copy) and the pending list |
+| doc/ | Design review, datasheet and design notes |
+
+## Open items
+
+Every row, cell and fault of the specification that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list.

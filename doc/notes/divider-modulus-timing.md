@@ -1,0 +1,61 @@
+# Divider cell and modulus timing
+
+The divider is a Vaucher chain of four div23 cells. Cell 0 is clocked by DIVCK, and each later cell by the CKOUT of the one before it. DIVOUT is cell 0's MODOUT, which is high for exactly one input period per division cycle, so P0 is also one period wide. The divider counts N = 16 + MOD[3:0] with MOD4 high and N = 8 + MOD[2:0] with MOD4 low, which covers 8 to 31.
+
+## Cell
+
+Each div23 cell holds two TSPC flops clocked on the rising edge of CK, with the clock device of each first stage placed next to its output node.
+
+| Flop | Output | Next state |
+|---|---|---|
+| toggle | CKOUT = A | A' = (A_b and (M or MODIN_B)) or HOLD |
+| modulus | MODOUT = M | M' = MODIN and M_b and (A_b or P_B) |
+
+A cycle starts when A rises (state S0). On the next edge the cell reads MODIN and P_B. Without MODIN it goes to S1 and back to S0 (divide by 2). With MODIN and P it first spends one extra period in S2 (the swallow), and then one period in S1 with MODOUT high. MODOUT is therefore high for one CK period in every cycle in which MODIN is high, and the swallow always comes before that pulse.
+
+| Port | Use |
+|---|---|
+| CK | Input clock |
+| MODIN, MODIN_B | Modulus from the next cell, both polarities |
+| P_B | Programming bit, active low (straight from the divider's input inverter) |
+| HOLD | Forces state S0; used only in cell 3 |
+| CKOUT | Clock for the next cell |
+| MODOUT, MODOUT_B | Modulus to the previous cell |
+
+## Which cycle a MOD change acts on
+
+The accumulator sets MOD on FBCLK, which rises two input periods after the DIVCK edge that raised DIVOUT. A MOD change acts on the division cycle that is running when it arrives, the one that ends at the next DIVOUT edge. The bench measures this directly. Every counted cycle matches the modulus present just before its own end, and almost none match the modulus of the cycle before.
+
+Each cell reads its bit on the first edge of the cycle in which its MODIN is high. After the wave that raises DIVOUT, every cell restarts, so the earliest read comes one full CK period of the last active cell later. Cell 2 is the last active cell in the range 8 to 15, and its first read for the next cycle comes five input periods after DIVOUT's clock edge. A behavioural model of the chain counts right for every sequence when MOD arrives between one and five input periods after that edge. The arrival measured in the bench lies inside that window.
+
+The table gives the earliest MOD arrival in each run, from the schematic with the divider bench. "Errors if one cycle later" counts the cycles that would be wrong if MOD acted on the following cycle instead.
+
+| Corner | Input | Cycles counted | Count errors | Errors if one cycle later | MOD arrival after DIVOUT rises (input periods) |
+|---|---|---|---|---|---|
+| tt | 2.0 GHz | 14 | 0 | 12 | 2.12 |
+| tt | 4.0 GHz | 5 | 0 | 4 | 2.25 |
+| tt | 8.0 GHz | 21 | 0 | 19 | 2.50 |
+| ss | 2.0 GHz | 14 | 0 | 12 | 2.13 |
+| ss | 4.0 GHz | 5 | 0 | 4 | 2.27 |
+| ss | 8.0 GHz | 21 | 0 | 19 | 2.54 |
+| ff | 2.0 GHz | 14 | 0 | 12 | 2.11 |
+| ff | 4.0 GHz | 5 | 0 | 4 | 2.23 |
+| ff | 8.0 GHz | 21 | 0 | 19 | 2.45 |
+
+## Highest input frequency
+
+The bench counts at 8.0 GHz at every corner. Short runs with the same loop timing (moduli 8, 16, 15, 16, 31, 8, 9, 23, 15, 16) bound the limit.
+
+| Corner | Counts right at | Fails at |
+|---|---|---|
+| tt | 18 GHz (highest tried) | |
+| ss | 12 GHz | 14 GHz |
+| ff | 16 GHz (highest tried) | |
+
+## Range extension
+
+Below 16 the chain is shortened to three cells: modin2 = M3 or not MOD4, built as a NAND of MODOUT_B of cell 3 and MOD4. The 15/16 boundary needs one more measure. If cell 3 kept dividing while MOD4 is low, it would count whole division cycles by 2 or 3 and drift to an arbitrary phase, and the first cycle after a change to 16 would end early or late. Cell 3 is therefore held in S0 (HOLD = MOD4_b, MODIN = MOD4). When MOD4 rises, between one and five periods into a cycle, cell 3 starts from S0 as if it had restarted with the rest of the chain, and its first read comes four periods later. When MOD4 falls, cell 3 is already in S0, and modin2 goes high before cell 2's first read.
+
+## Bench notes
+
+The bench drives MOD from an Icarus module clocked by FBCLK through ngspice's d_cosim, with 20 ps bridge and module delays. With this circuit, ngspice sometimes stops a transient with "timestep too small" and a step near 1e-24 s. It happened with a largest step of 3.5 ps or more at 2 and 4 GHz, and never at 2.5 ps or below in the runs so far. The bench therefore limits the step to T/50 or 2.5 ps, whichever is smaller, and reruns a deck with a 20% and then a 40% smaller step if it still stops. A voltage source that drives gates directly stops a transient in the same way, so every bench source drives its load through a resistor.

@@ -1,0 +1,15 @@
+# Output duty cycle over threshold mismatch
+
+The output duty cycle over threshold mismatch is set by the ring, not by d2s. In benches/buffer/bench.py at tt (20 seeds, 10 mV sigma on every transistor of the ring, its taps and d2s), the duty cycle ranged from 47.4% to 51.9% at 2.0 and 4.0 GHz, inside the limit of 46 to 54%. The same run gave 47.1% to 51.9% at ss and 47.5% to 51.7% at ff. The worst case is seed 3 at 2.0 GHz (band 7, VCTRL 0.345 V).
+
+Seed 3 was rerun with the offsets kept on one group of devices at a time:
+
+| Offsets kept on | Duty cycle | Duty cycle of ring1p − ring1n |
+|---|---|---|
+| every transistor | 47.4% | 48.1% |
+| d2s only | 49.8% | |
+| OUTP and OUTN taps only | 50.1% | |
+| band switches only | 49.9% | 50.0% |
+| inverters, latches and tails of the stages | 47.8% | 48.2% |
+
+The differential crossing of the ring itself moves, and d2s follows it within 0.7%. A latch of full main-inverter strength did not help (47.4%, with the ring slowed to 1.69 GHz). The likely cause is the shared tail of each stage. The ring nodes are high for about 60% of a period, so both inputs of a stage are high for about a tenth of each period, and during that overlap a threshold offset between the two main NMOS devices steers the tail current to one side. Separate tails for the two sides, or a starved pull-up that brings the node duty cycle to 50%, should remove most of it. Neither has been tried, and both cost devices or a new band calibration.
