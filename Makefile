@@ -5,20 +5,26 @@ BUILD := build
 CONFIG := signoff/kerfrac.toml
 
 RTL := rtl/dsm.sv rtl/scaler.sv
+LOOP_LOGIC := benches/loop/loop_logic.v benches/loop/behave_logic.v
 
-.PHONY: all build lint test pytest signoff loop-tt clean
+.PHONY: all build lint synth test pytest signoff loop-tt clean
 
 all: build
 
-build: lint $(BUILD)/rtl/cosim_loop.vvp $(BUILD)/rtl/cosim_behave.vvp
+build: lint synth
 
 lint:
 	verilator --lint-only -Wall $(RTL) --top-module scaler
 	verilator --lint-only -Wall rtl/dsm.sv --top-module dsm
+	verilator --lint-only -Wall $(RTL) benches/loop/loop_logic.v --top-module loop_logic
+	verilator --lint-only -Wall $(RTL) benches/loop/behave_logic.v --top-module behave_logic
 
-$(BUILD)/rtl/%.vvp: benches/loop/%.v $(RTL)
+# The loop bench synthesises its own copy at each run's parameters; this checks the defaults
+synth: $(BUILD)/rtl/loop_logic.json $(BUILD)/rtl/behave_logic.json
+
+$(BUILD)/rtl/%.json: benches/loop/%.v $(RTL)
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ $(RTL) $<
+	yosys -q -p "read_verilog -sv $(RTL) $<; synth -flatten -top $*; write_json $@"
 
 pytest:
 	$(PYTHON) -m pytest

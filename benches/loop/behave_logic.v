@@ -19,7 +19,10 @@ module behave_logic #(
 );
 
     wire [4:0]  mod;
+    // The registered residue is not needed here
+    /* verilator lint_off UNUSEDSIGNAL */
     wire [12:0] acc;
+    /* verilator lint_on UNUSEDSIGNAL */
     wire [12:0] acc_next;
     wire [6:0]  residue;
 

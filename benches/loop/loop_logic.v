@@ -12,7 +12,10 @@ module loop_logic #(
     output wire [6:0] RESIDUE
 );
 
+    // The registered residue is not needed here
+    /* verilator lint_off UNUSEDSIGNAL */
     wire [12:0] acc;
+    /* verilator lint_on UNUSEDSIGNAL */
     wire [12:0] acc_next;
 
     // MOD leaves reset at N, so the run's first division cycles already count N
