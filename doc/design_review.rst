@@ -23,7 +23,7 @@ The last column names the run or row that covers each fix. A row listed in signo
      - Sixteen bands of 14% cannot cover 2 to 4 GHz at both ss and ff.
      - fatal
      - Each band spans at least 22% over the ss window with 5% overlap at tt. The bank may use gate capacitance, which cscale does not move.
-     - Rows freq_low, freq_high and band_overlap (vco bench); pending until that bench runs in sign-off.
+     - Rows freq_low, freq_high and band_overlap (vco bench). The bench meets them at tt, ss and ff in recorded runs; it is not yet in the sign-off configuration because of its run time.
    * - DR-3
      - With C1/C2 = 10 the phase margin cannot reach 45° at the ends of the crossover range.
      - fatal
@@ -53,7 +53,7 @@ The last column names the run or row that covers each fix. A row listed in signo
      - A code loaded on REF's falling edge can change under a travelling edge; one capacitor size gives too much latency.
      - serious
      - The converter latches its code on its own output's falling edge. Stage j's capacitors scale by 2^−(j−1).
-     - Row dtc_code_step (dtc bench); the transistor run steps the code every cycle.
+     - Row dtc_code_step (dtc bench, recorded runs at tt, ss and ff); the transistor run steps the code every cycle. The converter latches its code on the trailing edge of its last stage's late output, which leaves every stage idle, because a latch on FB's falling edge doubled a pulse on a step from 0 to 127.
    * - DR-9
      - Truncation, converter INL and residual gain error fall on one spur line and add in amplitude.
      - serious
@@ -73,7 +73,7 @@ The last column names the run or row that covers each fix. A row listed in signo
      - At 4 GHz the scaled residue (a 13 × 12-bit multiply after FBCLK) cannot reach the converter's latch in the 250 to 500 ps before FB falls.
      - serious
      - The scaler multiplies the next residue a cycle ahead and registers the code on the same FBCLK edge, so only a clock-to-output delay follows FBCLK.
-     - The transistor run (codes from the registered scaler through 20 ps bridges). The flow's constraint on this path comes with the flow.
+     - The transistor run (codes from the registered scaler, synthesised, through 20 ps bridges). The flow's constraint on this path comes with the flow.
    * - R-2
      - Band search at N = 8 with F = 8191 counts as if N.F were 8.0 and picks a band that cannot reach 2.25 GHz; the stored count has the same flaw on UPDATE.
      - serious
@@ -83,7 +83,7 @@ The last column names the run or row that covers each fix. A row listed in signo
      - Sampling UP and DN only after REF cannot see an early feedback edge, so LOCK can be asserted 500 ppm off.
      - serious
      - The lock sampler takes UP about 100 ps after REF and DN about 100 ps after FB.
-     - Lock sampler figures at FB 200 ps early and late (pfdcp bench).
+     - Lock sampler figures at FB 200 ps early and late (pfdcp bench, recorded at tt, ss and ff: PHASE_OK low in both cases and high on time).
    * - R-4
      - A band kept on UPDATE at −40 °C has about 1% left, which heating to 125 °C uses up, and lock lost in run is never recovered.
      - serious
@@ -93,4 +93,4 @@ The last column names the run or row that covers each fix. A row listed in signo
      - The ring can rest with both outputs of each stage equal, which four inversions keep, if the cross-coupling is weaker than the main inverters.
      - serious
      - The cross-coupling must break that state in every band with VCTRL from vdd/2 to vdd.
-     - Start-up case of the vco bench from the latched state.
+     - benches/vco/startup.py starts the ring from that state in bands 0 and 15 with VCTRL at 0.35, 0.525 and 0.7 V at tt; all oscillate. Runs at ss and ff and with mismatch are still to come.

@@ -91,7 +91,9 @@ class Setup:
         return text
 
 
-_FATAL = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*singular matrix|.*simulation interrupted"
+# A singular matrix during gmin stepping is only a warning; a run that fails on it ends
+# with one of these lines, or short of its stop time, which the benches check.
+_FATAL = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*simulation interrupted"
                     r"|.*aborted|.*unable to open input file|.*mismatched xspice)")
 
 

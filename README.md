@@ -16,7 +16,15 @@ The loop removes the accumulator's phase error in time, ahead of the detector, w
 
 ## Results
 
-RESULTS_TABLE
+The loop is closed on transistors at the typical corner. The figures below come from the loop bench (benches/loop/bench.py) under `signoff run` at tt. The settling run uses a behavioural oscillator, divider, phase3 and converter fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The transistor and power runs are the whole loop on transistors (about 870 devices), with the accumulator and scaler synthesised to XSPICE gates.
+
+LOOP_RESULTS
+
+The accumulator bench (benches/accumulator, RTL in Icarus, fraction 3277/8192, 2048 cycles) gives 0 step errors, 0 carry errors and 819 wraps.
+
+The block benches are built and their recorded figures are in the datasheet (doc/datasheet.md). They are not in the sign-off configuration yet, because together with the loop bench they would take CI past its time, so their rows stand in signoff/pending. The model, the noise budget, the control logic and its flow are not built yet.
+
+![Oscillator bands](doc/plots/tuning.png)
 
 ## Running it
 
