@@ -38,7 +38,7 @@ STAIR_SETTLE = 0.4e-9
 EDGE_WIDTH = 0.01
 FB2_DELAY = 1.5
 S0 = 8
-SETTLE_TIME = 0.6e-6
+SETTLE_TIME = 0.5e-6
 
 
 def load(block):
@@ -290,7 +290,7 @@ aadc [rst_n FB fb2_raw] [d_rst_n d_fb d_fb2] adc_half
 {dac_bits(names)}
 {logic}
 .ic v(VCTRL)={fit['vctrl']:.6f} v(xlf.vc1)={fit['vctrl']:.6f} v(vphase)=0
-.options method=gear reltol=2e-3
+.options method=gear
 .control
 set num_threads=1
 set wr_singlescale
@@ -369,7 +369,7 @@ aadc [rst_n FBCLK] [d_rst_n d_fbclk] adc_half
 {VCO_STOPPED}
 + v(VCTRL)={fit['vctrl']:.6f} v(xlf.vc1)={fit['vctrl']:.6f} v(VDD)={{vdd}}
 {state}
-.options method=gear reltol=2e-3
+.options method=gear
 .control
 set num_threads=1
 set wr_singlescale
@@ -392,7 +392,7 @@ LF_C2 = 1.5e-12
 OFFSET = -20e-12
 CYCLES = 10
 # Largest time steps, tried in turn
-MAX_STEPS = ("3p", "2p", "1.4p")
+MAX_STEPS = ("2.5p", "1.8p", "1.2p")
 POWER_CYCLES = 5
 SETTLED_EDGE = 2
 # Counter flop, half the dac edge and the pad driver, from feedback edge to reference edge
@@ -415,12 +415,12 @@ def reference_generator():
     """Bench reference: a digital ring of exact period, started a set delay after feedback edge SETTLED_EDGE."""
     delay = TREF - OFFSET - REFERENCE_PATH
     half = TREF / 2 - GATE_DELAY
-    flops = "\n".join(f"aref_count{k} d_one d_fb NULL NULL d_count{k} NULL ref_dff" for k in [1])
-    chain = [f"aref_count{k} d_count{k-1} d_fb NULL NULL d_count{k} NULL ref_dff" for k in range(2, SETTLED_EDGE + 1)]
+    # The counter is held in reset with the logic, so FB's power-up level is not counted as an edge
+    chain = [f"aref_count{k} d_count{k-1} d_fb NULL d_ref_reset d_count{k} NULL ref_dff" for k in range(1, SETTLED_EDGE + 1)]
     return f"""* Reference aligned to a settled feedback edge
-aref_adc [FB] [d_fb] adc_half
-aref_one d_one ref_pullup
-{flops}
+aref_adc [FB rst_n] [d_fb d_ref_rst_n] adc_half
+aref_reset d_ref_rst_n d_ref_reset ref_not
+aref_one d_count0 ref_pullup
 {chr(10).join(chain)}
 aref_delay d_count{SETTLED_EDGE} d_start ref_delay
 aref_ring [d_start d_ring_b] d_ref ref_and
@@ -431,6 +431,7 @@ adac_ref [d_ref d_cp_en] [ref_src cp_en] dac20
 .model ref_dff d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model ref_delay d_buffer(rise_delay={delay:.6e} fall_delay={delay:.6e})
 .model ref_and d_and(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
+.model ref_not d_inverter(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_half d_inverter(rise_delay={half:.6e} fall_delay={half:.6e})
 .model ref_enable d_buffer(rise_delay={ENABLE_DELAY:.6e} fall_delay={ENABLE_DELAY:.6e})
 """
