@@ -395,6 +395,8 @@ CYCLES = 10
 MAX_STEPS = ("2.5p", "1.8p", "1.2p")
 POWER_CYCLES = 5
 SETTLED_EDGE = 2
+# Feedback edges are counted from this time on
+ARM_TIME = 4e-9
 # Counter flop, half the dac edge and the pad driver, from feedback edge to reference edge
 REFERENCE_PATH = 22e-12
 GATE_DELAY = 1e-12
@@ -415,11 +417,13 @@ def reference_generator():
     """Bench reference: a digital ring of exact period, started a set delay after feedback edge SETTLED_EDGE."""
     delay = TREF - OFFSET - REFERENCE_PATH
     half = TREF / 2 - GATE_DELAY
-    # The counter is held in reset with the logic, so FB's power-up level is not counted as an edge
+    # The counter is held in reset until the divider has left its power-up cycles, so
+    # neither FB's power-up level nor a short first division is taken as a settled edge.
     chain = [f"aref_count{k} d_count{k-1} d_fb NULL d_ref_reset d_count{k} NULL ref_dff" for k in range(1, SETTLED_EDGE + 1)]
     return f"""* Reference aligned to a settled feedback edge
 aref_adc [FB rst_n] [d_fb d_ref_rst_n] adc_half
-aref_reset d_ref_rst_n d_ref_reset ref_not
+aref_arm d_ref_rst_n d_ref_armed ref_arm
+aref_reset d_ref_armed d_ref_reset ref_not
 aref_one d_count0 ref_pullup
 {chr(10).join(chain)}
 aref_delay d_count{SETTLED_EDGE} d_start ref_delay
@@ -432,6 +436,7 @@ adac_ref [d_ref d_cp_en] [ref_src cp_en] dac20
 .model ref_delay d_buffer(rise_delay={delay:.6e} fall_delay={delay:.6e})
 .model ref_and d_and(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_not d_inverter(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
+.model ref_arm d_buffer(rise_delay={ARM_TIME:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_half d_inverter(rise_delay={half:.6e} fall_delay={half:.6e})
 .model ref_enable d_buffer(rise_delay={ENABLE_DELAY:.6e} fall_delay={ENABLE_DELAY:.6e})
 """
@@ -477,7 +482,7 @@ def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=C
     names = {"MOD": [f"d_mod{bit}" for bit in range(4, -1, -1)], "RESIDUE": [f"d_code{bit}" for bit in range(6, -1, -1)]}
     logic = logic_lines(setup, "loop_logic", {"N": n, "F": f, "GAIN": gain_word},
                         {"RST_N": ["d_rst_n"], "FBCLK": ["d_fbclk"]}, names, "ll_")
-    stop = (SETTLED_EDGE + cycles + 2) * TREF
+    stop = ARM_TIME + (SETTLED_EDGE + cycles + 1) * TREF + 1e-9
     started = cpu_seconds()
     progress(f"{label}: whole loop on transistors for {stop*1e9:.0f} ns at N = {n} + {f}/8192")
     state = pump_state(setup, icp, fit["vctrl"])
@@ -536,6 +541,12 @@ def analyse(data, vdd, n, f, label, cpu, cscale, cycles):
 
 # ---------------------------------------------------------------- main
 
+def publish(name, value, source):
+    """Print a figure as soon as its run is done, so a later failure cannot take it away."""
+    progress(f"{name} from the {source}")
+    report(name, value)
+
+
 def main():
     parser = argparse.ArgumentParser(description="kerfrac loop bench")
     parser.add_argument("--corner", default="tt")
@@ -558,12 +569,11 @@ def main():
     settle_gain = round(2048 / settle_dtc["gain"])
     progress(f"preset: ICP {icp}, GAIN {settle_gain}, band {settle_band['band']}, VCTRL {settle_band['vctrl']:.4f} V")
 
-    figures = {}
     if not args.skip_settling:
         settled = settling_run(setup, settle_band, settle_dtc, icp, settle_gain)
-        figures["lock_error_ps"] = (settled["lock_error"] * 1e12,
-                                    "settling run: behavioural oscillator, divider, phase3 and converter fitted at this corner; "
-                                    "detector, pump, filter, vset, bias, arbiter and lock sampler on transistors")
+        publish("lock_error_ps", settled["lock_error"] * 1e12,
+                "settling run: behavioural oscillator, divider, phase3 and converter fitted at this corner; "
+                "detector, pump, filter, vset, bias, arbiter and lock sampler on transistors")
 
     if not args.skip_transistor:
         cancel_band = fit.band_curve(cancel_hz)
@@ -573,9 +583,9 @@ def main():
         cancel_icp = pump_code(cancel_band["kvco"], ratio(CANCEL_N, CANCEL_F), setup.rscale)
         result = transistor_run(setup, cancel_band, cancel_icp, cancel_range, cancel_gain, CANCEL_N, CANCEL_F, "cancel")
         source = f"transistor run: whole loop on transistors, {CYCLES} reference cycles at N = {CANCEL_N} + {CANCEL_F}/8192"
-        figures["count_errors"] = (result["count_errors"], source)
-        figures["sign_errors"] = (result["sign_errors"], source)
-        figures["cancel_error_ps"] = (result["cancel"] * 1e12, source)
+        publish("count_errors", result["count_errors"], source)
+        publish("sign_errors", result["sign_errors"], source)
+        publish("cancel_error_ps", result["cancel"] * 1e12, source)
 
         if setup.corner == "tt":
             power_hz = ratio(POWER_N, POWER_F) * FREF
@@ -584,13 +594,10 @@ def main():
             power_icp = pump_code(power_band["kvco"], ratio(POWER_N, POWER_F), setup.rscale)
             result = transistor_run(setup, power_band, power_icp, power_range, 2048, POWER_N, POWER_F, "power",
                                     cycles=POWER_CYCLES)
-            figures["power_mw"] = (result["power"] * 1e3,
-                                   f"power run: whole loop on transistors in lock at 4.0 GHz, N = {POWER_N}, "
-                                   f"supply power over {POWER_CYCLES - 1} reference cycles")
+            publish("power_mw", result["power"] * 1e3,
+                    f"power run: whole loop on transistors in lock at 4.0 GHz, N = {POWER_N}, "
+                    f"supply power over {POWER_CYCLES - 1} reference cycles")
 
-    for name, (value, source) in figures.items():
-        progress(f"{name} from the {source}")
-        report(name, value)
     progress(f"loop bench cpu {cpu_seconds():.0f} s at {setup.corner}")
 
 
