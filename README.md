@@ -16,21 +16,35 @@ The loop removes the accumulator's phase error in time, ahead of the detector, w
 
 ## Results
 
-The loop is closed on transistors at the typical corner. The figures below come from the loop bench (benches/loop/bench.py) under `signoff run` at tt. The settling run uses a behavioural oscillator, divider, phase3 and converter fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The transistor and power runs are the whole loop on transistors (about 870 devices), with the accumulator and scaler synthesised to XSPICE gates.
+The loop is closed on transistors at the typical corner. The figures below come from the loop bench (benches/loop/bench.py) at tt. The settling run uses a behavioural oscillator, divider, phase3 and converter fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The transistor and power runs are the whole loop on transistors (about 870 devices), with the accumulator and scaler synthesised to XSPICE gates.
 
-LOOP_RESULTS
+| Row | Figure | tt | Limit | Run |
+|---|---|---|---|---|
+| lock_tt | RMS phase error over the last 32 cycles (ps) | 1.17 | 10 at most | settling run |
+| lock_count_tt | Cycles whose count differs from the modulus | 0 | 0 | transistor run |
+| lock_sign_tt | Cycles whose pump charge has the wrong sign | 0 | 0 | transistor run |
+| cancel_tt | RMS change of the phase error from cycle to cycle (ps) | 11.2 (missed) | 10 at most | transistor run |
+| power | Supply power at 4.0 GHz (mW) | 7.09 | 30 at most | power run |
+
+The settling figure comes from a `signoff run` of the whole configuration on a clean clone. The transistor-run and power figures come from runs of the same bench code at tt started by hand (benches/loop/bench.py functions, schematic). The settling run gives 1.55 ps at ss and 0.73 ps at ff.
+
+cancel_tt is missed. The converter removes the accumulator's steps (the phase error moves by 4 to 18 ps from one cycle to the next, against about 117 ps without it), but the preset VCTRL leaves the ring about 0.45% fast, so the phase drifts one way over the ten cycles. The loop bench took about an hour of CPU at tt (fits about 6 minutes, settling run 12.5, transistor run 25, power run 17), which is over the 30-minute aim of the plan. Every figure here is from the schematic.
 
 The accumulator bench (benches/accumulator, RTL in Icarus, fraction 3277/8192, 2048 cycles) gives 0 step errors, 0 carry errors and 819 wraps.
 
 The block benches are built and their recorded figures are in the datasheet (doc/datasheet.md). They are not in the sign-off configuration yet, because together with the loop bench they would take CI past its time, so their rows stand in signoff/pending. The model, the noise budget, the control logic and its flow are not built yet.
 
+![Settling from a 100 ps phase error at tt](doc/plots/lock.png)
+
 ![Oscillator bands](doc/plots/tuning.png)
+
+The plots are written by doc/plots/plots.py: the settling plot from the settling run of the loop bench at tt, and the band plot from benches/vco runs at tt, ss and ff (schematic).
 
 ## Running it
 
 The machine needs the tools that this project does not install itself: `signoff` (the project's sign-off command), ngspice 45 with the OSDI BSIM-CMG model, Icarus Verilog 13 and Verilator, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is required: the project's benches are judged by it, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-Run the typical-corner loop (the main job, about LOOP_MINUTES minutes of CPU):
+Run the typical-corner loop (the main job, about an hour of CPU, see below):
 
 ```
 make loop-tt

@@ -27,7 +27,15 @@ The register port, status outputs and reset described in the architecture come w
 
 The loop bench (benches/loop/bench.py, `signoff sim signoff/kerfrac.toml loop --corner tt`) fits the blocks at the corner and then makes three runs. The settling run has the oscillator, divider, phase3 and converter behavioural and fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors, and starts from a 100 ps phase error at N = 12 + 2592/8192. The transistor run is the whole loop on transistors for ten reference cycles at N = 15 + 2592/8192, started in lock with the reference 20 ps late. The power run is the whole loop on transistors in lock at N = 16.
 
-LOOP_TABLE
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| RMS phase error, last 32 of 125 cycles (ps) | 1.17 | 1.55 | 0.73 | 10 at most | settling run |
+| Cycles whose count differs from the modulus | 0 | not measured | not measured | 0 | transistor run |
+| Cycles whose pump charge has the wrong sign | 0 | not measured | not measured | 0 | transistor run |
+| RMS change of the phase error from cycle to cycle (ps) | 11.19 | not measured | not measured | 10 at most (missed at tt) | transistor run |
+| Supply power at 4.0 GHz (mW) | 7.09 | | | 30 at most | power run |
+
+The settling figures come from a `signoff run` of the whole configuration on a clean clone. The tt transistor-run and power figures come from runs of the same bench code started by hand. The transistor runs at ss and ff were still running when this table was written. All figures are from the schematic.
 
 ## Block results
 
