@@ -115,3 +115,12 @@ def report(name, value, unit=""):
 
 def progress(text):
     print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def run_main(main):
+    """Run a bench's main and end with an error line and exit code 1 when it fails."""
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "vco"))
 import bench as vco_bench  # noqa: E402
-from kerfrac.bench import ANALOG, BenchError, Setup, progress, report  # noqa: E402
+from kerfrac.bench import ANALOG, BenchError, Setup, progress, report, run_main  # noqa: E402
 
 SEEDS = range(1, 21)
 SIGMA = 0.010
@@ -142,8 +142,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"error = {error}", flush=True)
-        sys.exit(1)
+    run_main(main)

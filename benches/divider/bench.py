@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from kerfrac.bench import BenchError, Setup, progress, report  # noqa: E402
+from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
 
 LEAVES = ["div23", "retime_ff"]
 PARENTS = ["divider", "phase3"]
@@ -439,8 +439,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"error = {error}", flush=True)
-        sys.exit(1)
+    run_main(main)

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from kerfrac.bench import BenchError, Setup, progress, report  # noqa: E402
+from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
 
 LEAVES = ["schmitt", "mux2", "code_latch"]
 PARENTS = ["pi_unit", "dtc_stage", "code_reg", "dtc"]
@@ -272,8 +272,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"error = {error}", flush=True)
-        sys.exit(1)
+    run_main(main)

@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from kerfrac.bench import BenchError, Setup, progress, report  # noqa: E402
+from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
 
 LEAVES = ["bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet"]
 PARENTS = ["cp"]
@@ -361,8 +361,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"error: {error}", flush=True)
-        sys.exit(1)
+    run_main(main)

@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from kerfrac.bench import BenchError, Setup, progress, report  # noqa: E402
+from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
 
 LEAVES = ["vco_stage", "vco_tap", "d2s"]
 PARENTS = ["vco"]
@@ -167,8 +167,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"error = {error}", flush=True)
-        sys.exit(1)
+    run_main(main)

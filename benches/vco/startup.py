@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import bench  # noqa: E402
-from kerfrac.bench import BenchError, Setup, progress, report  # noqa: E402
+from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
 
 STOP = 3.0e-9
 
@@ -69,8 +69,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"error = {error}", flush=True)
-        sys.exit(1)
+    run_main(main)
