@@ -35,7 +35,7 @@ The loop bench (benches/loop/bench.py, `signoff sim signoff/kerfrac.toml loop --
 | RMS change of the phase error from cycle to cycle (ps) | 11.19 | not measured | not measured | 10 at most (missed at tt) | transistor run |
 | Supply power at 4.0 GHz (mW) | 7.09 | | | 30 at most | power run |
 
-The settling figures come from a `signoff run` of the whole configuration on a clean clone. The tt transistor-run and power figures come from runs of the same bench code started by hand. The transistor runs at ss and ff were still running when this table was written. All figures are from the schematic.
+The settling figures come from a `signoff run` of the whole configuration on a clean clone. The tt transistor-run and power figures come from runs of the same bench code started by hand. At ss the transistor run stops after two feedback edges, because the converter stops passing edges there, so no transistor figures exist at ss. All figures are from the schematic.
 
 ## Block results
 
@@ -67,6 +67,6 @@ The interpolator's ramp must stay slower than its input spacing, and the ramp sp
 
 ## Known limits of this revision
 
-- The loop is shown at tt. At ss and ff the loop bench runs but its rows are not yet claimed (see signoff/pending).
+- The loop is shown at tt. At ss the converter stops passing edges in the whole-loop run, and the every-corner rows are not yet claimed (see signoff/pending).
 - The loop bench takes about an hour of CPU at tt. The whole-loop runs need Gear integration and a 3 ps largest step on this kit, and about 870 transistors are evaluated at every step.
 - Random jitter, spurs, bandwidth and phase margin need the real-number model and the noise budget, which are not built yet.
