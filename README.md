@@ -23,12 +23,12 @@ The loop is closed on transistors at the typical corner. The figures below come 
 | lock_tt | RMS phase error over the last 32 cycles (ps) | 1.17 | 10 at most | settling run |
 | lock_count_tt | Cycles whose count differs from the modulus | 0 | 0 | transistor run |
 | lock_sign_tt | Cycles whose pump charge has the wrong sign | 0 | 0 | transistor run |
-| cancel_tt | RMS change of the phase error from cycle to cycle (ps) | 11.2 (missed) | 10 at most | transistor run |
+| cancel_tt | RMS change of the phase error from cycle to cycle (ps) | 11.19 (missed) | 10 at most | transistor run |
 | power | Supply power at 4.0 GHz (mW) | 7.09 | 30 at most | power run |
 
-The settling figure comes from a `signoff run` of the whole configuration on a clean clone. The transistor-run and power figures come from runs of the same bench code at tt started by hand (benches/loop/bench.py functions, schematic). The settling run gives 1.55 ps at ss and 0.73 ps at ff. At ss the whole-loop transistor run stops after two feedback edges, because the converter stops passing edges there, so the bench ends in error at ss and the every-corner rows stay pending.
+The settling and transistor-run figures come from a `signoff run` of the whole configuration on a clean clone. The power figure comes from a run of the same bench code at tt started by hand (benches/loop/bench.py functions); the clean-clone run was still in its power run when this was written. The settling run gives 1.55 ps at ss and 0.73 ps at ff. At ss the whole-loop transistor run stops after two feedback edges, because the converter stops passing edges there, so the bench ends in error at ss and the every-corner rows stay pending.
 
-cancel_tt is missed. The converter removes the accumulator's steps (the phase error moves by 4 to 18 ps from one cycle to the next, against about 117 ps without it), but the preset VCTRL leaves the ring about 0.45% fast, so the phase drifts one way over the ten cycles. The loop bench took about an hour of CPU at tt (fits about 6 minutes, settling run 12.5, transistor run 25, power run 17), which is over the 30-minute aim of the plan. Every figure here is from the schematic.
+cancel_tt is missed. The converter removes the accumulator's steps (the phase error moves by 4 to 18 ps from one cycle to the next, against about 117 ps without it), but the preset VCTRL leaves the ring about 0.45% fast, so the phase drifts one way over the ten cycles. The loop bench took about an hour of CPU at tt (fits about 6 minutes, settling run 12.5, transistor run 26, power run 17), which is over the 30-minute aim of the plan. Every figure here is from the schematic.
 
 The accumulator bench (benches/accumulator, RTL in Icarus, fraction 3277/8192, 2048 cycles) gives 0 step errors, 0 carry errors and 819 wraps.
 
