@@ -30,12 +30,12 @@ The loop bench (benches/loop/bench.py, `signoff sim signoff/kerfrac.toml loop --
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | RMS phase error, last 32 of 125 cycles (ps) | 1.17 | 1.55 | 0.73 | 10 at most | settling run |
-| Cycles whose count differs from the modulus | 0 | not measured | not finished | 0 | transistor run |
-| Cycles whose pump charge has the wrong sign | 0 | not measured | not finished | 0 | transistor run |
-| RMS change of the phase error from cycle to cycle (ps) | 11.19 | not measured | not finished | 10 at most (missed at tt) | transistor run |
+| Cycles whose count differs from the modulus | 0 | not measured | 0 | 0 | transistor run |
+| Cycles whose pump charge has the wrong sign | 0 | not measured | 0 | 0 | transistor run |
+| RMS change of the phase error from cycle to cycle (ps) | 11.19 | not measured | 4.38 | 10 at most (missed at tt) | transistor run |
 | Supply power at 4.0 GHz (mW) | 7.09 | | | 30 at most | power run |
 
-The settling and tt transistor-run figures come from a `signoff run` of the whole configuration on a clean clone. The power figure comes from a run of the same bench code at tt started by hand. At ss the transistor run stops after two feedback edges, because the converter stops passing edges there, so no transistor figures exist at ss. The ff transistor run, retried at a 1.8 ps largest step, had not finished when this table was written. All figures are from the schematic.
+The settling and tt transistor-run figures come from a `signoff run` of the whole configuration on a clean clone. The power figure comes from a run of the same bench code at tt started by hand. At ss the transistor run stops after two feedback edges, because the converter stops passing edges there, so no transistor figures exist at ss. The ff transistor run was retried at a 1.8 ps largest step after its step collapsed at 2.5 ps. All figures are from the schematic.
 
 ## Block results
 
