@@ -26,7 +26,7 @@ The loop is closed on transistors at the typical corner. The figures below come 
 | cancel_tt | RMS change of the phase error from cycle to cycle (ps) | 11.19 (missed) | 10 at most | transistor run |
 | power | Supply power at 4.0 GHz (mW) | 7.09 | 30 at most | power run |
 
-The settling and transistor-run figures come from a `signoff run` of the whole configuration on a clean clone. The power figure comes from a run of the same bench code at tt started by hand (benches/loop/bench.py functions); the clean-clone run was still in its power run when this was written. The settling run gives 1.55 ps at ss and 0.73 ps at ff. At ss the whole-loop transistor run stops after two feedback edges, because the converter stops passing edges there, so the bench ends in error at ss and the every-corner rows stay pending. At ff the transistor run counts right, pumps with the right sign and gives 4.38 ps from cycle to cycle.
+The figures come from a `signoff run` of the whole configuration on a clean clone. The settling run gives 1.55 ps at ss and 0.73 ps at ff. At ss the whole-loop transistor run stops after two feedback edges, because the converter stops passing edges there, so the bench ends in error at ss and the every-corner rows stay pending. At ff the transistor run counts right, pumps with the right sign and gives 4.38 ps from cycle to cycle.
 
 cancel_tt is missed. The converter removes the accumulator's steps (the phase error moves by 4 to 18 ps from one cycle to the next, against about 117 ps without it), but the preset VCTRL leaves the ring about 0.45% fast, so the phase drifts one way over the ten cycles. The loop bench took about an hour of CPU at tt (fits about 6 minutes, settling run 12.5, transistor run 26, power run 17), which is over the 30-minute aim of the plan. Every figure here is from the schematic.
 

@@ -35,7 +35,7 @@ The loop bench (benches/loop/bench.py, `signoff sim signoff/kerfrac.toml loop --
 | RMS change of the phase error from cycle to cycle (ps) | 11.19 | not measured | 4.38 | 10 at most (missed at tt) | transistor run |
 | Supply power at 4.0 GHz (mW) | 7.09 | | | 30 at most | power run |
 
-The settling and tt transistor-run figures come from a `signoff run` of the whole configuration on a clean clone. The power figure comes from a run of the same bench code at tt started by hand. At ss the transistor run stops after two feedback edges, because the converter stops passing edges there, so no transistor figures exist at ss. The ff transistor run was retried at a 1.8 ps largest step after its step collapsed at 2.5 ps. All figures are from the schematic.
+The figures come from a `signoff run` of the whole configuration on a clean clone. At ss the transistor run stops after two feedback edges, because the converter stops passing edges there, so no transistor figures exist at ss. The ff transistor run was retried at a 1.8 ps largest step after its step collapsed at 2.5 ps. All figures are from the schematic.
 
 ## Block results
 
