@@ -510,6 +510,8 @@ def analyse(data, vdd, n, f, label, cpu, cscale, cycles):
     # Oscillator counts against the modulus in force
     window = divout[(divout > ref_edges[0] - TREF) & (divout < ref_edges[-1])]
     counts = measure.count_between(divck, window)
+    if len(counts) < cycles - 1:
+        raise BenchError(f"{label}: {len(counts)} division cycles in the window, at least {cycles - 1} needed")
     count_errors = 0
     for k, count in enumerate(counts):
         modulus = bus_value(data, "mod", 5, window[k + 1] - 0.3e-9, vdd)
