@@ -18,7 +18,7 @@ The last column names the run or row that covers each fix. A row listed in signo
      - A settling run with 300 transistors for 2 µs at 1 ps steps costs about 130 minutes a corner, beyond CI's limit.
      - fatal
      - The settling run keeps the oscillator, divider, phase3 and converter behavioural and fitted at the corner, and runs 1 µs. The whole loop on transistors runs ten reference cycles started in lock.
-     - Loop bench CPU time at tt, recorded in the README: about an hour, over the 30-minute aim, because the whole-loop runs need Gear and a 2.5 ps largest step on this kit. Listed in signoff/pending.
+     - Loop bench CPU time at tt, recorded in the README from CI's run. It is over the 30-minute aim, because the transistor run alone needs about 26 minutes at the 2.5 ps step that the whole loop needs on this kit. The settling run now runs at a 4 ps step, and the three runs go side by side, so the bench's wall time at a corner is about 30 minutes. Listed in signoff/pending as loop_bench_cpu, with the attempts in doc/notes.
    * - DR-2
      - Sixteen bands of 14% cannot cover 2 to 4 GHz at both ss and ff.
      - fatal
@@ -33,7 +33,7 @@ The last column names the run or row that covers each fix. A row listed in signo
      - At N = 16 the converter never moves, so the transistor run would not exercise it.
      - serious
      - The transistor run is at N = 15 + 2592/8192, where the modulus crosses 15 and 16 and the codes span 0 to 127. N = 16 is kept for power alone.
-     - Rows cancel_tt, lock_count_tt and lock_sign_tt, and their every-corner twins. The converter removes the fractional steps on transistors, but cancel_tt is still missed (11.2 ps against 10 ps) through a frequency preset about 0.45% off.
+     - Rows cancel_tt, lock_count_tt and lock_sign_tt, and their every-corner twins. The converter removes the fractional steps on transistors. The first loop missed cancel_tt (11.2 ps) because Gear at the run's 2.5 ps step runs the ring 0.4% fast, so the preset VCTRL now comes from the whole deck itself at the run's step.
    * - DR-5
      - Sign-LMS walks GAIN to a limit in integer mode.
      - serious

@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
@@ -33,6 +34,7 @@ class Setup:
         env_corner = os.environ.get("SIGNOFF_CORNER")
         self.under_signoff = bool(env_corner)
         self.wire = wire
+        self.cpu = {}
         if self.under_signoff:
             self.corner = env_corner
             self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -75,19 +77,34 @@ class Setup:
         lines += [f".include {ANALOG / (parent + '.sp')}" for parent in parents]
         return "\n".join(lines) + "\n"
 
-    def run(self, name, deck, timeout=3600):
-        """Run one deck in batch mode and return its log text."""
+    def run(self, name, deck, timeout=3600, outputs=()):
+        """Run one deck in batch mode and return its log text.
+
+        The named output files are deleted first, so a run that fails cannot leave an
+        older file to be read. The run's own CPU time is kept in self.cpu[name].
+        """
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         log = self.folder / f"{name}.log"
-        try:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder,
-                                    capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"{name}: ngspice ran past {timeout} s") from error
-        text = result.stdout + result.stderr
-        log.write_text(text)
-        check_log(text, name, result.returncode)
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.folder,
+                                       stdout=stream, stderr=subprocess.STDOUT)
+            deadline = time.monotonic() + timeout
+            while True:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    break
+                if time.monotonic() > deadline:
+                    process.kill()
+                    os.wait4(process.pid, 0)
+                    raise BenchError(f"{name}: ngspice ran past {timeout} s")
+                time.sleep(0.2)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        text = log.read_text()
+        check_log(text, name, process.returncode)
         return text
 
 

@@ -164,11 +164,11 @@ def pulse_edges(setup, time, p0, fb, starts, period):
     return edges
 
 
-def transfer(setup, freq_hz, codes, range_bits, title=None):
+def transfer(setup, freq_hz, codes, range_bits, title=None, period=PULSE_PERIOD):
     """Delay from P0 rising to FB rising, in seconds, for each code."""
     title = title or f"transfer_{freq_hz / 1e9:.2f}g_r{range_bits}"
-    time, p0, fb, _, starts = simulate(setup, title, freq_hz, codes, range_bits)
-    edges = pulse_edges(setup, time, p0, fb, starts, PULSE_PERIOD)[1:]
+    time, p0, fb, _, starts = simulate(setup, title, freq_hz, codes, range_bits, period=period)
+    edges = pulse_edges(setup, time, p0, fb, starts, period)[1:]
     delays = []
     for code, edge in zip(codes, edges):
         if edge["fb"] is None or edge["counts"] != [1, 1, 1, 1]:

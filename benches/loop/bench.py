@@ -6,9 +6,8 @@ import math
 import re
 import pathlib
 import resource
-import subprocess
 import sys
-import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
@@ -34,11 +33,26 @@ BAND_RATIO = 1.13
 STAIR = 1.4e-9
 STAIR_SETTLE = 0.4e-9
 
-# Behavioural divider edge: tanh width and FB2 delay, in oscillator cycles
-EDGE_WIDTH = 0.01
+# Converter fit: pulse spacing
+CONVERTER_SPACING = 2e-9
+
+# Pump unit current times R1, by design
+UNIT_CURRENT_R1 = 2.5e-6 * 6e3
+
+# Behavioural divider edge: tanh width and FB2 delay, in oscillator cycles.
+# A sharper edge than 0.03 cycles stalls the 4 ps step at the first feedback edge.
+EDGE_WIDTH = 0.03
 FB2_DELAY = 1.5
 S0 = 8
 SETTLE_TIME = 0.5e-6
+STEP_ERROR = 100e-12
+# Largest time steps of the settling run, tried in turn
+SETTLE_STEPS = ("4p", "2.5p", "1.8p")
+
+# Preset run: ring start, length of each control level, control levels about the fit
+PRESET_START = 0.6e-9
+PRESET_STAIR = 1.5e-9
+PRESET_SPREAD = 0.005
 
 
 def load(block):
@@ -50,17 +64,20 @@ def load(block):
     return module
 
 
-def run_steps(setup, name, make_deck):
-    """Run a deck at the loop's largest step, and again at shorter ones if the step collapses.
+def run_steps(setup, name, steps, run):
+    """Call run(step) at the first largest step, and again at shorter ones if the step collapses.
 
     On this kit a long step across a switching edge can leave the models unable to
     converge again, so a collapsed step is retried.
     """
-    for step in MAX_STEPS:
+    cpu = 0.0
+    for step in steps:
         try:
-            return setup.run(name, make_deck(step))
+            result = run(step)
+            return result, cpu + setup.cpu.get(name, 0.0)
         except BenchError as error:
-            if "timestep too small" not in str(error).lower() or step == MAX_STEPS[-1]:
+            cpu += setup.cpu.get(name, 0.0)
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
             progress(f"{name}: the step collapsed at a largest step of {step}, run again shorter")
     raise BenchError(f"{name}: no step given")
@@ -142,6 +159,7 @@ class Fit:
         self.vco = load("vco")
         self.dtc = load("dtc")
         self.pump = load("pfdcp")
+        self.curves = {}
 
     def staircase(self, band, levels, stair=None):
         """Frequencies at several control voltages from one run, the control stepped between them."""
@@ -166,9 +184,11 @@ class Fit:
         levels = [low + (high - low) * k / 4 for k in (1, 2, 3)]
         curves = {}
         while band not in curves:
-            curves[band] = self.staircase(band, levels)
-            progress(f"band {band}: {', '.join(f'{f/1e9:.3f}' for f in curves[band])} GHz "
-                     f"at {', '.join(f'{v:.3f}' for v in levels)} V")
+            if band not in self.curves:
+                self.curves[band] = self.staircase(band, levels)
+                progress(f"band {band}: {', '.join(f'{f/1e9:.3f}' for f in self.curves[band])} GHz "
+                         f"at {', '.join(f'{v:.3f}' for v in levels)} V")
+            curves[band] = self.curves[band]
             step = round(math.log(target_hz / curves[band][1]) / math.log(BAND_RATIO))
             band = max(0, min(15, band + step))
         band = min(curves, key=lambda b: abs(math.log(target_hz / curves[b][1])))
@@ -187,7 +207,7 @@ class Fit:
         return {"band": band, "vctrl": vctrl, "kvco": gain, "coeffs": coeffs, "points": points, "freqs": freqs}
 
     def converter(self, freq_hz, range_bits):
-        delays = self.dtc.transfer(self.setup, freq_hz, [0, 64, 127], range_bits)
+        delays = self.dtc.transfer(self.setup, freq_hz, [0, 64, 127], range_bits, period=CONVERTER_SPACING)
         period = 1 / freq_hz
         span = delays[2] - delays[0]
         gain = span / (127 / 128 * period)
@@ -197,7 +217,8 @@ class Fit:
 
     def pump_current(self, icp):
         up, down = self.pump.pump_current(self.setup, icp)
-        progress(f"pump at ICP {icp}: up {up*1e6:.2f} uA, down {down*1e6:.2f} uA")
+        progress(f"pump at ICP {icp}: up {up*1e6:.2f} uA, down {down*1e6:.2f} uA, "
+                 f"{(up + down) / 2 / (icp + 1) * 1e6:.3f} uA a unit")
         return (up + down) / 2
 
 
@@ -218,12 +239,16 @@ def solve_quadratic(coeffs, target, guess):
     return v
 
 
-def pump_code(kvco, n_ratio, rscale):
-    """ICP for a crossover near 3.5 MHz: Icp R1 Kvco / (N w) = 1."""
+def pump_code(kvco, n_ratio):
+    """ICP for a crossover near 3.5 MHz: Icp R1 Kvco / (N w) = 1.
+
+    The pump's unit current comes from the bias resistor, so the unit current times
+    R1 stays at its design value of 15 mV over the passives' spread. Only the
+    measured oscillator gain moves ICP, as band search's counts would give it.
+    """
     crossover = 2 * math.pi * 3.5e6
-    resistor = 6e3 * rscale
-    current = n_ratio * crossover / (resistor * kvco)
-    return max(0, min(15, round(current / 2.5e-6) - 1))
+    current = n_ratio * crossover / (UNIT_CURRENT_R1 * kvco)
+    return max(0, min(15, round(current) - 1))
 
 
 
@@ -308,46 +333,36 @@ def settling_run(setup, fit, dtc, icp, gain_word):
              "CODE": [f"d_code{bit}" for bit in range(6, -1, -1)]}
     logic = logic_lines(setup, "behave_logic", {"N": SETTLE_N, "F": SETTLE_F, "GAIN": gain_word, "S0": S0},
                         {"RST_N": ["d_rst_n"], "FB": ["d_fb"], "FB2": ["d_fb2"]}, names, "lb_")
-    def deck(step):
-        return settling_deck(setup, fit, dtc, icp, logic, stop, 100e-12, step)
     progress(f"settling run: {SETTLE_TIME*1e9:.0f} ns from a 100 ps phase error, behavioural fractional divider")
-    started = cpu_seconds()
-    run_steps(setup, "settle", deck)
+    _, cpu = run_steps(setup, "settle", SETTLE_STEPS, lambda step: setup.run(
+        "settle", settling_deck(setup, fit, dtc, icp, logic, stop, STEP_ERROR, step), outputs=["settle.txt"]))
     data = read_run(setup.folder / "settle.txt", ["v(ref)", "v(fb)", "v(vctrl)"], stop)
     ref_edges = measure.crossings(data["time"], data["v(ref)"], setup.vdd / 2)
     fb_edges = measure.crossings(data["time"], data["v(fb)"], setup.vdd / 2)
     errors = measure.phase_errors(ref_edges, fb_edges)
     if len(errors) < int(0.9 * SETTLE_TIME / TREF):
         raise BenchError(f"settling run: only {len(errors)} reference cycles paired")
+    check_step(errors)
     lock_error = measure.rms_about_mean(errors[-32:])
     progress(f"settling run: {len(errors)} cycles, first error {errors[0]*1e12:.1f} ps, "
-             f"mean of last 32 {sum(errors[-32:])/32*1e12:.2f} ps, cpu {cpu_seconds()-started:.0f} s")
-    return {"lock_error": lock_error, "errors": errors, "ref_edges": ref_edges}
+             f"mean of last 32 {sum(errors[-32:])/32*1e12:.2f} ps, cpu {cpu:.0f} s")
+    return {"lock_error": lock_error, "errors": errors, "ref_edges": ref_edges, "cpu": cpu}
+
+
+def check_step(errors):
+    """The settling run must start near its applied step and end near lock."""
+    first, last = errors[0], measure.worst(abs(e) for e in errors[-32:])
+    if not -1.5 * STEP_ERROR < first < -0.5 * STEP_ERROR:
+        raise BenchError(f"settling run: first phase error {first*1e12:.1f} ps, the step was {STEP_ERROR*1e12:.0f} ps")
+    if not last < 0.2 * STEP_ERROR:
+        raise BenchError(f"settling run: phase error still {last*1e12:.1f} ps in the last 32 cycles")
 
 
 # ---------------------------------------------------------------- transistor run
 
-def transistor_deck(setup, fit, icp, range_bits, logic, stop, state, step, probes=()):
-    """The whole loop on transistors, with the synthesised accumulator and scaler.
-
-    The reference comes from a digital generator that starts one period after a
-    settled feedback edge, so the run starts in lock without a second pass to find
-    that edge. It reaches the detector through the pad driver like any reference.
-    """
-    names = [f"mod{bit}" for bit in range(4, -1, -1)] + [f"code{bit}" for bit in range(6, -1, -1)]
-    saved = " ".join(["v(REF)", "v(FB)", "v(DIVOUT)", "v(DIVCK)", "v(FBCLK)", "v(VCTRL)", "v(xlf.vc1)", "v(up)", "v(dn)",
-                      "i(Vdd)"] + [f"v({name})" for name in names] + list(probes))
-    return f"""* kerfrac loop on transistors
-{setup.preamble(parents=PARENTS)}
-{driver_cells()}
-{BRIDGES}
-Vdd VDD 0 {{vdd}}
-{loop_core(icp, cp_enable=None)}
-
-{reference_generator()}
-xref_driver ref_src REF VDD 0 pad_driver
-Cw_ref REF 0 {{cwire*cscale}}
-
+def oscillator_lines(fit, range_bits):
+    """Oscillator, output buffer and spine, divider, phase3 and converter, as the loop places them."""
+    return f"""
 * Oscillator, started from its stopped state, output buffer and spine
 xvco VCTRL vco_en {bus('band', 4)} outp outn DIVCK phck phck_b VDD 0 vco
 {static_bits('band', fit['band'], 4)}
@@ -360,14 +375,40 @@ xdivider DIVCK {bus('mod', 5)} DIVOUT VDD 0 divider
 xphase3 DIVOUT phck phck_b p0 p05 p1 FBCLK VDD 0 phase3
 xdtc p0 p05 p1 {bus('code', 7)} {bus('range', 2)} FB VDD 0 dtc
 {static_bits('range', range_bits, 2)}
+"""
 
+
+def transistor_deck(setup, fit, vctrl, icp, range_bits, logic, stop, state, step, name, saved, control=None):
+    """The whole loop on transistors, with the synthesised accumulator and scaler.
+
+    The reference comes from a digital generator that starts one period after a
+    settled feedback edge, so the run starts in lock without a second pass to find
+    that edge. It reaches the detector through the pad driver like any reference.
+    With a control waveform given, a source sets VCTRL in place of the filter.
+    """
+    core = loop_core(icp, cp_enable=None)
+    start = f"v(VCTRL)={vctrl:.6f} v(xlf.vc1)={vctrl:.6f}"
+    if control:
+        core = core.replace("xlf VCTRL 0 lf", f"Vctrl VCTRL 0 {control}")
+        start = ""
+    return f"""* kerfrac loop on transistors
+{setup.preamble(parents=PARENTS)}
+{driver_cells()}
+{BRIDGES}
+Vdd VDD 0 {{vdd}}
+{core}
+
+{reference_generator()}
+xref_driver ref_src REF VDD 0 pad_driver
+Cw_ref REF 0 {{cwire*cscale}}
+{oscillator_lines(fit, range_bits)}
 * Accumulator and scaler, synthesised
 Vrst rst_n 0 PWL(0 0 100p 0 120p {{vdd}})
 aadc [rst_n FBCLK] [d_rst_n d_fbclk] adc_half
-{dac_bits(names)}
+{dac_bits(LOGIC_NETS)}
 {logic}
 {VCO_STOPPED}
-+ v(VCTRL)={fit['vctrl']:.6f} v(xlf.vc1)={fit['vctrl']:.6f} v(VDD)={{vdd}}
++ {start} v(VDD)={{vdd}} v(REF)=0 v(xref_driver.mid)={{vdd}}
 {state}
 .options method=gear
 .control
@@ -375,10 +416,52 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6e} 0 {step} uic
-wrdata transistor.txt {saved}
+wrdata {name}.txt {" ".join(saved)}
 .endc
 .end
 """
+
+
+LOGIC_NETS = [f"mod{bit}" for bit in range(4, -1, -1)] + [f"code{bit}" for bit in range(6, -1, -1)]
+SAVED = (["v(REF)", "v(FB)", "v(DIVOUT)", "v(DIVCK)", "v(FBCLK)", "v(VCTRL)", "v(xlf.vc1)", "v(up)", "v(dn)", "i(Vdd)"]
+         + [f"v({name})" for name in LOGIC_NETS])
+
+
+def preset_run(setup, fit, icp, range_bits, logic, state, target_hz, label, step):
+    """VCTRL at which the loop's own oscillator runs at the target, under the transistor run's numerics.
+
+    The whole deck runs with a source in place of the filter, stepped between two
+    control levels while the reference is still off. The fit's staircase runs the bare
+    ring with the trapezoidal rule at 1 ps, while the whole loop needs Gear at a longer
+    step, which runs the ring about 0.4% fast at 3.8 GHz, so a preset from the
+    staircase alone leaves the run far from lock.
+    """
+    levels = [fit["vctrl"] - PRESET_SPREAD, fit["vctrl"] + PRESET_SPREAD]
+    points = []
+    for k, level in enumerate(levels):
+        start = PRESET_START + k * PRESET_STAIR
+        points += [f"{start + (0.02e-9 if k else -PRESET_START):.4e} {level:.6f}", f"{start + PRESET_STAIR:.4e} {level:.6f}"]
+    stop = PRESET_START + PRESET_STAIR * len(levels)
+    name = f"{label}_preset"
+    deck = transistor_deck(setup, fit, levels[0], icp, range_bits, logic, stop, state, step, name, ["v(DIVCK)"],
+                           control=f"PWL({' '.join(points)})")
+    setup.run(name, deck, outputs=[f"{name}.txt"])
+    data = read_run(setup.folder / f"{name}.txt", ["v(divck)"], stop)
+    edges = measure.crossings(data["time"], data["v(divck)"], setup.vdd / 2)
+    freqs = []
+    for k in range(len(levels)):
+        start = PRESET_START + k * PRESET_STAIR
+        window = edges[(edges > start + STAIR_SETTLE) & (edges < start + PRESET_STAIR)]
+        if len(window) < 4:
+            raise BenchError(f"{name}: {len(window)} oscillator edges at {levels[k]:.4f} V, at least 4 needed")
+        freqs.append(measure.frequency(window))
+    slope = (freqs[1] - freqs[0]) / (levels[1] - levels[0])
+    if not slope > 0:
+        raise BenchError(f"{name}: the oscillator does not speed up with VCTRL ({slope/1e9:.3f} GHz/V)")
+    vctrl = levels[0] + (target_hz - freqs[0]) / slope
+    progress(f"{name}: {freqs[0]/1e9:.5f} and {freqs[1]/1e9:.5f} GHz at {levels[0]:.4f} and {levels[1]:.4f} V "
+             f"in the whole deck at a {step} step, VCTRL {vctrl:.5f} V for {target_hz/1e9:.5f} GHz")
+    return vctrl
 
 
 # The ring's stopped state, as the oscillator leaves it with EN low
@@ -393,7 +476,9 @@ OFFSET = -20e-12
 CYCLES = 10
 # Largest time steps, tried in turn
 MAX_STEPS = ("2.5p", "1.8p", "1.2p")
-POWER_CYCLES = 5
+POWER_CYCLES = 3
+# Largest phase error of a run in lock
+LOCKED_ERROR = 100e-12
 SETTLED_EDGE = 2
 # Feedback edges are counted from this time on
 ARM_TIME = 4e-9
@@ -442,25 +527,22 @@ adac_ref [d_ref d_cp_en] [ref_src cp_en] dac20
 """
 
 
-def pump_state(setup, icp, vctrl):
-    """Operating point of bias, pump and filter with VCTRL held, as .ic lines for a run started with uic.
+def loop_state(setup, icp, vctrl, label):
+    """Operating point of the detector, pump, bias, vset, arbiter and lock sampler, as .ic lines.
 
-    The whole loop's operating point does not converge with the ring stopped and the
-    flops undefined, and a run from all-zero nodes would spend about 100 ns settling
-    the pump's replica loop, so the run starts from this state instead.
+    The run starts as the loop does before the reference arrives: REF and FB low, the
+    pump disabled, HOLD low and VCTRL at its preset. The whole loop's operating point
+    does not converge with the ring stopped and the flops undefined, and a run from
+    all-zero nodes would spend about 100 ns settling the pump's replica loop.
     """
-    deck = f"""* pump operating point
+    deck = f"""* loop core operating point
 {setup.preamble(parents=['cp'])}
 Vdd VDD 0 {{vdd}}
-xbias isnk VDD 0 bias
-xcp up up_b dn dn_b cp_en {bus('icp', 4)} isnk vhold VDD 0 cp
-{static_bits('icp', icp, 4)}
-Vcp_en cp_en 0 {{vdd}}
-Vup up 0 0
-Vup_b up_b 0 {{vdd}}
-Vdn dn 0 0
-Vdn_b dn_b 0 {{vdd}}
-Vhold vhold 0 {vctrl:.6f}
+{loop_core(icp, cp_enable="0")}
+Vref REF 0 0
+Vfb FB 0 0
+Vctrl VCTRL 0 {vctrl:.6f}
+.nodeset v(up)=0 v(up_b)={{vdd}} v(dn)=0 v(dn_b)={{vdd}}
 .control
 set num_threads=1
 op
@@ -468,30 +550,40 @@ print all
 .endc
 .end
 """
-    log = setup.run("pump_state", deck)
+    log = setup.run(f"{label}_state", deck)
     lines = []
-    for match in re.finditer(r"^\s*(x(?:bias|cp)\.[a-z0-9_.]+)\s*=\s*([-+0-9.e]+)\s*$", log, re.MULTILINE):
+    pattern = r"^\s*((?:x(?:bias|pfd|cp|vset|bbpd|lockdet)\.[a-z0-9_.]+)|up|up_b|dn|dn_b|early|phase_ok)\s*=\s*([-+0-9.e]+)\s*$"
+    for match in re.finditer(pattern, log, re.MULTILINE):
         lines.append(f"+ v({match.group(1)})={float(match.group(2)):.6g}")
-    if len(lines) < 5:
-        raise BenchError("pump_state: the operating point gave too few node voltages")
+    if len(lines) < 20:
+        raise BenchError(f"{label}_state: the operating point gave {len(lines)} node voltages")
     return "\n".join(lines)
 
 
-def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=CYCLES, probes=()):
+def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=CYCLES):
     """Reference cycles of the whole loop on transistors, started in lock."""
-    names = {"MOD": [f"d_mod{bit}" for bit in range(4, -1, -1)], "RESIDUE": [f"d_code{bit}" for bit in range(6, -1, -1)]}
+    names = {"MOD": [f"d_{name}" for name in LOGIC_NETS[:5]], "RESIDUE": [f"d_{name}" for name in LOGIC_NETS[5:]]}
     logic = logic_lines(setup, "loop_logic", {"N": n, "F": f, "GAIN": gain_word},
                         {"RST_N": ["d_rst_n"], "FBCLK": ["d_fbclk"]}, names, "ll_")
     stop = ARM_TIME + (SETTLED_EDGE + cycles + 1) * TREF + 1e-9
-    started = cpu_seconds()
+    target = ratio(n, f) * FREF
     progress(f"{label}: whole loop on transistors for {stop*1e9:.0f} ns at N = {n} + {f}/8192")
-    state = pump_state(setup, icp, fit["vctrl"])
-    run_steps(setup, label, lambda step: transistor_deck(setup, fit, icp, range_bits, logic, stop, state, step, probes))
-    (setup.folder / "transistor.txt").rename(setup.folder / f"{label}.txt")
-    cpu = cpu_seconds() - started
-    names = ["v(ref)", "v(fb)", "v(divout)", "v(divck)", "v(fbclk)", "v(vctrl)", "v(xlf.vc1)", "v(up)", "v(dn)", "i(vdd)"]
-    names += [f"v(mod{bit})" for bit in range(5)] + [f"v(code{bit})" for bit in range(7)]
-    data = read_run(setup.folder / f"{label}.txt", names, stop)
+    cpu = 0.0
+
+    def attempt(step):
+        nonlocal cpu
+        state = loop_state(setup, icp, fit["vctrl"], label)
+        try:
+            vctrl = preset_run(setup, fit, icp, range_bits, logic, state, target, label, step)
+        finally:
+            cpu += setup.cpu.get(f"{label}_preset", 0.0)
+        state = loop_state(setup, icp, vctrl, label)
+        deck = transistor_deck(setup, fit, vctrl, icp, range_bits, logic, stop, state, step, label, SAVED)
+        return setup.run(label, deck, outputs=[f"{label}.txt"])
+
+    _, run_cpu = run_steps(setup, label, MAX_STEPS, attempt)
+    cpu += run_cpu
+    data = read_run(setup.folder / f"{label}.txt", [name.lower() for name in SAVED], stop)
     return analyse(data, setup.vdd, n, f, label, cpu, setup.cscale, cycles)
 
 
@@ -501,6 +593,13 @@ def analyse(data, vdd, n, f, label, cpu, cscale, cycles):
     ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2)
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2)
     divout = measure.crossings(t, data["v(divout)"], vdd / 2)
+
+    # The generator cannot start before it is armed, so an earlier REF edge is a power-up glitch
+    early = ref_edges[ref_edges < ARM_TIME]
+    if len(early):
+        progress(f"{label}: REF crossed mid-supply before the generator was armed, at "
+                 f"{', '.join(f'{edge*1e9:.3f}' for edge in early)} ns; those crossings are not reference edges")
+    ref_edges = ref_edges[ref_edges >= ARM_TIME]
     divck = measure.crossings(t, data["v(divck)"], vdd / 2)
     if len(ref_edges) < cycles + 1:
         raise BenchError(f"{label}: {len(ref_edges)} reference edges, {cycles + 1} needed")
@@ -549,6 +648,14 @@ def publish(name, value, source):
     report(name, value)
 
 
+def power_locked(result):
+    """The power run must count right and hold its phase, or its power is not that of lock."""
+    worst = measure.worst([abs(error) for error in result["errors"]])
+    if result["count_errors"] or worst > LOCKED_ERROR:
+        raise BenchError(f"power run not in lock: {result['count_errors']} count errors, "
+                         f"phase error up to {worst*1e12:.1f} ps")
+
+
 def main():
     parser = argparse.ArgumentParser(description="kerfrac loop bench")
     parser.add_argument("--corner", default="tt")
@@ -563,44 +670,70 @@ def main():
     # Fit the blocks at this corner
     settle_hz = ratio(SETTLE_N, SETTLE_F) * FREF
     cancel_hz = ratio(CANCEL_N, CANCEL_F) * FREF
+    power_hz = ratio(POWER_N, POWER_F) * FREF
+    runs = {}
     settle_band = fit.band_curve(settle_hz)
     settle_range = fit.dtc.range_for(settle_hz, setup.corner)
     settle_dtc = fit.converter(settle_hz, settle_range)
-    icp = pump_code(settle_band["kvco"], ratio(SETTLE_N, SETTLE_F), setup.rscale)
+    icp = pump_code(settle_band["kvco"], ratio(SETTLE_N, SETTLE_F))
     fit.pump_current(icp)
     settle_gain = round(2048 / settle_dtc["gain"])
     progress(f"preset: ICP {icp}, GAIN {settle_gain}, band {settle_band['band']}, VCTRL {settle_band['vctrl']:.4f} V")
-
     if not args.skip_settling:
-        settled = settling_run(setup, settle_band, settle_dtc, icp, settle_gain)
-        publish("lock_error_ps", settled["lock_error"] * 1e12,
-                "settling run: behavioural oscillator, divider, phase3 and converter fitted at this corner; "
-                "detector, pump, filter, vset, bias, arbiter and lock sampler on transistors")
+        runs["settle"] = lambda: settling_run(setup, settle_band, settle_dtc, icp, settle_gain)
 
     if not args.skip_transistor:
         cancel_band = fit.band_curve(cancel_hz)
         cancel_range = fit.dtc.range_for(cancel_hz, setup.corner)
         cancel_dtc = fit.converter(cancel_hz, cancel_range)
         cancel_gain = round(2048 / cancel_dtc["gain"])
-        cancel_icp = pump_code(cancel_band["kvco"], ratio(CANCEL_N, CANCEL_F), setup.rscale)
-        result = transistor_run(setup, cancel_band, cancel_icp, cancel_range, cancel_gain, CANCEL_N, CANCEL_F, "cancel")
-        source = f"transistor run: whole loop on transistors, {CYCLES} reference cycles at N = {CANCEL_N} + {CANCEL_F}/8192"
-        publish("count_errors", result["count_errors"], source)
-        publish("sign_errors", result["sign_errors"], source)
-        publish("cancel_error_ps", result["cancel"] * 1e12, source)
-
+        cancel_icp = pump_code(cancel_band["kvco"], ratio(CANCEL_N, CANCEL_F))
+        runs["cancel"] = lambda: transistor_run(setup, cancel_band, cancel_icp, cancel_range, cancel_gain,
+                                                CANCEL_N, CANCEL_F, "cancel")
         if setup.corner == "tt":
-            power_hz = ratio(POWER_N, POWER_F) * FREF
             power_band = fit.band_curve(power_hz)
             power_range = fit.dtc.range_for(power_hz, setup.corner)
-            power_icp = pump_code(power_band["kvco"], ratio(POWER_N, POWER_F), setup.rscale)
-            result = transistor_run(setup, power_band, power_icp, power_range, 2048, POWER_N, POWER_F, "power",
-                                    cycles=POWER_CYCLES)
-            publish("power_mw", result["power"] * 1e3,
-                    f"power run: whole loop on transistors in lock at 4.0 GHz, N = {POWER_N}, "
-                    f"supply power over {POWER_CYCLES - 1} reference cycles")
+            power_icp = pump_code(power_band["kvco"], ratio(POWER_N, POWER_F))
+            runs["power"] = lambda: transistor_run(setup, power_band, power_icp, power_range, 2048,
+                                                   POWER_N, POWER_F, "power", cycles=POWER_CYCLES)
+    fit_cpu = sum(setup.cpu.values())
+    progress(f"fits: cpu {fit_cpu:.0f} s")
 
-    progress(f"loop bench cpu {cpu_seconds():.0f} s at {setup.corner}")
+    # Run side by side, each in its own ngspice process
+    failures = []
+    with ThreadPoolExecutor(max_workers=len(runs) or 1) as pool:
+        jobs = {pool.submit(job): name for name, job in runs.items()}
+        for job in as_completed(jobs):
+            name = jobs[job]
+            try:
+                result = job.result()
+            except (BenchError, ValueError) as error:
+                failures.append(f"{name}: {error}")
+                progress(f"{name} run failed: {error}")
+                continue
+            if name == "settle":
+                publish("lock_error_ps", result["lock_error"] * 1e12,
+                        "settling run: behavioural oscillator, divider, phase3 and converter fitted at this corner; "
+                        "detector, pump, filter, vset, bias, arbiter and lock sampler on transistors")
+            elif name == "cancel":
+                source = f"transistor run: whole loop on transistors, {CYCLES} reference cycles at N = {CANCEL_N} + {CANCEL_F}/8192"
+                publish("count_errors", result["count_errors"], source)
+                publish("sign_errors", result["sign_errors"], source)
+                publish("cancel_error_ps", result["cancel"] * 1e12, source)
+            elif name == "power":
+                try:
+                    power_locked(result)
+                except BenchError as error:
+                    failures.append(str(error))
+                    continue
+                publish("power_mw", result["power"] * 1e3,
+                        f"power run: whole loop on transistors in lock at 4.0 GHz, N = {POWER_N}, "
+                        f"supply power over {POWER_CYCLES - 1} reference cycles")
+
+    progress(f"loop bench cpu {cpu_seconds():.0f} s at {setup.corner}; last run of each deck: "
+             + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(setup.cpu.items())))
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -18,17 +18,23 @@ The loop removes the accumulator's phase error in time, ahead of the detector, w
 
 The loop is closed on transistors at the typical corner. The figures below come from the loop bench (benches/loop/bench.py) at tt. The settling run uses a behavioural oscillator, divider, phase3 and converter fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The transistor and power runs are the whole loop on transistors (about 870 devices), with the accumulator and scaler synthesised to XSPICE gates.
 
-| Row | Figure | tt | Limit | Run |
-|---|---|---|---|---|
-| lock_tt | RMS phase error over the last 32 cycles (ps) | 1.17 | 10 at most | settling run |
-| lock_count_tt | Cycles whose count differs from the modulus | 0 | 0 | transistor run |
-| lock_sign_tt | Cycles whose pump charge has the wrong sign | 0 | 0 | transistor run |
-| cancel_tt | RMS change of the phase error from cycle to cycle (ps) | 11.19 (missed) | 10 at most | transistor run |
-| power | Supply power at 4.0 GHz (mW) | 7.09 | 30 at most | power run |
+| Row | Figure | tt | Limit | Margin | Run |
+|---|---|---|---|---|---|
+| lock_tt | RMS phase error over the last 32 cycles (ps) | 1.42 | 10 at most | 86% | settling run |
+| lock_count_tt | Cycles whose count differs from the modulus | 0 | 0 | | transistor run |
+| lock_sign_tt | Cycles whose pump charge has the wrong sign | 0 | 0 | | transistor run |
+| cancel_tt | RMS change of the phase error from cycle to cycle (ps) | 3.20 | 10 at most | 68% | transistor run |
+| power | Supply power at 4.0 GHz (mW) | 7.06 | 30 at most | 76% | power run |
 
-The figures come from a `signoff run` of the whole configuration on a clean clone. The settling run gives 1.55 ps at ss and 0.73 ps at ff. At ss the whole-loop transistor run stops after two feedback edges, because the converter stops passing edges there, so the bench ends in error at ss and the every-corner rows stay pending. At ff the transistor run counts right, pumps with the right sign and gives 4.38 ps from cycle to cycle.
+These figures come from `signoff sim signoff/kerfrac.toml loop --corner tt` on this revision. Every figure here is from the schematic. In the transistor run the reference starts 20 ps late, and the detector's phase error goes from −26.6 to −6.7 ps over the ten cycles as the loop pulls it in, while the converter removes the accumulator's steps (about 117 ps from cycle to cycle without it). The preset VCTRL of the transistor and power runs comes from the whole deck itself at the run's own time step, because Gear at the 2.5 ps step that these runs need makes the ring 0.4% fast (doc/notes, "Transistor run: phase drift from the oscillator preset").
 
-cancel_tt is missed. The converter removes the accumulator's steps (the phase error moves by 4 to 18 ps from one cycle to the next, against about 117 ps without it), but the preset VCTRL leaves the ring about 0.45% fast, so the phase drifts one way over the ten cycles. The loop bench took about an hour of CPU at tt (fits about 6 minutes, settling run 12.5, transistor run 26, power run 17), which is over the 30-minute aim of the plan. Every figure here is from the schematic.
+At ss the whole-loop transistor run stops after two feedback edges, because the converter stops passing edges there, so the bench ends in error at ss and the every-corner rows stay pending. The first loop's clean-clone sign-off run gave 1.55 ps at ss and 0.73 ps at ff from the settling run, and 4.38 ps from cycle to cycle at ff.
+
+The loop bench used 3332 s of CPU at tt in that run (fits 271 s, settling run 428 s, transistor run with its preset 1571 s, power run with its preset 876 s, and the operating points), and about 38 minutes of wall time, because the three runs go side by side. That is over the plan's aim of 30 minutes, and it stays listed as loop_bench_cpu with its attempts in doc/notes ("Loop bench: CPU time at tt"). The CPU in CI's run is given below.
+
+| Bench | CPU at tt in CI (s) | Run |
+|---|---|---|
+| loop | CI_LOOP_CPU | clean-clone `.ci/run` |
 
 The accumulator bench (benches/accumulator, RTL in Icarus, fraction 3277/8192, 2048 cycles) gives 0 step errors, 0 carry errors and 819 wraps.
 
@@ -44,7 +50,7 @@ The plots are written by doc/plots/plots.py: the settling plot from the settling
 
 The machine needs the tools that this project does not install itself: `signoff` (the project's sign-off command), ngspice 45 with the OSDI BSIM-CMG model, Icarus Verilog 13 and Verilator, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is required: the project's benches are judged by it, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-Run the typical-corner loop (the main job, about an hour of CPU, see below):
+Run the typical-corner loop (the main job, about 55 minutes of CPU and 40 of wall time):
 
 ```
 make loop-tt
