@@ -26,15 +26,20 @@ The loop is closed on transistors at the typical corner. The figures below come 
 | cancel_tt | RMS change of the phase error from cycle to cycle (ps) | 3.20 | 10 at most | 68% | transistor run |
 | power | Supply power at 4.0 GHz (mW) | 7.06 | 30 at most | 76% | power run |
 
-These figures come from `signoff sim signoff/kerfrac.toml loop --corner tt` on this revision. Every figure here is from the schematic. In the transistor run the reference starts 20 ps late, and the detector's phase error goes from −26.6 to −6.7 ps over the ten cycles as the loop pulls it in, while the converter removes the accumulator's steps (about 117 ps from cycle to cycle without it). The preset VCTRL of the transistor and power runs comes from the whole deck itself at the run's own time step, because Gear at the 2.5 ps step that these runs need makes the ring 0.4% fast (doc/notes, "Transistor run: phase drift from the oscillator preset").
+These figures come from the clean-clone `.ci/run` of this revision (`signoff run signoff/kerfrac.toml`, loop bench at tt), and an earlier `signoff sim signoff/kerfrac.toml loop --corner tt` gave the same figures. Every figure here is from the schematic. In the transistor run the reference starts 20 ps late, and the detector's phase error goes from −26.6 to −6.7 ps over the ten cycles as the loop pulls it in, while the converter removes the accumulator's steps (about 117 ps from cycle to cycle without it). The preset VCTRL of the transistor and power runs comes from the whole deck itself at the run's own time step, because Gear at the 2.5 ps step that these runs need makes the ring 0.4% fast (doc/notes, "Transistor run: phase drift from the oscillator preset").
 
-At ss the whole-loop transistor run stops after two feedback edges, because the converter stops passing edges there, so the bench ends in error at ss and the every-corner rows stay pending. The first loop's clean-clone sign-off run gave 1.55 ps at ss and 0.73 ps at ff from the settling run, and 4.38 ps from cycle to cycle at ff.
+The same run gives 1.68 ps at ss and 0.75 ps at ff from the settling run. At ff the transistor run (retried at a 1.8 ps step after its step collapsed at 2.5 ps) counts right, pumps with the right sign in every cycle and gives 2.14 ps from cycle to cycle. At ss the whole-loop transistor run gets no reference edge, because the converter stops passing edges there, so the bench ends in error at ss and the every-corner rows stay pending.
 
-The loop bench used 3332 s of CPU at tt in that run (fits 271 s, settling run 428 s, transistor run with its preset 1571 s, power run with its preset 876 s, and the operating points), and about 38 minutes of wall time, because the three runs go side by side. That is over the plan's aim of 30 minutes, and it stays listed as loop_bench_cpu with its attempts in doc/notes ("Loop bench: CPU time at tt"). The CPU in CI's run is given below.
+The loop bench's CPU in that run is given below. The three runs go side by side, so the bench's wall time at a corner is the fits plus the longest run. The CPU at tt is over the plan's aim of 30 minutes, and it stays listed as loop_bench_cpu with three recorded attempts in doc/notes ("Loop bench: CPU time at tt").
 
-| Bench | CPU at tt in CI (s) | Run |
-|---|---|---|
-| loop | CI_LOOP_CPU | clean-clone `.ci/run` |
+| Bench | Corner | CPU (s) | Parts (s) |
+|---|---|---|---|
+| loop | tt | 2873 | transistor run 1170 and its preset 84, power run 642 and its preset 86, settling run 421, fits and operating points the rest |
+| loop | ss | 1735 | ends in error after the transistor run (792) |
+| loop | ff | 4083 | transistor run 1492 at a 1.8 ps step after a collapsed 2.5 ps attempt, settling run 567 |
+| accumulator | none | under 5 | |
+
+The whole `.ci/run` took about 65 minutes on 8 cores.
 
 The accumulator bench (benches/accumulator, RTL in Icarus, fraction 3277/8192, 2048 cycles) gives 0 step errors, 0 carry errors and 819 wraps.
 
@@ -50,7 +55,7 @@ The plots are written by doc/plots/plots.py: the settling plot from the settling
 
 The machine needs the tools that this project does not install itself: `signoff` (the project's sign-off command), ngspice 45 with the OSDI BSIM-CMG model, Icarus Verilog 13 and Verilator, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is required: the project's benches are judged by it, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-Run the typical-corner loop (the main job, about 55 minutes of CPU and 40 of wall time):
+Run the typical-corner loop (the main job, about 50 minutes of CPU and 40 of wall time):
 
 ```
 make loop-tt

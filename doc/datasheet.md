@@ -29,13 +29,13 @@ The loop bench (benches/loop/bench.py, `signoff sim signoff/kerfrac.toml loop --
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| RMS phase error, last 32 of 125 cycles (ps) | 1.42 | 1.55 (first loop) | 0.73 (first loop) | 10 at most | settling run |
-| Cycles whose count differs from the modulus | 0 | not measured | 0 (first loop) | 0 | transistor run |
-| Cycles whose pump charge has the wrong sign | 0 | not measured | 0 (first loop) | 0 | transistor run |
-| RMS change of the phase error from cycle to cycle (ps) | 3.20 | not measured | 4.38 (first loop) | 10 at most | transistor run |
+| RMS phase error, last 32 of 125 cycles (ps) | 1.42 | 1.68 | 0.75 | 10 at most | settling run |
+| Cycles whose count differs from the modulus | 0 | not measured | 0 | 0 | transistor run |
+| Cycles whose pump charge has the wrong sign | 0 | not measured | 0 | 0 | transistor run |
+| RMS change of the phase error from cycle to cycle (ps) | 3.20 | not measured | 2.14 | 10 at most | transistor run |
 | Supply power at 4.0 GHz (mW) | 7.06 | | | 30 at most | power run |
 
-The tt figures come from `signoff sim signoff/kerfrac.toml loop --corner tt` on this revision. The ss and ff figures marked "first loop" come from the clean-clone sign-off run of the first loop, whose transistor-run preset came from the oscillator bench. At ss the transistor run stops after two feedback edges, because the converter stops passing edges there, so no transistor figures exist at ss. All figures are from the schematic.
+The figures come from the clean-clone `.ci/run` of this revision. At ss the transistor run gets no reference edge, because the converter stops passing edges there, so no transistor figures exist at ss. The ff transistor run was retried at a 1.8 ps largest step after its step collapsed at 2.5 ps. All figures are from the schematic.
 
 ## Block results
 
@@ -68,5 +68,5 @@ The interpolator's ramp must stay slower than its input spacing, and the ramp sp
 ## Known limits of this revision
 
 - The loop is shown at tt. At ss the converter stops passing edges in the whole-loop run, and the every-corner rows are not yet claimed (see signoff/pending).
-- The loop bench takes about 55 minutes of CPU at tt, over the plan's 30. The whole-loop runs need Gear integration and a 2.5 ps largest step on this kit, and about 870 transistors are evaluated at every step.
+- The loop bench takes about 48 minutes of CPU at tt in CI, over the plan's 30. The whole-loop runs need Gear integration and a 2.5 ps largest step on this kit, and about 870 transistors are evaluated at every step.
 - Random jitter, spurs, bandwidth and phase margin need the real-number model and the noise budget, which are not built yet.

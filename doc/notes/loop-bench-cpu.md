@@ -21,8 +21,10 @@ Both whole-loop runs are about 870 transistors at a largest step of 2.5 ps (Gear
 | Power run, with its preset | not timed alone | 876 (29 ns) |
 | Whole bench | about 3600 in CI | 3332, about 38 minutes of wall time |
 
+3. Solver settings, tried on the first 4 ns of the whole-loop deck at tt with VCTRL held (ring start, band 13). That stretch took 2410 time points, 416 of them rejected, and 9048 Newton iterations (3.75 a point) at about 10.7 µs a device and iteration, so device evaluation sets the cost. The KLU solver gave the same 192 s for 8 ns as the default solver, with the same frequency to 1 ppm. A larger trtol (15) changed no time point. Looser tolerances (abstol 1e-10, vntol 1e-5) saved 2% of the iterations and no time. reltol 2e-3 saved 15%, but moved the ring's frequency by −0.11% through the changed steps, and with the looser abstol and vntol as well the run stopped with "Timestep too small" at 1.09 ns. None of these is taken.
+
 Attempt 1's part figures come from a bench run at tt on an idle machine and its total from CI. Attempt 2's figures come from `signoff sim signoff/kerfrac.toml loop --corner tt` with the three runs side by side and nothing else running. The CPU in CI's run is given in the README.
 
 ## Still open
 
-The transistor run alone costs about 20 minutes idle and about 26 under CI's load, so the 30-minute aim cannot be met while the whole-loop runs need a 2.5 ps step. The wall time of the bench at a corner is now the fits plus the longest run, about 30 minutes. The item stays in signoff/pending as loop_bench_cpu.
+The transistor run alone costs about 24 minutes at tt, and device evaluation at the 2.5 ps step sets that cost, so the 30-minute aim is out of reach while the whole-loop runs need that step. The wall time of the bench at a corner is the fits plus the longest run, about 38 minutes. In the clean-clone `.ci/run` of this revision the bench took 2873 s of CPU at tt, its best figure, and 4083 s at ff, where the transistor run had to be retried at a 1.8 ps step. The item stays in signoff/pending as loop_bench_cpu with that figure.
