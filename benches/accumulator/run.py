@@ -5,6 +5,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -111,6 +112,8 @@ def main():
         counts = check(start, cycles)
         for name in ("step_errors", "carry_errors", "wraps", "hold_errors", "residue_errors"):
             report(name, counts[name])
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        progress(f"accumulator bench cpu {usage.ru_utime + usage.ru_stime:.1f} s (compile and simulation)")
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

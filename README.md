@@ -37,7 +37,7 @@ The loop bench's CPU in that run is given below. The three runs go side by side,
 | loop | tt | 2873 | transistor run 1170 and its preset 84, power run 642 and its preset 86, settling run 421, fits and operating points the rest |
 | loop | ss | 1735 | ends in error after the transistor run (792) |
 | loop | ff | 4083 | transistor run 1492 at a 1.8 ps step after a collapsed 2.5 ps attempt, settling run 567 |
-| accumulator | none | under 5 | |
+| accumulator | none | 0.2 (printed by the bench since this run; in a bench run by hand) | |
 
 The whole `.ci/run` took about 65 minutes on 8 cores.
 

@@ -21,7 +21,7 @@ Both whole-loop runs are about 870 transistors at a largest step of 2.5 ps (Gear
 | Power run, with its preset | not timed alone | 876 (29 ns) |
 | Whole bench | about 3600 in CI | 3332, about 38 minutes of wall time |
 
-3. Solver settings, tried on the first 4 ns of the whole-loop deck at tt with VCTRL held (ring start, band 13). That stretch took 2410 time points, 416 of them rejected, and 9048 Newton iterations (3.75 a point) at about 10.7 µs a device and iteration, so device evaluation sets the cost. The KLU solver gave the same 192 s for 8 ns as the default solver, with the same frequency to 1 ppm. A larger trtol (15) changed no time point. Looser tolerances (abstol 1e-10, vntol 1e-5) saved 2% of the iterations and no time. reltol 2e-3 saved 15%, but moved the ring's frequency by −0.11% through the changed steps, and with the looser abstol and vntol as well the run stopped with "Timestep too small" at 1.09 ns. None of these is taken.
+3. Solver settings, tried by hand on the first 4 ns of the bench's whole-loop schematic deck at tt with VCTRL held (ring start, band 13). That stretch took 2410 time points, 416 of them rejected, and 9048 Newton iterations (3.75 a point) at about 10.7 µs a device and iteration, so device evaluation sets the cost. The KLU solver gave the same 192 s for 8 ns as the default solver, with the same frequency to 1 ppm. A larger trtol (15) changed no time point. Looser tolerances (abstol 1e-10, vntol 1e-5) saved 2% of the iterations and no time. reltol 2e-3 saved 15%, but moved the ring's frequency by −0.11% through the changed steps, and with the looser abstol and vntol as well the run stopped with "Timestep too small" at 1.09 ns. None of these is taken.
 
 Attempt 1's part figures come from a bench run at tt on an idle machine and its total from CI. Attempt 2's figures come from `signoff sim signoff/kerfrac.toml loop --corner tt` with the three runs side by side and nothing else running. The CPU in CI's run is given in the README.
 

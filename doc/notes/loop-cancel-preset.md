@@ -6,7 +6,7 @@ With the reference aligned, the whole-loop run at tt and N = 15 + 2592/8192 coun
 
 ## Cause
 
-The oscillator counted in 4 ns windows of the same run (the DIVCK tap) ran 0.56% fast at the start and 0.07% fast at the end, so the loop was pulling in a frequency error, not holding lock. Two effects were separated by short runs of the whole deck at tt with VCTRL held by a source at the preset (8 ns, band 13, 0.3138 V):
+The oscillator counted in 4 ns windows of the same run (the DIVCK tap) ran 0.56% fast at the start and 0.07% fast at the end, so the loop was pulling in a frequency error, not holding lock. Two effects were separated by short schematic runs at tt, made by hand outside the bench from its own decks, with VCTRL held by a source at the preset (8 ns, band 13, 0.3138 V):
 
 | Run | Method and largest step | Frequency (GHz) |
 |---|---|---|
