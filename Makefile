@@ -5,6 +5,7 @@ BUILD := build
 CONFIG := signoff/kerfrac.toml
 
 RTL := rtl/dsm.sv rtl/scaler.sv
+LOGIC := $(wildcard rtl/*.sv)
 LOOP_LOGIC := benches/loop/loop_logic.v benches/loop/behave_logic.v
 
 .PHONY: all build lint synth test pytest signoff loop-tt clean
@@ -14,6 +15,7 @@ all: build
 build: lint synth
 
 lint:
+	verilator --lint-only -Wall $(LOGIC) --top-module kerfrac_logic
 	verilator --lint-only -Wall $(RTL) --top-module scaler
 	verilator --lint-only -Wall rtl/dsm.sv --top-module dsm
 	verilator --lint-only -Wall $(RTL) benches/loop/loop_logic.v --top-module loop_logic

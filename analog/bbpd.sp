@@ -6,15 +6,40 @@
 * mutual exclusion element
 * The two halves are identical and each request enters at the bottom of its stack, so the
 * only offset left is the load on each side. do_ref_b and do_fb_b each drive one gate of
-* the other half and one gate of the latch.
-Npref_req   do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=2  $ 2 fins: symmetric with the FB half
-Npref_fb    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=2  $ 2 fins: cross-coupled
-Nnref_fb    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=2  $ 2 fins: cross-coupled
-Nnref_req   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=2  $ 2 fins: request at the bottom of the stack
-Npfb_req    do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=2  $ 2 fins: same as npref_req
-Npfb_ref    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=2  $ 2 fins: same as npref_fb
-Nnfb_ref    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=2  $ 2 fins: same as nnref_fb
-Nnfb_req    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=2  $ 2 fins: same as nnref_req
+* the other half and one gate of the latch. Each device is four in parallel, because
+* threshold mismatch is drawn per device and four draws halve the decision offset.
+Npref_req_a   do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: symmetric with the FB half
+Npref_req_b   do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Npref_req_c   do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Npref_req_d   do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Npref_fb_a    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: cross-coupled
+Npref_fb_b    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Npref_fb_c    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Npref_fb_d    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnref_fb_a    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: cross-coupled
+Nnref_fb_b    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnref_fb_c    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnref_fb_d    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnref_req_a   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: request at the bottom of the stack
+Nnref_req_b   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnref_req_c   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnref_req_d   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Npfb_req_a    do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: same as npref_req
+Npfb_req_b    do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Npfb_req_c    do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Npfb_req_d    do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Npfb_ref_a    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: same as npref_fb
+Npfb_ref_b    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Npfb_ref_c    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Npfb_ref_d    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnfb_ref_a    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: same as nnref_fb
+Nnfb_ref_b    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnfb_ref_c    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnfb_ref_d    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnfb_req_a    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: same as nnref_req
+Nnfb_req_b    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnfb_req_c    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+Nnfb_req_d    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
 
 * hold latch, set when FB wins
 Npset_in    EARLY      do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1  $ 1 fin: decision is already made, speed is not needed

@@ -1,11 +1,11 @@
 * Converter code register
-* Loads CODE on the trailing edge of the last late output, with a 50 ps enable pulse at tt
+* Loads CODE on the rising edge of TAIL_b, the converter's code clock, with a 50 ps enable pulse at tt
 .subckt code_reg CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TAIL_b
 + SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 SEL6_b SEL5_b SEL4_b SEL3_b SEL2_b SEL1_b SEL0_b VDD VSS
 
 * tail edge
-Nntail do_tail TAIL_b VSS VSS nmos_rvt l=20n nfin=2    $ 2 fins: same load on stage 6 as the FB buffer
-Nptail do_tail TAIL_b VDD VDD pmos_rvt l=20n nfin=2    $ 2 fins: same load on stage 6 as the FB buffer
+Nntail do_tail TAIL_b VSS VSS nmos_rvt l=20n nfin=2    $ 2 fins: load on the code clock
+Nptail do_tail TAIL_b VDD VDD pmos_rvt l=20n nfin=2    $ 2 fins: load on the code clock
 
 * pulse width delay
 Nndelay1 do_delay1 do_tail VSS VSS nmos_rvt l=20n nfin=1      $ 1 fin: three slow stages set the pulse width

@@ -1,5 +1,5 @@
 * current-steering charge pump
-* 2.5 uA x (ICP + 1) each way; the replica loop trims the source to the sink with the dump node at VCTRL
+* about 2.2 uA x (ICP + 1) each way at tt (1.85 at ss, 2.8 at ff); the replica loop trims the source to the sink with the dump node at VCTRL
 
 .subckt cp UP UPB DN DNB EN ICP3 ICP2 ICP1 ICP0 ISNK VCTRL VDD VSS
 
@@ -34,13 +34,23 @@ Npbit3_sw  iprog     di_icp3_b ibit3   VDD  pmos_lvt l=20n nfin=16  $ 16 fins: s
 Nndiode    iprog     iprog   VSS       VSS  nmos_lvt l=100n nfin=8  $ 8 fins, 100 nm: long for output resistance of its copy
 Nnoff      iprog     di_en_b VSS       VSS  nmos_rvt l=20n nfin=2   $ 2 fins: holds the sink off with EN low
 
+* cascode bias, one unit each way
+* Each diode is long and narrow, so its gate sits above its cascode's by roughly the
+* saturation voltage that the device under the cascode needs.
+Npcas_src  icas_n    ISNK    VDD       VDD  pmos_lvt l=100n nfin=2  $ 2 fins, 100 nm: one unit from the reference
+Nncas_bias icas_n    icas_n  VSS       VSS  nmos_lvt l=200n nfin=1  $ 1 fin, 200 nm: sets vcn about 0.1 V above the cascode's gate-source voltage
+Nncas_mir  vcp       icas_n  VSS       VSS  nmos_lvt l=200n nfin=1  $ 1 fin, 200 nm: copy of nncas_bias for the PMOS side
+Npcas_bias vcp       vcp     VDD       VDD  pmos_lvt l=200n nfin=1  $ 1 fin, 200 nm: sets vcp the same way
+
 * down branch
-Nnsink     isink     iprog   VSS       VSS  nmos_lvt l=100n nfin=8  $ 8 fins, 100 nm: 1:1 copy of nndiode, saturated down to 0.15 V
+Nnsink     isink_cas iprog   VSS       VSS  nmos_lvt l=100n nfin=8  $ 8 fins, 100 nm: 1:1 copy of nndiode
+Nncas      isink     icas_n  isink_cas VSS  nmos_lvt l=20n nfin=8   $ 8 fins: cascode, cuts the sink's output conductance and with it the replica offset's share of the mismatch
 Nndn_out   isink     DN      VCTRL     VSS  nmos_lvt l=20n nfin=8   $ 8 fins: 10 mV drop at 17.5 uA
 Nndn_dump  isink     DNB     vdump     VSS  nmos_lvt l=20n nfin=8   $ 8 fins: matches nndn_out
 
 * up branch, its gate set by the replica loop
-Npsource   isource   vbp     VDD       VDD  pmos_rvt l=100n nfin=8  $ 8 fins, 100 nm: puts vbp near 0.25 V, where the amplifier output is balanced
+Npsource   isource_cas vbp   VDD       VDD  pmos_rvt l=100n nfin=8  $ 8 fins, 100 nm: puts vbp near 0.25 V, where the amplifier output is balanced
+Npcas      isource   vcp     isource_cas VDD  pmos_lvt l=20n nfin=8 $ 8 fins: cascode, same reason as nncas
 Npup_out   isource   UPB     VCTRL     VDD  pmos_lvt l=20n nfin=8   $ 8 fins: matches nndn_out
 Npup_dump  isource   UP      vdump     VDD  pmos_lvt l=20n nfin=8   $ 8 fins: matches npup_out
 
@@ -67,6 +77,10 @@ Cw_ibit2      ibit2      VSS {cwire*cscale}
 Cw_ibit3      ibit3      VSS {cwire*cscale}
 Cw_iprog      iprog      VSS {cwire*cscale}
 Cw_isink      isink      VSS {cwire*cscale}
+Cw_isink_cas  isink_cas  VSS {cwire*cscale}
+Cw_isource_cas isource_cas VSS {cwire*cscale}
+Cw_icas_n     icas_n     VSS {cwire*cscale}
+Cw_vcp        vcp        VSS {cwire*cscale}
 Cw_isource    isource    VSS {cwire*cscale}
 Cw_vbp        vbp        VSS {cwire*cscale}
 Cw_vdump      vdump      VSS {cwire*cscale}

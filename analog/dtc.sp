@@ -1,6 +1,8 @@
 * Digital-to-time converter
-* Latency 0.83 ns at 2 GHz (RANGE 2) and 0.61 ns at 3 GHz (RANGE 0), tt; step T/128 of the P0, P05, P1 spacing
-.subckt dtc P0 P05 P1 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0 FB VDD VSS
+* Step T/128 of the P0, P05, P1 spacing; latency at 2 GHz 0.88 ns at ss (RANGE 0), 0.73 ns at tt (RANGE 2)
+* Least input pulse width at 4 GHz: 0.35 ns at ss (RANGE 0), 0.23 ns at tt (RANGE 0), 0.18 ns at ff (RANGE 1);
+* 1.3 times the worst is 0.46 ns, under two periods (0.5 ns). Stage 1's middle unit sets it.
+.subckt dtc P0 P05 P1 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0 FB VDD VSS clock_cap=5f reset_cap=5f
 
 * phase inputs
 Nnin_p0 p0_b P0 VSS VSS nmos_rvt l=20n nfin=2       $ 2 fins: the load phase3 is sized for
@@ -11,17 +13,17 @@ Nnin_p1 p1_b P1 VSS VSS nmos_rvt l=20n nfin=2       $ 2 fins: the load phase3 is
 Npin_p1 p1_b P1 VDD VDD pmos_rvt l=20n nfin=2       $ 2 fins: the load phase3 is sized for
 
 * range bits
-Nnrange1_b di_range1_b RANGE1 VSS VSS nmos_rvt l=20n nfin=1       $ 1 fin: static input buffer
-Nprange1_b di_range1_b RANGE1 VDD VDD pmos_rvt l=20n nfin=1       $ 1 fin: static input buffer
+Nnrange1_b di_range1_b RANGE1 VSS VSS nmos_rvt l=20n nfin=1       $ 1 fin: static input buffer, also the 18 plate ties
+Nprange1_b di_range1_b RANGE1 VDD VDD pmos_rvt l=20n nfin=1       $ 1 fin: static input buffer, also the 18 plate ties
 Nnrange1 di_range1 di_range1_b VSS VSS nmos_rvt l=20n nfin=1      $ 1 fin: 18 switch gates, static
 Nprange1 di_range1 di_range1_b VDD VDD pmos_rvt l=20n nfin=1      $ 1 fin: 18 switch gates, static
-Nnrange0_b di_range0_b RANGE0 VSS VSS nmos_rvt l=20n nfin=1       $ 1 fin: static input buffer
-Nprange0_b di_range0_b RANGE0 VDD VDD pmos_rvt l=20n nfin=1       $ 1 fin: static input buffer
+Nnrange0_b di_range0_b RANGE0 VSS VSS nmos_rvt l=20n nfin=1       $ 1 fin: static input buffer, also the 18 plate ties
+Nprange0_b di_range0_b RANGE0 VDD VDD pmos_rvt l=20n nfin=1       $ 1 fin: static input buffer, also the 18 plate ties
 Nnrange0 di_range0 di_range0_b VSS VSS nmos_rvt l=20n nfin=1      $ 1 fin: 18 switch gates, static
 Nprange0 di_range0 di_range0_b VDD VDD pmos_rvt l=20n nfin=1      $ 1 fin: 18 switch gates, static
 
 * code register
-xcode CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 late6_b
+xcode CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 code_clock
 + di_sel6 di_sel5 di_sel4 di_sel3 di_sel2 di_sel1 di_sel0
 + di_sel6_b di_sel5_b di_sel4_b di_sel3_b di_sel2_b di_sel1_b di_sel0_b VDD VSS code_reg
 
@@ -34,12 +36,54 @@ Nndummy_p1 early0_b VSS p1_b VSS nmos_rvt l=20n nfin=2   $ 2 fins: P0 and P1 see
 Npdummy_p1 early0_b VDD p1_b VDD pmos_rvt l=20n nfin=2   $ 2 fins: P0 and P1 see the same load as P05
 
 * interpolator stages
-xstage1 early0_b late0_b di_sel5 di_sel5_b di_range1 di_range0 early1_b late1_b VDD VSS dtc_stage scale=1 switch_fins=12
-xstage2 early1_b late1_b di_sel4 di_sel4_b di_range1 di_range0 early2_b late2_b VDD VSS dtc_stage scale=0.5 switch_fins=6
-xstage3 early2_b late2_b di_sel3 di_sel3_b di_range1 di_range0 early3_b late3_b VDD VSS dtc_stage scale=0.25 switch_fins=3
-xstage4 early3_b late3_b di_sel2 di_sel2_b di_range1 di_range0 early4_b late4_b VDD VSS dtc_stage scale=0.125 switch_fins=2
-xstage5 early4_b late4_b di_sel1 di_sel1_b di_range1 di_range0 early5_b late5_b VDD VSS dtc_stage scale=0.0625 switch_fins=1
-xstage6 early5_b late5_b di_sel0 di_sel0_b di_range1 di_range0 early6_b late6_b VDD VSS dtc_stage scale=0.03125 switch_fins=1
+xstage1 early0_b late0_b di_sel5 di_sel5_b di_range1 di_range0 di_range1_b di_range0_b do_reset early1_b late1_b VDD VSS dtc_stage scale=1 switch_fins=12 reset_fins=24
+xstage2 early1_b late1_b di_sel4 di_sel4_b di_range1 di_range0 di_range1_b di_range0_b do_reset early2_b late2_b VDD VSS dtc_stage scale=0.5 switch_fins=6 reset_fins=12
+xstage3 early2_b late2_b di_sel3 di_sel3_b di_range1 di_range0 di_range1_b di_range0_b do_reset early3_b late3_b VDD VSS dtc_stage scale=0.25 switch_fins=3 reset_fins=8
+xstage4 early3_b late3_b di_sel2 di_sel2_b di_range1 di_range0 di_range1_b di_range0_b do_reset early4_b late4_b VDD VSS dtc_stage scale=0.125 switch_fins=2 reset_fins=8
+xstage5 early4_b late4_b di_sel1 di_sel1_b di_range1 di_range0 di_range1_b di_range0_b do_reset early5_b late5_b VDD VSS dtc_stage scale=0.0625 switch_fins=1 reset_fins=8
+xstage6 early5_b late5_b di_sel0 di_sel0_b di_range1 di_range0 di_range1_b di_range0_b do_reset early6_b late6_b VDD VSS dtc_stage scale=0.03125 switch_fins=1 reset_fins=8
+
+* code clock
+* Clock the code and the reset from P1's trailing edge, which comes every cycle even when a pulse is lost.
+* The delay lets the late unit of stage 6 fire first at the slowest setting used at 4 GHz.
+Nnclock_in do_clock1 p1_b VSS VSS nmos_rvt l=20n nfin=1     $ 1 fin: light load on p1_b, matched on p0_b and p05_b
+Npclock_in do_clock1 p1_b VDD VDD pmos_rvt l=20n nfin=1     $ 1 fin: as above
+Nnclock2 do_clock2 do_clock1 VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: delay line
+Npclock2 do_clock2 do_clock1 VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: delay line
+Nnclock3 do_clock3 do_clock2 VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: delay line
+Npclock3 do_clock3 do_clock2 VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: delay line
+Nnclock4 code_clock do_clock3 VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: delay line
+Npclock4 code_clock do_clock3 VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: delay line
+Cclock1 do_clock1 VSS {clock_cap*cscale}
+Cclock2 do_clock2 VSS {clock_cap*cscale}
+Cclock3 do_clock3 VSS {clock_cap*cscale}
+Nndummy_clock_p0 dummy_clock_p0 p0_b VSS VSS nmos_rvt l=20n nfin=1     $ 1 fin: copy of the code clock input
+Npdummy_clock_p0 dummy_clock_p0 p0_b VDD VDD pmos_rvt l=20n nfin=1     $ 1 fin: copy of the code clock input
+Nndummy_clock_p05 dummy_clock_p05 p05_b VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: copy of the code clock input
+Npdummy_clock_p05 dummy_clock_p05 p05_b VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: copy of the code clock input
+
+* reset pulse
+* Every ramp is emptied together, once the code clock shows that the last unit has fired or never will.
+Nnreset_clock_b do_reset_clock_b code_clock VSS VSS nmos_rvt l=20n nfin=1     $ 1 fin: NOR input
+Npreset_clock_b do_reset_clock_b code_clock VDD VDD pmos_rvt l=20n nfin=1     $ 1 fin: NOR input
+Nnreset_delay1 do_reset_delay1 code_clock VSS VSS nmos_rvt l=20n nfin=1       $ 1 fin: sets the pulse width
+Npreset_delay1 do_reset_delay1 code_clock VDD VDD pmos_rvt l=20n nfin=1       $ 1 fin: sets the pulse width
+Nnreset_delay2 do_reset_delay2 do_reset_delay1 VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: sets the pulse width
+Npreset_delay2 do_reset_delay2 do_reset_delay1 VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: sets the pulse width
+Creset_delay1 do_reset_delay1 VSS {reset_cap*cscale}
+Creset_delay2 do_reset_delay2 VSS {reset_cap*cscale}
+Npreset_nor_a vreset_nor do_reset_clock_b VDD VDD pmos_rvt l=20n nfin=2        $ 2 fins: series pair
+Npreset_nor_b do_reset_pulse do_reset_delay2 vreset_nor VDD pmos_rvt l=20n nfin=2 $ 2 fins: series pair
+Nnreset_nor_a do_reset_pulse do_reset_clock_b VSS VSS nmos_rvt l=20n nfin=1    $ 1 fin
+Nnreset_nor_b do_reset_pulse do_reset_delay2 VSS VSS nmos_rvt l=20n nfin=1     $ 1 fin
+Nnreset_buf1 do_reset_b do_reset_pulse VSS VSS nmos_rvt l=20n nfin=3           $ 3 fins: taper of 3
+Npreset_buf1 do_reset_b do_reset_pulse VDD VDD pmos_rvt l=20n nfin=3           $ 3 fins: taper of 3
+Nnreset_buf2 do_reset do_reset_b VSS VSS nmos_rvt l=20n nfin=10                $ 10 fins: 162 reset gate fins
+Npreset_buf2 do_reset do_reset_b VDD VDD pmos_rvt l=20n nfin=10                $ 10 fins: 162 reset gate fins
+
+* Load stage 6's late output like its early output, which drives the FB buffer.
+Nndummy_late6 dummy_late6 late6_b VSS VSS nmos_rvt l=20n nfin=2     $ 2 fins: copy of the first FB buffer
+Npdummy_late6 dummy_late6 late6_b VDD VDD pmos_rvt l=20n nfin=2     $ 2 fins: copy of the first FB buffer
 
 * output buffer
 Nnfb1 do_fb1 early6_b VSS VSS nmos_rvt l=20n nfin=2    $ 2 fins: same load on stage 6 as the code register
@@ -56,20 +100,23 @@ Cw_di_range1_b di_range1_b VSS {cwire*cscale}
 Cw_di_range1 di_range1 VSS {cwire*cscale}
 Cw_di_range0_b di_range0_b VSS {cwire*cscale}
 Cw_di_range0 di_range0 VSS {cwire*cscale}
-Cw_early0_b early0_b VSS {cwire*cscale}
-Cw_late0_b late0_b VSS {cwire*cscale}
-Cw_early1_b early1_b VSS {cwire*cscale}
-Cw_late1_b late1_b VSS {cwire*cscale}
-Cw_early2_b early2_b VSS {cwire*cscale}
-Cw_late2_b late2_b VSS {cwire*cscale}
-Cw_early3_b early3_b VSS {cwire*cscale}
-Cw_late3_b late3_b VSS {cwire*cscale}
-Cw_early4_b early4_b VSS {cwire*cscale}
-Cw_late4_b late4_b VSS {cwire*cscale}
-Cw_early5_b early5_b VSS {cwire*cscale}
-Cw_late5_b late5_b VSS {cwire*cscale}
-Cw_early6_b early6_b VSS {cwire*cscale}
-Cw_late6_b late6_b VSS {cwire*cscale}
+Cw_do_clock1 do_clock1 VSS {cwire*cscale}
+Cw_do_clock2 do_clock2 VSS {cwire*cscale}
+Cw_do_clock3 do_clock3 VSS {cwire*cscale}
+Cw_code_clock code_clock VSS {cwire*cscale}
+Cw_dummy_clock_p0 dummy_clock_p0 VSS {cwire*cscale}
+Cw_dummy_clock_p05 dummy_clock_p05 VSS {cwire*cscale}
+Cw_dummy_late6 dummy_late6 VSS {cwire*cscale}
+Cw_do_reset_clock_b do_reset_clock_b VSS {cwire*cscale}
+Cw_do_reset_delay1 do_reset_delay1 VSS {cwire*cscale}
+Cw_do_reset_delay2 do_reset_delay2 VSS {cwire*cscale}
+Cw_vreset_nor vreset_nor VSS {cwire*cscale}
+Cw_do_reset_pulse do_reset_pulse VSS {cwire*cscale}
+Cw_do_reset_b do_reset_b VSS {cwire*cscale}
+Cw_do_reset do_reset VSS {cwire*cscale}
+* Tie the last mux output and the second FB inverter output to VDD, their idle level, so FB stays low while the supply ramps.
+Cpower_early6 early6_b VDD {1f*cscale}
+Cpower_fb2 do_fb2_b VDD {2f*cscale}
 Cw_do_fb1 do_fb1 VSS {cwire*cscale}
 Cw_do_fb2_b do_fb2_b VSS {cwire*cscale}
 Cw_FB FB VSS {cwire*cscale}

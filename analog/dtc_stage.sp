@@ -1,11 +1,11 @@
 * Interpolator stage
 * Timing rides on falling edges; the output pair spacing is half the input spacing
-.subckt dtc_stage E_b L_b SEL SEL_b RANGE1 RANGE0 EO_b LO_b VDD VSS scale=1 switch_fins=12
+.subckt dtc_stage E_b L_b SEL SEL_b RANGE1 RANGE0 RANGE1_b RANGE0_b RST EO_b LO_b VDD VSS scale=1 switch_fins=12 reset_fins=24
 
 * early, middle, late units
-xunit_early E_b E_b early_b RANGE1 RANGE0 VDD VSS pi_unit scale={scale} switch_fins={switch_fins}
-xunit_middle E_b L_b middle_b RANGE1 RANGE0 VDD VSS pi_unit scale={scale} switch_fins={switch_fins}
-xunit_late L_b L_b late_b RANGE1 RANGE0 VDD VSS pi_unit scale={scale} switch_fins={switch_fins}
+xunit_early E_b E_b early_b RANGE1 RANGE0 RANGE1_b RANGE0_b RST VDD VSS pi_unit scale={scale} switch_fins={switch_fins} reset_fins={reset_fins}
+xunit_middle E_b L_b middle_b RANGE1 RANGE0 RANGE1_b RANGE0_b RST VDD VSS pi_unit scale={scale} switch_fins={switch_fins} reset_fins={reset_fins}
+xunit_late L_b L_b late_b RANGE1 RANGE0 RANGE1_b RANGE0_b RST VDD VSS pi_unit scale={scale} switch_fins={switch_fins} reset_fins={reset_fins}
 
 * pair select
 xselect_early early_b middle_b SEL SEL_b EO_b VDD VSS mux2
@@ -17,7 +17,4 @@ Npdummy_early LO_b VDD early_b VDD pmos_rvt l=20n nfin=2    $ 2 fins: copy of a 
 Nndummy_late EO_b VSS late_b VSS nmos_rvt l=20n nfin=2      $ 2 fins: copy of a mux pass device
 Npdummy_late EO_b VDD late_b VDD pmos_rvt l=20n nfin=2      $ 2 fins: copy of a mux pass device
 
-Cw_early_b early_b VSS {cwire*cscale}
-Cw_middle_b middle_b VSS {cwire*cscale}
-Cw_late_b late_b VSS {cwire*cscale}
 .ends dtc_stage

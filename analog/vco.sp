@@ -45,14 +45,16 @@ Nstop_4n ring4n di_run VDD VDD pmos_lvt l=20n nfin=54 $ as Nstop_1p
 
 * taps
 * DIVCK and PHCK share ring3p through equal buffers. PHCKB and a dummy sit on ring3n, so both nodes carry the same load.
-Xtap_outp ring1p OUTP VDD VSS vco_tap
-Xtap_outn ring1n OUTN VDD VSS vco_tap
-Xtap_divck ring3p DIVCK VDD VSS vco_tap
-Xtap_phck ring3p PHCK VDD VSS vco_tap
-Xtap_phckb ring3n PHCKB VDD VSS vco_tap
-Xtap_dummy ring3n dummy VDD VSS vco_tap
+* The OUTP tap is gated by the run line. A stopped ring holds every node high, so OUTP falls and OUTN stays high,
+* which puts d2s in its own static state with CLKOUT low instead of letting its latches fight its inputs.
+Xtap_outp ring1p di_run OUTP VDD VSS vco_tap
+Xtap_outn ring1n VDD OUTN VDD VSS vco_tap
+Xtap_divck ring3p VDD DIVCK VDD VSS vco_tap
+Xtap_phck ring3p VDD PHCK VDD VSS vco_tap
+Xtap_phckb ring3n VDD PHCKB VDD VSS vco_tap
+Xtap_dummy ring3n VDD dummy VDD VSS vco_tap
 
-* wire loads
+* wire loads (ring nodes and tap outputs carry theirs in vco_stage and vco_tap)
 Cw_di_stop di_stop VSS {cwire*cscale}
 Cw_di_run di_run VSS {cwire*cscale}
 Cw_di_cap0 di_cap0 VSS {cwire*cscale}
@@ -63,18 +65,4 @@ Cw_ncap0 ncap0 VSS {cwire*cscale}
 Cw_ncap1 ncap1 VSS {cwire*cscale}
 Cw_ncap2 ncap2 VSS {cwire*cscale}
 Cw_ncap3 ncap3 VSS {cwire*cscale}
-Cw_ring1p ring1p VSS {cwire*cscale}
-Cw_ring1n ring1n VSS {cwire*cscale}
-Cw_ring2p ring2p VSS {cwire*cscale}
-Cw_ring2n ring2n VSS {cwire*cscale}
-Cw_ring3p ring3p VSS {cwire*cscale}
-Cw_ring3n ring3n VSS {cwire*cscale}
-Cw_ring4p ring4p VSS {cwire*cscale}
-Cw_ring4n ring4n VSS {cwire*cscale}
-Cw_dummy dummy VSS {cwire*cscale}
-Cw_outp OUTP VSS {cwire*cscale}
-Cw_outn OUTN VSS {cwire*cscale}
-Cw_divck DIVCK VSS {cwire*cscale}
-Cw_phck PHCK VSS {cwire*cscale}
-Cw_phckb PHCKB VSS {cwire*cscale}
 .ends vco

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. Each finding below was shown with a failing case, and the plan was changed as stated. A second reading of the plan and the specification, done later without simulation, added the cases R-1 to R-5. No limit of the specification was eased by any fix.
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. Each finding below was shown with a failing case, and the plan was changed as stated. A second reading of the plan and the specification, done later without simulation, added the cases R-1 to R-5. After the first loop was built, its netlists, benches and waveforms were read against the plan, and the suspect cases were simulated one block at a time at the corner that showed them (L-1 to L-10). The revised plan was then read once more with the measured figures (V-1 to V-5). No limit of the specification was eased by any fix.
 
 The last column names the run or row that covers each fix. A row listed in signoff/pending is not met yet, and the table says so.
 
@@ -94,3 +94,78 @@ The last column names the run or row that covers each fix. A row listed in signo
      - serious
      - The cross-coupling must break that state in every band with VCTRL from vdd/2 to vdd.
      - benches/vco/startup.py starts the ring from that state in bands 0 and 15 with VCTRL at 0.35, 0.525 and 0.7 V at tt; all oscillate. Runs at ss and ff and with mismatch are still to come.
+   * - L-1
+     - At ss and 3.83 GHz phase3 made P0 one period wide, shorter than the 290 ps that a stage 1 unit needs, so no edge left stage 1, and the code register, clocked only by the last stage, froze. The whole-loop run at ss stopped after two feedback edges.
+     - fatal
+     - P0, P05 and P1 are two periods wide: a fourth matched flop samples DIVOUT or its retimed copy, so the rising edges do not move. The units hold their ramps until one common reset from P1's falling edge, which also loads the next code, so the code loads every cycle. The least input width (0.35 ns at ss) is stated in dtc.sp.
+     - dtc bench through phase3 with divider-like DIVOUT at 2, 3 and 4 GHz (rows dtc_gain, dtc_code_step; width_margin printed), and the loop bench's transistor run at ss.
+   * - L-2
+     - RANGE came from an offset keyed on the corner's name, and ICP from the corner's resistor spread.
+     - serious
+     - RANGE comes from BAND and N through the table in rtl/range_table.sv, which the logic and every bench read. ICP comes from the measured oscillator gain and the measured unit current of the pump (kerfrac/pump.py).
+     - Loop, dtc and model benches; no bench reads the corner's name. The table's cells that only the crossings would use are still to be checked at the crossings (corner_crossings in signoff/pending).
+   * - L-3
+     - Two seeds of 10 mV mismatch gave 3 to 7% between up and down currents at ss.
+     - serious
+     - Cascoded source and sink, a wider amplifier input pair, and a 20-seed run at every corner that prints the worst static offset.
+     - Row pump_offset of the project's configuration (pfdcp bench). Still missed at tt and ss, listed in signoff/pending.
+   * - L-4
+     - With the ring stopped the output buffer's latches fought its inputs, and the converter put a pulse on FB during the supply ramp.
+     - serious
+     - The OUTP tap is gated by the ring's run line, so the buffer rests with CLKOUT low. The converter ties its last stage high during the supply ramp.
+     - Row ring_off (vco bench) and the dtc bench's check that FB stays low before the first input edge.
+   * - L-5
+     - At ss the detector's precharged nodes drooped while REF was high, so with FB 3 ns late it pumped for 1.7 ns.
+     - serious
+     - Weak keepers hold UP and DN statically for a whole reference period.
+     - Row detector_range (pfdcp bench, FB 3.5 ns late at every corner).
+   * - L-6
+     - Benches drove blocks with ideal pulses and light loads, and the divider counted only to 8 GHz.
+     - serious
+     - The converter bench drives phase3 from a divider-like DIVOUT. The oscillator bench loads its taps with the first divider cell and phase3. The divider bench measures the top band at VCTRL = vdd and counts up to it.
+     - Rows freq_low, freq_high, band_overlap, divider_count, retime_slack, dtc_gain and dtc_code_step.
+   * - L-7
+     - Figures could pass without their run: a NaN from a lost pulse was skipped, no stop time was checked, and 14 of 17 planted one-line changes left the tests passing.
+     - serious
+     - One worst function that refuses NaN, infinity and empty input, finite figures only, outputs deleted before each run, stop times checked, one FB edge per reference cycle in every loop run, and the power run checked for count, phase and frequency.
+     - pytest cases; 63 planted one-line changes applied to copies are all caught (doc/notes, "Planted changes in the figure code").
+   * - L-8
+     - CI took 71 minutes with only the loop and accumulator benches, and the block benches would add about 230 CPU-minutes.
+     - serious
+     - Runs start from running states, the loop bench's runs go side by side, and every bench prints its CPU time.
+     - CPU of each bench from CI's run in the README. Several benches are still over their budget, listed in signoff/pending.
+   * - L-9
+     - Ring nodes, unit outputs and mux outputs carried two or three wire loads.
+     - minor
+     - Each net's wire load sits once, in the block whose output drives it.
+     - Netlists of vco, vco_stage, pi_unit, schmitt, dtc_stage and mux2, read net by net.
+   * - L-10
+     - The converter recovered slowly at the shortest acquisition spacing, and its delays came 17 to 20 LSB short.
+     - minor
+     - Wider reset devices (24 to 8 fins from stage 1 to 6), one common reset after the pulse has left every stage.
+     - dtc bench: every train runs at the 2.4 ns acquisition bound, below the shortest period measured on the oscillator bench (2.45 to 2.48 ns).
+   * - V-1
+     - The converter was asked to recover within 1.45 ns, which band search never makes, while two periods left only 25% over the least width.
+     - serious
+     - The acquisition spacing is the least modulus over the picked band's top with VCTRL at vdd, measured on the oscillator bench; the width margin is taken at 4.0 GHz.
+     - vco bench prints acquisition_period_ns; dtc bench prints width_margin (1.43 at ss).
+   * - V-2
+     - One band serves 2.0 GHz at ss and 3.8 GHz at ff, so RANGE from BAND alone cannot hold.
+     - serious
+     - RANGE from BAND and N through one table, changed only at band search or UPDATE.
+     - As L-2.
+   * - V-3
+     - One amplifier device per side gives 14 to 20 mV of offset; 20 seeds within 2% has a chance near 3e-6.
+     - serious
+     - The requirement is a static offset below 1 ps at every seed.
+     - As L-3.
+   * - V-4
+     - The budgets assumed about half the measured run times.
+     - serious
+     - The budgets are stated under CI's load with the cuts that reach them.
+     - As L-8.
+   * - V-5
+     - The static offset summed to 1.8 ps, the spur budgets to −34.0 dBc, and the lock sampler was said to sample both flops after REF.
+     - minor
+     - The arbiter's share is 0.2 ps, the sum reads −34.0 dBc, and the lock sampler samples DN after FB.
+     - pfdcp bench prints the arbiter's share over the seeds (0.17 to 0.30 ps) and the lock sampler rows.

@@ -1,11 +1,14 @@
 """Bench plumbing shared by the command benches"""
 
+import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
 import time
+
+from kerfrac.xspice import SynthesisError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
@@ -37,13 +40,18 @@ class Setup:
         self.cpu = {}
         if self.under_signoff:
             self.corner = env_corner
-            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-            self.rscale = float(os.environ["SIGNOFF_RSCALE"])
-            self.cscale = float(os.environ["SIGNOFF_CSCALE"])
+            try:
+                self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+                self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+                self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+                self.vdd = float(os.environ["SIGNOFF_VDD"])
+                self.temp = float(os.environ["SIGNOFF_TEMP"])
+                self.rscale = float(os.environ["SIGNOFF_RSCALE"])
+                self.cscale = float(os.environ["SIGNOFF_CSCALE"])
+            except KeyError as error:
+                raise BenchError(f"{error.args[0]} is not set under signoff") from None
+            except ValueError as error:
+                raise BenchError(f"signoff corner {env_corner}: {error}") from None
             self.seed = os.environ.get("SIGNOFF_SEED") or "1"
         else:
             self.corner = corner or "tt"
@@ -80,10 +88,12 @@ class Setup:
     def run(self, name, deck, timeout=3600, outputs=()):
         """Run one deck in batch mode and return its log text.
 
-        The named output files are deleted first, so a run that fails cannot leave an
-        older file to be read. The run's own CPU time is kept in self.cpu[name].
+        The named output files, and those the deck's wrdata lines name, are deleted
+        first, so a run that fails cannot leave an older file to be read. Each named
+        output must exist afterwards. The run's own CPU time is kept in self.cpu[name].
         """
-        for output in outputs:
+        written = set(outputs) | set(_WRDATA.findall(deck))
+        for output in written:
             (self.folder / output).unlink(missing_ok=True)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
@@ -105,17 +115,28 @@ class Setup:
         self.cpu[name] = usage.ru_utime + usage.ru_stime
         text = log.read_text()
         check_log(text, name, process.returncode)
+
+        # Make sure each named output was written by this run
+        missing = [output for output in outputs if not (self.folder / output).is_file()]
+        if missing:
+            raise BenchError(f"{name}: ngspice wrote no {', '.join(missing)}")
         return text
 
 
 # A singular matrix during gmin stepping is only a warning; a run that fails on it ends
 # with one of these lines, or short of its stop time, which the benches check.
-_FATAL = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*simulation interrupted"
-                    r"|.*aborted|.*unable to open input file|.*mismatched xspice)")
+# A failed measurement prints an error line and then the meas line with "failed!".
+_FATAL = re.compile(r"(?im)^(?:error|.*\berror:|.*timestep too small|.*simulation interrupted"
+                    r"|.*aborted|.*unable to open input file|.*mismatched xspice|.*no simulations run"
+                    r"|\s*\.?meas\b.*\bfailed!|.*is not available or has zero length).*$")
+
+_WRDATA = re.compile(r"(?im)^\s*wrdata\s+(\S+)")
 
 
 def check_log(text, name, code=0):
     """Raise when ngspice failed, which it often reports with exit code 0."""
+    if not text.strip():
+        raise BenchError(f"{name}: empty ngspice log")
     bad = _FATAL.search(text)
     if bad:
         raise BenchError(f"{name}: {bad.group(0).strip()}")
@@ -124,10 +145,16 @@ def check_log(text, name, code=0):
 
 
 def report(name, value, unit=""):
-    """Print one figure in the form signoff reads."""
-    if value is None or value != value:
-        raise BenchError(f"{name}: no value")
-    print(f"{name} = {value:.6g}", flush=True)
+    """Print one figure in the form signoff reads. Only a finite real number is printed."""
+    if value is None or isinstance(value, (str, bytes)) or getattr(value, "ndim", 0) != 0:
+        raise BenchError(f"{name}: no value ({value!r})")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise BenchError(f"{name}: not a number ({value!r})") from None
+    if not math.isfinite(number):
+        raise BenchError(f"{name}: not finite ({number})")
+    print(f"{name} = {number:.6g}", flush=True)
 
 
 def progress(text):
@@ -137,7 +164,12 @@ def progress(text):
 def run_main(main):
     """Run a bench's main and end with an error line and exit code 1 when it fails."""
     try:
-        main()
-    except (BenchError, ValueError) as error:
+        code = main()
+    except (BenchError, SynthesisError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+    # A main that returns a failure code must not end as a pass
+    if code:
+        print(f"error: bench returned {code}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -8,9 +8,14 @@ import numpy as np
 def _series(values, name, least=2):
     """Return values as a finite 1-D float array of at least `least` points."""
     try:
-        array = np.asarray(values, dtype=float)
+        array = np.asarray(values)
     except (TypeError, ValueError):
         raise ValueError(f"{name}: not numeric") from None
+
+    # Refuse strings and objects, which numpy would otherwise convert or keep
+    if array.dtype.kind not in "biuf":
+        raise ValueError(f"{name}: not numeric")
+    array = array.astype(float)
     if array.ndim != 1:
         raise ValueError(f"{name}: not a 1-D series")
     if array.size < least:
@@ -75,13 +80,20 @@ def phase_errors(ref_edges, fb_edges):
     before = np.clip(after - 1, 0, fb.size - 1)
     early = fb[before] - ref
     late = fb[after] - ref
-    errors = np.where(np.abs(early) <= np.abs(late), early, late)
+    nearer = np.where(np.abs(early) <= np.abs(late), before, after)
+    errors = fb[nearer] - ref
 
     # An edge half a period away could pair with two REF edges, so it is refused
     unpaired = np.flatnonzero(np.abs(errors) >= half_period)
     if unpaired.size:
         first = unpaired[0]
         raise ValueError(f"REF edge {first} at {ref[first]:.6g} s has no FB edge within half a period")
+
+    # A doubled REF edge would take the same FB edge twice
+    shared = np.flatnonzero(np.diff(nearer) == 0)
+    if shared.size:
+        first = shared[0] + 1
+        raise ValueError(f"REF edges {first - 1} and {first} pair with the same FB edge")
     return errors
 
 
@@ -134,7 +146,13 @@ def worst(values, key="max"):
     """Worst of several figures: the largest, the smallest or the largest magnitude."""
     if isinstance(values, Mapping):
         values = values.values()
-    values = _series(list(values), "figures", least=1)
+    if isinstance(values, (str, bytes)):
+        raise ValueError("figures: not numeric")
+    try:
+        values = list(values)
+    except TypeError:
+        raise ValueError("figures: not a collection of figures") from None
+    values = _series(values, "figures", least=1)
     if key == "max":
         return float(values.max())
     if key == "min":

@@ -23,6 +23,11 @@ def read(path, vectors=(), min_rows=2):
     if not lines:
         raise ValueError(f"{path}: empty file")
 
+    # ngspice ends every row with a newline, so a file without one was cut short,
+    # possibly inside a number that still parses
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: truncated, the last row has no line end")
+
     # Read the header
     names = [name.lower() for name in lines[0].split()]
     if len(set(names)) != len(names):

@@ -41,6 +41,10 @@ def synthesise(sources, top, parameters, folder):
         f"write_json {target}",
     ])
     log = folder / f"{name.lower()}.yosys.log"
+
+    # Delete the old netlist, so a failed run cannot leave it to be read
+    target.unlink(missing_ok=True)
+    log.unlink(missing_ok=True)
     result = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script.replace("\n", "; ")],
                             capture_output=True, text=True)
     if result.returncode != 0 or not target.exists():
@@ -54,15 +58,36 @@ def netlist(json_path, top, inputs, outputs, prefix, gate_delay="1p", flop_delay
     inputs and outputs name the digital nodes that carry each port's bits, MSB
     first, as a dict from port name to a list of node names.
     """
-    design = json.loads(pathlib.Path(json_path).read_text())
     try:
-        module = design["modules"][top]
-    except KeyError as error:
-        raise SynthesisError(f"{top} is not in {json_path}") from error
+        design = json.loads(pathlib.Path(json_path).read_text())
+    except (OSError, ValueError) as error:
+        raise SynthesisError(f"{json_path}: cannot read the netlist ({error})") from None
+    modules = design.get("modules") if isinstance(design, dict) else None
+    module = modules.get(top) if isinstance(modules, dict) else None
+    if not isinstance(module, dict) or not {"ports", "cells"} <= module.keys():
+        raise SynthesisError(f"{top} is not in {json_path}")
 
     nets = {}
     lines = []
     constants = set()
+    driven = set()
+    used = set()
+
+    # Refuse port names the module does not have
+    for given, direction in ((inputs, "input"), (outputs, "output")):
+        unknown = [port for port in given if module["ports"].get(port, {}).get("direction") != direction]
+        if unknown:
+            raise SynthesisError(f"{top}: no {direction} port {', '.join(unknown)}")
+
+    def drive(bit):
+        if bit in driven:
+            raise SynthesisError(f"{top}: bit {bit} has more than one driver")
+        driven.add(bit)
+        return node(bit)
+
+    def load(bit):
+        used.add(bit)
+        return node(bit)
 
     def node(bit):
         if bit in ("0", "1"):
@@ -83,6 +108,7 @@ def netlist(json_path, top, inputs, outputs, prefix, gate_delay="1p", flop_delay
                 if bit in nets:
                     raise SynthesisError(f"{top}: input bit {port} is bound twice")
                 nets[bit] = name
+                driven.add(bit)
         elif info["direction"] != "output":
             raise SynthesisError(f"{top}: port {port} is {info['direction']}")
 
@@ -95,9 +121,9 @@ def netlist(json_path, top, inputs, outputs, prefix, gate_delay="1p", flop_delay
         if kind in IGNORED:
             continue
         if kind in GATES:
-            lines.append(f"{label} [{node(pins['A'])} {node(pins['B'])}] {node(pins['Y'])} {prefix}{GATES[kind]}")
+            lines.append(f"{label} [{load(pins['A'])} {load(pins['B'])}] {drive(pins['Y'])} {prefix}{GATES[kind]}")
         elif kind in SINGLE:
-            lines.append(f"{label} {node(pins['A'])} {node(pins['Y'])} {prefix}{SINGLE[kind]}")
+            lines.append(f"{label} {load(pins['A'])} {drive(pins['Y'])} {prefix}{SINGLE[kind]}")
         elif kind in FLOPS:
             set_pin, reset_pin = "NULL", "NULL"
             if FLOPS[kind]:
@@ -106,13 +132,13 @@ def netlist(json_path, top, inputs, outputs, prefix, gate_delay="1p", flop_delay
                 if active is None:
                     active = f"{prefix}rst{len(resets)}"
                     resets[pins["R"]] = active
-                    lines.append(f"a{prefix}rinv{len(resets)} {node(pins['R'])} {active} {prefix}d_inverter")
+                    lines.append(f"a{prefix}rinv{len(resets)} {load(pins['R'])} {active} {prefix}d_inverter")
                 if FLOPS[kind] == "reset":
                     reset_pin = active
                 else:
                     set_pin = active
-            lines.append(f"{label} {node(pins['D'])} {node(pins['C'])} {set_pin} {reset_pin} "
-                         f"{node(pins['Q'])} NULL {prefix}d_dff")
+            lines.append(f"{label} {load(pins['D'])} {load(pins['C'])} {set_pin} {reset_pin} "
+                         f"{drive(pins['Q'])} NULL {prefix}d_dff")
         else:
             raise SynthesisError(f"{top}: cell {name} of type {kind} has no XSPICE primitive")
 
@@ -125,7 +151,12 @@ def netlist(json_path, top, inputs, outputs, prefix, gate_delay="1p", flop_delay
         if names is None or len(names) != len(bits):
             raise SynthesisError(f"{top}: output {port} needs {len(bits)} nodes")
         for position, (bit, name) in enumerate(zip(bits, names)):
-            lines.append(f"a{prefix}out_{port}_{position} {node(bit)} {name} {prefix}d_buffer")
+            lines.append(f"a{prefix}out_{port}_{position} {load(bit)} {name} {prefix}d_buffer")
+
+    # Refuse a net that nothing drives, which XSPICE would leave unknown
+    floating = sorted(nets[bit] for bit in used - driven if bit not in ("0", "1"))
+    if floating:
+        raise SynthesisError(f"{top}: no driver on {', '.join(floating)}")
 
     for bit in sorted(constants):
         kind = "d_pullup" if bit == "1" else "d_pulldown"

@@ -49,6 +49,23 @@ def test_crossings_interpolate_between_samples():
     np.testing.assert_allclose(fall, [0.5], rtol=1e-12)
 
 
+def test_crossings_sample_on_level_counts_once():
+    np.testing.assert_allclose(measure.crossings([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 0.5), [1.0])
+    np.testing.assert_allclose(measure.crossings([0.0, 1.0, 2.0], [1.0, 0.5, 0.0], 0.5, "fall"), [1.0])
+    assert measure.crossings([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 0.5, "fall").size == 0
+
+
+def test_crossings_level_sets_the_time():
+    t = [0.0, 1.0]
+    v = [0.0, 1.0]
+    np.testing.assert_allclose(measure.crossings(t, v, 0.25), [0.25], rtol=1e-12)
+    np.testing.assert_allclose(measure.crossings(t, v, 0.75), [0.75], rtol=1e-12)
+
+
+def test_periods_in_order():
+    np.testing.assert_allclose(measure.periods([1.0, 3.0, 4.0, 8.0]), [2.0, 1.0, 4.0], rtol=1e-12)
+
+
 def test_frequency_of_3ghz_square_wave():
     t, v = trapezoid_wave(3e9, 40, 10e-12, 1e-12)
     edges = measure.crossings(t, v, VDD / 2)
@@ -82,6 +99,26 @@ def test_phase_error_pairs_nearest_edge():
     np.testing.assert_allclose(measure.phase_errors(ref, fb), offsets, rtol=0, atol=1e-18)
 
 
+@pytest.mark.parametrize("offsets, expected", [((-5, 12), -5), ((12, -5), -5), ((-12, 5), 5), ((5, -12), 5)])
+def test_phase_error_picks_nearer_of_two_fb_edges(offsets, expected):
+    ref = 4000.0 * np.arange(1, 6)
+    fb = np.sort(np.concatenate([ref + offset for offset in offsets]))
+    np.testing.assert_allclose(measure.phase_errors(ref, fb), expected, rtol=0, atol=1e-9)
+
+
+def test_phase_error_refuses_fb_edge_half_a_period_away():
+    with pytest.raises(ValueError, match="REF edge 2"):
+        measure.phase_errors([0.0, 4.0, 8.0, 12.0], [0.0, 4.0, 10.0, 12.0])
+    np.testing.assert_allclose(measure.phase_errors([0.0, 4.0, 8.0, 12.0], [0.0, 4.0, 9.9, 12.0]),
+                               [0.0, 0.0, 1.9, 0.0], rtol=0, atol=1e-12)
+
+
+def test_phase_error_refuses_doubled_ref_edge():
+    ref = [0.0, 4.0, 8.0, 8.5, 12.0, 16.0]
+    with pytest.raises(ValueError, match="same FB edge"):
+        measure.phase_errors(ref, [0.1, 4.1, 8.1, 12.1, 16.1])
+
+
 def test_phase_error_raises_on_missing_fb_edge():
     ref = 4e-9 * np.arange(10)
     fb = np.delete(ref + 20e-12, 4)
@@ -98,6 +135,8 @@ def test_phase_error_raises_without_fb_edges():
 
 def test_rms_about_mean():
     assert measure.rms_about_mean([6.0, 4.0, 6.0, 4.0]) == pytest.approx(1.0, rel=1e-12)
+    assert measure.rms_about_mean([107.0, 103.0, 107.0, 103.0]) == pytest.approx(2.0, rel=1e-12)
+    assert measure.rms_about_mean([0.0, 0.0, 0.0, 9.0]) == pytest.approx(np.sqrt(15.1875), rel=1e-12)
     assert measure.rms_about_mean([3.0, 3.0, 3.0]) == 0.0
 
 
@@ -115,6 +154,12 @@ def test_count_between_known_moduli():
     edges = period * np.arange(sum(moduli))
     starts = period * np.concatenate(([0], np.cumsum(moduli)))
     np.testing.assert_array_equal(measure.count_between(edges, starts), moduli)
+
+
+def test_count_between_doubled_and_missing_edges():
+    counts = measure.count_between([0.1, 0.2, 1.5, 3.5], [0.0, 1.0, 2.0, 3.0, 4.0])
+    np.testing.assert_array_equal(counts, [2, 1, 0, 1])
+    np.testing.assert_array_equal(measure.count_between([], [0.0, 1.0, 2.0]), [0, 0])
 
 
 def test_count_between_edge_on_boundary_counts_in_later_interval():
@@ -136,6 +181,15 @@ def test_average_power_window_between_samples():
     i = -1e-3 * t / 10e-9
     power = measure.average_power(t, i, VDD, 2.05e-9, 6.05e-9)
     assert power == pytest.approx(VDD * 1e-3 * 0.405, rel=1e-9)
+
+
+def test_average_power_scales_with_vdd_and_window():
+    # Current -1 mA before 5 ns and -3 mA after, with a 1 ps ramp between
+    t = np.array([0.0, 5e-9, 5.001e-9, 10e-9])
+    i = np.array([-1e-3, -1e-3, -3e-3, -3e-3])
+    assert measure.average_power(t, i, 0.7, 0.0, 4e-9) == pytest.approx(0.7e-3, rel=1e-9)
+    assert measure.average_power(t, i, 0.35, 6e-9, 10e-9) == pytest.approx(1.05e-3, rel=1e-9)
+    assert measure.average_power(t, i, 0.7, 4e-9, 6e-9) == pytest.approx(0.7 * 1.9995e-3, rel=1e-9)
 
 
 def test_average_power_current_into_supply_is_negative():
@@ -160,8 +214,29 @@ def test_worst_abs_keeps_sign(values):
     assert measure.worst(values, key="abs") == -7.0
 
 
+@pytest.mark.parametrize("values", [[7.0, -5.0], [-5.0, 7.0]])
+def test_worst_abs_positive_larger(values):
+    assert measure.worst(values, key="abs") == 7.0
+
+
 def test_worst_of_named_figures():
     assert measure.worst({"tt": 1.2, "ss": 3.4, "ff": 0.7}) == 3.4
+    assert measure.worst({"tt": 1.2, "ss": 3.4, "ff": 0.7}, key="min") == 0.7
+
+
+def test_worst_of_one_figure_and_of_a_generator():
+    assert measure.worst([2.5], key="min") == 2.5
+    assert measure.worst(value for value in (1.0, 4.0, 2.0)) == 4.0
+
+
+@pytest.mark.parametrize("values", [
+    [], {}, [1.0, np.inf], [-np.inf, 1.0], [np.nan], [1.0, None], ["1.0", "2.0"], "12", 3.0, [[1.0, 2.0]],
+    [1.0 + 2.0j, 3.0], [object(), 1.0],
+])
+@pytest.mark.parametrize("key", ["max", "min", "abs"])
+def test_worst_refuses_bad_figures(values, key):
+    with pytest.raises(ValueError):
+        measure.worst(values, key=key)
 
 
 # Garbled and short inputs
@@ -185,6 +260,14 @@ def test_worst_of_named_figures():
     lambda: measure.average_power([0.0, 1.0], [0.0, 1.0], VDD, 0.8, 0.2),
     lambda: measure.average_power([0.0, 1.0], [0.0], VDD, 0.0, 1.0),
     lambda: measure.average_power([0.0, 1.0], [0.0, 1.0], 0.0, 0.0, 1.0),
+    lambda: measure.crossings([0.0, 1.0, 2.0], ["0", "0.7", "0"], 0.35),
+    lambda: measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], "0.35"),
+    lambda: measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0 + 0.5j, 0.0], 0.35),
+    lambda: measure.frequency(["1e-9", "2e-9"]),
+    lambda: measure.phase_errors([0.0, 4.0, 8.0], [4.0, 0.0, 8.0]),
+    lambda: measure.count_between([1.0, 2.0], [3.0, 0.0]),
+    lambda: measure.average_power([0.0, 1.0], [0.0, 1.0], VDD, 0.5, 0.5),
+    lambda: measure.average_power([0.0, 1.0], [0.0, 1.0], -VDD, 0.0, 1.0),
     lambda: measure.worst([]),
     lambda: measure.worst([1.0, np.nan]),
     lambda: measure.worst([1.0, 2.0], key="median"),

@@ -35,6 +35,22 @@ def test_reads_vectors_by_name(tmp_path):
     np.testing.assert_array_equal(data["i(vdd)"], np.full(8, -1e-3))
 
 
+def test_columns_keep_their_names(tmp_path):
+    rows = [[k * 1e-9, 10.0 + k, -20.0 - k] for k in range(4)]
+    path = write_table(tmp_path / "columns.txt", ["time", "v(a)", "v(b)"], rows)
+    data = waves.read(path, vectors=["v(a)", "v(b)"])
+    np.testing.assert_allclose(data["time"], [0.0, 1e-9, 2e-9, 3e-9], rtol=1e-8)
+    np.testing.assert_array_equal(data["v(a)"], [10.0, 11.0, 12.0, 13.0])
+    np.testing.assert_array_equal(data["v(b)"], [-20.0, -21.0, -22.0, -23.0])
+
+
+def test_two_rows_are_enough_by_default(tmp_path):
+    path = write_table(tmp_path / "two.txt", ["time", "v(a)"], [[0.0, 1.0], [1e-9, 2.0]])
+    assert waves.read(path)["v(a)"].size == 2
+    path = write_table(tmp_path / "exact.txt", NAMES, good_rows())
+    assert waves.read(path, min_rows=8)["time"].size == 8
+
+
 def test_vector_names_ignore_case(tmp_path):
     path = write_table(tmp_path / "upper.txt", ["time", "V(FB)"], [[0.0, 1.0], [1e-9, 2.0]])
     assert "v(fb)" in waves.read(path, vectors=["V(fb)"])
@@ -94,21 +110,55 @@ def test_truncated_file_raises(tmp_path):
     path = write_table(tmp_path / "cut.txt", NAMES, good_rows())
     text = path.read_text()
     path.write_text(text[: len(text) - 20])
-    with pytest.raises(ValueError, match="fields"):
+    with pytest.raises(ValueError, match="truncated|fields"):
         waves.read(path)
 
 
-def test_non_finite_value_raises(tmp_path):
+@pytest.mark.parametrize("cut", [1, 3, 5])
+def test_file_cut_inside_a_number_raises(tmp_path, cut):
+    # Cut short inside the last exponent, the row still has three numbers that parse
+    path = write_table(tmp_path / "cut.txt", NAMES, good_rows())
+    text = path.read_text()
+    path.write_text(text[: len(text) - cut])
+    with pytest.raises(ValueError, match="truncated"):
+        waves.read(path)
+
+
+def test_missing_row_end_refused_even_when_complete(tmp_path):
+    path = write_table(tmp_path / "noend.txt", NAMES, good_rows())
+    path.write_text(path.read_text().rstrip("\n"))
+    with pytest.raises(ValueError, match="truncated"):
+        waves.read(path)
+
+
+def test_row_with_extra_field_raises(tmp_path):
+    path = write_table(tmp_path / "extra.txt", NAMES, good_rows())
+    lines = path.read_text().splitlines()
+    lines[3] += " 1.0"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match=":4: 4 fields"):
+        waves.read(path)
+
+
+def test_repeated_vector_names_raise(tmp_path):
+    path = write_table(tmp_path / "twice.txt", ["time", "v(a)", "V(A)"], [[0.0, 1.0, 2.0], [1e-9, 1.0, 2.0]])
+    with pytest.raises(ValueError, match="repeated"):
+        waves.read(path)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+def test_non_finite_value_raises(tmp_path, value):
     rows = good_rows()
-    rows[3][1] = float("nan")
+    rows[3][1] = value
     path = write_table(tmp_path / "nan.txt", NAMES, rows)
     with pytest.raises(ValueError, match="not finite"):
         waves.read(path)
 
 
-def test_time_not_increasing_raises(tmp_path):
+@pytest.mark.parametrize("shift", [0.0, -0.5e-10])
+def test_time_not_increasing_raises(tmp_path, shift):
     rows = good_rows()
-    rows[5][0] = rows[4][0]
+    rows[5][0] = rows[4][0] + shift
     path = write_table(tmp_path / "stall.txt", NAMES, rows)
     with pytest.raises(ValueError, match="does not increase"):
         waves.read(path)
@@ -118,3 +168,12 @@ def test_too_few_rows_raises(tmp_path):
     path = write_table(tmp_path / "short.txt", NAMES, good_rows())
     with pytest.raises(ValueError, match="8 rows"):
         waves.read(path, min_rows=9)
+    path = write_table(tmp_path / "one.txt", NAMES, good_rows()[:1])
+    with pytest.raises(ValueError, match="1 rows"):
+        waves.read(path)
+
+
+def test_header_only_raises(tmp_path):
+    path = write_table(tmp_path / "header.txt", NAMES, [])
+    with pytest.raises(ValueError, match="0 rows"):
+        waves.read(path)

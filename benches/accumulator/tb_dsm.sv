@@ -30,10 +30,13 @@ module tb_dsm;
 
     always #(PERIOD / 2) fbclk = ~fbclk;
 
-    // Gain for each stretch of the run, saturating in the second
+    // Gain for each stretch of the run. The residues of F = 3277 stay below 7282
+    // in 2048 cycles, so the LMS range alone (up to 2304) never saturates the code,
+    // and the third stretch uses the full-scale word to reach the limit.
     function automatic logic [11:0] gain_at(input int cycle);
         if (cycle < 1024)      return 12'd2048;
-        else if (cycle < 1536) return 12'd2304;
+        else if (cycle < 1280) return 12'd2304;
+        else if (cycle < 1536) return 12'd4095;
         else if (cycle < 2048) return 12'd1792;
         else                   return 12'd2048;
     endfunction

@@ -2,6 +2,9 @@
 """Converter bench"""
 
 import argparse
+import copy
+import importlib.util
+import math
 import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,264 +14,367 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from kerfrac import dtc_figures, measure, range_table, ring, waves  # noqa: E402
 from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
 
-LEAVES = ["schmitt", "mux2", "code_latch"]
-PARENTS = ["pi_unit", "dtc_stage", "code_reg", "dtc"]
-PULSE_PERIOD = 4e-9
-SUPPLY_RAMP = 0.25e-9
-FIRST_EDGE = 1.0e-9
+LEAVES = ["retime_ff", "schmitt", "mux2", "code_latch", "vco_stage", "vco_tap", "d2s", "div23"]
+PARENTS = ["phase3", "pi_unit", "dtc_stage", "code_reg", "dtc"]
+DECK = pathlib.Path(__file__).with_name("converter.sp")
+FREF = 250e6
+
+# Pulse spacing of the trains, the shortest FBCLK period of acquisition taken as a design bound,
+# and the gap of lock kept once for each kind of step
+SPACING = 2.4e-9
+GAP = 4.0e-9
+FIRST_EDGE = 2.0e-9
 EDGE_TIME = 20e-12
 LOGIC_DELAY = 150e-12
+
+# No FB edge can follow an input edge sooner than this
+LEAST_LATENCY = 0.3e-9
+
 GAIN_FREQUENCIES = (2.0e9, 3.0e9, 4.0e9)
 STEP_FREQUENCIES = (2.0e9, 4.0e9)
 STEP_CODES = (40, 120)
-STEP_PULSES = 10
 STEP_LIMIT_LSB = 2.0
 
-# A 5 ps step stalls the ff supply ramp, so steps start at 2 ps.
+# Least width and INL are taken at 4 GHz
+WIDTH_FREQUENCY = 4.0e9
+
+# Largest steps, tried in turn, because the kit's models now and then stall a trap step at an edge
 MAX_STEPS = (2e-12, 1.5e-12, 1.125e-12)
 
-# RANGE by frequency at ff, lowest frequency of each setting first
-RANGE_TABLE = ((4.0e9, 0), (3.0e9, 1), (2.5e9, 2), (0.0, 3))
 
-# Lower RANGE at slower corners, where the band that gives the same frequency is faster
-RANGE_OFFSET = {"ff": 0, "tt": 1, "ss": 3}
+class Train:
+    """Input pulses and their codes: pulse 0 loads the first code, pulse k+1 runs codes[k]."""
+
+    def __init__(self, freq_hz, codes, gaps=None):
+        self.freq = freq_hz
+        self.period = 1.0 / freq_hz
+        self.codes = list(codes)
+        gaps = list(gaps) if gaps is not None else [SPACING] * len(self.codes)
+        if len(gaps) != len(self.codes):
+            raise BenchError("one gap a code is needed")
+
+        # Put each DIVOUT rise half a period ahead of a CK edge, so P0 takes that edge,
+        # and round each gap up to whole periods.
+        self.edges = [math.ceil(FIRST_EDGE / self.period)]
+        for gap in gaps:
+            self.edges.append(self.edges[-1] + math.ceil(gap / self.period - 1e-6))
+
+    def ck_edge(self, index):
+        """Time at which the ring node under CK crosses mid-supply on its rise."""
+        return (index + 0.5 + 0.15) * self.period
+
+    def divout(self, vdd):
+        points = [(0.0, 0.0)]
+        for edge in self.edges:
+            rise = self.ck_edge(edge) - 0.5 * self.period
+            points += [(rise, 0.0), (rise + EDGE_TIME, vdd),
+                       (rise + self.period, vdd), (rise + self.period + EDGE_TIME, 0.0)]
+        points.append((self.stop() + 1e-9, 0.0))
+        return points
+
+    def code_points(self, vdd):
+        """Rows of time and the seven code bits, MSB first.
+
+        The code for pulse k+1 appears a logic delay after FBCLK of pulse k, as the
+        accumulator and scaler give it, and the converter loads it after pulse k.
+        """
+        def levels(code):
+            return [vdd * ((code >> bit) & 1) for bit in range(6, -1, -1)]
+
+        rows = [(0.0, [0.0] * 7), (0.25e-9, levels(self.codes[0]))]
+        for edge, before, after in zip(self.edges[1:], self.codes[:-1], self.codes[1:]):
+            change = self.ck_edge(edge + 1) + LOGIC_DELAY
+            rows += [(change, levels(before)), (change + EDGE_TIME, levels(after))]
+
+        # Hold the last level, because a file source starts over at its end
+        rows.append((self.stop() + 1e-9, levels(self.codes[-1])))
+        return rows
+
+    def stop(self):
+        return self.ck_edge(self.edges[-1]) + max(SPACING, 4 * self.period + 1.2e-9)
 
 
-def range_for(freq_hz, corner="tt"):
-    """RANGE setting proposed for an oscillator frequency and corner."""
-    bits = next(bits for low, bits in RANGE_TABLE if freq_hz >= low)
-    return max(0, bits - RANGE_OFFSET.get(corner, 0))
+def write_table(path, rows):
+    path.write_text("".join(" ".join(f"{value:.6e}" for value in (time, *values)) + "\n"
+                            for time, values in rows))
 
 
-def pwl_levels(times, levels, vdd):
-    """PWL text for a logic waveform that changes level at the given times."""
-    points = [(0.0, 0.0), (SUPPLY_RAMP, levels[0] * vdd)]
-    for time, before, after in zip(times, levels[:-1], levels[1:]):
-        if before != after:
-            points.append((time, before * vdd))
-            points.append((time + EDGE_TIME, after * vdd))
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
-
-
-def pulse_pwl(starts, width, vdd):
-    """PWL text for logic pulses of one width."""
-    points = [(0.0, 0.0)]
-    for start in starts:
-        points += [(start, 0.0), (start + EDGE_TIME, vdd),
-                   (start + width, vdd), (start + width + EDGE_TIME, 0.0)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
-
-
-def make_deck(setup, title, freq_hz, codes, range_bits, period=PULSE_PERIOD, high_periods=1.5, step=2e-12):
-    """Deck of one pulse train; pulse 0 loads the first code, pulse k+1 runs codes[k]."""
+def run_train(setup, title, train, range_bits):
+    """Run one train through phase3 and return its waveforms."""
+    folder = setup.folder / title
+    folder.mkdir(exist_ok=True)
+    local = copy.copy(setup)
+    local.folder = folder
     vdd = setup.vdd
-    osc = 1.0 / freq_hz
-    starts = [FIRST_EDGE + k * period for k in range(len(codes) + 1)]
-    stop = starts[-1] + max(period, PULSE_PERIOD)
-    step = min(osc / 50, step)
-
-    # Code k+1 is set one period after the edge of pulse k plus a logic delay, as FBCLK does.
-    code_times = [start + osc + LOGIC_DELAY for start in starts[:-1]]
-    lines = [f"* {title}", setup.preamble(parents=PARENTS)]
-
-    # Ramp the supplies from zero, because the bistable cells give no DC solution.
-    ramp = f"pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})"
-    lines.append(f"Vsupply vdd 0 {ramp}")
-    lines.append(f"Vdtc vdd_dtc 0 {ramp}")
-    for name, offset in (("p0", 0.0), ("p05", 0.5), ("p1", 1.0)):
-        lines.append(f"Vsource_{name} src_{name} 0 " + pulse_pwl([s + offset * osc for s in starts], high_periods * osc, vdd))
-        lines.append(f"Nnfirst_{name} mid_{name} src_{name} 0 0 nmos_rvt l=20n nfin=2")
-        lines.append(f"Npfirst_{name} mid_{name} src_{name} vdd vdd pmos_rvt l=20n nfin=2")
-        lines.append(f"Nnsecond_{name} {name} mid_{name} 0 0 nmos_rvt l=20n nfin=4")
-        lines.append(f"Npsecond_{name} {name} mid_{name} vdd vdd pmos_rvt l=20n nfin=4")
-        lines.append(f"Cw_mid_{name} mid_{name} 0 {{cwire*cscale}}")
-        lines.append(f"Cw_{name} {name} 0 {{cwire*cscale}}")
-    for bit in range(7):
-        levels = [(codes[0] >> bit) & 1] + [(code >> bit) & 1 for code in codes]
-        lines.append(f"Vcode{bit} code{bit} 0 " + pwl_levels(code_times, levels, vdd))
-    for bit in (1, 0):
-        level = vdd * ((range_bits >> bit) & 1)
-        lines.append(f"Vrange{bit} range{bit} 0 pwl(0 0 {SUPPLY_RAMP:.3e} {level})")
-    lines.append("xdtc p0 p05 p1 code6 code5 code4 code3 code2 code1 code0 range1 range0 fb vdd_dtc 0 dtc")
-
-    # FB load: six 2-fin inverters (12 gates of 2 fins) and 1 fF of route
-    for index in range(6):
-        lines.append(f"Nnload{index} load{index} fb 0 0 nmos_rvt l=20n nfin=2")
-        lines.append(f"Npload{index} load{index} fb vdd vdd pmos_rvt l=20n nfin=2")
-        lines.append(f"Cw_load{index} load{index} 0 {{cwire*cscale}}")
-    lines.append("Croute_fb fb 0 {1f*cscale}")
-    lines += [
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {title}.txt v(p0) v(fb) i(Vdtc)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", starts
-
-
-def crossings(time, value, level, rising):
-    """Interpolated times where value crosses level in one direction."""
-    above = value > level
-    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def simulate(setup, title, freq_hz, codes, range_bits, **kwargs):
-    """Run one pulse train; return waveforms and the edge times of every pulse."""
-    # Retry with a smaller step, because the kit's models now and then stall a trap step
-    # at an input edge (timestep too small), and which edge depends on the step history.
+    write_table(folder / "divout.txt", [(time, [value]) for time, value in train.divout(vdd)])
+    write_table(folder / "code.txt", train.code_points(vdd))
+    stop = train.stop()
+    body = DECK.read_text()
     for step in MAX_STEPS:
-        deck, starts = make_deck(setup, title, freq_hz, codes, range_bits, step=step, **kwargs)
+        step = min(step, train.period / 50)
+        deck = (f"* converter {title}\n{setup.preamble(parents=PARENTS)}"
+                f".param period={train.period:.6e} stop={stop:.6e} max_step={step:.4e}\n"
+                f".param range1={(range_bits >> 1) & 1} range0={range_bits & 1}\n{body}")
         try:
-            setup.run(title, deck)
+            local.run(title, deck, outputs=["waves.txt"])
             break
         except BenchError:
-            log = (setup.folder / f"{title}.log").read_text()
-            if "Timestep too small" not in log or step == MAX_STEPS[-1]:
+            log = (folder / f"{title}.log").read_text()
+            if "timestep too small" not in log.lower() or step <= MAX_STEPS[-1]:
                 raise
-            progress(f"{title}: timestep too small at {step * 1e12:.2f} ps, again with {step * 0.75 * 1e12:.2f} ps")
-    data = np.loadtxt(setup.folder / f"{title}.txt", skiprows=1)
-    time, p0, fb, current = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
-    return time, p0, fb, current, starts
+            progress(f"{title}: timestep too small at {step * 1e12:.2f} ps, again with a smaller step")
+    data = waves.read(folder / "waves.txt", ["v(p0)", "v(fb)", "v(p1)", "i(vdtc)"], min_rows=100)
+    if data["time"][-1] < 0.999 * stop:
+        raise BenchError(f"{title}: waveform ends at {data['time'][-1]:.4e} s before {stop:.4e} s")
+    return data
 
 
-def pulse_edges(setup, time, p0, fb, starts, period):
-    """Per pulse: P0 rise, FB rise, and the count of full-swing FB edges."""
-    vdd = setup.vdd
-    p0_rise = crossings(time, p0, vdd / 2, True)
-    fb_rise = crossings(time, fb, vdd / 2, True)
-    if len(p0_rise) != len(starts) or not np.any(fb_rise > p0_rise[1]):
-        raise BenchError(f"{len(p0_rise)} P0 edges and {len(fb_rise)} FB edges for {len(starts)} pulses")
-
-    # Frame each pulse from half the latency of pulse 1 after its P0 edge, so a long FB pulse stays inside.
-    # Pulse 0 only loads the first code and may be lost while the chain still resets from power-up.
-    shift = 0.5 * (fb_rise[fb_rise > p0_rise[1]][0] - p0_rise[1])
-    edges = []
-    for k, edge in enumerate(p0_rise):
-        window = (edge + shift, edge + shift + period)
-        mask = (time >= window[0]) & (time < window[1])
-        counts = []
-        for level in (0.2 * vdd, 0.8 * vdd):
-            for rising in (True, False):
-                counts.append(len(crossings(time[mask], fb[mask], level, rising)))
-        rises = [t for t in fb_rise if window[0] <= t < window[1]]
-        edges.append({"p0": edge, "fb": rises[0] if len(rises) == 1 else None, "counts": counts})
-    return edges
+def off_state(setup, title, data):
+    """FB must stay low from power-up until the first P0 edge could have reached it."""
+    first = measure.crossings(data["time"], data["v(p0)"], setup.vdd / 2, "rise")[0]
+    before = data["time"] < first + LEAST_LATENCY
+    peak = float(np.max(data["v(fb)"][before]))
+    if peak > 0.2 * setup.vdd:
+        raise BenchError(f"{title}: FB reached {peak:.3f} V before the first input edge")
+    return peak
 
 
-def transfer(setup, freq_hz, codes, range_bits, title=None, period=PULSE_PERIOD):
-    """Delay from P0 rising to FB rising, in seconds, for each code."""
+def measure_train(setup, title, train, range_bits):
+    """Run a train; return the edges of pulses 1 on, with P0's width checked."""
+    data = run_train(setup, title, train, range_bits)
+    return analyse_train(setup, title, train, data)
+
+
+def analyse_train(setup, title, train, data):
+    peak = off_state(setup, title, data)
+
+    # phase3 powers up with one pulse on P0, which is no part of the train
+    first = train.ck_edge(train.edges[0]) - 0.5 * train.period
+    edges = [edge for edge in dtc_figures.pulse_edges(data["time"], data["v(p0)"], data["v(fb)"], setup.vdd)
+             if edge["input"] > first]
+    if len(edges) != len(train.codes) + 1:
+        raise BenchError(f"{title}: {len(edges)} P0 edges for {len(train.codes) + 1} pulses")
+
+    # P0 must be two periods wide
+    rises = measure.crossings(data["time"], data["v(p0)"], setup.vdd / 2, "rise")
+    rises = rises[rises > first]
+    falls = measure.crossings(data["time"], data["v(p0)"], setup.vdd / 2, "fall")
+    widths = [falls[falls > rise][0] - rise for rise in rises]
+    if not all(abs(width * train.freq - 2) < 0.1 for width in widths):
+        raise BenchError(f"{title}: P0 high for {min(widths) * train.freq:.2f} to {max(widths) * train.freq:.2f} periods")
+    return edges[1:], data, peak
+
+
+def transfer(setup, freq_hz, codes, range_bits, title=None, period=SPACING):
+    """Delay from P0 rising to FB rising, in seconds, for each code, driven through phase3.
+
+    period is the spacing of the DIVOUT pulses.
+    """
     title = title or f"transfer_{freq_hz / 1e9:.2f}g_r{range_bits}"
-    time, p0, fb, _, starts = simulate(setup, title, freq_hz, codes, range_bits, period=period)
-    edges = pulse_edges(setup, time, p0, fb, starts, period)[1:]
+    train = Train(freq_hz, codes, gaps=[period] * len(codes))
+    edges, _, _ = measure_train(setup, title, train, range_bits)
     delays = []
     for code, edge in zip(codes, edges):
-        if edge["fb"] is None or edge["counts"] != [1, 1, 1, 1]:
+        if not dtc_figures.clean(edge):
             raise BenchError(f"{title}: bad FB pulse at code {code}: {edge['counts']}")
-        delays.append(edge["fb"] - edge["p0"])
+        delays.append(edge["delay"])
     return delays
 
 
-def train(setup, freq_hz, step_run):
-    """Span error at one frequency; step errors and power when step_run is set."""
-    bits = range_for(freq_hz, setup.corner)
+def load_oscillator_bench():
+    path = ROOT / "benches" / "vco" / "bench.py"
+    spec = importlib.util.spec_from_file_location("bench_vco", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class BandSearch:
+    """Band that band search picks for a frequency, from the ring's own runs at this corner.
+
+    Each band is run once at both ends of the control window. The picked band is the one
+    whose curve passes through the frequency nearest mid-window.
+    """
+
+    def __init__(self, setup):
+        self.sweep = load_oscillator_bench().Sweep(setup)
+        self.window = (0.2, round(setup.vdd - 0.2, 4))
+        self.curves = {}
+
+    def curve(self, band):
+        if band not in self.curves:
+            guesses = [0.9e9 * 1.12 ** band, 0.6e9 * 1.12 ** band]
+            f_high, f_low = self.sweep.staircase(band, [self.window[1], self.window[0]], guesses, f"band{band}")
+            self.curves[band] = (f_low, f_high)
+            progress(f"band {band}: {f_low / 1e9:.3f} to {f_high / 1e9:.3f} GHz")
+        return self.curves[band]
+
+    def middle(self, band):
+        return math.sqrt(self.curve(band)[0] * self.curve(band)[1])
+
+    def pick(self, target):
+        # Find the two bands whose mid-window frequencies bracket the target
+        low, high = 0, 15
+        if target <= self.middle(low):
+            candidates = [low]
+        elif target >= self.middle(high):
+            candidates = [high]
+        else:
+            while high - low > 1:
+                mid = (low + high) // 2
+                if self.middle(mid) <= target:
+                    low = mid
+                else:
+                    high = mid
+            candidates = [low, high]
+
+        # Take the nearer to mid-window of those that reach the target
+        centre = 0.5 * sum(self.window)
+        distances = {}
+        for band in candidates:
+            vctrl = ring.control_for(target, self.window, *self.curve(band))
+            if vctrl is not None:
+                distances[band] = abs(vctrl - centre)
+        if not distances:
+            raise BenchError(f"no band reaches {target / 1e9:.3f} GHz")
+        return min(distances, key=distances.get)
+
+
+def step_train(freq_hz):
+    """Codes 0 and 127, then 40 and 120 stepped every cycle, each kind of step once after a long gap."""
     low, high = STEP_CODES
-    codes = [0, 127]
-    if step_run:
-        codes += [low, low, high, high] + [low, high] * (STEP_PULSES // 2)
+    codes = [0, 127, low, low, high, high, low, high, low]
+    gaps = [SPACING] * len(codes)
+    gaps[7] = gaps[8] = GAP
+    return Train(freq_hz, codes, gaps)
+
+
+def least_width(setup, data, starts):
+    """Time the stage 1 units need their inputs high to fire with both inputs still high.
+
+    The early and middle units count from the early input, the late unit from the late
+    input. The worst over every pulse of the run is returned.
+    """
+    time = data["time"]
+    half = setup.vdd / 2
+
+    def first_fall(name, after):
+        falls = measure.crossings(time, data[name], half, "fall")
+        falls = falls[(falls > after) & (falls < after + SPACING)]
+        if not falls.size:
+            raise BenchError(f"{name} did not fall after the input edge at {after:.4e} s")
+        return falls[0]
+
+    pairs, fires = [], []
+    for start in starts:
+        early = first_fall("v(xdtc.early0_b)", start - 50e-12)
+        late = first_fall("v(xdtc.late0_b)", start - 50e-12)
+        pairs.append((early, late))
+        fires.append((first_fall("v(xdtc.xstage1.early_b)", early), first_fall("v(xdtc.xstage1.middle_b)", early),
+                      first_fall("v(xdtc.xstage1.late_b)", late)))
+    return dtc_figures.least_width(pairs, fires)
+
+
+def run_case(setup, freq_hz, band, stepped):
+    """One train: span, latency, step errors and the least width at one frequency."""
+    n = int(freq_hz // FREF)
+    bits = range_table.range_bits(band, n)
+    train = step_train(freq_hz) if stepped else Train(freq_hz, [0, 127])
     title = f"train_{freq_hz / 1e9:.1f}g"
-    progress(f"{freq_hz / 1e9:.1f} GHz, RANGE {bits}, {len(codes)} pulses")
-    time, p0, fb, current, starts = simulate(setup, title, freq_hz, codes, bits)
-    edges = pulse_edges(setup, time, p0, fb, starts, PULSE_PERIOD)[1:]
-    bad = sum(edge["counts"] != [1, 1, 1, 1] or edge["fb"] is None for edge in edges)
-    if bad and not step_run:
-        raise BenchError(f"{title}: {bad} FB pulses missing or doubled")
-    delays = [edge["fb"] - edge["p0"] if edge["fb"] is not None else float("nan") for edge in edges]
-    osc = 1.0 / freq_hz
-    span = delays[1] - delays[0]
-    result = {"freq": freq_hz, "range": bits, "latency": delays[0],
-              "gain_error": (span / (127 / 128 * osc) - 1) * 100, "step_errors": 0, "power": None}
-    if step_run:
-        lsb = osc / 128
-        static = {low: delays[3], high: delays[5]}
-        errors = bad
-        for code, delay in zip(codes[2:], delays[2:]):
-            miss = abs(delay - static[code]) / lsb
-            errors += not miss <= STEP_LIMIT_LSB
-            progress(f"  {freq_hz / 1e9:.1f} GHz code {code}: {delay * 1e12:.2f} ps, {miss:.2f} LSB from static")
-        result["step_errors"] = errors
-        mask = time >= starts[1]
-        charge = np.trapezoid(-current[mask], time[mask])
-        result["power"] = charge / (time[mask][-1] - time[mask][0]) * setup.vdd
-    progress(f"{freq_hz / 1e9:.1f} GHz: latency {delays[0] * 1e12:.1f} ps, span {span * 1e12:.1f} ps, "
-             f"gain error {result['gain_error']:.3f} %")
+    progress(f"{title}: band {band}, N {n}, RANGE {bits}, {len(train.codes) + 1} pulses")
+    edges, data, peak = measure_train(setup, title, train, bits)
+    progress(f"{title}: FB peak before the first input {peak * 1e3:.1f} mV, CPU {setup.cpu[title]:.0f} s")
+
+    # Every pulse must come out once
+    bad = [k for k, edge in enumerate(edges) if not dtc_figures.clean(edge)]
+    for k, (code, edge) in enumerate(zip(train.codes, edges)):
+        delay = f"{edge['delay'] * 1e12:.1f} ps" if edge["delay"] is not None else "none"
+        progress(f"  {title} pulse {k + 1} code {code}: {delay}, edges {edge['counts']}")
+    if not stepped and bad:
+        raise BenchError(f"{title}: FB pulses {bad} missing or doubled")
+    if not dtc_figures.clean(edges[0]) or not dtc_figures.clean(edges[1]):
+        raise BenchError(f"{title}: no clean FB pulse at code 0 or 127")
+
+    result = {"freq": freq_hz, "range": bits, "latency": edges[0]["delay"],
+              "gain_error": dtc_figures.gain_error_pct(edges[0]["delay"], edges[1]["delay"], train.period),
+              "step_errors": 0, "steps": 0}
+    if stepped:
+        static = {code: edges[index]["delay"] for code, index in zip(STEP_CODES, (3, 5))}
+        for code in static:
+            if static[code] is None:
+                raise BenchError(f"{title}: no static delay for code {code}")
+        result["step_errors"] = dtc_figures.step_errors(train.codes[2:], edges[2:], static, train.period / 128,
+                                                        STEP_LIMIT_LSB) + len([k for k in bad if k < 2])
+        result["steps"] = len(train.codes) - 2
+        starts = [edge["input"] for edge in edges]
+        result["least_width"] = least_width(setup, data, starts)
+    progress(f"{title}: latency {result['latency'] * 1e12:.1f} ps, gain error {result['gain_error']:.3f} %, "
+             f"step errors {result['step_errors']}")
     return result
 
 
-def short_period(setup):
-    """Pulses missing or doubled at 1.6 ns pulse spacing, 5 GHz."""
-    codes = [0, 127] * 4
-    time, p0, fb, _, starts = simulate(setup, "short_5.0g", 5.0e9, codes, range_for(5.0e9, setup.corner),
-                                       period=1.6e-9, high_periods=1.5)
-    edges = pulse_edges(setup, time, p0, fb, starts, 1.6e-9)[1:]
-    errors = sum(edge["counts"] != [1, 1, 1, 1] for edge in edges)
-    progress(f"short period: {errors} bad pulses of {len(edges)}")
-    return errors
-
-
-def inl(setup, freq_hz):
-    """Endpoint INL over all 128 codes, in LSB; two runs of 64 codes in parallel."""
-    bits = range_for(freq_hz, setup.corner)
-    halves = (list(range(64)), list(range(64, 128)))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(transfer, setup, freq_hz, codes, bits, f"inl_{freq_hz / 1e9:.1f}g_{codes[0]}")
-                for codes in halves]
-        delays = np.array(jobs[0].result() + jobs[1].result())
-    step = (delays[-1] - delays[0]) / 127
-    error = (delays - delays[0]) / step - np.arange(128)
-    worst = int(np.argmax(np.abs(error)))
-    progress(f"INL at {freq_hz / 1e9:.1f} GHz, RANGE {bits}: worst {error[worst]:.3f} LSB at code {worst}")
+def inl(setup, freq_hz, band):
+    """Endpoint INL over all 128 codes from one stepped transient, in LSB."""
+    n = int(freq_hz // FREF)
+    bits = range_table.range_bits(band, n)
+    codes = list(range(128))
+    delays = np.array(transfer(setup, freq_hz, codes, bits, title=f"inl_{freq_hz / 1e9:.1f}g"))
+    error = (delays - delays[0]) / ((delays[-1] - delays[0]) / 127) - np.arange(128)
     np.savetxt(setup.folder / "inl.txt", np.column_stack([np.arange(128), delays, error]),
                header="code delay_s inl_lsb")
-    return float(np.max(np.abs(error)))
+    return dtc_figures.inl_lsb(delays)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
-    parser.add_argument("--inl", action="store_true", help="sweep all 128 codes (ss)")
+    parser.add_argument("--bands", default=None,
+                        help="skip band search and take these bands at 2, 3 and 4 GHz, e.g. 10,12,14")
+    parser.add_argument("--inl", action="store_true", help="run all 128 codes in one stepped transient")
     args = parser.parse_args()
     setup = Setup(LEAVES, corner=args.corner, folder=args.dir)
     progress(f"corner {setup.corner}, folder {setup.folder}")
 
-    # Run the trains two at a time.
+    # Take each frequency's band from band search on the ring, and RANGE from the logic's table
+    if args.bands:
+        bands = dict(zip(GAIN_FREQUENCIES, (int(band) for band in args.bands.split(","))))
+        if len(bands) != len(GAIN_FREQUENCIES):
+            raise BenchError("--bands needs three bands")
+    else:
+        search = BandSearch(setup)
+        bands = {freq_hz: search.pick(freq_hz) for freq_hz in GAIN_FREQUENCIES}
+        progress(f"band search: {', '.join(f'band {band} at {freq / 1e9:.1f} GHz' for freq, band in bands.items())}, "
+                 f"CPU {search.sweep.cpu:.0f} s")
+
+    # Run the trains two at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
-        order = sorted(GAIN_FREQUENCIES, key=lambda freq_hz: freq_hz not in STEP_FREQUENCIES)
-        jobs = {freq_hz: pool.submit(train, setup, freq_hz, freq_hz in STEP_FREQUENCIES) for freq_hz in order}
-        short_job = pool.submit(short_period, setup)
+        jobs = {freq_hz: pool.submit(run_case, setup, freq_hz, bands[freq_hz], freq_hz in STEP_FREQUENCIES)
+                for freq_hz in sorted(GAIN_FREQUENCIES, key=lambda f: f not in STEP_FREQUENCIES)}
         results = [jobs[freq_hz].result() for freq_hz in GAIN_FREQUENCIES]
-        short_errors = short_job.result()
+        inl_value = inl(setup, WIDTH_FREQUENCY, bands[WIDTH_FREQUENCY]) if args.inl else None
 
     for result in results:
-        print(f"# {result['freq'] / 1e9:.1f} GHz: RANGE {result['range']}, gain error {result['gain_error']:.3f} %, "
-              f"latency {result['latency'] * 1e12:.1f} ps", flush=True)
-    report("gain_error_pct", max(abs(result["gain_error"]) for result in results))
-    report("gain_low_pct", min(result["gain_error"] for result in results))
-    report("latency_ps", results[0]["latency"] * 1e12)
-    report("step_errors", sum(result["step_errors"] for result in results) + short_errors)
-    report("power_mw", results[-1]["power"] * 1e3)
-    if args.inl:
-        progress("INL sweep at 4 GHz")
-        report("inl_lsb", inl(setup, 4.0e9))
+        progress(f"{result['freq'] / 1e9:.1f} GHz: RANGE {result['range']}, gain error {result['gain_error']:.3f} %, "
+                 f"latency {result['latency'] * 1e12:.1f} ps")
+    progress(f"pulse spacing {SPACING * 1e9:.1f} ns (shortest acquisition FBCLK period taken as {SPACING * 1e9:.1f} ns), "
+             f"one {GAP * 1e9:.0f} ns gap for each kind of step")
+    report("gain_error_pct", measure.worst([result["gain_error"] for result in results], "abs"))
+    report("step_errors", sum(result["step_errors"] for result in results))
+    report("latency_2g_ps", results[0]["latency"] * 1e12)
+    stepped = [result for result in results if "least_width" in result]
+    for result in stepped:
+        progress(f"{result['freq'] / 1e9:.1f} GHz: least input width {result['least_width'] * 1e12:.1f} ps, "
+                 f"two periods are {2 / result['freq'] / result['least_width']:.2f} times that")
+    width = next(result["least_width"] for result in stepped if result["freq"] == WIDTH_FREQUENCY)
+    report("least_width_ps", width * 1e12)
+    report("width_margin", measure.worst([2 / result["freq"] / result["least_width"] for result in stepped], "min"))
+    if inl_value is not None:
+        report("inl_lsb", inl_value)
+    report("cpu_s", sum(setup.cpu.values()))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from kerfrac import measure, waves, xspice  # noqa: E402
+from kerfrac import loop_figures, measure, pump, range_table, waves, xspice  # noqa: E402
 from kerfrac.bench import ROOT, BenchError, Setup, progress, report  # noqa: E402
 
 FREF = 250e6
@@ -33,11 +33,10 @@ BAND_RATIO = 1.13
 STAIR = 1.4e-9
 STAIR_SETTLE = 0.4e-9
 
-# Converter fit: pulse spacing
-CONVERTER_SPACING = 2e-9
 
-# Pump unit current times R1, by design
-UNIT_CURRENT_R1 = 2.5e-6 * 6e3
+# Pump code at which the unit current is measured; filter resistor before its spread
+ICP_PROBE = 7
+LF_R1 = 6e3
 
 # Behavioural divider edge: tanh width and FB2 delay, in oscillator cycles.
 # A sharper edge than 0.03 cycles stalls the 4 ps step at the first feedback edge.
@@ -207,7 +206,7 @@ class Fit:
         return {"band": band, "vctrl": vctrl, "kvco": gain, "coeffs": coeffs, "points": points, "freqs": freqs}
 
     def converter(self, freq_hz, range_bits):
-        delays = self.dtc.transfer(self.setup, freq_hz, [0, 64, 127], range_bits, period=CONVERTER_SPACING)
+        delays = self.dtc.transfer(self.setup, freq_hz, [0, 64, 127], range_bits)
         period = 1 / freq_hz
         span = delays[2] - delays[0]
         gain = span / (127 / 128 * period)
@@ -237,18 +236,6 @@ def solve_quadratic(coeffs, target, guess):
         slope = c1 + 2 * c2 * v
         v -= value / slope
     return v
-
-
-def pump_code(kvco, n_ratio):
-    """ICP for a crossover near 3.5 MHz: Icp R1 Kvco / (N w) = 1.
-
-    The pump's unit current comes from the bias resistor, so the unit current times
-    R1 stays at its design value of 15 mV over the passives' spread. Only the
-    measured oscillator gain moves ICP, as band search's counts would give it.
-    """
-    crossover = 2 * math.pi * 3.5e6
-    current = n_ratio * crossover / (UNIT_CURRENT_R1 * kvco)
-    return max(0, min(15, round(current) - 1))
 
 
 
@@ -342,6 +329,9 @@ def settling_run(setup, fit, dtc, icp, gain_word):
     errors = measure.phase_errors(ref_edges, fb_edges)
     if len(errors) < int(0.9 * SETTLE_TIME / TREF):
         raise BenchError(f"settling run: only {len(errors)} reference cycles paired")
+    wrong = loop_figures.missing_or_extra(ref_edges, fb_edges)
+    if wrong:
+        raise BenchError(f"settling run: {wrong} reference cycles without exactly one FB edge")
     check_step(errors)
     lock_error = measure.rms_about_mean(errors[-32:])
     progress(f"settling run: {len(errors)} cycles, first error {errors[0]*1e12:.1f} ps, "
@@ -477,8 +467,9 @@ CYCLES = 10
 # Largest time steps, tried in turn
 MAX_STEPS = ("2.5p", "1.8p", "1.2p")
 POWER_CYCLES = 3
-# Largest phase error of a run in lock
+# Largest phase error and frequency offset of a run in lock
 LOCKED_ERROR = 100e-12
+LOCKED_FREQUENCY = 0.005
 SETTLED_EDGE = 2
 # Feedback edges are counted from this time on
 ARM_TIME = 4e-9
@@ -605,39 +596,39 @@ def analyse(data, vdd, n, f, label, cpu, cscale, cycles):
         raise BenchError(f"{label}: {len(ref_edges)} reference edges, {cycles + 1} needed")
     ref_edges = ref_edges[:cycles + 1]
     errors = measure.phase_errors(ref_edges, fb_edges)
+    wrong = loop_figures.missing_or_extra(ref_edges, fb_edges[fb_edges >= ARM_TIME])
+    if wrong:
+        raise BenchError(f"{label}: {wrong} reference cycles without exactly one FB edge")
 
     # Oscillator counts against the modulus in force
     window = divout[(divout > ref_edges[0] - TREF) & (divout < ref_edges[-1])]
     counts = measure.count_between(divck, window)
     if len(counts) < cycles - 1:
         raise BenchError(f"{label}: {len(counts)} division cycles in the window, at least {cycles - 1} needed")
-    count_errors = 0
-    for k, count in enumerate(counts):
-        modulus = bus_value(data, "mod", 5, window[k + 1] - 0.3e-9, vdd)
+    moduli = [bus_value(data, "mod", 5, window[k + 1] - 0.3e-9, vdd) for k in range(len(counts))]
+    for k, (count, modulus) in enumerate(zip(counts, moduli)):
         if count != modulus:
-            count_errors += 1
             progress(f"{label}: division cycle ending {window[k+1]*1e9:.3f} ns counted {count}, modulus {modulus}")
+    count_errors = loop_figures.count_errors(counts, moduli)
 
     # Pump charge each cycle against the phase error's sign
     c1, c2 = LF_C1 * cscale, LF_C2 * cscale
-    sign_errors = 0
     charges = []
     for k in range(1, cycles + 1):
         start, end = ref_edges[k] - 1e-9, ref_edges[k] + 2e-9
         dv1 = numpy.interp(end, t, data["v(xlf.vc1)"]) - numpy.interp(start, t, data["v(xlf.vc1)"])
         dv2 = numpy.interp(end, t, data["v(vctrl)"]) - numpy.interp(start, t, data["v(vctrl)"])
-        charge = c1 * dv1 + c2 * dv2
-        charges.append(charge)
-        # FB late (positive error) must pump up
-        if charge * errors[k] <= 0:
-            sign_errors += 1
+        charges.append(c1 * dv1 + c2 * dv2)
+    sign_errors = loop_figures.sign_errors(charges, errors[1:cycles + 1])
     cancel = measure.rms_cycle_change(errors)
     power = measure.average_power(t, data["i(vdd)"], vdd, ref_edges[1], ref_edges[-1])
+    inside = divck[(divck >= ref_edges[1]) & (divck <= ref_edges[-1])]
+    frequency = measure.frequency(inside)
     progress(f"{label}: phase errors {', '.join(f'{e*1e12:.1f}' for e in errors)} ps")
     progress(f"{label}: pump charge {', '.join(f'{q*1e15:.2f}' for q in charges)} fC")
     progress(f"{label}: {len(counts)} division cycles, cpu {cpu:.0f} s")
     return {"count_errors": count_errors, "sign_errors": sign_errors, "cancel": cancel,
-            "power": power, "errors": errors, "cycles": len(counts)}
+            "power": power, "errors": errors, "cycles": len(counts), "frequency": frequency}
 
 
 # ---------------------------------------------------------------- main
@@ -648,12 +639,14 @@ def publish(name, value, source):
     report(name, value)
 
 
-def power_locked(result):
-    """The power run must count right and hold its phase, or its power is not that of lock."""
+def power_locked(result, target_hz):
+    """The power run must count right, hold its phase and run at its target, or its power is not that of lock."""
     worst = measure.worst([abs(error) for error in result["errors"]])
-    if result["count_errors"] or worst > LOCKED_ERROR:
+    offset = loop_figures.relative_error(result["frequency"], target_hz)
+    if result["count_errors"] or worst > LOCKED_ERROR or abs(offset) > LOCKED_FREQUENCY:
         raise BenchError(f"power run not in lock: {result['count_errors']} count errors, "
-                         f"phase error up to {worst*1e12:.1f} ps")
+                         f"phase error up to {worst*1e12:.1f} ps, frequency {offset*100:+.3f}% from target")
+    progress(f"power run in lock: frequency {result['frequency']/1e9:.5f} GHz, {offset*100:+.3f}% from target")
 
 
 def main():
@@ -673,10 +666,15 @@ def main():
     power_hz = ratio(POWER_N, POWER_F) * FREF
     runs = {}
     settle_band = fit.band_curve(settle_hz)
-    settle_range = fit.dtc.range_for(settle_hz, setup.corner)
+    settle_range = range_table.range_bits(settle_band['band'], SETTLE_N)
     settle_dtc = fit.converter(settle_hz, settle_range)
+    unit = fit.pump_current(ICP_PROBE) / (ICP_PROBE + 1)
+    r1 = LF_R1 * setup.rscale
+
+    def pump_code(kvco, n_ratio):
+        return pump.pump_code(kvco, n_ratio, unit, r1)
+
     icp = pump_code(settle_band["kvco"], ratio(SETTLE_N, SETTLE_F))
-    fit.pump_current(icp)
     settle_gain = round(2048 / settle_dtc["gain"])
     progress(f"preset: ICP {icp}, GAIN {settle_gain}, band {settle_band['band']}, VCTRL {settle_band['vctrl']:.4f} V")
     if not args.skip_settling:
@@ -684,18 +682,17 @@ def main():
 
     if not args.skip_transistor:
         cancel_band = fit.band_curve(cancel_hz)
-        cancel_range = fit.dtc.range_for(cancel_hz, setup.corner)
+        cancel_range = range_table.range_bits(cancel_band['band'], CANCEL_N)
         cancel_dtc = fit.converter(cancel_hz, cancel_range)
         cancel_gain = round(2048 / cancel_dtc["gain"])
         cancel_icp = pump_code(cancel_band["kvco"], ratio(CANCEL_N, CANCEL_F))
         runs["cancel"] = lambda: transistor_run(setup, cancel_band, cancel_icp, cancel_range, cancel_gain,
                                                 CANCEL_N, CANCEL_F, "cancel")
-        if setup.corner == "tt":
-            power_band = fit.band_curve(power_hz)
-            power_range = fit.dtc.range_for(power_hz, setup.corner)
-            power_icp = pump_code(power_band["kvco"], ratio(POWER_N, POWER_F))
-            runs["power"] = lambda: transistor_run(setup, power_band, power_icp, power_range, 2048,
-                                                   POWER_N, POWER_F, "power", cycles=POWER_CYCLES)
+        power_band = fit.band_curve(power_hz)
+        power_range = range_table.range_bits(power_band['band'], POWER_N)
+        power_icp = pump_code(power_band["kvco"], ratio(POWER_N, POWER_F))
+        runs["power"] = lambda: transistor_run(setup, power_band, power_icp, power_range, 2048,
+                                               POWER_N, POWER_F, "power", cycles=POWER_CYCLES)
     fit_cpu = sum(setup.cpu.values())
     progress(f"fits: cpu {fit_cpu:.0f} s")
 
@@ -722,7 +719,7 @@ def main():
                 publish("cancel_error_ps", result["cancel"] * 1e12, source)
             elif name == "power":
                 try:
-                    power_locked(result)
+                    power_locked(result, power_hz)
                 except BenchError as error:
                     failures.append(str(error))
                     continue

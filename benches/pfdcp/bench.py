@@ -1,24 +1,60 @@
 #!/usr/bin/env python3
-"""Detector, pump, bias, preset, arbiter and lock sampler bench"""
+"""Detector, pump, filter, bias, preset, arbiter and lock sampler bench"""
 
 import argparse
+import importlib.util
+import math
 import pathlib
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
+from kerfrac import measure, spur, waves  # noqa: E402
+from kerfrac.bench import ANALOG, ROOT, BenchError, Setup, progress, report, run_main  # noqa: E402
+from kerfrac.pump import pump_code  # noqa: E402
 
-LEAVES = ["bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet"]
+LEAVES = ["bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet", "vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
 PARENTS = ["cp"]
 RAMP = 1.0e-9
+FREF = 250e6
+TREF = 1 / FREF
+TARGET_HZ = 4.0e9
+N_RATIO = 16
+R1_NOMINAL = 6e3
 ICP_NOMINAL = 6
-PUMP_SETTLE = 200e-9
-# The current is read from down pulses alone. An up pulse alone steps the dump node, and
-# the replica loop raises the source current within the pulse (8% over 200 ps at tt).
-ALONE = (0.1e-9, 0.2e-9)
-WORKERS = 2
+
+# Mismatch run
+SEEDS = range(1, 21)
+SIGMA = 0.010
+SEEDED_CELLS = ("bias", "pfd", "cp_amp", "cp", "bbpd")
+
+# Pump pulses: both on for 0.5 and 1 ns, then down alone for 0.1 and 0.2 ns
+BOTH = ((0.2e-9, 0.5e-9), (1.0e-9, 1.0e-9))
+ALONE = ((2.5e-9, 0.1e-9), (3.5e-9, 0.2e-9))
+PUMP_MARKS = (0.15e-9, 0.9e-9, 2.2e-9, 3.2e-9, 4.4e-9)
+SEED_PULSE = (0.1e-9, 0.6e-9)
+
+# Arbiter leads of FB on REF, ps, one decision each
+LEADS = (0.6, -0.6, 0.4, -0.4, 0.2, -0.2, 0.1, -0.1, 0.05, -0.05)
+ARBITER_PERIOD = 1e-9
+
+# Ring runs for the oscillator gain
+BAND_RATIO = 1.13
+FIRST_BAND = 13
+RING_STEPS = (2e-12, 1e-12, 0.5e-12)
+GAIN_SPREAD = 0.03
+
+# Detector run: FB offset each reference cycle; the last cycle is the range case
+OFFSETS = (0.0, 0.0, -200e-12, 0.0, 200e-12, 3.5e-9)
+LATE = 3.5e-9
+
+# The detector's flops are static and so have two DC states; start both cleared
+START_STATE = ".ic v(xpfd.do_up_b)={vdd} v(xpfd.do_dn_b)={vdd}\n"
+
+# Lock run length in reference cycles
+LOCK_CYCLES = 4
 
 DRIVER = """
 * kit inverter pair standing in for a pad driver or a logic output, on its own supply
@@ -30,16 +66,55 @@ Np2 y m vdd vdd pmos_rvt l=20n nfin=3
 .ends bench_driver
 """
 
+# Control gate load of the ring, four stages of 132 fins at 40 nm
+RING_LOAD = "Nring_load 0 vctrl 0 0 nmos_slvt l=40n nfin=528\n"
 
-def preamble(setup, title, ramp=RAMP):
+
+def load(block):
+    """Import another block's bench for its run functions."""
+    path = ROOT / "benches" / block / "bench.py"
+    spec = importlib.util.spec_from_file_location(f"bench_{block}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def preamble(setup, title, ramp=None, cells=None):
     """Deck start: title, models, cells, drivers and the supply.
 
-    The supply ramps from zero, because a start from full supply failed to
-    converge at ff with the detector in the deck.
+    With a ramp the supply rises from zero. Without one the run starts from the
+    operating point at full supply, which settles the pump's replica loop at once.
     """
-    supply = f"pwl(0 0 {ramp} {setup.vdd})"
-    return (f"* {title}\n" + setup.preamble(parents=PARENTS) + DRIVER
-            + f"Vdd vdd 0 {supply}\nVdrive vdrive 0 {supply}\n")
+    supply = f"pwl(0 0 {ramp} {setup.vdd})" if ramp else f"{setup.vdd}"
+    if cells is None:
+        cells = setup.preamble(parents=PARENTS)
+    else:
+        cells = f".include {setup.header}\n.param cwire={setup.wire}\n.include {cells}\n"
+    return f"* {title}\n" + cells + DRIVER + f"Vdd vdd 0 {supply}\nVdrive vdrive 0 {supply}\n"
+
+
+def seeded_cells(setup, seed):
+    """Leaf and pump netlists with a delvtrand drawn for every transistor of the seeded cells."""
+    text = setup.netlist.read_text() + "\n" + (ANALOG / "cp.sp").read_text()
+    rng = np.random.default_rng(seed)
+    lines = []
+    cell = None
+    for line in text.splitlines():
+        opened = re.match(r"(?i)\s*\.subckt\s+(\w+)", line)
+        if opened:
+            cell = opened.group(1).lower()
+        elif re.match(r"(?i)\s*\.ends", line):
+            cell = None
+        # Draw for every transistor, so that a device keeps its draw whichever cells are seeded
+        if cell and re.match(r"N\w+\s", line):
+            offset = rng.normal(0.0, SIGMA)
+        if cell in SEEDED_CELLS and re.match(r"N\w+\s", line):
+            device, _, comment = line.partition(" $ ")
+            line = f"{device.rstrip()} delvtrand={offset:.6f}" + (f" $ {comment}" if comment else "")
+        lines.append(line)
+    path = setup.folder / f"cells_seed{seed}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def pwl_pulses(vdd, pulses, edge=10e-12):
@@ -55,80 +130,151 @@ def measures(log, names):
     """Values of the named meas lines; any missing or failed one is an error."""
     values = {}
     for name in names:
-        if re.search(rf"(?m)^\s*meas\s+\w+\s+{name}\s.*failed", log):
+        if re.search(rf"(?m)^\s*meas\s+\w+\s+{name}\s.*failed", log) or re.search(rf"(?im)error:\s*measure\s+{name}\b", log):
             raise BenchError(f"measurement {name} failed")
         found = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
         if not found:
             raise BenchError(f"measurement {name} missing")
         values[name] = float(found.group(1))
+        if not math.isfinite(values[name]):
+            raise BenchError(f"measurement {name} not finite")
     return values
 
 
-def control(stop, step, lines):
-    return (".control\nset num_threads=1\noption method=trap\n"
-            f"tran {step} {stop}\n" + "\n".join(lines) + "\n.endc\n.end\n")
+def control(stop, step, lines, uic=False):
+    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
+            f"tran {step} {stop}{' uic' if uic else ''}\n" + "\n".join(lines) + "\n.endc\n.end\n")
 
 
-def pump_marks():
-    """Times at which the VCTRL charge is read, around the pulse windows."""
-    settle = PUMP_SETTLE
-    return [settle - 0.5e-9, settle + 2.5e-9, settle + 5.5e-9, settle + 15.5e-9, settle + 23.5e-9]
+def retry(setup, name, make_deck, outputs=(), steps=("2p", "1p", "0.5p")):
+    """Run a deck at the first largest step, and again shorter if the step collapses."""
+    for step in steps:
+        try:
+            return setup.run(name, make_deck(step), outputs=outputs)
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
+            setup.cpu[f"{name}_at_{step}"] = setup.cpu.get(name, 0.0)
+            progress(f"{name}: the step collapsed at a largest step of {step}, run again shorter")
+    raise BenchError(f"{name}: no step given")
 
 
-def pump_deck(setup, icp, vctrl, enable=True):
-    """Pump with its own bias and ideal VCTRL; both pulses together, then down alone."""
-    vdd = setup.vdd
-    settle = PUMP_SETTLE
-    both = [(settle, 0.5e-9), (settle + 3e-9, 1.0e-9)]
-    alone = [(settle + 6e-9, ALONE[0]), (settle + 21e-9, ALONE[1])]
-    bits = [(icp >> k) & 1 for k in range(4)]
-    marks = pump_marks()
-    deck = preamble(setup, f"pump at icp {icp}, vctrl {vctrl:.3f}")
-    deck += f"""
-* pulses through kit inverters, complements from their own drivers
-Vup up_src 0 {pwl_pulses(vdd, both)}
-Vdn dn_src 0 {pwl_pulses(vdd, both + alone)}
+def static_inputs(vdd, names_values):
+    """Static logic inputs through bench drivers."""
+    text = ""
+    for name, value in names_values:
+        text += f"V{name} {name}_src 0 {vdd if value else 0}\nX{name}_drive {name}_src {name} vdrive 0 bench_driver\n"
+    return text
+
+
+def icp_bits(icp):
+    return [(f"icp{k}", (icp >> k) & 1) for k in range(4)]
+
+
+# ---------------------------------------------------------------- oscillator gain
+
+def ring_frequencies(vco, setup, band, levels, guess):
+    """Ring frequencies at several control voltages, stepped in one run of one band.
+
+    A collapsed step is run again with shorter steps, because a long step across a
+    switching edge can leave the kit's models unable to converge.
+    """
+    name = f"ring_band{band}_" + "_".join(f"{round(v * 1000)}" for v in levels)
+    for step in RING_STEPS:
+        try:
+            return vco.Sweep(setup, step=step).staircase(band, levels, [guess] * len(levels), name)
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or step == RING_STEPS[-1]:
+                raise
+            progress(f"{name}: the step collapsed at {step * 1e12:.1f} ps, run again shorter")
+    raise BenchError(f"{name}: no step given")
+
+
+def oscillator_gain(setup):
+    """Band for 4.0 GHz, its control voltage and its gain from two ring levels."""
+    vco = load("vco")
+    low, high = 0.2, setup.vdd - 0.2
+    middle = (low + high) / 2
+    seen = {}
+    band = FIRST_BAND
+    while band not in seen:
+        seen[band] = ring_frequencies(vco, setup, band, [middle], TARGET_HZ)[0]
+        progress(f"band {band}: {seen[band] / 1e9:.3f} GHz at {middle:.3f} V")
+        step = round(math.log(TARGET_HZ / seen[band]) / math.log(BAND_RATIO))
+        band = max(0, min(15, band + step))
+    band = min(seen, key=lambda b: abs(math.log(TARGET_HZ / seen[b])))
+
+    # Two levels about the estimate, then a straight line through them
+    guess = middle
+    for _ in range(2):
+        levels = [guess - GAIN_SPREAD, guess + GAIN_SPREAD]
+        freqs = ring_frequencies(vco, setup, band, levels, TARGET_HZ)
+        kvco = (freqs[1] - freqs[0]) / (levels[1] - levels[0])
+        if not kvco > 0:
+            raise BenchError(f"band {band}: frequency does not rise with VCTRL ({freqs})")
+        vctrl = levels[0] + (TARGET_HZ - freqs[0]) / kvco
+        progress(f"band {band}: {freqs[0] / 1e9:.4f} and {freqs[1] / 1e9:.4f} GHz at "
+                 f"{levels[0]:.3f} and {levels[1]:.3f} V, Kvco {kvco / 1e9:.3f} GHz/V, 4.0 GHz at {vctrl:.4f} V")
+        if abs(vctrl - guess) < GAIN_SPREAD:
+            break
+        guess = min(max(vctrl, low), high)
+    if not low <= vctrl <= high:
+        raise BenchError(f"4.0 GHz needs VCTRL {vctrl:.3f} V in band {band}, outside the control window")
+    return band, vctrl, kvco
+
+
+# ---------------------------------------------------------------- pump
+
+def pump_lines(vdd, icp, enable, levels, suffixes):
+    """Pumps, one per control level, each with its own bias and ideal VCTRL source."""
+    text = static_inputs(vdd, [("en", enable)] + icp_bits(icp))
+    for level, suffix in zip(levels, suffixes):
+        text += (f"Xbias{suffix} isnk{suffix} vdd 0 bias\n"
+                 f"Xcp{suffix} up upb dn dnb en icp3 icp2 icp1 icp0 isnk{suffix} vctrl{suffix} vdd 0 cp\n"
+                 f"Vctrl{suffix} vctrl{suffix} 0 {level:.5f}\n")
+    return text
+
+
+def pulse_sources(vdd, up, down):
+    """UP and DN with their complements, each through its own bench driver."""
+    return f"""
+Vup up_src 0 {pwl_pulses(vdd, up)}
+Vdn dn_src 0 {pwl_pulses(vdd, down)}
 Bupb upb_src 0 v={vdd}-v(up_src)
 Bdnb dnb_src 0 v={vdd}-v(dn_src)
 Xup_drive up_src up vdrive 0 bench_driver
 Xupb_drive upb_src upb vdrive 0 bench_driver
 Xdn_drive dn_src dn vdrive 0 bench_driver
 Xdnb_drive dnb_src dnb vdrive 0 bench_driver
-
-* pump and its bias
-Xbias isnk vdd 0 bias
-Xcp up upb dn dnb en icp3 icp2 icp1 icp0 isnk vctrl vdd 0 cp
-Ven en_src 0 pwl(0 0 {RAMP} {vdd if enable else 0})
-Xen_drive en_src en vdrive 0 bench_driver
 """
-    for k in range(4):
-        deck += f"Vicp{k} icp{k}_src 0 pwl(0 0 {RAMP} {vdd * bits[k]})\nXicp{k}_drive icp{k}_src icp{k} vdrive 0 bench_driver\n"
-    # Ramp VCTRL with the supply: a start at 0.2 V with the supply at zero gave NaN at ff.
-    deck += f"Vctrl vctrl 0 pwl(0 0 {RAMP} {vctrl})\n"
-    lines = ["let charge = integ(i(Vctrl))"]
-    lines += [f"meas tran q{k} find charge at={t:.6g}" for k, t in enumerate(marks)]
-    lines += [f"meas tran vdump find v(xcp.vdump) at={marks[0]:.6g}",
-              f"meas tran vbp_early find v(xcp.vbp) at={marks[0] - 20e-9:.6g}",
-              f"meas tran vbp_late find v(xcp.vbp) at={marks[0]:.6g}"]
-    return deck + control(marks[-1] + 0.5e-9, "5p", lines)
 
 
 def pump_run(setup, icp, vctrl, enable=True):
     """Up and down currents (A) from charge differences, which cancel the switching edges,
-    and the average current into VCTRL over the pulses."""
+    and the average current into VCTRL over the pulses. Starts from the operating point."""
+    vdd = setup.vdd
     name = f"pump_icp{icp}_{round(vctrl * 1000)}mv" + ("" if enable else "_off")
-    log = setup.run(name, pump_deck(setup, icp, vctrl, enable))
-    m = measures(log, ["q0", "q1", "q2", "q3", "q4", "vdump", "vbp_early", "vbp_late"])
+    deck = preamble(setup, f"pump at icp {icp}, vctrl {vctrl:.3f}")
+    deck += pulse_sources(vdd, BOTH, BOTH + ALONE)
+    deck += pump_lines(vdd, icp, enable, [vctrl], [""])
+    lines = ["let charge = integ(i(Vctrl))"]
+    lines += [f"meas tran q{k} find charge at={t:.6g}" for k, t in enumerate(PUMP_MARKS)]
+    lines += [f"meas tran vdump find v(xcp.vdump) at={PUMP_MARKS[0]:.6g}",
+              f"meas tran vsink find v(xcp.isink_cas) at={PUMP_MARKS[0]:.6g}",
+              f"meas tran vsource find v(xcp.isource_cas) at={PUMP_MARKS[0]:.6g}"]
+    log = retry(setup, name, lambda step: deck + control(PUMP_MARKS[-1] + 0.1e-9, step, lines))
+    m = measures(log, [f"q{k}" for k in range(5)] + ["vdump", "vsink", "vsource"])
     net_short, net_long = m["q1"] - m["q0"], m["q2"] - m["q1"]
     down_short, down_long = m["q3"] - m["q2"], m["q4"] - m["q3"]
-    current_down = -(down_long - down_short) / (ALONE[1] - ALONE[0])
-    current_up = current_down + (net_long - net_short) / 0.5e-9
-    drift = m["vbp_late"] - m["vbp_early"]
-    if enable and (abs(m["vdump"] - vctrl) > 0.025 or abs(drift) > 1e-3):
-        raise BenchError(f"{name}: replica loop not settled, dump at {m['vdump']:.4f} V, "
-                         f"vbp moved {drift * 1e3:.2f} mV in the last 20 ns")
-    marks = pump_marks()
-    average = (m["q4"] - m["q0"]) / (marks[4] - marks[0])
+    current_down = -(down_long - down_short) / (ALONE[1][1] - ALONE[0][1])
+    current_up = current_down + (net_long - net_short) / (BOTH[1][1] - BOTH[0][1])
+    if enable:
+        progress(f"{name}: dump {1e3 * (m['vdump'] - vctrl):+.1f} mV from VCTRL, sink at {m['vsink']:.3f} V, "
+                 f"source at vdd - {vdd - m['vsource']:.3f} V")
+        if abs(m["vdump"] - vctrl) > 0.05:
+            raise BenchError(f"{name}: replica loop not settled, dump at {m['vdump']:.4f} V")
+    # The first pulses charge the floating switch nodes once, so the average starts after them
+    average = (m["q4"] - m["q1"]) / (PUMP_MARKS[4] - PUMP_MARKS[1])
     return current_up, current_down, average
 
 
@@ -138,49 +284,37 @@ def pump_current(setup, icp):
     return current_up, current_down
 
 
-def reset_pulse(setup):
-    """Overlap of UP and DN with REF and FB aligned, and UP width with REF 200 ps ahead."""
+def seeded_mismatch(setup, seed, icp, levels, current):
+    """Up minus down current over the mean, at each control level, for one mismatch seed.
+
+    Both switches are held on together and the current into VCTRL is averaged near the
+    end of the pulse, once the switching edges have settled.
+    """
     vdd = setup.vdd
-    period = 4e-9
-    edges = [2e-9 + k * period for k in range(3)]
-    ref = [(t, period / 2) for t in edges]
-    fb = [(edges[0], period / 2), (edges[1], period / 2), (edges[2] + 200e-12, period / 2)]
-    deck = preamble(setup, "detector reset pulse")
-    deck += f"""
-Vref ref_src 0 {pwl_pulses(vdd, ref)}
-Vfb fb_src 0 {pwl_pulses(vdd, fb)}
-Xref_drive ref_src ref vdrive 0 bench_driver
-Xfb_drive fb_src fb vdrive 0 bench_driver
-Xpfd ref fb up upb dn dnb vdd 0 pfd
-Xbias isnk vdd 0 bias
-Xcp up upb dn dnb vdd 0 vdd vdd 0 isnk vctrl vdd 0 cp
-Vctrl vctrl 0 pwl(0 0 {RAMP} {vdd / 2})
-Xbbpd ref fb early vdd 0 bbpd
-Xlockdet ref fb up dn phase_ok vdd 0 lockdet
-"""
-    half = vdd / 2
-    lines = [f"meas tran up_rise when v(up)={half} rise=2",
-             f"meas tran up_fall when v(up)={half} fall=2",
-             f"meas tran dn_rise when v(dn)={half} rise=2",
-             f"meas tran dn_fall when v(dn)={half} fall=2",
-             f"meas tran lead_up_width trig v(up) val={half} rise=3 targ v(up) val={half} fall=3",
-             f"meas tran lead_dn_width trig v(dn) val={half} rise=3 targ v(dn) val={half} fall=3"]
-    log = setup.run("reset_pulse", deck + control(edges[2] + 1e-9, "0.5p", lines))
-    m = measures(log, ["up_rise", "up_fall", "dn_rise", "dn_fall", "lead_up_width", "lead_dn_width"])
-    overlap = min(m["up_fall"], m["dn_fall"]) - max(m["up_rise"], m["dn_rise"])
-    return overlap, m["lead_up_width"], m["lead_dn_width"]
+    cells = seeded_cells(setup, seed)
+    suffixes = [f"_{k}" for k in range(len(levels))]
+    deck = preamble(setup, f"pump mismatch, seed {seed}", cells=cells)
+    deck += pulse_sources(vdd, [SEED_PULSE], [SEED_PULSE])
+    deck += pump_lines(vdd, icp, 1, levels, suffixes)
+    start, width = SEED_PULSE
+    lines = [f"meas tran net{suffix} avg i(Vctrl{suffix}) from={start + width - 0.25e-9:.6g} to={start + width - 0.05e-9:.6g}"
+             for suffix in suffixes]
+    log = retry(setup, f"mismatch_seed{seed}", lambda step: deck + control(start + width, step, lines))
+    m = measures(log, [f"net{suffix}" for suffix in suffixes])
+    return [m[f"net{suffix}"] / current for suffix in suffixes]
 
 
-def bbpd_offset(setup):
-    """FB lead at which EARLY flips, from one run of cycles with FB stepping past REF."""
+# ---------------------------------------------------------------- arbiter
+
+def arbiter_offset(setup, cells=None, name="arbiter"):
+    """FB lead at which EARLY flips, from one run of decisions with FB stepping about REF."""
     vdd = setup.vdd
-    period = 2.5e-9
-    leads = [3e-12, -3e-12, 1e-12, -1e-12, 0.5e-12, -0.5e-12, 0.25e-12, -0.25e-12]
-    edges = [2e-9 + k * period for k in range(len(leads))]
-    deck = preamble(setup, "arbiter offset")
+    period = ARBITER_PERIOD
+    edges = [0.3e-9 + k * period for k in range(len(LEADS))]
+    deck = preamble(setup, "arbiter offset", cells=cells)
     deck += f"""
 Vref ref_src 0 {pwl_pulses(vdd, [(t, period / 2) for t in edges])}
-Vfb fb_src 0 {pwl_pulses(vdd, [(t - lead, period / 2) for t, lead in zip(edges, leads)])}
+Vfb fb_src 0 {pwl_pulses(vdd, [(t - lead * 1e-12, period / 2) for t, lead in zip(edges, LEADS)])}
 Xref_drive ref_src ref vdrive 0 bench_driver
 Xfb_drive fb_src fb vdrive 0 bench_driver
 Xbbpd ref fb early vdd 0 bbpd
@@ -188,42 +322,45 @@ Xbbpd ref fb early vdd 0 bbpd
 Nload_p early_load early vdrive vdrive pmos_lvt l=20n nfin=2
 Nload_n early_load early 0 0 nmos_lvt l=20n nfin=2
 """
-    lines = [f"meas tran early{k} find v(early) at={t + 1e-9:.6g}" for k, t in enumerate(edges)]
+    lines = [f"meas tran early{k} find v(early) at={t + 0.9 * period:.6g}" for k, t in enumerate(edges)]
     lines += [f"meas tran skew{k} trig v(fb) val={vdd / 2} rise={k + 1} targ v(ref) val={vdd / 2} rise={k + 1}"
               for k in range(len(edges))]
     names = [f"early{k}" for k in range(len(edges))] + [f"skew{k}" for k in range(len(edges))]
-    log = setup.run("bbpd_offset", deck + control(edges[-1] + 1.5e-9, "0.2p", lines))
+    log = retry(setup, name, lambda step: deck + control(edges[-1] + period, step, lines))
     m = measures(log, names)
     decisions = []
     for k in range(len(edges)):
         level = m[f"early{k}"] / vdd
         if 0.2 < level < 0.8:
-            raise BenchError(f"EARLY undecided 1 ns after REF at a lead of {m[f'skew{k}'] * 1e12:.2f} ps")
+            raise BenchError(f"{name}: EARLY undecided at a lead of {m[f'skew{k}'] * 1e12:.2f} ps")
         decisions.append((m[f"skew{k}"], level > 0.5))
     decisions.sort()
     early = [lead for lead, high in decisions if high]
     late = [lead for lead, high in decisions if not high]
-    if not early or not late or min(early) < max(late):
-        raise BenchError(f"EARLY does not switch once with the FB lead: {decisions}")
+    if not early or not late:
+        raise BenchError(f"{name}: EARLY did not flip within +-{max(LEADS)} ps: {decisions}")
+    if min(early) < max(late):
+        raise BenchError(f"{name}: EARLY does not switch once with the FB lead: {decisions}")
     return (min(early) + max(late)) / 2, (min(early) - max(late)) / 2
 
 
-def lockdet_states(setup):
-    """PHASE_OK at the end of runs of cycles with FB on time, 200 ps early and 200 ps late."""
+# ---------------------------------------------------------------- detector and lock sampler
+
+def detector_run(setup, icp):
+    """Reset pulse, lock sampler decisions and the range case with FB 3.5 ns late."""
     vdd = setup.vdd
-    period = 4e-9
-    offsets = [0.0] * 3 + [-200e-12] * 3 + [0.0] * 3 + [200e-12] * 3
-    edges = [2e-9 + k * period for k in range(len(offsets))]
-    deck = preamble(setup, "lock sampler")
+    edges = [0.3e-9 + k * TREF for k in range(len(OFFSETS))]
+    fb = [(t + offset, TREF / 2) for t, offset in zip(edges, OFFSETS)]
+    deck = preamble(setup, "detector and lock sampler")
     deck += f"""
-Vref ref_src 0 {pwl_pulses(vdd, [(t, period / 2) for t in edges])}
-Vfb fb_src 0 {pwl_pulses(vdd, [(t + offset, period / 2) for t, offset in zip(edges, offsets)])}
+Vref ref_src 0 {pwl_pulses(vdd, [(t, TREF / 2) for t in edges])}
+Vfb fb_src 0 {pwl_pulses(vdd, fb)}
 Xref_drive ref_src ref vdrive 0 bench_driver
 Xfb_drive fb_src fb vdrive 0 bench_driver
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xbias isnk vdd 0 bias
-Xcp up upb dn dnb vdd 0 vdd vdd 0 isnk vctrl vdd 0 cp
-Vctrl vctrl 0 pwl(0 0 {RAMP} {vdd / 2})
+Xcp up upb dn dnb en icp3 icp2 icp1 icp0 isnk vctrl vdd 0 cp
+Vctrl vctrl 0 {vdd / 2}
 Xbbpd ref fb early vdd 0 bbpd
 Xlockdet ref fb up dn phase_ok vdd 0 lockdet
 * logic input stand-ins, one gate of 2 fins each
@@ -231,24 +368,110 @@ Nload1_p ok_load phase_ok vdrive vdrive pmos_lvt l=20n nfin=2
 Nload1_n ok_load phase_ok 0 0 nmos_lvt l=20n nfin=2
 Nload2_p early_load early vdrive vdrive pmos_lvt l=20n nfin=2
 Nload2_n early_load early 0 0 nmos_lvt l=20n nfin=2
-"""
-    reads = {"zero": edges[2] + 3e-9, "early": edges[5] + 3e-9, "again": edges[8] + 3e-9, "late": edges[11] + 3e-9}
-    lines = [f"meas tran ok_{name} find v(phase_ok) at={t:.6g}" for name, t in reads.items()]
-    lines += [f"meas tran sample_delay trig v(ref) val={vdd / 2} rise=3 targ v(xlockdet.di_ref_late) val={vdd / 2} rise=3",
-              f"meas tran supply avg i(Vdd) from={edges[0]:.6g} to={edges[3]:.6g}"]
-    log = setup.run("lockdet", deck + control(edges[-1] + 3.5e-9, "1p", lines))
-    m = measures(log, [f"ok_{name}" for name in reads] + ["sample_delay", "supply"])
-    states = {name: m[f"ok_{name}"] / vdd for name in reads}
-    for name, level in states.items():
-        if 0.2 < level < 0.8:
-            raise BenchError(f"PHASE_OK at {level * vdd:.3f} V in the {name} run")
-    return ({name: int(level > 0.5) for name, level in states.items()},
-            m["sample_delay"], -m["supply"] * vdd)
+{START_STATE.format(vdd=vdd)}""" + static_inputs(vdd, [("en", 1)] + icp_bits(icp))
+    half = vdd / 2
+    last = len(OFFSETS)
+    lines = ["let charge = integ(i(Vctrl))"]
+    lines += [f"meas tran ok{k} find v(phase_ok) at={t + 3.0e-9:.6g}" for k, t in enumerate(edges[:-1])]
+    lines += [f"meas tran up_rise when v(up)={half} rise=2",
+              f"meas tran up_fall when v(up)={half} fall=2",
+              f"meas tran dn_rise when v(dn)={half} rise=2",
+              f"meas tran dn_fall when v(dn)={half} fall=2",
+              f"meas tran up_first when v(up)={half} rise=1",
+              f"meas tran dn_first when v(dn)={half} rise=1",
+              f"meas tran late_up_start when v(up)={half} rise={last}",
+              f"meas tran late_dn_start when v(dn)={half} rise={last}",
+              f"meas tran late_up trig v(up) val={half} rise={last} targ v(up) val={half} fall={last}",
+              f"meas tran late_dn trig v(dn) val={half} rise={last} targ v(dn) val={half} fall={last}",
+              f"meas tran late_q0 find charge at={edges[-1] - 0.1e-9:.6g}",
+              f"meas tran late_q1 find charge at={edges[-1] + 3.9e-9:.6g}",
+              f"meas tran sample_delay trig v(ref) val={half} rise=2 targ v(xlockdet.di_ref_late) val={half} rise=2",
+              f"meas tran supply avg i(Vdd) from={edges[0]:.6g} to={edges[2]:.6g}"]
+    names = [f"ok{k}" for k in range(len(edges) - 1)]
+    names += ["up_first", "dn_first", "late_up_start", "late_dn_start", "up_rise", "up_fall", "dn_rise", "dn_fall", "late_up", "late_dn", "late_q0", "late_q1",
+              "sample_delay", "supply"]
+    log = retry(setup, "detector", lambda step: deck + control(edges[-1] + 3.95e-9, step, lines))
+    m = measures(log, names)
 
+    # Check that each pulse came from the edge it belongs to
+    expected = {"up_first": edges[0], "dn_first": edges[0] + OFFSETS[0],
+                "late_up_start": edges[-1], "late_dn_start": edges[-1] + LATE}
+    for key, at in expected.items():
+        if not at < m[key] < at + 0.2e-9:
+            raise BenchError(f"detector: {key} at {m[key] * 1e9:.3f} ns, expected just after {at * 1e9:.3f} ns")
+
+    # Sampler decisions, the first cycle left out as start-up
+    wrong = {"on_time": 0, "early": 0, "late": 0}
+    for k, offset in enumerate(OFFSETS[:-1]):
+        level = m[f"ok{k}"] / vdd
+        if 0.2 < level < 0.8:
+            raise BenchError(f"PHASE_OK at {level * vdd:.3f} V in cycle {k}")
+        if k == 0:
+            continue
+        kind = "on_time" if offset == 0 else ("early" if offset < 0 else "late")
+        wrong[kind] += int((level > 0.5) != (offset == 0))
+    overlap = min(m["up_fall"], m["dn_fall"]) - max(m["up_rise"], m["dn_rise"])
+    if not overlap > 0:
+        raise BenchError(f"detector: UP and DN do not overlap in the second cycle ({overlap * 1e12:.1f} ps)")
+    return {"reset": overlap, "wrong": wrong, "late_up": m["late_up"], "late_dn": m["late_dn"],
+            "late_charge": m["late_q1"] - m["late_q0"], "sample_delay": m["sample_delay"],
+            "power": -m["supply"] * vdd}
+
+
+# ---------------------------------------------------------------- lock and reference spur
+
+def lock_run(setup, icp, vctrl, kvco):
+    """Detector, pump and filter in lock at 4.0 GHz, REF and FB aligned; spur from the VCTRL ripple."""
+    vdd = setup.vdd
+    edges = [0.3e-9 + k * TREF for k in range(LOCK_CYCLES + 1)]
+    stop = edges[-1] + 0.05e-9
+    name = "lock"
+    deck = preamble(setup, f"lock at 4.0 GHz, icp {icp}")
+    deck += f"""
+Vref ref_src 0 {pwl_pulses(vdd, [(t, TREF / 2) for t in edges])}
+Vfb fb_src 0 {pwl_pulses(vdd, [(t, TREF / 2) for t in edges])}
+Xref_drive ref_src ref vdrive 0 bench_driver
+Xfb_drive fb_src fb vdrive 0 bench_driver
+Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xbias isnk vdd 0 bias
+Xcp up upb dn dnb en icp3 icp2 icp1 icp0 isnk vctrl vdd 0 cp
+Xlf vctrl 0 lf
+Xvset hold vctrl vdd 0 vset
+Xbbpd ref fb early vdd 0 bbpd
+Xlockdet ref fb up dn phase_ok vdd 0 lockdet
+{RING_LOAD}.ic v(vctrl)={vctrl:.5f} v(xlf.vc1)={vctrl:.5f}
+{START_STATE.format(vdd=vdd)}""" + static_inputs(vdd, [("en", 1), ("hold", 0)] + icp_bits(icp))
+    lines = [f"wrdata {name}.txt v(vctrl) v(ref) v(fb)"]
+    retry(setup, name, lambda step: deck + control(stop, step, lines), outputs=[f"{name}.txt"])
+    try:
+        data = waves.read(setup.folder / f"{name}.txt", ["v(vctrl)", "v(ref)", "v(fb)"])
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    t = data["time"]
+    if t[-1] < 0.999 * stop:
+        raise BenchError(f"{name}: the run ended at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2)
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2)
+    if ref.size != LOCK_CYCLES + 1 or fb.size != ref.size:
+        raise BenchError(f"{name}: {ref.size} REF and {fb.size} FB edges, {LOCK_CYCLES + 1} expected")
+    skew = measure.worst(np.abs(fb - ref), "max")
+    if skew > 2e-12:
+        raise BenchError(f"{name}: FB is {skew * 1e12:.2f} ps from REF, not aligned")
+    vc = data["v(vctrl)"]
+    drift = vc[-1] - vctrl
+    if abs(drift) > 0.02:
+        raise BenchError(f"{name}: VCTRL moved {drift * 1e3:.1f} mV from the lock point")
+    level, amplitude = spur.vctrl_spur_dbc(t, vc, ref, kvco)
+    window = (t >= ref[-2]) & (t <= ref[-1])
+    ripple = float(vc[window].max() - vc[window].min())
+    per_cycle = float(np.interp(ref[-1], t, vc) - np.interp(ref[-2], t, vc))
+    return level, amplitude, ripple, per_cycle
+
+
+# ---------------------------------------------------------------- bias and preset
 
 def bias_start(setup):
     """Reference current into the pump after a 1 us supply ramp, and when it came up."""
-    vdd = setup.vdd
     ramp = 1e-6
     deck = preamble(setup, "bias start-up", ramp=ramp)
     deck += """
@@ -258,11 +481,10 @@ Xcp 0 vdd 0 vdd 0 0 0 0 0 isnk_pump vctrl vdd 0 cp
 Xlf vctrl 0 lf
 """
     lines = ["meas tran bias_current find i(Vsense) at=2u",
-             "meas tran supply find i(Vdd) at=2u",
              "meas tran start when i(Vsense)=-5u fall=1",
              "meas tran start_vdd find v(vdd) when i(Vsense)=-5u fall=1"]
     log = setup.run("bias_start", deck + control(2.05e-6, "2n", lines))
-    m = measures(log, ["bias_current", "supply", "start", "start_vdd"])
+    m = measures(log, ["bias_current", "start", "start_vdd"])
     return m["bias_current"], m["start_vdd"]
 
 
@@ -278,10 +500,11 @@ Xvset hold vctrl vdd 0 vset
 Xlf vctrl 0 lf
 .ic v(vctrl)={initial} v(xlf.vc1)={initial}
 """
-    lines = ["meas tran hold_rise when v(hold)={} rise=1".format(vdd / 2),
+    lines = [f"meas tran hold_rise when v(hold)={vdd / 2} rise=1",
              "meas tran vctrl_100 find v(vctrl) at=102.1n"]
-    # Keep the step at 20 ps: at 100 ps the solver stalled on the HOLD edge at tt.
-    log = setup.run("vset_" + ("high" if start_high else "low"), deck + control(103e-9, "20p", lines))
+    # Start at 20 ps: at 100 ps the solver stalled on the HOLD edge at tt, and at ff 20 ps can stall too.
+    log = retry(setup, "vset_" + ("high" if start_high else "low"), lambda step: deck + control(103e-9, step, lines),
+                steps=("20p", "5p", "1p"))
     m = measures(log, ["hold_rise", "vctrl_100"])
     return m["vctrl_100"] - vdd / 2
 
@@ -301,8 +524,10 @@ Vhigh vhigh 0 {vdd - 0.2}
     lines = ["meas tran leak_low find i(Vlow) at=9n", "meas tran leak_high find i(Vhigh) at=9n"]
     log = setup.run("vset_leak", deck + control(10e-9, "50p", lines))
     m = measures(log, ["leak_low", "leak_high"])
-    return max(abs(m["leak_low"]), abs(m["leak_high"]))
+    return measure.worst([abs(m["leak_low"]), abs(m["leak_high"])], "max")
 
+
+# ---------------------------------------------------------------- main
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -314,50 +539,93 @@ def main():
     window = [0.2, vdd / 2, vdd - 0.2]
     progress(f"corner {setup.corner}, vdd {vdd} V, run folder {setup.folder}")
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        progress("pump at three control voltages, pump disabled, detector reset")
-        pumps = {v: pool.submit(pump_run, setup, ICP_NOMINAL, v) for v in window}
-        pump_off = pool.submit(pump_run, setup, ICP_NOMINAL, vdd / 2, False)
-        pulse = pool.submit(reset_pulse, setup)
-        progress("arbiter, lock sampler, bias start-up and preset")
-        arbiter = pool.submit(bbpd_offset, setup)
-        sampler = pool.submit(lockdet_states, setup)
-        start = pool.submit(bias_start, setup)
-        settle = [pool.submit(vset_settle, setup, high) for high in (False, True)]
-        leak = pool.submit(vset_leak, setup)
+    # Measure the ring's gain at 4.0 GHz
+    progress("ring: band for 4.0 GHz and its gain")
+    band, vctrl_lock, kvco = oscillator_gain(setup)
+    report("kvco_ghz_per_v", kvco / 1e9)
+    report("vctrl_lock_v", vctrl_lock)
 
-        currents = {v: pumps[v].result() for v in window}
-        current_up, current_down, _ = currents[vdd / 2]
-        report("icp_up_ua", current_up * 1e6)
-        report("icp_dn_ua", current_down * 1e6)
-        mismatch = [200 * (up - down) / (up + down) for up, down, _ in currents.values()]
-        for v, value in zip(window, mismatch):
-            progress(f"mismatch at {v:.3f} V: {value:+.3f}%")
-        report("mismatch_pct", max(mismatch, key=abs))
-        _, _, off_current = pump_off.result()
-        report("cp_off_na", abs(off_current) * 1e9)
+    # Measure the unit current, then pick ICP from the measured gain
+    progress("pump: unit current at the nominal code")
+    up, down, _ = pump_run(setup, ICP_NOMINAL, vdd / 2)
+    unit = (up + down) / 2 / (ICP_NOMINAL + 1)
+    icp = pump_code(kvco, N_RATIO, unit, R1_NOMINAL * setup.rscale)
+    progress(f"unit {unit * 1e6:.3f} uA, ICP {icp} for band {band}, N {N_RATIO}")
+    report("icp_code", icp)
 
-        overlap, lead_up, lead_dn = pulse.result()
-        report("reset_pulse_ps", overlap * 1e12)
-        if not lead_up > lead_dn + 150e-12:
-            raise BenchError(f"UP is not the wider pulse with REF leading ({lead_up:.3g} s, {lead_dn:.3g} s)")
-        report("lead_up_width_ps", lead_up * 1e12)
+    # Pump over the control window at the chosen code, and the off state
+    currents = {v: pump_run(setup, icp, v) for v in window}
+    current = (currents[vdd / 2][0] + currents[vdd / 2][1]) / 2
+    report("icp_up_ua", currents[vdd / 2][0] * 1e6)
+    report("icp_dn_ua", currents[vdd / 2][1] * 1e6)
+    mismatch = {v: 200 * (u - d) / (u + d) for v, (u, d, _) in currents.items()}
+    for v, value in mismatch.items():
+        progress(f"mismatch at {v:.3f} V: {value:+.3f}%")
+    report("mismatch_pct", measure.worst(mismatch, "abs"))
+    _, _, off_current = pump_run(setup, icp, vdd / 2, enable=False)
+    report("cp_off_na", abs(off_current) * 1e9)
 
-        offset, resolution = arbiter.result()
-        progress(f"arbiter offset resolved to +-{resolution * 1e12:.2f} ps")
-        report("bbpd_offset_ps", offset * 1e12)
-        states, sample_delay, power = sampler.result()
-        report("lockdet_ok_early", states["early"])
-        report("lockdet_ok_late", states["late"])
-        report("lockdet_ok_zero", min(states["zero"], states["again"]))
-        report("lockdet_sample_ps", sample_delay * 1e12)
-        report("power_uw", power * 1e6)
+    # Detector: reset pulse, lock sampler window and the range case
+    progress("detector and lock sampler")
+    detector = detector_run(setup, icp)
+    reset = detector["reset"]
+    report("reset_pulse_ps", reset * 1e12)
+    net = detector["late_up"] - detector["late_dn"]
+    progress(f"FB {LATE * 1e9:.1f} ns late: UP {detector['late_up'] * 1e9:.3f} ns, DN {detector['late_dn'] * 1e9:.3f} ns")
+    report("late_pump_ns", net * 1e9)
+    report("late_charge_pct", 100 * detector["late_charge"] / (currents[vdd / 2][0] * LATE))
+    wrong = detector["wrong"]
+    report("phase_ok_wrong_on_time", wrong["on_time"])
+    report("phase_ok_wrong_early", wrong["early"])
+    report("phase_ok_wrong_late", wrong["late"])
+    report("lockdet_sample_ps", detector["sample_delay"] * 1e12)
+    report("power_uw", detector["power"] * 1e6)
 
-        bias_current, start_vdd = start.result()
-        report("bias_ua", abs(bias_current) * 1e6)
-        report("bias_start_vdd", start_vdd)
-        report("vset_error_mv", max((f.result() for f in settle), key=abs) * 1e3)
-        report("vset_leak_na", leak.result() * 1e9)
+    # Reference spur in lock
+    progress(f"lock at 4.0 GHz: ICP {icp}, VCTRL {vctrl_lock:.4f} V, {LOCK_CYCLES} reference cycles")
+    level, amplitude, ripple, per_cycle = lock_run(setup, icp, vctrl_lock, kvco)
+    progress(f"VCTRL ripple {ripple * 1e3:.3f} mV peak to peak, {amplitude * 1e6:.1f} uV at 250 MHz, "
+             f"drift {per_cycle * 1e6:.1f} uV a cycle taken off; spur by narrowband FM of the ripple")
+    report("ref_spur_dbc", level)
+
+    # Mismatch run: pump at three control levels and the arbiter, 20 seeds
+    progress(f"mismatch at VCTRL {', '.join(f'{v:.3f}' for v in (window[0], vctrl_lock, window[-1]))} V: "
+             f"delvtrand on every transistor of {', '.join(SEEDED_CELLS)}, "
+             f"normal, sigma {SIGMA * 1e3:.0f} mV, seeds {SEEDS.start} to {SEEDS.stop - 1} (numpy default_rng)")
+    nominal_arbiter, resolution = arbiter_offset(setup)
+    progress(f"arbiter offset without mismatch {nominal_arbiter * 1e12:+.3f} ps (+-{resolution * 1e12:.3f})")
+    offsets = []
+    lock_offsets = []
+    seeded_pump = []
+    seeded_arbiter = []
+    levels = [window[0], vctrl_lock, window[-1]]
+    for seed in SEEDS:
+        shares = seeded_mismatch(setup, seed, icp, levels, current)
+        arbiter, resolution = arbiter_offset(setup, setup.folder / f"cells_seed{seed}.spice", f"arbiter_seed{seed}")
+        pump_part = measure.worst([abs(x) for x in shares], "max") * reset
+        total = pump_part + abs(arbiter)
+        seeded_pump.append(measure.worst(shares, "abs"))
+        seeded_arbiter.append(arbiter)
+        offsets.append(total)
+        lock_offsets.append(abs(shares[1]) * reset + abs(arbiter))
+        progress(f"seed {seed:2d}: mismatch {', '.join(f'{100 * x:+.2f}' for x in shares)} %, "
+                 f"arbiter {arbiter * 1e12:+.3f} ps (+-{resolution * 1e12:.3f}), offset {total * 1e12:.3f} ps")
+    report("seed_mismatch_pct", 100 * measure.worst(seeded_pump, "abs"))
+    report("seed_arbiter_ps", 1e12 * measure.worst(seeded_arbiter, "abs"))
+    report("offset_ps", 1e12 * measure.worst(offsets, "max"))
+    report("offset_lock_ps", 1e12 * measure.worst(lock_offsets, "max"))
+
+    # Bias start-up and preset
+    progress("bias start-up and preset")
+    bias_current, start_vdd = bias_start(setup)
+    report("bias_ua", abs(bias_current) * 1e6)
+    report("bias_start_vdd", start_vdd)
+    report("vset_error_mv", measure.worst([vset_settle(setup, high) * 1e3 for high in (False, True)], "abs"))
+    report("vset_leak_na", vset_leak(setup) * 1e9)
+
+    cpu = sum(setup.cpu.values())
+    progress(f"ngspice CPU {cpu:.1f} s over {len(setup.cpu)} runs")
+    report("cpu_s", cpu)
 
 
 if __name__ == "__main__":

@@ -1,169 +1,323 @@
 #!/usr/bin/env python3
-"""Oscillator band bench"""
+"""Oscillator band, start-up and off-state bench"""
 
 import argparse
-import sys
+import math
 import pathlib
+import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+from kerfrac import measure, ring  # noqa: E402
 from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
 
-LEAVES = ["vco_stage", "vco_tap", "d2s"]
-PARENTS = ["vco"]
-SETTLE = 2
+LEAVES = ["vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
+PARENTS = ["vco", "phase3"]
+DECK = HERE / "ring.sp"
+
+# 2 ps moves the fastest band by less than 20 ppm against 1 ps (--step-check)
+STEP = 2e-12
+
+# The start from a stated state can collapse the 2 ps step in its first time points (seen at ff),
+# so such a run is repeated at 1 ps.
+RETRY_STEP = 1e-12
 STOP = 2.5e-9
-STEP = 1.0e-12
+FREF = 250e6
+TARGETS = np.arange(2.0e9, 4.0e9 + 0.5e6, 1e6)
+
+# Each control level settles for SETTLE expected periods (FIRST_SETTLE from the start state)
+# and is then measured over MEASURE expected periods
+FIRST_SETTLE = 2.0
+SETTLE = 1.0
+MEASURE = 1.3
+BAND_RATIO = 1.2
+
+# Step check: the fastest point, measured after it has settled
+STEP_CHECK_STOP = 8e-9
+STEP_CHECK_SETTLE = 2e-9
+
+# Start-up cases from equal stage outputs, and the time they are given to start
+START_CASES = ((0, 0), (15, 0), (15, 1))
+START_ALLOWANCE = 1.0e-9
+START_TOLERANCE = 0.03
+
+# Off state: EN falls at OFF_TIME, the checks look at the last OFF_WINDOW
+OFF_TIME = 0.2e-9
+OFF_STOP = 2.5e-9
+OFF_WINDOW = 0.5e-9
+OFF_D2S_LIMIT = 10e-6
+OFF_RING_LIMIT = 200e-6
+
+# Ring node levels, (p, n) of stages 1 to 4
+RUNNING = {"en_start": 1, "en_end": 1, "ring": (1, 0, 1, 0, 0, 1, 0, 1)}
+EQUAL = {"en_start": 1, "en_end": 1, "ring": (1, 1, 0, 0, 1, 1, 0, 0)}
+STOPPING = {"en_start": 1, "en_end": 0, "ring": RUNNING["ring"]}
+
+RING_NODES = [f"ring{stage}{side}" for stage in range(1, 5) for side in "pn"]
+SAVED = (["v(divck)", "v(phck)", "v(phckb)", "v(clkout)", "i(vvco)", "i(vd2s)"]
+         + [f"v(xvco.{node})" for node in RING_NODES] + ["v(outp)", "v(outn)"])
+COLUMN = {name: index + 1 for index, name in enumerate(
+    ["divck", "phck", "phckb", "clkout", "i_vco", "i_d2s"] + RING_NODES + ["outp", "outn"])}
 
 
-ENABLE_DRIVER = """* enable through two inverters
-Ven en_src 0 {enable}
-Nen_drive1_p en_mid en_src vdd vdd pmos_lvt l=20n nfin=2
-Nen_drive1_n en_mid en_src 0 0 nmos_lvt l=20n nfin=2
-Nen_drive2_p en en_mid vdd vdd pmos_lvt l=20n nfin=2
-Nen_drive2_n en en_mid 0 0 nmos_lvt l=20n nfin=2
-"""
-
-# The operating point of the stopped ring does not converge at ff, because the NAND stacks and
-# tail switches leave nodes held by leakage alone. Every transient starts from a stated state instead.
-STOPPED = ("pwl(0 0 50p 0 70p {vdd})", """* stopped state as the initial condition
-.ic v(xvco.di_run)=0 v(xvco.di_stop)={vdd} v(en)=0 v(en_mid)={vdd}
-+ v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd} v(xvco.ring2p)={vdd} v(xvco.ring2n)={vdd}
-+ v(xvco.ring3p)={vdd} v(xvco.ring3n)={vdd} v(xvco.ring4p)={vdd} v(xvco.ring4n)={vdd}
-""")
-
-
-def load_lines():
-    """Deck lines for the oscillator, its input drivers and its loads."""
-    return """
-* oscillator
-Xvco vctrl en band3 band2 band1 band0 outp outn divck phck phckb vdd_vco 0 vco
-
-* band bits through a gate's output resistance
-Rband3 band3 band3_src 2k
-Rband2 band2 band2_src 2k
-Rband1 band1 band1_src 2k
-Rband0 band0 band0_src 2k
-
-* divider clock stand-in, 4 gates of 2 fins
-Ndiv_load1_p div_load1 divck vdd vdd pmos_lvt l=20n nfin=2
-Ndiv_load1_n div_load1 divck 0 0 nmos_lvt l=20n nfin=2
-Ndiv_load2_p div_load2 divck vdd vdd pmos_lvt l=20n nfin=2
-Ndiv_load2_n div_load2 divck 0 0 nmos_lvt l=20n nfin=2
-
-* phase flop stand-ins, 4 gates of 2 fins on each
-Nph_load1_p ph_load1 phck vdd vdd pmos_lvt l=20n nfin=2
-Nph_load1_n ph_load1 phck 0 0 nmos_lvt l=20n nfin=2
-Nph_load2_p ph_load2 phck vdd vdd pmos_lvt l=20n nfin=2
-Nph_load2_n ph_load2 phck 0 0 nmos_lvt l=20n nfin=2
-Nphb_load1_p phb_load1 phckb vdd vdd pmos_lvt l=20n nfin=2
-Nphb_load1_n phb_load1 phckb 0 0 nmos_lvt l=20n nfin=2
-Nphb_load2_p phb_load2 phckb vdd vdd pmos_lvt l=20n nfin=2
-Nphb_load2_n phb_load2 phckb 0 0 nmos_lvt l=20n nfin=2
-
-* output buffer on the spine
-Xd2s outp outn clkout vdd_d2s 0 d2s
-Cspine clkout 0 {25f*cscale}
-
-* supplies
-Vvco vdd_vco 0 {vdd}
-Vd2s vdd_d2s 0 {vdd}
-Vdd vdd 0 {vdd}
-"""
-
-
-def deck(setup, band, vctrl, stop=STOP, name="point", start=STOPPED):
-    """Transient deck of one band and control voltage from a start state."""
-    enable, initial = start
-    bits = "".join(f"Vband{k} band{k}_src 0 {setup.vdd if (band >> k) & 1 else 0}\n" for k in range(4))
-    return (f"* oscillator band {band} at {vctrl} V\n" + setup.preamble(parents=PARENTS) + load_lines() + bits
-            + ENABLE_DRIVER.replace("{enable}", enable) + initial
-            + f"Vctrl vctrl 0 {vctrl}\n" + f"""
+def top_deck(setup, band, vctrl_source, stop, name, start, step):
+    """Deck that sets the parameters of ring.sp and runs it."""
+    bits = " ".join(f"bit{k}={(band >> k) & 1}" for k in range(4))
+    levels = " ".join(f"{node}={level}" for node, level in zip(RING_NODES, start["ring"]))
+    return f"""* oscillator band {band}, {name}
+{setup.preamble(parents=PARENTS)}
+.param {bits}
+.param en_start={start['en_start']} en_end={start['en_end']} en_time={OFF_TIME:.4e}
+.param {levels}
+Vctrl vctrl 0 {vctrl_source}
+.include {DECK}
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {STEP} {stop} 0 {STEP} uic
-wrdata {name}.txt v(divck) v(phck) v(phckb) v(clkout) i(vvco) i(vd2s) v(xvco.ring1p) v(xvco.ring1n)
+tran 1e-12 {stop:.6e} 0 {step:.4e} uic
+wrdata {name}.txt {" ".join(SAVED)}
 .endc
 .end
-""")
+"""
 
 
-def rising_edges(time, wave, level):
-    """Interpolated times of upward crossings of level."""
-    above = wave >= level
-    index = np.where(~above[:-1] & above[1:])[0]
-    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+def simulate(setup, band, vctrl_source, stop=STOP, name="point", start=RUNNING, step=STEP, retry=True):
+    """Run one deck and return its columns: time, DIVCK, PHCK, PHCKB, CLKOUT, then the rest of SAVED.
 
-
-def frequency(time, wave, level, settle=SETTLE):
-    """Mean frequency from the rising edges left after the first few periods."""
-    edges = rising_edges(time, wave, level)
-    edges = edges[edges > 0.1e-9][settle:]
-    if len(edges) < 3:
-        raise BenchError(f"only {len(edges)} rising edges after start-up")
-    return (len(edges) - 1) / (edges[-1] - edges[0]), edges
-
-
-def simulate(setup, band, vctrl, stop=STOP, name="point", start=STOPPED):
-    """Run one point and return its waveform columns."""
-    setup.run(name, deck(setup, band, vctrl, stop, name, start))
-    path = setup.folder / f"{name}.txt"
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 9 or data[-1, 0] < 0.99 * stop:
+    vctrl_source is a voltage or a source such as "PWL(...)". The ring starts running
+    unless start says otherwise. A run whose step collapses is repeated at RETRY_STEP
+    when retry is set, and setup.cpu[name] then holds both runs.
+    """
+    output = f"{name}.txt"
+    spent = 0.0
+    for attempt in ([step, RETRY_STEP] if retry and step > RETRY_STEP else [step]):
+        try:
+            setup.run(name, top_deck(setup, band, vctrl_source, stop, name, start, attempt), outputs=[output])
+        except BenchError as error:
+            spent += setup.cpu.get(name, 0.0)
+            if "timestep too small" not in str(error).lower() or attempt == RETRY_STEP or not retry:
+                setup.cpu[name] = spent
+                raise
+            progress(f"{name}: step collapsed at {attempt * 1e12:.0f} ps, again at {RETRY_STEP * 1e12:.0f} ps")
+            continue
+        setup.cpu[name] = spent + setup.cpu[name]
+        break
+    path = setup.folder / output
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(SAVED) + 1 or data[-1, 0] < 0.999 * stop:
         raise BenchError(f"{name}: truncated waveform in {path}")
     return data
 
 
-def measure(setup, band, vctrl):
-    """Oscillator frequency in Hz at one band and control voltage."""
-    name = f"band{band}_{vctrl:.3f}"
-    # lower bands run slower, so give them more time from the start
-    data = simulate(setup, band, vctrl, stop=STOP + 0.15e-9 * (15 - band), name=name)
-    edges = rising_edges(data[:, 0], data[:, 1], setup.vdd / 2)
-    edges = edges[edges > 0.1e-9]
+class Sweep:
+    """Runs of one corner, with the CPU time of every run kept."""
 
-    # rerun slow points long enough for three periods after start-up
-    if len(edges) < SETTLE + 4:
-        if len(edges) < 2:
-            raise BenchError(f"{name}: no oscillation")
-        period = edges[-1] - edges[-2]
-        data = simulate(setup, band, vctrl, stop=edges[0] + (SETTLE + 4) * period, name=name)
+    def __init__(self, setup, step=STEP):
+        self.setup = setup
+        self.step = step
+        self.cpu = 0.0
 
-    value, _ = frequency(data[:, 0], data[:, 1], setup.vdd / 2)
-    return value
+    def run(self, band, source, stop, name, start=RUNNING):
+        try:
+            return simulate(self.setup, band, source, stop=stop, name=name, start=start, step=self.step)
+        finally:
+            self.cpu += self.setup.cpu.get(name, 0.0)
+
+    def staircase(self, band, levels, guesses, name):
+        """Frequency at each control level from one run, from the ring running at the first level.
+
+        guesses are expected frequencies, best a little low. A level that shows less than a
+        whole period halves every guess and reruns.
+        """
+        for _ in range(3):
+            periods = [1 / guess for guess in guesses]
+            lengths = [(FIRST_SETTLE if k == 0 else SETTLE) * period + MEASURE * period
+                       for k, period in enumerate(periods)]
+            ends = np.cumsum(lengths)
+            points = []
+            for k, level in enumerate(levels):
+                begin = ends[k - 1] + 20e-12 if k else 0.0
+                points += [f"{begin:.5e} {level:.5f}", f"{ends[k]:.5e} {level:.5f}"]
+            data = self.run(band, f"PWL({' '.join(points)})", ends[-1], name)
+            windows = [(end - MEASURE * period, end) for end, period in zip(ends, periods)]
+            found = [stage_frequency(data, window) for window in windows]
+            if all(value is not None for value in found):
+                return [settled(value, f"{name} at {level:.3f} V") for value, level in zip(found, levels)]
+            guesses = [guess / 2 for guess in guesses]
+        raise BenchError(f"{name}: less than a period at some level at every length tried")
+
+
+def stage_frequency(data, window):
+    """Frequency estimates inside window, one from each crossing of a stage's differential
+    output (rising or falling, stages 1 to 4) seen at least twice there, or None if fewer than two.
+
+    The eight kinds of crossing are spread over a period, so a window of 1.3 periods shows
+    at least two of them twice.
+    """
+    time = data[:, 0]
+    inside = (time >= window[0]) & (time <= window[1])
+    found = []
+    for stage in range(1, 5):
+        difference = data[inside, COLUMN[f"ring{stage}p"]] - data[inside, COLUMN[f"ring{stage}n"]]
+        for edge in ("rise", "fall"):
+            edges = measure.crossings(time[inside], difference, 0.0, edge)
+            if edges.size >= 2:
+                found.append(measure.frequency(edges))
+    return found if len(found) >= 2 else None
+
+
+def settled(found, label):
+    """Mean of the estimates, once they agree within 1%."""
+    if max(found) / min(found) - 1 > 0.01:
+        raise BenchError(f"{label}: estimates from {min(found) / 1e9:.4f} to {max(found) / 1e9:.4f} GHz, not settled")
+    return float(np.mean(found))
+
+
+def band_table(sweep, window):
+    """Each band's frequency at both ends of the control window, fastest band first."""
+    low, high = window
+    table = {}
+    guesses = [4e9, 4e9]
+    for band in range(15, -1, -1):
+        if band + 2 in table:
+            guesses = [table[band + 1][k] ** 2 / table[band + 2][k] / 1.1 for k in (0, 1)]
+        elif band + 1 in table:
+            guesses = [table[band + 1][k] / BAND_RATIO / 1.1 for k in (0, 1)]
+        f_high, f_low = sweep.staircase(band, [high, low], guesses[::-1], f"band{band}")
+        table[band] = (f_low, f_high)
+        progress(f"band {band:2d}: {f_low / 1e9:.3f} GHz at {low} V, {f_high / 1e9:.3f} GHz at {high} V, "
+                 f"span {100 * (f_high / f_low - 1):.1f}%, cpu {sweep.setup.cpu[f'band{band}']:.1f} s")
+    return [table[band] for band in range(16)]
+
+
+def tops(sweep, bands, table):
+    """Frequency of each band with VCTRL at vdd."""
+    found = {}
+    for band in sorted(bands):
+        found[band] = sweep.staircase(band, [sweep.setup.vdd], [table[band][1]], f"top{band}")[0]
+        progress(f"band {band:2d} at {sweep.setup.vdd} V: {found[band] / 1e9:.3f} GHz")
+    return found
+
+
+def startups(sweep, window, table):
+    """Start from equal stage outputs; return the number of cases that do not oscillate at their band's frequency."""
+    setup = sweep.setup
+    failures = 0
+    for band, side in START_CASES:
+        vctrl = window[side]
+        expected = table[band][side]
+        name = f"start{band}_{vctrl:.3f}"
+        data = sweep.run(band, f"{vctrl:.5f}", START_ALLOWANCE + 3 / expected, name, start=EQUAL)
+        ok, text = oscillates(setup, data, expected)
+        failures += not ok
+        progress(f"band {band:2d} at {vctrl:.3f} V from equal outputs: {text}")
+    return failures
+
+
+def oscillates(setup, data, expected):
+    """Whether the last two expected periods show full differential swing at the expected frequency."""
+    time = data[:, 0]
+    late = time > time[-1] - 2.2 / expected
+    difference = data[late, COLUMN["ring1p"]] - data[late, COLUMN["ring1n"]]
+    if not (difference.max() > 0.6 * setup.vdd and difference.min() < -0.6 * setup.vdd):
+        return False, f"differential swing {difference.min():.3f} to {difference.max():.3f} V"
+    edges = measure.crossings(time[late], difference, 0.0)
+    if edges.size < 2:
+        return False, f"{edges.size} rising crossings of ring1p - ring1n in the last two periods"
+    frequency = measure.frequency(edges)
+    if abs(frequency / expected - 1) > START_TOLERANCE:
+        return False, f"{frequency / 1e9:.3f} GHz against {expected / 1e9:.3f} GHz from the staircase"
+    return True, f"runs at {frequency / 1e9:.3f} GHz"
+
+
+def off_state(sweep):
+    """Stop the fastest band at full control; return the supply current in A and the failed checks."""
+    setup = sweep.setup
+    data = sweep.run(15, f"{setup.vdd:.5f}", OFF_STOP, "off", start=STOPPING)
+    time = data[:, 0]
+    late = time > OFF_STOP - OFF_WINDOW
+    level = lambda node: data[late, COLUMN[node]]  # noqa: E731
+
+    # ngspice gives a delivering source's current as negative
+    ring_current = -level("i_vco").mean()
+    d2s_current = -level("i_d2s").mean()
+    checks = {
+        "CLKOUT low": level("clkout").max() < 0.1 * setup.vdd,
+        "OUTP low": level("outp").max() < 0.1 * setup.vdd,
+        "OUTN high": level("outn").min() > 0.9 * setup.vdd,
+        "every ring node high": min(level(node).min() for node in RING_NODES) > 0.9 * setup.vdd,
+        f"d2s below {OFF_D2S_LIMIT * 1e6:.0f} uA": abs(d2s_current) < OFF_D2S_LIMIT,
+        f"ring below {OFF_RING_LIMIT * 1e6:.0f} uA": abs(ring_current) < OFF_RING_LIMIT,
+    }
+    for check, ok in checks.items():
+        progress(f"off state: {check}: {'pass' if ok else 'FAIL'}")
+    progress(f"off state: CLKOUT {level('clkout').max() * 1e3:.1f} mV, ring {ring_current * 1e6:.2f} uA, "
+             f"d2s {d2s_current * 1e6:.3f} uA")
+    return ring_current + d2s_current, sum(not ok for ok in checks.values())
+
+
+def step_check(setup):
+    """Frequency of the fastest point at a 2 ps against a 1 ps largest step."""
+    found = {}
+    for step in (1e-12, 2e-12):
+        name = f"step{step * 1e12:.0f}p"
+        data = simulate(setup, 15, f"{setup.vdd:.5f}", stop=STEP_CHECK_STOP, name=name, step=step, retry=False)
+        difference = data[:, COLUMN["ring1p"]] - data[:, COLUMN["ring1n"]]
+        edges = measure.crossings(data[:, 0], difference, 0.0)
+        edges = edges[edges > STEP_CHECK_SETTLE]
+        found[step] = measure.frequency(edges)
+        progress(f"{name}: {found[step] / 1e9:.6f} GHz over {edges.size - 1} periods, cpu {setup.cpu[name]:.0f} s")
+    report("step_error_ppm", 1e6 * (found[2e-12] / found[1e-12] - 1))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--step-check", action="store_true", help="compare a 2 ps with a 1 ps largest step and stop")
     args = parser.parse_args()
     setup = Setup(LEAVES, corner=args.corner, folder=args.dir)
-    low, high = 0.2, round(setup.vdd - 0.2, 4)
+    if args.step_check:
+        step_check(setup)
+        return
+    sweep = Sweep(setup)
+    window = (0.2, round(setup.vdd - 0.2, 4))
 
     # sweep every band at both ends of the window
-    table = []
-    for band in range(16):
-        f_low = measure(setup, band, low)
-        f_high = measure(setup, band, high)
-        table.append((f_low, f_high))
-        progress(f"band {band:2d}: {f_low / 1e9:.3f} GHz at {low} V, {f_high / 1e9:.3f} GHz at {high} V, "
-                 f"span {100 * (f_high / f_low - 1):.1f}%")
+    table = band_table(sweep, window)
+    lows = [f_low for f_low, _ in table]
+    highs = [f_high for _, f_high in table]
+    overlaps = ring.overlaps(lows, highs)
 
-    # overlap in percent of the lower band's top frequency
-    overlaps = [100 * (table[k][1] - table[k + 1][0]) / table[k][1] for k in range(15)]
-    spans = [100 * (f_high / f_low - 1) for f_low, f_high in table]
-    f_top = measure(setup, 15, setup.vdd)
+    # top of every band that 2.0 to 4.0 GHz picks, and of band 15
+    picked = {ring.picked_band(target, window, lows, highs) for target in TARGETS}
+    progress(f"bands picked for 2.0 to 4.0 GHz: {', '.join(str(band) for band in sorted(picked))}")
+    top = tops(sweep, picked | {15}, table)
+    period, (band, target) = ring.acquisition_period(window, lows, highs, top, FREF, TARGETS)
+    progress(f"shortest acquisition period at {target / 1e9:.3f} GHz in band {band}")
 
-    report("f_low_ghz", table[0][0] / 1e9)
-    report("f_high_ghz", table[15][1] / 1e9)
-    report("overlap_pct", min(overlaps))
-    report("span_min_pct", min(spans))
-    report("f_top_ghz", f_top / 1e9)
+    # start from equal stage outputs, then stop
+    start_failures = startups(sweep, window, table)
+    off_current, off_failures = off_state(sweep)
+
+    report("f_low_ghz", lows[0] / 1e9)
+    report("f_high_ghz", highs[15] / 1e9)
+    report("overlap_pct", measure.worst(overlaps, "min"))
+    report("span_min_pct", measure.worst([100 * (high / low - 1) for low, high in table], "min"))
+    report("top_ghz", top[15] / 1e9)
+    report("acquisition_period_ns", period * 1e9)
+    report("startup_failures", start_failures)
+    report("off_current_ua", off_current * 1e6)
+    report("off_failures", off_failures)
+    report("cpu_s", sweep.cpu)
+
+    # A ring that fails to start is a measured figure with a row of its own, so the run still passes
+    if start_failures or off_failures:
+        progress(f"{start_failures} start-up cases and {off_failures} off-state checks failed")
 
 
 if __name__ == "__main__":

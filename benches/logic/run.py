@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Self-checking bench of the control logic, loops closed around the model"""
+
+import argparse
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from kerfrac.bench import BenchError, progress, report  # noqa: E402
+from kerfrac.logic_figures import LogicOutputError, case_result  # noqa: E402
+
+RTL = ["rst_sync", "bit_sync", "handshake", "fb_counter", "regs", "sequencer", "band_search",
+       "lock_detect", "lms", "dsm", "scaler", "range_table", "kerfrac_logic"]
+SOURCES = [f"rtl/{name}.sv" for name in RTL] + ["model/pll_model.sv", "benches/logic/tb_logic.sv"]
+
+# Case numbers of tb_logic, in the order they run
+CASES = ["integer", "trim", "calibration_failure", "band_search", "kept_band", "config_error", "preset",
+         "lock_rules"]
+
+
+def simulate(folder, number, name):
+    """Build and run one case, and return its printed lines."""
+    image = folder / f"{name}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", f"-Ptb_logic.CASE={number}", "-o", str(image)] + SOURCES,
+                           cwd=ROOT, capture_output=True, text=True)
+    (folder / f"{name}_build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed for case {name}:\n{build.stderr}")
+
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"vvp exited with {run.returncode} in case {name}")
+    return run.stdout.splitlines()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", help="run folder when not under signoff")
+    args = parser.parse_args()
+
+    folder = os.environ.get("SIGNOFF_DIR") or args.dir
+    if not folder:
+        parser.error("give --dir or set SIGNOFF_DIR")
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in CASES:
+        for suffix in (".vvp", ".log", "_build.log"):
+            (folder / f"{name}{suffix}").unlink(missing_ok=True)
+
+    try:
+        results = {}
+        for number, name in enumerate(CASES):
+            progress(f"case {name}")
+            results[name] = case_result(simulate(folder, number, name), name)
+            failed = [check for check, passes in results[name]["checks"].items() if not all(passes)]
+            progress(f"case {name}: {results[name]['cycles']} reference cycles, "
+                     f"{results[name]['failures']} failures {' '.join(failed)}")
+
+        report("failures", sum(result["failures"] for result in results.values()))
+        report("calibration_failure_raised", results["calibration_failure"]["cal_fail"])
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        progress(f"logic bench cpu {usage.ru_utime + usage.ru_stime:.1f} s (compile and simulation)")
+    except (BenchError, LogicOutputError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if any(result["failures"] for result in results.values()):
+        print("error: failed checks in the logic bench", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

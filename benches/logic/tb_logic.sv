@@ -1,0 +1,568 @@
+// Self-checking testbench of the control logic around the loop model
+`timescale 1ns/1fs
+`default_nettype none
+
+module tb_logic #(
+    parameter int CASE = 0
+);
+
+    localparam int CASE_INTEGER = 0;
+    localparam int CASE_TRIM = 1;
+    localparam int CASE_CAL_FAIL = 2;
+    localparam int CASE_BAND_SEARCH = 3;
+    localparam int CASE_KEPT_BAND = 4;
+    localparam int CASE_CONFIG_ERROR = 5;
+    localparam int CASE_PRESET = 6;
+    localparam int CASE_LOCK_RULES = 7;
+
+    // Converter 5% slow for the trim, 20% slow for the failing calibration
+    localparam real DTC_GAIN = CASE == CASE_TRIM ? 0.95 : (CASE == CASE_CAL_FAIL ? 0.8 : 1.0);
+    localparam real BBPD_OFFSET = 1.0e-12;
+
+    // A half-span wider than the model's bands reach keeps a band that falls short
+    localparam int HALF_SPAN = CASE == CASE_KEPT_BAND ? 600 : 166;
+
+    localparam real F_REF = 250.0e6;
+    localparam real PPM_LIMIT = 100.0;
+    localparam int AVERAGE_CYCLES = 256;
+    localparam int LOCK_WAIT_CYCLES = 12000;
+
+    localparam logic [2:0] ADDR_N = 3'd0;
+    localparam logic [2:0] ADDR_F = 3'd1;
+    localparam logic [2:0] ADDR_BAND = 3'd2;
+    localparam logic [2:0] ADDR_ICP = 3'd3;
+    localparam logic [2:0] ADDR_GAIN = 3'd4;
+    localparam logic [2:0] ADDR_CTRL = 3'd5;
+    localparam logic [2:0] ADDR_STATUS = 3'd6;
+
+    localparam logic [15:0] START = 16'h0001;
+    localparam logic [15:0] PRESET = 16'h0002;
+    localparam logic [15:0] LMS_EN = 16'h0004;
+    localparam logic [15:0] UPDATE = 16'h0008;
+
+    localparam int STATUS_LOCK = 0;
+    localparam int STATUS_CAL_FAIL = 1;
+    localparam int STATUS_BUSY = 2;
+    localparam int STATUS_BAND_DONE = 3;
+    localparam int STATUS_CFG_ERR = 4;
+
+    wire         ref_clk;
+    wire         fbclk;
+    wire         early;
+    wire         phase_ok;
+    wire  [3:0]  band;
+    wire  [3:0]  icp;
+    wire         cp_en;
+    wire         hold;
+    wire  [4:0]  mod;
+    wire  [6:0]  residue;
+    wire  [1:0]  range_bits;
+    wire  [15:0] cfg_rdata;
+    wire         lock;
+    wire         cal_fail;
+
+    logic        rst_n = 1'bx;
+    logic        cfg_we = 1'b0;
+    logic [2:0]  cfg_addr = 3'd0;
+    logic [15:0] cfg_wdata = 16'd0;
+
+    pll_model #(.DTC_GAIN(DTC_GAIN), .BBPD_OFFSET(BBPD_OFFSET)) u_model (
+        .ref_clk(ref_clk), .fbclk(fbclk), .early(early), .phase_ok(phase_ok),
+        .band(band), .icp(icp), .cp_en(cp_en), .hold(hold), .mod(mod), .residue(residue),
+        .range_bits(range_bits)
+    );
+
+    kerfrac_logic #(.HALF_SPAN(HALF_SPAN)) u_logic (
+        .REF(ref_clk), .RST_N(rst_n),
+        .CFG_WE(cfg_we), .CFG_ADDR(cfg_addr), .CFG_WDATA(cfg_wdata), .CFG_RDATA(cfg_rdata),
+        .LOCK(lock), .CAL_FAIL(cal_fail),
+        .BAND(band), .ICP(icp), .CP_EN(cp_en), .HOLD(hold), .MOD(mod), .RESIDUE(residue),
+        .RANGE(range_bits), .FBCLK(fbclk), .EARLY(early), .PHASE_OK(phase_ok)
+    );
+
+    // Lock detection on its own for the lock rules
+    logic        rule_enable = 1'b0;
+    logic        rule_clear = 1'b0;
+    logic        rule_phase_ok = 1'b0;
+    int          rule_step = 64;
+    logic [11:0] rule_count = 12'd0;
+    logic [11:0] rule_sampled = 12'd0;
+    int          rule_phase = 0;
+    wire         rule_locked;
+
+    lock_detect u_rule_lock (
+        .REF(ref_clk), .RST_N(rst_n), .enable(rule_enable), .clear(rule_clear), .count(rule_sampled),
+        .phase_ok(rule_phase_ok), .locked(rule_locked)
+    );
+
+    // Spread rule_step edges over each window of 64 cycles, sampled on REF's falling edge
+    always @(negedge ref_clk) begin
+        rule_phase = (rule_phase + 1) % 64;
+        rule_count = rule_count + 12'(rule_step / 64) + 12'(rule_phase == 0 ? rule_step % 64 : 0);
+        rule_sampled <= rule_count;
+    end
+
+    string case_name;
+    int    failures = 0;
+    int    cycle = 0;
+    real   target_hz = 12.0 * F_REF;
+    int    target_cycle = 0;
+    int    searches = 0;
+    int    checks = 0;
+    int    closes = 0;
+    int    gain_changes = 0;
+    int    lock_errors = 0;
+    real   worst_lock_ppm = 0.0;
+    real   band_seen [0:15];
+    bit    band_measured [0:15];
+
+    // Frequency averaged over the last 256 reference cycles
+    real   history [0:AVERAGE_CYCLES-1];
+    real   history_sum = 0.0;
+    int    history_count = 0;
+    real   average_hz = 0.0;
+
+    // Check one condition and print its result
+    task automatic check(input string name, input bit ok, input string detail);
+        $display("check %s %s %s %s", case_name, name, ok ? "pass" : "fail", detail);
+        if (!ok) failures += 1;
+    endtask
+
+    function automatic real ppm(input real f, input real target);
+        return (f - target) / target * 1.0e6;
+    endfunction
+
+    function automatic real abs_real(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
+    // Watch frequency, lock, searches and the gain on every reference cycle
+    always @(negedge ref_clk) begin
+        cycle += 1;
+        history_sum += u_model.freq_avg_hz - history[cycle % AVERAGE_CYCLES];
+        history[cycle % AVERAGE_CYCLES] = u_model.freq_avg_hz;
+        if (history_count < AVERAGE_CYCLES) history_count += 1;
+        average_hz = history_sum / AVERAGE_CYCLES;
+
+        if (u_logic.search_start) searches += 1;
+        if (u_logic.check_start) checks += 1;
+
+        // LOCK must never stand above 100 ppm of the N.F in force
+        if (lock === 1'b1 && cycle > target_cycle + 8) begin
+            if (history_count < AVERAGE_CYCLES || abs_real(ppm(average_hz, target_hz)) > PPM_LIMIT) begin
+                lock_errors += 1;
+                if (lock_errors <= 3)
+                    $display("note %s LOCK high at %.1f ppm, cycle %0d", case_name,
+                             ppm(average_hz, target_hz), cycle);
+            end
+            if (abs_real(ppm(average_hz, target_hz)) > worst_lock_ppm)
+                worst_lock_ppm = abs_real(ppm(average_hz, target_hz));
+        end
+
+        // Record each band's frequency while band search counts it
+        if (hold === 1'b1 && u_logic.u_band_search.state == u_logic.u_band_search.COUNT) begin
+            band_seen[band] = u_model.freq_hz;
+            band_measured[band] = 1'b1;
+        end
+    end
+
+    always @(u_logic.gain_fb) if (rst_n === 1'b1) gain_changes += 1;
+
+    // Count each release of HOLD, which closes the loop
+    always @(negedge hold) if (rst_n === 1'b1) closes += 1;
+
+    // Register access on REF's falling edge
+    task automatic write_reg(input logic [2:0] address, input logic [15:0] data);
+        @(negedge ref_clk);
+        cfg_we = 1'b1;
+        cfg_addr = address;
+        cfg_wdata = data;
+        @(negedge ref_clk);
+        cfg_we = 1'b0;
+        cfg_wdata = 16'd0;
+    endtask
+
+    task automatic read_reg(input logic [2:0] address, output logic [15:0] data);
+        @(negedge ref_clk);
+        cfg_addr = address;
+        #1;
+        data = cfg_rdata;
+    endtask
+
+    task automatic wait_cycles(input int count);
+        repeat (count) @(posedge ref_clk);
+    endtask
+
+    // Wait for LOCK and return the cycles taken, or -1
+    task automatic wait_lock(input int limit, output int taken);
+        taken = -1;
+        for (int i = 0; i < limit; i++) begin
+            @(posedge ref_clk);
+            if (lock === 1'b1) begin
+                taken = i;
+                break;
+            end
+        end
+    endtask
+
+    task automatic wait_rule_lock(input int limit, output int taken);
+        taken = -1;
+        for (int i = 0; i < limit; i++) begin
+            @(posedge ref_clk);
+            if (rule_locked === 1'b1) begin
+                taken = i;
+                break;
+            end
+        end
+    endtask
+
+    task automatic set_target(input int n, input int f);
+        target_hz = (n + f / 8192.0) * F_REF;
+        target_cycle = cycle;
+    endtask
+
+    task automatic clear_seen();
+        for (int b = 0; b < 16; b++) band_measured[b] = 1'b0;
+    endtask
+
+    // The chosen band must be the nearer of the two that enclose the target
+    task automatic check_band_choice(input string name);
+        int chosen;
+        bit ok;
+        string detail;
+        chosen = band;
+        ok = band_measured[chosen];
+        for (int b = chosen - 1; b <= chosen + 1; b += 2) begin
+            if (b >= 0 && b < 16 && band_measured[b]
+                && abs_real(band_seen[b] - target_hz) < abs_real(band_seen[chosen] - target_hz) * 0.995)
+                ok = 1'b0;
+        end
+        if (chosen > 0 && chosen < 15)
+            ok = ok && (band_measured[chosen - 1] || band_measured[chosen + 1]);
+        detail = $sformatf("band %0d at %.4f GHz for %.4f GHz", chosen, band_seen[chosen] / 1.0e9,
+                           target_hz / 1.0e9);
+        check(name, ok, detail);
+    endtask
+
+    task automatic check_frequency(input string name);
+        check(name, history_count == AVERAGE_CYCLES && abs_real(ppm(average_hz, target_hz)) <= PPM_LIMIT,
+              $sformatf("%.2f ppm", ppm(average_hz, target_hz)));
+    endtask
+
+    task automatic check_range(input string name);
+        logic [1:0] expected;
+        expected = u_logic.range_bits;
+        check(name, range_bits === expected, $sformatf("RANGE %0d for band %0d, N %0d", range_bits,
+              band, u_logic.n_active));
+    endtask
+
+    task automatic reset_logic();
+        @(negedge ref_clk);
+        rst_n = 1'b0;
+        wait_cycles(8);
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        wait_cycles(8);
+    endtask
+
+    task automatic start_loop(input int n, input int f, input logic [15:0] control);
+        write_reg(ADDR_N, 16'(n));
+        write_reg(ADDR_F, 16'(f));
+        set_target(n, f);
+        clear_seen();
+        write_reg(ADDR_CTRL, START | control);
+    endtask
+
+    // UPDATE must drop LOCK within a few cycles
+    task automatic update_loop(input int n, input int f);
+        write_reg(ADDR_CTRL, UPDATE | LMS_EN);
+        set_target(n, f);
+        clear_seen();
+        wait_cycles(4);
+        check("lock_drops", lock === 1'b0, "");
+    endtask
+
+    task automatic finish();
+        logic [15:0] status;
+        read_reg(ADDR_STATUS, status);
+        check("model_assertions", u_model.assert_failures == 0,
+              $sformatf("%0d model assertions", u_model.assert_failures));
+        check("lock_frequency", lock_errors == 0,
+              $sformatf("%0d cycles of LOCK above 100 ppm, worst %.2f ppm", lock_errors, worst_lock_ppm));
+        $display("case %s end failures %0d cal_fail %0d cycles %0d", case_name, failures,
+                 status[STATUS_CAL_FAIL] && cal_fail, cycle);
+        $finish;
+    endtask
+
+    // Cases
+    initial begin
+        int taken;
+        int earlier;
+        logic [15:0] value;
+        logic [15:0] saved [0:3];
+        real short_nf;
+        int short_n;
+        int short_f;
+
+        for (int i = 0; i < AVERAGE_CYCLES; i++) history[i] = 0.0;
+        clear_seen();
+        case (CASE)
+            CASE_INTEGER:      case_name = "integer";
+            CASE_TRIM:         case_name = "trim";
+            CASE_CAL_FAIL:     case_name = "calibration_failure";
+            CASE_BAND_SEARCH:  case_name = "band_search";
+            CASE_KEPT_BAND:    case_name = "kept_band";
+            CASE_CONFIG_ERROR: case_name = "config_error";
+            CASE_PRESET:       case_name = "preset";
+            CASE_LOCK_RULES:   case_name = "lock_rules";
+            default:           case_name = "unknown";
+        endcase
+
+        // Reset from an unknown level before the model reads its inputs
+        #0.0005;
+        rst_n = 1'b0;
+        wait_cycles(8);
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        wait_cycles(8);
+
+        case (CASE)
+            // Integer mode: the LMS must hold GAIN and never raise CAL_FAIL
+            CASE_INTEGER: begin
+                start_loop(12, 0, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock", taken >= 0, $sformatf("%0d cycles", taken));
+                check_frequency("frequency");
+                earlier = gain_changes;
+                wait_cycles(3000);
+                read_reg(ADDR_GAIN, value);
+                check("gain_held", value == 16'd2048 && gain_changes == earlier,
+                      $sformatf("GAIN %0d, %0d changes", value, gain_changes - earlier));
+                check("no_cal_fail", cal_fail === 1'b0, "");
+                check("lock_kept", lock === 1'b1, "");
+            end
+
+            // Fractional mode with the converter 5% slow: GAIN moves to about 2156
+            CASE_TRIM: begin
+                start_loop(12, 2592, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock", taken >= 0, $sformatf("%0d cycles", taken));
+                wait_cycles(6000);
+                read_reg(ADDR_GAIN, value);
+                check("gain_trimmed", value >= 16'd2131 && value <= 16'd2181,
+                      $sformatf("GAIN %0d against 2156", value));
+                check("no_cal_fail", cal_fail === 1'b0, "");
+                check("lock_kept", lock === 1'b1, "");
+                check_frequency("frequency");
+            end
+
+            // Converter 20% slow: GAIN clips at 2304 and CAL_FAIL must rise
+            CASE_CAL_FAIL: begin
+                start_loop(12, 2592, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock", taken >= 0, $sformatf("%0d cycles", taken));
+                for (int i = 0; i < 20000 && cal_fail !== 1'b1; i++) @(posedge ref_clk);
+                read_reg(ADDR_GAIN, value);
+                check("cal_fail", cal_fail === 1'b1, $sformatf("GAIN %0d at cycle %0d", value, cycle));
+                check("gain_at_limit", value >= 16'd2300, $sformatf("GAIN %0d", value));
+                wait_cycles(200);
+                check("cal_fail_stays", cal_fail === 1'b1, "");
+            end
+
+            // Band search at N = 8 + 8191/8192, then a change to N = 16
+            CASE_BAND_SEARCH: begin
+                start_loop(8, 8191, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_low", taken >= 0, $sformatf("%0d cycles", taken));
+                check_band_choice("band_low");
+                check_frequency("frequency_low");
+                check_range("range_low");
+                check("one_search", searches == 1, $sformatf("%0d searches", searches));
+
+                write_reg(ADDR_F, 16'd0);
+                write_reg(ADDR_N, 16'd16);
+                update_loop(16, 0);
+                wait_cycles(100);
+                check("search_at_update", searches == 2 && hold === 1'b1, $sformatf("%0d searches", searches));
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_high", taken >= 0 && searches == 2,
+                      $sformatf("%0d cycles, %0d searches", taken, searches));
+                check_band_choice("band_high");
+                check_frequency("frequency_high");
+                check_range("range_high");
+
+                // No fraction can be added to N = 16
+                write_reg(ADDR_F, 16'd8191);
+                read_reg(ADDR_STATUS, value);
+                check("f_at_16", value[STATUS_CFG_ERR] === 1'b1, "");
+                read_reg(ADDR_F, value);
+                check("f_unchanged", value == 16'd0, $sformatf("F %0d", value));
+            end
+
+            // A kept band 0.1% short of its target: LOCK stays low and band search reruns
+            CASE_KEPT_BAND: begin
+                start_loop(9, 0, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_first", taken >= 0, $sformatf("%0d cycles", taken));
+                earlier = band;
+
+                // Aim 0.1% above the band's top with VCTRL at the rail
+                short_nf = 1.001 * u_model.band_freq(band, u_model.VDD) / F_REF;
+                short_n = int'($floor(short_nf));
+                short_f = int'((short_nf - short_n) * 8192.0);
+                write_reg(ADDR_N, 16'(short_n));
+                write_reg(ADDR_F, 16'(short_f));
+                update_loop(short_n, short_f);
+                wait_cycles(8);
+                check("band_kept", band == earlier && hold === 1'b0 && searches == 1,
+                      $sformatf("band %0d, %0d searches, N %0d, F %0d", band, searches, short_n, short_f));
+                check_range("range_kept");
+                wait_lock(3900, taken);
+                check("no_lock_while_short", taken < 0 && searches == 1,
+                      $sformatf("LOCK after %0d cycles, %0d searches, VCTRL %.3f V", taken, searches,
+                                u_model.vctrl));
+                wait_cycles(200);
+                check("search_rerun", searches == 2, $sformatf("%0d searches", searches));
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_after_search", taken >= 0 && band != earlier,
+                      $sformatf("%0d cycles, band %0d", taken, band));
+                check_frequency("frequency");
+            end
+
+            // Writes outside 8.0 to 16.0 are refused and change nothing
+            CASE_CONFIG_ERROR: begin
+                start_loop(12, 2592, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock", taken >= 0, $sformatf("%0d cycles", taken));
+                for (int a = 0; a < 4; a++) read_reg(3'(a), saved[a]);
+
+                write_reg(ADDR_N, 16'd7);
+                read_reg(ADDR_STATUS, value);
+                check("n_below", value[STATUS_CFG_ERR] === 1'b1, "");
+                write_reg(ADDR_ICP, saved[ADDR_ICP]);
+                read_reg(ADDR_STATUS, value);
+                check("cfg_err_clears", value[STATUS_CFG_ERR] === 1'b0, "");
+
+                write_reg(ADDR_N, 16'd17);
+                read_reg(ADDR_STATUS, value);
+                check("n_above", value[STATUS_CFG_ERR] === 1'b1, "");
+                write_reg(ADDR_ICP, saved[ADDR_ICP]);
+
+                write_reg(ADDR_N, 16'd16);
+                read_reg(ADDR_STATUS, value);
+                check("n_16_with_fraction", value[STATUS_CFG_ERR] === 1'b1, "");
+                write_reg(ADDR_ICP, saved[ADDR_ICP]);
+
+                write_reg(ADDR_N, 16'h010C);
+                read_reg(ADDR_STATUS, value);
+                check("n_wide_word", value[STATUS_CFG_ERR] === 1'b1, "");
+                write_reg(ADDR_ICP, saved[ADDR_ICP]);
+
+                write_reg(ADDR_F, 16'd8192);
+                read_reg(ADDR_STATUS, value);
+                check("f_above", value[STATUS_CFG_ERR] === 1'b1, "");
+                write_reg(ADDR_ICP, saved[ADDR_ICP]);
+
+                write_reg(ADDR_GAIN, 16'd3000);
+                read_reg(ADDR_STATUS, value);
+                check("gain_outside", value[STATUS_CFG_ERR] === 1'b1, "");
+
+                // The LMS moves the gain read back, so the preset is compared instead
+                for (int a = 0; a < 4; a++) begin
+                    read_reg(3'(a), value);
+                    check($sformatf("unchanged_%0d", a), value == saved[a],
+                          $sformatf("%0d against %0d", value, saved[a]));
+                end
+                check("unchanged_gain_preset", u_logic.gain == 12'd2048, $sformatf("%0d", u_logic.gain));
+                check("lock_kept", lock === 1'b1, "");
+
+                // UPDATE after the refused writes keeps N.F
+                update_loop(12, 2592);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("relock", taken >= 0 && searches == 1, $sformatf("%0d cycles, %0d searches", taken,
+                      searches));
+                check_frequency("frequency");
+            end
+
+            // A preset band is checked by one count; a wrong one leads to band search
+            CASE_PRESET: begin
+                start_loop(12, 2592, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_search", taken >= 0, $sformatf("%0d cycles", taken));
+                earlier = band;
+
+                reset_logic();
+                searches = 0;
+                checks = 0;
+                closes = 0;
+                write_reg(ADDR_BAND, 16'(earlier));
+                start_loop(12, 2592, LMS_EN | PRESET);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_preset", taken >= 0 && searches == 0 && checks == 1 && closes == 1 && band == earlier,
+                      $sformatf("%0d cycles, %0d searches, %0d checks, %0d closes", taken, searches, checks,
+                                closes));
+                check_frequency("frequency_preset");
+
+                // The loop must not close on the wrong band
+                reset_logic();
+                searches = 0;
+                checks = 0;
+                closes = 0;
+                write_reg(ADDR_BAND, 16'(earlier > 7 ? earlier - 4 : earlier + 4));
+                start_loop(12, 2592, LMS_EN | PRESET);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_wrong_preset", taken >= 0 && searches == 1 && checks == 1 && closes == 1
+                      && band == earlier, $sformatf("%0d cycles, %0d searches, %0d checks, %0d closes, band %0d",
+                      taken, searches, checks, closes, band));
+                check_frequency("frequency_wrong_preset");
+            end
+
+            // Lock detection alone, fed a counter that gains a given number each window
+            CASE_LOCK_RULES: begin
+                rule_enable = 1'b1;
+                rule_step = 64;
+                rule_phase_ok = 1'b1;
+                wait_rule_lock(2000, taken);
+                check("locks_after_512", taken >= 512 && taken <= 600, $sformatf("%0d cycles", taken));
+
+                // One extra feedback edge in a window
+                rule_step = 65;
+                wait_cycles(64);
+                rule_step = 64;
+                wait_cycles(2);
+                check("loses_on_65", rule_locked === 1'b0, "");
+                wait_rule_lock(2000, taken);
+                check("relocks", taken >= 0, $sformatf("%0d cycles", taken));
+
+                // One missing feedback edge in every eighth window
+                rule_clear = 1'b1;
+                wait_cycles(1);
+                rule_clear = 1'b0;
+                taken = -1;
+                for (int w = 0; w < 40; w++) begin
+                    rule_step = w % 8 == 7 ? 63 : 64;
+                    wait_cycles(64);
+                    if (rule_locked === 1'b1) taken = w;
+                end
+                rule_step = 64;
+                check("slow_slip", rule_locked === 1'b0 && taken < 0, $sformatf("LOCK in window %0d", taken));
+
+                // Counts right but PHASE_OK low once every 300 cycles
+                taken = -1;
+                for (int i = 0; i < 3000; i++) begin
+                    rule_phase_ok = i % 300 != 299;
+                    @(posedge ref_clk);
+                    if (rule_locked === 1'b1) taken = i;
+                end
+                rule_phase_ok = 1'b1;
+                check("phase_run", taken < 0, $sformatf("LOCK at %0d", taken));
+            end
+
+            default: check("case", 1'b0, "no such case");
+        endcase
+        finish();
+    end
+
+endmodule
+
+`default_nettype wire

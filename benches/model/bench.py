@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+
+import argparse
+import math
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kerfrac import measure  # noqa: E402
+from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
+from model import budget, fit  # noqa: E402
+
+sys.path.insert(0, str(HERE))
+import noise  # noqa: E402
+
+SETTLE_N, SETTLE_F = 12, 2592
+RATIOS = np.linspace(8.0, 16.0, 33)
+
+# Phase step run
+STEP = 100e-12
+STEP_AT = 0.2e-6
+STEP_STOP = 1.2e-6
+LOCKED = 10e-12
+
+# Frequency step run: 10% within one band, settled to 100 ppm
+FREQUENCY_STEP = 1.10
+FREQUENCY_STEP_AT = 0.5e-6
+FREQUENCY_STOP = 6.0e-6
+SETTLED_PPM = 100.0
+WINDOW = 8
+
+SOURCES = [ROOT / "model" / "pll_model.sv", ROOT / "rtl" / "dsm.sv", ROOT / "rtl" / "scaler.sv",
+           HERE / "tb_model.sv"]
+TRACE_COLUMNS = 6
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# ---------------------------------------------------------------- model runs
+
+def compile_model(folder, name, n, f, defines=()):
+    """Icarus build of the model bench with the fitted include from folder."""
+    binary = folder / f"{name}.vvp"
+    binary.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", "-DPLL_MODEL_FIT", f"-I{folder}", f"-DTB_N={n}", f"-DTB_F={f}",
+               *[f"-D{define}" for define in defines], "-o", str(binary), *map(str, SOURCES)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not binary.exists():
+        raise BenchError(f"{name}: iverilog failed: {done.stderr.strip()[:500]}")
+    return binary
+
+
+def run_model(folder, name, n, f, plusargs, stop, defines=()):
+    """One model run; returns the trace rows (time, VCTRL, phase error, frequency, cycles, band)."""
+    binary = compile_model(folder, name, n, f, defines)
+    trace = folder / f"{name}.trace"
+    trace.unlink(missing_ok=True)
+    arguments = [f"+{key}={value}" for key, value in plusargs.items()] + [f"+stop={stop:.6e}", f"+pll_trace={trace}"]
+    done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "Error" in done.stdout or "finish called" not in done.stdout:
+        raise BenchError(f"{name}: model run failed: {(done.stdout + done.stderr).strip()[-500:]}")
+    failures = re.search(r"(\d+) assertion failures", done.stdout)
+    if not failures or int(failures.group(1)) != 0:
+        raise BenchError(f"{name}: model assertions failed ({failures.group(0) if failures else 'no count'})")
+    return read_trace(trace, stop)
+
+
+def read_trace(path, stop):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path.name}: cannot read ({error.strerror})") from None
+    if not text.endswith("\n"):
+        raise BenchError(f"{path.name}: truncated")
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[1] != TRACE_COLUMNS or rows.shape[0] < 10:
+        raise BenchError(f"{path.name}: {rows.shape[0]} rows of {rows.shape[1]} columns")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path.name}: value not finite")
+    if rows[-1, 0] < stop - 2 * budget.TREF:
+        raise BenchError(f"{path.name}: ends at {rows[-1, 0] * 1e6:.3f} us of {stop * 1e6:.3f} us")
+    return rows
+
+
+def plusargs_for(result, gain_word, band, range_bits, vctrl):
+    return {"band": band, "icp": result["icp"], "range": range_bits, "gain": gain_word, "pll_vctrl": f"{vctrl:.6f}"}
+
+
+def phase_step(folder, result):
+    """100 ps reference phase step in lock at N = 12 + 2592/8192."""
+    gain_word = round(2048 / result["params"]["dtc_gain"])
+    arguments = plusargs_for(result, gain_word, result["band"], result["params"]["dtc_range"], result["vctrl"])
+    rows = run_model(folder, "phase_step", SETTLE_N, SETTLE_F, arguments, STEP_STOP,
+                     defines=[f"TB_REF_STEP={STEP:.6e}", f"TB_REF_STEP_AT={STEP_AT:.6e}"])
+    time, errors = rows[:, 0], rows[:, 2]
+    before = errors[(time > STEP_AT - 0.1e-6) & (time < STEP_AT)]
+    after = errors[time > STEP_AT]
+    first = after[np.argmax(np.abs(after[:3]))]
+    last = measure.worst(np.abs(errors[-32:]))
+    progress(f"phase step: {measure.worst(np.abs(before)) * 1e12:.2f} ps before, {first * 1e12:.1f} ps after the step, "
+             f"{last * 1e12:.2f} ps over the last 32 cycles")
+    if measure.worst(np.abs(before)) > LOCKED:
+        raise BenchError("phase step: the model was not in lock before the step")
+    if not -1.3 * STEP < first < -0.7 * STEP:
+        raise BenchError(f"phase step: first error {first * 1e12:.1f} ps, the step was {STEP * 1e12:.0f} ps")
+    if last > LOCKED:
+        raise BenchError(f"phase step: error still {last * 1e12:.1f} ps at the end")
+    return rows
+
+
+def frequency_points(curve, step=FREQUENCY_STEP):
+    """Two settings 10% apart in one band, placed about the middle of its window."""
+    f_low, _, f_high = curve["freqs"]
+    if f_high / f_low < step * 1.02:
+        raise BenchError(f"band spans {100 * (f_high / f_low - 1):.1f}%, too little for a {100 * (step - 1):.0f}% step")
+    start = math.sqrt(f_low * f_high / step)
+    settings = []
+    for target in (start, start * step):
+        code = round(target / budget.FREF * 8192)
+        settings.append((code // 8192, code % 8192))
+    return settings
+
+
+def frequency_step(folder, result, table):
+    band = result["band"]
+    curve = result["curves"][band]
+    (n0, f0), (n1, f1) = frequency_points(curve)
+    start_hz, target_hz = fit.ratio(n0, f0) * budget.FREF, fit.ratio(n1, f1) * budget.FREF
+    vctrl = fit.vctrl_for(curve, start_hz)
+    range0 = fit.range_setting(table, band, n0)
+    range1 = fit.range_setting(table, band, n1)
+    gain_word = round(2048 / result["params"]["dtc_gain"])
+    arguments = plusargs_for(result, gain_word, band, range0, vctrl)
+    arguments.update({"n1": n1, "f1": f1, "range1": range1, "step_at": f"{FREQUENCY_STEP_AT:.6e}"})
+    progress(f"frequency step in band {band}: {start_hz / 1e9:.4f} to {target_hz / 1e9:.4f} GHz, "
+             f"N.F {n0} + {f0}/8192 to {n1} + {f1}/8192, RANGE {range0} to {range1}")
+    rows = run_model(folder, "frequency_step", n0, f0, arguments, FREQUENCY_STOP)
+    early = rows[:, 0] < FREQUENCY_STEP_AT
+    before = (rows[early, 4][-1] - rows[early, 4][-1 - WINDOW]) / (rows[early, 0][-1] - rows[early, 0][-1 - WINDOW])
+    if abs(before / start_hz - 1) * 1e6 > SETTLED_PPM:
+        raise BenchError(f"frequency step: {before / 1e9:.6f} GHz before the step, {start_hz / 1e9:.6f} GHz set")
+    settle = budget.settle_time(rows[:, 0], rows[:, 4], target_hz, FREQUENCY_STEP_AT, SETTLED_PPM, WINDOW)
+    progress(f"frequency step: settled to {SETTLED_PPM:.0f} ppm in {settle * 1e6:.3f} us, "
+             f"VCTRL {rows[-1, 1]:.4f} V at the end")
+    return settle
+
+
+# ---------------------------------------------------------------- jitter
+
+# Assumed inputs: the reference's floor and the converter's own jitter, its block budget
+REFERENCE_FLOOR = -150.0
+CONVERTER_JITTER = 0.5e-12
+JITTER_GRID = np.geomspace(10e3, 100e6, 401)
+
+
+def jitter(setup, result):
+    """Estimated rms jitter at N = 12 + 2592/8192 from simulated sensitivities and device noise."""
+    params = result["params"]
+    band, vctrl = result["band"], result["vctrl"]
+    ratio = fit.ratio(SETTLE_N, SETTLE_F)
+    isf = noise.sensitivity(setup, band, vctrl, ratio * budget.FREF)
+    spectra = noise.stage_noise(setup, band, vctrl, noise.bias_points(isf["data"], isf["window"]))
+    pump = noise.pump_noise(setup, result["icp"], vctrl)
+
+    oscillator = noise.oscillator_phase_noise(JITTER_GRID, isf["phases"], isf["sensitivity"], spectra)
+    pump_density = np.exp(np.interp(np.log(JITTER_GRID), np.log(noise.NOISE_FREQS), np.log(pump)))
+    loop = budget.Loop(result["kvco"], params["icp_unit"] * (result["icp"] + 1), params["r1"], params["c1"],
+                       params["c2"], ratio, budget.loop_delay(params["dtc_latency"]))
+    levels = budget.phase_noise_dbc(loop, JITTER_GRID, oscillator_dbc=oscillator, pump_a2=pump_density,
+                                    pump_duty=params["t_reset"] / budget.TREF,
+                                    reference_dbc=np.full(JITTER_GRID.size, REFERENCE_FLOOR),
+                                    edge_jitter=CONVERTER_JITTER, temperature=setup.temp)
+    carrier = ratio * budget.FREF
+    shares = {name: budget.integrated_jitter(JITTER_GRID, level, carrier) for name, level in levels.items()}
+
+    # Keep the spectrum of each source for the datasheet plot
+    names = ["free_running"] + list(levels)
+    table = np.column_stack([JITTER_GRID, oscillator] + [levels[name] for name in levels])
+    np.savetxt(setup.folder / "phase_noise.csv", table, delimiter=",", fmt="%.6g",
+               header="frequency_hz," + ",".join(f"{name}_dbc" for name in names))
+    at_1mhz = float(np.interp(6.0, np.log10(JITTER_GRID), oscillator))
+    progress(f"free-running oscillator {at_1mhz:.1f} dBc/Hz at 1 MHz; jitter from 10 kHz to 100 MHz: "
+             + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in shares.items()))
+    return shares["total"]
+
+
+# ---------------------------------------------------------------- budget
+
+def dynamics(result):
+    params = result["params"]
+    icp = params["icp_unit"] * (result["icp"] + 1)
+    rows = budget.sweep(result["curves"], icp, params["r1"], params["c1"], params["c2"],
+                        params["dtc_latency"], RATIOS)
+    for row in rows:
+        progress(f"N.F {row['ratio']:6.3f} band {row['band']:2d}: VCTRL {row['vctrl']:.3f} V, "
+                 f"Kvco {row['kvco'] / 1e9:.3f} GHz/V, crossover {row['crossover_hz'] / 1e6:.3f} MHz, "
+                 f"bandwidth {row['bandwidth_hz'] / 1e6:.3f} MHz, margin {row['margin_deg']:.1f} deg")
+    spread = measure.worst([row["crossover_hz"] / fit.CROSSOVER_HZ - 1 for row in rows], "abs")
+    progress(f"crossover at most {100 * spread:+.1f}% from {fit.CROSSOVER_HZ / 1e6:.1f} MHz, "
+             f"ICP {result['icp']} ({icp * 1e6:.2f} uA), loop delay {budget.loop_delay(params['dtc_latency']) * 1e9:.3f} ns")
+    return {"bw_min": measure.worst([row["bandwidth_hz"] for row in rows], "min"),
+            "bw_max": measure.worst([row["bandwidth_hz"] for row in rows], "max"),
+            "pm_min": measure.worst([row["margin_deg"] for row in rows], "min")}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args()
+    setup = Setup(fit.LEAVES, corner=args.corner, folder=args.dir)
+    progress(f"model bench at {setup.corner} in {setup.folder}")
+
+    # Fit the blocks at this corner
+    settle_ratio = fit.ratio(SETTLE_N, SETTLE_F)
+    result = fit.fit(setup, settle_ratio)
+    fit.write(setup.folder, result)
+    progress(f"block runs for the fit: cpu {result['cpu']:.0f} s")
+
+    # Loop dynamics over N and the bands in use
+    figures = dynamics(result)
+    source = "model: loop gain from the oscillator, pump, filter and converter fitted at this corner (schematic runs)"
+    progress(f"bw_min_mhz, bw_max_mhz and pm_min_deg from the {source}")
+    report("bw_min_mhz", figures["bw_min"] / 1e6)
+    report("bw_max_mhz", figures["bw_max"] / 1e6)
+    report("pm_min_deg", figures["pm_min"])
+
+    # Model runs
+    phase_step(setup.folder, result)
+    settle = frequency_step(setup.folder, result, result["range_table"])
+    progress("settle_us from the real-number model run with the parameters fitted at this corner")
+    report("settle_us", settle * 1e6)
+
+    # Jitter estimate
+    total = jitter(setup, result)
+    progress("jitter_ps is an estimate: impulse sensitivity from charge kicks in one ring transient, device noise "
+             f"from .noise at {noise.BIAS_POINTS} bias points of the cycle and of the pump, R1's thermal noise, "
+             f"a reference floor of {REFERENCE_FLOOR:.0f} dBc/Hz and {CONVERTER_JITTER * 1e12:.1f} ps of converter "
+             "jitter assumed, through the fitted loop (model with schematic runs)")
+    report("jitter_ps", total * 1e12)
+    progress(f"model bench cpu {cpu_seconds():.0f} s at {setup.corner}; ngspice runs: "
+             + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(setup.cpu.items())))
+
+
+if __name__ == "__main__":
+    run_main(main)

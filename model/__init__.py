@@ -1,0 +1,1 @@
+"""Loop model, fit and noise budget"""

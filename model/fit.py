@@ -1,0 +1,298 @@
+"""Model parameters from block runs"""
+
+import importlib.util
+import json
+import math
+import pathlib
+import re
+
+import numpy as np
+
+from kerfrac import pump as pump_rule
+from kerfrac.bench import ANALOG, ROOT, BenchError, progress
+
+FREF = 250e6
+LOW_HZ = 2.0e9
+HIGH_HZ = 4.0e9
+START_BAND = 11
+BAND_RATIO = 1.2
+
+# Pump code at which the unit current is measured
+ICP_PROBE = 7
+CROSSOVER_HZ = 3.5e6
+
+# Detector reset pulse, design value
+T_RESET = 32e-12
+
+# Converter fit: codes and the spacing of its input pulses
+CODES = (0, 64, 127)
+CONVERTER_SPACING = 2e-9
+
+LEAVES = [
+    "bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet",
+    "vco_stage", "vco_tap", "d2s", "div23", "retime_ff",
+    "schmitt", "mux2", "code_latch",
+]
+
+# Scalar parameters written to the model's include, by macro name
+SCALARS = {
+    "vdd": "PLL_VDD", "icp_unit": "PLL_ICP_UNIT", "mismatch": "PLL_MISMATCH", "t_reset": "PLL_T_RESET",
+    "r1": "PLL_R1", "c1": "PLL_C1", "c2": "PLL_C2", "dtc_latency": "PLL_DTC_LATENCY",
+    "dtc_gain": "PLL_DTC_GAIN", "dtc_bow": "PLL_DTC_BOW", "dtc_range": "PLL_DTC_RANGE",
+    "bbpd_offset": "PLL_BBPD_OFFSET",
+}
+
+
+def load(block):
+    """Import a block bench for its run functions."""
+    path = ROOT / "benches" / block / "bench.py"
+    spec = importlib.util.spec_from_file_location(f"bench_{block}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def ratio(n, f):
+    return n + f / 8192
+
+
+# ---------------------------------------------------------------- filter and range table
+
+_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def filter_values(text, rscale, cscale):
+    """R1, C1 and C2 of the filter deck at the corner's spread."""
+    values = {}
+    for name, scale_name, scale in (("R1", "rscale", rscale), ("C1", "cscale", cscale), ("C2", "cscale", cscale)):
+        found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{\s*([0-9.]+)(meg|[fpnumk]?)\s*\*\s*{scale_name}\s*\}}", text)
+        if not found:
+            raise BenchError(f"filter deck: no {name} scaled by {scale_name}")
+        values[name.lower()] = float(found.group(1)) * _SCALE[found.group(2).lower()] * scale
+    return values
+
+
+def range_table(text):
+    """RANGE for each band and N from the logic's table: {band: [RANGE at N = 8 .. 16]}."""
+    table = {}
+    for band, row in re.findall(r"4'd(\d+):\s*row\s*=\s*\{([^}]*)\}", text):
+        values = [int(value) for value in re.findall(r"2'd(\d)", row)]
+        if len(values) != 9:
+            raise BenchError(f"range table: band {band} has {len(values)} entries, 9 needed")
+        table[int(band)] = values[::-1]
+    if sorted(table) != list(range(16)):
+        raise BenchError(f"range table: bands {sorted(table)}, 0 to 15 needed")
+    return table
+
+
+def range_setting(table, band, n):
+    column = min(max(int(n), 8), 16) - 8
+    return table[band][column]
+
+
+# ---------------------------------------------------------------- oscillator
+
+def window(vdd):
+    return 0.2, vdd - 0.2
+
+
+def band_curves(setup, low_hz=LOW_HZ, high_hz=HIGH_HZ, start=START_BAND):
+    """Quadratic f(VCTRL) of every band that band search picks for some frequency from low_hz to high_hz.
+
+    Each band takes one staircase run at both ends of the window and its middle. A band is
+    picked for the frequencies nearer its middle than its neighbours' (in ratio), so the walk
+    goes on while the boundary with the next band, predicted from the bands measured so far,
+    still lies inside the range.
+    """
+    vco = load("vco")
+    sweep = vco.Sweep(setup)
+    low, high = window(setup.vdd)
+    levels = [low, (low + high) / 2, high]
+    measured = {}
+
+    def run(band, guesses):
+        freqs = sweep.staircase(band, levels, guesses, f"curve_band{band}")
+        if not freqs[0] < freqs[1] < freqs[2]:
+            raise BenchError(f"band {band}: frequency does not rise with VCTRL ({freqs})")
+        measured[band] = freqs
+        progress(f"band {band:2d}: {', '.join(f'{f / 1e9:.3f}' for f in freqs)} GHz "
+                 f"at {', '.join(f'{v:.3f}' for v in levels)} V")
+
+    def predict(band, step):
+        near, far = measured[band - step], measured.get(band - 2 * step)
+        if far is not None:
+            return [a * a / b for a, b in zip(near, far)]
+        return [f * BAND_RATIO ** step for f in near]
+
+    middle = (low_hz * high_hz) ** 0.5
+    run(start, [0.8 * middle, middle, 1.2 * middle])
+    for step in (-1, 1):
+        band = start
+        while 0 <= band + step <= 15:
+            guesses = predict(band + step, step)
+            boundary = math.sqrt(guesses[1] * measured[band][1])
+            edge = measured[band][0] if step < 0 else measured[band][2]
+            if (step < 0 and boundary < low_hz and edge <= low_hz) or (step > 0 and boundary > high_hz and edge >= high_hz):
+                break
+            band += step
+            run(band, guesses)
+
+    curves = {band: {"coeffs": [float(c) for c in np.polyfit(levels, freqs, 2)[::-1]],
+                     "window": [low, high], "freqs": freqs}
+              for band, freqs in sorted(measured.items())}
+    for target in (low_hz, high_hz):
+        pick_band(curves, target)
+    return curves, sweep.cpu
+
+
+def pick_band(curves, target_hz):
+    """Band whose window holds the target nearest its middle in frequency, as band search picks."""
+    best = None
+    for band, curve in curves.items():
+        f_low, f_mid, f_high = curve["freqs"]
+        if f_low <= target_hz <= f_high:
+            distance = abs(math.log(target_hz / f_mid))
+            if best is None or distance < best[0]:
+                best = (distance, band)
+    if best is None:
+        raise BenchError(f"no fitted band holds {target_hz / 1e9:.4f} GHz")
+    return best[1]
+
+
+def vctrl_for(curve, target_hz):
+    c0, c1, c2 = curve["coeffs"]
+    low, high = curve["window"]
+    roots = [r.real for r in np.roots([c2, c1, c0 - target_hz]) if abs(r.imag) < 1e-12]
+    inside = [r for r in roots if low - 1e-6 <= r <= high + 1e-6]
+    if not inside:
+        raise BenchError(f"{target_hz / 1e9:.4f} GHz lies outside the band's window")
+    return min(inside, key=lambda r: abs(r - (low + high) / 2))
+
+
+def all_bands(curves):
+    """Every band's coefficients, unfitted bands scaled from the nearest fitted one.
+
+    Bands outside 2.0 to 4.0 GHz are only reached during band search, where the step
+    between neighbours is what matters.
+    """
+    fitted = sorted(curves)
+    if len(fitted) >= 2:
+        step = (curves[fitted[-1]]["freqs"][1] / curves[fitted[0]]["freqs"][1]) ** (1 / (fitted[-1] - fitted[0]))
+    else:
+        step = BAND_RATIO
+    table = {}
+    for band in range(16):
+        nearest = min(fitted, key=lambda b: abs(b - band))
+        scale = step ** (band - nearest)
+        table[band] = [c * scale for c in curves[nearest]["coeffs"]]
+    return table
+
+
+# ---------------------------------------------------------------- pump and converter
+
+def pump(setup, icp):
+    pfdcp = load("pfdcp")
+    up, down = pfdcp.pump_current(setup, icp)
+    if not (up > 0 and down > 0):
+        raise BenchError(f"pump at ICP {icp}: up {up:g} A, down {down:g} A")
+    mean = (up + down) / 2
+    progress(f"pump at ICP {icp}: up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA")
+    return {"icp_unit": mean / (icp + 1), "mismatch": (up - down) / mean}
+
+
+def converter(setup, freq_hz, range_bits, codes=CODES):
+    """Latency, span over 127/128 T, and bow at code 64 from codes 0, 64 and 127, or INL from all 128."""
+    dtc = load("dtc")
+    delays = dtc.transfer(setup, freq_hz, list(codes), range_bits, period=CONVERTER_SPACING)
+    if len(delays) != len(codes):
+        raise BenchError(f"converter: {len(delays)} delays for {len(codes)} codes")
+    if list(codes) == list(range(128)):
+        return converter_table(delays, 1 / freq_hz)
+    return converter_fit([delays[list(codes).index(code)] for code in CODES], 1 / freq_hz)
+
+
+def converter_table(delays, period):
+    """Latency, span and the INL of every code in LSB of T/128, from all 128 delays."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size != 128 or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise BenchError("converter: 128 finite positive delays needed")
+    result = converter_fit([delays[0], delays[64], delays[127]], period)
+    lsb = period / 128
+    codes = np.arange(128)
+    inl = (delays - delays[0] - result["dtc_gain"] * codes * lsb) / lsb
+    result.update({"dtc_bow": 0.0, "inl": [float(value) for value in inl]})
+    return result
+
+
+def converter_fit(delays, period):
+    d0, d64, d127 = (float(d) for d in delays)
+    for name, value in (("code 0", d0), ("code 64", d64), ("code 127", d127)):
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"converter: delay at {name} is {value!r}")
+    gain = (d127 - d0) / (127 / 128 * period)
+    bow = (d64 - d0 - gain * period * 64 / 128) / (4 * (64 / 127) * (63 / 127))
+    if not 0.5 < gain < 1.5:
+        raise BenchError(f"converter: span {gain:.3f} of 127/128 T")
+    return {"dtc_latency": d0, "dtc_gain": gain, "dtc_bow": bow}
+
+
+# ---------------------------------------------------------------- the whole fit
+
+def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES):
+    """Block runs at the setup's corner, and the model's parameters from them."""
+    cpu_before = sum(setup.cpu.values())
+    curves, _ = band_curves(setup, low_hz, high_hz)
+    target = settle_ratio * FREF
+    band = pick_band(curves, target)
+    vctrl = vctrl_for(curves[band], target)
+    c0, c1, c2 = curves[band]["coeffs"]
+    kvco = c1 + 2 * c2 * vctrl
+    filter_params = filter_values((ANALOG / "lf.sp").read_text(), setup.rscale, setup.cscale)
+
+    # Set ICP from the measured unit current and oscillator gain
+    measured = pump(setup, ICP_PROBE)
+    icp = pump_rule.pump_code(kvco, settle_ratio, measured["icp_unit"], filter_params["r1"])
+    table = range_table((ROOT / "rtl" / "range_table.sv").read_text())
+    range_bits = range_setting(table, band, settle_ratio)
+    progress(f"operating point: band {band}, VCTRL {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
+             f"ICP {icp}, RANGE {range_bits}")
+
+    params = {"vdd": setup.vdd, "t_reset": T_RESET, "bbpd_offset": 0.0, "dtc_range": range_bits}
+    params.update(filter_params)
+    params.update(measured)
+    params.update(converter(setup, target, range_bits, codes))
+    inl = params.pop("inl", None)
+    progress(f"converter at {target / 1e9:.4f} GHz, RANGE {range_bits}: latency {params['dtc_latency'] * 1e12:.1f} ps, "
+             f"span {params['dtc_gain']:.4f}, bow {params['dtc_bow'] * 1e12:.2f} ps")
+    return {"params": params, "curves": curves, "bands": all_bands(curves), "icp": icp, "inl": inl,
+            "band": band, "vctrl": vctrl, "kvco": kvco, "range_table": table,
+            "cpu": sum(setup.cpu.values()) - cpu_before}
+
+
+def include_text(params, bands, inl=None):
+    """Macro definitions that replace the model's design values."""
+    lines = ["// Fitted loop model parameters"]
+    for key, macro in SCALARS.items():
+        value = params[key]
+        if not math.isfinite(value):
+            raise BenchError(f"fit: {key} is not finite")
+        lines.append(f"`define {macro} {int(value)}" if key == "dtc_range" else f"`define {macro} {value:.9e}")
+    statements = []
+    for band in range(16):
+        coeffs = bands[band]
+        statements += [f"band_c{k}[{band}] = {coeffs[k]:.9e};" for k in range(3)]
+    lines.append("`define PLL_BAND_CURVES \\\n" + " \\\n".join(statements))
+    if inl is not None:
+        if len(inl) != 128:
+            raise BenchError(f"fit: {len(inl)} INL values, 128 needed")
+        lines.append("`define PLL_DTC_INL \\\n" + " \\\n".join(f"dtc_inl[{code}] = {value:.6e};"
+                                                                for code, value in enumerate(inl)))
+    return "\n".join(lines) + "\n"
+
+
+def write(folder, result):
+    folder = pathlib.Path(folder)
+    (folder / "pll_model_fit.svh").write_text(include_text(result["params"], result["bands"], result.get("inl")))
+    record = {key: result.get(key) for key in ("params", "icp", "band", "vctrl", "kvco", "inl")}
+    record["curves"] = {str(band): curve for band, curve in result["curves"].items()}
+    (folder / "fit.json").write_text(json.dumps(record, indent=1))

@@ -1,0 +1,84 @@
+// Converter gain calibration
+`default_nettype none
+
+module lms #(
+    parameter logic [11:0] GAIN_RESET = 12'd2048,
+    parameter logic [11:0] GAIN_MIN = 12'd1792,
+    parameter logic [11:0] GAIN_MAX = 12'd2304,
+    parameter int ACTIVITY_UPDATES = 64,
+    parameter int FAIL_LIMIT = 1024
+) (
+    input  wire         FBCLK,
+    input  wire         RST_N,
+    input  wire         run,
+    input  wire         early,
+    input  wire         residue_msb,
+    input  wire         gain_load,
+    input  wire  [11:0] gain_preset,
+    output logic [11:0] gain,
+    output logic        cal_fail
+);
+
+    localparam int AGE_WIDTH = $clog2(ACTIVITY_UPDATES + 1);
+    localparam int FAIL_WIDTH = $clog2(FAIL_LIMIT + 1);
+    localparam logic [AGE_WIDTH-1:0] AGE_MAX = AGE_WIDTH'(ACTIVITY_UPDATES);
+
+    logic                  msb_edge;
+    logic                  msb_sample;
+    logic                  early_sample;
+    logic [AGE_WIDTH-1:0]  age_high;
+    logic [AGE_WIDTH-1:0]  age_low;
+    logic                  active;
+    logic                  raise;
+    logic                  clipped;
+    logic [FAIL_WIDTH-1:0] fail_count;
+
+    // Both residue signs seen within the last 64 updates
+    assign active = age_high != AGE_MAX && age_low != AGE_MAX;
+
+    // A residue above one half with the feedback edge early means the converter is short
+    assign raise   = early_sample == msb_sample;
+    assign clipped = raise ? gain == GAIN_MAX : gain == GAIN_MIN;
+
+    always_ff @(posedge FBCLK or negedge RST_N) begin
+        if (!RST_N) begin
+            msb_edge     <= 1'b0;
+            msb_sample   <= 1'b0;
+            early_sample <= 1'b0;
+            age_high     <= AGE_MAX;
+            age_low      <= AGE_MAX;
+            gain         <= GAIN_RESET;
+            fail_count   <= '0;
+            cal_fail     <= 1'b0;
+        end else begin
+            // Pair EARLY from reference edge k, read at FBCLK k + 1, with the residue
+            // of edge k. At FBCLK k the accumulator still holds the residue of edge k.
+            msb_edge     <= residue_msb;
+            msb_sample   <= msb_edge;
+            early_sample <= early;
+
+            // Track how long ago each residue sign was seen
+            if (msb_sample)              age_high <= '0;
+            else if (age_high != AGE_MAX) age_high <= age_high + 1'b1;
+            if (!msb_sample)             age_low <= '0;
+            else if (age_low != AGE_MAX)  age_low <= age_low + 1'b1;
+
+            // Step the gain by one, and count clipped updates
+            if (gain_load) begin
+                gain <= gain_preset;
+            end else if (run && active) begin
+                if (!clipped) gain <= raise ? gain + 1'b1 : gain - 1'b1;
+
+                if (clipped) begin
+                    if (fail_count != FAIL_WIDTH'(FAIL_LIMIT)) fail_count <= fail_count + 1'b1;
+                    if (fail_count == FAIL_WIDTH'(FAIL_LIMIT - 1)) cal_fail <= 1'b1;
+                end else if (fail_count != '0) begin
+                    fail_count <= fail_count - 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule
+
+`default_nettype wire

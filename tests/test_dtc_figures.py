@@ -1,0 +1,129 @@
+"""Converter figure tests"""
+
+import numpy as np
+import pytest
+
+from kerfrac import dtc_figures
+
+VDD = 0.7
+STEP = 1e-12
+
+
+def pulses(starts, width, stop):
+    """Time base and a logic waveform with 10 ps edges at the given starts."""
+    time = np.arange(0.0, stop, STEP)
+    wave = np.zeros_like(time)
+    for start in starts:
+        wave += np.clip((time - start) / 10e-12, 0, 1) - np.clip((time - start - width) / 10e-12, 0, 1)
+    return time, VDD * np.clip(wave, 0, 1)
+
+
+def test_delays_of_clean_pulses():
+    inputs = [1e-9, 3e-9, 5e-9]
+    delays = [0.8e-9, 1.05e-9, 0.9e-9]
+    time, p0 = pulses(inputs, 0.5e-9, 7e-9)
+    _, fb = pulses([t + d for t, d in zip(inputs, delays)], 0.3e-9, 7e-9)
+    edges = dtc_figures.pulse_edges(time, p0, fb, VDD)
+    print("delays:", [edge["delay"] for edge in edges])
+    assert len(edges) == 3
+    for edge, delay in zip(edges, delays):
+        assert edge["counts"] == [1, 1, 1, 1]
+        assert edge["delay"] == pytest.approx(delay, abs=0.2e-12)
+
+
+def test_missing_and_doubled_pulses_show():
+    time, p0 = pulses([1e-9, 3e-9, 5e-9], 0.5e-9, 7e-9)
+    _, fb = pulses([1.8e-9, 5.8e-9, 6.2e-9], 0.2e-9, 7e-9)
+    edges = dtc_figures.pulse_edges(time, p0, fb, VDD)
+    assert dtc_figures.clean(edges[0])
+    assert edges[1]["delay"] is None and not dtc_figures.clean(edges[1])
+    assert edges[2]["counts"] == [2, 2, 2, 2] and not dtc_figures.clean(edges[2])
+
+
+def test_runt_is_not_clean():
+    time, p0 = pulses([1e-9], 0.5e-9, 3e-9)
+    _, fb = pulses([1.8e-9], 0.3e-9, 3e-9)
+    fb = np.minimum(fb, 0.6 * VDD)
+    edges = dtc_figures.pulse_edges(time, p0, fb, VDD)
+    assert not dtc_figures.clean(edges[0])
+
+
+def test_truncated_or_garbled_waveforms_fail():
+    time, p0 = pulses([1e-9], 0.5e-9, 3e-9)
+    with pytest.raises(ValueError):
+        dtc_figures.pulse_edges(time, p0, p0[:-5], VDD)
+    bad = p0.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        dtc_figures.pulse_edges(time, bad, p0, VDD)
+    with pytest.raises(ValueError):
+        dtc_figures.pulse_edges(time, np.zeros_like(time), p0, VDD)
+
+
+def test_gain_error_sign_and_scale():
+    period = 250e-12
+    span = 127 / 128 * period
+    assert dtc_figures.gain_error_pct(1e-9, 1e-9 + span, period) == pytest.approx(0.0, abs=1e-9)
+    assert dtc_figures.gain_error_pct(1e-9, 1e-9 + 1.05 * span, period) == pytest.approx(5.0)
+    assert dtc_figures.gain_error_pct(1e-9, 1e-9 + 0.98 * span, period) == pytest.approx(-2.0)
+    # A factor of two in the period shows
+    assert dtc_figures.gain_error_pct(1e-9, 1e-9 + span, 2 * period) == pytest.approx(-50.0)
+    with pytest.raises(ValueError):
+        dtc_figures.gain_error_pct(1e-9, float("nan"), period)
+    with pytest.raises(ValueError):
+        dtc_figures.gain_error_pct(1e-9, 1.2e-9, 0.0)
+
+
+def edge(delay, counts=(1, 1, 1, 1)):
+    return {"input": 0.0, "delay": delay, "counts": list(counts)}
+
+
+def test_step_errors_counts_each_kind():
+    static = {40: 1.0e-9, 120: 1.3e-9}
+    lsb = 2e-12
+    codes = [40, 120, 40, 120, 40]
+    edges = [edge(1.0e-9 + 3.9e-12), edge(1.3e-9 - 4.1e-12), edge(None, (0, 0, 0, 0)),
+             edge(1.3e-9, (2, 2, 2, 2)), edge(1.0e-9)]
+    assert dtc_figures.step_errors(codes, edges, static, lsb) == 3
+    assert dtc_figures.step_errors([40], [edge(1.0e-9 + 4.1e-12)], static, lsb) == 1
+    with pytest.raises(ValueError):
+        dtc_figures.step_errors(codes, edges[:-1], static, lsb)
+    with pytest.raises(ValueError):
+        dtc_figures.step_errors([64], [edge(1e-9)], static, lsb)
+
+
+def test_inl_known_bow():
+    codes = np.arange(128)
+    lsb = 2e-12
+    bow = 0.75 * np.sin(np.pi * codes / 127)
+    delays = 1e-9 + lsb * (codes + bow)
+    assert dtc_figures.inl_lsb(delays) == pytest.approx(0.75, abs=0.01)
+    assert dtc_figures.inl_lsb(1e-9 + lsb * codes) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        dtc_figures.inl_lsb(delays[:127])
+    with pytest.raises(ValueError):
+        dtc_figures.inl_lsb(delays[::-1])
+    bad = delays.copy()
+    bad[5] = np.inf
+    with pytest.raises(ValueError):
+        dtc_figures.inl_lsb(bad)
+
+
+def test_least_width_known_answer_in_both_orders():
+    starts = [(0.0, 125e-12), (2e-9, 2.125e-9)]
+    fires = [(290e-12, 355e-12, 415e-12), (2.29e-9, 2.36e-9, 2.41e-9)]
+    assert dtc_figures.least_width(starts, fires) == pytest.approx(360e-12)
+    assert dtc_figures.least_width(starts[::-1], fires[::-1]) == pytest.approx(360e-12)
+    # The late unit counts from the late input, not the early one
+    assert dtc_figures.least_width([(0.0, 125e-12)], [(100e-12, 150e-12, 500e-12)]) == pytest.approx(375e-12)
+
+
+def test_least_width_refuses_bad_input():
+    with pytest.raises(ValueError):
+        dtc_figures.least_width([(125e-12, 0.0)], [(290e-12, 355e-12, 415e-12)])
+    with pytest.raises(ValueError):
+        dtc_figures.least_width([(0.0, 125e-12)], [(290e-12, float("nan"), 415e-12)])
+    with pytest.raises(ValueError):
+        dtc_figures.least_width([], [])
+    with pytest.raises(ValueError):
+        dtc_figures.least_width([(0.0, 125e-12)], [])

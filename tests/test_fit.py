@@ -1,0 +1,284 @@
+"""Model fit, its include and the model it drives"""
+
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from kerfrac.bench import BenchError
+from model import fit
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FILTER = """* loop filter
+.subckt lf VCTRL VSS
+R1         VCTRL   vc1     {6k*rscale}
+C1         vc1     VSS     {30p*cscale}
+C2         VCTRL   VSS     {1.5p*cscale}
+Cw_vc1     vc1     VSS {cwire*cscale}
+.ends lf
+"""
+
+
+def test_filter_values_take_the_spread():
+    values = fit.filter_values(FILTER, 1.2, 0.8)
+    print(values)
+    assert values["r1"] == pytest.approx(7.2e3)
+    assert values["c1"] == pytest.approx(24e-12)
+    assert values["c2"] == pytest.approx(1.2e-12)
+
+
+def test_filter_without_scaled_capacitor_fails():
+    with pytest.raises(BenchError):
+        fit.filter_values(FILTER.replace("{1.5p*cscale}", "1.5p"), 1.0, 1.0)
+    with pytest.raises(BenchError):
+        fit.filter_values("", 1.0, 1.0)
+
+
+def test_range_table_of_the_logic():
+    table = fit.range_table((ROOT / "rtl" / "range_table.sv").read_text())
+    assert sorted(table) == list(range(16))
+    assert all(len(row) == 9 for row in table.values())
+    assert all(0 <= value <= 3 for row in table.values() for value in row)
+
+
+def test_range_table_columns_run_from_n8():
+    rows = "\n".join(f"4'd{band}: row = {{2'd3, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd2, 2'd1}};" for band in range(16))
+    table = fit.range_table(rows)
+    # The rightmost entry is N = 8, the leftmost N = 16
+    assert fit.range_setting(table, 5, 8) == 1
+    assert fit.range_setting(table, 5, 9.5) == 2
+    assert fit.range_setting(table, 5, 16) == 3
+    assert fit.range_setting(table, 5, 20) == 3
+
+
+def test_garbled_range_table_fails():
+    with pytest.raises(BenchError):
+        fit.range_table("4'd0: row = {2'd1, 2'd1};")
+    rows = "\n".join(f"4'd{band}: row = {{{', '.join(['2' + chr(39) + 'd0'] * 9)}}};" for band in range(15))
+    with pytest.raises(BenchError):
+        fit.range_table(rows)
+
+
+def test_converter_fit_recovers_gain_and_bow():
+    period = 1 / 3e9
+    latency, gain, bow = 0.9e-9, 1.05, 3e-12
+    delays = [latency + period * gain * code / 128 + bow * 4 * (code / 127) * (1 - code / 127) for code in fit.CODES]
+    result = fit.converter_fit(delays, period)
+    print(result)
+    assert result["dtc_latency"] == pytest.approx(latency)
+    assert result["dtc_gain"] == pytest.approx(gain, rel=1e-9)
+    assert result["dtc_bow"] == pytest.approx(bow, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -1e-9, 0.0])
+def test_converter_fit_refuses_bad_delays(bad):
+    with pytest.raises(BenchError):
+        fit.converter_fit([1e-9, bad, 1.3e-9], 1 / 3e9)
+
+
+def test_converter_fit_refuses_swapped_ends():
+    period = 1 / 3e9
+    with pytest.raises(BenchError):
+        fit.converter_fit([0.9e-9 + period * 127 / 128, 0.9e-9 + period / 2, 0.9e-9], period)
+
+
+def curves():
+    levels = [0.2, 0.35, 0.5]
+    out = {}
+    for band, (low, high) in {10: (2.2e9, 3.4e9), 11: (2.5e9, 3.9e9)}.items():
+        freqs = [low, math.sqrt(low * high), high]
+        out[band] = {"coeffs": list(np.polyfit(levels, freqs, 2)[::-1]), "window": [0.2, 0.5], "freqs": freqs}
+    return out
+
+
+def test_pick_band_nearest_middle_in_either_order():
+    both = curves()
+    reversed_order = dict(reversed(list(both.items())))
+    for table in (both, reversed_order):
+        assert fit.pick_band(table, 2.75e9) == 10
+        assert fit.pick_band(table, 3.2e9) == 11
+    with pytest.raises(BenchError):
+        fit.pick_band(both, 4.5e9)
+
+
+def test_vctrl_for_solves_the_band_curve():
+    curve = curves()[11]
+    vctrl = fit.vctrl_for(curve, 3.0e9)
+    c0, c1, c2 = curve["coeffs"]
+    assert c0 + c1 * vctrl + c2 * vctrl ** 2 == pytest.approx(3.0e9)
+    assert 0.2 < vctrl < 0.5
+    with pytest.raises(BenchError):
+        fit.vctrl_for(curve, 5e9)
+
+
+def params():
+    return {"vdd": 0.7, "icp_unit": 2.5e-6, "mismatch": 0.0, "t_reset": 32e-12, "r1": 6e3, "c1": 30e-12,
+            "c2": 1.5e-12, "dtc_latency": 0.9e-9, "dtc_gain": 1.0, "dtc_bow": 0.0, "dtc_range": 0,
+            "bbpd_offset": 0.0}
+
+
+def test_include_refuses_nan_and_short_inl():
+    bands = fit.all_bands(curves())
+    values = params()
+    values["r1"] = float("nan")
+    with pytest.raises(BenchError):
+        fit.include_text(values, bands)
+    with pytest.raises(BenchError):
+        fit.include_text(params(), bands, inl=[0.0] * 127)
+    with pytest.raises(KeyError):
+        fit.include_text({k: v for k, v in params().items() if k != "c2"}, bands)
+
+
+def test_all_bands_fills_every_band_in_order():
+    table = fit.all_bands(curves())
+    assert sorted(table) == list(range(16))
+    mids = [table[band][0] + table[band][1] * 0.35 + table[band][2] * 0.35 ** 2 for band in range(16)]
+    assert all(b > a for a, b in zip(mids, mids[1:]))
+    assert mids[10] == pytest.approx(curves()[10]["freqs"][1], rel=1e-9)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+def test_model_runs_at_the_fitted_band(tmp_path):
+    # A fitted band 11 with a known curve: the model must lock where the curve says
+    result = {"params": params(), "bands": fit.all_bands(curves())}
+    (tmp_path / "pll_model_fit.svh").write_text(fit.include_text(result["params"], result["bands"]))
+    binary = tmp_path / "tb.vvp"
+    sources = [ROOT / "model/pll_model.sv", ROOT / "rtl/dsm.sv", ROOT / "rtl/scaler.sv", ROOT / "benches/model/tb_model.sv"]
+    subprocess.run(["iverilog", "-g2012", "-DPLL_MODEL_FIT", f"-I{tmp_path}", "-DTB_N=12", "-DTB_F=2592",
+                    "-o", str(binary), *map(str, sources)], check=True)
+    target = (12 + 2592 / 8192) * 250e6
+    expected = fit.vctrl_for(curves()[11], target)
+    done = subprocess.run(["vvp", "-n", str(binary), "+band=11", "+icp=3", "+range=0", "+stop=1.5e-6",
+                           f"+pll_vctrl={expected + 0.01:.4f}", f"+pll_trace={tmp_path / 'trace'}"],
+                          capture_output=True, text=True, check=True)
+    print(done.stdout)
+    assert " 0 assertion failures" in done.stdout
+    rows = np.loadtxt(tmp_path / "trace")
+    print(f"VCTRL {rows[-1, 1]:.5f} V, expected {expected:.5f} V")
+    assert rows[-1, 1] == pytest.approx(expected, abs=2e-3)
+    assert np.max(np.abs(rows[-32:, 2])) < 5e-12
+
+
+class FakeSetup:
+    vdd = 0.7
+
+
+def fake_vco(law):
+    class Sweep:
+        runs = []
+
+        def __init__(self, setup):
+            self.cpu = 0.0
+
+        def staircase(self, band, levels, guesses, name):
+            Sweep.runs.append(band)
+            return [law(band, level) for level in levels]
+
+    return type("vco", (), {"Sweep": Sweep})
+
+
+def test_band_walk_fits_exactly_the_picked_bands(monkeypatch):
+    def law(band, v):
+        return 4.62e9 * (1 + 1.667 * (v - 0.2)) / (1 + (15 - band) * 0.23)
+
+    vco = fake_vco(law)
+    monkeypatch.setattr(fit, "load", lambda block: vco)
+    curves, _ = fit.band_curves(FakeSetup())
+    picked = {fit.pick_band(curves, f) for f in np.linspace(2.0e9, 4.0e9, 401)}
+    print(sorted(curves), sorted(picked), vco.Sweep.runs)
+    assert picked == set(curves)
+    assert len(vco.Sweep.runs) == len(set(vco.Sweep.runs))
+
+
+def test_band_walk_fails_when_the_bands_cannot_reach(monkeypatch):
+    def law(band, v):
+        return 1.0e9 * (1 + 0.5 * (v - 0.2)) * 1.05 ** band
+
+    monkeypatch.setattr(fit, "load", lambda block: fake_vco(law))
+    with pytest.raises(BenchError):
+        fit.band_curves(FakeSetup())
+
+
+def test_band_walk_refuses_a_falling_band(monkeypatch):
+    def law(band, v):
+        return 4.62e9 * (1 - 0.5 * (v - 0.2)) / (1 + (15 - band) * 0.23)
+
+    monkeypatch.setattr(fit, "load", lambda block: fake_vco(law))
+    with pytest.raises(BenchError):
+        fit.band_curves(FakeSetup())
+
+
+def test_converter_table_recovers_inl():
+    period = 1 / 3e9
+    lsb = period / 128
+    codes = np.arange(128)
+    bump = 0.4 * np.sin(2 * np.pi * codes / 127)
+    delays = 0.9e-9 + 1.03 * codes * lsb + bump * lsb
+    result = fit.converter_table(delays, period)
+    assert result["dtc_gain"] == pytest.approx(1.03, rel=1e-6)
+    assert np.allclose(result["inl"], bump, atol=1e-6)
+    assert result["dtc_bow"] == 0.0
+    with pytest.raises(BenchError):
+        fit.converter_table(delays[:127], period)
+    delays[5] = float("nan")
+    with pytest.raises(BenchError):
+        fit.converter_table(delays, period)
+
+
+def test_include_carries_the_inl_table():
+    inl = [0.01 * code for code in range(128)]
+    text = fit.include_text(params(), fit.all_bands(curves()), inl)
+    assert "dtc_inl[127] = 1.270000e+00;" in text
+    assert "`define PLL_DTC_RANGE 0" in text
+
+
+SOURCES = [ROOT / "model/pll_model.sv", ROOT / "rtl/dsm.sv", ROOT / "rtl/scaler.sv", ROOT / "benches/model/tb_model.sv"]
+
+
+def icarus(tmp_path, n=12, f=2592):
+    binary = tmp_path / f"tb_{n}.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-DTB_N={n}", f"-DTB_F={f}", "-o", str(binary), *map(str, SOURCES)],
+                   check=True)
+    return ["vvp", "-n", str(binary)]
+
+
+def run(command, tmp_path, name, *plusargs):
+    trace = tmp_path / f"{name}.trace"
+    done = subprocess.run([*command, *plusargs, f"+pll_trace={trace}"], capture_output=True, text=True,
+                          check=True, cwd=tmp_path)
+    print(done.stdout)
+    return done.stdout, (np.loadtxt(trace) if trace.stat().st_size else None)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+def test_modulus_below_8_is_flagged(tmp_path):
+    out, _ = run(icarus(tmp_path, n=5, f=0), tmp_path, "low", "+band=11", "+stop=0.1e-6")
+    assert "MOD 5 outside 8 to 31" in out
+    assert re.search(r" [1-9][0-9]* assertion failures", out)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+def test_band_too_slow_rails_vctrl_inside_the_supply(tmp_path):
+    # Band 0 cannot reach 3.08 GHz, so the pump drives VCTRL into its rail and stops there
+    out, rows = run(icarus(tmp_path), tmp_path, "rail", "+band=0", "+icp=15", "+stop=2e-6")
+    assert " 0 assertion failures" in out
+    print(f"VCTRL {rows[-1, 1]:.4f} V at the end")
+    assert 0.65 < rows[-1, 1] <= 0.7
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("verilator") is None,
+                    reason="iverilog or verilator not installed")
+def test_icarus_and_verilator_agree(tmp_path):
+    build = tmp_path / "verilator"
+    subprocess.run(["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", "-DTB_N=12", "-DTB_F=2592",
+                    "--top-module", "tb_model", "-Mdir", str(build), "-o", "tbv", *map(str, SOURCES)],
+                   check=True, capture_output=True)
+    arguments = ("+band=11", "+icp=3", "+stop=0.5e-6", "+pll_vctrl=0.38")
+    _, first = run(icarus(tmp_path), tmp_path, "icarus", *arguments)
+    _, second = run([str(build / "tbv")], tmp_path, "verilator", *arguments)
+    assert first.shape == second.shape
+    assert np.allclose(first, second, rtol=1e-9, atol=1e-15)

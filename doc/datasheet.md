@@ -63,7 +63,7 @@ The oscillator draws 6.9 mW with its taps at 4 GHz and tt, and the output buffer
 
 ## Using the interpolator range
 
-The interpolator's ramp must stay slower than its input spacing, and the ramp speed differs about 3.3 times between ff and ss while the bank spans about 1.95 times. RANGE therefore depends on the corner as well as the frequency. `range_for()` in benches/dtc/bench.py holds the table that the benches use; the logic will derive RANGE from the band.
+The interpolator's ramp must stay slower than its input spacing, and the ramp speed differs about 3.3 times between ff and ss while the bank spans about 1.95 times. RANGE is taken from BAND and N through one table in the logic (rtl/range_table.sv), because the band that band search picks for a given N moves with the corner as the ramp speed does. RANGE changes only at band search or UPDATE, because a change steps the converter's latency. Every bench reads the same table. The cells that only the crossing corners would use follow a rule given in the design notes and have not been simulated at the crossings yet.
 
 ## Known limits of this revision
 

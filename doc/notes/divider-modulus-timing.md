@@ -24,27 +24,24 @@ A cycle starts when A rises (state S0). On the next edge the cell reads MODIN an
 
 ## Which cycle a MOD change acts on
 
-The accumulator sets MOD on FBCLK, which rises two input periods after the DIVCK edge that raised DIVOUT. A MOD change acts on the division cycle that is running when it arrives, the one that ends at the next DIVOUT edge. The bench measures this directly. Every counted cycle matches the modulus present just before its own end, and almost none match the modulus of the cycle before.
+The accumulator sets MOD on FBCLK, which rises two input periods after the DIVCK edge that raised DIVOUT. A MOD change acts on the division cycle that is running when it arrives, the one that ends at the next DIVOUT edge. The bench therefore checks each cycle's count against the MOD word half an input period before the cycle ends.
 
 Each cell reads its bit on the first edge of the cycle in which its MODIN is high. After the wave that raises DIVOUT, every cell restarts, so the earliest read comes one full CK period of the last active cell later. Cell 2 is the last active cell in the range 8 to 15, and its first read for the next cycle comes five input periods after DIVOUT's clock edge. A behavioural model of the chain counts right for every sequence when MOD arrives between one and five input periods after that edge. The arrival measured in the bench lies inside that window.
 
-The table gives the earliest MOD arrival in each run, from the schematic with the divider bench. "Errors if one cycle later" counts the cycles that would be wrong if MOD acted on the following cycle instead.
+The table gives the earliest MOD arrival after power-up in each run, from the schematic with `python3 benches/divider/bench.py --corner CORNER`. Every modulus from 8 to 31 is counted once at each frequency, with 15 and 16 crossed both ways.
 
-| Corner | Input | Cycles counted | Count errors | Errors if one cycle later | MOD arrival after DIVOUT rises (input periods) |
-|---|---|---|---|---|---|
-| tt | 2.0 GHz | 14 | 0 | 12 | 2.12 |
-| tt | 4.0 GHz | 5 | 0 | 4 | 2.25 |
-| tt | 8.0 GHz | 21 | 0 | 19 | 2.50 |
-| ss | 2.0 GHz | 14 | 0 | 12 | 2.13 |
-| ss | 4.0 GHz | 5 | 0 | 4 | 2.27 |
-| ss | 8.0 GHz | 21 | 0 | 19 | 2.54 |
-| ff | 2.0 GHz | 14 | 0 | 12 | 2.11 |
-| ff | 4.0 GHz | 5 | 0 | 4 | 2.23 |
-| ff | 8.0 GHz | 21 | 0 | 19 | 2.45 |
+| Corner | Input | Cycles counted | Count errors | MOD arrival after DIVOUT rises (input periods) |
+|---|---|---|---|---|
+| tt | 2.0 GHz | 25 | 0 | 2.09 |
+| tt | 7.906 GHz (top band) | 25 | 0 | 2.36 |
+| ss | 2.0 GHz | 25 | 0 | 2.10 |
+| ss | 6.287 GHz (top band) | 25 | 0 | 2.31 |
+| ff | 2.0 GHz | 25 | 0 | 2.08 |
+| ff | 9.541 GHz (top band) | 25 | 0 | 2.37 |
 
 ## Highest input frequency
 
-The bench counts at 8.0 GHz at every corner. Short runs with the same loop timing (moduli 8, 16, 15, 16, 31, 8, 9, 23, 15, 16) bound the limit.
+The bench counts at the frequency of the oscillator's top band with VCTRL at vdd, which it measures at each corner with a short run of the ring (see "Divider bench: top frequency and clock edges"). Earlier short runs at fixed frequencies bound the limit well above that.
 
 | Corner | Counts right at | Fails at |
 |---|---|---|
@@ -58,4 +55,4 @@ Below 16 the chain is shortened to three cells: modin2 = M3 or not MOD4, built a
 
 ## Bench notes
 
-The bench drives MOD from an Icarus module clocked by FBCLK through ngspice's d_cosim, with 20 ps bridge and module delays. With this circuit, ngspice sometimes stops a transient with "timestep too small" and a step near 1e-24 s. It happened with a largest step of 3.5 ps or more at 2 and 4 GHz, and never at 2.5 ps or below in the runs so far. The bench therefore limits the step to T/50 or 2.5 ps, whichever is smaller, and reruns a deck with a 20% and then a 40% smaller step if it still stops. A voltage source that drives gates directly stops a transient in the same way, so every bench source drives its load through a resistor.
+The bench drives MOD from XSPICE flops clocked by FBCLK, through a 1 ps input bridge, 20 ps flops and 20 ps output bridges with 1 kΩ, which stand for the logic's standard cells. The ring-node sources of the count runs carry 20 fF beside their 100 Ω, so the taps see a driven node. The largest step and its fallbacks are described in "Divider bench: CPU time".

@@ -11,3 +11,7 @@ Only rising edges are interpolated. A unit's trailing edge leaves with its later
 ## Fix
 
 code_reg is clocked by the trailing edge of stage 6's late output, the last edge to leave the converter, through a 40 ps enable pulse. The code then changes only when every input of every multiplexer is idle, at any frequency and corner. With this clock the same train gives one clean FB pulse per input pulse. The late output drives a 2-fin inverter in code_reg, which matches the first FB buffer on the early output. The code step bench includes the steps 0 to 127 and 127 to 40, because the step between 40 and 120 alone leaves CODE2 to CODE0 unchanged.
+
+## Later change
+
+A lost pulse gives no trailing edge on stage 6, so this clock froze the code in the whole-loop run at ss. The code is now clocked from P1's trailing edge (see the note on the code clock and reset).

@@ -18,3 +18,7 @@ The charging devices have 2 fins and the bank doubled (27 fF plus 11 and 22 fF i
 | 2.5 to 3.0 GHz | 2 |
 | 3.0 to 4.0 GHz | 1 |
 | 4.0 GHz and above | 0 |
+
+## Later change
+
+RANGE no longer follows the corner's name, which a chip cannot know. It comes from the band and N through the logic's range table (see the note on the range table).

@@ -10,7 +10,7 @@ A gate delay in this kit changes by close to 2:1 from ff to ss (an inverter chai
 
 ## Fix
 
-The delay is now an ideal resistor into the gate of an rvt NMOS used as a capacitor. Its charge above threshold grows at ff as fast as the resistor shrinks, so this part of the pulse moves by about 2% over corners. The gates in the reset loop were made slvt and their loads cut, so that the fixed part of the pulse is as small as possible. The pulse is now set by Rdelay in analog/pfd.sp (14 kΩ).
+The delay is now an ideal resistor into the gate of an rvt NMOS used as a capacitor. Its charge above threshold grows at ff as fast as the resistor shrinks, so this part of the pulse moves by about 2% over corners. The gates in the reset loop were made slvt and their loads cut, so that the fixed part of the pulse is as small as possible. The pulse is now set by Rdelay in analog/pfd.sp. It was 14 kΩ with these figures, and is 12 kΩ since the detector's keepers were added (see the note on the detector hold), which gives 39.7 ps at ss.
 
 | Corner | Reset pulse (ps) |
 |---|---|

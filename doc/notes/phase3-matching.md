@@ -1,6 +1,6 @@
 # Three-phase generator
 
-phase3 retimes DIVOUT with three identical retime_ff flops. P0 samples DIVOUT on the rising edge of CK (the oscillator's PHCK), P05 samples P0 on the rising edge of CKB (PHCKB, half a period later), and P1 samples P05 on the next rising edge of CK. FBCLK is P1 through its own two-inverter buffer. P0 is high for one input period per division cycle, because DIVOUT is.
+phase3 retimes DIVOUT with identical retime_ff flops. P0 comes from a flop on the rising edge of CK (the oscillator's PHCK), P05 samples P0 on the rising edge of CKB (PHCKB, half a period later), and P1 samples P05 on the next rising edge of CK. FBCLK is P1 through its own two-inverter buffer. P0, P05 and P1 are high for two periods (see the note on phase3's pulse width).
 
 ## Matching
 
@@ -11,16 +11,16 @@ Any load or edge difference between P0, P05 and P1 becomes a fixed step in the c
 | P0 | D input of the P05 flop | converter input |
 | P05 | D input of the P1 flop | converter input |
 | P1 | first FBCLK inverter (2 fins n, 2 fins p, the same gate load as a D input) | converter input |
-| CK | two flops | |
-| CKB | one flop and a dummy retime_ff with D tied low | |
+| CK | three flops | |
+| CKB | one flop and two dummy retime_ff with D tied low | |
 
-The dummy keeps the clock loads of CK and CKB equal, so the oscillator's two phase buffers keep the same delay.
+The dummies keep the clock loads of CK and CKB equal, so the oscillator's two phase buffers keep the same delay.
 
 retime_ff is a TSPC flop with a buffered true output (D CK Q VDD VSS). Its clock device sits next to the first-stage output, as in div23.
 
 ## Results
 
-The figures come from the schematic in the divider bench, with a 2 fin inverter on each output as the converter's input and 1 fF on FBCLK. Spacing is the mean rising-edge spacing over the run.
+These figures were taken before P0 was widened to two periods. They come from the schematic in the divider bench, with a 2 fin inverter on each output as the converter's input and 1 fF on FBCLK. Spacing is the mean rising-edge spacing over the run.
 
 | Corner | Input | P05 − P0 (ps) | P1 − P05 (ps) | T/2 (ps) | Setup slack (ps) | Hold slack (ps) |
 |---|---|---|---|---|---|---|

@@ -7,10 +7,10 @@ Band 15 has every capacitor open and band 0 has every capacitor closed. The capa
 ## Cells
 
 | Cell | Kind | Ports | Transistors |
-|---|---|---|---|
+|---|---|---|---|---|
 | vco_stage | leaf | inp inn outp outn vctrl di_run di_cap3 di_cap2 di_cap1 di_cap0 VDD VSS | 19 |
-| vco_tap | leaf | in out VDD VSS | 4 |
-| vco | parent of vco_stage and vco_tap | VCTRL EN BAND3 BAND2 BAND1 BAND0 OUTP OUTN DIVCK PHCK PHCKB VDD VSS | 28 own, 128 in all |
+| vco_tap | leaf | in en out VDD VSS | 6 |
+| vco | parent of vco_stage and vco_tap | VCTRL EN BAND3 BAND2 BAND1 BAND0 OUTP OUTN DIVCK PHCK PHCKB VDD VSS | 28 own, 140 in all |
 | d2s | leaf | INP INN OUT VDD VSS | 20 |
 
 A deck must include the leaves and then analog/vco.sp.
@@ -19,9 +19,9 @@ A deck must include the leaves and then analog/vco.sp.
 
 | Input or output | Behaviour |
 |---|---|
-| EN | High runs the ring. Low opens every tail and pulls every ring node high, with every band capacitor closed. |
+| EN | High runs the ring. Low opens every tail and pulls every ring node high, with every band capacitor closed, and holds OUTP low, so d2s rests with CLKOUT low. |
 | BAND3 to BAND0 | Each bit drives a NAND with the run line, whose output closes that bit's capacitors while the bit is low or the ring is stopped. |
-| OUTP, OUTN | Taps on stage 1, for d2s. |
+| OUTP, OUTN | Taps on stage 1, for d2s. The OUTP tap is gated by the run line, the OUTN tap has its enable tied high, so both present the same devices to the ring. |
 | DIVCK, PHCK | Equal taps on the same node of stage 3, so their rising edges coincide. |
 | PHCKB | An equal tap on the complementary node of stage 3, which also carries a dummy tap, so both nodes have the same load. Its rising edge comes 0.5000 periods after PHCK's at every corner run. |
 
@@ -29,17 +29,24 @@ d2s has two inverter stages on each side, each with a latch as strong as the inv
 
 ## Results
 
-All figures come from the schematic, with the loads of benches/vco/bench.py: DIVCK, PHCK and PHCKB each drive two inverters of 2 fins per device (4 gates of 2 fins), OUTP and OUTN drive d2s, and d2s drives 25 fF times cscale.
+All figures come from the schematic, from `python3 benches/vco/bench.py --corner tt`, `--corner ss` and `--corner ff`. The taps are loaded with the cells that follow them in the loop: DIVCK drives the divider's first div23 cell, PHCK and PHCKB drive phase3 (three flop clocks each), OUTP and OUTN drive d2s, and d2s drives 25 fF times cscale.
 
 | Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
+|---|---|---|---|
 | f_low_ghz (band 0, 0.2 V) | 1.037 | 0.707 | 1.567 | 2.0 at most |
-| f_high_ghz (band 15, vdd − 0.2 V) | 6.927 | 5.530 | 8.451 | 4.0 at least |
-| overlap_pct | 20.2 | 10.8 | 27.1 | 3 at least |
-| span_min_pct | 46.4 | 34.4 | 55.1 | 22 at least over the ss window |
-| f_top_ghz (band 15, vdd) | 7.90 | 6.28 | 9.54 | divider must count it |
+| f_high_ghz (band 15, vdd − 0.2 V) | 6.928 | 5.536 | 8.454 | 4.0 at least |
+| overlap_pct | 20.16 | 10.76 | 27.05 | 3 at least |
+| span_min_pct | 46.3 | 34.3 | 55.1 | 22 at least over the ss window |
+| top_ghz (band 15, vdd) | 7.899 | 6.287 | 9.540 | the divider must count it |
+| acquisition_period_ns | 2.448 | 2.483 | 2.447 | the converter must recover within it |
+| startup_failures | 0 | 0 | 1 | 0 |
+| off_failures | 0 | 0 | 0 | 0 |
+| off_current_ua | 76.3 | 136.6 | 38.3 | |
+| cpu_s | 374 | 471 | 610 | 360 |
 
-The overlap is the top of band k less the bottom of band k + 1, in percent of the top of band k, taken as the least over all adjacent pairs. The span is the top of a band over its bottom, less one, in percent.
+At ff nearly every run is repeated at a 1 ps step (see "Oscillator bench: running start at ff").
+
+The overlap is the top of band k less the bottom of band k + 1, in percent of the top of band k, taken as the least over all adjacent pairs. The span is the top of a band over its bottom, less one, in percent. The acquisition period is the least, over every target from 2.0 to 4.0 GHz in 1 MHz steps, of floor(N.F) over the top (VCTRL at vdd) of the band picked for that target, where the picked band is the one whose line through its two window ends (ln f linear in VCTRL) reaches the target nearest the middle of the window. It is set by 2.938 GHz in band 11 at tt and by 2.979 GHz in band 13 at ss, both at N = 11, and by 2.716 GHz in band 6 at ff, at N = 10. Band frequencies repeat to about 0.4% between runs of different length, because the plates of open band capacitors start at 0 V and move by leakage.
 
 At tt the loop's operating points fall at these settings:
 
@@ -47,10 +54,12 @@ At tt the loop's operating points fall at these settings:
 |---|---|---|
 | 3.08 GHz | 11 | about 0.35 V |
 | 3.83 GHz | 13 | about 0.31 V |
-| 4.0 GHz | 13 | 0.34 V (4.002 GHz measured) |
+| 4.0 GHz | 13 | 0.34 V |
 
-At 4.0 GHz and tt the oscillator with its taps draws 6.9 mW and d2s draws 0.12 mW with its spine load. The output duty cycle is 49.8% without mismatch and ranges over the mismatch run at 2.0 and 4.0 GHz from 47.4% to 51.9% at tt, 47.1% to 51.9% at ss and 47.5% to 51.7% at ff (limit 46 to 54%). At ss the 4.0 GHz point sits in band 15 with VCTRL at its 0.2 V floor, about 4.1 GHz. Started with equal outputs in every stage (11, 00, 11, 00), the ring oscillates in bands 0 and 15 with VCTRL at 0.35, 0.525 and 0.7 V (benches/vco/startup.py, tt). Stopped, it draws 53 µA of leakage at tt with VCTRL at vdd.
+At 4.0 GHz and tt the oscillator with its taps draws 6.9 mW and d2s draws 0.12 mW with its spine load (first loop, stand-in tap loads). Started with equal outputs in every stage (11, 00, 11, 00), the ring runs at its band's frequency in band 0 at 0.2 V and in band 15 at 0.2 V and vdd − 0.2 V at tt and ss. At ff it fails in band 15 at 0.2 V (see "Ring start from equal outputs at ff"). With EN low, CLKOUT is low and d2s draws under 0.5 µA at every corner (see "d2s off state with the ring stopped").
 
 ## Benches
 
-Run the band bench from the repository root as `python3 benches/vco/bench.py --corner tt` (the run folder defaults to build/bench/tt, and `--dir` moves it). Each point starts from the stopped state, releases EN after 50 ps, and measures the frequency at DIVCK from the rising edges after the first two periods, with a 1 ps maximum step. `measure(setup, band, vctrl)` in the same file returns one point in Hz for the loop bench. The start-up and stop checks are in benches/vco/startup.py, and the duty cycle over threshold mismatch (20 seeds, 10 mV sigma on every transistor of the ring, its taps and d2s) is in benches/buffer/bench.py.
+Run the oscillator bench from the repository root as `python3 benches/vco/bench.py --corner tt` (the run folder defaults to build/bench/tt, and `--dir` moves it). The deck is benches/vco/ring.sp, and the script sets its parameters and the VCTRL source. Each band takes one run from a running state with VCTRL stepped from vdd − 0.2 V to 0.2 V, then come the top of band 15 and of each picked band at VCTRL = vdd, three starts from equal outputs, and one stop. The bench prints its figures and its own CPU time, and fails on any start-up or off-state failure. `simulate(setup, band, vctrl_source, stop=..., name=...)` runs the deck with a voltage or a source such as `PWL(...)` on VCTRL and returns the time, DIVCK, PHCK, PHCKB and CLKOUT columns followed by the supply currents, the eight ring nodes, OUTP and OUTN. `Sweep(setup).staircase(band, levels, guesses, name)` returns the frequency at each level of one run. The cost and the time step are in "Oscillator bench: CPU time".
+
+The duty cycle over threshold mismatch is measured by `python3 benches/buffer/bench.py`. It picks the band whose frequency at vdd/2 is nearest 2.0 and 4.0 GHz and the VCTRL for each, then runs the ring and d2s with CLKOUT on the spine for 20 seeds (numpy default_rng seeds 1 to 20, 10 mV sigma of delvtrand on every transistor of the ring, its taps and d2s), each from the running state. Its deck is benches/buffer/duty.sp, and its taps other than OUTP and OUTN carry no load beyond their wire, because the tap buffers keep the ring from seeing them.

@@ -1,6 +1,6 @@
 # Output duty cycle over threshold mismatch
 
-The output duty cycle over threshold mismatch is set by the ring, not by d2s. In benches/buffer/bench.py at tt (20 seeds, 10 mV sigma on every transistor of the ring, its taps and d2s), the duty cycle ranged from 47.4% to 51.9% at 2.0 and 4.0 GHz, inside the limit of 46 to 54%. The same run gave 47.1% to 51.9% at ss and 47.5% to 51.7% at ff. The worst case is seed 3 at 2.0 GHz (band 7, VCTRL 0.345 V).
+The output duty cycle over threshold mismatch is set by the ring, not by d2s. In benches/buffer/bench.py (20 seeds, 10 mV sigma on every transistor of the ring, its taps and d2s, each seed started from the running state), the duty cycle ranged from 47.44% to 52.27% at tt, from 47.36% to 51.87% at ss and from 47.68% to 51.82% at ff, at 2.0 and 4.0 GHz, inside the limit of 46 to 54%. The lowest is seed 3 at 2.0 GHz at every corner (band 7 at 0.344 V at tt, band 10 at 0.340 V at ss, band 1 at 0.350 V at ff). The first buffer bench gave 47.4% to 51.9% at tt, 47.1% to 51.9% at ss and 47.5% to 51.7% at ff.
 
 Seed 3 was rerun with the offsets kept on one group of devices at a time:
 

@@ -10,4 +10,4 @@ In the stopped state some nodes are held by leakage alone: the middle node of ea
 
 ## Fix
 
-The transient starts with `uic` from a stated initial condition (EN low, di_run low, every ring node at vdd) and keeps EN low for the first 50 ps, so the remaining nodes settle in the transient itself. The start-up bench (benches/vco/startup.py) uses the same method with its own initial states. No circuit change was needed, because the held nodes are real CMOS stack nodes.
+The transient starts with `uic` from a stated initial condition (EN low, di_run low, every ring node at vdd) and keeps EN low for the first 50 ps, so the remaining nodes settle in the transient itself. The oscillator bench now starts its runs from a running or an equal-output state in the same way. No circuit change was needed, because the held nodes are real CMOS stack nodes.

@@ -10,4 +10,4 @@ A node held low by a pull-down still has its own main NMOS conducting, because t
 
 ## Fix
 
-Every ring node now has a PMOS pull-up of 54 fins, gated by di_run, and the tails stay open, so no stopped node has a path to VSS. After 3 ns with EN low every ring node sits at 0.699 V or more and the supply current is 53 µA at tt, the leakage of the open tail switches with VCTRL at vdd. From this all-high state the ring starts within one period of EN rising, which every point of benches/vco/bench.py exercises.
+Every ring node now has a PMOS pull-up of 54 fins, gated by di_run, and the tails stay open, so no stopped node has a path to VSS. After 3 ns with EN low every ring node sits at 0.699 V or more and the supply current is 53 µA at tt, the leakage of the open tail switches with VCTRL at vdd. From this all-high state the ring starts within one period of EN rising. The loop bench's whole-loop runs start the ring this way, and the off case of benches/vco/bench.py checks the stopped state (see "d2s off state with the ring stopped").

@@ -1,0 +1,97 @@
+# Control logic
+
+The control logic runs mostly on REF (250 MHz). The accumulator, the converter code and the gain calibration run on FBCLK, the retimed divider edge. The top is rtl/kerfrac_logic.sv, and each block is one module in its own file under rtl/.
+
+| Module | Clock | Function |
+|---|---|---|
+| kerfrac_logic | both | Top: holds the blocks below, the RANGE register and the crossings |
+| regs | REF | Register block, write check and status |
+| sequencer | REF | Start-up, band search or preset check, loop close, lock wait, run, UPDATE, lock timeout |
+| band_search | REF | Feedback counts over 256 cycles, binary search over four bits, nearer neighbour, keep decision on UPDATE |
+| lock_detect | REF | 64-cycle count windows and the PHASE_OK run |
+| fb_counter | FBCLK, REF falling edge | Gray-coded count of FBCLK edges, sampled on REF's falling edge |
+| lms | FBCLK | Sign-sign LMS on EARLY and the residue's MSB, CAL_FAIL counter |
+| dsm, scaler | FBCLK | Accumulator and converter code (unchanged by the control logic) |
+| range_table | none | Interpolator range from BAND and N |
+| handshake | both | Toggle handshake with a two-flop synchroniser on each side |
+| bit_sync, rst_sync | any | Two-flop synchroniser, reset synchroniser |
+
+## Registers
+
+Registers are written on REF with CFG_WE, CFG_ADDR and CFG_WDATA and read back combinationally on CFG_RDATA.
+
+| Address | Register | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | N | 4:0 | 12 | Integer part, 8 to 16 |
+| 1 | F | 12:0 | 0 | Fraction in 8192ths |
+| 2 | BAND | 3:0 | 8 | Oscillator band, written by band search or as a preset |
+| 3 | ICP | 3:0 | 6 | Pump current code |
+| 4 | GAIN | 11:0 | 2048 | A write presets the LMS gain, a read returns the LMS gain in use |
+| 5 | CTRL | 3:0 | 0 | START (bit 0), PRESET (1), LMS_EN (2), UPDATE (3) |
+| 6 | STATUS | 4:0 | 0 | LOCK (0), CAL_FAIL (1), BUSY (2), BAND_DONE (3), CFG_ERR (4), read only |
+
+A write that would put N.F outside 8.0 to 16.0 is ignored and sets CFG_ERR. This covers N below 8 or above 16, N = 16 while F is not zero, F = 8192 or more, and F other than zero while N is 16, so you move from N = 8 + 8191/8192 to 16 by writing F = 0 first. The whole 16-bit word is checked, so a word with high bits set is refused rather than truncated. A GAIN outside 1792 to 2304, and a BAND or ICP above 15, are refused in the same way. CFG_ERR reports the last write: a refused write sets it and the next accepted write clears it, so read STATUS after each write that you need to check. Writes to address 6 (STATUS) and 7 have no effect.
+
+START and UPDATE are strobes and read back as 0. PRESET and LMS_EN are levels, and every CTRL write sets all four bits, so keep LMS_EN (and PRESET) set in the word that carries UPDATE. START acts only while the sequencer is idle, after reset. UPDATE acts while the loop is closed, and an UPDATE written during band search is held until the loop closes. A BAND write takes effect at once, so it is meant for presetting the band before START.
+
+## Sequence
+
+| State | HOLD | CP_EN | Accumulator | Leaves when |
+|---|---|---|---|---|
+| Idle | 1 | 0 | stopped | START |
+| Bias | 1 | 0 | stopped | 64 cycles |
+| Search or check | 1 | 0 | running at the N.F in force | band search done, or the preset check done |
+| Acquire | 0 | 1 | running | lock detected, UPDATE, or 4000 cycles (16 µs) without lock |
+| Run | 0 | 1 | running, LMS on if LMS_EN | lock lost, or UPDATE |
+
+START latches N and F as the N.F in force and passes them to the FBCLK domain, and search or check waits until they have arrived. With PRESET set, the preset BAND gets one count, and the loop closes on it only when that count lies within ±H of the target. Otherwise band search runs. LOCK is asserted in Run and drops on UPDATE, on loss of lock, and on a timeout. A timeout in Acquire reruns band search with VCTRL held again. A loss of lock in Run goes back to Acquire with a fresh 4000-cycle timer, so a lock that does not return leads to band search as well.
+
+On UPDATE the new N.F replaces the one in force, and the band is kept when the target lies within ±H of the band's stored count. The stored count is the count of the chosen band at VCTRL = vdd/2, multiplied by the N.F in force when it was taken, so it is in oscillator cycles and can be compared with any new target (256 × N.F). H is the band_search parameter HALF_SPAN in 1024ths of the target. Its default, 166 (16.2%), is half the least band span of the oscillator bench (34.4% at ss) less 1%, and it must be lowered if the bank changes. RANGE is loaded from range_table with the band and the N in force one cycle after band search or the preset check ends and one cycle after an UPDATE that keeps the band, and at no other time.
+
+## Band search
+
+Each step settles for 32 cycles with the accumulator running at the N.F in force, then counts FBCLK over 256 reference cycles. Because the divider runs at N.F, the count meets the target when it equals 256, which is 256 × N.F oscillator cycles. The binary search keeps a bit while the count is 256 or less, because the oscillator's frequency rises with BAND (band 0 has every capacitor closed). The last trial is either the slower or the faster of the two bands around the target, so one more count of its neighbour decides the nearer one. A search takes five counts, about 1440 cycles (5.8 µs).
+
+## Lock detection
+
+fb_counter counts FBCLK in Gray code, and REF's falling edge samples it through two flops. In lock the feedback edges sit near REF's rising edge, so a window framed on the falling edge always holds whole feedback cycles. Lock is declared after eight consecutive windows of exactly 64 edges and 512 consecutive cycles with PHASE_OK high. Any window other than 64 drops lock. A low PHASE_OK restarts its run but does not drop a lock already declared. PHASE_OK passes through a two-flop synchroniser on REF, because its DN half is sampled after FB.
+
+## Gain calibration
+
+The LMS pairs EARLY from reference edge k, read at FBCLK k + 1, with the residue MSB of edge k, and updates GAIN one FBCLK later. GAIN rises by one when EARLY equals the MSB (the feedback edge is early above one half of the residue, so the converter is short) and falls by one otherwise, within 1792 to 2304. Updates run only in Run with LMS_EN set and only while the MSB has taken both values in the last 64 cycles, which holds GAIN in integer mode. A counter rises on each update clipped at a limit and falls on each other update, floored at zero. CAL_FAIL is set when it reaches 1024 and stays set until reset.
+
+## Crossings and timing exceptions
+
+| Signal | From | To | Method |
+|---|---|---|---|
+| N, F in force, GAIN preset | REF | FBCLK | Toggle handshake, the word held in REF flops while it passes |
+| GAIN in use | FBCLK | REF | Toggle handshake, sent continuously |
+| Feedback count | FBCLK | REF falling edge | Gray code, two flops |
+| Accumulator and LMS enables | REF | FBCLK | Two flops, from registered sources |
+| CAL_FAIL, PHASE_OK | FBCLK, analog | REF | Two flops |
+| EARLY | analog | FBCLK | One flop, used a cycle later |
+
+EARLY is valid 1 ns after REF and is read about 3 ns later by FBCLK k + 1, so it is sampled by one flop only. The value is used only while the loop is in lock, and the flop has a whole FBCLK cycle to settle before it is used. The fb_counter sampling flops run on REF's falling edge, so the paths from them into the rising-edge logic have half a REF period. The flow must declare REF and FBCLK asynchronous, except for the EARLY flop, which is timed by the loop.
+
+Every flop has an asynchronous reset. RST_N asserts at once and is released through rst_sync on REF and, separately, on FBCLK, so the FBCLK domain stays in reset until FBCLK runs.
+
+## Benches
+
+Run the reset test as `python3 benches/reset/run.py --dir DIR` and the self-checking bench as `python3 benches/logic/run.py --dir DIR`. Both use Icarus (`iverilog -g2012`) and print their own CPU time.
+
+The reset test drives RST_N from an unknown level to low, with both clocks stopped, with REF alone, with both, after release, after a second assertion while both run, and after release with FBCLK stopped. At each point it reads every register address and records which of the 42 output bits are not 0 or 1. unknown_outputs is the number of bits unknown at any point.
+
+The logic bench closes the loop around model/pll_model.sv. Each case is built and run on its own and ends with one line that the script requires. LOCK is checked on every cycle against the frequency averaged over the last 256 reference cycles, which must be within 100 ppm of the N.F in force, and the model's own assertions must stay at zero.
+
+| Case | Model setting | What must happen |
+|---|---|---|
+| integer | 1 ps arbiter offset | N = 12, F = 0: lock, GAIN never changes over 3000 cycles in Run, no CAL_FAIL |
+| trim | converter 5% slow | N = 12 + 2592/8192: GAIN settles within 25 of 2156, no CAL_FAIL |
+| calibration_failure | converter 20% slow | GAIN clips at 2304 and CAL_FAIL rises and stays |
+| band_search | design values | N = 8 + 8191/8192 picks the nearer band and locks, UPDATE to N = 16 drops LOCK, reruns band search at once and locks; RANGE matches the table |
+| kept_band | H = 600/1024 | An UPDATE to 0.1% above the kept band's top keeps the band, LOCK stays low for 3900 cycles, band search reruns at the timeout and the loop locks |
+| config_error | design values | Six refused writes each set CFG_ERR and change no register, LOCK holds, UPDATE relocks at the same N.F without band search |
+| preset | design values | A right preset band locks after one count without band search, a wrong one leads to band search and the same band |
+| lock_rules | none (lock_detect alone) | Lock after 512 cycles, loss on a 65-edge window, no lock with one short window in eight or with PHASE_OK low every 300 cycles |
+
+On this machine the bench took about 50 s of CPU and reported failures = 0 and calibration_failure_raised = 1. Changes planted one at a time in a copy of the RTL were each caught by at least one case: the LMS without its activity gate, the LMS sign reversed, EARLY paired with the next edge's residue, a CAL_FAIL counter that clears on an unclipped update, band search with the accumulator stopped, the search direction reversed, the nearer-neighbour step skipped, UPDATE always keeping the band, LOCK kept through UPDATE, no lock timeout, a preset band closed without its check, RANGE not loaded on a kept UPDATE, loss of lock only at two edges off, no loss of lock on a bad window, no PHASE_OK run, and N = 16 accepted with a fraction.
