@@ -23,12 +23,12 @@ The last column names the run or row that covers each fix. A row listed in signo
      - Sixteen bands of 14% cannot cover 2 to 4 GHz at both ss and ff.
      - fatal
      - Each band spans at least 22% over the ss window with 5% overlap at tt. The bank may use gate capacitance, which cscale does not move.
-     - Rows freq_low, freq_high and band_overlap (vco bench). The bench meets them at tt, ss and ff in recorded runs; it is not yet in the sign-off configuration because of its run time.
+     - Rows freq_low, freq_high and band_overlap (vco bench), met at tt, ss and ff in the sign-off run. The crossing runs are still to come.
    * - DR-3
      - With C1/C2 = 10 the phase margin cannot reach 45° at the ends of the crossover range.
      - fatal
      - C1/C2 = 20 (6 kΩ, 30 pF, 1.5 pF) and crossover near 3.5 MHz. The pump code is set from the measured oscillator gain.
-     - Rows bandwidth_low, bandwidth_high and phase_margin (model bench, not built yet).
+     - Rows bandwidth_low, bandwidth_high and phase_margin (model bench), met at tt, ss and ff: 4.0 to 7.0 MHz and at least 56.5°.
    * - DR-4
      - At N = 16 the converter never moves, so the transistor run would not exercise it.
      - serious
@@ -38,17 +38,17 @@ The last column names the run or row that covers each fix. A row listed in signo
      - Sign-LMS walks GAIN to a limit in integer mode.
      - serious
      - The LMS updates only while the residue's MSB has taken both values in the last 64 updates.
-     - Logic bench integer case (not built yet).
+     - Logic bench integer case (row logic_bench); the fault tests/faults/lms_no_activity_gate.patch removes the gate.
    * - DR-6
      - A calibration failure with GAIN clipped is almost never raised by a run of consecutive clipped updates.
      - serious
      - CAL_FAIL counts up on each clipped update and down otherwise, floored at zero, and fires at 1024.
-     - Row calibration_failure (logic bench, not built yet).
+     - Row calibration_failure (logic bench).
    * - DR-7
      - Windows of 64 cycles cannot resolve 100 ppm or a slow slip.
      - serious
      - Windows framed on REF's falling edge, loss of lock on any count other than 64, 512 consecutive cycles of PHASE_OK, and a 16 µs timeout that reruns band search.
-     - Model assertion and a logic bench case (not built yet).
+     - The logic bench's check of LOCK against the model's frequency error every cycle, and its kept-band case.
    * - DR-8
      - A code loaded on REF's falling edge can change under a travelling edge; one capacitor size gives too much latency.
      - serious
@@ -58,7 +58,7 @@ The last column names the run or row that covers each fix. A row listed in signo
      - Truncation, converter INL and residual gain error fall on one spur line and add in amplitude.
      - serious
      - Budgets of −46, −40 and −46 dBc, and the converter's span held within −1% and +10% of 127/128 T.
-     - Rows frac_spur (spur bench, not built yet) and dtc_gain.
+     - Row dtc_gain (converter bench). Row frac_spur waits for the spur bench, which is written but not yet in the configuration.
    * - DR-10
      - The benches as first planned exceed CI's time aim.
      - serious
@@ -78,12 +78,12 @@ The last column names the run or row that covers each fix. A row listed in signo
      - Band search at N = 8 with F = 8191 counts as if N.F were 8.0 and picks a band that cannot reach 2.25 GHz; the stored count has the same flaw on UPDATE.
      - serious
      - The accumulator runs during band search, and stored counts are compared at the N.F in force.
-     - Logic bench cases at N = 8, F = 8191 and from N = 8 to 16 (not built yet).
+     - Logic bench case band_search (N = 8 + 8191/8192, then N = 16).
    * - R-3
      - Sampling UP and DN only after REF cannot see an early feedback edge, so LOCK can be asserted 500 ppm off.
      - serious
      - The lock sampler takes UP about 100 ps after REF and DN about 100 ps after FB.
-     - Lock sampler figures at FB 200 ps early and late (pfdcp bench, recorded at tt, ss and ff: PHASE_OK low in both cases and high on time).
+     - Rows lock_window_early, lock_window_late and lock_window_on_time of the project's configuration (pfdcp bench), met at tt, ss and ff.
    * - R-4
      - A band kept on UPDATE at −40 °C has about 1% left, which heating to 125 °C uses up, and lock lost in run is never recovered.
      - serious
@@ -93,7 +93,7 @@ The last column names the run or row that covers each fix. A row listed in signo
      - The ring can rest with both outputs of each stage equal, which four inversions keep, if the cross-coupling is weaker than the main inverters.
      - serious
      - The cross-coupling must break that state in every band with VCTRL from vdd/2 to vdd.
-     - benches/vco/startup.py starts the ring from that state in bands 0 and 15 with VCTRL at 0.35, 0.525 and 0.7 V at tt; all oscillate. Runs at ss and ff and with mismatch are still to come.
+     - Row ring_start of the project's configuration (vco bench, three starts from equal outputs at every corner). It is met at tt and ss and missed at ff in band 15 at 0.2 V, listed in signoff/pending; runs with mismatch are still to come.
    * - L-1
      - At ss and 3.83 GHz phase3 made P0 one period wide, shorter than the 290 ps that a stage 1 unit needs, so no edge left stage 1, and the code register, clocked only by the last stage, froze. The whole-loop run at ss stopped after two feedback edges.
      - fatal

@@ -120,7 +120,7 @@ wrdata {output} {" ".join(vco_bench.SAVED)}
             self.cpu += setup.cpu.get(name, 0.0)
             if "timestep too small" not in str(error).lower():
                 raise
-            progress(f"{name}: {error}; again at {vco_bench.RETRY_STEP * 1e12:.0f} ps")
+            progress(f"{name}: step collapsed at {STEP * 1e12:.0f} ps, again at {vco_bench.RETRY_STEP * 1e12:.0f} ps")
             deck = deck.replace(f"0 {STEP:.4e} uic", f"0 {vco_bench.RETRY_STEP:.4e} uic")
             setup.run(name, deck, outputs=[output])
         self.cpu += setup.cpu[name]

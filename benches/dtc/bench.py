@@ -125,7 +125,7 @@ def run_train(setup, title, train, range_bits):
             log = (folder / f"{title}.log").read_text()
             if "timestep too small" not in log.lower() or step <= MAX_STEPS[-1]:
                 raise
-            progress(f"{title}: timestep too small at {step * 1e12:.2f} ps, again with a smaller step")
+            progress(f"{title}: step collapsed at {step * 1e12:.2f} ps, again with a smaller step")
     data = waves.read(folder / "waves.txt", ["v(p0)", "v(fb)", "v(p1)", "i(vdtc)"], min_rows=100)
     if data["time"][-1] < 0.999 * stop:
         raise BenchError(f"{title}: waveform ends at {data['time'][-1]:.4e} s before {stop:.4e} s")

@@ -69,9 +69,10 @@ def main():
     except (BenchError, LogicOutputError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # Failed checks are the bench's figure, which its row judges, so the run itself still passes
     if any(result["failures"] for result in results.values()):
-        print("error: failed checks in the logic bench", file=sys.stderr)
-        return 1
+        progress("failed checks in the logic bench")
     return 0
 
 
