@@ -58,7 +58,7 @@ The figures below come from this revision's benches at tt, ss and ff. Figures ma
 
 The figures in this table come from the clean-clone `.ci/run` of this revision (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), except the divider rows, which come from hand runs of benches/divider at each corner, because that bench is kept out of CI's run for its CPU time. Rows named in signoff/pending are not met yet or not built, and are printed with their figure where one exists.
 
-That clean-clone run ended SIGNOFF FAIL for two reasons, both mended after it and checked by the runs named here, but the whole CI has not been rerun since. The buffer bench at ff printed its duty figures (47.7% and 51.8%), but its progress line for a run retried at a 1 ps step quoted ngspice's "Timestep too small" message, which voids a run; the line now says only that the step collapsed, and `signoff sim signoff/kerfrac.toml buffer --corner ff` was rerun. The logic bench exited with an error when its checks failed, so the logic fault (tests/faults/lms_no_activity_gate.patch) gave no figure instead of a failing one; the bench now prints its failures and exits normally, and a hand run on a patched copy gives failures = 2.
+That clean-clone run ended SIGNOFF FAIL for two reasons, both mended after it and checked by the runs named here, but the whole CI has not been rerun since. The buffer bench at ff printed its duty figures (47.7% and 51.8%), but its progress line for a run retried at a 1 ps step quoted ngspice's "Timestep too small" message, which voids a run; the line now says only that the step collapsed, and `signoff sim signoff/kerfrac.toml buffer --corner ff` then met both rows at ff (47.68% and 51.82%, 703 s of CPU). The logic bench exited with an error when its checks failed, so the logic fault (tests/faults/lms_no_activity_gate.patch) gave no figure instead of a failing one; the bench now prints its failures and exits normally, and in `signoff run signoff/kerfrac.toml --only faults` the patched copy failed logic_bench with 2 failures (that command's clean baseline, a whole main run, was stopped for time).
 
 The settling run of the loop bench has the oscillator, divider, phase3 and converter behavioural and fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The transistor run is ten reference cycles of the whole loop on transistors (about 870 devices) at N = 15 + 2592/8192, started in lock with the reference 20 ps late, so the modulus crosses 15 and 16 and the converter's codes span 0 to 127. The power run is the whole loop on transistors in lock at N = 16. The jitter is an estimate from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at bias points of the cycle, with a −150 dBc/Hz reference floor and 0.5 ps of converter jitter assumed.
 
