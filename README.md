@@ -56,7 +56,7 @@ The figures below come from this revision's benches at tt, ss and ff. Figures ma
 | lock_window_* | Lock sampler decisions wrong, FB 200 ps early (late and on time alike) | 0 | 0 | 0 | 0 at most | schematic, project rows |
 | pump_off | Pump current with CP_EN low (nA) | 60.4 | 113 | 27.7 | 200 at most | schematic, project row |
 
-The figures in this table come from the clean-clone `.ci/run` of this revision (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), except the divider rows, which come from hand runs of benches/divider at each corner, because that bench is kept out of CI's run for its CPU time. Rows named in signoff/pending are not met yet or not built, and are printed with their figure where one exists.
+The figures in this table come from the clean-clone `.ci/run` of commit 7bb31c0 (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), except the divider rows, which come from hand runs of benches/divider at each corner, because that bench is kept out of CI's run for its CPU time. Rows named in signoff/pending are not met yet or not built, and are printed with their figure where one exists.
 
 That clean-clone run ended SIGNOFF FAIL for two reasons, both mended after it and checked by the runs named here, but the whole CI has not been rerun since. The buffer bench at ff printed its duty figures (47.7% and 51.8%), but its progress line for a run retried at a 1 ps step quoted ngspice's "Timestep too small" message, which voids a run; the line now says only that the step collapsed, and `signoff sim signoff/kerfrac.toml buffer --corner ff` then met both rows at ff (47.68% and 51.82%, 703 s of CPU). The logic bench exited with an error when its checks failed, so the logic fault (tests/faults/lms_no_activity_gate.patch) gave no figure instead of a failing one; the bench now prints its failures and exits normally, and in `signoff run signoff/kerfrac.toml --only faults` the patched copy failed logic_bench with 2 failures (that command's clean baseline, a whole main run, was stopped for time).
 
