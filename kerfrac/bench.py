@@ -1,6 +1,7 @@
 """Bench plumbing shared by the command benches"""
 
 import math
+import importlib.util
 import os
 import pathlib
 import re
@@ -173,3 +174,14 @@ def run_main(main):
     if code:
         print(f"error: bench returned {code}", file=sys.stderr, flush=True)
         sys.exit(1)
+
+
+def load_bench(block):
+    """Import another block's bench module for its run functions."""
+    path = ROOT / "benches" / block / "bench.py"
+    if not path.is_file():
+        raise BenchError(f"no bench named {block}")
+    spec = importlib.util.spec_from_file_location(f"bench_{block}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,6 +1,5 @@
 """Model parameters from block runs"""
 
-import importlib.util
 import json
 import math
 import pathlib
@@ -9,7 +8,7 @@ import re
 import numpy as np
 
 from kerfrac import pump as pump_rule
-from kerfrac.bench import ANALOG, ROOT, BenchError, progress
+from kerfrac.bench import ANALOG, ROOT, BenchError, progress, load_bench
 
 FREF = 250e6
 LOW_HZ = 2.0e9
@@ -41,15 +40,6 @@ SCALARS = {
     "dtc_gain": "PLL_DTC_GAIN", "dtc_bow": "PLL_DTC_BOW", "dtc_range": "PLL_DTC_RANGE",
     "bbpd_offset": "PLL_BBPD_OFFSET",
 }
-
-
-def load(block):
-    """Import a block bench for its run functions."""
-    path = ROOT / "benches" / block / "bench.py"
-    spec = importlib.util.spec_from_file_location(f"bench_{block}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def ratio(n, f):
@@ -104,7 +94,7 @@ def band_curves(setup, low_hz=LOW_HZ, high_hz=HIGH_HZ, start=START_BAND):
     goes on while the boundary with the next band, predicted from the bands measured so far,
     still lies inside the range.
     """
-    vco = load("vco")
+    vco = load_bench("vco")
     sweep = vco.Sweep(setup)
     low, high = window(setup.vdd)
     levels = [low, (low + high) / 2, high]
@@ -191,7 +181,7 @@ def all_bands(curves):
 # ---------------------------------------------------------------- pump and converter
 
 def pump(setup, icp):
-    pfdcp = load("pfdcp")
+    pfdcp = load_bench("pfdcp")
     up, down = pfdcp.pump_current(setup, icp)
     if not (up > 0 and down > 0):
         raise BenchError(f"pump at ICP {icp}: up {up:g} A, down {down:g} A")
@@ -202,7 +192,7 @@ def pump(setup, icp):
 
 def converter(setup, freq_hz, range_bits, codes=CODES):
     """Latency, span over 127/128 T, and bow at code 64 from codes 0, 64 and 127, or INL from all 128."""
-    dtc = load("dtc")
+    dtc = load_bench("dtc")
     delays = dtc.transfer(setup, freq_hz, list(codes), range_bits, period=CONVERTER_SPACING)
     if len(delays) != len(codes):
         raise BenchError(f"converter: {len(delays)} delays for {len(codes)} codes")

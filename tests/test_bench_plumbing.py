@@ -330,3 +330,17 @@ def test_run_deletes_wrdata_files_it_was_not_told_about(setup):
 def test_run_refuses_empty_log(setup):
     with pytest.raises(BenchError, match="empty"):
         setup.run("silent", deck())
+
+
+# Bench loader
+
+def test_load_bench_gives_the_block_bench_module():
+    from kerfrac.bench import load_bench
+    module = load_bench("vco")
+    assert callable(module.simulate)
+
+
+def test_load_bench_refuses_an_unknown_bench():
+    from kerfrac.bench import BenchError, load_bench
+    with pytest.raises(BenchError):
+        load_bench("nokit_bench")

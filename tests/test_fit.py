@@ -186,7 +186,7 @@ def test_band_walk_fits_exactly_the_picked_bands(monkeypatch):
         return 4.62e9 * (1 + 1.667 * (v - 0.2)) / (1 + (15 - band) * 0.23)
 
     vco = fake_vco(law)
-    monkeypatch.setattr(fit, "load", lambda block: vco)
+    monkeypatch.setattr(fit, "load_bench", lambda block: vco)
     curves, _ = fit.band_curves(FakeSetup())
     picked = {fit.pick_band(curves, f) for f in np.linspace(2.0e9, 4.0e9, 401)}
     print(sorted(curves), sorted(picked), vco.Sweep.runs)
@@ -198,7 +198,7 @@ def test_band_walk_fails_when_the_bands_cannot_reach(monkeypatch):
     def law(band, v):
         return 1.0e9 * (1 + 0.5 * (v - 0.2)) * 1.05 ** band
 
-    monkeypatch.setattr(fit, "load", lambda block: fake_vco(law))
+    monkeypatch.setattr(fit, "load_bench", lambda block: fake_vco(law))
     with pytest.raises(BenchError):
         fit.band_curves(FakeSetup())
 
@@ -207,7 +207,7 @@ def test_band_walk_refuses_a_falling_band(monkeypatch):
     def law(band, v):
         return 4.62e9 * (1 - 0.5 * (v - 0.2)) / (1 + (15 - band) * 0.23)
 
-    monkeypatch.setattr(fit, "load", lambda block: fake_vco(law))
+    monkeypatch.setattr(fit, "load_bench", lambda block: fake_vco(law))
     with pytest.raises(BenchError):
         fit.band_curves(FakeSetup())
 

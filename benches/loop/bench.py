@@ -1,7 +1,6 @@
 # Loop bench
 
 import argparse
-import importlib.util
 import math
 import re
 import pathlib
@@ -12,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from kerfrac import loop_figures, measure, pump, range_table, waves, xspice  # noqa: E402
-from kerfrac.bench import ROOT, BenchError, Setup, progress, report  # noqa: E402
+from kerfrac.bench import ROOT, BenchError, Setup, progress, report, load_bench  # noqa: E402
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -52,15 +51,6 @@ SETTLE_STEPS = ("4p", "2.5p", "1.8p")
 PRESET_START = 0.6e-9
 PRESET_STAIR = 1.5e-9
 PRESET_SPREAD = 0.005
-
-
-def load(block):
-    """Import a block bench's module for its fit functions."""
-    path = ROOT / "benches" / block / "bench.py"
-    spec = importlib.util.spec_from_file_location(f"bench_{block}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def run_steps(setup, name, steps, run):
@@ -155,9 +145,9 @@ class Fit:
 
     def __init__(self, setup):
         self.setup = setup
-        self.vco = load("vco")
-        self.dtc = load("dtc")
-        self.pump = load("pfdcp")
+        self.vco = load_bench("vco")
+        self.dtc = load_bench("dtc")
+        self.pump = load_bench("pfdcp")
         self.curves = {}
 
     def staircase(self, band, levels, stair=None):

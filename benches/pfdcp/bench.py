@@ -2,7 +2,6 @@
 """Detector, pump, filter, bias, preset, arbiter and lock sampler bench"""
 
 import argparse
-import importlib.util
 import math
 import pathlib
 import re
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 from kerfrac import measure, spur, waves  # noqa: E402
-from kerfrac.bench import ANALOG, ROOT, BenchError, Setup, progress, report, run_main  # noqa: E402
+from kerfrac.bench import ANALOG, BenchError, Setup, progress, report, run_main, load_bench  # noqa: E402
 from kerfrac.pump import pump_code  # noqa: E402
 
 LEAVES = ["bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet", "vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
@@ -68,15 +67,6 @@ Np2 y m vdd vdd pmos_rvt l=20n nfin=3
 
 # Control gate load of the ring, four stages of 132 fins at 40 nm
 RING_LOAD = "Nring_load 0 vctrl 0 0 nmos_slvt l=40n nfin=528\n"
-
-
-def load(block):
-    """Import another block's bench for its run functions."""
-    path = ROOT / "benches" / block / "bench.py"
-    spec = importlib.util.spec_from_file_location(f"bench_{block}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def preamble(setup, title, ramp=None, cells=None):
@@ -192,7 +182,7 @@ def ring_frequencies(vco, setup, band, levels, guess):
 
 def oscillator_gain(setup):
     """Band for 4.0 GHz, its control voltage and its gain from two ring levels."""
-    vco = load("vco")
+    vco = load_bench("vco")
     low, high = 0.2, setup.vdd - 0.2
     middle = (low + high) / 2
     seen = {}
