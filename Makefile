@@ -8,7 +8,7 @@ RTL := rtl/dsm.sv rtl/scaler.sv
 LOGIC := $(wildcard rtl/*.sv)
 LOOP_LOGIC := benches/loop/loop_logic.v benches/loop/behave_logic.v
 
-.PHONY: all build lint synth test pytest signoff loop-tt clean
+.PHONY: all build lint synth test pytest signoff release wires crossings loop-tt clean
 
 all: build
 
@@ -35,6 +35,28 @@ signoff:
 	signoff run $(CONFIG)
 
 test: build pytest signoff
+
+# Release bars, with the circuit and layout faults
+release: build
+	signoff run $(CONFIG) --release
+
+# Converter and divider with every wire load doubled, recorded in doc/wires.md
+wires:
+	$(PYTHON) benches/wires/run.py --dir $(BUILD)/wires
+
+# Shortest bench of each block at the crossings of the specification's ranges, recorded in doc/crossings.md
+CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high
+CROSSING_BENCHES := vco pfdcp buffer divider dtc
+
+crossings:
+	mkdir -p $(BUILD)/crossings
+	@failed=""; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench at $$corner"; \
+		$(PYTHON) benches/$$bench/bench.py --corner $$corner --dir $(BUILD)/crossings/$${bench}_$$corner \
+			> $(BUILD)/crossings/$${bench}_$$corner.log 2>&1 || failed="$$failed $$bench/$$corner"; \
+	done; done; \
+	$(PYTHON) doc/crossings_tables.py --runs $(BUILD)/crossings; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 loop-tt:
 	signoff sim $(CONFIG) loop --corner tt

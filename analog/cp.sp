@@ -82,7 +82,6 @@ Cw_isource_cas isource_cas VSS {cwire*cscale}
 Cw_icas_n     icas_n     VSS {cwire*cscale}
 Cw_vcp        vcp        VSS {cwire*cscale}
 Cw_isource    isource    VSS {cwire*cscale}
-Cw_vbp        vbp        VSS {cwire*cscale}
 Cw_vdump      vdump      VSS {cwire*cscale}
 Cw_vdump_rc   vdump_rc   VSS {cwire*cscale}
 Cw_VCTRL      VCTRL      VSS {cwire*cscale}

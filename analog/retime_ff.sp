@@ -1,5 +1,5 @@
 * TSPC retiming flop
-* Rising-edge D flop, true output; clock to Q 12 ps rising and 20 ps falling at tt into two 2 fin inverters
+* Rising-edge D flop, true output; clock to Q 19 ps rising and 25 ps falling at ss into two 2 fin inverters
 .subckt retime_ff D CK Q VDD VSS
 
 * sample D while CK is low
@@ -9,8 +9,8 @@ Nnin_d in_x D VSS VSS nmos_rvt l=20n nfin=2                     $ 2 fins: D load
 
 * precharge and evaluate
 Nppre in_y CK VDD VDD pmos_rvt l=20n nfin=2                     $ 2 fins: precharge within the low phase
-Nneval in_y in_x in_ny VSS nmos_rvt l=20n nfin=2                $ 2 fins: discharge within 10 ps
-Nnclk in_ny CK VSS VSS nmos_rvt l=20n nfin=2                    $ 2 fins: as above
+Nneval in_y in_x in_ny VSS nmos_rvt l=20n nfin=4                $ 4 fins: in_y falls before the output stack can pull q_b down with D low
+Nnclk in_ny CK VSS VSS nmos_rvt l=20n nfin=4                    $ 4 fins: as above; at 2 fins Q bumped 15% of vdd at ss with doubled wires
 
 * hold while CK is low
 Npout q_b in_y VDD VDD pmos_rvt l=20n nfin=2                    $ 2 fins: drives the output inverter

@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 from kerfrac.xspice import SynthesisError
 
@@ -20,6 +21,17 @@ CORNERS = {
     "ss": {"process": "ss", "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.2},
     "ff": {"process": "ff", "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.8},
 }
+
+# Crossings of the specification's ranges, run by hand only
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 0.665, "temp": -40, "rscale": 1.2, "cscale": 1.2},
+    "ff_hot": {"process": "ff", "vdd": 0.665, "temp": 125, "rscale": 0.8, "cscale": 0.8},
+    "ss_rc_low": {"process": "ss", "vdd": 0.665, "temp": 125, "rscale": 0.8, "cscale": 0.8},
+    "ff_rc_high": {"process": "ff", "vdd": 0.735, "temp": -40, "rscale": 1.2, "cscale": 1.2},
+}
+CORNERS_BY_HAND = {**CORNERS, **CROSSINGS}
+
+LIMITS = ROOT / "signoff" / "kerfrac.limits.toml"
 
 WIRE_LOAD = "0.15f"
 
@@ -57,9 +69,9 @@ class Setup:
             self.seed = os.environ.get("SIGNOFF_SEED") or "1"
         else:
             self.corner = corner or "tt"
-            if self.corner not in CORNERS:
+            if self.corner not in CORNERS_BY_HAND:
                 raise BenchError(f"unknown corner {self.corner}")
-            values = CORNERS[self.corner]
+            values = CORNERS_BY_HAND[self.corner]
             self.folder = pathlib.Path(folder or f"build/bench/{self.corner}").resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.vdd = values["vdd"]
@@ -157,6 +169,28 @@ def report(name, value, unit=""):
     if not math.isfinite(number):
         raise BenchError(f"{name}: not finite ({number})")
     print(f"{name} = {number:.6g}", flush=True)
+
+
+def judged_at(row, corner, limits=LIMITS):
+    """True when the specification judges row at corner.
+
+    A bench uses this only to leave out a run whose figure no row reads at that corner,
+    never to choose a setting of the circuit. A row without a corner list holds at every
+    corner, crossings included; one with a list is judged only at the corners it names.
+    """
+    try:
+        table = tomllib.loads(pathlib.Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"limits file {limits}: {error}") from None
+    rows = [spec for spec in table.get("spec", []) if spec.get("name") == row]
+    if len(rows) != 1:
+        raise BenchError(f"limits file {limits}: {len(rows)} rows named {row}")
+    corners = rows[0].get("corners")
+    if corners is None:
+        return True
+    if not isinstance(corners, list) or not all(isinstance(name, str) for name in corners):
+        raise BenchError(f"limits file {limits}: row {row} has a corner list that is not a list of names")
+    return corner in corners
 
 
 def progress(text):

@@ -26,6 +26,11 @@ def read_table(path, names, stop):
     if data.shape[1] != len(wanted) or not np.all(np.isfinite(data)):
         raise ValueError(f"{path.name}: garbled or not finite")
 
+    # Drop a last row printed at the same time as the one before it. ngspice can end with a
+    # step of a few attoseconds onto the stop time, and wrdata prints both times alike.
+    if data.shape[0] > 2 and data[-1, 0] == data[-2, 0]:
+        data = data[:-1]
+
     # A run that stopped early leaves a short table
     if data[-1, 0] < stop * (1 - 1e-6):
         raise ValueError(f"{path.name}: ends at {data[-1, 0]:.4g} s, before its stop time {stop:.4g} s")

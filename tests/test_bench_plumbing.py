@@ -344,3 +344,46 @@ def test_load_bench_refuses_an_unknown_bench():
     from kerfrac.bench import BenchError, load_bench
     with pytest.raises(BenchError):
         load_bench("nokit_bench")
+
+
+# Rows judged at a corner, from the limits file
+def test_judged_at_reads_corner_lists():
+    assert bench.judged_at("power", "tt")
+    assert not bench.judged_at("power", "ss")
+    assert not bench.judged_at("power", "ff")
+    assert bench.judged_at("dtc_inl", "ss")
+    assert not bench.judged_at("dtc_inl", "tt")
+
+
+def test_judged_at_holds_rows_without_a_list_everywhere():
+    for corner in ("tt", "ss", "ff", "ss_cold", "ff_rc_high"):
+        assert bench.judged_at("lock", corner)
+        assert bench.judged_at("dtc_gain", corner)
+
+
+def test_judged_at_refuses_bad_input(tmp_path):
+    with pytest.raises(BenchError):
+        bench.judged_at("no_such_row", "tt")
+    with pytest.raises(BenchError):
+        bench.judged_at("power", "tt", tmp_path / "missing.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = 'power'\n")
+    with pytest.raises(BenchError):
+        bench.judged_at("power", "tt", garbled)
+    twice = tmp_path / "twice.toml"
+    twice.write_text("[[spec]]\nname = 'power'\n[[spec]]\nname = 'power'\n")
+    with pytest.raises(BenchError):
+        bench.judged_at("power", "tt", twice)
+    loose = tmp_path / "loose.toml"
+    loose.write_text("[[spec]]\nname = 'power'\ncorners = 'tt'\n")
+    with pytest.raises(BenchError):
+        bench.judged_at("power", "tt", loose)
+
+
+def test_crossing_corners_are_known_by_hand(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    setup = bench.Setup(["bias"], corner="ff_hot", folder=tmp_path / "run")
+    assert (setup.vdd, setup.temp) == (0.665, 125)
+    assert "7nm_FF.pm" in setup.header.read_text()
+    with pytest.raises(BenchError):
+        bench.Setup(["bias"], corner="nokit", folder=tmp_path / "other")

@@ -33,6 +33,17 @@ def test_table_reads_its_columns(tmp_path):
     assert table["v(b)"][-1] == pytest.approx(3e-9)
 
 
+def test_table_drops_a_repeated_last_time_only(tmp_path):
+    time = np.append(np.linspace(0, 1e-9, 11), 1e-9)
+    write_table(tmp_path / "run.txt", ["v(a)"], [time, np.arange(12.0)])
+    table = figures.read_table(tmp_path / "run.txt", ["v(a)"], 1e-9)
+    assert len(table["time"]) == 11
+    assert table["v(a)"][-1] == 10.0
+    inner = np.array([0, 1e-10, 1e-10, 2e-10, 1e-9])
+    write_table(tmp_path / "inner.txt", ["v(a)"], [inner, inner])
+    assert len(figures.read_table(tmp_path / "inner.txt", ["v(a)"], 1e-9)["time"]) == 5
+
+
 def test_table_short_of_its_stop_time_fails(tmp_path):
     time = np.linspace(0, 0.9e-9, 10)
     write_table(tmp_path / "run.txt", ["v(a)"], [time, time])

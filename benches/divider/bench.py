@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 from kerfrac import divider_figures as figures  # noqa: E402
 from kerfrac import measure  # noqa: E402
-from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
+from kerfrac.bench import WIRE_LOAD, BenchError, Setup, progress, report, run_main  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 LEAVES = ["vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
@@ -235,8 +235,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--wire", default=WIRE_LOAD,
+                        help=f"wire load on every local net, {WIRE_LOAD} unless given, e.g. 0.30f")
     args = parser.parse_args()
-    setup = Setup(LEAVES, corner=args.corner, folder=args.dir)
+    setup = Setup(LEAVES, corner=args.corner, folder=args.dir, wire=args.wire)
 
     # measure the top band and the ring's edges
     top, rise, fall = measure_ring(setup)

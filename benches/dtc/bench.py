@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from kerfrac import dtc_figures, measure, range_table, ring, waves  # noqa: E402
-from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
+from kerfrac.bench import WIRE_LOAD, BenchError, Setup, judged_at, progress, report, run_main  # noqa: E402
 
 LEAVES = ["retime_ff", "schmitt", "mux2", "code_latch", "vco_stage", "vco_tap", "d2s", "div23"]
 PARENTS = ["phase3", "pi_unit", "dtc_stage", "code_reg", "dtc"]
@@ -24,8 +24,9 @@ DECK = pathlib.Path(__file__).with_name("converter.sp")
 FREF = 250e6
 
 # Pulse spacing of the trains, the shortest FBCLK period of acquisition taken as a design bound,
-# and the gap of lock kept once for each kind of step
-SPACING = 2.4e-9
+# and the gap of lock kept once for each kind of step. The least FBCLK period found on the ring is
+# 2.363 ns (N = 9 over band 12 with VCTRL at vdd, at ss and -40 C), so the bound sits below it.
+SPACING = 2.3e-9
 GAP = 4.0e-9
 FIRST_EDGE = 2.0e-9
 EDGE_TIME = 20e-12
@@ -403,10 +404,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--wire", default=WIRE_LOAD,
+                        help=f"wire load on every local net, {WIRE_LOAD} unless given, e.g. 0.30f")
     parser.add_argument("--bands", default=None,
                         help="skip band search and take these bands at 2, 3 and 4 GHz, e.g. 10,12,14")
+    parser.add_argument("--all-codes", action="store_true",
+                        help="add the all-code run at any corner (by hand)")
     args = parser.parse_args()
-    setup = Setup(LEAVES, corner=args.corner, folder=args.dir)
+    setup = Setup(LEAVES, corner=args.corner, folder=args.dir, wire=args.wire)
     progress(f"corner {setup.corner}, folder {setup.folder}")
 
     # Take each frequency's band from band search on the ring, and RANGE from the logic's table
@@ -420,10 +425,14 @@ def main():
         progress(f"band search: {', '.join(f'band {band} at {freq / 1e9:.1f} GHz' for freq, band in bands.items())}, "
                  f"CPU {search.sweep.cpu:.0f} s")
 
+    # Add the all-code run only where the INL row is judged, because it costs most of the bench
+    all_codes = args.all_codes or judged_at("dtc_inl", setup.corner)
+    progress(f"all-code run {'in the 4 GHz train' if all_codes else 'left out: no INL row at this corner'}")
+
     # Run the trains two at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {freq_hz: pool.submit(run_case, setup, freq_hz, bands[freq_hz], freq_hz in STEP_FREQUENCIES,
-                                     freq_hz == WIDTH_FREQUENCY)
+                                     all_codes and freq_hz == WIDTH_FREQUENCY)
                 for freq_hz in sorted(GAIN_FREQUENCIES, key=lambda f: f != WIDTH_FREQUENCY)}
         results = [jobs[freq_hz].result() for freq_hz in GAIN_FREQUENCIES]
 
@@ -442,7 +451,8 @@ def main():
     width = next(result["least_width"] for result in stepped if result["freq"] == WIDTH_FREQUENCY)
     report("least_width_ps", width * 1e12)
     report("width_margin", measure.worst([2 / result["freq"] / result["least_width"] for result in stepped], "min"))
-    report("inl_lsb", next(result["inl"] for result in results if "inl" in result))
+    if all_codes:
+        report("inl_lsb", next(result["inl"] for result in results if "inl" in result))
 
     # Count every ngspice run, retried ones too, which setup.cpu keeps only once a name
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

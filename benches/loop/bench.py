@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from kerfrac import agreement, loop_figures, measure, pump, range_table, waves, xspice  # noqa: E402
-from kerfrac.bench import ANALOG, ROOT, BenchError, Setup, progress, report, load_bench  # noqa: E402
+from kerfrac.bench import ANALOG, ROOT, BenchError, Setup, judged_at, progress, report, load_bench  # noqa: E402
 from model import fit as model_fit  # noqa: E402
 
 FREF = 250e6
@@ -741,6 +741,7 @@ def main():
     parser = argparse.ArgumentParser(description="kerfrac loop bench")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--power", action="store_true", help="add the power run at any corner (by hand)")
     args = parser.parse_args()
     setup = Setup(LEAVES, corner=args.corner, folder=args.dir)
     progress(f"loop bench at {setup.corner} in {setup.folder}")
@@ -765,11 +766,16 @@ def main():
     cancel_icp = pump_code(cancel_band["kvco"], ratio(CANCEL_N, CANCEL_F))
     runs["cancel"] = lambda: transistor_run(setup, cancel_band, cancel_icp, cancel_range, cancel_gain,
                                             CANCEL_N, CANCEL_F, "cancel")
-    power_band = fit.band_curve(power_hz)
-    power_range = range_table.range_bits(power_band['band'], POWER_N)
-    power_icp = pump_code(power_band["kvco"], ratio(POWER_N, POWER_F))
-    runs["power"] = lambda: transistor_run(setup, power_band, power_icp, power_range, 2048,
-                                           POWER_N, POWER_F, "power", cycles=POWER_CYCLES)
+
+    # Add the power run only where the power row is judged, because it is a third whole-loop run
+    if args.power or judged_at("power", setup.corner):
+        power_band = fit.band_curve(power_hz)
+        power_range = range_table.range_bits(power_band['band'], POWER_N)
+        power_icp = pump_code(power_band["kvco"], ratio(POWER_N, POWER_F))
+        runs["power"] = lambda: transistor_run(setup, power_band, power_icp, power_range, 2048,
+                                               POWER_N, POWER_F, "power", cycles=POWER_CYCLES)
+    else:
+        progress("power run left out: no power row at this corner")
     fit_cpu = sum(setup.cpu.values())
     progress(f"fits: cpu {fit_cpu:.0f} s")
 

@@ -602,6 +602,7 @@ def main():
                  f"arbiter {arbiter * 1e12:+.3f} ps (+-{resolution * 1e12:.3f}), offset {total * 1e12:.3f} ps")
     report("seed_mismatch_pct", 100 * measure.worst(seeded_pump, "abs"))
     report("seed_arbiter_ps", 1e12 * measure.worst(seeded_arbiter, "abs"))
+    report("arbiter_offset_ps", 1e12 * measure.worst([abs(offset) for offset in seeded_arbiter], "max"))
     report("offset_ps", 1e12 * measure.worst(offsets, "max"))
     report("offset_lock_ps", 1e12 * measure.worst(lock_offsets, "max"))
 

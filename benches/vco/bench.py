@@ -13,6 +13,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 from kerfrac import measure, ring  # noqa: E402
 from kerfrac.bench import BenchError, Setup, load_bench, progress, report, run_main  # noqa: E402
+from kerfrac.start import band_cycles  # noqa: E402
 
 LEAVES = ["vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
 PARENTS = ["vco", "phase3"]
@@ -44,11 +45,28 @@ START_CASES = ((0, 0), (15, 0), (15, 1))
 START_ALLOWANCE = 1.0e-9
 START_TOLERANCE = 0.03
 
-# Start from equal outputs over threshold mismatch (--start-mismatch, by hand)
+# Start from equal outputs over threshold mismatch
 SEEDS = range(1, 21)
 SIGMA = 0.010
 # The offsets move the ring by a few percent at a fixed VCTRL, which the loop would take up
 MISMATCH_TOLERANCE = 0.10
+
+# The seeded starts run only band 15 at the bottom of the window. There every band capacitor
+# is open and the tail is most starved, so the latch is weakest against the stage drive, and
+# this is the only case in which a slow mode or a stuck ring has been seen (at ff).
+MISMATCH_CASE = (15, 0)
+
+# Seeded rings ran at the band's period within 1.5 periods of the start, and the slow mode
+# seen at ff ran at a quarter of it. Every stage must end with MISMATCH_CYCLES whole cycles
+# between like crossings at the band's frequency and full swing, which a ring that runs
+# from 2 periods on still shows within MISMATCH_PERIODS band periods.
+MISMATCH_PERIODS = 3.5
+MISMATCH_CYCLES = 1
+
+# Seeded starts collapse the 2 ps and 1.5 ps steps at ff (at node di_stop, 0.4 to 1.6 ns in),
+# and each collapse wastes nearly a whole run before the 1 ps rerun. The largest step is
+# therefore a fixed share of the band's period, 1.25 ps at ff and longer at tt and ss.
+MISMATCH_STEPS_PER_PERIOD = 170
 
 # Off state: EN falls at OFF_TIME, the checks look at the last OFF_WINDOW
 OFF_TIME = 0.2e-9
@@ -111,7 +129,7 @@ def simulate(setup, band, vctrl_source, stop=STOP, name="point", start=RUNNING, 
             if "timestep too small" not in str(error).lower() or attempt == RETRY_STEP or not retry:
                 setup.cpu[name] = spent
                 raise
-            progress(f"{name}: step collapsed at {attempt * 1e12:.0f} ps, again at {RETRY_STEP * 1e12:.0f} ps")
+            progress(f"{name}: step collapsed at {attempt * 1e12:g} ps, again at {RETRY_STEP * 1e12:g} ps")
             continue
         setup.cpu[name] = spent + setup.cpu[name]
         break
@@ -130,9 +148,10 @@ class Sweep:
         self.step = step
         self.cpu = 0.0
 
-    def run(self, band, source, stop, name, start=RUNNING, cells=None):
+    def run(self, band, source, stop, name, start=RUNNING, cells=None, step=None):
         try:
-            return simulate(self.setup, band, source, stop=stop, name=name, start=start, step=self.step, cells=cells)
+            return simulate(self.setup, band, source, stop=stop, name=name, start=start, step=step or self.step,
+                            cells=cells)
         finally:
             self.cpu += self.setup.cpu.get(name, 0.0)
 
@@ -257,8 +276,56 @@ def mismatched_ring(setup, seed):
     return text
 
 
+def seeded_start(sweep, seed, band, vctrl, stop, step=None):
+    """Run one start from equal outputs on the ring with the seed's offsets; return its name and waveform."""
+    setup = sweep.setup
+    cells = setup.folder / f"mismatch_{seed}.spice"
+    cells.write_text(mismatched_ring(setup, seed))
+    name = f"start{band}_{vctrl:.3f}_seed{seed}"
+    return name, sweep.run(band, f"{vctrl:.5f}", stop, name, start=EQUAL, cells=cells, step=step)
+
+
+def stage_cycles(setup, data, expected):
+    """Least count over the four stages of whole cycles at the end of the run at the expected frequency.
+
+    A stage's count is the larger of those between its rising and between its falling crossings.
+    """
+    counts = []
+    for stage in range(1, 5):
+        difference = data[:, COLUMN[f"ring{stage}p"]] - data[:, COLUMN[f"ring{stage}n"]]
+        counts.append(measure.worst([band_cycles(data[:, 0], difference, expected, MISMATCH_TOLERANCE,
+                                                 0.6 * setup.vdd, edge) for edge in ("rise", "fall")], "max"))
+    return int(measure.worst(counts, "min"))
+
+
+def mismatch_starts(sweep, window, table):
+    """Start the seeded rings in the case of MISMATCH_CASE; return the number that fail."""
+    setup = sweep.setup
+    band, side = MISMATCH_CASE
+    vctrl = window[side]
+    expected = table[band][side]
+    stop = MISMATCH_PERIODS / expected
+    step = min(STEP, 1 / (MISMATCH_STEPS_PER_PERIOD * expected))
+    progress(f"seeded starts: band {band} at {vctrl:.3f} V for {stop * 1e9:.3f} ns, largest step {step * 1e12:.3f} ps, "
+             f"threshold sigma {SIGMA * 1e3:.0f} mV on every transistor of the ring and its taps, "
+             f"seeds {SEEDS.start} to {SEEDS.stop - 1}")
+    failures = []
+    spent = sweep.cpu
+    for seed in SEEDS:
+        name, data = seeded_start(sweep, seed, band, vctrl, stop, step)
+        cycles = stage_cycles(setup, data, expected)
+        if cycles < MISMATCH_CYCLES:
+            failures.append(seed)
+        progress(f"seed {seed:2d}: {cycles} whole cycles at {expected / 1e9:.3f} GHz in every stage, "
+                 f"{'pass' if cycles >= MISMATCH_CYCLES else 'FAIL'}, cpu {setup.cpu[name]:.1f} s")
+    if failures:
+        progress(f"seeds that did not start at the band's frequency: {', '.join(str(seed) for seed in failures)}")
+    progress(f"seeded starts: cpu {sweep.cpu - spent:.1f} s")
+    return len(failures)
+
+
 def start_mismatch(setup):
-    """Start from equal outputs for every seed and case, and print the number that fail."""
+    """Start from equal outputs for every seed and all three start cases, and print the number that fail."""
     sweep = Sweep(setup)
     window = (0.2, round(setup.vdd - 0.2, 4))
     progress(f"threshold sigma {SIGMA * 1e3:.0f} mV on every transistor of the ring and its taps, "
@@ -273,13 +340,9 @@ def start_mismatch(setup):
 
     failures = []
     for seed in SEEDS:
-        cells = setup.folder / f"mismatch_{seed}.spice"
-        cells.write_text(mismatched_ring(setup, seed))
         for band, side in START_CASES:
             vctrl = window[side]
-            name = f"start{band}_{vctrl:.3f}_seed{seed}"
-            data = sweep.run(band, f"{vctrl:.5f}", START_ALLOWANCE + 3 / expected[band, side], name,
-                             start=EQUAL, cells=cells)
+            name, data = seeded_start(sweep, seed, band, vctrl, START_ALLOWANCE + 3 / expected[band, side])
             ok, text = oscillates(setup, data, expected[band, side], MISMATCH_TOLERANCE)
             if not ok:
                 failures.append(name)
@@ -337,7 +400,7 @@ def main():
     parser.add_argument("--dir", default=None)
     parser.add_argument("--step-check", action="store_true", help="compare a 2 ps with a 1 ps largest step and stop")
     parser.add_argument("--start-mismatch", action="store_true",
-                        help="start from equal outputs over threshold mismatch and stop")
+                        help="start all three cases from equal outputs over threshold mismatch, at full length, and stop")
     args = parser.parse_args()
     setup = Setup(LEAVES, corner=args.corner, folder=args.dir)
     if args.step_check:
@@ -364,6 +427,7 @@ def main():
 
     # start from equal stage outputs, then stop
     start_failures = startups(sweep, window, table)
+    mismatch_failures = mismatch_starts(sweep, window, table)
     off_current, off_failures = off_state(sweep)
 
     report("f_low_ghz", lows[0] / 1e9)
@@ -373,13 +437,15 @@ def main():
     report("top_ghz", top[15] / 1e9)
     report("acquisition_period_ns", period * 1e9)
     report("startup_failures", start_failures)
+    report("start_mismatch_failures", mismatch_failures)
     report("off_current_ua", off_current * 1e6)
     report("off_failures", off_failures)
     report("cpu_s", sweep.cpu)
 
     # A ring that fails to start is a measured figure with a row of its own, so the run still passes
-    if start_failures or off_failures:
-        progress(f"{start_failures} start-up cases and {off_failures} off-state checks failed")
+    if start_failures or mismatch_failures or off_failures:
+        progress(f"{start_failures} start-up cases, {mismatch_failures} seeded starts and "
+                 f"{off_failures} off-state checks failed")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,123 @@
+"""Ring start figures"""
+
+import numpy as np
+import pytest
+
+from kerfrac import start
+
+FREQUENCY = 4.0e9
+PERIOD = 1 / FREQUENCY
+SWING = 0.4
+TOLERANCE = 0.1
+
+
+def record(pieces, step=1e-13):
+    """Differential output built from (length, frequency, amplitude) pieces, frequency 0 held at -amplitude."""
+    times, values = [], []
+    now, phase = 0.0, -0.25
+    for length, frequency, amplitude in pieces:
+        t = np.arange(now, now + length, step)
+        if frequency:
+            values.append(amplitude * np.sin(2 * np.pi * (phase + frequency * (t - now))))
+            phase += frequency * length
+        else:
+            values.append(np.full(t.size, -amplitude))
+        times.append(t)
+        now += length
+    return np.concatenate(times), np.concatenate(values)
+
+
+def cycles(time, difference, expected=FREQUENCY):
+    return start.band_cycles(time, difference, expected, TOLERANCE, SWING)
+
+
+def test_running_ring_counts_its_cycles():
+    # 4.1 periods from the negative peak: rising crossings at 0.25, 1.25, 2.25 and 3.25 periods
+    time, difference = record([(4.1 * PERIOD, FREQUENCY, 0.6)])
+    assert cycles(time, difference) == 3
+
+
+def test_late_start_counts_only_the_band_cycles():
+    # held for 2 periods, then 2.1 periods at the band's frequency
+    time, difference = record([(2 * PERIOD, 0, 0.6), (2.1 * PERIOD, FREQUENCY, 0.6)])
+    assert cycles(time, difference) == 1
+
+
+def test_slow_mode_counts_nothing():
+    # 3.5 times the band's period, as the slow mode at ff
+    slow = FREQUENCY / 3.5
+    time, difference = record([(12 * PERIOD, slow, 0.6)])
+    assert cycles(time, difference) == 0
+    assert cycles(time, difference, expected=slow) >= 2
+
+
+def test_half_and_double_frequency_count_nothing():
+    time, difference = record([(8 * PERIOD, FREQUENCY / 2, 0.6)])
+    assert cycles(time, difference) == 0
+    time, difference = record([(4 * PERIOD, 2 * FREQUENCY, 0.6)])
+    assert cycles(time, difference) == 0
+
+
+def test_frequency_just_inside_and_outside_the_tolerance():
+    time, difference = record([(6 * PERIOD, 1.08 * FREQUENCY, 0.6)])
+    assert cycles(time, difference) >= 4
+    time, difference = record([(6 * PERIOD, 1.13 * FREQUENCY, 0.6)])
+    assert cycles(time, difference) == 0
+
+
+def test_small_swing_counts_nothing():
+    time, difference = record([(5 * PERIOD, FREQUENCY, 0.3)])
+    assert cycles(time, difference) == 0
+
+
+def test_swing_that_shrinks_stops_the_count():
+    time, difference = record([(3 * PERIOD, FREQUENCY, 0.6), (2 * PERIOD, FREQUENCY, 0.3)])
+    assert cycles(time, difference) == 0
+    time, difference = record([(3 * PERIOD, FREQUENCY, 0.3), (2.1 * PERIOD, FREQUENCY, 0.6)])
+    assert cycles(time, difference) == 1
+
+
+def test_ring_that_stops_counts_nothing():
+    time, difference = record([(4 * PERIOD, FREQUENCY, 0.6), (2 * PERIOD, 0, 0.6)])
+    assert cycles(time, difference) == 0
+
+
+def test_inverted_output_is_still_counted():
+    time, difference = record([(4.1 * PERIOD, FREQUENCY, 0.6)])
+    assert cycles(time, -difference) == 3
+
+
+def test_falling_edges():
+    # falling crossings at 0.75, 1.75, 2.75 and 3.75 periods
+    time, difference = record([(4.1 * PERIOD, FREQUENCY, 0.6)])
+    assert start.band_cycles(time, difference, FREQUENCY, TOLERANCE, SWING, "fall") == 3
+
+    # the last falling crossing of 2.1 periods after a hold is at 3.75, one cycle after 2.75
+    time, difference = record([(2 * PERIOD, 0, 0.6), (2.1 * PERIOD, FREQUENCY, 0.6)])
+    assert start.band_cycles(time, difference, FREQUENCY, TOLERANCE, SWING, "fall") == 1
+
+
+def test_bad_input_fails():
+    time, difference = record([(4.3 * PERIOD, FREQUENCY, 0.6)])
+    with pytest.raises(ValueError):
+        cycles(time, difference[:-1])
+    with pytest.raises(ValueError):
+        cycles(time[::-1], difference)
+    broken = difference.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        cycles(time, broken)
+    with pytest.raises(ValueError):
+        cycles(time, ["0.1"] * time.size)
+    with pytest.raises(ValueError):
+        cycles([], [])
+    with pytest.raises(ValueError):
+        cycles(time, difference, expected=0)
+    with pytest.raises(ValueError):
+        start.band_cycles(time, difference, FREQUENCY, 1.5, SWING)
+    with pytest.raises(ValueError):
+        start.band_cycles(time, difference, FREQUENCY, TOLERANCE, -SWING)
+    with pytest.raises(ValueError):
+        start.band_cycles(time, difference, float("inf"), TOLERANCE, SWING)
+    with pytest.raises(ValueError):
+        start.band_cycles(time, difference, FREQUENCY, TOLERANCE, SWING, "both")

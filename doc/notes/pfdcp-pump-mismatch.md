@@ -103,3 +103,85 @@ Variants that were tried and dropped, at ss with ICP 5:
 The 32-fin sink raised the unit current by 40%, and at seed 6 the source could not follow it (vbp at VSS).
 
 Both limits that attempt 1 found remain. The window's ends leave about 0.19 V for two stacked devices, and the amplifier's offset, about 20 mV at worst over 20 seeds, sets the step at the cascodes' drains. A pump that meets the row for a pulse as short as the reset pulse needs that offset removed (auto-zero of the dump node against VCTRL between reference edges, which needs a phase from the detector or the logic and a bench that settles its state before it measures), or a control window 0.25 V from the rails with the oscillator's bands moved to suit. A bench figure taken from the charge of a pulse as long as the reset pulse, rather than from the current late in a 0.6 ns pulse, would rate a pump with internal loops as the loop sees it.
+
+## Attempt 3: a wide source without cascode, a wide sink and a quieter amplifier
+
+### Where the offset came from
+
+The pump of attempt 1 was run alone at ss (ICP 5, VCTRL at 0.2, 0.25, vdd/2, vdd − 0.25 and vdd − 0.2 V) with a 10 mV threshold shift on one device at a time, and with the 20 seeds of the pump bench. The table gives, for one device of each group, the shift of the dump node from VCTRL and the change of mismatch at vdd − 0.2 V.
+
+| Device | Dump node shift (mV) | Mismatch at vdd − 0.2 V (%) |
+|---|---|---|
+| Amplifier input (npin_p1, one of four) | +2.5 | +0.69 |
+| Amplifier load diode (nnload1, one of four) | −3.3 | −0.85 |
+| Amplifier mirror (nnmirror1, one of four) | +3.4 | +0.93 |
+| Sink (nnsink) | −1.3 | −0.37 |
+| Sink diode (nndiode) | +0.9 | +0.18 |
+| Source (npsource) | +0.4 | +0.11 |
+| Cascodes, switches and cascode bias | below 0.2 | below 0.03 |
+
+Summed over all devices, the amplifier makes 98% of the mismatch variance at vdd − 0.2 V, of which the mirror load is 62% and the input pair 37%. A load device counts for 1.3 to 1.4 times an input device, because they run at a higher gm/I. Everything in cp together is below 2%, mostly the sink. Over the 20 seeds the dump node sat between −31 and +24 mV from VCTRL, and the worst seed gave +6.87% at vdd − 0.2 V with the dump node 18 mV high.
+
+The second factor is how much mismatch a millivolt of dump offset makes: 0.29%/mV at vdd − 0.2 V, 0.10%/mV at 0.2 V and 0.05%/mV at vdd/2. At vdd − 0.2 V the source had 0.13 V, its cascode 0.04 V and its switch 0.02 V. At 125 °C a device of this kit needs about 0.15 V to bring its output conductance down to 1.4/V of its current (pmos_rvt, 32 fins, 100 nm, about 11 µA: 2.3/V at 0.125 V and 0.68/V at 0.2 V, from a DC sweep), so two stacked devices cannot both saturate in the 0.18 V that is left, and the cascode only costs headroom.
+
+### Changes
+
+| Cell | Change | Reason |
+|---|---|---|
+| cp | Source 32 fins (was 8), no cascode; npcas, nncas_mir and npcas_bias removed | A single wide device keeps a lower output conductance at vdd − 0.2 V than two stacked ones |
+| cp | Sink and its diode 32 fins (was 8), cascode kept | Lower current density, so the sink stays nearer saturation at 0.2 V |
+| cp | Cbp 120 fF (was 30 fF) | Each switching edge kicks vbp through the wide source's gate-drain capacitance. With 30 fF the up current at ff and VCTRL = 0.2 V was 1.5% high without a mismatch draw, with 120 fF 0.5% |
+| cp_amp | Input pair six devices of 1 fin a side (was four of 2 fins) | Six draws a side instead of four |
+| cp_amp | Load eight devices of 1 fin, lvt, 200 nm a side (was four of 2 fins, slvt, 100 nm) | Eight draws a side at a lower gm/I, and a balanced output near the 0.35 V that the wide source needs |
+
+The pump now has 32 devices and the amplifier 28 (35 and 16 before). Ports and the ICP scheme are unchanged. The pump bench must then read the source's drain as `isource`, because the node `isource_cas` no longer exists.
+
+Eight input devices a side were tried first. Every deck holding two or more pumps then stopped with "timestep too small" within the first femtoseconds after the operating point, at ss and at every option tried (Gear, KLU, gmin, pivot and charge tolerances, rshunt), while a deck with one pump ran. Six a side run.
+
+With the shift-one-device method at ss, the estimated sigma of the mismatch at vdd − 0.2 V fell from 3.4% to 1.0% before Cbp was raised, of which 0.119%/mV came from the sensitivity (was 0.29) and 8.3 mV from the amplifier's offset sigma (was 11.7).
+
+### Result
+
+The figures come from the schematic, `python3 benches/pfdcp/bench.py --corner CORNER` run by hand with this pump, seeds 1 to 20 as before. A device's draw depends on its place in the netlist, so the seeds are new draws for this pump and cannot be compared one by one with those of attempts 1 and 2.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ICP for 4.0 GHz | 3 | 4 | 3 |
+| Unit current (µA) | 2.359 | 2.026 | 2.974 |
+| VCTRL for 4.0 GHz (V) | 0.342 | 0.362 | 0.355 |
+| Worst mismatch without a mismatch draw (%) | +0.15 | +0.52 | +0.43 |
+| Worst mismatch over the control window, 20 seeds (%) | +0.77 | −2.12 | +1.49 |
+| Worst arbiter offset (ps) | 0.19 | 0.27 | 0.13 |
+| Worst static offset at the VCTRL for 4.0 GHz (ps) | 0.21 | 0.31 | 0.20 |
+| Worst static offset over the control window (ps) | 0.35 | 0.85 | 0.51 |
+| Reset pulse (ps) | 32.8 | 39.7 | 28.3 |
+| Net pump time with FB 3.5 ns late (ns) | 3.501 | 3.502 | 3.501 |
+| Wrong PHASE_OK decisions, on time, early, late | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Average current into VCTRL with EN low (nA) | 55 | 98 | 30 |
+| Reference spur at 4.0 GHz (dBc) | −95.1 | −83.8 | −119.6 |
+| ngspice CPU of the bench (s) | 368 | 373 | 537 |
+
+The row is met at every corner in these runs. The worst seed at ss is seed 10 at VCTRL = 0.2 V, and the margin there is 0.15 ps. The shift-one-device estimate gave a sigma of about 1% at vdd − 0.2 V at ss, so another set of 20 seeds can come close to 1 ps. The unit current is 4 to 8% higher than with the pump of attempt 1, and the code for 4.0 GHz at ss is 4 in these runs.
+
+After a lone 1 ns up pulse at ss (ICP 4, run by hand), the dump node settles within 100 ns at all three control levels, with one undershoot of about 0.8 mV at vdd − 0.2 V against 0.1 mV for the pump of attempt 1. At 0.2 V it settles at +7.3 mV from VCTRL, the amplifier's systematic offset at this code. The same check was not run at ff.
+
+At ff, seed 2 did not find an operating point (gmin and source stepping failed). The bench used for this attempt runs a seeded deck again with `.options rshunt=1e12` when its operating point fails, which adds under 1 pA a node, and the project's bench needs the same change if the pump is kept. That path was taken only at ff seed 2. The ss and tt runs never reached it.
+
+An earlier run of the same pump with Cbp at 30 fF gave 0.60, 0.82 and 1.10 ps at tt, ss and ff. At ff the worst seed was +3.59% at VCTRL = 0.2 V, where every seed was positive and the mismatch without a draw was +0.97%. It did not come from the amplifier, whose share there is 0.01%/mV, but from the kick on vbp, and it followed the pump current (10 mV on the reference diode npref moved it by −0.17%). Cbp at 120 fF removed most of it.
+
+### Pump noise
+
+The pump noise deck of the model bench (both switches on, ICP 4, VCTRL 0.362 V, ss), run on this pump with Cbp at 30 fF and on the pump of attempt 1, gives these current densities into VCTRL.
+
+| Frequency | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| Pump of attempt 1 (pA/√Hz) | 37.9 | 12.6 | 5.5 | 4.1 | 4.0 | 4.0 |
+| This pump (pA/√Hz) | 118.8 | 30.2 | 11.0 | 6.9 | 6.3 | 6.0 |
+
+From 10 kHz to 100 MHz the noise rises by 1.5 to 2.4 times, most likely because the wide source and sink run at a higher gm/I and the source has no cascode (not checked by a separate run). The model bench, which turns this into jitter, was not run with this pump.
+
+### Status
+
+The pump meets the row in these hand runs and keeps the other rows of the pump bench, but it is not kept yet. Its noise from 10 kHz to 100 MHz is 1.5 to 2.4 times that of the pump of attempt 1 and its jitter has not been computed. Its operating point is fragile at ff, where one seeded deck needed the shunt, a deck of five pumps alone stopped with "timestep too small", and one of three pumps found its operating point only with the shunt. Before it can be kept, the loop, model and spur benches must run with it at every corner, and the model bench must show the jitter within its row.
+
+A control window 0.25 V from the rails was not needed. With this pump (Cbp at 30 fF, ICP 5), the shift-one-device estimate at ss gives a mismatch sigma of 0.35% at 0.25 V and 0.56% at vdd − 0.25 V, against 0.60% and 0.99% at 0.2 V and vdd − 0.2 V.

@@ -26,4 +26,4 @@ At ss, band 0 with VCTRL at 0.2 V, a 4 ps largest step moved the frequency by âˆ
 
 These come from hand runs with other simulations running beside them on the same machine (load average 6 to 7 on 8 cores), with the latch at 642 fins. The ring with a 428-fin latch took 374, 471 and 610 s in the same way, and a 535-fin latch took 229, 271 and 543 s under a lighter load, so the figures move by about half with the load. ss and ff stay over the 360 s budget, ss because its bands are slowest and ff because its runs are repeated at 1 ps. The band table with per-level settling and measuring accounts for about four fifths of each figure.
 
-The start from equal outputs over threshold mismatch (`--start-mismatch`) is not part of the bench's figures, because its 60 runs a corner cost far more than the bench itself (see "Ring start from equal outputs at ff").
+The full start from equal outputs over threshold mismatch (`--start-mismatch`, 60 runs a corner) is run by hand, because it costs far more than the bench itself. The bench runs its cut set of 20 seeded starts, which adds 138 to 155 s a corner (see "Ring start over threshold mismatch").

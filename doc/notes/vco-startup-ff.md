@@ -34,7 +34,7 @@ A dash marks a point that was not run. Without offsets the edge lies near 455 fi
 
 ## Start over threshold mismatch
 
-`python3 benches/vco/bench.py --corner C --start-mismatch` runs the bench's three start cases (band 0 at 0.2 V, band 15 at 0.2 V and at vdd − 0.2 V, each from equal outputs) for 20 seeds of threshold offsets (numpy default_rng seeds 1 to 20, 10 mV sigma of delvtrand on every transistor of the ring and its taps, drawn as in the buffer bench). A case passes when the last two periods show full differential swing at the band's frequency without offsets within 10%, because the offsets move the ring by a few percent at a fixed VCTRL. Its 60 runs cost 12 to 27 CPU-minutes a corner, far over what the oscillator bench can add, so it is run by hand and is not a figure of the bench.
+`python3 benches/vco/bench.py --corner C --start-mismatch` runs the bench's three start cases (band 0 at 0.2 V, band 15 at 0.2 V and at vdd − 0.2 V, each from equal outputs) for 20 seeds of threshold offsets (numpy default_rng seeds 1 to 20, 10 mV sigma of delvtrand on every transistor of the ring and its taps, drawn as in the buffer bench). A case passes when the last two periods show full differential swing at the band's frequency without offsets within 10%, because the offsets move the ring by a few percent at a fixed VCTRL. Its 60 runs cost 12 to 27 CPU-minutes a corner, far over what the oscillator bench can add, so it is run by hand. The bench itself runs a cut set, band 15 at 0.2 V for 20 seeds, and prints start_mismatch_failures (see "Ring start over threshold mismatch").
 
 | Latch and corner | Band 0 at 0.2 V | Band 15 at 0.2 V | Band 15 at vdd − 0.2 V | CPU (s) |
 |---|---|---|---|---|
