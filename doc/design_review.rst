@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. Each finding below was shown with a failing case, and the plan was changed as stated. A second reading of the plan and the specification, done later without simulation, added the cases R-1 to R-5. After the first loop was built, its netlists, benches and waveforms were read against the plan, and the suspect cases were simulated one block at a time at the corner that showed them (L-1 to L-10). The revised plan was then read once more with the measured figures (V-1 to V-5). No limit of the specification was eased by any fix.
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. Each finding below was shown with a failing case, and the plan was changed as stated. A second reading of the plan and the specification, done later without simulation, added the cases R-1 to R-5. After the first loop was built, its netlists, benches and waveforms were read against the plan, and the suspect cases were simulated one block at a time at the corner that showed them (L-1 to L-10). The revised plan was then read once more with the measured figures (V-1 to V-5). The runs at the crossings of the specification's ranges and with every wire load doubled added C-1 to C-4. No limit of the specification was eased by any fix.
 
 The last column names the run or row that covers each fix. A row listed in signoff/pending is not met yet, and the table says so.
 
@@ -168,4 +168,24 @@ The last column names the run or row that covers each fix. A row listed in signo
      - The static offset summed to 1.8 ps, the spur budgets to −34.0 dBc, and the lock sampler was said to sample both flops after REF.
      - minor
      - The arbiter's share is 0.2 ps, the sum reads −34.0 dBc, and the lock sampler samples DN after FB.
-     - pfdcp bench prints the arbiter's share over the seeds (0.17 to 0.30 ps) and the lock sampler rows.
+     - Project row arbiter_offset (the arbiter's share over the seeds, 0.17 to 0.30 ps, listed in signoff/pending) and the lock sampler rows.
+   * - C-1
+     - With every wire load doubled, the retime flop's output bumps by 15% of vdd at ss when CK rises with D low, because the output stack pulls q_b down before in_y has fallen. The divider bench's flop sweep then fails (9% at the normal load).
+     - serious
+     - The flop's evaluate pair is 4 fins instead of 2, so in_y falls first. The bump is 14 mV at ss and the normal load.
+     - divider bench in CI (retime_slack, divider_count) and doc/wires.md. The whole doubled-load study has not been rerun with the changed flop (wire_load_doubling in signoff/pending).
+   * - C-2
+     - At ss and −40 °C the pump bench finds no DC operating point for its detector, lock and seeded decks, and stops before its detector, spur and offset rows.
+     - minor
+     - None yet. The circuit runs there when the decks start without an operating point, and that start is the proposed fix of the bench.
+     - corner_crossings in signoff/pending, doc/crossings.md.
+   * - C-3
+     - The least FBCLK period of acquisition is 2.363 ns at ss and −40 °C, shorter than the 2.4 ns at which the converter bench spaced its trains.
+     - minor
+     - The converter bench spaces its trains 2.3 ns apart, rounded up to whole periods.
+     - dtc bench in CI (step_errors, gain_error_pct).
+   * - C-4
+     - The arbiter's worst offset over 20 seeds is 0.22 ps at tt and 0.30 ps at ss, above its 0.2 ps share of the static offset.
+     - minor
+     - None yet. The pump of the third pump attempt leaves room for it in the 1 ps sum, but is not in the design.
+     - Project row arbiter_offset, listed in signoff/pending.

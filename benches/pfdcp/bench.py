@@ -136,16 +136,41 @@ def control(stop, step, lines, uic=False):
             f"tran {step} {stop}{' uic' if uic else ''}\n" + "\n".join(lines) + "\n.endc\n.end\n")
 
 
+# Shunt to ground on every node, for decks whose operating point fails. At 1 TOhm it adds
+# under 1 pA a node, against pump currents of microamperes.
+SHUNT = ".options rshunt=1e12"
+
+
+def with_shunt(deck):
+    if deck.count("\n.control") != 1:
+        raise BenchError("deck has no single .control line for the shunt option")
+    return deck.replace("\n.control", f"\n{SHUNT}\n.control")
+
+
 def retry(setup, name, make_deck, outputs=(), steps=("2p", "1p", "0.5p")):
-    """Run a deck at the first largest step, and again shorter if the step collapses."""
+    """Run a deck at the first largest step, and again shorter if the step collapses.
+
+    The kit's models can return NaN on a Newton iterate of the operating point, which no
+    shorter step mends, so a deck whose operating point fails runs once more with SHUNT.
+    """
+    shunt = False
     for step in steps:
-        try:
-            return setup.run(name, make_deck(step), outputs=outputs)
-        except BenchError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
-            setup.cpu[f"{name}_at_{step}"] = setup.cpu.get(name, 0.0)
-            progress(f"{name}: the step collapsed at a largest step of {step}, run again shorter")
+        while True:
+            try:
+                deck = make_deck(step)
+                return setup.run(name, with_shunt(deck) if shunt else deck, outputs=outputs)
+            except BenchError as error:
+                text = str(error).lower()
+                if "op failed" in text and not shunt:
+                    shunt = True
+                    setup.cpu[f"{name}_without_shunt"] = setup.cpu.get(name, 0.0)
+                    progress(f"{name}: no operating point, run again with {SHUNT}")
+                    continue
+                if "timestep too small" not in text or step == steps[-1]:
+                    raise
+                setup.cpu[f"{name}_at_{step}"] = setup.cpu.get(name, 0.0)
+                progress(f"{name}: the step collapsed at a largest step of {step}, run again shorter")
+                break
     raise BenchError(f"{name}: no step given")
 
 

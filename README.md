@@ -87,6 +87,12 @@ The design aims at 20% (or 3 dB) of margin at the worst corner. These binding ro
 
 Rows whose limit is zero (counts and slacks) are given as met or missed.
 
+### Crossings and doubled wire loads
+
+The shortest bench of each block (oscillator, pump and detector, buffer, divider, converter) also ran by hand at four crossings of the specification's ranges: ss at −40 °C, ff at 125 °C and 0.665 V, and ss and ff with the passives at the opposite extreme. doc/crossings.md gives every figure with its margin (`make crossings`). Every block works there. The pump bench finds no DC operating point at ss and −40 °C and stops before its detector and spur rows, and pump_offset is missed at two crossings as at tt and ss.
+
+The converter and divider ran again with every wire load doubled, as the layout step of this kit asks (`make wires`, doc/wires.md). Every row held except the divider at ss, whose retime flop let its output bump by 15% of vdd at the clock edge. The flop's evaluate pair is now 4 fins wide, and the divider and converter benches passed at the normal load with it. The study has not yet been rerun whole with the changed flop.
+
 ![Settling from a 100 ps phase error at tt](doc/plots/lock.png)
 
 ![Oscillator bands](doc/plots/tuning.png)
@@ -131,6 +137,14 @@ make test
 ```
 
 `.ci/run` installs the Python packages in requirements.txt, checks for the tools above, prints signoff/pending and calls `make test`.
+
+Three longer runs are make targets, and their results are recorded in doc/:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make release` | `signoff run --release`, with the circuit and layout faults | none yet |
+| `make wires` | converter and divider at 1 and 2 times the wire load, tt, ss and ff | doc/wires.md |
+| `make crossings` | oscillator, pump, buffer, divider and converter benches at the four crossings | doc/crossings.md |
 
 ## Layout
 

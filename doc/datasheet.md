@@ -119,9 +119,9 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.83 ps integ
 
 ## Known limits of this revision
 
-- The pump's static offset under 10 mV of threshold mismatch reaches 3.4 ps at ss and 1.5 ps at tt at the ends of the control window, against the 1 ps that the gain trim assumes. At the control voltage of 4.0 GHz it is 1.15 ps at ss and 0.28 ps at tt. Two attempts are recorded in the design notes.
-- The divider's bench meets its rows at every corner in hand runs, but is too long for CI's run.
-- The crossing corners (slow and cold, fast and hot at 0.665 V, passives against transistors) and the runs with every wire load doubled have not been made. The RANGE cells that only the crossings would use are set by rule.
+- The pump's static offset under 10 mV of threshold mismatch reaches 3.4 ps at ss and 1.5 ps at tt at the ends of the control window, against the 1 ps that the gain trim assumes. At the control voltage of 4.0 GHz it is 1.15 ps at ss and 0.28 ps at tt. Three attempts are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop.
+- The arbiter's own offset over the same seeds is 0.22 ps at tt and 0.30 ps at ss, above its 0.2 ps share.
+- At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss.
+- With every wire load doubled (doc/wires.md) every row held except the divider at ss, which passed in a patched copy once the retime flop's evaluate pair was widened. That flop is now in the design, but the whole study has not been rerun with it.
 - The loop's power is not broken down by block, and the logic's power is a default-activity estimate above its budget.
 - The benches and CI are over the plan's CPU budgets (see the README).
-

@@ -42,3 +42,7 @@ A copy of the bench with `uic` on the detector and lock runs only (two lines cha
 | ref_spur | −56.8 dBc | at most −33 dBc |
 
 The spur figure includes the replica loop's settling from the zero start, so it cannot be compared with the −82 to −102 dBc of the other crossings. The copy then stopped at the seeded pump run of seed 7 with the same operating point failure. Seeds 1 to 6 gave static offsets of 0.08 to 0.34 ps. pump_offset at ss_cold therefore has no figure, and the bench must be rerun there once the fix is in.
+
+## At ff in CI
+
+The same failure stopped the pump bench at ff in a clean-clone CI run of this revision, at the seeded pump deck of seed 14 ("Transient op failed, timestep too small", trouble with node xup_drive.m), after the removal of a duplicate 0.15 fF wire load on the pump's vbp node. The deck ran by hand with `.options rshunt=1e12` and failed without it. The bench's retry now runs a deck whose operating point fails once more with that shunt at the same step, before it tries shorter steps. The shunt adds under 1 pA a node, against pump currents of microamperes, and is used only by decks that need it. The start without an operating point proposed above for ss_cold has not been tried in the bench.
