@@ -17,7 +17,7 @@ The loop removes the accumulator's phase error in time, ahead of the detector, w
 
 ## Results
 
-The table comes from the clean-clone `.ci/run` of commit 19d4bf3 (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), written by doc/results.py from that run's folder. Worst is the corner nearest the limit, and the margin is the distance to the limit as a share of the limit (in dB for spurs). The divider rows come from hand runs of benches/divider at each corner, because that bench is kept out of CI's run for its CPU time. Schematic figures are transistor-level simulations of the hand-written netlists with estimated wire loads. Model figures come from the real-number model and the noise budget, fitted to block simulations of the schematic at the same corner. RTL figures come from Icarus, and the flow's from the routed layout of the logic.
+The table comes from the clean-clone `.ci/run` of commit 23f3ff4 (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), written by doc/results.py from that run's folder. Worst is the corner nearest the limit, and the margin is the distance to the limit as a share of the limit (in dB for spurs). The power row is measured at tt and the converter's INL at ss, where the specification judges them. Schematic figures are transistor-level simulations of the hand-written netlists with estimated wire loads. Model figures come from the real-number model and the noise budget, fitted to block simulations of the schematic at the same corner. RTL figures come from Icarus, and the flow's from the routed layout of the logic.
 
 | Row | tt | ss | ff | Limit | Worst | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,27 +28,27 @@ The table comes from the clean-clone `.ci/run` of commit 19d4bf3 (`signoff run s
 | bandwidth_high | 6.52 | 7.37 | 6.41 | 12 at most MHz | ss | 39% | pass |
 | phase_margin | 61 | 58.9 | 56.1 | 45 at least deg | ff | 25% | pass |
 | jitter |  | 1.83 |  | 5 at most ps | ss | 63% | pass |
-| frac_spur | -62.8 | -71.2 | -58.9 | -32 at most dBc | ff | 26.9 dB | pass |
-| frac_spur_stretch | -62.8 | -71.2 | -58.9 | -38 at most dBc | ff | 20.9 dB | not in run, stretch |
+| frac_spur | -64.2 | -71.4 | -57.9 | -32 at most dBc | ff | 25.9 dB | pass |
+| frac_spur_stretch | -64.2 | -71.4 | -57.9 | -38 at most dBc | ff | 19.9 dB | not in run, stretch |
 | ref_spur | -94.5 | -91.8 | -87.4 | -33 at most dBc | ff | 54.4 dB | pass |
-| dtc_inl |  | 0.337 |  | 1 at most LSB | ss | 66% | not in run, stretch |
+| dtc_inl |  | 0.372 |  | 1 at most LSB | ss | 63% | not in run, stretch |
 | duty_low | 47.7 | 47.2 | 47.7 | 46 at least % | ss | 3% | pass |
 | duty_high | 51.9 | 51.9 | 52.1 | 54 at most % | ff | 4% | pass |
-| divider_count | 0 | 0 | 0 | 0 at most | tt (hand run) | met | fail in the run (no bench), pending |
-| retime_slack | 10.8 | 13.8 | 7.04 | 0 at least ps | ff (hand run) | met | fail in the run (no bench), pending |
-| dtc_gain | 0.772 | 0.428 | 0.687 | 10 at most % | tt | 92% | pass |
+| divider_count | 0 | 0 | 0 | 0 at most | ff | met | pass |
+| retime_slack | 10.8 | 17.7 | 9.09 | 0 at least ps | ff | met | pass |
+| dtc_gain | 0.711 | 0.372 | 0.725 | 10 at most % | ff | 93% | pass |
 | dtc_code_step | 0 | 0 | 0 | 0 at most | ff | met | pass |
-| settle | 0.848 | 1.24 | 0.592 | 4 at most us | ss | 69% | pass |
+| settle | 0.84 | 1.24 | 0.592 | 4 at most us | ss | 69% | pass |
 | power | 7.19 |  |  | 30 at most mW | tt | 76% | pass |
-| lock_tt | 1.51 |  |  | 10 at most ps | tt | 85% | pass |
-| lock | 1.51 | 1.08 | 0.872 | 10 at most ps | tt | 85% | pass |
+| lock_tt | 1.45 |  |  | 10 at most ps | tt | 86% | pass |
+| lock | 1.45 | 1.03 | 0.87 | 10 at most ps | tt | 86% | pass |
 | lock_count_tt | 0 |  |  | 0 at most | tt | met | pass |
 | lock_count | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | lock_sign_tt | 0 |  |  | 0 at most | tt | met | pass |
 | lock_sign | 0 | 0 | 0 | 0 at most | ff | met | pass |
-| cancel_tt | 2.07 |  |  | 10 at most ps | tt | 79% | pass |
-| cancel | 2.07 | 3.37 | 2.12 | 10 at most ps | ss | 66% | pass |
-| model_agreement | 4.72 | 4.01 | 2.31 | 20 at most % | tt | 76% | pass |
+| cancel_tt | 2.21 |  |  | 10 at most ps | tt | 78% | pass |
+| cancel | 2.21 | 3.4 | 2.41 | 10 at most ps | ss | 66% | pass |
+| model_agreement | 4.72 | 3.99 | 2.33 | 20 at most % | tt | 76% | pass |
 | accumulator_steps | 0 |  |  | 0 at most | tt | met | pass |
 | accumulator_carries | 0 |  |  | 0 at most | tt | met | pass |
 | accumulator_wraps | 819 |  |  | 100 at least | tt | 719% | pass |
@@ -59,9 +59,11 @@ The table comes from the clean-clone `.ci/run` of commit 19d4bf3 (`signoff run s
 | setup_slack | 0.147 |  |  | 0 at least ns | tt | met | pass |
 | hold_slack | 0.0257 |  |  | 0 at least ns | tt | met | pass |
 | ring_start | 0 | 0 | 0 | 0 at most | ff | met | pass |
+| ring_start_mismatch | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | ring_off | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | pump_offset | 1.53 | 3.36 | 0.867 | 1 at most ps | ss | -236% | fail |
-| pump_match | 0.344 | 0.427 | 0.971 | -2 to 2 % | ff | 51% | pass |
+| arbiter_offset | 0.22 | 0.302 | 0.175 | 0.2 at most ps | ss | -51% | fail |
+| pump_match | 0.345 | 0.427 | 0.973 | -2 to 2 % | ff | 51% | pass |
 | reset_pulse | 32.8 | 39.7 | 28.3 | 25 to 40 ps | ss | 1% | pass |
 | detector_range | 3.5 | 3.5 | 3.5 | 3.4 at least ns | ff | 3% | pass |
 | lock_window_on_time | 0 | 0 | 0 | 0 at most | ff | met | pass |
@@ -84,6 +86,7 @@ The design aims at 20% (or 3 dB) of margin at the worst corner. These binding ro
 | detector_range | 3.50 ns, 3% | With FB 3.5 ns late the pump can run for at most 3.5 ns, so this row cannot show more margin. Project row. |
 | calibration_failure | 1 | A flag that the case must raise. |
 | pump_offset | 3.36 ps at ss, missed | See signoff/pending. Project row. |
+| arbiter_offset | 0.30 ps at ss, missed | The plan's 0.2 ps share of the 1 ps static offset. See signoff/pending. Project row. |
 
 Rows whose limit is zero (counts and slacks) are given as met or missed.
 
@@ -107,18 +110,19 @@ doc/plots/plots.py draws the tuning curves from the oscillator bench's logs of t
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop | 5191 | 3520 | 7215 | 1800 |
-| vco | 336 | 457 | 695 | 360 |
-| buffer | 285 | 284 | 751 | 420 |
-| dtc | 1748 | 1847 | 3060 | 600 (+480 at ss) |
-| pfdcp | 356 | 341 | 468 | 360 |
-| model | 325 | 262 | 750 | 480 |
-| spur | 1366 | 1352 | 2215 | 600 |
-| flow | 3012 |  |  | 600 |
-| logic | 80 |  |  | 120 |
+| loop | 4836 | 2437 | 5557 | 1800 |
+| vco | 509 | 613 | 784 | 360 |
+| buffer | 270 | 277 | 740 | 420 |
+| divider | 1919 | 806 | 1272 | 360 |
+| dtc | 520 | 1720 | 1033 | 600 (+480 at ss) |
+| pfdcp | 349 | 352 | 477 | 360 |
+| model | 369 | 304 | 789 | 480 |
+| spur | 1396 | 1387 | 2121 | 600 |
+| flow | 2999 |  |  | 600 |
+| logic | 59 |  |  | 120 |
 | accumulator, reset | under 1 |  |  | seconds |
 
-CPU seconds of each bench from the same clean-clone `.ci/run`, in which eight benches ran side by side on 8 cores (the loop bench's three whole-loop runs side by side within it, and the flow on two threads). The whole run took about 118 minutes, with other simulations sharing the machine during its first half hour; the loop bench at ff alone took 70 minutes of wall time, because it starts after the block benches and its transistor run was retried at a 1.8 ps step. The budgets are the plan's, under CI's load; the benches over them stand in signoff/pending (loop_bench_cpu, block_bench_cpu, flow_bench_cpu, ci_time). The divider bench took 827 to 1209 s a corner in hand runs.
+CPU seconds of each bench from the same clean-clone `.ci/run`, in which eight benches ran side by side on 8 cores (the loop bench's whole-loop runs side by side within it, and the flow on two threads), with nothing else on the machine. The whole run took about 92 minutes. The loop bench starts after the block benches, and at ff its settling run was retried at 2.5 and then 1.8 ps after its step collapsed, so that corner ended last. The budgets are the plan's, under CI's load; the benches over them stand in signoff/pending (loop_bench_cpu, block_bench_cpu, flow_bench_cpu, ci_time).
 
 ## Running it
 
@@ -162,4 +166,4 @@ Three longer runs are make targets, and their results are recorded in doc/:
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list. The main ones are the static pump offset under mismatch at tt and ss (two recorded attempts), the divider bench's CPU time, which keeps its rows out of CI, the two circuit faults and the layout fault, which are built and caught but kept out of CI for its run time, the crossing and doubled-wire-load runs, and the CPU time of several benches and of CI as a whole.
+Every row, cell and fault of the specification that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list. The main ones are the static pump offset under mismatch at tt, ss and two crossings (three recorded attempts, the third met on the pump bench but not yet in the design), the arbiter's offset against its 0.2 ps share, the circuit and layout faults, which run only with `make release`, the pump bench's operating point at ss and −40 °C, the doubled-wire-load study, which has not been rerun with the changed retime flop, and the CPU time of several benches and of CI as a whole.

@@ -56,7 +56,7 @@ The margin is the distance to the nearest limit as a share of that limit, or in 
 | pump_off | at most 200 nA | (20.5), run stopped | 97.6, 51%, pass | 75.1, 62%, pass | 34.5, 83%, pass |
 <!-- end results -->
 
-pump_match and pump_off at ss_cold, in parentheses, were printed before the pump bench stopped, so they are not figures of a complete run.
+pump_match and pump_off at ss_cold, in parentheses, were printed before the pump bench stopped, so they are not figures of a complete run. The arbiter's worst offset over the seeds was printed by these runs as seed_arbiter_ps, before the row arbiter_offset (its absolute value, at most 0.2 ps) was added: −0.389 ps at ff_hot, −0.305 ps at ss_rc_low and −0.146 ps at ff_rc_high, so the row would be missed at the first two, as it is at tt and ss. The pump bench stopped before the arbiter at ss_cold.
 
 ## Failures
 

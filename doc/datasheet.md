@@ -75,15 +75,16 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 | Closed-loop bandwidth, N from 8 to 16 | 4.02 to 7.37 MHz | tt, ss | 1.5 to 12 MHz | model |
 | Phase margin | 56.1° | ff | at least 45° | model |
 | Integrated jitter, 10 kHz to 100 MHz, N = 12 + 2592/8192 | 1.83 ps rms (estimate) | ss | at most 5 ps | model |
-| Fractional spur at N = 12 + 2592/8192 | −58.9 dBc | ff | at most −32 dBc (−38 stretch) | model with the converter's measured delays |
+| Fractional spur at N = 12 + 2592/8192 | −57.9 dBc | ff | at most −32 dBc (−38 stretch) | model with the converter's measured delays |
 | Reference spur, 4.0 GHz, integer mode | −87.4 dBc | ff | at most −33 dBc | schematic, pump bench |
 | Output duty over 20 mismatch seeds | 47.2 to 52.1% | ss, ff | 46 to 54% | schematic, buffer bench |
-| Converter full-scale error | 0.77% | tt | at most 10% | schematic, converter bench |
-| Converter INL at 4 GHz | 0.34 LSB | ss | at most 1 LSB (stretch) | schematic, converter bench |
+| Divider count, moduli 8 to 31 every cycle, and retime slack | 0 errors, 9.1 ps | ff | 0 errors, slack at least 0 | schematic, divider bench |
+| Converter full-scale error | 0.72% | ff | at most 10% | schematic, converter bench |
+| Converter INL at 4 GHz | 0.37 LSB | ss | at most 1 LSB (stretch) | schematic, converter bench |
 | Settling, 10% step within one band, to 100 ppm | 1.24 µs | ss | at most 4 µs | model |
 | Settling through the UPDATE sequence | 0.88 µs | | at most 4 µs | RTL and model |
-| Lock, rms phase error after a 100 ps step | 1.51 ps | tt | at most 10 ps | schematic, settling run |
-| Cycle-to-cycle phase change, whole loop | 3.37 ps | ss | at most 10 ps | schematic, transistor run |
+| Lock, rms phase error after a 100 ps step | 1.45 ps | tt | at most 10 ps | schematic, settling run |
+| Cycle-to-cycle phase change, whole loop | 3.40 ps | ss | at most 10 ps | schematic, transistor run |
 | Model against the settling run | 4.72% | tt | at most 20% | model and schematic |
 | Power at 4.0 GHz | 7.19 mW | tt | at most 30 mW | schematic, power run |
 | Logic timing with a 5% derate | setup 0.147 ns, hold 0.026 ns, 0 routing violations | slow, fast | no negative slack, no routing violation | logic's layout |
@@ -93,13 +94,13 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 
 | Part | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Whole loop at 4.0 GHz (ring, taps, output buffer, divider, phase3, converter, detector, pump, bias) | 7.19 mW | 4.95 mW | 11.15 mW | schematic, power run of the loop bench |
+| Whole loop at 4.0 GHz (ring, taps, output buffer, divider, phase3, converter, detector, pump, bias) | 7.19 mW | 4.95 mW | 11.15 mW | schematic, power run of the loop bench (ss and ff from the clean-clone run of 19d4bf3, since when the power run is made at tt only) |
 | Detector, pump and lock sampler in lock at 4.0 GHz | 0.049 mW | 0.043 mW | 0.065 mW | schematic, pump bench |
 | Control logic | | 1.45 mW (slow library) | 2.38 mW (fast library) | the flow's estimate at its default switching activity, flow bench in the same run |
 
 The power row is judged at tt, where the whole loop draws 7.19 mW against 30 mW. The logic is not in the loop run. Its estimate takes the tool's default activity on every net and is above the plan's budget of 1.0 mW. A breakdown of the loop's power by block has not been simulated for this revision.
 
-The figure of merit, 10 log10((jitter / 1 s)² × power / 1 mW), is −226.2 dB with the jitter estimate at ss (1.83 ps) and the power at tt (7.19 mW), and −227.8 dB with the power at ss (4.95 mW).
+The figure of merit, 10 log10((jitter / 1 s)² × power / 1 mW), is −226.2 dB with the jitter estimate at ss (1.83 ps) and the power at tt (7.19 mW), and −227.8 dB with the power at ss (4.95 mW, clean-clone run of 19d4bf3).
 
 
 ## Phase noise and jitter

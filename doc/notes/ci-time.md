@@ -18,8 +18,8 @@ The run is bound by CPU. In the clean-clone run of 19d4bf3 the benches used abou
    - The settling run was tried at a largest step of 8 ps at tt. The step collapsed, so it stays at 4 ps.
    - The divider bench joins CI's run, which adds 900 to 1500 s a corner.
 
-   Together the cuts remove about 6600 CPU-seconds, and the divider adds about 3500, so the run is expected near 85 minutes. The measured figure is given in the README from the next clean-clone run.
+   The clean-clone `.ci/run` of 23f3ff4, with nothing else on the machine, took about 92 minutes (07:58 to 09:29), with the benches at about 540 CPU-minutes. The loop bench at ff ended last, because its settling run's step collapsed at 4 and 2.5 ps and it ran again at 1.8 ps.
 
 ## Still open
 
-Meeting 75 minutes needs about 500 CPU-minutes in all, so the loop bench's transistor runs, the spur bench's all-code run (1257 to 2067 s a corner) and the flow (3012 s) would each have to shrink by a large factor. The item stays in signoff/pending as ci_time.
+Meeting 75 minutes needs about 450 CPU-minutes in all, so the loop bench's transistor runs, the spur bench's all-code run (1257 to 2067 s a corner) and the flow (3012 s) would each have to shrink by a large factor. The item stays in signoff/pending as ci_time.
