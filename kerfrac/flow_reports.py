@@ -1,9 +1,8 @@
 """Figures from the logic's OpenROAD reports"""
 
-import math
 import re
 
-from kerfrac.measure import worst
+from kerfrac.measure import finite_number, worst
 
 CORNERS = ("slow", "fast")
 
@@ -26,13 +25,7 @@ class FlowReportError(ValueError):
 
 
 def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FlowReportError(f"{what}: not a number ({text!r})") from None
-    if not math.isfinite(value):
-        raise FlowReportError(f"{what}: not finite ({text!r})")
-    return value
+    return finite_number(text, what, FlowReportError)
 
 
 def route_violations(log_text, drc_text):

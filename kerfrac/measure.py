@@ -1,5 +1,6 @@
 """Waveform measurements"""
 
+import math
 from collections.abc import Mapping
 
 import numpy as np
@@ -160,3 +161,14 @@ def worst(values, key="max"):
     if key == "abs":
         return float(values[np.argmax(np.abs(values))])
     raise ValueError(f"key must be 'max', 'min' or 'abs', not {key!r}")
+
+
+def finite_number(text, what, error=ValueError):
+    """A printed number, raising error unless it parses as a finite float."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise error(f"{what}: not a number ({text!r})") from None
+    if not math.isfinite(value):
+        raise error(f"{what}: not finite ({text!r})")
+    return value

@@ -3,6 +3,8 @@
 import math
 import re
 
+from kerfrac.measure import finite_number
+
 _FIGURE = re.compile(r"^(\w+) = (\S+)$")
 _RECOVERY = re.compile(r"repeat their delays within (\S+) LSB$")
 
@@ -12,13 +14,7 @@ class FigureError(ValueError):
 
 
 def _number(name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FigureError(f"{name}: garbled value {text!r}") from None
-    if not math.isfinite(value):
-        raise FigureError(f"{name}: not finite ({text})")
-    return value
+    return finite_number(text, name, FigureError)
 
 
 def figures(log, names):

@@ -275,3 +275,17 @@ def test_worst_refuses_bad_figures(values, key):
 def test_bad_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+# Printed numbers
+def test_finite_number_parses_and_refuses():
+    assert measure.finite_number("-2.5e-3", "x") == -2.5e-3
+    for bad in ("nan", "inf", "-inf", "1.2.3", "", None):
+        with pytest.raises(ValueError):
+            measure.finite_number(bad, "x")
+
+    class Special(ValueError):
+        pass
+
+    with pytest.raises(Special, match="slack: not finite"):
+        measure.finite_number("nan", "slack", Special)

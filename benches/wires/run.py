@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from kerfrac import wires  # noqa: E402
-from kerfrac.bench import LIMITS, WIRE_LOAD, progress  # noqa: E402
+from kerfrac.bench import LIMITS, WIRE_LOAD, judged_at, progress  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 DOUBLED = "0.30f"
@@ -146,7 +146,7 @@ def write_table(folder, path, converter_1x=None):
              "divider": ["count_errors", "retime_slack_ps"]}
     results = {}
     for corner in CORNERS:
-        want = names["dtc"] + (["inl_lsb"] if corner == "ss" else [])
+        want = names["dtc"] + (["inl_lsb"] if judged_at("dtc_inl", corner) else [])
         results[("dtc", "1x", corner)] = outcome(converter_1x / corner, want, by_study=not given)
         results[("dtc", "2x", corner)] = outcome(folder / f"dtc_2x/{corner}", want)
         for label in ("1x", "2x"):

@@ -93,7 +93,7 @@ The first is the largest bank that ss_cold picks, and the second the lowest freq
 
 ## Shortest acquisition period
 
-The converter bench drives its trains 2.4 ns apart, rounded up to whole periods, as the shortest FBCLK period that acquisition can make. At ss_cold the oscillator bench gives 2.363 ns (2.373 GHz in band 12, N = 9, band 12 at 3.809 GHz with VCTRL at vdd), which is shorter. One extra train at ss_cold (band 12, N = 9, RANGE 0, a 3.809 GHz clock and the bench's stepped codes with 9 periods between pulses) passed every edge with 0 step errors and a span error of 0.25%. It was run from the same copy with `python3 /work/runs/crossings/acq_check.py --corner ss_cold --dir /work/runs/crossings/dtc_acq_ss_cold --freq 3.809e9 --band 12 --n 9`, which builds that train from the functions of benches/dtc/bench.py (152 s of CPU). The bench's bound of 2.4 ns should be lowered below 2.36 ns so that its own runs cover this case.
+The converter bench drives its trains 2.4 ns apart, rounded up to whole periods, as the shortest FBCLK period that acquisition can make. At ss_cold the oscillator bench gives 2.363 ns (2.373 GHz in band 12, N = 9, band 12 at 3.809 GHz with VCTRL at vdd), which is shorter. One extra train at ss_cold (band 12, N = 9, RANGE 0, a 3.809 GHz clock and the bench's stepped codes with 9 periods between pulses) passed every edge with 0 step errors and a span error of 0.25%. It was run from the same copy with `python3 /work/runs/crossings/acq_check.py --corner ss_cold --dir /work/runs/crossings/dtc_acq_ss_cold --freq 3.809e9 --band 12 --n 9`, which builds that train from the functions of benches/dtc/bench.py (152 s of CPU). The bench's bound is therefore now 2.3 ns, so that its own runs cover this case. At 2.0 and 4.0 GHz that still rounds up to the same whole periods, and at 3.0 GHz it gives 7 periods instead of 8; the converter bench passed at ss with it (0 step errors, clean-clone CI run of 23f3ff4).
 
 | Crossing | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
