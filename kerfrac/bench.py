@@ -1,8 +1,9 @@
 """Bench plumbing shared by the command benches"""
 
 import argparse
-import math
+import importlib
 import importlib.util
+import math
 import os
 import pathlib
 import re
@@ -40,6 +41,21 @@ class BenchError(RuntimeError):
     pass
 
 
+# Modules that the figure code imports, with the package that provides each (requirements.txt)
+REQUIRED = {"numpy": "numpy", "scipy.optimize": "scipy", "scipy.signal": "scipy"}
+
+
+def require_packages(required=REQUIRED):
+    """Import the modules that the figures need, before any simulation."""
+    for module, package in required.items():
+        try:
+            importlib.import_module(module)
+        except ImportError as error:
+            raise BenchError(f"Python package {package} is missing ({error}). Install requirements.txt, "
+                             f"for example with `make setup` or `python3 -m pip install -r requirements.txt`"
+                             ) from None
+
+
 class Setup:
     """Corner, run folder, header and leaf netlist of one bench run.
 
@@ -48,6 +64,7 @@ class Setup:
     """
 
     def __init__(self, leaves, corner=None, folder=None, wire=WIRE_LOAD):
+        require_packages()
         env_corner = os.environ.get("SIGNOFF_CORNER")
         self.under_signoff = bool(env_corner)
         self.wire = wire
@@ -202,6 +219,11 @@ def run_folder(description):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", help="run folder when not under signoff")
     args = parser.parse_args()
+    try:
+        require_packages()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
     folder = os.environ.get("SIGNOFF_DIR") or args.dir
     if not folder:
         parser.error("give --dir or set SIGNOFF_DIR")

@@ -2,6 +2,8 @@
 
 import math
 import os
+import pathlib
+import subprocess
 import sys
 import textwrap
 
@@ -387,3 +389,49 @@ def test_crossing_corners_are_known_by_hand(tmp_path, monkeypatch):
     assert "7nm_FF.pm" in setup.header.read_text()
     with pytest.raises(BenchError):
         bench.Setup(["bias"], corner="nokit", folder=tmp_path / "other")
+
+
+# Packages imported ahead of the first simulation
+def test_require_packages_passes_with_requirements_installed():
+    bench.require_packages()
+
+
+def test_require_packages_names_the_missing_package(monkeypatch):
+    monkeypatch.setitem(sys.modules, "scipy.signal", None)
+    with pytest.raises(BenchError, match="package scipy is missing"):
+        bench.require_packages()
+
+
+def test_setup_stops_before_writing_when_a_package_is_missing(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setitem(sys.modules, "scipy.optimize", None)
+    folder = tmp_path / "run"
+    with pytest.raises(BenchError, match="package scipy is missing"):
+        bench.Setup(["cp"], corner="tt", folder=folder)
+    assert not folder.exists()
+
+
+def test_run_folder_stops_when_a_package_is_missing(monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["bench", "--dir", "somewhere"])
+    monkeypatch.setitem(sys.modules, "numpy", None)
+    with pytest.raises(SystemExit) as stop:
+        bench.run_folder("bench")
+    assert stop.value.code == 1
+    assert "package numpy is missing" in capsys.readouterr().err
+
+
+def test_bench_without_scipy_fails_in_seconds(tmp_path):
+    # A scipy that cannot be imported, placed ahead of the installed one
+    fake = tmp_path / "fake" / "scipy"
+    fake.mkdir(parents=True)
+    (fake / "__init__.py").write_text("raise ImportError(\"No module named 'scipy'\")\n")
+    root = pathlib.Path(bench.ROOT)
+    env = dict(os.environ, PYTHONPATH=f"{fake.parent}{os.pathsep}{root}")
+    env.pop("SIGNOFF_DIR", None)
+    env.pop("SIGNOFF_CORNER", None)
+    folder = tmp_path / "run"
+    done = subprocess.run([sys.executable, str(root / "benches" / "reset" / "run.py"), "--dir", str(folder)],
+                          capture_output=True, text=True, env=env, timeout=60)
+    assert done.returncode == 1
+    assert "package scipy is missing" in done.stderr
+    assert not folder.exists()
