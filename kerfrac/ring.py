@@ -44,18 +44,72 @@ def control_for(target, window, low, high):
     return v_low + (v_high - v_low) * math.log(target / low) / math.log(high / low)
 
 
-def picked_band(target, window, lows, highs):
-    """Band whose curve passes through target nearest the middle of the control window."""
+# Band search in the control logic: four band bits, a 12-bit count over 256 reference cycles
+BANDS = 16
+WINDOW_CYCLES = 256
+COUNT_LIMIT = 2 ** 12
+
+
+def band_search(counts):
+    """Band that the logic's band search chooses from the feedback count of each band.
+
+    counts holds, for band 0 to 15, the feedback edges counted over the 256-cycle window
+    (whole numbers in the chip). This replays module band_search step by step: a binary
+    search from the top bit keeps a bit while the count is 256 or less, the last trial's
+    neighbour is counted, and the first of the two stays unless the neighbour's count is
+    strictly nearer 256.
+    """
+    counts = _series(counts, "band counts", least=BANDS)
+    if counts.size != BANDS:
+        raise ValueError(f"{counts.size} band counts, {BANDS} needed")
+    if np.any(counts < 0) or np.any(counts >= COUNT_LIMIT):
+        raise ValueError("band counts must fit 12 bits")
+    counts = [float(count) for count in counts]
+
+    # Binary search over the four bits
+    result, trial = 0, 8
+    for bit in (2, 1, 0):
+        if counts[trial] <= WINDOW_CYCLES:
+            result = trial
+        trial = result | (1 << bit)
+
+    # Count the last trial's neighbour. The last trial is odd, so it has one on either side.
+    first = trial
+    if counts[first] <= WINDOW_CYCLES and first == BANDS - 1:
+        return first
+    neighbour = first + 1 if counts[first] <= WINDOW_CYCLES else first - 1
+    if abs(counts[neighbour] - WINDOW_CYCLES) < abs(counts[first] - WINDOW_CYCLES):
+        return neighbour
+    return first
+
+
+def held_counts(target, window, lows, highs):
+    """Feedback count of each band over the window with VCTRL held at the window's middle.
+
+    The logic holds VCTRL at vdd/2, the middle of the benches' window, where ln f is taken
+    as linear in VCTRL. The counts are left unrounded: the chip's whole count can be one
+    edge less or more, by the phase of the first feedback edge, which moves the choice only
+    for targets within 1/256 of a decision point.
+    """
     lows, highs = _bands(lows, highs)
-    middle = 0.5 * (window[0] + window[1])
-    distances = {}
-    for band in range(lows.size):
-        vctrl = control_for(target, window, lows[band], highs[band])
-        if vctrl is not None:
-            distances[band] = abs(vctrl - middle)
-    if not distances:
-        raise ValueError(f"no band reaches {target / 1e9:.4f} GHz")
-    return min(distances, key=distances.get)
+    target = _series([target], "target", least=1)[0]
+    if target <= 0:
+        raise ValueError("target frequency not positive")
+    if not window[1] > window[0]:
+        raise ValueError("control window is empty")
+    return [float(WINDOW_CYCLES * math.sqrt(low * high) / target) for low, high in zip(lows, highs)]
+
+
+def picked_band(target, window, lows, highs):
+    """Band that the logic's band search picks for target, which must reach target in the window."""
+    lows, highs = _bands(lows, highs)
+    if lows.size != BANDS:
+        raise ValueError(f"{lows.size} bands, band search needs {BANDS}")
+    band = band_search(held_counts(target, window, lows, highs))
+    if control_for(target, window, lows[band], highs[band]) is None:
+        raise ValueError(f"band search picks band {band}, which does not reach {target / 1e9:.4f} GHz "
+                         f"between {lows[band] / 1e9:.4f} and {highs[band] / 1e9:.4f} GHz")
+    return band
 
 
 def acquisition_period(window, lows, highs, tops, fref, targets):

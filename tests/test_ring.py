@@ -1,6 +1,9 @@
 """Band figures of the ring oscillator"""
 
 import math
+import pathlib
+import random
+import subprocess
 
 import numpy as np
 import pytest
@@ -8,6 +11,7 @@ import pytest
 from kerfrac import ring
 
 WINDOW = (0.2, 0.5)
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def bands(count=16, bottom=1.0e9, ratio=1.2, span=1.5):
@@ -48,48 +52,174 @@ def test_control_for_ends_and_middle():
     assert ring.control_for(1.9e9, WINDOW, 2.0e9, 4.5e9) is None
 
 
-def test_picked_band_nearest_middle():
+def held(target, lows, highs):
+    return [256 * math.sqrt(low * high) / target for low, high in zip(lows, highs)]
+
+
+# Band search replay, known answers
+def test_band_search_keeps_bits_of_slow_bands():
+    # bands 0 to 5 count at most 256, so the search ends on 5 and checks 6
+    counts = [250 - k for k in range(6)] + [300 + k for k in range(10)]
+    assert ring.band_search(counts) == 5
+    counts[5] = 255
+    counts[6] = 256.5
+    assert ring.band_search(counts) == 6
+
+
+def test_band_search_last_trial_fast_checks_slower_neighbour():
+    # the search ends on band 6 (fast), so band 5 is counted
+    counts = [100] * 5 + [250, 258] + [400] * 9
+    assert ring.band_search(counts) == 6
+    counts[6] = 263
+    assert ring.band_search(counts) == 5
+
+
+def test_band_search_tie_keeps_the_first_trial():
+    # the last trial, band 5, is kept when its neighbour is exactly as far from 256
+    assert ring.band_search([100] * 5 + [250, 262] + [400] * 9) == 5
+    assert ring.band_search([100] * 5 + [244, 256] + [400] * 9) == 6
+    # and the same when the last trial was the faster one, band 6
+    assert ring.band_search([100] * 5 + [250, 262, 400] + [400] * 8) == 5
+    assert ring.band_search([100] * 6 + [256, 262] + [400] * 8) == 6
+
+
+def test_band_search_ends_of_the_table():
+    # every band slow: band 15, with no neighbour counted
+    assert ring.band_search([100 + k for k in range(16)]) == 15
+    assert ring.band_search([300] + [200] * 15) == 15
+    # every band fast: the search ends on band 1 and counts band 0
+    assert ring.band_search([300 + k for k in range(16)]) == 0
+    assert ring.band_search([300] * 16) == 1
+
+
+def test_band_search_counts_exactly_256_is_slow():
+    counts = [200 + 8 * k for k in range(16)]
+    assert counts[7] == 256
+    assert ring.band_search(counts) == 7
+
+
+def test_band_search_refuses_bad_counts():
+    for counts in ([256] * 15, [256] * 17, [256] * 15 + [-1], [256] * 15 + [4096], [256] * 15 + [float("nan")]):
+        with pytest.raises(ValueError):
+            ring.band_search(counts)
+
+
+# Band search replay against Icarus on the RTL
+def icarus_bands(tmp_path, tables):
+    hexfile = tmp_path / "counts.hex"
+    hexfile.write_text("".join(f"{count:03x}\n" for table in tables for count in table))
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-Pband_search_tb.CASES={len(tables)}", "-o", str(image),
+                    str(ROOT / "rtl" / "band_search.sv"), str(ROOT / "tests" / "band_search_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image), f"+counts={hexfile}"], check=True, capture_output=True, text=True)
+    lines = run.stdout.splitlines()
+    assert "end" in lines
+    chosen = [int(line.split()[3]) for line in lines if line.startswith("case ")]
+    assert len(chosen) == len(tables)
+    return chosen
+
+
+def test_band_search_matches_the_rtl(tmp_path):
+    generator = random.Random(7)
+    tables = [
+        [100 + k for k in range(16)],
+        [300 + k for k in range(16)],
+        [300] + [200] * 15,
+        [300] * 16,
+        [100] * 5 + [250, 262] + [400] * 9,
+        [100] * 5 + [244, 256] + [400] * 9,
+        [100] * 6 + [256, 262] + [400] * 8,
+        [200 + 8 * k for k in range(16)],
+    ]
+    # bands rising by 3 to 25% from a random bottom, and unordered counts
+    for _ in range(60):
+        bottom = generator.uniform(120, 300)
+        table = [bottom]
+        for _ in range(15):
+            table.append(table[-1] * generator.uniform(1.03, 1.25))
+        tables.append([min(int(count), 4095) for count in table])
+    for _ in range(40):
+        tables.append([generator.randint(230, 285) for _ in range(16)])
+    expected = [ring.band_search(table) for table in tables]
+    assert icarus_bands(tmp_path, tables) == expected
+
+
+# Band choice on a band table
+def test_picked_band_is_the_rtl_choice_at_held_vctrl():
+    lows, highs = bands()
+    for target in np.arange(2.0e9, 4.0e9, 7.3e6):
+        assert ring.picked_band(target, WINDOW, lows, highs) == ring.band_search(held(target, lows, highs))
+
+
+def test_picked_band_at_band_centres():
     lows, highs = bands()
     # band k is centred, in ln f, on 1.2^k * sqrt(1.5) GHz
     for band in (3, 7, 12):
         assert ring.picked_band(1.0e9 * 1.2 ** band * math.sqrt(1.5), WINDOW, lows, highs) == band
 
 
-def test_picked_band_does_not_depend_on_order_of_ties():
-    lows, highs = [2.0e9, 2.2e9], [3.0e9, 3.3e9]
-    assert ring.picked_band(2.5e9, WINDOW, lows, highs) == 0
-    assert ring.picked_band(2.75e9, WINDOW, lows, highs) == 1
+def test_picked_band_lower_band_where_the_middle_rule_differs():
+    # Between bands of centres A and 1.2 A, the middle of the window moves to the upper band
+    # above 1.0954 A, and the nearer count only above 1.1 A
+    lows, highs = bands()
+    centre = 1.0e9 * 1.2 ** 5 * math.sqrt(1.5)
+    assert ring.picked_band(1.098 * centre, WINDOW, lows, highs) == 5
+    assert ring.picked_band(1.102 * centre, WINDOW, lows, highs) == 6
+    assert ring.picked_band(1.093 * centre, WINDOW, lows, highs) == 5
 
 
-def test_picked_band_outside_every_band_fails():
+def test_held_counts_known():
+    # a band from 2 to 4.5 GHz runs at 3 GHz at the window's middle: 256 at 3 GHz, 384 at 2 GHz
+    lows, highs = [2.0e9] * 16, [4.5e9] * 16
+    assert ring.held_counts(3.0e9, WINDOW, lows, highs) == pytest.approx([256.0] * 16)
+    assert ring.held_counts(2.0e9, WINDOW, lows, highs) == pytest.approx([384.0] * 16)
+
+
+def test_picked_band_needs_sixteen_bands_and_a_band_that_reaches():
     lows, highs = bands(count=4)
     with pytest.raises(ValueError):
-        ring.picked_band(10e9, WINDOW, lows, highs)
+        ring.picked_band(2.0e9, WINDOW, lows, highs)
+    lows, highs = bands()
+    with pytest.raises(ValueError):
+        ring.picked_band(100e9, WINDOW, lows, highs)
+    # a narrow band 0 that the search picks but that cannot reach a target below its window
+    with pytest.raises(ValueError):
+        ring.picked_band(0.9e9, WINDOW, lows, highs)
 
 
 def test_acquisition_period_known():
-    # one band from 2 to 4.5 GHz with a 5 GHz top: 2.0 GHz divides by 8, so 8 / 5 GHz
-    period, (band, target) = ring.acquisition_period(WINDOW, [2.0e9], [4.5e9], {0: 5.0e9}, 250e6,
+    # sixteen equal bands from 2 to 4.5 GHz with a 5 GHz top: 2.0 GHz divides by 8, so 8 / 5 GHz.
+    # Below 3 GHz every band counts fast and the search ends on band 1, which ties with band 0.
+    lows, highs = [2.0e9] * 16, [4.5e9] * 16
+    period, (band, target) = ring.acquisition_period(WINDOW, lows, highs, {1: 5.0e9, 15: 5.0e9}, 250e6,
                                                      np.arange(2.0e9, 4.0e9 + 1, 1e8))
     assert period == pytest.approx(1.6e-9)
-    assert (band, target) == (0, pytest.approx(2.0e9))
+    assert (band, target) == (1, pytest.approx(2.0e9))
 
 
 def test_acquisition_period_least_over_bands():
-    # band 0 serves the low targets from a slow top, band 1 the high ones from a fast top
-    lows, highs = [1.9e9, 3.0e9], [3.2e9, 4.5e9]
+    lows, highs = bands(bottom=1.0e9)
     targets = np.arange(2.0e9, 4.0e9 + 1, 1e7)
-    slow_first = ring.acquisition_period(WINDOW, lows, highs, {0: 3.5e9, 1: 9.0e9}, 250e6, targets)
-    fast_first = ring.acquisition_period(WINDOW, lows, highs, {0: 9.0e9, 1: 3.5e9}, 250e6, targets)
-    # band 1 is picked from about 3.1 GHz, where N.F passes 12
-    assert slow_first[0] == pytest.approx(12 / 9.0e9)
-    assert slow_first[1][0] == 1
-    assert fast_first[0] == pytest.approx(8 / 9.0e9)
-    assert fast_first[1][0] == 0
+    picked = sorted({ring.picked_band(target, WINDOW, lows, highs) for target in targets})
+    low = ring.picked_band(2.0e9, WINDOW, lows, highs)
+    fast = {band: 9.0e9 for band in picked}
+    period, (band, target) = ring.acquisition_period(WINDOW, lows, highs, fast, 250e6, targets)
+    assert period == pytest.approx(8 / 9.0e9)
+    assert (band, target) == (low, pytest.approx(2.0e9))
+
+    # with the lowest band slow, the next band's first target sets it, at N = 9
+    slow = dict(fast)
+    slow[low] = 3.5e9
+    period, (band, target) = ring.acquisition_period(WINDOW, lows, highs, slow, 250e6, targets)
+    assert period == pytest.approx(9 / 9.0e9)
+    assert band == low + 1 and 2.25e9 <= target < 2.5e9
+    assert ring.picked_band(target - 1e7, WINDOW, lows, highs) == low
 
 
 def test_acquisition_period_needs_picked_top():
+    lows, highs = bands()
     with pytest.raises(ValueError):
-        ring.acquisition_period(WINDOW, [2.0e9], [4.5e9], {}, 250e6, [3.0e9])
+        ring.acquisition_period(WINDOW, lows, highs, {}, 250e6, [3.0e9])
     with pytest.raises(ValueError):
-        ring.acquisition_period(WINDOW, [2.0e9], [4.5e9], {0: 5e9}, 250e6, [])
+        ring.acquisition_period(WINDOW, lows, highs, {band: 5e9 for band in range(16)}, 250e6, [])
