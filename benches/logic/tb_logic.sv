@@ -478,7 +478,7 @@ module tb_logic #(
                 check("cal_fail_stays", cal_fail === 1'b1, "");
             end
 
-            // Band search at N = 8 + 8191/8192, then a change to N = 16
+            // Band search at N = 8 + 8191/8192, then changes to N = 16 and to N.F = 8.0
             CASE_BAND_SEARCH: begin
                 start_loop(8, 8191, LMS_EN);
                 wait_lock(LOCK_WAIT_CYCLES, taken);
@@ -506,6 +506,17 @@ module tb_logic #(
                 check("f_at_16", value[STATUS_CFG_ERR] === 1'b1, "");
                 read_reg(ADDR_F, value);
                 check("f_unchanged", value == 16'd0, $sformatf("F %0d", value));
+
+                // The bottom of the range, N.F = 8.0, searched again from N = 16
+                write_reg(ADDR_N, 16'd8);
+                update_loop(8, 0);
+                wait_cycles(100);
+                check("search_at_8", searches == 3 && hold === 1'b1, $sformatf("%0d searches", searches));
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_8", taken >= 0 && searches == 3, $sformatf("%0d cycles, %0d searches", taken, searches));
+                check_band_choice("band_8");
+                check_frequency("frequency_8");
+                check_range("range_8");
             end
 
             // A kept band 0.1% short of its target: LOCK stays low and band search reruns

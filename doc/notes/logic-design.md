@@ -88,7 +88,7 @@ The logic bench closes the loop around model/pll_model.sv. Each case is built an
 | integer | 1 ps arbiter offset | N = 12, F = 0: lock, GAIN never changes over 3000 cycles in Run, no CAL_FAIL |
 | trim | converter 5% slow | N = 12 + 2592/8192: GAIN settles within 25 of 2156, no CAL_FAIL |
 | calibration_failure | converter 20% slow | GAIN clips at 2304 and CAL_FAIL rises and stays |
-| band_search | design values | N = 8 + 8191/8192 picks the nearer band and locks, UPDATE to N = 16 drops LOCK, reruns band search at once and locks; RANGE matches the table |
+| band_search | design values | N = 8 + 8191/8192 picks the nearer band and locks, UPDATE to N = 16 drops LOCK, reruns band search at once and locks, and so does a further UPDATE to N.F = 8.0; RANGE matches the table each time |
 | kept_band | keep forced at the UPDATE | An UPDATE to 0.1% above the kept band's top keeps the band, LOCK stays low for 3900 cycles, band search reruns at the timeout and the loop locks |
 | config_error | design values | Six refused writes each set CFG_ERR and change no register, LOCK holds, UPDATE relocks at the same N.F without band search |
 | preset | design values | A right preset band locks after one count without band search, a wrong one leads to band search and the same band |
