@@ -187,3 +187,10 @@ def test_read_pairs_missing_or_garbled(tmp_path):
     path.write_text("1e-9 1.1e-9 -1e-10\n")
     with pytest.raises(ValueError, match="feedback edge less the reference edge"):
         agreement.read_pairs(path)
+
+
+def test_record_one_cycle_short_of_least_fails():
+    run = response(119)
+    with pytest.raises(ValueError, match="the run needs 120"):
+        agreement.model_error_pct(edges(119), run, edges(119), run, PERIOD, STEP, 120)
+    assert agreement.model_error_pct(edges(120), response(120), edges(120), response(120), PERIOD, STEP, 120) == 0.0

@@ -97,3 +97,22 @@ def test_unknown_outputs_refuses_short_mask():
 def test_unknown_outputs_refuses_unknown_in_mask():
     with pytest.raises(LogicOutputError):
         unknown_outputs(["check reset 00x0", "check released 0000", "done"], LABELS, 4)
+
+
+def test_case_result_refuses_more_failures_than_printed():
+    lines = [line.replace("failures 1", "failures 2") for line in TRIM]
+    with pytest.raises(LogicOutputError):
+        case_result(lines, "trim")
+
+
+def test_case_result_refuses_end_line_of_another_case():
+    lines = [line.replace("case trim end", "case integer end") for line in TRIM]
+    with pytest.raises(LogicOutputError):
+        case_result(lines, "trim")
+
+
+def test_unknown_outputs_refuses_checks_out_of_order():
+    lines = ["check released 0000", "check reset 0000", "done"]
+    with pytest.raises(LogicOutputError):
+        unknown_outputs(lines, LABELS, 4)
+    assert unknown_outputs(["check reset 0000", "check released 0000", "done"], LABELS, 4) == 0

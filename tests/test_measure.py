@@ -66,6 +66,12 @@ def test_periods_in_order():
     np.testing.assert_allclose(measure.periods([1.0, 3.0, 4.0, 8.0]), [2.0, 1.0, 4.0], rtol=1e-12)
 
 
+def test_frequency_of_uneven_edges():
+    # three intervals over 7 s, whatever their order
+    assert measure.frequency([1.0, 3.0, 4.0, 8.0]) == pytest.approx(3 / 7, rel=1e-12)
+    assert measure.frequency([1.0, 5.0, 6.0, 8.0]) == pytest.approx(3 / 7, rel=1e-12)
+
+
 def test_frequency_of_3ghz_square_wave():
     t, v = trapezoid_wave(3e9, 40, 10e-12, 1e-12)
     edges = measure.crossings(t, v, VDD / 2)
@@ -144,6 +150,26 @@ def test_rms_cycle_change():
     assert measure.rms_cycle_change([1.0, -1.0, 1.0, -1.0]) == pytest.approx(2.0, rel=1e-12)
     assert measure.rms_cycle_change(3.0 * np.arange(10)) == pytest.approx(3.0, rel=1e-12)
     assert measure.rms_cycle_change([5.0, 5.0, 5.0]) == 0.0
+
+
+@pytest.mark.parametrize("values", [[0.0, 4.0, 4.0, 4.0], [4.0, 4.0, 4.0, 0.0]])
+def test_rms_cycle_change_counts_the_first_and_last_cycle(values):
+    # one change of 4 among three
+    assert measure.rms_cycle_change(values) == pytest.approx(4 / np.sqrt(3), rel=1e-12)
+
+
+def test_rms_cycle_change_unequal_changes_in_both_orders():
+    # changes 3 and 4: sqrt((9 + 16) / 2)
+    assert measure.rms_cycle_change([0.0, 3.0, 7.0]) == pytest.approx(np.sqrt(12.5), rel=1e-12)
+    assert measure.rms_cycle_change([7.0, 3.0, 0.0]) == pytest.approx(np.sqrt(12.5), rel=1e-12)
+    assert measure.rms_cycle_change([2.0, 5.0]) == pytest.approx(3.0, rel=1e-12)
+
+
+def test_rms_about_mean_unequal_values_in_both_orders():
+    assert measure.rms_about_mean([9.0, 0.0, 0.0, 0.0]) == pytest.approx(np.sqrt(15.1875), rel=1e-12)
+    assert measure.rms_about_mean([0.0, 9.0, 0.0, 0.0]) == pytest.approx(np.sqrt(15.1875), rel=1e-12)
+    # the mean is taken off: values far from zero give the same spread
+    assert measure.rms_about_mean([109.0, 100.0, 100.0, 100.0]) == pytest.approx(np.sqrt(15.1875), rel=1e-9)
 
 
 # Edge counts

@@ -84,3 +84,19 @@ def test_truncated_or_garbled_record_fails():
     cycles[10] = float("nan")
     with pytest.raises(ValueError):
         phase_spectrum.output_phase(times, cycles, RATIO, FREF)
+
+
+def test_doubled_edge_fails():
+    # an extra edge halfway makes two short spacings, each half a period
+    times, cycles = edges_and_cycles()
+    times = np.insert(times, 501, 0.5 * (times[500] + times[501]))
+    cycles = np.insert(cycles, 501, 0.5 * (cycles[500] + cycles[501]))
+    with pytest.raises(ValueError, match="apart"):
+        phase_spectrum.output_phase(times, cycles, RATIO, FREF)
+
+
+def test_stopped_oscillator_fails():
+    times, cycles = edges_and_cycles()
+    cycles[300:] -= cycles[300] - cycles[299]
+    with pytest.raises(ValueError, match="does not advance"):
+        phase_spectrum.output_phase(times, cycles, RATIO, FREF)

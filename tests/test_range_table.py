@@ -90,3 +90,14 @@ endmodule
     assert len(rows) == 16 * 32
     for band, n, bits in rows:
         assert int(bits) == range_table.range_bits(int(band), int(n), table), (band, n)
+
+
+def test_band_listed_twice_fails(tmp_path):
+    # every band present, and band 5 once more with other entries
+    text = range_table.SOURCE.read_text()
+    row = "4'd5:  row = {2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd2, 2'd2, 2'd3, 2'd3};"
+    assert row in text
+    path = tmp_path / "twice.sv"
+    path.write_text(text.replace(row, row + "\n            4'd5:  row = {2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0};"))
+    with pytest.raises(ValueError, match="repeated"):
+        range_table.read(path)

@@ -203,3 +203,13 @@ def test_retune_settle_refuses_disagreement():
     line = SETTLE.replace("1.026000000000e-06", "2.052000000000e-06")
     with pytest.raises(ValueError):
         retune.retune_settle([line], trace_text(time, cycles), "retune")
+
+
+def test_retune_settle_bound_is_one_reference_period():
+    # 2 ns from the trace's figure is accepted, 6 ns (one and a half periods) is not
+    time, cycles = stepped_trace()
+    near = SETTLE.replace("1.026000000000e-06", "1.028000000000e-06")
+    assert retune.retune_settle([near], trace_text(time, cycles), "retune") == pytest.approx(1026e-9, abs=1e-12)
+    far = SETTLE.replace("1.026000000000e-06", "1.032000000000e-06")
+    with pytest.raises(ValueError):
+        retune.retune_settle([far], trace_text(time, cycles), "retune")

@@ -120,3 +120,10 @@ def test_short_edge_record_fails():
     edges = oscillator_edges(4e9, 1e-12, FREF, 1.5 * TREF)
     with pytest.raises(ValueError):
         spur.edge_spur_dbc(edges, FREF)
+
+
+def test_wideband_fm_fails():
+    # beta = 5e9 * 10e-3 / 250e6 = 0.2 is the largest accepted, 0.5 is refused
+    assert spur.fm_spur_dbc(10e-3, KVCO, FREF) == pytest.approx(20 * np.log10(0.1))
+    with pytest.raises(ValueError, match="narrowband"):
+        spur.fm_spur_dbc(25e-3, KVCO, FREF)

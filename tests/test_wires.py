@@ -87,3 +87,14 @@ def test_margin_refuses_nan_and_unknown_kind():
         wires.margin(float("nan"), 10.0, "max")
     with pytest.raises(FigureError):
         wires.margin(1.0, 10.0, "typ")
+
+
+def test_recovery_printed_twice_fails():
+    line = "# train_4.0g: codes 0 and 127 at the short spacing 1.75 ns repeat their delays within 0.2 LSB\n"
+    with pytest.raises(FigureError):
+        wires.recovery(LOG + line)
+
+
+def test_bench_error_of_several_is_the_last():
+    log = "error: first failure\ngain_error_pct = 1\nerror: second failure\n"
+    assert wires.bench_error(log) == "error: second failure"

@@ -1,4 +1,4 @@
-# Plants deliberate test bugs, one at a time, in a copy of the figure code and never in this tree.
+# Plants deliberate test bugs, one at a time, in a copy of the project and never in this tree.
 """Planted-change campaign on copies of the figure code"""
 
 import argparse
@@ -12,18 +12,47 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
-TESTS = ["tests/test_measure.py", "tests/test_waves.py", "tests/test_bench_plumbing.py",
-         "tests/test_xspice.py", "benches/accumulator/test_accumulator.py"]
-COPIED = ["kerfrac", "tests/cases", "benches/accumulator/run.py", "benches/accumulator/tb_dsm.sv",
-          "rtl/dsm.sv", "rtl/scaler.sv", "pytest.ini"] + TESTS
-
-# File, text to replace, replacement, occurrence (1 for the first), kind of change
+# Figure code and the tests that cover each file. A module under kerfrac/ or model/ that is
+# not named here is tested by tests/test_<name>.py.
 MEASURE = "kerfrac/measure.py"
 WAVES = "kerfrac/waves.py"
 BENCH = "kerfrac/bench.py"
 XSPICE = "kerfrac/xspice.py"
 ACCUMULATOR = "benches/accumulator/run.py"
+RING = "kerfrac/ring.py"
+AGREEMENT = "kerfrac/agreement.py"
+DUTY = "kerfrac/duty.py"
+LOOP = "kerfrac/loop_figures.py"
+PUMP = "kerfrac/pump.py"
+START = "kerfrac/start.py"
+DIVIDER = "kerfrac/divider_figures.py"
+DTC = "kerfrac/dtc_figures.py"
+FLOW = "kerfrac/flow_reports.py"
+LOGIC = "kerfrac/logic_figures.py"
+SPECTRUM = "kerfrac/phase_spectrum.py"
+RANGE = "kerfrac/range_table.py"
+RETUNE = "kerfrac/retune.py"
+SPUR = "kerfrac/spur.py"
+WIRES = "kerfrac/wires.py"
+BUDGET = "model/budget.py"
+FIT = "model/fit.py"
 
+TESTS = {
+    MEASURE: ["tests/test_measure.py", "tests/test_waves.py"],
+    BENCH: ["tests/test_bench_plumbing.py", "tests/test_pump_retry.py", "benches/accumulator/test_accumulator.py"],
+    XSPICE: ["tests/test_xspice.py", "tests/test_bench_plumbing.py"],
+    ACCUMULATOR: ["benches/accumulator/test_accumulator.py"],
+    DIVIDER: ["tests/test_divider_figures.py", "benches/divider/test_bench.py"],
+    DTC: ["tests/test_dtc_figures.py"],
+    LOOP: ["tests/test_loop_figures.py"],
+    BUDGET: ["tests/test_budget.py"],
+    FIT: ["tests/test_fit.py"],
+}
+
+# This test runs the model's SystemVerilog on two simulators, reads no figure code and takes 15 s
+DESELECTED = ["tests/test_fit.py::test_icarus_and_verilator_agree"]
+
+# File, text to replace, replacement, occurrence (1 for the first), kind of change
 CHANGES = [
     (MEASURE, 'index = np.flatnonzero((before < level) & (after >= level))',
      'index = np.flatnonzero((before < level) & (after > level))', 1, "crossings: rising sample on the level missed"),
@@ -119,57 +148,362 @@ CHANGES = [
      "accumulator: carry while held not counted"),
     (ACCUMULATOR, 'if not saturated:', 'if saturated < 0:', 1, "accumulator: run without saturation accepted"),
     (ACCUMULATOR, 'old.unlink(missing_ok=True)', 'old.exists()', 1, "accumulator: old outputs kept"),
+
+    # measure: cycles, intervals and absolute values
+    (MEASURE, 'return float(np.sqrt(np.mean(np.diff(x) ** 2)))', 'return float(np.sqrt(np.mean(np.diff(x[1:]) ** 2)))',
+     1, "rms_cycle_change: first cycle skipped"),
+    (MEASURE, 'return float(np.sqrt(np.mean(np.diff(x) ** 2)))', 'return float(np.sqrt(np.mean(np.diff(x[:-1]) ** 2)))',
+     1, "rms_cycle_change: last cycle skipped"),
+    (MEASURE, 'return float(np.sqrt(np.mean((x - x.mean()) ** 2)))',
+     'return float(np.sqrt(np.mean((x[1:] - x[1:].mean()) ** 2)))', 1, "rms_about_mean: first value skipped"),
+    (MEASURE, 'return float(np.sqrt(np.mean((x - x.mean()) ** 2)))', 'return float(np.sqrt(np.mean(x ** 2)))', 1,
+     "rms_about_mean: mean not taken off"),
+    (MEASURE, 'return np.diff(_increasing(times, "edges"))', 'return np.diff(_increasing(times, "edges"))[1:]', 1,
+     "periods: first interval dropped"),
+    (MEASURE, 'return float((times.size - 1) / (times[-1] - times[0]))',
+     'return float((times.size - 2) / (times[-1] - times[0]))', 1, "frequency: one interval short"),
+    (MEASURE, 'index = np.flatnonzero((before > level) & (after <= level))',
+     'index = np.flatnonzero((before > level) & (after < level))', 1, "crossings: falling sample on the level missed"),
+    (MEASURE, 'unpaired = np.flatnonzero(np.abs(errors) >= half_period)',
+     'unpaired = np.flatnonzero(errors >= half_period)', 1, "phase_errors: absolute value dropped in the pairing check"),
+    (MEASURE, 'unpaired = np.flatnonzero(np.abs(errors) >= half_period)',
+     'unpaired = np.flatnonzero(np.abs(errors) > half_period)', 1, "phase_errors: edge half a period away accepted"),
+    (MEASURE, 'return np.diff(np.searchsorted(edges, starts, side="left"))',
+     'return np.diff(np.searchsorted(edges, starts, side="left"))[1:]', 1, "count_between: first interval dropped"),
+    (MEASURE, 'charge = np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(times))',
+     'charge = np.sum(1.0 * (drawn[1:] + drawn[:-1]) * np.diff(times))', 1, "average_power: doubled"),
+    (MEASURE, 'return float(values[np.argmax(np.abs(values))])', 'return float(values[np.argmin(np.abs(values))])', 1,
+     "worst: abs key picks the smallest magnitude"),
+    (MEASURE, 'if np.any(np.diff(array) <= 0):', 'if np.any(np.diff(array) < 0):', 1, "increasing: repeated value accepted"),
+    (MEASURE, 'if array.size < least:', 'if array.size < least - 1:', 1, "series: one value short accepted"),
+    (MEASURE, 'if not math.isfinite(value):', 'if math.isnan(value):', 1, "finite_number: an infinity let through"),
+
+    # bench: packages and corner lists
+    (BENCH, 'REQUIRED = {"numpy": "numpy", "scipy.optimize": "scipy", "scipy.signal": "scipy"}',
+     'REQUIRED = {"numpy": "numpy"}', 1, "require_packages: scipy not checked"),
+    (BENCH, 'importlib.import_module(module)', 'pass', 1, "require_packages: nothing imported"),
+    (BENCH, '        require_packages()\n        env_corner', '        env_corner', 1,
+     "setup: packages not checked before the run"),
+    (BENCH, 'return corner in corners', 'return True', 1, "judged_at: corner list ignored"),
+    (BENCH, 'if corners is None:\n        return True', 'if corners is None:\n        return False', 1,
+     "judged_at: row without corners skipped"),
+
+    # ring: overlaps, control voltage and the band search replay
+    (RING, '(highs[k] - lows[k + 1]) / highs[k]', '(lows[k + 1] - highs[k]) / highs[k]', 1, "overlaps: sign swapped"),
+    (RING, '(highs[k] - lows[k + 1]) / highs[k]', '(highs[k] - lows[k + 1]) / lows[k + 1]', 1,
+     "overlaps: share of the next band's bottom"),
+    (RING, 'for k in range(lows.size - 1)]', 'for k in range(lows.size - 2)]', 1, "overlaps: last pair dropped"),
+    (RING, 'if not low <= target <= high:', 'if not low < target <= high:', 1, "control_for: band bottom refused"),
+    (RING, 'math.log(target / low) / math.log(high / low)', 'math.log(high / target) / math.log(high / low)', 1,
+     "control_for: measured from the top"),
+    (RING, 'if counts[trial] <= WINDOW_CYCLES:', 'if counts[trial] < WINDOW_CYCLES:', 1,
+     "band_search: a count of 256 taken as fast"),
+    (RING, 'if abs(counts[neighbour] - WINDOW_CYCLES) < abs(counts[first] - WINDOW_CYCLES):',
+     'if abs(counts[neighbour] - WINDOW_CYCLES) <= abs(counts[first] - WINDOW_CYCLES):', 1,
+     "band_search: a tie goes to the neighbour"),
+    (RING, 'if abs(counts[neighbour] - WINDOW_CYCLES) < abs(counts[first] - WINDOW_CYCLES):',
+     'if counts[neighbour] - WINDOW_CYCLES < abs(counts[first] - WINDOW_CYCLES):', 1,
+     "band_search: absolute value dropped"),
+    (RING, 'neighbour = first + 1 if counts[first] <= WINDOW_CYCLES else first - 1',
+     'neighbour = first - 1 if counts[first] <= WINDOW_CYCLES else first + 1', 1, "band_search: wrong neighbour"),
+    (RING, 'and first == BANDS - 1:', 'and first == BANDS - 2:', 1, "band_search: top band end off by one"),
+    (RING, 'WINDOW_CYCLES * math.sqrt(low * high) / target', 'WINDOW_CYCLES * high / target', 1,
+     "held_counts: counted at the window's top"),
+    (RING, 'WINDOW_CYCLES * math.sqrt(low * high) / target', '2 * WINDOW_CYCLES * math.sqrt(low * high) / target', 1,
+     "held_counts: doubled"),
+    (RING, 'modulus = math.floor(target / fref + 1e-9)', 'modulus = math.ceil(target / fref - 1e-9)', 1,
+     "acquisition_period: modulus rounded up"),
+    (RING, 'least = worst(periods, "min")', 'least = worst(periods, "max")', 1, "acquisition_period: longest period"),
+
+    # agreement
+    (AGREEMENT, 'np.max(np.abs(model - run))', 'np.max(model - run)', 1, "largest_difference: absolute value dropped"),
+    (AGREEMENT, 'float(100 * np.max(np.abs(model - run)) / step)', 'float(50 * np.max(np.abs(model - run)) / step)', 1,
+     "largest_difference: halved"),
+    (AGREEMENT, 'np.abs(spacing - 1) > PERIOD_TOLERANCE', 'spacing - 1 > PERIOD_TOLERANCE', 1,
+     "cycles: a short reference period accepted"),
+    (AGREEMENT, 'if abs(errors[0] + step) > STEP_TOLERANCE * step:', 'if abs(errors[0] - step) > STEP_TOLERANCE * step:',
+     1, "step_seen: sign of the step swapped"),
+    (AGREEMENT, 'model = model[:run.size]', 'model = model[1:run.size + 1]', 1, "model_error_pct: model one cycle out"),
+    (AGREEMENT, 'return rows[:, 0], rows[:, 2]', 'return rows[:, 1], rows[:, 2]', 1,
+     "read_pairs: feedback edges for reference edges"),
+    (AGREEMENT, 'if record.size < least:', 'if record.size < least - 1:', 1, "model_error_pct: one cycle short accepted"),
+
+    # duty
+    (DUTY, '(inside[0] - start) / (end - start)', '(end - inside[0]) / (end - start)', 1, "duty_cycle: low time for high"),
+    (DUTY, 'rises = crossings(time, wave, level, "rise")[settle:]', 'rises = crossings(time, wave, level, "fall")[settle:]',
+     1, "duty_cycle: cycles start on falling edges"),
+    (DUTY, 'rises = crossings(time, wave, level, "rise")[settle:]',
+     'rises = crossings(time, wave, level, "rise")[settle + 1:]', 1, "duty_cycle: one more cycle skipped"),
+    (DUTY, 'if inside.size != 1:', 'if inside.size > 1:', 1, "duty_cycle: cycle without a fall accepted"),
+    (DUTY, 'return 100 * float(np.mean(duties))', 'return 50 * float(np.mean(duties))', 1, "duty_cycle: halved"),
+    (DUTY, 'if len(duties) < least:', 'if len(duties) < least - 1:', 1, "duty_cycle: one cycle short accepted"),
+
+    # loop figures
+    (LOOP, 'bounds = np.concatenate(([ref[0] - half[0]], ref[:-1] + half, [ref[-1] + half[-1]]))',
+     'bounds = np.concatenate((ref[:-1] + half, [ref[-1] + half[-1]]))', 1, "edges_per_cycle: first cycle dropped"),
+    (LOOP, 'return np.diff(np.searchsorted(fb, bounds, side="left"))',
+     'return np.diff(np.searchsorted(fb, bounds, side="right"))', 1, "edges_per_cycle: boundary edge in the wrong cycle"),
+    (LOOP, 'edges_per_cycle(ref_edges, fb_edges) != 1', 'edges_per_cycle(ref_edges, fb_edges) > 1', 1,
+     "missing_or_extra: missing edges not counted"),
+    (LOOP, 'np.count_nonzero(counts != moduli)', 'np.count_nonzero(counts[1:] != moduli[:-1])', 1,
+     "count_errors: counts paired with the previous modulus"),
+    (LOOP, 'charges * errors <= 0', 'charges * errors < 0', 1, "sign_errors: zero charge accepted"),
+    (LOOP, 'charges * errors <= 0', 'charges * errors >= 0', 1, "sign_errors: sign swapped"),
+    (LOOP, 'return float((measured - target) / target)', 'return float((target - measured) / target)', 1,
+     "relative_error: sign swapped"),
+
+    # pump code
+    (PUMP, 'return n_ratio * 2 * math.pi * crossover / (r1 * kvco)', 'return n_ratio * math.pi * crossover / (r1 * kvco)',
+     1, "pump_current: halved"),
+    (PUMP, 'round(current / unit) - 1))', 'round(current / unit)))', 1, "pump_code: off by one"),
+    (PUMP, 'return max(0, min(CODES - 1,', 'return max(0, min(CODES,', 1, "pump_code: code 16 allowed"),
+    (PUMP, 'return unit * (code + 1) * r1 * kvco', 'return unit * code * r1 * kvco', 1, "crossover: off by one"),
+    (PUMP, 'if not math.isfinite(number) or number <= 0:', 'if not math.isfinite(number) or number < 0:', 1,
+     "positive: zero accepted"),
+    (PUMP, 'return n_ratio * 2 * math.pi * crossover / (r1 * kvco)', 'return 2 * math.pi * crossover / (r1 * kvco)', 1,
+     "pump_current: division ratio dropped"),
+
+    # ring start
+    (START, 'if abs((edges[end] - begin) / period - 1) > tolerance:', 'if (edges[end] - begin) / period - 1 > tolerance:',
+     1, "band_cycles: absolute value dropped"),
+    (START, 'for end in range(edges.size - 1, 0, -1):', 'for end in range(edges.size - 1, 1, -1):', 1,
+     "band_cycles: first cycle never counted"),
+    (START, 'inside.max() < swing or inside.min() > -swing', 'inside.max() < swing and inside.min() > -swing', 1,
+     "band_cycles: one side of the swing enough"),
+    (START, 'time[-1] - edges[-1] > (1 + tolerance) * period', 'time[-1] - edges[-1] > (2 + tolerance) * period', 1,
+     "band_cycles: stopped ring counted"),
+    (START, 'edges = crossings(time, difference, 0.0, edge)', 'edges = crossings(time, difference, 0.0, "rise")', 1,
+     "band_cycles: edge argument ignored"),
+
+    # divider
+    (DIVIDER, 'if data[-1, 0] < stop * (1 - 1e-6):', 'if data[-1, 0] < stop * 0.5:', 1,
+     "read_table: half-length run accepted"),
+    (DIVIDER, 'if data.shape[0] > 2 and data[-1, 0] == data[-2, 0]:', 'if data.shape[0] > 2:', 1,
+     "read_table: last row always dropped"),
+    (DIVIDER, 'return frequency, fractions["rise"], fractions["fall"]',
+     'return frequency, fractions["fall"], fractions["rise"]', 1, "ring_shape: rise and fall swapped"),
+    (DIVIDER, 'good = captured & (delay < 1.1 * settled)', 'good = captured & (delay < 2.2 * settled)', 1,
+     "flop_timing: clock to Q bound doubled"),
+    (DIVIDER, 'result[direction] = (float(-offset[last_setup])', 'result[direction] = (float(offset[last_setup])', 1,
+     "flop_timing: setup sign swapped"),
+    (DIVIDER, 'ends = outputs[1:] - period / 2', 'ends = outputs[:-1] - period / 2', 1,
+     "division_cycles: modulus read at the cycle's start"),
+    (DIVIDER, 'zip((16, 8, 4, 2, 1), bits)', 'zip((1, 2, 4, 8, 16), bits)', 1, "division_cycles: MOD bus reversed"),
+    (DIVIDER, 'sequence[(start + k) % len(sequence)]', 'sequence[(start + k + 1) % len(sequence)]', 1,
+     "check_sequence: off by one"),
+    (DIVIDER, 'delays.append((inside[0] - start) / period)', 'delays.append((inside[-1] - start) / period)', 1,
+     "mod_arrival: latest change taken"),
+    (DIVIDER, 'hold_slack.append(arrival - launch[-1] - hold_time)', 'hold_slack.append(arrival - launch[-1] + hold_time)',
+     1, "retime_slack: hold time added"),
+    (DIVIDER, 'setup_slack.append(capture[0] - arrival - setup_time)',
+     'setup_slack.append(capture[0] - arrival + setup_time)', 1, "retime_slack: setup time added"),
+
+    # converter
+    (DTC, 'return measure.worst(np.abs(error), "max")', 'return measure.worst(error, "max")', 1,
+     "inl_lsb: absolute value dropped"),
+    (DTC, 'step = (delays[-1] - delays[0]) / 127', 'step = (delays[-1] - delays[0]) / 128', 1, "inl_lsb: off by one"),
+    (DTC, '((delay_high - delay_low) / (127 / 128 * period) - 1) * 100',
+     '((delay_high - delay_low) / period - 1) * 100', 1, "gain_error_pct: against the whole period"),
+    (DTC, '((delay_high - delay_low) / (127 / 128 * period) - 1) * 100',
+     '(1 - (delay_high - delay_low) / (127 / 128 * period)) * 100', 1, "gain_error_pct: sign swapped"),
+    (DTC, '<= limit_lsb * lsb', '<= 2 * limit_lsb * lsb', 1, "step_errors: limit doubled"),
+    (DTC, '"delay": float(inside[0] - start)', '"delay": float(inside[-1] - start)', 1, "pulse_edges: last edge taken"),
+    (DTC, 'edge["counts"] == [1, 1, 1, 1]', 'min(edge["counts"]) >= 1', 1, "clean: doubled pulse accepted"),
+    (DTC, 'fire_late - late]', 'fire_late - early]', 1, "least_width: late unit from the early input"),
+    (DTC, 'return measure.worst(needs, "max")', 'return measure.worst(needs, "min")', 1, "least_width: least for largest"),
+    (DTC, 'np.abs(repeat - reference) / lsb', '(repeat - reference) / lsb', 1, "repeat_error_lsb: absolute value dropped"),
+
+    # flow reports
+    (FLOW, 'count = int(counts[-1])', 'count = int(counts[0])', 1, "route_violations: first count, not last"),
+    (FLOW, 'if listed != count:', 'if listed > count:', 1, "route_violations: short DRC report accepted"),
+    (FLOW, 'check = "setup" if match.group(1) == "max" else "hold"',
+     'check = "hold" if match.group(1) == "max" else "setup"', 1, "corner_slacks: setup and hold swapped"),
+    (FLOW, '_TIME_SCALE = {"ps": 1e-3, "ns": 1.0}', '_TIME_SCALE = {"ps": 1.0, "ns": 1.0}', 1,
+     "corner_slacks: ps read as ns"),
+    (FLOW, 'setup = worst([slacks[name]["setup"] for name in CORNERS], key="min")',
+     'setup = worst([slacks[name]["setup"] for name in CORNERS], key="max")', 1, "worst_slacks: best setup slack"),
+    (FLOW, 'power[corner] = _number(match.group(4)', 'power[corner] = _number(match.group(3)', 1,
+     "corner_power_mw: leakage column for the total"),
+    (FLOW, 'return found["early"], found["late"]', 'return found["late"], found["early"]', 1,
+     "derates: early and late swapped"),
+
+    # logic figures
+    (LOGIC, 'if failed != end[0]:', 'if failed > end[0]:', 1, "case_result: more failures reported than printed accepted"),
+    (LOGIC, 'append(match.group(3) == "pass")', 'append(match.group(3) == "fail")', 1, "case_result: pass and fail swapped"),
+    (LOGIC, 'if not match or match.group(1) != name or end is not None:', 'if not match or end is not None:', 1,
+     "case_result: another case's end line accepted"),
+    (LOGIC, 'union |= mask', 'union = mask', 1, "unknown_outputs: only the last check counted"),
+    (LOGIC, 'if not done:', 'if False:', 1, "unknown_outputs: early end accepted"),
+    (LOGIC, 'if list(masks) != list(labels):', 'if set(masks) != set(labels):', 1, "unknown_outputs: order unchecked"),
+    (LOGIC, 'len(match.group(2)) != width', 'len(match.group(2)) > width', 1, "unknown_outputs: short mask accepted"),
+
+    # phase spectrum
+    (SPECTRUM, 'amplitude = 2 * np.abs(np.fft.rfft(phase * window)) / window.sum()',
+     'amplitude = np.abs(np.fft.rfft(phase * window)) / window.sum()', 1, "spectrum_dbc: amplitude halved"),
+    (SPECTRUM, 'level = 20 * np.log10(amplitude / 2)', 'level = 20 * np.log10(amplitude)', 1,
+     "spectrum_dbc: peak phase for the sideband"),
+    (SPECTRUM, 'inside = (freqs >= low) & np.isfinite(level)', 'inside = (freqs <= low) & np.isfinite(level)', 1,
+     "worst_spur: comparison flipped"),
+    (SPECTRUM, 'if np.any(np.abs(spacing / period - 1) > SPACING_TOLERANCE):',
+     'if np.any(spacing / period - 1 > SPACING_TOLERANCE):', 1, "output_phase: short spacing accepted"),
+    (SPECTRUM, 'return 2 * math.pi * (deviation - slope * index - offset)',
+     'return math.pi * (deviation - slope * index - offset)', 1, "output_phase: halved"),
+    (SPECTRUM, 'if np.any(np.diff(cycles) <= 0):', 'if np.any(np.diff(cycles) < 0):', 1,
+     "output_phase: stopped oscillator accepted"),
+
+    # range table
+    (RANGE, 'dict(zip(range(N_HIGH, N_LOW - 1, -1), values))', 'dict(zip(range(N_LOW, N_HIGH + 1), values))', 1,
+     "read: row order reversed"),
+    (RANGE, 'return table[band][min(max(n, N_LOW), N_HIGH)]', 'return table[band][min(max(n, N_LOW + 1), N_HIGH)]', 1,
+     "range_bits: N = 8 clipped to 9"),
+    (RANGE, 'if not 0 <= band < BANDS', 'if not 0 <= band <= BANDS', 1, "range_bits: band 16 accepted"),
+    (RANGE, 'if len(entries) != N_HIGH - N_LOW + 1:', 'if len(entries) > N_HIGH - N_LOW + 1:', 1,
+     "read: short row accepted"),
+    (RANGE, 'if band in table or band >= BANDS:', 'if band >= BANDS:', 1, "read: repeated band accepted"),
+
+    # retune
+    (RETUNE, 'return (f_high - f_low) / (f_high + f_low)', 'return 2 * (f_high - f_low) / (f_high + f_low)', 1,
+     "half_span: doubled"),
+    (RETUNE, 'return abs(hot_hz - cold_hz) / min(cold_hz, hot_hz)', 'return (hot_hz - cold_hz) / min(cold_hz, hot_hz)',
+     1, "drift: absolute value dropped"),
+    (RETUNE, 'return abs(hot_hz - cold_hz) / min(cold_hz, hot_hz)', 'return abs(hot_hz - cold_hz) / max(cold_hz, hot_hz)',
+     1, "drift: share of the higher frequency"),
+    (RETUNE, 'return math.floor(margin * scale)', 'return math.ceil(margin * scale)', 1, "half_span_code: rounded up"),
+    (RETUNE, 'least = measure.worst(spans, "min")', 'least = measure.worst(spans, "max")', 1,
+     "least_half_span: largest for least"),
+    (RETUNE, 'if len(bands) != 16:', 'if len(bands) < 15:', 1, "band_table: corner with 15 bands accepted"),
+    (RETUNE, 'rows.append((float(fields[0]), float(fields[4])))', 'rows.append((float(fields[0]), float(fields[3])))', 1,
+     "read_trace: wrong column"),
+    (RETUNE, 'return float(ends[after][last_out + 1] - update_at)', 'return float(ends[after][last_out] - update_at)', 1,
+     "settle_time: last unsettled window taken"),
+    (RETUNE, 'if abs(settle - bench_settle) > period:', 'if abs(settle - bench_settle) > 2 * period:', 1,
+     "retune_settle: agreement bound doubled"),
+
+    # reference spur
+    (SPUR, 'component = 2 / SAMPLES * np.sum(', 'component = 1 / SAMPLES * np.sum(', 1, "tone_amplitude: halved"),
+    (SPUR, 'return 20 * math.log10(beta / 2)', 'return 20 * math.log10(beta)', 1, "fm_spur_dbc: peak for the sideband"),
+    (SPUR, 'if beta > 0.2:', 'if beta > 2:', 1, "fm_spur_dbc: wide FM accepted"),
+    (SPUR, 'return fm_spur_dbc(amplitude, kvco_hz_per_v, 1 / period), amplitude',
+     'return fm_spur_dbc(amplitude, kvco_hz_per_v, 2 / period), amplitude', 1, "vctrl_spur_dbc: modulation doubled"),
+    (SPUR, 'beta = 2 * np.pi * deviation / period', 'beta = np.pi * deviation / period', 1, "edge_spur_dbc: halved"),
+    (SPUR, 'if span * modulation < 2:', 'if span * modulation < 1:', 1, "edge_spur_dbc: one modulation period accepted"),
+
+    # wire-load figures
+    (WIRES, 'return limit - value if kind == "max" else value - limit',
+     'return value - limit if kind == "max" else limit - value', 1, "margin: sign swapped"),
+    (WIRES, 'if name in found:', 'if name in found and False:', 1, "figures: figure printed twice accepted"),
+    (WIRES, 'if len(values) > 1:', 'if len(values) > 2:', 1, "recovery: printed twice accepted"),
+    (WIRES, 'return errors[-1] if errors else None', 'return errors[0] if errors else None', 1,
+     "bench_error: first error line, not last"),
+    (WIRES, 'missing = [name for name in names if name not in found]', 'missing = []', 1, "figures: missing figure accepted"),
+
+    # loop budget
+    (BUDGET, 'return 1 / (2 * math.pi * self.r1 * self.c1)', 'return 1 / (math.pi * self.r1 * self.c1)', 1,
+     "zero_hz: doubled"),
+    (BUDGET, 'radians = -math.pi + np.arctan(w / (2 * math.pi * self.zero_hz)) - pole',
+     'radians = -math.pi + np.arctan(w / (2 * math.pi * self.zero_hz)) + pole', 1, "phase_deg: pole sign swapped"),
+    (BUDGET, 'return g / (1 + g)', 'return g / (1 - g)', 1, "closed: feedback sign swapped"),
+    (BUDGET, 'return float(180 + loop.phase_deg(crossover_hz(loop)))', 'return float(180 - loop.phase_deg(crossover_hz(loop)))',
+     1, "phase_margin_deg: sign swapped"),
+    (BUDGET, 'return TREF / 2 + _positive', 'return TREF + _positive', 1, "loop_delay: whole period"),
+    (BUDGET, 'variance = 2 * np.trapezoid(density, grid)', 'variance = np.trapezoid(density, grid)', 1,
+     "integrated_jitter: one sideband"),
+    (BUDGET, 'kvco = c1 + 2 * c2 * vctrl', 'kvco = c1 + c2 * vctrl', 1, "operating_point: slope halved"),
+    (BUDGET, 'return float(ends[after][last_out + 1] - step_at)', 'return float(ends[after][last_out] - step_at)', 1,
+     "settle_time: last unsettled window taken"),
+    (BUDGET, 'sources["resistor"] = 0.5 * 4 * BOLTZMANN', 'sources["resistor"] = 4 * BOLTZMANN', 1,
+     "phase_noise_dbc: resistor noise doubled"),
+    (BUDGET, 'return 1 / (1 + loop.gain(freq))', 'return 1 / (1 - loop.gain(freq))', 1,
+     "oscillator_transfer: feedback sign swapped"),
+
+    # model fit
+    (FIT, 'return n + f / 8192', 'return n + f / 4096', 1, "ratio: fraction doubled"),
+    (FIT, 'table[int(band)] = values[::-1]', 'table[int(band)] = values', 1, "range_table: row order reversed"),
+    (FIT, 'column = min(max(int(n), 8), 16) - 8', 'column = min(max(int(n), 8), 16) - 7', 1, "range_setting: off by one"),
+    (FIT, 'return 0.2, vdd - 0.2', 'return 0.2, vdd - 0.1', 1, "window: top 0.1 V from the supply"),
+    (FIT, 'distance = abs(math.log(target_hz / f_mid))', 'distance = math.log(target_hz / f_mid)', 1,
+     "pick_band: absolute value dropped"),
+    (FIT, 'if f_low <= target_hz <= f_high:', 'if f_low < target_hz <= f_high:', 1, "pick_band: band bottom refused"),
+    (FIT, 'return min(inside, key=lambda r: abs(r - (low + high) / 2))',
+     'return max(inside, key=lambda r: abs(r - (low + high) / 2))', 1, "vctrl_for: root farther from the middle"),
+    (FIT, 'gain = (d127 - d0) / (127 / 128 * period)', 'gain = (d127 - d0) / period', 1,
+     "converter_fit: against the whole period"),
+    (FIT, '/ (4 * (64 / 127) * (63 / 127))', '/ (2 * (64 / 127) * (63 / 127))', 1, "converter_fit: bow doubled"),
+    (FIT, 'inl = (delays - delays[0] - result["dtc_gain"]', 'inl = (delays - delays[1] - result["dtc_gain"]', 1,
+     "converter_table: INL from code 1"),
+    (FIT, '* _SCALE[found.group(2).lower()] * scale', '* _SCALE[found.group(2).lower()]', 1,
+     "filter_values: corner spread not applied"),
 ]
 
 FAILED = re.compile(r"^(FAILED|ERROR) (.+?)(?: - .*)?$")
+SKIPPED = {".git", "build", "__pycache__", ".pytest_cache"}
+
+
+def figure_modules():
+    """Every module of the figure code, read from the tree as it is now."""
+    found = [str(path.relative_to(ROOT)) for folder in ("kerfrac", "model")
+             for path in sorted((ROOT / folder).glob("*.py")) if path.name != "__init__.py"]
+    return found + [ACCUMULATOR]
+
+
+def tests_of(module):
+    if module in TESTS:
+        return TESTS[module]
+    return [f"tests/test_{pathlib.Path(module).stem}.py"]
 
 
 def copy_tree(folder, tests_from_head):
-    """Copy what the tests need into folder, with the tests as committed when asked."""
+    """Copy the checkout as it stands into folder, with the tests as committed when asked."""
     if folder.exists():
         shutil.rmtree(folder)
-    for name in COPIED:
-        source = ROOT / name
-        target = folder / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        if source.is_dir():
-            shutil.copytree(source, target, ignore=shutil.ignore_patterns("__pycache__"))
-        elif name in TESTS and tests_from_head:
+    shutil.copytree(ROOT, folder, ignore=lambda _, names: [name for name in names if name in SKIPPED])
+    if tests_from_head:
+        for name in {test for module in figure_modules() for test in tests_of(module)}:
             shown = subprocess.run(["git", "show", f"HEAD:{name}"], cwd=ROOT, capture_output=True, text=True)
             if shown.returncode == 0:
-                target.write_text(shown.stdout)
-        else:
-            shutil.copy2(source, target)
+                (folder / name).write_text(shown.stdout)
 
 
-def plant(folder, change):
-    name, old, new, occurrence, _ = change
-    path = folder / name
-    text = path.read_text()
+def planted_text(text, change):
+    """The file's text with the change applied and a first line that marks it, or None when the text is not found."""
+    _, old, new, occurrence, kind = change
     start = -1
     for _ in range(occurrence):
         start = text.find(old, start + 1)
         if start < 0:
-            raise SystemExit(f"{name}: {old!r} not found {occurrence} times")
-    path.write_text(text[:start] + new + text[start + len(old):])
+            return None
+    changed = text[:start] + new + text[start + len(old):]
+
+    # Mark the copy, after a shebang if there is one
+    mark = f"# Deliberate test bug, planted in a copy: {kind}\n"
+    if changed.startswith("#!"):
+        first, rest = changed.split("\n", 1)
+        return f"{first}\n{mark}{rest}"
+    return mark + changed
 
 
-def failing_tests(folder):
-    """Run the copied tests in the copy and return the names of those that fail."""
-    present = [name for name in TESTS if (folder / name).exists()]
-    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rfE", "-p", "no:cacheprovider"] + present,
-                            cwd=folder, capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(folder)))
+def failing_tests(folder, tests):
+    """Run the given tests in the copy and return the names of those that fail."""
+    present = [name for name in tests if (folder / name).exists()]
+    if not present:
+        return set()
+    deselect = [option for name in DESELECTED for option in ("--deselect", name)]
+    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rfE", "-p", "no:cacheprovider", *deselect]
+                            + present, cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(folder)))
     names = set()
     for line in result.stdout.splitlines():
         match = FAILED.match(line)
         if match:
             names.add(match.group(2))
+    if result.returncode not in (0, 1):
+        names.add(f"pytest exit {result.returncode}")
     return names
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--work", required=True, help="folder for the copies, outside the checkout")
+    parser.add_argument("--work", required=True, help="folder for the copy, outside the checkout")
     parser.add_argument("--head-tests", action="store_true", help="run the tests as committed instead")
     parser.add_argument("--table", help="write the result table here")
     args = parser.parse_args()
@@ -178,37 +512,60 @@ def main():
     if work == ROOT or ROOT in work.parents:
         raise SystemExit("the work folder must lie outside the checkout")
 
-    # Run the unchanged copy first, so that only new failures count
-    clean = work / "clean"
-    copy_tree(clean, args.head_tests)
-    baseline = failing_tests(clean)
-    print(f"# unchanged copy: {len(baseline)} failing tests", flush=True)
+    # Copy once, then run each file's tests unchanged, so that only new failures count
+    tree = work / "tree"
+    copy_tree(tree, args.head_tests)
+    modules = figure_modules()
+    baseline = {}
+    for module in modules:
+        tests = tuple(tests_of(module))
+        if tests not in baseline:
+            baseline[tests] = failing_tests(tree, tests)
+            print(f"# unchanged copy, {' '.join(tests)}: {len(baseline[tests])} failing tests", flush=True)
 
     rows = []
     for number, change in enumerate(CHANGES, start=1):
         started = time.monotonic()
-        folder = work / f"change{number:02d}"
-        copy_tree(folder, args.head_tests)
-        plant(folder, change)
-        caught = sorted(failing_tests(folder) - baseline)
-        shutil.rmtree(folder)
-        first = caught[0].split("::", 1)[1] if caught else ""
+        name = change[0]
+        path = tree / name
+        original = path.read_text() if path.is_file() else ""
+        text = planted_text(original, change)
+        if text is None:
+            rows.append((number, change, "not applied", ""))
+            print(f"# {number:3d} NOT APPLIED {name}: {change[4]} (text not found)", flush=True)
+            continue
+        tests = tuple(tests_of(name))
+        try:
+            path.write_text(text)
+            caught = sorted(failing_tests(tree, tests) - baseline.get(tests, set()))
+        finally:
+            path.write_text(original)
+        first = caught[0].split("::", 1)[-1] if caught else ""
         more = f" and {len(caught) - 1} more" if len(caught) > 1 else ""
-        rows.append((number, change, caught, first + more))
-        print(f"# {number:2d} {'caught' if caught else 'MISSED'} {change[4]} ({time.monotonic() - started:.0f} s)",
-              flush=True)
+        rows.append((number, change, "caught" if caught else "missed", first + more))
+        print(f"# {number:3d} {'caught' if caught else 'MISSED'} {name}: {change[4]} "
+              f"({time.monotonic() - started:.0f} s)", flush=True)
+    shutil.rmtree(tree)
 
     lines = ["| # | File | Change | Caught by |", "|---|---|---|---|"]
-    for number, change, caught, names in rows:
-        lines.append(f"| {number} | {change[0]} | {change[4]} | {names if caught else 'not caught'} |")
-    missed = sum(1 for row in rows if not row[2])
+    for number, change, status, names in rows:
+        shown = {"caught": names, "missed": "not caught", "not applied": "not applied (text not found)"}[status]
+        lines.append(f"| {number} | {change[0]} | {change[4]} | {shown} |")
+    applied = [row for row in rows if row[2] != "not applied"]
+    caught = sum(1 for row in applied if row[2] == "caught")
     lines.append("")
-    lines.append(f"{len(rows) - missed} of {len(rows)} caught.")
+    lines.append(f"{caught} of {len(applied)} applied changes caught, {len(rows) - len(applied)} not applied.")
+
+    # Name the figure modules that no change covers
+    covered = {change[0] for change in CHANGES}
+    bare = [module for module in modules if module not in covered]
+    if bare:
+        lines.append(f"No changes planted in {', '.join(bare)}.")
     table = "\n".join(lines) + "\n"
     if args.table:
         pathlib.Path(args.table).write_text(table)
     print(table)
-    return 1 if missed else 0
+    return 1 if caught < len(rows) or bare else 0
 
 
 if __name__ == "__main__":

@@ -128,11 +128,15 @@ CPU seconds of each bench from the same clean-clone `.ci/run`, in which eight be
 
 The machine needs the tools that this project does not install itself: `signoff` (the project's sign-off command), ngspice 45 with the OSDI BSIM-CMG model, Icarus Verilog 13, Verilator, Yosys, OpenROAD with the stock OpenROAD flow at `$FLOW_HOME`, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is required: the project's benches are judged by it, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-Run the typical-corner loop (the main job, about 50 minutes of CPU and 40 of wall time):
+Both commands below set up Python themselves. The first time, they install the packages in requirements.txt (numpy, scipy and pytest) into the interpreter that runs them and leave a stamp under build/setup/, so later runs go straight to work. This works as root and with an empty HOME. `make setup` does the installation alone. To use another interpreter, give it as PYTHON, for example `make test PYTHON=/opt/venv/bin/python`. The benches that signoff starts then run on that interpreter as well, because its folder is put first on PATH. A system Python that is marked as externally managed refuses the installation, so on such a machine make a virtual environment and pass its python this way. Every bench also imports numpy and scipy before its first simulation, so a missing package stops it within seconds.
+
+Run the typical-corner loop (the main job):
 
 ```
 make loop-tt
 ```
+
+In the last clean-clone run (commit 23f3ff4) the loop bench took 4836 CPU-seconds at tt, about 81 CPU-minutes. Its whole-loop runs go side by side, so its wall time is shorter, but it was not timed on its own in that run. These figures will be replaced by those of the next clean-clone run.
 
 Run the tests, which lint and build the RTL, run the pytest cases and run `signoff run signoff/kerfrac.toml` whole:
 
@@ -140,15 +144,18 @@ Run the tests, which lint and build the RTL, run the pytest cases and run `signo
 make test
 ```
 
+In the last clean-clone run (commit 23f3ff4) the whole `.ci/run` took about 92 minutes on 8 cores, nearly all of it in signoff. Lint, synthesis and the pytest cases take under a minute, and the installation took about 10 s on this machine.
+
 `.ci/run` installs the Python packages in requirements.txt, checks for the tools above, prints signoff/pending and calls `make test`.
 
-Three longer runs are make targets, and their results are recorded in doc/:
+Four more targets run longer studies and checks, and their results are recorded in doc/. CI runs none of them.
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make release` | `signoff run --release`, with the circuit and layout faults | none yet |
 | `make wires` | converter and divider at 1 and 2 times the wire load, tt, ss and ff | doc/wires.md |
 | `make crossings` | oscillator, pump, buffer, divider and converter benches at the four crossings | doc/crossings.md |
+| `make planted` | one-line changes planted one at a time in a copy of the figure code, each against its tests (about MINUTES minutes) | the note "Planted changes in the figure code" |
 
 ## Layout
 
