@@ -44,7 +44,7 @@ def control_for(target, window, low, high):
     return v_low + (v_high - v_low) * math.log(target / low) / math.log(high / low)
 
 
-# Band search in the control logic: four band bits, a 12-bit count over 256 reference cycles
+# Band search in the control logic, with four band bits and a 12-bit count over 256 reference cycles
 BANDS = 16
 WINDOW_CYCLES = 256
 COUNT_LIMIT = 2 ** 12
@@ -54,31 +54,44 @@ def band_search(counts):
     """Band that the logic's band search chooses from the feedback count of each band.
 
     counts holds, for band 0 to 15, the feedback edges counted over the 256-cycle window
-    (whole numbers in the chip). This replays module band_search step by step: a binary
-    search from the top bit keeps a bit while the count is 256 or less, the last trial's
-    neighbour is counted, and the first of the two stays unless the neighbour's count is
-    strictly nearer 256.
+    (whole numbers in the chip), or is a function that returns the count of a band, which
+    is then called only for the five bands that the search visits. This replays module
+    band_search step by step: a binary search from the top bit keeps a bit while the
+    count is 256 or less, the last trial's neighbour is counted, and the first of the two
+    stays unless the neighbour's count is strictly nearer 256.
     """
-    counts = _series(counts, "band counts", least=BANDS)
-    if counts.size != BANDS:
-        raise ValueError(f"{counts.size} band counts, {BANDS} needed")
-    if np.any(counts < 0) or np.any(counts >= COUNT_LIMIT):
-        raise ValueError("band counts must fit 12 bits")
-    counts = [float(count) for count in counts]
+    if callable(counts):
+        count_of = counts
+    else:
+        table = _series(counts, "band counts", least=BANDS)
+        if table.size != BANDS:
+            raise ValueError(f"{table.size} band counts, {BANDS} needed")
+        if np.any(table < 0) or np.any(table >= COUNT_LIMIT):
+            raise ValueError("band counts must fit 12 bits")
+        count_of = table.__getitem__
+    seen = {}
+
+    def count(band):
+        if band not in seen:
+            value = _series([count_of(band)], f"count of band {band}", least=1)[0]
+            if not 0 <= value < COUNT_LIMIT:
+                raise ValueError(f"count of band {band} is {value}, which does not fit 12 bits")
+            seen[band] = value
+        return seen[band]
 
     # Binary search over the four bits
     result, trial = 0, 8
     for bit in (2, 1, 0):
-        if counts[trial] <= WINDOW_CYCLES:
+        if count(trial) <= WINDOW_CYCLES:
             result = trial
         trial = result | (1 << bit)
 
     # Count the last trial's neighbour. The last trial is odd, so it has one on either side.
     first = trial
-    if counts[first] <= WINDOW_CYCLES and first == BANDS - 1:
+    if count(first) <= WINDOW_CYCLES and first == BANDS - 1:
         return first
-    neighbour = first + 1 if counts[first] <= WINDOW_CYCLES else first - 1
-    if abs(counts[neighbour] - WINDOW_CYCLES) < abs(counts[first] - WINDOW_CYCLES):
+    neighbour = first + 1 if count(first) <= WINDOW_CYCLES else first - 1
+    if abs(count(neighbour) - WINDOW_CYCLES) < abs(count(first) - WINDOW_CYCLES):
         return neighbour
     return first
 

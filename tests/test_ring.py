@@ -102,6 +102,27 @@ def test_band_search_refuses_bad_counts():
     for counts in ([256] * 15, [256] * 17, [256] * 15 + [-1], [256] * 15 + [4096], [256] * 15 + [float("nan")]):
         with pytest.raises(ValueError):
             ring.band_search(counts)
+        with pytest.raises(ValueError):
+            ring.band_search(counts[::-1])
+    with pytest.raises(ValueError):
+        ring.band_search(lambda band: float("inf"))
+    with pytest.raises(ValueError):
+        ring.band_search(lambda band: "256")
+    with pytest.raises(ValueError):
+        ring.band_search(lambda band: 4096)
+
+
+def test_band_search_counts_only_the_bands_it_visits():
+    counts = [200 + 8 * k for k in range(16)]
+    visited = []
+
+    def count(band):
+        visited.append(band)
+        return counts[band]
+
+    assert ring.band_search(count) == ring.band_search(counts) == 7
+    assert sorted(set(visited)) == [4, 6, 7, 8]
+    assert len(visited) == len(set(visited))
 
 
 # Band search replay against Icarus on the RTL

@@ -46,7 +46,7 @@ All figures come from the schematic, from `python3 benches/vco/bench.py --corner
 
 At ff nearly every run is repeated at a 1 ps step (see "Oscillator bench: running start at ff").
 
-The overlap is the top of band k less the bottom of band k + 1, in percent of the top of band k, taken as the least over all adjacent pairs. The span is the top of a band over its bottom, less one, in percent. The acquisition period is the least, over every target from 2.0 to 4.0 GHz in 1 MHz steps, of floor(N.F) over the top (VCTRL at vdd) of the band picked for that target, where the picked band is the one whose line through its two window ends (ln f linear in VCTRL) reaches the target nearest the middle of the window. It is set by 2.932 GHz in band 12 at tt (N = 11), by 2.170 GHz in band 12 at ss (N = 8) and by 2.483 GHz in band 6 at ff (N = 9). Band frequencies repeat to about 0.4% between runs of different length, because the plates of open band capacitors start at 0 V and move by leakage.
+The overlap is the top of band k less the bottom of band k + 1, in percent of the top of band k, taken as the least over all adjacent pairs. The span is the top of a band over its bottom, less one, in percent. The acquisition period is the least, over every target from 2.0 to 4.0 GHz in 1 MHz steps, of floor(N.F) over the top (VCTRL at vdd) of the band picked for that target, where the picked band is the one that the logic's band search picks from each band's count at vdd/2, with ln f linear in VCTRL between the window's ends (see "Band choice in the oscillator bench"). With the earlier rule, the band whose line reaches the target nearest the middle of the window, it was set by 2.932 GHz in band 12 at tt (N = 11), by 2.170 GHz in band 12 at ss (N = 8) and by 2.483 GHz in band 6 at ff (N = 9). Band frequencies repeat to about 0.4% between runs of different length, because the plates of open band capacitors start at 0 V and move by leakage.
 
 At tt the loop's operating points fall at these settings, read from the band table with ln f taken as linear in VCTRL and the band picked nearest mid-window:
 
