@@ -8,11 +8,11 @@ The figure code under kerfrac/ and model/, and the accumulator bench's own figur
 make planted
 ```
 
-The target copies the checkout as it stands into a temporary folder and writes the result table to build/planted.md. It then runs each file's tests on the unchanged copy, and for each change applies it, runs that file's tests (tests/test_NAME.py, or the list in the script) and counts the tests that fail beyond those of the unchanged copy. The files are read when the campaign runs, so a change whose text is no longer found is reported as not applied, and it is never counted as caught. The script also names any module of kerfrac/ or model/ that no change covers. It exits with 1 unless every change was applied and caught. The whole campaign took about 7 minutes on this machine, so CI does not run it. Add a change to its list whenever you add a figure or a check to the figure code. With `--head-tests` (running plant.py directly) the tests as committed are used instead.
+The target copies the checkout as it stands into a temporary folder and writes the result table to build/planted.md. It then runs each file's tests on the unchanged copy, and for each change applies it, runs that file's tests (tests/test_NAME.py, or the list in the script) and counts the tests that fail beyond those of the unchanged copy. The files are read when the campaign runs, so a change whose text is no longer found is reported as not applied, and it is never counted as caught. The script also names any module of kerfrac/ or model/ that no change covers. It exits with 1 unless every change was applied and caught. The whole campaign took about 8 minutes on this machine, so CI does not run it. Add a change to its list whenever you add a figure or a check to the figure code. With `--head-tests` (running plant.py directly) the tests as committed are used instead.
 
 ## Results
 
-The campaign has 215 changes and covers every figure module. In run /work/runs/tests/planted_after (this revision) 200 were caught, and none failed to apply. The tests of commit b2ce7cd caught 187 (run /work/runs/tests/planted_before). The new known-answer tests catch the first or last cycle left out of the cycle-to-cycle change (cancel), the first value left out of the RMS about the mean, a record one cycle short in the model agreement, more failures reported than printed and another case's end line in the logic bench's output, reset checks out of order, a doubled reference edge and a stopped oscillator in the output phase, a band listed twice in the range table, a wider agreement bound in the settling time, wideband FM in the spur level, and a repeat line printed twice or the first error line taken in the wire-load figures.
+The campaign has 217 changes and covers every figure module. In run /work/runs/tests/planted_final (`make planted` at commit 1b9cfbe) 202 were caught, and none failed to apply. The tests of commit b2ce7cd caught 187 of the first 215 (run /work/runs/tests/planted_before). The new known-answer tests catch the first or last cycle left out of the cycle-to-cycle change (cancel), the first value left out of the RMS about the mean, a record one cycle short in the model agreement, more failures reported than printed and another case's end line in the logic bench's output, reset checks out of order, a doubled reference edge and a stopped oscillator in the output phase, a band listed twice in the range table, a wider agreement bound in the settling time, wideband FM in the spur level, and a repeat line printed twice or the first error line taken in the wire-load figures.
 
 These 15 changes are not caught. Their files have tests that are kept with the files themselves:
 
@@ -26,7 +26,7 @@ These 15 changes are not caught. Their files have tests that are kept with the f
 | model/budget.py | a whole reference period of sampling delay, the band's slope halved in the operating point, the feedback sign swapped in the oscillator's transfer |
 | model/fit.py | the fraction doubled in the ratio, the window's top at vdd − 0.1 V, the band bottom refused in pick_band, the root farther from the window's middle taken in vctrl_for |
 
-The table names the first test that failed for each change and how many more did. The last column says whether the tests of commit b2ce7cd caught the change.
+The table names the first test that failed for each change and how many more did. The last column says whether the tests of commit b2ce7cd caught the change, or that it was not yet in that campaign.
 
 | # | File | Planted change | Caught by | Caught before |
 |---|---|---|---|---|
@@ -122,126 +122,128 @@ The table names the first test that failed for each change and how many more did
 | 90 | kerfrac/ring.py | band_search: a tie goes to the neighbour | `test_acquisition_period_known` and 3 more | yes |
 | 91 | kerfrac/ring.py | band_search: absolute value dropped | `test_acquisition_period_least_over_bands` and 2 more | yes |
 | 92 | kerfrac/ring.py | band_search: wrong neighbour | `test_acquisition_period_least_over_bands` and 7 more | yes |
-| 93 | kerfrac/ring.py | band_search: top band end off by one | `test_acquisition_period_known` and 3 more | yes |
-| 94 | kerfrac/ring.py | held_counts: counted at the window's top | `test_acquisition_period_least_over_bands` and 4 more | yes |
-| 95 | kerfrac/ring.py | held_counts: doubled | `test_acquisition_period_least_over_bands` and 4 more | yes |
-| 96 | kerfrac/ring.py | acquisition_period: modulus rounded up | `test_acquisition_period_least_over_bands` | yes |
-| 97 | kerfrac/ring.py | acquisition_period: longest period | `test_acquisition_period_known` and 1 more | yes |
-| 98 | kerfrac/agreement.py | largest_difference: absolute value dropped | `test_factor_of_two` | yes |
-| 99 | kerfrac/agreement.py | largest_difference: halved | `test_factor_of_two` and 4 more | yes |
-| 100 | kerfrac/agreement.py | cycles: a short reference period accepted | `test_missing_or_doubled_cycle` | yes |
-| 101 | kerfrac/agreement.py | step_seen: sign of the step swapped | `test_identical_records` and 5 more | yes |
-| 102 | kerfrac/agreement.py | model_error_pct: model one cycle out | `test_identical_records` and 4 more | yes |
-| 103 | kerfrac/agreement.py | read_pairs: feedback edges for reference edges | `test_read_pairs` | yes |
-| 104 | kerfrac/agreement.py | model_error_pct: one cycle short accepted | `test_record_one_cycle_short_of_least_fails` | no |
-| 105 | kerfrac/duty.py | duty_cycle: low time for high | `test_known_duty[0.25]` and 3 more | yes |
-| 106 | kerfrac/duty.py | duty_cycle: cycles start on falling edges | `test_known_duty[0.25]` and 4 more | yes |
-| 107 | kerfrac/duty.py | duty_cycle: one more cycle skipped | not caught | no |
-| 108 | kerfrac/duty.py | duty_cycle: cycle without a fall accepted | not caught | no |
-| 109 | kerfrac/duty.py | duty_cycle: halved | `test_known_duty[0.25]` and 4 more | yes |
-| 110 | kerfrac/duty.py | duty_cycle: one cycle short accepted | not caught | no |
-| 111 | kerfrac/loop_figures.py | edges_per_cycle: first cycle dropped | `test_edge_just_inside_half_period_counts_in_its_own_cycle` and 3 more | yes |
-| 112 | kerfrac/loop_figures.py | edges_per_cycle: boundary edge in the wrong cycle | not caught | no |
-| 113 | kerfrac/loop_figures.py | missing_or_extra: missing edges not counted | `test_missing_and_doubled_edges_are_counted` and 1 more | yes |
-| 114 | kerfrac/loop_figures.py | count_errors: counts paired with the previous modulus | `test_count_errors_known_answer` | yes |
-| 115 | kerfrac/loop_figures.py | sign_errors: zero charge accepted | `test_sign_errors_known_answer` | yes |
-| 116 | kerfrac/loop_figures.py | sign_errors: sign swapped | `test_sign_errors_known_answer` | yes |
-| 117 | kerfrac/loop_figures.py | relative_error: sign swapped | `test_relative_error_known_answer_and_sign` | yes |
-| 118 | kerfrac/pump.py | pump_current: halved | `test_crossover_of_the_chosen_code` and 3 more | yes |
-| 119 | kerfrac/pump.py | pump_code: off by one | `test_crossover_of_the_chosen_code` and 3 more | yes |
-| 120 | kerfrac/pump.py | pump_code: code 16 allowed | `test_codes_clip` | yes |
-| 121 | kerfrac/pump.py | crossover: off by one | `test_crossover_of_the_chosen_code` | yes |
-| 122 | kerfrac/pump.py | positive: zero accepted | `test_bad_gain_fails[0]` and 3 more | yes |
-| 123 | kerfrac/pump.py | pump_current: division ratio dropped | `test_crossover_of_the_chosen_code` and 4 more | yes |
-| 124 | kerfrac/start.py | band_cycles: absolute value dropped | `test_frequency_just_inside_and_outside_the_tolerance` and 1 more | yes |
-| 125 | kerfrac/start.py | band_cycles: first cycle never counted | `test_falling_edges` and 3 more | yes |
-| 126 | kerfrac/start.py | band_cycles: one side of the swing enough | `test_swing_that_shrinks_stops_the_count` | yes |
-| 127 | kerfrac/start.py | band_cycles: stopped ring counted | not caught | no |
-| 128 | kerfrac/start.py | band_cycles: edge argument ignored | `test_bad_input_fails` | yes |
-| 129 | kerfrac/divider_figures.py | read_table: half-length run accepted | `test_table_short_of_its_stop_time_fails` | yes |
-| 130 | kerfrac/divider_figures.py | read_table: last row always dropped | `test_table_drops_a_repeated_last_time_only` and 1 more | yes |
-| 131 | kerfrac/divider_figures.py | ring_shape: rise and fall swapped | `test_ring_shape_known_answer` | yes |
-| 132 | kerfrac/divider_figures.py | flop_timing: clock to Q bound doubled | `test_flop_timing_known_answer` | yes |
-| 133 | kerfrac/divider_figures.py | flop_timing: setup sign swapped | `test_flop_timing_known_answer` | yes |
-| 134 | kerfrac/divider_figures.py | division_cycles: modulus read at the cycle's start | `test_counts_match_programmed_moduli` and 1 more | yes |
-| 135 | kerfrac/divider_figures.py | division_cycles: MOD bus reversed | `test_counts_match_programmed_moduli` and 2 more | yes |
-| 136 | kerfrac/divider_figures.py | check_sequence: off by one | `test_sequence_check` | yes |
-| 137 | kerfrac/divider_figures.py | mod_arrival: latest change taken | not caught | no |
-| 138 | kerfrac/divider_figures.py | retime_slack: hold time added | `test_retime_slack_takes_the_worst[order0]` and 2 more | yes |
-| 139 | kerfrac/divider_figures.py | retime_slack: setup time added | `test_retime_slack_takes_the_worst[order0]` and 2 more | yes |
-| 140 | kerfrac/dtc_figures.py | inl_lsb: absolute value dropped | not caught | no |
-| 141 | kerfrac/dtc_figures.py | inl_lsb: off by one | `test_inl_known_bow` | yes |
-| 142 | kerfrac/dtc_figures.py | gain_error_pct: against the whole period | `test_gain_error_sign_and_scale` | yes |
-| 143 | kerfrac/dtc_figures.py | gain_error_pct: sign swapped | `test_gain_error_sign_and_scale` | yes |
-| 144 | kerfrac/dtc_figures.py | step_errors: limit doubled | `test_step_errors_counts_each_kind` | yes |
-| 145 | kerfrac/dtc_figures.py | pulse_edges: last edge taken | not caught | no |
-| 146 | kerfrac/dtc_figures.py | clean: doubled pulse accepted | `test_missing_and_doubled_pulses_show` and 1 more | yes |
-| 147 | kerfrac/dtc_figures.py | least_width: late unit from the early input | `test_least_width_known_answer_in_both_orders` | yes |
-| 148 | kerfrac/dtc_figures.py | least_width: least for largest | `test_least_width_known_answer_in_both_orders` | yes |
-| 149 | kerfrac/dtc_figures.py | repeat_error_lsb: absolute value dropped | `test_repeat_error_known_answer_in_both_orders` | yes |
-| 150 | kerfrac/flow_reports.py | route_violations: first count, not last | `test_clean_route_has_an_empty_report` and 1 more | yes |
-| 151 | kerfrac/flow_reports.py | route_violations: short DRC report accepted | `test_route_count_must_match_report` | yes |
-| 152 | kerfrac/flow_reports.py | corner_slacks: setup and hold swapped | `test_known_report_in_ns` and 5 more | yes |
-| 153 | kerfrac/flow_reports.py | corner_slacks: ps read as ns | `test_known_report_in_ns` and 4 more | yes |
-| 154 | kerfrac/flow_reports.py | worst_slacks: best setup slack | `test_known_report_worst` and 3 more | yes |
-| 155 | kerfrac/flow_reports.py | corner_power_mw: leakage column for the total | `test_power_of_each_corner` | yes |
-| 156 | kerfrac/flow_reports.py | derates: early and late swapped | `test_derates` | yes |
-| 157 | kerfrac/logic_figures.py | case_result: more failures reported than printed accepted | `test_case_result_refuses_more_failures_than_printed` | no |
-| 158 | kerfrac/logic_figures.py | case_result: pass and fail swapped | `test_case_result_counts_failures_and_flag` and 1 more | yes |
-| 159 | kerfrac/logic_figures.py | case_result: another case's end line accepted | `test_case_result_refuses_end_line_of_another_case` | no |
-| 160 | kerfrac/logic_figures.py | unknown_outputs: only the last check counted | `test_unknown_outputs_takes_union_of_bits` | yes |
-| 161 | kerfrac/logic_figures.py | unknown_outputs: early end accepted | `test_unknown_outputs_refuses_early_end` | yes |
-| 162 | kerfrac/logic_figures.py | unknown_outputs: order unchecked | `test_unknown_outputs_refuses_checks_out_of_order` | no |
-| 163 | kerfrac/logic_figures.py | unknown_outputs: short mask accepted | `test_unknown_outputs_refuses_short_mask` | yes |
-| 164 | kerfrac/phase_spectrum.py | spectrum_dbc: amplitude halved | `test_phase_from_oscillator_cycles` and 5 more | yes |
-| 165 | kerfrac/phase_spectrum.py | spectrum_dbc: peak phase for the sideband | `test_phase_from_oscillator_cycles` and 5 more | yes |
-| 166 | kerfrac/phase_spectrum.py | worst_spur: comparison flipped | `test_phase_from_oscillator_cycles` and 5 more | yes |
-| 167 | kerfrac/phase_spectrum.py | output_phase: short spacing accepted | `test_doubled_edge_fails` | no |
-| 168 | kerfrac/phase_spectrum.py | output_phase: halved | `test_phase_from_oscillator_cycles` | yes |
-| 169 | kerfrac/phase_spectrum.py | output_phase: stopped oscillator accepted | `test_stopped_oscillator_fails` | no |
-| 170 | kerfrac/range_table.py | read: row order reversed | `test_known_entries` and 1 more | yes |
-| 171 | kerfrac/range_table.py | range_bits: N = 8 clipped to 9 | `test_known_entries` and 1 more | yes |
-| 172 | kerfrac/range_table.py | range_bits: band 16 accepted | `test_rejects_bad_arguments` | yes |
-| 173 | kerfrac/range_table.py | read: short row accepted | `test_garbled_tables_fail` | yes |
-| 174 | kerfrac/range_table.py | read: repeated band accepted | `test_band_listed_twice_fails` | no |
-| 175 | kerfrac/retune.py | half_span: doubled | `test_half_span_known_answer` and 2 more | yes |
-| 176 | kerfrac/retune.py | drift: absolute value dropped | `test_drift_is_share_of_lower_frequency[3300000000.0-3000000000.0]` | yes |
-| 177 | kerfrac/retune.py | drift: share of the higher frequency | `test_drift_is_share_of_lower_frequency[3000000000.0-3300000000.0]` and 1 more | yes |
-| 178 | kerfrac/retune.py | half_span_code: rounded up | `test_half_span_code_of_the_design` | yes |
-| 179 | kerfrac/retune.py | least_half_span: largest for least | `test_least_half_span_finds_narrowest_band[narrow0]` and 1 more | yes |
-| 180 | kerfrac/retune.py | band_table: corner with 15 bands accepted | `test_band_table_refuses_bad_tables[text3]` | yes |
-| 181 | kerfrac/retune.py | read_trace: wrong column | `test_read_trace_refuses_bad_traces[4.000000000000e-09 0.35 0.0 3e9 1.200000000000e+01 11\n8.000000000000e-09 0.35 0.0 3e9 nan 11\n]` and 5 more | yes |
-| 182 | kerfrac/retune.py | settle_time: last unsettled window taken | `test_retune_settle_agrees_with_bench` and 4 more | yes |
-| 183 | kerfrac/retune.py | retune_settle: agreement bound doubled | `test_retune_settle_bound_is_one_reference_period` | no |
-| 184 | kerfrac/spur.py | tone_amplitude: halved | `test_double_ripple_is_six_db_up` and 2 more | yes |
-| 185 | kerfrac/spur.py | fm_spur_dbc: peak for the sideband | `test_double_ripple_is_six_db_up` and 4 more | yes |
-| 186 | kerfrac/spur.py | fm_spur_dbc: wide FM accepted | `test_wideband_fm_fails` | no |
-| 187 | kerfrac/spur.py | vctrl_spur_dbc: modulation doubled | `test_double_ripple_is_six_db_up` and 2 more | yes |
-| 188 | kerfrac/spur.py | edge_spur_dbc: halved | `test_edge_phase_known_level` | yes |
-| 189 | kerfrac/spur.py | edge_spur_dbc: one modulation period accepted | `test_short_edge_record_fails` | yes |
-| 190 | kerfrac/wires.py | margin: sign swapped | `test_margin_of_each_kind` | yes |
-| 191 | kerfrac/wires.py | figures: figure printed twice accepted | `test_figure_printed_twice_fails` | yes |
-| 192 | kerfrac/wires.py | recovery: printed twice accepted | `test_recovery_printed_twice_fails` | no |
-| 193 | kerfrac/wires.py | bench_error: first error line, not last | `test_bench_error_of_several_is_the_last` | no |
-| 194 | kerfrac/wires.py | figures: missing figure accepted | `test_empty_log_fails` and 1 more | yes |
-| 195 | model/budget.py | zero_hz: doubled | `test_second_order_crossover_and_margin` | yes |
-| 196 | model/budget.py | phase_deg: pole sign swapped | `test_design_loop_near_plan` | yes |
-| 197 | model/budget.py | closed: feedback sign swapped | `test_design_loop_near_plan` and 2 more | yes |
-| 198 | model/budget.py | phase_margin_deg: sign swapped | `test_delay_costs_margin` and 2 more | yes |
-| 199 | model/budget.py | loop_delay: whole period | not caught | no |
-| 200 | model/budget.py | integrated_jitter: one sideband | `test_jitter_of_flat_noise` | yes |
-| 201 | model/budget.py | operating_point: slope halved | not caught | no |
-| 202 | model/budget.py | settle_time: last unsettled window taken | `test_settle_time_of_a_known_trace` | yes |
-| 203 | model/budget.py | phase_noise_dbc: resistor noise doubled | `test_resistor_noise_far_above_the_loop` | yes |
-| 204 | model/budget.py | oscillator_transfer: feedback sign swapped | not caught | no |
-| 205 | model/fit.py | ratio: fraction doubled | not caught | no |
-| 206 | model/fit.py | range_table: row order reversed | `test_range_table_columns_run_from_n8` | yes |
-| 207 | model/fit.py | range_setting: off by one | `test_range_table_columns_run_from_n8` | yes |
-| 208 | model/fit.py | window: top 0.1 V from the supply | not caught | no |
-| 209 | model/fit.py | pick_band: absolute value dropped | `test_band_walk_fits_exactly_the_picked_bands` and 1 more | yes |
-| 210 | model/fit.py | pick_band: band bottom refused | not caught | no |
-| 211 | model/fit.py | vctrl_for: root farther from the middle | not caught | no |
-| 212 | model/fit.py | converter_fit: against the whole period | `test_converter_fit_recovers_gain_and_bow` and 1 more | yes |
-| 213 | model/fit.py | converter_fit: bow doubled | `test_converter_fit_recovers_gain_and_bow` | yes |
-| 214 | model/fit.py | converter_table: INL from code 1 | `test_converter_table_recovers_inl` | yes |
-| 215 | model/fit.py | filter_values: corner spread not applied | `test_filter_values_take_the_spread` | yes |
+| 93 | kerfrac/ring.py | band_search: count of a function unchecked | `test_band_search_refuses_bad_counts` | not planted |
+| 94 | kerfrac/ring.py | band_search: count of an unvisited band unchecked | `test_band_search_refuses_bad_counts` | not planted |
+| 95 | kerfrac/ring.py | band_search: top band end off by one | `test_acquisition_period_known` and 3 more | yes |
+| 96 | kerfrac/ring.py | held_counts: counted at the window's top | `test_acquisition_period_least_over_bands` and 4 more | yes |
+| 97 | kerfrac/ring.py | held_counts: doubled | `test_acquisition_period_least_over_bands` and 4 more | yes |
+| 98 | kerfrac/ring.py | acquisition_period: modulus rounded up | `test_acquisition_period_least_over_bands` | yes |
+| 99 | kerfrac/ring.py | acquisition_period: longest period | `test_acquisition_period_known` and 1 more | yes |
+| 100 | kerfrac/agreement.py | largest_difference: absolute value dropped | `test_factor_of_two` | yes |
+| 101 | kerfrac/agreement.py | largest_difference: halved | `test_factor_of_two` and 4 more | yes |
+| 102 | kerfrac/agreement.py | cycles: a short reference period accepted | `test_missing_or_doubled_cycle` | yes |
+| 103 | kerfrac/agreement.py | step_seen: sign of the step swapped | `test_identical_records` and 5 more | yes |
+| 104 | kerfrac/agreement.py | model_error_pct: model one cycle out | `test_identical_records` and 4 more | yes |
+| 105 | kerfrac/agreement.py | read_pairs: feedback edges for reference edges | `test_read_pairs` | yes |
+| 106 | kerfrac/agreement.py | model_error_pct: one cycle short accepted | `test_record_one_cycle_short_of_least_fails` | no |
+| 107 | kerfrac/duty.py | duty_cycle: low time for high | `test_known_duty[0.25]` and 3 more | yes |
+| 108 | kerfrac/duty.py | duty_cycle: cycles start on falling edges | `test_known_duty[0.25]` and 4 more | yes |
+| 109 | kerfrac/duty.py | duty_cycle: one more cycle skipped | not caught | no |
+| 110 | kerfrac/duty.py | duty_cycle: cycle without a fall accepted | not caught | no |
+| 111 | kerfrac/duty.py | duty_cycle: halved | `test_known_duty[0.25]` and 4 more | yes |
+| 112 | kerfrac/duty.py | duty_cycle: one cycle short accepted | not caught | no |
+| 113 | kerfrac/loop_figures.py | edges_per_cycle: first cycle dropped | `test_edge_just_inside_half_period_counts_in_its_own_cycle` and 3 more | yes |
+| 114 | kerfrac/loop_figures.py | edges_per_cycle: boundary edge in the wrong cycle | not caught | no |
+| 115 | kerfrac/loop_figures.py | missing_or_extra: missing edges not counted | `test_missing_and_doubled_edges_are_counted` and 1 more | yes |
+| 116 | kerfrac/loop_figures.py | count_errors: counts paired with the previous modulus | `test_count_errors_known_answer` | yes |
+| 117 | kerfrac/loop_figures.py | sign_errors: zero charge accepted | `test_sign_errors_known_answer` | yes |
+| 118 | kerfrac/loop_figures.py | sign_errors: sign swapped | `test_sign_errors_known_answer` | yes |
+| 119 | kerfrac/loop_figures.py | relative_error: sign swapped | `test_relative_error_known_answer_and_sign` | yes |
+| 120 | kerfrac/pump.py | pump_current: halved | `test_crossover_of_the_chosen_code` and 3 more | yes |
+| 121 | kerfrac/pump.py | pump_code: off by one | `test_crossover_of_the_chosen_code` and 3 more | yes |
+| 122 | kerfrac/pump.py | pump_code: code 16 allowed | `test_codes_clip` | yes |
+| 123 | kerfrac/pump.py | crossover: off by one | `test_crossover_of_the_chosen_code` | yes |
+| 124 | kerfrac/pump.py | positive: zero accepted | `test_bad_gain_fails[0]` and 3 more | yes |
+| 125 | kerfrac/pump.py | pump_current: division ratio dropped | `test_crossover_of_the_chosen_code` and 4 more | yes |
+| 126 | kerfrac/start.py | band_cycles: absolute value dropped | `test_frequency_just_inside_and_outside_the_tolerance` and 1 more | yes |
+| 127 | kerfrac/start.py | band_cycles: first cycle never counted | `test_falling_edges` and 3 more | yes |
+| 128 | kerfrac/start.py | band_cycles: one side of the swing enough | `test_swing_that_shrinks_stops_the_count` | yes |
+| 129 | kerfrac/start.py | band_cycles: stopped ring counted | not caught | no |
+| 130 | kerfrac/start.py | band_cycles: edge argument ignored | `test_bad_input_fails` | yes |
+| 131 | kerfrac/divider_figures.py | read_table: half-length run accepted | `test_table_short_of_its_stop_time_fails` | yes |
+| 132 | kerfrac/divider_figures.py | read_table: last row always dropped | `test_table_drops_a_repeated_last_time_only` and 1 more | yes |
+| 133 | kerfrac/divider_figures.py | ring_shape: rise and fall swapped | `test_ring_shape_known_answer` | yes |
+| 134 | kerfrac/divider_figures.py | flop_timing: clock to Q bound doubled | `test_flop_timing_known_answer` | yes |
+| 135 | kerfrac/divider_figures.py | flop_timing: setup sign swapped | `test_flop_timing_known_answer` | yes |
+| 136 | kerfrac/divider_figures.py | division_cycles: modulus read at the cycle's start | `test_counts_match_programmed_moduli` and 1 more | yes |
+| 137 | kerfrac/divider_figures.py | division_cycles: MOD bus reversed | `test_counts_match_programmed_moduli` and 2 more | yes |
+| 138 | kerfrac/divider_figures.py | check_sequence: off by one | `test_sequence_check` | yes |
+| 139 | kerfrac/divider_figures.py | mod_arrival: latest change taken | not caught | no |
+| 140 | kerfrac/divider_figures.py | retime_slack: hold time added | `test_retime_slack_takes_the_worst[order0]` and 2 more | yes |
+| 141 | kerfrac/divider_figures.py | retime_slack: setup time added | `test_retime_slack_takes_the_worst[order0]` and 2 more | yes |
+| 142 | kerfrac/dtc_figures.py | inl_lsb: absolute value dropped | not caught | no |
+| 143 | kerfrac/dtc_figures.py | inl_lsb: off by one | `test_inl_known_bow` | yes |
+| 144 | kerfrac/dtc_figures.py | gain_error_pct: against the whole period | `test_gain_error_sign_and_scale` | yes |
+| 145 | kerfrac/dtc_figures.py | gain_error_pct: sign swapped | `test_gain_error_sign_and_scale` | yes |
+| 146 | kerfrac/dtc_figures.py | step_errors: limit doubled | `test_step_errors_counts_each_kind` | yes |
+| 147 | kerfrac/dtc_figures.py | pulse_edges: last edge taken | not caught | no |
+| 148 | kerfrac/dtc_figures.py | clean: doubled pulse accepted | `test_missing_and_doubled_pulses_show` and 1 more | yes |
+| 149 | kerfrac/dtc_figures.py | least_width: late unit from the early input | `test_least_width_known_answer_in_both_orders` | yes |
+| 150 | kerfrac/dtc_figures.py | least_width: least for largest | `test_least_width_known_answer_in_both_orders` | yes |
+| 151 | kerfrac/dtc_figures.py | repeat_error_lsb: absolute value dropped | `test_repeat_error_known_answer_in_both_orders` | yes |
+| 152 | kerfrac/flow_reports.py | route_violations: first count, not last | `test_clean_route_has_an_empty_report` and 1 more | yes |
+| 153 | kerfrac/flow_reports.py | route_violations: short DRC report accepted | `test_route_count_must_match_report` | yes |
+| 154 | kerfrac/flow_reports.py | corner_slacks: setup and hold swapped | `test_known_report_in_ns` and 5 more | yes |
+| 155 | kerfrac/flow_reports.py | corner_slacks: ps read as ns | `test_known_report_in_ns` and 4 more | yes |
+| 156 | kerfrac/flow_reports.py | worst_slacks: best setup slack | `test_known_report_worst` and 3 more | yes |
+| 157 | kerfrac/flow_reports.py | corner_power_mw: leakage column for the total | `test_power_of_each_corner` | yes |
+| 158 | kerfrac/flow_reports.py | derates: early and late swapped | `test_derates` | yes |
+| 159 | kerfrac/logic_figures.py | case_result: more failures reported than printed accepted | `test_case_result_refuses_more_failures_than_printed` | no |
+| 160 | kerfrac/logic_figures.py | case_result: pass and fail swapped | `test_case_result_counts_failures_and_flag` and 1 more | yes |
+| 161 | kerfrac/logic_figures.py | case_result: another case's end line accepted | `test_case_result_refuses_end_line_of_another_case` | no |
+| 162 | kerfrac/logic_figures.py | unknown_outputs: only the last check counted | `test_unknown_outputs_takes_union_of_bits` | yes |
+| 163 | kerfrac/logic_figures.py | unknown_outputs: early end accepted | `test_unknown_outputs_refuses_early_end` | yes |
+| 164 | kerfrac/logic_figures.py | unknown_outputs: order unchecked | `test_unknown_outputs_refuses_checks_out_of_order` | no |
+| 165 | kerfrac/logic_figures.py | unknown_outputs: short mask accepted | `test_unknown_outputs_refuses_short_mask` | yes |
+| 166 | kerfrac/phase_spectrum.py | spectrum_dbc: amplitude halved | `test_phase_from_oscillator_cycles` and 5 more | yes |
+| 167 | kerfrac/phase_spectrum.py | spectrum_dbc: peak phase for the sideband | `test_phase_from_oscillator_cycles` and 5 more | yes |
+| 168 | kerfrac/phase_spectrum.py | worst_spur: comparison flipped | `test_phase_from_oscillator_cycles` and 5 more | yes |
+| 169 | kerfrac/phase_spectrum.py | output_phase: short spacing accepted | `test_doubled_edge_fails` | no |
+| 170 | kerfrac/phase_spectrum.py | output_phase: halved | `test_phase_from_oscillator_cycles` | yes |
+| 171 | kerfrac/phase_spectrum.py | output_phase: stopped oscillator accepted | `test_stopped_oscillator_fails` | no |
+| 172 | kerfrac/range_table.py | read: row order reversed | `test_known_entries` and 1 more | yes |
+| 173 | kerfrac/range_table.py | range_bits: N = 8 clipped to 9 | `test_known_entries` and 1 more | yes |
+| 174 | kerfrac/range_table.py | range_bits: band 16 accepted | `test_rejects_bad_arguments` | yes |
+| 175 | kerfrac/range_table.py | read: short row accepted | `test_garbled_tables_fail` | yes |
+| 176 | kerfrac/range_table.py | read: repeated band accepted | `test_band_listed_twice_fails` | no |
+| 177 | kerfrac/retune.py | half_span: doubled | `test_half_span_known_answer` and 2 more | yes |
+| 178 | kerfrac/retune.py | drift: absolute value dropped | `test_drift_is_share_of_lower_frequency[3300000000.0-3000000000.0]` | yes |
+| 179 | kerfrac/retune.py | drift: share of the higher frequency | `test_drift_is_share_of_lower_frequency[3000000000.0-3300000000.0]` and 1 more | yes |
+| 180 | kerfrac/retune.py | half_span_code: rounded up | `test_half_span_code_of_the_design` | yes |
+| 181 | kerfrac/retune.py | least_half_span: largest for least | `test_least_half_span_finds_narrowest_band[narrow0]` and 1 more | yes |
+| 182 | kerfrac/retune.py | band_table: corner with 15 bands accepted | `test_band_table_refuses_bad_tables[text3]` | yes |
+| 183 | kerfrac/retune.py | read_trace: wrong column | `test_read_trace_refuses_bad_traces[4.000000000000e-09 0.35 0.0 3e9 1.200000000000e+01 11\n8.000000000000e-09 0.35 0.0 3e9 nan 11\n]` and 5 more | yes |
+| 184 | kerfrac/retune.py | settle_time: last unsettled window taken | `test_retune_settle_agrees_with_bench` and 4 more | yes |
+| 185 | kerfrac/retune.py | retune_settle: agreement bound doubled | `test_retune_settle_bound_is_one_reference_period` | no |
+| 186 | kerfrac/spur.py | tone_amplitude: halved | `test_double_ripple_is_six_db_up` and 2 more | yes |
+| 187 | kerfrac/spur.py | fm_spur_dbc: peak for the sideband | `test_double_ripple_is_six_db_up` and 4 more | yes |
+| 188 | kerfrac/spur.py | fm_spur_dbc: wide FM accepted | `test_wideband_fm_fails` | no |
+| 189 | kerfrac/spur.py | vctrl_spur_dbc: modulation doubled | `test_double_ripple_is_six_db_up` and 2 more | yes |
+| 190 | kerfrac/spur.py | edge_spur_dbc: halved | `test_edge_phase_known_level` | yes |
+| 191 | kerfrac/spur.py | edge_spur_dbc: one modulation period accepted | `test_short_edge_record_fails` | yes |
+| 192 | kerfrac/wires.py | margin: sign swapped | `test_margin_of_each_kind` | yes |
+| 193 | kerfrac/wires.py | figures: figure printed twice accepted | `test_figure_printed_twice_fails` | yes |
+| 194 | kerfrac/wires.py | recovery: printed twice accepted | `test_recovery_printed_twice_fails` | no |
+| 195 | kerfrac/wires.py | bench_error: first error line, not last | `test_bench_error_of_several_is_the_last` | no |
+| 196 | kerfrac/wires.py | figures: missing figure accepted | `test_empty_log_fails` and 1 more | yes |
+| 197 | model/budget.py | zero_hz: doubled | `test_second_order_crossover_and_margin` | yes |
+| 198 | model/budget.py | phase_deg: pole sign swapped | `test_design_loop_near_plan` | yes |
+| 199 | model/budget.py | closed: feedback sign swapped | `test_design_loop_near_plan` and 2 more | yes |
+| 200 | model/budget.py | phase_margin_deg: sign swapped | `test_delay_costs_margin` and 2 more | yes |
+| 201 | model/budget.py | loop_delay: whole period | not caught | no |
+| 202 | model/budget.py | integrated_jitter: one sideband | `test_jitter_of_flat_noise` | yes |
+| 203 | model/budget.py | operating_point: slope halved | not caught | no |
+| 204 | model/budget.py | settle_time: last unsettled window taken | `test_settle_time_of_a_known_trace` | yes |
+| 205 | model/budget.py | phase_noise_dbc: resistor noise doubled | `test_resistor_noise_far_above_the_loop` | yes |
+| 206 | model/budget.py | oscillator_transfer: feedback sign swapped | not caught | no |
+| 207 | model/fit.py | ratio: fraction doubled | not caught | no |
+| 208 | model/fit.py | range_table: row order reversed | `test_range_table_columns_run_from_n8` | yes |
+| 209 | model/fit.py | range_setting: off by one | `test_range_table_columns_run_from_n8` | yes |
+| 210 | model/fit.py | window: top 0.1 V from the supply | not caught | no |
+| 211 | model/fit.py | pick_band: absolute value dropped | `test_band_walk_fits_exactly_the_picked_bands` and 1 more | yes |
+| 212 | model/fit.py | pick_band: band bottom refused | not caught | no |
+| 213 | model/fit.py | vctrl_for: root farther from the middle | not caught | no |
+| 214 | model/fit.py | converter_fit: against the whole period | `test_converter_fit_recovers_gain_and_bow` and 1 more | yes |
+| 215 | model/fit.py | converter_fit: bow doubled | `test_converter_fit_recovers_gain_and_bow` | yes |
+| 216 | model/fit.py | converter_table: INL from code 1 | `test_converter_table_recovers_inl` | yes |
+| 217 | model/fit.py | filter_values: corner spread not applied | `test_filter_values_take_the_spread` | yes |
