@@ -24,4 +24,4 @@ The logic bench's band_search case now also starts a search at N.F = 8.0 after N
 
 ## Open
 
-model/fit.py (pick_band) still chooses the band nearest its middle in ln f for the loop bench's cases, which is the old rule.
+Two other benches still choose by the old rule. The loop bench's fit (model/fit.py, pick_band) takes the band nearest its middle in ln f, and the converter bench (BandSearch.pick) the band that reaches the target nearest mid-window. kerfrac.ring.band_search also takes a function of the band in place of the 16 counts, so a bench that runs its bands on demand can count only the five bands that the search visits.
