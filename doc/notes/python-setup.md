@@ -14,12 +14,12 @@ Every make target that runs Python (`pytest`, `signoff`, `loop-tt`, `release`, `
 
 ## Runs
 
-These were made as root with an empty HOME at commit de4c58d, the first two in a fresh clone, and their logs are in /work/runs/tests:
+These were made as root with an empty HOME, the first two in a fresh clone, and their logs are in /work/runs/tests:
 
-| Run | Interpreter | What happened |
-|---|---|---|
-| make_test.log | a virtual environment with numpy only | lint and synthesis, then the installation of scipy and pytest, 623 pytest cases passed, and signoff started 45 s after make; it was stopped there |
-| make_loop_tt.log | another such environment | the installation, then `signoff sim` started 12 s after make; it was stopped there |
-| loop_noscipy.log | the second environment before its installation | the loop bench stopped in 0.25 s with "Python package scipy is missing", before writing its run folder |
+| Run | Commit | Interpreter | What happened |
+|---|---|---|---|
+| make_test.log | e9d5d01 | a virtual environment with numpy only | lint and synthesis, then the installation of scipy and pytest, 649 pytest cases passed, and signoff started 38 s after make; it was stopped there |
+| make_loop_tt.log | de4c58d | another such environment | the installation, then `signoff sim` started 12 s after make; it was stopped there |
+| loop_noscipy.log | de4c58d | the second environment before its installation | the loop bench stopped in 0.25 s with "Python package scipy is missing", before writing its run folder |
 
 A system Python that is marked as externally managed (PEP 668) refuses the installation. Such a machine needs a virtual environment given as PYTHON.
