@@ -19,8 +19,12 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-# Write each corner's worst slack after the final extraction
-export POST_FINAL_REPORT_TCL = $(KERFRAC_HOME)/flow/slack.tcl
+# Write each corner's worst slack after global routing and after the final extraction
+export POST_GLOBAL_ROUTE_TCL = $(KERFRAC_HOME)/flow/grt_slack.tcl
+export POST_FINAL_REPORT_TCL = $(KERFRAC_HOME)/flow/final_slack.tcl
+
+# Leave out the flow's own stage reports, which no figure reads
+export SKIP_REPORT_METRICS = 1
 
 # Repair hold past zero, so that routing and extraction keep it positive
 export HOLD_SLACK_MARGIN = 25
@@ -32,3 +36,9 @@ export HOLD_SLACK_MARGIN = 25
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 2 2 48 48
 export PLACE_DENSITY = 0.45
+
+# Keep a site free on each side of every cell
+# Pin access then takes each cell alone. With abutting cells it worked through 3657
+# groups of neighbours, about 100 s of CPU in global and again in detailed routing.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -102,6 +102,26 @@ def worst_slacks(slacks):
     return setup, hold
 
 
+def missed_before_routing(slacks, guard_ns):
+    """Slack rows already missed after global routing, with their worst slack in ns.
+
+    The flow repairs timing for the last time at global routing, so only the
+    routed extraction can still move a slack. A row counts as missed only when
+    its worst slack lies more than guard_ns below zero. An empty result says
+    nothing about a pass, which only the routed layout can give.
+    """
+    guard = _number(guard_ns, "guard")
+    if guard < 0:
+        raise FlowReportError(f"guard must not be negative, not {guard}")
+    setup, hold = worst_slacks(slacks)
+    missed = {}
+    if setup < -guard:
+        missed["setup_slack_ns"] = setup
+    if hold < -guard:
+        missed["hold_slack_ns"] = hold
+    return missed
+
+
 def corner_power_mw(text):
     """Total power of each corner in mW, from the report_power tables of the final report."""
     power = {}

@@ -5,7 +5,8 @@ import pathlib
 import pytest
 
 from kerfrac.flow_reports import (
-    FlowReportError, corner_power_mw, corner_slacks, derates, route_violations, worst_slacks,
+    FlowReportError, corner_power_mw, corner_slacks, derates, missed_before_routing, route_violations,
+    worst_slacks,
 )
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -93,6 +94,75 @@ def test_garbled_slack_fails(value):
 def test_empty_report_fails():
     with pytest.raises(FlowReportError):
         corner_slacks("")
+
+
+# Slack after global routing
+
+GUARD = 0.05
+
+
+def test_early_hold_miss_at_fast():
+    missed = missed_before_routing(corner_slacks(slack_report(130, 60, 250, -97)), GUARD)
+    assert missed == pytest.approx({"hold_slack_ns": -0.097})
+
+
+def test_early_hold_miss_at_slow():
+    missed = missed_before_routing(corner_slacks(slack_report(130, -97, 250, 25)), GUARD)
+    assert missed == pytest.approx({"hold_slack_ns": -0.097})
+
+
+def test_early_setup_miss_keeps_its_sign():
+    missed = missed_before_routing(corner_slacks(slack_report(-875, 60, 250, 25)), GUARD)
+    assert missed == pytest.approx({"setup_slack_ns": -0.875})
+
+
+def test_early_setup_and_hold_miss_from_different_corners():
+    missed = missed_before_routing(corner_slacks(slack_report(-120, 60, 250, -80)), GUARD)
+    assert missed == pytest.approx({"setup_slack_ns": -0.12, "hold_slack_ns": -0.08})
+
+
+def test_early_worst_of_both_corners():
+    one = missed_before_routing(corner_slacks(slack_report(-60, 10, -200, 10)), GUARD)
+    other = missed_before_routing(corner_slacks(slack_report(-200, 10, -60, 10)), GUARD)
+    assert one == other == pytest.approx({"setup_slack_ns": -0.2})
+
+
+def test_met_slack_is_no_early_miss():
+    assert missed_before_routing(corner_slacks(slack_report(130, 60, 250, 25)), GUARD) == {}
+
+
+def test_miss_within_the_guard_goes_on_to_routing():
+    assert missed_before_routing(corner_slacks(slack_report(-49, -49, 250, -50)), GUARD) == {}
+    assert missed_before_routing(corner_slacks(slack_report(-51, 10, 250, 25)), GUARD) == \
+        pytest.approx({"setup_slack_ns": -0.051})
+
+
+def test_guard_is_in_ns():
+    slacks = corner_slacks(slack_report(-60, 10, 250, 25))
+    assert missed_before_routing(slacks, 0.05) == pytest.approx({"setup_slack_ns": -0.06})
+    assert missed_before_routing(slacks, 0.1) == {}
+
+
+@pytest.mark.parametrize("guard", [-0.05, float("nan"), float("inf"), "x"])
+def test_bad_guard_fails(guard):
+    with pytest.raises(FlowReportError):
+        missed_before_routing(corner_slacks(slack_report(130, 60, 250, 25)), guard)
+
+
+@pytest.mark.parametrize("setup", [-300, -51, -50, 0, 120])
+@pytest.mark.parametrize("hold", [-120, -50, -49, 0, 25])
+def test_early_stop_prints_only_failing_figures(setup, hold):
+    for slacks in (slack_report(setup, 60, 250, hold), slack_report(250, hold, setup, 60)):
+        missed = missed_before_routing(corner_slacks(slacks), GUARD)
+        assert all(value < -GUARD for value in missed.values())
+        assert ("setup_slack_ns" in missed) == (setup < -50)
+        assert ("hold_slack_ns" in missed) == (hold < -50)
+
+
+def test_early_report_without_a_corner_fails():
+    with pytest.raises(FlowReportError):
+        missed_before_routing(corner_slacks(slack_report(-500, 60, 250, 25).replace("corner fast", "corner typ")),
+                              GUARD)
 
 
 # Routing

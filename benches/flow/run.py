@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from kerfrac.bench import BenchError, progress, report, run_folder, run_main  # noqa: E402
 from kerfrac.flow_reports import (  # noqa: E402
-    CORNERS, FlowReportError, corner_power_mw, corner_slacks, derates, route_violations, worst_slacks,
+    CORNERS, FlowReportError, corner_power_mw, corner_slacks, derates, missed_before_routing, route_violations,
+    worst_slacks,
 )
 
 CONFIG = ROOT / "flow" / "config.mk"
@@ -21,11 +22,25 @@ DESIGN = pathlib.Path("asap7") / "kerfrac_logic" / "base"
 DERATE = 0.05
 MOST_CORES = 2
 
+# Slack below this after global routing stops the flow before detailed routing. It is
+# well beyond the 21 ps by which the routed extraction has moved a worst slack.
+EARLY_GUARD_NS = 0.05
+
 
 def read(path):
     if not path.is_file():
         raise BenchError(f"missing flow output {path}")
     return path.read_text(errors="replace")
+
+
+def run_make(command, log):
+    with open(log, "a") as handle:
+        return subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
+
+
+def cpu_time():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -50,21 +65,38 @@ def main():
     log.unlink(missing_ok=True)
     work.mkdir(parents=True)
 
-    # Run the flow from the RTL through routing and its final report
-    progress(f"flow from RTL to the routed logic in {work}, {cores} threads")
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"KERFRAC_HOME={ROOT}",
-               f"WORK_HOME={work}", f"NUM_CORES={cores}", "finish"]
-    with open(log, "w") as handle:
-        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
-    progress(f"flow cpu {cpu:.0f} s")
-    if done.returncode != 0:
-        raise BenchError(f"flow failed with exit code {done.returncode}, see {log}")
-
     logs = work / "logs" / DESIGN
     reports = work / "reports" / DESIGN
     results = work / "results" / DESIGN
+
+    # Run the flow through global routing, where it repairs timing for the last time
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"KERFRAC_HOME={ROOT}",
+               f"WORK_HOME={work}", f"NUM_CORES={cores}"]
+    progress(f"flow from RTL through global routing in {work}, {cores} threads")
+    done = run_make(command + ["grt"], log)
+    if done != 0:
+        raise BenchError(f"flow failed with exit code {done} before detailed routing, see {log}")
+
+    # Stop here when a slack row is already missed by more than the routed extraction can mend
+    try:
+        missed = missed_before_routing(corner_slacks(read(reports / "5_1_slack.rpt")), EARLY_GUARD_NS)
+    except FlowReportError as error:
+        raise BenchError(str(error)) from None
+    if missed:
+        progress(f"flow stopped after global routing, slack already below -{EARLY_GUARD_NS * 1e3:.0f} ps; "
+                 "the rows not printed are not measured")
+        for name, value in missed.items():
+            report(name, value, "ns")
+        progress(f"flow bench cpu {cpu_time():.0f} s")
+        return 0
+
+    # Route, extract and report
+    progress("detailed routing and final report")
+    done = run_make(command + ["finish"], log)
+    progress(f"flow cpu {cpu_time():.0f} s")
+    if done != 0:
+        raise BenchError(f"flow failed with exit code {done}, see {log}")
+
     for path in (results / "6_final.odb", results / "6_final.gds"):
         if not path.is_file():
             raise BenchError(f"flow ended without {path}")
@@ -79,7 +111,7 @@ def main():
         violations = route_violations(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt"))
         slacks = corner_slacks(read(reports / "6_slack.rpt"))
         setup, hold = worst_slacks(slacks)
-        power = corner_power_mw(read(reports / "6_finish.rpt"))
+        power = corner_power_mw(read(reports / "6_power.rpt"))
     except FlowReportError as error:
         raise BenchError(str(error)) from None
 
@@ -90,7 +122,7 @@ def main():
     report("route_violations", violations)
     report("setup_slack_ns", setup, "ns")
     report("hold_slack_ns", hold, "ns")
-    progress(f"flow bench cpu {cpu:.0f} s")
+    progress(f"flow bench cpu {cpu_time():.0f} s")
     return 0
 
 
