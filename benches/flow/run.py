@@ -79,9 +79,13 @@ def main():
 
     # Stop here when a slack row is already missed by more than the routed extraction can mend
     try:
-        missed = missed_before_routing(corner_slacks(read(reports / "5_1_slack.rpt")), EARLY_GUARD_NS)
+        slacks = corner_slacks(read(reports / "5_1_slack.rpt"))
+        missed = missed_before_routing(slacks, EARLY_GUARD_NS)
     except FlowReportError as error:
         raise BenchError(str(error)) from None
+    for name in CORNERS:
+        progress(f"{name} after global routing: setup slack {slacks[name]['setup']:.4f} ns, "
+                 f"hold slack {slacks[name]['hold']:.4f} ns")
     if missed:
         progress(f"flow stopped after global routing, slack already below -{EARLY_GUARD_NS * 1e3:.0f} ps; "
                  "the rows not printed are not measured")
