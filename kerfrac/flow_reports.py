@@ -123,7 +123,7 @@ def missed_before_routing(slacks, guard_ns):
 
 
 def corner_power_mw(text):
-    """Total power of each corner in mW, from the report_power tables of the final report."""
+    """Total power of each corner in mW, from report_power tables each headed 'Corner: NAME'."""
     power = {}
     corner = None
     for line in text.splitlines():

@@ -1,6 +1,6 @@
 # Logic layout flow
 
-The control logic (kerfrac_logic and the modules under rtl/) is laid out by the stock OpenROAD flow of this machine ($FLOW_HOME) on the ASAP7 platform, from the RTL through detailed routing, fill and the final extraction. The design's own settings are in flow/config.mk, its constraints in flow/constraint.sdc, and flow/slack.tcl adds one report after the flow's final report. benches/flow/run.py runs the flow and turns its reports into the three figures that the specification's layout rows judge.
+The control logic (kerfrac_logic and the modules under rtl/) is laid out by the stock OpenROAD flow of this machine ($FLOW_HOME) on the ASAP7 platform, from the RTL through detailed routing, fill and the final extraction. The design's own settings are in flow/config.mk and its constraints in flow/constraint.sdc. flow/grt_slack.tcl and flow/final_slack.tcl write each corner's worst slack after global routing and after the final extraction, through the procedure in flow/slack.tcl, and the second also writes the power estimate. benches/flow/run.py runs the flow and turns these reports into the three figures that the specification's layout rows judge.
 
 ## Running the flow
 
@@ -9,6 +9,8 @@ Run the bench with a work folder outside the checkout:
     python3 benches/flow/run.py --dir /work/runs/flow/run
 
 Under signoff the bench takes $SIGNOFF_DIR instead. The flow runs in DIR/orfs, which is emptied first, and its make output goes to DIR/flow.log. NUM_CORES sets the flow's threads (default 2, at most 2). The bench prints `route_violations`, `setup_slack_ns` and `hold_slack_ns`, and as progress lines each corner's slack and the flow's power estimate and its own CPU time. It exits non-zero when a flow step fails, when a report or a field is missing or cannot be read, when a value is not finite, and when the written constraints do not carry the 5% derate.
+
+The bench runs the flow in two parts. The first ends with global routing, the last step in which the flow repairs timing, and reads each corner's worst slack there (reports/asap7/kerfrac_logic/base/5_1_slack.rpt, timed on the parasitics of the global routes). When the worst setup or hold slack is already below −50 ps, the bench stops before detailed routing. It prints that row's figure from this report, which fails the row, says in a progress line that the other rows are not measured, and leaves them unprinted, so signoff fails them as well. From global routing to the final extraction the worst slacks have moved by at most 21 ps (see "Flow bench CPU time"), so a miss of more than 50 ps is not mended by routing. Every other run goes on through detailed routing, and only the final reports can give a pass. The check is `missed_before_routing` in kerfrac/flow_reports.py.
 
 To redraw doc/plots/layout.png from that run, use the Python that has the klayout module:
 
@@ -29,7 +31,7 @@ The kit's libraries are characterised only at these points, which lie outside th
 
 ## Floorplan
 
-Synthesis gives about 4700 cells and 580 µm² (455 flip-flops, 29% of the area). The die is 50 µm square with a 46 µm core, which the synthesised cells fill to about 28%, and the global placer spreads them to a local density of 45%. Pins are placed by the flow. A 40 µm core at a density of 60% was tried first. It routed cleanly as well, in four to six iterations, and the larger core did not shorten routing (see the results).
+Synthesis gives about 4700 cells and 580 µm² (455 flip-flops, 29% of the area). The die is 50 µm square with a 46 µm core, which the synthesised cells fill to about 28%, and the global placer spreads them to a local density of 45%. Pins are placed by the flow. Every cell keeps one free site on each side (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT), which raises the utilisation that the placer counts to 37%. No cell then abuts another, so pin access takes each cell alone, at about a sixth of its former CPU time (see "Flow bench CPU time"). A 40 µm core at a density of 60% was tried first. It routed cleanly as well, in four to six iterations, and the larger core did not shorten routing.
 
 ## Constraints
 
@@ -56,27 +58,31 @@ The flow repairs hold to a margin of 25 ps (HOLD_SLACK_MARGIN), so that routing 
 
 ## Results
 
-The figures below come from one run of `python3 benches/flow/run.py --dir /work/runs/timing/flow` on the RTL with band search's count taken a cycle earlier (see "Count path timing"), with two threads. They are from the routed layout of the logic, extracted by the flow's own RC rules, and each slack includes the 5% derate.
+The figures below come from one run of `python3 benches/flow/run.py --dir /work/runs/flow/final` on commit 1127823, with two threads and other benches on the machine. They are from the routed layout of the logic, extracted by the flow's own RC rules, and each slack includes the 5% derate.
 
 | Figure | slow | fast | Reported |
 |---|---|---|---|
-| Setup slack | 0.149 ns | 0.274 ns | setup_slack_ns = 0.149 |
-| Hold slack | 0.059 ns | 0.026 ns | hold_slack_ns = 0.026 |
-| Power, the flow's estimate at its default switching activity | 1.44 mW | 2.34 mW | progress line only |
+| Setup slack | 0.151 ns | 0.275 ns | setup_slack_ns = 0.151 |
+| Hold slack | 0.060 ns | 0.027 ns | hold_slack_ns = 0.027 |
+| Power, the flow's estimate at its default switching activity | 1.47 mW | 2.40 mW | progress line only |
 | Routing violations | | | route_violations = 0 |
 
-The worst setup path is now the converter code, from `u_scaler.RESIDUE[5]` to the RESIDUE[5] port on FBCLK, with 149 ps to spare at the slow corner. The half-period path from the feedback count into `measured` has 947 ps, and the worst path into band search's stored count 1480 ps. The worst hold path is `u_fb_counter.gray_sync[2]`, 26 ps at the fast corner. The flow's report_clock_min_period gave 2037 ps for FBCLK in the earlier run, so its paths also meet at the 2.7 ns of acquisition.
+The worst setup path is the converter code, from `u_scaler.RESIDUE[5]` to the RESIDUE[5] port on FBCLK, with 151 ps to spare at the slow corner. The half-period path from the feedback count into `measured` has 975 ps. The worst hold path is `u_fb_counter.gray_sync[6]`, 27 ps at the fast corner. In the run before the padding (`--dir /work/runs/timing/flow`) the worst path into band search's stored count had 1480 ps, and the flow's report_clock_min_period gave 2037 ps for FBCLK, so its paths also meet at the 2.7 ns of acquisition.
 
-Detailed routing left 763, 66, 56 and 0 violations after its four iterations. No setup violation was left after clock tree synthesis, and the flow added 167 repair buffers. Apart from fill, tap and tie cells the logic holds 4548 cells, 473 of them flip-flops. Band search holds 45% of the cells, most of them in its 12 × 18-bit multiply and the keep comparison.
+Detailed routing left 836, 31, 11 and 0 violations after its four iterations. No setup violation was left after clock tree synthesis. In the run of /work/runs/timing/flow the flow added 167 repair buffers, and apart from fill, tap and tie cells the logic held 4548 cells, 473 of them flip-flops. Band search holds 45% of the cells, most of them in its 12 × 18-bit multiply and the keep comparison.
 
 The power estimate is above the 1.0 mW that the architecture's Budgets section gives the logic, but it takes the tool's default switching activity on every net rather than activity from a simulation. It is printed and not judged.
 
-The run took 2275 s of CPU against the 10 minutes that the architecture's Verification section gives this bench. Detailed routing took 1636 s of it (195 s pin access, then four iterations of 654, 613, 124 and 19 s), global routing 262 s and clock tree synthesis 49 s. A smaller floorplan (a 36 µm core at a density of 65%) routed cleanly but took 2404 s, and a 40 µm core at 60% tried earlier did not shorten detailed routing either. Spreading the multiply over band search's own cycles would remove most of its adders, but has not been tried.
+The run took 954 s of CPU and 10.1 minutes, against the 2400 s that the architecture's Verification section gives this bench. Detailed routing took 705 s of it (22 s pin access, then iterations of 294, 329, 34 and 5 s), global routing 49 s and placement 63 s. Before the padding and the skipped stage reports the same flow took 1457 s and 19.1 minutes on this machine, and 2999 s in the last clean-clone sign-off run. "Flow bench CPU time" gives the runs and what was tried.
 
 ![Routed logic, cell outlines and M2 to M6](../plots/layout.png)
 
-The earlier run on the RTL before that change (`--dir /work/runs/flow/bench1`) gave a setup slack of −0.875 ns at the slow corner, on the half-period path described in "Count path timing", with hold slack 0.024 ns, no routing violation, 1.90 and 3.12 mW, and 2509 s of CPU. The layout image comes from the later run.
+The earlier run on the RTL before the count path change (`--dir /work/runs/flow/bench1`) gave a setup slack of −0.875 ns at the slow corner, on the half-period path described in "Count path timing", with hold slack 0.024 ns, no routing violation, 1.90 and 3.12 mW, and 2509 s of CPU. The layout image comes from the run of /work/runs/timing/flow, before the padding.
 
 ## Layout fault
 
-tests/faults/flow_hold_margin_skip.patch leaves HOLD_SLACK_MARGIN at −200 ps, a value used to skip hold repair while a floorplan is explored. The flow then finds no hold violation to repair, and the EARLY flop (`u_lms.early_sample`) keeps its miss. Applied with `patch -p1` to a copy of the checkout and run as `python3 benches/flow/run.py --dir /work/runs/flow/fault1` from that copy, the bench printed hold_slack_ns = −0.0967 (−96.7 ps at the slow corner and −57.5 ps at the fast corner, both at that flop), so the hold_slack row fails. Routing violations (0) and setup slack (−0.875 ns) were as in the clean run of the RTL of that time. That run took 2836 s of CPU.
+tests/faults/flow_hold_margin_skip.patch leaves HOLD_SLACK_MARGIN at −200 ps, a value used to skip hold repair while a floorplan is explored. The flow then repairs no hold miss smaller than 200 ps, and the EARLY flop (`u_lms.early_sample`) keeps its miss. The bench sees the miss in the slack after global routing and stops there, so the fault runs in CI's `signoff run`.
+
+Applied with `patch -p1` to a copy of the checkout and run as `python3 benches/flow/run.py --dir /work/runs/flow/fault` from that copy, the bench stopped after global routing with hold slack −116.1 ps at the slow corner and −74.8 ps at the fast corner, and printed hold_slack_ns = −0.116, so the hold_slack row fails. Setup slack there was 129.1 ps (slow) and 257.5 ps (fast), as in the clean run pad1. The run took 206 s of CPU and 2 minutes 52 seconds, against about 950 s and 10 minutes for the whole flow. Under `signoff sim signoff/kerfrac.toml flow` in a second patched copy the hold_slack row was missed (−0.116 ns against at least 0) and the other two rows not measured.
+
+Before the stop was added, the fault ran the whole flow (`--dir /work/runs/flow/fault1`, on the RTL before "Count path timing") and printed hold_slack_ns = −0.0967, −96.7 ps at the slow corner and −57.5 ps at the fast corner, both at that flop, in 2836 s of CPU.
