@@ -6,6 +6,7 @@ import importlib.util
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -191,6 +192,13 @@ def judged_at(row, corner, limits=LIMITS):
     if not isinstance(corners, list) or not all(isinstance(name, str) for name in corners):
         raise BenchError(f"limits file {limits}: row {row} has a corner list that is not a list of names")
     return corner in corners
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def progress(text):

@@ -63,3 +63,21 @@ def worst_spur(phase, fs, low=LOW_HZ, least=LEAST_SAMPLES):
         raise ValueError("no spectral line above the low limit")
     k = int(np.flatnonzero(inside)[np.argmax(level[inside])])
     return float(freqs[k]), measure.worst([level[k]])
+
+
+def locked_record(times, errors, start, count, limit):
+    """Indices of the first count reference edges after start, whose phase errors all lie within limit.
+
+    A record with fewer edges, or with a larger error, fails.
+    """
+    times = measure._increasing(times, "reference edges")
+    errors = measure._series(errors, "phase errors")
+    if times.size != errors.size:
+        raise ValueError(f"{times.size} reference edges, {errors.size} phase errors")
+    index = np.flatnonzero(times > start)[:count]
+    if index.size < count:
+        raise ValueError(f"{index.size} reference edges after {start:.6g} s, {count} needed")
+    largest = float(np.max(np.abs(errors[index])))
+    if largest > limit:
+        raise ValueError(f"phase error up to {largest * 1e12:.1f} ps, not in lock")
+    return index

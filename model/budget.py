@@ -168,6 +168,24 @@ def sweep(curves, icp, r1, c1, c2, latency, ratios):
 
 # ---------------------------------------------------------------- settling
 
+def step_settings(band_freqs, step):
+    """Two N.F settings (N, F in 8192ths) a ratio step apart, placed about the middle of a band's window.
+
+    band_freqs are the band's frequencies at the bottom, middle and top of the window. The
+    band must span 2% more than the step.
+    """
+    f_low, _, f_high = (_positive("band frequency", value) for value in band_freqs)
+    step = _positive("step", step)
+    if f_high / f_low < step * 1.02:
+        raise ValueError(f"band spans {100 * (f_high / f_low - 1):.1f}%, too little for a {100 * (step - 1):.0f}% step")
+    start = math.sqrt(f_low * f_high / step)
+    settings = []
+    for target in (start, start * step):
+        code = round(target / FREF * 8192)
+        settings.append((code // 8192, code % 8192))
+    return settings
+
+
 def settle_time(time, cycles, target_hz, step_at, ppm=100.0, window=8):
     """Time from the step until the frequency, averaged over window reference cycles, stays within ppm.
 
@@ -193,6 +211,43 @@ def settle_time(time, cycles, target_hz, step_at, ppm=100.0, window=8):
         raise ValueError(f"frequency never left {ppm:.0f} ppm, so the step was not applied")
     last_out = int(np.flatnonzero(error > ppm)[-1])
     return float(ends[after][last_out + 1] - step_at)
+
+
+def step_response(time, errors, step_at, lead=0.1e-6, last=32):
+    """Largest error in the lead before a phase step, the first error after it and the largest in the last cycles.
+
+    The first error is the largest in magnitude of the three cycles after the step, with its
+    sign. The two largest are magnitudes.
+    """
+    time, errors = _trace(time, errors)
+    before = errors[(time > step_at - lead) & (time < step_at)]
+    after = errors[time > step_at]
+    if before.size < 1 or after.size < 3 + last:
+        raise ValueError(f"{before.size} cycles before the step and {after.size} after it")
+    first = float(after[np.argmax(np.abs(after[:3]))])
+    return float(np.max(np.abs(before))), first, float(np.max(np.abs(errors[-last:])))
+
+
+def counted_frequency(time, cycles, before, window=8):
+    """Frequency counted over the last window reference cycles that end before the given time."""
+    time, cycles = _trace(time, cycles)
+    early = np.flatnonzero(time < before)
+    if early.size <= window:
+        raise ValueError(f"{early.size} reference cycles before {before:.6g} s, more than {window} needed")
+    end = early[-1]
+    return float((cycles[end] - cycles[end - window]) / (time[end] - time[end - window]))
+
+
+def _trace(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise ValueError("trace: time and values must be 1-D series of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("trace value not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("trace time does not increase")
+    return time, values
 
 
 # ---------------------------------------------------------------- noise

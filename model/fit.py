@@ -27,6 +27,9 @@ T_RESET = 32e-12
 CODES = (0, 64, 127)
 CONVERTER_SPACING = 2e-9
 
+# Block benches whose run functions the fit calls
+BLOCKS = ("vco", "pfdcp", "dtc")
+
 LEAVES = [
     "bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet",
     "vco_stage", "vco_tap", "d2s", "div23", "retime_ff",
@@ -44,6 +47,22 @@ SCALARS = {
 
 def ratio(n, f):
     return n + f / 8192
+
+
+_loaded = {}
+
+
+def block(name):
+    """A block bench's module, imported once."""
+    if name not in _loaded:
+        _loaded[name] = load_bench(name)
+    return _loaded[name]
+
+
+def load_blocks():
+    """Import every block bench the fit runs, so that a missing package fails before the first run."""
+    for name in BLOCKS:
+        block(name)
 
 
 # ---------------------------------------------------------------- filter and range table
@@ -94,8 +113,7 @@ def band_curves(setup, low_hz=LOW_HZ, high_hz=HIGH_HZ, start=START_BAND):
     goes on while the boundary with the next band, predicted from the bands measured so far,
     still lies inside the range.
     """
-    vco = load_bench("vco")
-    sweep = vco.Sweep(setup)
+    sweep = block("vco").Sweep(setup)
     low, high = window(setup.vdd)
     levels = [low, (low + high) / 2, high]
     measured = {}
@@ -181,8 +199,7 @@ def all_bands(curves):
 # ---------------------------------------------------------------- pump and converter
 
 def pump(setup, icp):
-    pfdcp = load_bench("pfdcp")
-    up, down = pfdcp.pump_current(setup, icp)
+    up, down = block("pfdcp").pump_current(setup, icp)
     if not (up > 0 and down > 0):
         raise BenchError(f"pump at ICP {icp}: up {up:g} A, down {down:g} A")
     mean = (up + down) / 2
@@ -192,13 +209,20 @@ def pump(setup, icp):
 
 def converter(setup, freq_hz, range_bits, codes=CODES):
     """Latency, span over 127/128 T, and bow at code 64 from codes 0, 64 and 127, or INL from all 128."""
-    dtc = load_bench("dtc")
-    delays = dtc.transfer(setup, freq_hz, list(codes), range_bits, period=CONVERTER_SPACING)
+    delays = block("dtc").transfer(setup, freq_hz, list(codes), range_bits, period=CONVERTER_SPACING)
     if len(delays) != len(codes):
         raise BenchError(f"converter: {len(delays)} delays for {len(codes)} codes")
     if list(codes) == list(range(128)):
         return converter_table(delays, 1 / freq_hz)
     return converter_fit([delays[list(codes).index(code)] for code in CODES], 1 / freq_hz)
+
+
+def gain_word(span):
+    """GAIN word that the LMS trims to for a converter span (in 127/128 T), 2048 at a span of one."""
+    span = float(span)
+    if not math.isfinite(span) or span <= 0:
+        raise BenchError(f"converter span {span!r}")
+    return round(2048 / span)
 
 
 def converter_table(delays, period):

@@ -218,3 +218,77 @@ def test_converter_jitter_in_band_returns_its_rms():
     jitter = budget.integrated_jitter(freq, levels, 12.3 * budget.FREF, low=1e3, high=budget.FREF / 2)
     print(f"{jitter * 1e12:.3f} ps")
     assert jitter == pytest.approx(0.5e-12, rel=0.05)
+
+
+def step_trace(step=-100e-12, lead_error=1e-12, tail=2e-12, step_at=0.202e-6):
+    """Phase errors at the reference edges: lead_error until step_at, then step decaying to tail."""
+    time = np.arange(1, 301) * budget.TREF
+    errors = np.where(time < step_at, lead_error, step * np.exp(-(time - step_at) / 0.1e-6) + tail)
+    return time, errors
+
+
+def test_step_response_of_a_known_trace():
+    time, errors = step_trace()
+    before, first, last = budget.step_response(time, errors, 0.202e-6)
+    print(before, first, last)
+    assert before == pytest.approx(1e-12)
+    assert first == pytest.approx(-100e-12 * math.exp(-2e-9 / 0.1e-6) + 2e-12)
+    expected = abs(-100e-12 * math.exp(-(time[-32] - 0.202e-6) / 0.1e-6) + 2e-12)
+    assert last == pytest.approx(expected)
+    _, rising, _ = budget.step_response(*step_trace(step=100e-12), 0.202e-6)
+    assert rising == pytest.approx(-first + 4e-12)
+
+
+def test_step_response_refuses_short_or_garbled_trace():
+    time, errors = step_trace()
+    with pytest.raises(ValueError):
+        budget.step_response(time[:60], errors[:60], 0.202e-6)
+    with pytest.raises(ValueError):
+        budget.step_response(time, errors[:-1], 0.202e-6)
+    errors[10] = float("nan")
+    with pytest.raises(ValueError):
+        budget.step_response(time, errors, 0.202e-6)
+
+
+def test_counted_frequency_over_the_window_before():
+    # 3.2 GHz until 0.4 us, then 1% faster: the count before the step sees only the first
+    time, cycles = frequency_trace(10000.0)
+    assert budget.counted_frequency(time, cycles, 0.4e-6) == pytest.approx(3.2e9, rel=1e-12)
+    assert budget.counted_frequency(time, cycles, 0.6e-6) == pytest.approx(3.232e9, rel=1e-12)
+
+    # A window of 4 counts one cycle of the step less than a window of 8 would after 0.4 us + 4 cycles
+    after = 0.4e-6 + 4.5 * budget.TREF
+    assert budget.counted_frequency(time, cycles, after, 4) == pytest.approx(3.232e9, rel=1e-12)
+    assert budget.counted_frequency(time, cycles, after, 8) == pytest.approx(3.216e9, rel=1e-12)
+
+
+def test_counted_frequency_refuses_short_or_garbled_trace():
+    time, cycles = frequency_trace(500.0)
+    with pytest.raises(ValueError):
+        budget.counted_frequency(time, cycles, 8 * budget.TREF)
+    with pytest.raises(ValueError):
+        budget.counted_frequency(time[::-1], cycles, 0.4e-6)
+    with pytest.raises(ValueError):
+        budget.counted_frequency(time, cycles[:-1], 0.4e-6)
+
+
+def test_step_settings_are_a_step_apart_about_the_middle():
+    # A band from 2.8 to 4.2 GHz: 3.2071 GHz and 10% above it, on the 8192nd grid of 250 MHz
+    settings = budget.step_settings([2.8e9, 3.4e9, 4.2e9], 1.10)
+    start = math.sqrt(2.8e9 * 4.2e9 / 1.10)
+    codes = [round(start / budget.FREF * 8192), round(1.10 * start / budget.FREF * 8192)]
+    print(settings, codes)
+    assert settings == [(code // 8192, code % 8192) for code in codes]
+    (n0, f0), (n1, f1) = settings
+    assert (n1 + f1 / 8192) / (n0 + f0 / 8192) == pytest.approx(1.10, abs=1e-4)
+    assert math.sqrt((n0 + f0 / 8192) * (n1 + f1 / 8192)) * budget.FREF == pytest.approx(math.sqrt(2.8e9 * 4.2e9),
+                                                                                          rel=1e-4)
+
+
+def test_step_settings_refuse_a_narrow_or_garbled_band():
+    with pytest.raises(ValueError):
+        budget.step_settings([3.0e9, 3.1e9, 3.3e9], 1.10)
+    with pytest.raises(ValueError):
+        budget.step_settings([2.8e9, 3.4e9, float("nan")], 1.10)
+    with pytest.raises(ValueError):
+        budget.step_settings([-2.8e9, 3.4e9, 4.2e9], 1.10)

@@ -186,7 +186,7 @@ def test_band_walk_fits_exactly_the_picked_bands(monkeypatch):
         return 4.62e9 * (1 + 1.667 * (v - 0.2)) / (1 + (15 - band) * 0.23)
 
     vco = fake_vco(law)
-    monkeypatch.setattr(fit, "load_bench", lambda block: vco)
+    monkeypatch.setattr(fit, "block", lambda name: vco)
     curves, _ = fit.band_curves(FakeSetup())
     picked = {fit.pick_band(curves, f) for f in np.linspace(2.0e9, 4.0e9, 401)}
     print(sorted(curves), sorted(picked), vco.Sweep.runs)
@@ -198,7 +198,7 @@ def test_band_walk_fails_when_the_bands_cannot_reach(monkeypatch):
     def law(band, v):
         return 1.0e9 * (1 + 0.5 * (v - 0.2)) * 1.05 ** band
 
-    monkeypatch.setattr(fit, "load_bench", lambda block: fake_vco(law))
+    monkeypatch.setattr(fit, "block", lambda name: fake_vco(law))
     with pytest.raises(BenchError):
         fit.band_curves(FakeSetup())
 
@@ -207,7 +207,7 @@ def test_band_walk_refuses_a_falling_band(monkeypatch):
     def law(band, v):
         return 4.62e9 * (1 - 0.5 * (v - 0.2)) / (1 + (15 - band) * 0.23)
 
-    monkeypatch.setattr(fit, "load_bench", lambda block: fake_vco(law))
+    monkeypatch.setattr(fit, "block", lambda name: fake_vco(law))
     with pytest.raises(BenchError):
         fit.band_curves(FakeSetup())
 
@@ -282,3 +282,22 @@ def test_icarus_and_verilator_agree(tmp_path):
     _, second = run([str(build / "tbv")], tmp_path, "verilator", *arguments)
     assert first.shape == second.shape
     assert np.allclose(first, second, rtol=1e-9, atol=1e-15)
+
+
+def test_block_benches_load_once():
+    fit.load_blocks()
+    for name in fit.BLOCKS:
+        assert fit.block(name) is fit.block(name)
+    assert hasattr(fit.block("vco"), "Sweep")
+    assert hasattr(fit.block("pfdcp"), "pump_current")
+    assert hasattr(fit.block("dtc"), "transfer")
+
+
+
+def test_gain_word_of_the_span():
+    assert fit.gain_word(1.0) == 2048
+    assert fit.gain_word(1.0047) == round(2048 / 1.0047) == 2038
+    assert fit.gain_word(0.98) == 2090
+    for bad in (0.0, -1.0, float("nan"), float("inf")):
+        with pytest.raises(BenchError):
+            fit.gain_word(bad)

@@ -84,3 +84,38 @@ def test_truncated_or_garbled_record_fails():
     cycles[10] = float("nan")
     with pytest.raises(ValueError):
         phase_spectrum.output_phase(times, cycles, RATIO, FREF)
+
+
+def test_locked_record_takes_the_first_edges_after_the_start():
+    times = np.arange(1, 101) * 4e-9
+    errors = np.full(100, 1e-12)
+    index = phase_spectrum.locked_record(times, errors, 40e-9, 50, 10e-12)
+    print(index[0], index[-1])
+    assert index[0] == 10 and index.size == 50 and index[-1] == 59
+
+    # An edge at the start itself is not in the record
+    index = phase_spectrum.locked_record(times, errors, 40e-9 - 1e-15, 50, 10e-12)
+    assert index[0] == 9
+
+
+def test_locked_record_refuses_short_unlocked_or_garbled_records():
+    times = np.arange(1, 101) * 4e-9
+    errors = np.full(100, 1e-12)
+    with pytest.raises(ValueError):
+        phase_spectrum.locked_record(times, errors, 40e-9, 91, 10e-12)
+    assert phase_spectrum.locked_record(times, errors, 40e-9, 90, 10e-12).size == 90
+    for sign in (1, -1):
+        late = errors.copy()
+        late[59] = sign * 11e-12
+        with pytest.raises(ValueError):
+            phase_spectrum.locked_record(times, late, 40e-9, 50, 10e-12)
+
+        # One edge past the record is not read
+        assert phase_spectrum.locked_record(times, late, 40e-9, 49, 10e-12).size == 49
+    with pytest.raises(ValueError):
+        phase_spectrum.locked_record(times[::-1], errors, 40e-9, 50, 10e-12)
+    with pytest.raises(ValueError):
+        phase_spectrum.locked_record(times, errors[:-1], 40e-9, 50, 10e-12)
+    errors[20] = np.nan
+    with pytest.raises(ValueError):
+        phase_spectrum.locked_record(times, errors, 40e-9, 50, 10e-12)

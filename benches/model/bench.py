@@ -2,10 +2,8 @@
 """Loop model bench"""
 
 import argparse
-import math
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -16,11 +14,14 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kerfrac import measure  # noqa: E402
-from kerfrac.bench import BenchError, Setup, progress, report, run_main  # noqa: E402
-from model import budget, fit  # noqa: E402
+from kerfrac.bench import BenchError, Setup, cpu_seconds, judged_at, progress, report, run_main  # noqa: E402
+from model import budget, fit, phase_noise  # noqa: E402
 
 sys.path.insert(0, str(HERE))
 import noise  # noqa: E402
+
+# Import the block benches now, so a missing package fails before any run
+fit.load_blocks()
 
 SETTLE_N, SETTLE_F = 12, 2592
 RATIOS = np.linspace(8.0, 16.0, 33)
@@ -41,12 +42,6 @@ WINDOW = 8
 SOURCES = [ROOT / "model" / "pll_model.sv", ROOT / "rtl" / "dsm.sv", ROOT / "rtl" / "scaler.sv",
            HERE / "tb_model.sv"]
 TRACE_COLUMNS = 6
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ---------------------------------------------------------------- model runs
@@ -102,18 +97,14 @@ def plusargs_for(result, gain_word, band, range_bits, vctrl):
 
 def phase_step(folder, result):
     """100 ps reference phase step in lock at N = 12 + 2592/8192."""
-    gain_word = round(2048 / result["params"]["dtc_gain"])
+    gain_word = fit.gain_word(result["params"]["dtc_gain"])
     arguments = plusargs_for(result, gain_word, result["band"], result["params"]["dtc_range"], result["vctrl"])
     rows = run_model(folder, "phase_step", SETTLE_N, SETTLE_F, arguments, STEP_STOP,
                      defines=[f"TB_REF_STEP={STEP:.6e}", f"TB_REF_STEP_AT={STEP_AT:.6e}"])
-    time, errors = rows[:, 0], rows[:, 2]
-    before = errors[(time > STEP_AT - 0.1e-6) & (time < STEP_AT)]
-    after = errors[time > STEP_AT]
-    first = after[np.argmax(np.abs(after[:3]))]
-    last = measure.worst(np.abs(errors[-32:]))
-    progress(f"phase step: {measure.worst(np.abs(before)) * 1e12:.2f} ps before, {first * 1e12:.1f} ps after the step, "
+    before, first, last = budget.step_response(rows[:, 0], rows[:, 2], STEP_AT)
+    progress(f"phase step: {before * 1e12:.2f} ps before, {first * 1e12:.1f} ps after the step, "
              f"{last * 1e12:.2f} ps over the last 32 cycles")
-    if measure.worst(np.abs(before)) > LOCKED:
+    if before > LOCKED:
         raise BenchError("phase step: the model was not in lock before the step")
     if not -1.3 * STEP < first < -0.7 * STEP:
         raise BenchError(f"phase step: first error {first * 1e12:.1f} ps, the step was {STEP * 1e12:.0f} ps")
@@ -122,35 +113,21 @@ def phase_step(folder, result):
     return rows
 
 
-def frequency_points(curve, step=FREQUENCY_STEP):
-    """Two settings 10% apart in one band, placed about the middle of its window."""
-    f_low, _, f_high = curve["freqs"]
-    if f_high / f_low < step * 1.02:
-        raise BenchError(f"band spans {100 * (f_high / f_low - 1):.1f}%, too little for a {100 * (step - 1):.0f}% step")
-    start = math.sqrt(f_low * f_high / step)
-    settings = []
-    for target in (start, start * step):
-        code = round(target / budget.FREF * 8192)
-        settings.append((code // 8192, code % 8192))
-    return settings
-
-
 def frequency_step(folder, result, table):
     band = result["band"]
     curve = result["curves"][band]
-    (n0, f0), (n1, f1) = frequency_points(curve)
+    (n0, f0), (n1, f1) = budget.step_settings(curve["freqs"], FREQUENCY_STEP)
     start_hz, target_hz = fit.ratio(n0, f0) * budget.FREF, fit.ratio(n1, f1) * budget.FREF
     vctrl = fit.vctrl_for(curve, start_hz)
     range0 = fit.range_setting(table, band, n0)
     range1 = fit.range_setting(table, band, n1)
-    gain_word = round(2048 / result["params"]["dtc_gain"])
+    gain_word = fit.gain_word(result["params"]["dtc_gain"])
     arguments = plusargs_for(result, gain_word, band, range0, vctrl)
     arguments.update({"n1": n1, "f1": f1, "range1": range1, "step_at": f"{FREQUENCY_STEP_AT:.6e}"})
     progress(f"frequency step in band {band}: {start_hz / 1e9:.4f} to {target_hz / 1e9:.4f} GHz, "
              f"N.F {n0} + {f0}/8192 to {n1} + {f1}/8192, RANGE {range0} to {range1}")
     rows = run_model(folder, "frequency_step", n0, f0, arguments, FREQUENCY_STOP)
-    early = rows[:, 0] < FREQUENCY_STEP_AT
-    before = (rows[early, 4][-1] - rows[early, 4][-1 - WINDOW]) / (rows[early, 0][-1] - rows[early, 0][-1 - WINDOW])
+    before = budget.counted_frequency(rows[:, 0], rows[:, 4], FREQUENCY_STEP_AT, WINDOW)
     if abs(before / start_hz - 1) * 1e6 > SETTLED_PPM:
         raise BenchError(f"frequency step: {before / 1e9:.6f} GHz before the step, {start_hz / 1e9:.6f} GHz set")
     settle = budget.settle_time(rows[:, 0], rows[:, 4], target_hz, FREQUENCY_STEP_AT, SETTLED_PPM, WINDOW)
@@ -176,8 +153,8 @@ def jitter(setup, result):
     spectra = noise.stage_noise(setup, band, vctrl, noise.bias_points(isf["data"], isf["window"]))
     pump = noise.pump_noise(setup, result["icp"], vctrl)
 
-    oscillator = noise.oscillator_phase_noise(JITTER_GRID, isf["phases"], isf["sensitivity"], spectra)
-    pump_density = np.exp(np.interp(np.log(JITTER_GRID), np.log(noise.NOISE_FREQS), np.log(pump)))
+    oscillator = phase_noise.oscillator_phase_noise(JITTER_GRID, isf["phases"], isf["sensitivity"], spectra)
+    pump_density = phase_noise.on_grid(JITTER_GRID, phase_noise.NOISE_FREQS, pump)
     loop = budget.Loop(result["kvco"], params["icp_unit"] * (result["icp"] + 1), params["r1"], params["c1"],
                        params["c2"], ratio, budget.loop_delay(params["dtc_latency"]))
     levels = budget.phase_noise_dbc(loop, JITTER_GRID, oscillator_dbc=oscillator, pump_a2=pump_density,
@@ -192,7 +169,7 @@ def jitter(setup, result):
     table = np.column_stack([JITTER_GRID, oscillator] + [levels[name] for name in levels])
     np.savetxt(setup.folder / "phase_noise.csv", table, delimiter=",", fmt="%.6g",
                header="frequency_hz," + ",".join(f"{name}_dbc" for name in names))
-    at_1mhz = float(np.interp(6.0, np.log10(JITTER_GRID), oscillator))
+    at_1mhz = phase_noise.level_at(JITTER_GRID, oscillator, 1e6)
     progress(f"free-running oscillator {at_1mhz:.1f} dBc/Hz at 1 MHz; jitter from 10 kHz to 100 MHz: "
              + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in shares.items()))
     return shares["total"]
@@ -245,13 +222,16 @@ def main():
     progress("settle_us from the real-number model run with the parameters fitted at this corner")
     report("settle_us", settle * 1e6)
 
-    # Jitter estimate
-    total = jitter(setup, result)
-    progress("jitter_ps is an estimate: impulse sensitivity from charge kicks in one ring transient, device noise "
-             f"from .noise at {noise.BIAS_POINTS} bias points of the cycle and of the pump, R1's thermal noise, "
-             f"a reference floor of {REFERENCE_FLOOR:.0f} dBc/Hz and {CONVERTER_JITTER * 1e12:.1f} ps of converter "
-             "jitter assumed, through the fitted loop (model with schematic runs)")
-    report("jitter_ps", total * 1e12)
+    # Estimate the jitter where its row is judged
+    if judged_at("jitter", setup.corner):
+        total = jitter(setup, result)
+        progress("jitter_ps is an estimate: impulse sensitivity from charge kicks in one ring transient, device "
+                 f"noise from .noise at {noise.BIAS_POINTS} bias points of the cycle and of the pump, R1's thermal "
+                 f"noise, a reference floor of {REFERENCE_FLOOR:.0f} dBc/Hz and {CONVERTER_JITTER * 1e12:.1f} ps of "
+                 "converter jitter assumed, through the fitted loop (model with schematic runs)")
+        report("jitter_ps", total * 1e12)
+    else:
+        progress(f"no jitter row is judged at {setup.corner}, so the noise and sensitivity runs are left out")
     progress(f"model bench cpu {cpu_seconds():.0f} s at {setup.corner}; ngspice runs: "
              + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(setup.cpu.items())))
 

@@ -1,12 +1,13 @@
 """Oscillator and pump noise runs for the jitter estimate"""
 
-import math
 import re
 
 import numpy as np
 
 from kerfrac import measure, waves
 from kerfrac.bench import ANALOG, ROOT, BenchError, progress
+from model import phase_noise
+from model.phase_noise import NOISE_FREQS
 
 VCO_RING = ROOT / "benches" / "vco" / "ring.sp"
 
@@ -21,8 +22,6 @@ ISF_STEPS = (2e-12, 1e-12)
 
 # Noise at the cycle's bias points: stage 1 with its inputs and outputs forced
 BIAS_POINTS = 12
-NOISE_FREQS = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
-RING_NODES = 8
 
 
 def probe_cell():
@@ -84,13 +83,11 @@ VCO_RING_BODY = "ring_probe.sp"
 def sensitivity(setup, band, vctrl, freq_guess):
     """Phase shift per unit charge at KICKS points of the cycle, and the ring's waveforms.
 
-    One transient holds every kick. Each kick's shift is the mean offset of the rising
-    edges 1.5 to 3 periods after it from the last edge before it, stepped on by the
-    period measured before the first kick.
+    One transient holds every kick. The period before the first kick serves every kick,
+    because VCTRL is held.
     """
     period = 1 / freq_guess
-    first = LEAD_PERIODS * period
-    starts = [first + k * KICK_SPACING * period + (k / KICKS) * period for k in range(KICKS)]
+    starts = phase_noise.kick_starts(period, KICKS, KICK_SPACING, LEAD_PERIODS)
     stop = starts[-1] + KICK_SPACING * period
     (setup.folder / VCO_RING_BODY).write_text(probe_ring())
     for step in ISF_STEPS:
@@ -105,42 +102,19 @@ def sensitivity(setup, band, vctrl, freq_guess):
     if data["time"][-1] < 0.999 * stop:
         raise BenchError(f"isf: the run ended at {data['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     edges = measure.crossings(data["time"], data["v(probe)"], setup.vdd / 2)
-
-    # The period before the first kick serves every kick, because VCTRL is held
-    clean = edges[(edges > 2 * period) & (edges < first)]
-    if clean.size < 3:
-        raise BenchError(f"isf: {clean.size} edges before the first kick")
-    local = float(np.mean(np.diff(clean)))
-    shifts, phases = [], []
-    for start in starts:
-        before = edges[(edges < start) & (edges > start - 1.2 * local)]
-        after = edges[(edges > start + 1.5 * local) & (edges < start + (KICK_SPACING - 0.1) * local)]
-        if before.size < 1 or after.size < 1:
-            raise BenchError(f"isf: too few edges about the kick at {start * 1e9:.3f} ns")
-        last = before[-1]
-        predicted = last + local * np.round((after - last) / local)
-        delay = float(np.mean(after - predicted))
-        shifts.append(-2 * math.pi * delay / local / KICK_CHARGE)
-        phases.append(((start + KICK_WIDTH / 2 - last) / local) % 1.0)
-    order = np.argsort(phases)
-    phases, shifts = np.asarray(phases)[order], np.asarray(shifts)[order]
+    phases, shifts, local, window = phase_noise.kick_sensitivity(edges, starts, period, KICK_CHARGE, KICK_WIDTH,
+                                                                 KICK_SPACING)
     freq = 1 / local
     progress(f"isf: {freq / 1e9:.4f} GHz, sensitivity rms {np.sqrt(np.mean(shifts ** 2)):.4g} rad/C, "
              f"mean {np.mean(shifts):+.4g} rad/C over {KICKS} kicks")
-
-    # Stage 1 waveforms over one clean period, for the bias points
-    window = (clean[-2], clean[-1])
     return {"phases": phases, "sensitivity": shifts, "freq": freq, "data": data, "window": window}
 
 
 def bias_points(data, window, count=BIAS_POINTS):
     """Stage 1 inputs (ring4n, ring4p) and outputs (ring1p, ring1n) at evenly spaced phases."""
-    start, end = window
-    times = start + (end - start) * np.arange(count) / count
-    values = {name: np.interp(times, data["time"], data[f"v({name})"])
-              for name in ("probe", "xvco.ring1n", "xvco.ring4p", "xvco.ring4n")}
-    return [{"phase": k / count, "inp": values["xvco.ring4n"][k], "inn": values["xvco.ring4p"][k],
-             "outp": values["probe"][k], "outn": values["xvco.ring1n"][k]} for k in range(count)]
+    names = {"inp": "v(xvco.ring4n)", "inn": "v(xvco.ring4p)", "outp": "v(probe)", "outn": "v(xvco.ring1n)"}
+    values = phase_noise.bias_points(data["time"], {key: data[name] for key, name in names.items()}, window, count)
+    return [{"phase": k / count, **{key: values[key][k] for key in names}} for k in range(count)]
 
 
 def stage_noise_deck(setup, band, vctrl, points):
@@ -183,33 +157,6 @@ def stage_noise(setup, band, vctrl, points):
         freq, density = data["frequency"] if "frequency" in data else data["time"], data["onoise_spectrum"]
         spectra.append(np.interp(np.log(NOISE_FREQS), np.log(freq), density ** 2))
     return np.asarray(spectra)
-
-
-def white_and_flicker(freqs, density):
-    """Least-squares fit of density = W + F / f over the measured points."""
-    freqs = np.asarray(freqs, dtype=float)
-    matrix = np.column_stack([np.ones_like(freqs), 1 / freqs]) / density[:, None]
-    solution, *_ = np.linalg.lstsq(matrix, np.ones_like(freqs), rcond=None)
-    return max(solution[0], 0.0), max(solution[1], 0.0)
-
-
-def oscillator_phase_noise(freqs, phases, sensitivity, spectra, nodes=RING_NODES):
-    """Single-sideband L(f) in dBc/Hz of the ring from its sensitivity and the noise at each bias point.
-
-    White noise enters through the rms of sensitivity times noise, flicker through the
-    mean of sensitivity times the square root of its density. Every ring node is alike,
-    so one node's share is taken nodes times.
-    """
-    points = spectra.shape[0]
-    grid = np.arange(points) / points
-    h = np.interp(grid, phases, sensitivity, period=1.0)
-    white, flicker = zip(*(white_and_flicker(NOISE_FREQS, spectrum) for spectrum in spectra))
-    white, flicker = np.asarray(white), np.asarray(flicker)
-    freqs = np.asarray(freqs, dtype=float)
-    rms_white = np.mean(h ** 2 * white)
-    dc_flicker = np.mean(h * np.sqrt(flicker)) ** 2
-    phase_density = nodes * (rms_white + dc_flicker / freqs) / (2 * math.pi * freqs) ** 2
-    return 10 * np.log10(phase_density / 2)
 
 
 def pump_noise_deck(setup, icp, vctrl):
