@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -192,6 +193,13 @@ def judged_at(row, corner, limits=LIMITS):
     if not isinstance(corners, list) or not all(isinstance(name, str) for name in corners):
         raise BenchError(f"limits file {limits}: row {row} has a corner list that is not a list of names")
     return corner in corners
+
+
+def require_programs(names):
+    """Fail unless every named program is on the path."""
+    missing = [name for name in names if shutil.which(name) is None]
+    if missing:
+        raise BenchError(f"not installed: {', '.join(missing)}")
 
 
 def cpu_seconds():

@@ -14,7 +14,8 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kerfrac import measure  # noqa: E402
-from kerfrac.bench import BenchError, Setup, cpu_seconds, judged_at, progress, report, run_main  # noqa: E402
+from kerfrac.bench import (BenchError, Setup, cpu_seconds, judged_at, progress, report,  # noqa: E402
+                           require_programs, run_main)
 from model import budget, fit, phase_noise  # noqa: E402
 
 sys.path.insert(0, str(HERE))
@@ -46,11 +47,12 @@ TRACE_COLUMNS = 6
 
 # ---------------------------------------------------------------- model runs
 
-def compile_model(folder, name, n, f, defines=()):
-    """Icarus build of the model bench with the fitted include from folder."""
+def compile_model(folder, name, n, f, defines=(), fitted=True):
+    """Icarus build of the model bench, with the fitted include from folder unless told otherwise."""
     binary = folder / f"{name}.vvp"
     binary.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-DPLL_MODEL_FIT", f"-I{folder}", f"-DTB_N={n}", f"-DTB_F={f}",
+    command = ["iverilog", "-g2012", *(["-DPLL_MODEL_FIT", f"-I{folder}"] if fitted else []),
+               f"-DTB_N={n}", f"-DTB_F={f}",
                *[f"-D{define}" for define in defines], "-o", str(binary), *map(str, SOURCES)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not binary.exists():
@@ -194,6 +196,12 @@ def dynamics(result):
             "pm_min": measure.worst([row["margin_deg"] for row in rows], "min")}
 
 
+def check_tools(folder):
+    """Fail before any block run when a simulator is missing or the model does not build."""
+    require_programs(["ngspice", "iverilog", "vvp"])
+    compile_model(folder, "model_build", SETTLE_N, SETTLE_F, fitted=False).unlink()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -201,6 +209,7 @@ def main():
     args = parser.parse_args()
     setup = Setup(fit.LEAVES, corner=args.corner, folder=args.dir)
     progress(f"model bench at {setup.corner} in {setup.folder}")
+    check_tools(setup.folder)
 
     # Fit the blocks at this corner
     settle_ratio = fit.ratio(SETTLE_N, SETTLE_F)

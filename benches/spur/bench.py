@@ -31,6 +31,7 @@ def main():
     args = parser.parse_args()
     setup = Setup(fit.LEAVES, corner=args.corner, folder=args.dir)
     progress(f"spur bench at {setup.corner} in {setup.folder}")
+    runner.check_tools(setup.folder)
 
     # Fit the band, the pump and every converter code at this corner
     ratio = fit.ratio(SPUR_N, SPUR_F)
