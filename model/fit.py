@@ -276,13 +276,15 @@ def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES):
 
     # Take the current at the code in use, because it does not scale with ICP + 1
     params.update(measured if icp == ICP_PROBE else pump(setup, icp))
+    converter_before = sum(setup.cpu.values())
     params.update(converter(setup, target, range_bits, codes))
+    converter_cpu = sum(setup.cpu.values()) - converter_before
     inl = params.pop("inl", None)
     progress(f"converter at {target / 1e9:.4f} GHz, RANGE {range_bits}: latency {params['dtc_latency'] * 1e12:.1f} ps, "
              f"span {params['dtc_gain']:.4f}, bow {params['dtc_bow'] * 1e12:.2f} ps")
     return {"params": params, "curves": curves, "bands": all_bands(curves), "icp": icp, "inl": inl,
             "band": band, "vctrl": vctrl, "kvco": kvco, "range_table": table,
-            "cpu": sum(setup.cpu.values()) - cpu_before}
+            "cpu": sum(setup.cpu.values()) - cpu_before, "converter_cpu": converter_cpu}
 
 
 def include_text(params, bands, inl=None):

@@ -56,9 +56,11 @@ def main():
     progress("frac_spur_dbc from the real-number model run with the converter's 128 measured delays "
              "and the band, pump and filter fitted at this corner (schematic runs)")
     report("frac_spur_dbc", level)
-    progress(f"spur bench cpu {cpu_seconds():.0f} s at {setup.corner}; ngspice runs: "
+    total = cpu_seconds()
+    progress(f"spur bench cpu {total:.0f} s at {setup.corner}, of which the all-code converter run "
+             f"{result['converter_cpu']:.0f} s and the rest {total - result['converter_cpu']:.0f} s; ngspice runs: "
              + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(setup.cpu.items())))
-    report("cpu_s", cpu_seconds())
+    report("cpu_s", total)
 
 
 if __name__ == "__main__":
