@@ -16,6 +16,10 @@ HIGH_HZ = 4.0e9
 START_BAND = 11
 BAND_RATIO = 1.2
 
+# Largest step of the staircase runs. At ff most bands stop at 2 ps with the step collapsed at
+# di_stop once VCTRL is high, and the 1 ps rerun costs twice a 2 ps run; 1.25 ps runs through.
+CURVE_STEP = 1.25e-12
+
 # Pump code at which the unit current is measured
 ICP_PROBE = 7
 CROSSOVER_HZ = 3.5e6
@@ -113,7 +117,7 @@ def band_curves(setup, low_hz=LOW_HZ, high_hz=HIGH_HZ, start=START_BAND):
     goes on while the boundary with the next band, predicted from the bands measured so far,
     still lies inside the range.
     """
-    sweep = block("vco").Sweep(setup)
+    sweep = block("vco").Sweep(setup, step=CURVE_STEP)
     low, high = window(setup.vdd)
     levels = [low, (low + high) / 2, high]
     measured = {}

@@ -171,7 +171,8 @@ def fake_vco(law):
     class Sweep:
         runs = []
 
-        def __init__(self, setup):
+        def __init__(self, setup, step):
+            assert step == fit.CURVE_STEP
             self.cpu = 0.0
 
         def staircase(self, band, levels, guesses, name):

@@ -77,7 +77,7 @@ The settling time is measured on the model's trace after a 10% step of N.F withi
 
 ## Jitter
 
-The jitter is an estimate from simulated sensitivities and device noise, never from a noiseless run. The oscillator's impulse sensitivity comes from one transient of the ring (the oscillator testbench of the oscillator bench, with ring1p brought out of the cell) at the band and VCTRL of N = 12 + 2592/8192. Twenty charge kicks of 10 fC, each 4 ps wide, enter ring1p three periods apart, stepped by a twentieth of a period across the cycle. Each kick's phase shift is read from the rising edges 1.5 to 3 periods after it. The noise comes from .noise (default solver, because KLU breaks .noise) on one ring stage with its inputs and outputs forced to their values at twelve points of the cycle, as the short-circuit current into the output node. A fit of white plus 1/f noise at each point feeds the usual cyclostationary sums: white noise through the rms of sensitivity times noise, flicker through the square of the mean of sensitivity times the noise's root. The eight ring nodes are taken as alike.
+The jitter is an estimate from simulated sensitivities and device noise, never from a noiseless run. Its row is judged at ss only, so the bench makes the sensitivity and noise runs, and prints jitter_ps, only at a corner where the limits file judges that row. The oscillator's impulse sensitivity comes from one transient of the ring (the oscillator testbench of the oscillator bench, with ring1p brought out of the cell) at the band and VCTRL of N = 12 + 2592/8192. Twenty charge kicks of 10 fC, each 4 ps wide, enter ring1p three periods apart, stepped by a twentieth of a period across the cycle. Each kick's phase shift is read from the rising edges 1.5 to 3 periods after it. The noise comes from .noise (default solver, because KLU breaks .noise) on one ring stage with its inputs and outputs forced to their values at twelve points of the cycle, as the short-circuit current into the output node. A fit of white plus 1/f noise at each point feeds the usual cyclostationary sums: white noise through the rms of sensitivity times noise, flicker through the square of the mean of sensitivity times the noise's root. The eight ring nodes are taken as alike. The shift of each kick, the bias points and these sums are computed by model/phase_noise.py, which has its own known-answer tests.
 
 The pump's noise current comes from .noise with both switches on, as during the reset pulse, scaled by the reset pulse over the reference period. R1 adds its thermal noise. The reference floor (−150 dBc/Hz) and the converter's own jitter (0.5 ps rms, its block budget) are assumed. Each source is shaped by the fitted loop and integrated from 10 kHz to 100 MHz.
 
