@@ -28,7 +28,7 @@ Every staircase run at ff but one (band 4) stopped at 2 ps with "Timestep too sm
 - The impulse-sensitivity, stage-noise and pump-noise runs are made, and jitter_ps is printed, only where the limits file judges the jitter row (ss), read through kerfrac.bench.judged_at. No other row reads them.
 - The fit's staircase runs take a 1.25 ps largest step at every corner. At ff, band 9 and band 12 ran through at 1.5 ps and band 2 at 1.25 ps, while band 2 stopped at 1.5 ps (`diag_band*` in the run folder). In the bench runs below no band collapsed at 1.25 ps. A run that still collapses is repeated at 1 ps by the oscillator bench's own retry.
 - The figures that were computed inline in the two bench scripts now come from tested functions: the kick shifts, bias points, phase-noise sums and noise interpolation in model/phase_noise.py, the phase-step response, the counted frequency before the frequency step and the two step settings in model/budget.py, the GAIN word in model/fit.py, and the spur record after lock in kerfrac/phase_spectrum.py. tests/test_phase_noise.py, tests/test_budget.py, tests/test_fit.py and tests/test_phase_spectrum.py hold their known-answer tests.
-- Both benches import every module they use at the top, scipy included, and load the oscillator, pump and converter benches there too, before the first run. The spur bench loads the model bench there instead of in main. Each bench then checks that ngspice, iverilog and vvp are installed and that the model builds, so a missing package or tool stops the bench within seconds.
+- Both benches import every module they use at the top, scipy included, and load the oscillator, pump and converter benches there too, before the first run. The spur bench loads the model bench there instead of in main. Each bench then checks that ngspice, iverilog and vvp are installed and that the model builds, so a missing package or tool stops the bench within seconds (tests/test_bench_tools.py runs both with scipy blocked).
 - The spur bench prints the all-code converter run's CPU apart from the rest.
 
 The pump still runs at two codes in both benches. ICP is chosen from the unit current measured at ICP 7, and the model then needs the current at the code in use, because it does not scale with ICP + 1. The run at ICP 7 costs 3 to 4 s. Choosing ICP from the design unit current (2.5 µA) would save that run, but with the Kvco of `model_ff0` it picks ICP 3 instead of 4 at ff, a fifth less pump current, which would move every loop figure. It was not done.
