@@ -16,6 +16,10 @@ HIGH_HZ = 4.0e9
 START_BAND = 11
 BAND_RATIO = 1.2
 
+# Largest step of the staircase runs. At ff most bands stop at 2 ps with the step collapsed at
+# di_stop once VCTRL is high, and the 1 ps rerun costs twice a 2 ps run; 1.25 ps runs through.
+CURVE_STEP = 1.25e-12
+
 # Pump code at which the unit current is measured
 ICP_PROBE = 7
 CROSSOVER_HZ = 3.5e6
@@ -26,6 +30,9 @@ T_RESET = 32e-12
 # Converter fit: codes and the spacing of its input pulses
 CODES = (0, 64, 127)
 CONVERTER_SPACING = 2e-9
+
+# Block benches whose run functions the fit calls
+BLOCKS = ("vco", "pfdcp", "dtc")
 
 LEAVES = [
     "bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet",
@@ -44,6 +51,22 @@ SCALARS = {
 
 def ratio(n, f):
     return n + f / 8192
+
+
+_loaded = {}
+
+
+def block(name):
+    """A block bench's module, imported once."""
+    if name not in _loaded:
+        _loaded[name] = load_bench(name)
+    return _loaded[name]
+
+
+def load_blocks():
+    """Import every block bench the fit runs, so that a missing package fails before the first run."""
+    for name in BLOCKS:
+        block(name)
 
 
 # ---------------------------------------------------------------- filter and range table
@@ -94,8 +117,7 @@ def band_curves(setup, low_hz=LOW_HZ, high_hz=HIGH_HZ, start=START_BAND):
     goes on while the boundary with the next band, predicted from the bands measured so far,
     still lies inside the range.
     """
-    vco = load_bench("vco")
-    sweep = vco.Sweep(setup)
+    sweep = block("vco").Sweep(setup, step=CURVE_STEP)
     low, high = window(setup.vdd)
     levels = [low, (low + high) / 2, high]
     measured = {}
@@ -181,8 +203,7 @@ def all_bands(curves):
 # ---------------------------------------------------------------- pump and converter
 
 def pump(setup, icp):
-    pfdcp = load_bench("pfdcp")
-    up, down = pfdcp.pump_current(setup, icp)
+    up, down = block("pfdcp").pump_current(setup, icp)
     if not (up > 0 and down > 0):
         raise BenchError(f"pump at ICP {icp}: up {up:g} A, down {down:g} A")
     mean = (up + down) / 2
@@ -192,13 +213,20 @@ def pump(setup, icp):
 
 def converter(setup, freq_hz, range_bits, codes=CODES):
     """Latency, span over 127/128 T, and bow at code 64 from codes 0, 64 and 127, or INL from all 128."""
-    dtc = load_bench("dtc")
-    delays = dtc.transfer(setup, freq_hz, list(codes), range_bits, period=CONVERTER_SPACING)
+    delays = block("dtc").transfer(setup, freq_hz, list(codes), range_bits, period=CONVERTER_SPACING)
     if len(delays) != len(codes):
         raise BenchError(f"converter: {len(delays)} delays for {len(codes)} codes")
     if list(codes) == list(range(128)):
         return converter_table(delays, 1 / freq_hz)
     return converter_fit([delays[list(codes).index(code)] for code in CODES], 1 / freq_hz)
+
+
+def gain_word(span):
+    """GAIN word that the LMS trims to for a converter span (in 127/128 T), 2048 at a span of one."""
+    span = float(span)
+    if not math.isfinite(span) or span <= 0:
+        raise BenchError(f"converter span {span!r}")
+    return round(2048 / span)
 
 
 def converter_table(delays, period):
@@ -252,13 +280,15 @@ def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES):
 
     # Take the current at the code in use, because it does not scale with ICP + 1
     params.update(measured if icp == ICP_PROBE else pump(setup, icp))
+    converter_before = sum(setup.cpu.values())
     params.update(converter(setup, target, range_bits, codes))
+    converter_cpu = sum(setup.cpu.values()) - converter_before
     inl = params.pop("inl", None)
     progress(f"converter at {target / 1e9:.4f} GHz, RANGE {range_bits}: latency {params['dtc_latency'] * 1e12:.1f} ps, "
              f"span {params['dtc_gain']:.4f}, bow {params['dtc_bow'] * 1e12:.2f} ps")
     return {"params": params, "curves": curves, "bands": all_bands(curves), "icp": icp, "inl": inl,
             "band": band, "vctrl": vctrl, "kvco": kvco, "range_table": table,
-            "cpu": sum(setup.cpu.values()) - cpu_before}
+            "cpu": sum(setup.cpu.values()) - cpu_before, "converter_cpu": converter_cpu}
 
 
 def include_text(params, bands, inl=None):
