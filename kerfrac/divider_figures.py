@@ -1,5 +1,7 @@
 """Divider bench measurements"""
 
+import math
+import numbers
 import pathlib
 
 import numpy as np
@@ -139,6 +141,45 @@ def division_cycles(time, clock, divout, bits, vdd, period):
     for weight, bit in zip((16, 8, 4, 2, 1), bits):
         moduli += weight * (np.interp(ends, time, bit) > half)
     return counts.astype(int), moduli, outputs
+
+
+def reachable_moduli(lowest, highest):
+    """Moduli that a multiple N.F from lowest to highest can set, N alone or N plus the carry."""
+    try:
+        lowest, highest = float(lowest), float(highest)
+    except (TypeError, ValueError):
+        raise ValueError(f"multiples {lowest!r} to {highest!r}: not numbers") from None
+    if not (math.isfinite(lowest) and math.isfinite(highest)) or lowest <= 0 or highest < lowest:
+        raise ValueError(f"multiples {lowest} to {highest}: not a range")
+    return list(range(math.floor(lowest), math.ceil(highest) + 1))
+
+
+def programmed_cycles(moduli, counted, earliest):
+    """Index of the first run of cycles, from earliest on, whose MOD words are exactly counted."""
+    moduli = [int(value) for value in moduli]
+    counted = [int(value) for value in counted]
+    if not counted:
+        raise ValueError("no programmed cycles")
+    if not isinstance(earliest, numbers.Integral) or earliest < 0:
+        raise ValueError(f"earliest cycle {earliest!r}: not an index")
+    for start in range(earliest, len(moduli) - len(counted) + 1):
+        if moduli[start:start + len(counted)] == counted:
+            return start
+    raise ValueError(f"the MOD words {moduli} never run through the programmed {counted} "
+                     f"from cycle {earliest} on")
+
+
+def count_errors(counts, moduli):
+    """Cycles whose input count differs from the programmed modulus."""
+    counts = np.asarray(counts)
+    moduli = np.asarray(moduli)
+    if counts.ndim != 1 or counts.shape != moduli.shape or counts.size == 0:
+        raise ValueError(f"{counts.size} counts against {moduli.size} moduli")
+    for name, values in (("counts", counts), ("moduli", moduli)):
+        if values.dtype.kind not in "iu" and not (values.dtype.kind == "f" and np.all(np.isfinite(values))
+                                                  and np.all(values == np.round(values))):
+            raise ValueError(f"{name}: not whole numbers")
+    return int(np.count_nonzero(counts != moduli))
 
 
 def check_sequence(moduli, sequence):

@@ -256,3 +256,69 @@ def test_retime_slack_without_data_edges_fails():
     clock = wave(time, [250e-12 * (k + 1) for k in range(10)], [250e-12 * (k + 1.5) for k in range(10)])
     with pytest.raises(ValueError):
         figures.retime_slack(time, clock, np.zeros_like(time), {"rise": (0, 0, 0), "fall": (0, 0, 0)}, VDD)
+
+
+# Moduli in use
+
+def test_reachable_moduli_known_answer():
+    assert figures.reachable_moduli(8.0, 16.0) == list(range(8, 17))
+    assert figures.reachable_moduli(8.0, 10.4) == [8, 9, 10, 11]
+    assert figures.reachable_moduli(8.0, 8.0) == [8]
+    assert figures.reachable_moduli(8.0, 8.5) == [8, 9]
+
+
+@pytest.mark.parametrize("lowest, highest", [(16.0, 8.0), (float("nan"), 16.0), (8.0, float("inf")), ("8", None),
+                                             (0.0, 16.0)])
+def test_reachable_moduli_refuses_bad_ranges(lowest, highest):
+    with pytest.raises(ValueError):
+        figures.reachable_moduli(lowest, highest)
+
+
+# Programmed cycles and count errors
+
+def test_programmed_cycles_known_answer():
+    moduli = [11, 8, 8, 8, 16, 15, 16, 9, 8]
+    assert figures.programmed_cycles(moduli, [8, 16, 15, 16, 9], 2) == 3
+    assert figures.programmed_cycles(moduli, [8, 8, 16], 0) == 2
+
+
+def test_programmed_cycles_off_by_one_and_missing_fail():
+    moduli = [8, 8, 8, 16, 15, 16]
+    with pytest.raises(ValueError, match="never run"):
+        figures.programmed_cycles(moduli, [8, 16, 15, 16], 3)
+    with pytest.raises(ValueError, match="never run"):
+        figures.programmed_cycles(moduli, [8, 16, 15, 16, 9], 0)
+    with pytest.raises(ValueError, match="never run"):
+        figures.programmed_cycles(moduli, [16, 8, 15], 0)
+
+
+def test_programmed_cycles_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        figures.programmed_cycles([8, 8], [], 0)
+    with pytest.raises(ValueError):
+        figures.programmed_cycles([8, "x"], [8], 0)
+    with pytest.raises(ValueError):
+        figures.programmed_cycles([8, 8], [8], -1)
+    with pytest.raises(ValueError):
+        figures.programmed_cycles([8, 8], [8], 0.5)
+
+
+def test_count_errors_known_answer():
+    moduli = [8, 16, 15, 16, 31, 9]
+    assert figures.count_errors(moduli, moduli) == 0
+    # a count twice the modulus, and one off by one
+    assert figures.count_errors([16, 16, 15, 16, 31, 9], moduli) == 1
+    assert figures.count_errors([8, 16, 16, 16, 31, 10], moduli) == 2
+
+
+@pytest.mark.parametrize("counts, moduli", [([8, 9], [9, 8]), ([9, 8], [8, 9])])
+def test_count_errors_unequal_in_both_orders(counts, moduli):
+    assert figures.count_errors(counts, moduli) == 2
+    assert figures.count_errors(moduli, counts) == 2
+
+
+@pytest.mark.parametrize("counts, moduli", [([8, 9], [8]), ([], []), ([8.5], [8]), ([float("nan")], [8]),
+                                            (["8"], [8]), ([[8, 9]], [[8, 9]])])
+def test_count_errors_refuses_garbled_input(counts, moduli):
+    with pytest.raises(ValueError):
+        figures.count_errors(counts, moduli)
