@@ -85,6 +85,25 @@ def test_ring_shape_known_answer():
     assert fall == pytest.approx(0.6 * 50e-12 / period, rel=0.02)
 
 
+@pytest.mark.parametrize("rise, fall", [(20e-12, 50e-12), (50e-12, 20e-12)])
+def test_ring_shape_keeps_rise_and_fall_apart(rise, fall):
+    period = 250e-12
+    time = np.arange(0, 4e-9, 0.1e-12)
+    frequency, rise_fraction, fall_fraction = figures.ring_shape(time, trapezoid(time, period, rise, fall), VDD,
+                                                                 2e-9)
+    assert frequency == pytest.approx(4e9, rel=1e-4)
+    assert rise_fraction == pytest.approx(0.6 * rise / period, rel=0.02)
+    assert fall_fraction == pytest.approx(0.6 * fall / period, rel=0.02)
+
+
+def test_ring_shape_of_garbled_input_fails():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    node = trapezoid(time, 125e-12, 20e-12, 50e-12)
+    node[5000] = np.nan
+    with pytest.raises(ValueError):
+        figures.ring_shape(time, node, VDD, 1e-9)
+
+
 def test_ring_shape_without_oscillation_fails():
     time = np.arange(0, 2e-9, 1e-12)
     with pytest.raises(ValueError, match="ring edges"):
@@ -134,6 +153,15 @@ def test_flop_timing_known_answer():
         assert setup_time == pytest.approx(SETUP[direction], abs=2.1e-12)
         assert hold_time == pytest.approx(HOLD[direction], abs=2.1e-12)
         assert delay == pytest.approx(CLOCK_TO_Q, abs=0.2e-12)
+
+
+def test_flop_timing_keeps_the_directions_apart():
+    setup = {"rise": 16e-12, "fall": 8e-12}
+    hold = {"rise": -2e-12, "fall": 6e-12}
+    timing = figures.flop_timing(*flop_run(setup=setup, hold=hold, cases=100, grid=1e-12), VDD)
+    for direction in ("rise", "fall"):
+        assert timing[direction][0] == pytest.approx(setup[direction], abs=2.1e-12)
+        assert timing[direction][1] == pytest.approx(hold[direction], abs=2.1e-12)
 
 
 def test_flop_sweep_that_misses_the_window_fails():
@@ -222,6 +250,12 @@ def test_sequence_check():
 def test_mod_arrival_known_answer():
     time, clock, divout, bits = divider_run(MODULI, arrival=2.2)
     assert figures.mod_arrival(time, divout, bits, VDD, 250e-12).min() == pytest.approx(2.2, abs=0.01)
+
+
+def test_mod_arrival_without_a_change_fails():
+    time, clock, divout, bits = divider_run([8, 8, 8, 8])
+    with pytest.raises(ValueError, match="never changed"):
+        figures.mod_arrival(time, divout, bits, VDD, 250e-12)
 
 
 # Retiming slack

@@ -6,6 +6,8 @@ import math
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 from kerfrac import divider_figures as figures  # noqa: E402
 from kerfrac import measure  # noqa: E402
@@ -16,9 +18,15 @@ LEAVES = ["vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
 
 # Moduli from FBCLK, one a cycle, wrapping round. The first three cycles leave power-up
 # and are not counted. Each modulus is counted once, with 15 and 16 crossed both ways.
-SEQUENCE = [8, 8, 8, 8, 16, 15, 16, 31, 9, 30, 10, 29, 11, 28, 12, 27, 13, 26, 14, 25,
-            17, 24, 18, 23, 19, 22, 20, 21]
+# At the top frequency every modulus from 8 to 31 is counted.
+TOP_SEQUENCE = [8, 8, 8, 8, 16, 15, 16, 31, 9, 30, 10, 29, 11, 28, 12, 27, 13, 26, 14, 25,
+                17, 24, 18, 23, 19, 22, 20, 21]
 SETTLE = 3
+
+# A 2.0 GHz input carries only the moduli that N.F from 8.0 to 16.0 sets (N and N plus the
+# carry), because band search and acquisition can hold the lowest band there at any target.
+LOW_MULTIPLES = (8.0, 16.0)
+LOW_SEQUENCE = [8, 8, 8, 8, 16, 15, 16, 9, 14, 10, 13, 11, 12]
 
 # Ring run: band 15 opens every bank capacitor, so it is the fastest band
 RING_STOP = 2.0e-9
@@ -26,26 +34,30 @@ RING_STEP = "1p"
 RING_SPAN = 0.8e-9
 
 LOW_FREQUENCY = 2.0e9
-# Integration method and largest step of the count runs, tried in turn. A step that fails to
-# converge never recovers on this kit, so each step must be small enough to cross a tap edge.
-# The trapezoidal rule at 5 ps counts at tt and ss. At ff it collapses within the first
-# nanoseconds, and at 3 ps it collapses later, so Gear at 2.5 ps follows it.
-COUNT_SETTINGS = (("trap", 5e-12), ("gear", 2.5e-12), ("gear", 1.8e-12))
+# Integration method and largest step of the count runs, tried in turn. A time step whose
+# Newton iteration fails at a tap edge never converges again at any smaller step on this kit,
+# so the first setting must cross every edge. The trapezoidal rule at 5 ps does so only by
+# chance (it collapsed at tt and ff), while Gear at 2.5 ps completes at every corner.
+COUNT_SETTINGS = (("gear", 2.5e-12), ("gear", 1.8e-12))
 # The ring nodes stay low through power-up and start at their first flat low phase after this
 RING_HOLD = 300e-12
 # 20-80% time of a raised-cosine edge as a fraction of its span
 RAISED_COSINE_2080 = 1 - 2 * math.acos(0.6) / math.pi
-# Input periods allowed for the first DIVOUT edge after power-up and for the last cycle to close
-START_PERIODS = 12
-END_PERIODS = 10
+# Input periods allowed for the first DIVOUT edge after power-up and for the last cycle to close.
+# The first two cycles after power-up last 2 and 4 periods, not 8, so the settling cycles
+# already leave 10 periods to spare.
+START_PERIODS = 4
+END_PERIODS = 2
 
-# Flop sweep: D's source steps from 45 ps before to 21 ps after the ring node's rising
-# midpoint in 1 ps steps. D's three gates delay about as much as the clock's tap, within
-# 5 ps at every corner, and setup and hold stay below 20 ps.
+# Flop sweep: D's source steps from 33 ps before to 14 ps after the ring node's rising
+# midpoint in 1 ps steps, so each direction of D is sampled every 2 ps. D's three gates delay
+# about as much as the clock's tap, within 5 ps at every corner, and setup and hold stay
+# below 20 and 10 ps, so the sweep brackets both with 5 ps to spare. Keep the lead odd,
+# because a change of parity moves each direction's grid, and setup and hold with it, by 1 ps.
 FLOP_PERIOD = 250e-12
 FLOP_VERNIER = 1e-12
-FLOP_STEPS = 66
-FLOP_LEAD = 45e-12
+FLOP_STEPS = 48
+FLOP_LEAD = 33e-12
 
 COUNT_NAMES = ["v(divck)", "v(phck)", "v(divout)", "v(xphase3.stretch)", "v(p0)", "v(p1)", "v(fbclk)",
                "v(mod4)", "v(mod3)", "v(mod2)", "v(mod1)", "v(mod0)"]
@@ -100,9 +112,13 @@ def run_settings(setup, name, make_deck, outputs, settings):
         except BenchError as error:
             if "timestep too small" not in str(error).lower() or following is None:
                 raise
-            progress(f"{name}: step collapsed with {method} at {step * 1e12:.1f} ps ({setup.cpu[name]:.0f} s), "
-                     f"rerun with {following[0]} at {following[1] * 1e12:.1f} ps")
-            setup.cpu[f"{name}_{method}_{step * 1e12:.1f}ps"] = setup.cpu.pop(name)
+
+            # Keep the collapsed try's log, which names the time and node of the collapse
+            tried = f"{name}_{method}_{step * 1e12:.1f}ps"
+            (setup.folder / f"{name}.log").replace(setup.folder / f"{tried}.log")
+            progress(f"{name}: step collapsed with {method} at {step * 1e12:.1f} ps ({setup.cpu[name]:.0f} s, "
+                     f"{error}), rerun with {following[0]} at {following[1] * 1e12:.1f} ps")
+            setup.cpu[tried] = setup.cpu.pop(name)
 
 
 def measure_ring(setup):
@@ -165,16 +181,16 @@ def characterise_flop(setup, rise, fall):
     return timing
 
 
-def count(setup, label, frequency, rise, fall):
-    """Count every modulus once at one input frequency, MOD stepped by FBCLK."""
+def count(setup, label, frequency, rise, fall, sequence):
+    """Count each modulus of a sequence once at one input frequency, MOD stepped by FBCLK."""
     period = 1 / frequency
     parameters = edge_parameters(frequency, rise, fall)
     # Round the stop time up to a whole picosecond, so the deck's six significant digits hold it exactly
-    stop = ring_start(frequency, rise, fall) + period * (START_PERIODS + sum(SEQUENCE) + END_PERIODS)
+    stop = ring_start(frequency, rise, fall) + period * (START_PERIODS + sum(sequence) + END_PERIODS)
     stop = math.ceil(stop * 1e12) * 1e-12
     name = f"count_{label}"
-    progress(f"{name}: {frequency / 1e9:.4f} GHz, {sum(SEQUENCE)} input periods, {stop * 1e9:.1f} ns")
-    (setup.folder / "moduli.cir").write_text(sequence_netlist(SEQUENCE))
+    progress(f"{name}: {frequency / 1e9:.4f} GHz, {sum(sequence)} input periods, {stop * 1e9:.1f} ns")
+    (setup.folder / "moduli.cir").write_text(sequence_netlist(sequence))
 
     def make_deck(method, step):
         parameters.update({"count_stop": ps(stop), "count_step": ps(step), "count_gear": int(method == "gear")})
@@ -190,7 +206,7 @@ def count(setup, label, frequency, rise, fall):
     return table
 
 
-def analyse(setup, label, frequency, table, timing):
+def analyse(setup, label, frequency, table, timing, sequence, moduli_wanted):
     """Count errors, MOD timing and retiming slack of one count run."""
     period = 1 / frequency
     time = table["time"]
@@ -199,21 +215,19 @@ def analyse(setup, label, frequency, table, timing):
                                                       setup.vdd, period)
 
     # Find the programmed cycles after power-up, in order and complete
-    counted = SEQUENCE[SETTLE:]
-    starts = [k for k in range(SETTLE - 1, len(moduli) - len(counted) + 1)
-              if list(moduli[k:k + len(counted)]) == counted]
-    if not starts:
-        raise BenchError(f"count_{label}: the MOD words {list(moduli)} never run through the programmed "
-                         f"{counted} after power-up")
-    first = starts[0]
+    counted = sequence[SETTLE:]
+    try:
+        first = figures.programmed_cycles(moduli, counted, SETTLE - 1)
+    except ValueError as error:
+        raise BenchError(f"count_{label}: {error}") from None
     counts, moduli, settled = counts[first:first + len(counted)], moduli[first:first + len(counted)], outputs[first]
-    if set(moduli) != set(range(8, 32)):
-        raise BenchError(f"count_{label}: moduli {sorted(set(range(8, 32)) - set(moduli))} not counted")
+    if set(moduli) != set(moduli_wanted):
+        raise BenchError(f"count_{label}: moduli {sorted(set(moduli_wanted) - set(moduli))} not counted")
     steps = set(zip(moduli[:-1], moduli[1:]))
     if (15, 16) not in steps or (16, 15) not in steps:
         raise BenchError(f"count_{label}: 15 and 16 not crossed both ways")
 
-    errors = int((counts != moduli).sum())
+    errors = figures.count_errors(counts, moduli)
     arrival = figures.mod_arrival(time[time > settled], table["v(divout)"][time > settled],
                                   [bit[time > settled] for bit in bits], setup.vdd, period)
 
@@ -227,8 +241,8 @@ def analyse(setup, label, frequency, table, timing):
         slack += [setup_slack, hold_slack]
     report(f"counted_cycles_{label}", counts.size)
     report(f"count_errors_{label}", errors)
-    report(f"mod_arrival_min_periods_{label}", arrival.min())
-    return errors, slack
+    report(f"mod_arrival_min_periods_{label}", measure.worst(arrival, "min"))
+    return counts, moduli, slack
 
 
 def main():
@@ -249,11 +263,15 @@ def main():
     timing = characterise_flop(setup, rise, fall)
 
     # count at 2.0 GHz and at the top frequency
-    errors, slack = 0, []
-    for label, frequency in (("2g", LOW_FREQUENCY), ("top", top)):
-        table = count(setup, label, frequency, rise, fall)
-        run_errors, run_slack = analyse(setup, label, frequency, table, timing)
-        errors += run_errors
+    runs = (("2g", LOW_FREQUENCY, LOW_SEQUENCE, figures.reachable_moduli(*LOW_MULTIPLES)),
+            ("top", top, TOP_SEQUENCE, range(8, 32)))
+    counts, moduli, slack = [], [], []
+    for label, frequency, sequence, moduli_wanted in runs:
+        table = count(setup, label, frequency, rise, fall, sequence)
+        run_counts, run_moduli, run_slack = analyse(setup, label, frequency, table, timing, sequence,
+                                                    moduli_wanted)
+        counts.append(run_counts)
+        moduli.append(run_moduli)
         slack += run_slack
 
     report("top_frequency_ghz", top / 1e9)
@@ -265,7 +283,7 @@ def main():
         report(f"retime_hold_{direction}_ps", hold_time * 1e12)
         report(f"retime_clock_to_q_{direction}_ps", delay * 1e12)
     report("cpu_s", sum(setup.cpu.values()))
-    report("count_errors", errors)
+    report("count_errors", figures.count_errors(np.concatenate(counts), np.concatenate(moduli)))
     report("retime_slack_ps", measure.worst(slack, "min") * 1e12)
 
 

@@ -12,12 +12,20 @@ bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
 
-def test_sequence_counts_every_modulus_once_and_crosses_the_boundary():
-    counted = bench.SEQUENCE[bench.SETTLE:]
-    assert sorted(set(counted)) == list(range(8, 32))
-    assert len(counted) == 24 + 1
+@pytest.mark.parametrize("sequence, moduli", [(bench.TOP_SEQUENCE, list(range(8, 32))),
+                                              (bench.LOW_SEQUENCE, list(range(8, 17)))])
+def test_sequence_counts_every_modulus_once_and_crosses_the_boundary(sequence, moduli):
+    counted = sequence[bench.SETTLE:]
+    assert sorted(set(counted)) == moduli
+    assert len(counted) == len(moduli) + 1
     steps = set(zip(counted[:-1], counted[1:]))
     assert (15, 16) in steps and (16, 15) in steps
+    assert all(value == counted[0] for value in sequence[:bench.SETTLE])
+
+
+def test_low_sequence_covers_the_moduli_of_its_multiples():
+    counted = bench.LOW_SEQUENCE[bench.SETTLE:]
+    assert sorted(set(counted)) == bench.figures.reachable_moduli(*bench.LOW_MULTIPLES)
 
 
 def step_netlist(netlist, sequence):
@@ -47,9 +55,10 @@ def test_sequence_netlist_steps_through_the_moduli():
     assert words[:11] == sequence * 2 + [8]
 
 
-def test_sequence_netlist_of_the_bench():
-    words = step_netlist(bench.sequence_netlist(bench.SEQUENCE), bench.SEQUENCE)
-    assert words[:len(bench.SEQUENCE)] == bench.SEQUENCE
+@pytest.mark.parametrize("sequence", [bench.TOP_SEQUENCE, bench.LOW_SEQUENCE])
+def test_sequence_netlist_of_the_bench(sequence):
+    words = step_netlist(bench.sequence_netlist(sequence), sequence)
+    assert words[:len(sequence)] == sequence
 
 
 def test_edge_parameters_scale_with_the_period():

@@ -2,57 +2,73 @@
 
 ## Runs
 
-The plan gives the divider bench 6 CPU-minutes a corner under CI's load (Architecture, Verification). The bench makes four runs, one after another.
+The divider bench has 800 CPU-seconds a corner under CI's load (Architecture, Verification). It makes four runs, one after another.
 
-| Run | Transistors | Length | Largest step |
+| Run | Transistors | Length | Method and largest step |
 |---|---|---|---|
-| Ring in its top band | about 165 | 2 ns | 1 ps |
-| retime_ff sweep | about 50 | 67 steps of D, 34 ns | 2 ps |
-| Count at 2.0 GHz | 256 | 508 input periods, 266 ns | 5 ps, else Gear at 2.5 ps |
-| Count at the top frequency | 256 | 508 input periods | 5 ps, else Gear at 2.5 ps |
+| Ring in its top band | about 165 | 2 ns | trapezoidal, 1 ps |
+| retime_ff sweep | about 50 | 48 steps of D, 24 ns | trapezoidal, 2 ps |
+| Count at 2.0 GHz, moduli 8 to 16 | 256 | 154 input periods, 77.6 ns | Gear, 2.5 ps |
+| Count at the top frequency, moduli 8 to 31 | 256 | 514 input periods | Gear, 2.5 ps |
 
-The count runs hold no ring. Their 256 transistors are the divider (156), phase3 (76), the three taps (18) and the converter's input gates (6), and the ring nodes come from sources through 100 Ω with 20 fF.
+The count runs hold no ring. Their 256 transistors are the divider (156), phase3 (76), the three taps (18) and the converter's input gates (6), and the ring nodes come from sources through 100 Ω with 20 fF. Each count run takes its largest step at nearly every point, so its cost is its length over the largest step, at about 3 Newton iterations a point (3.8 at the top frequency).
 
 ## Ring node sources
 
-The ring nodes are driven by B sources whose wave is a function of the simulation time (benches/divider/ring_edges.sp). Each edge is a raised cosine whose span is the measured 20-80% time divided by 0.41, the rise is centred at 0.3 and the fall at 0.8 of the period, and the levels are 0 and vdd. The sources therefore set no breakpoints, unlike the pulse sources they replace, whose four corners a period each cut the step to a tenth of the gap to the next corner. The second node runs half a period later. Both stay low until the middle of their first flat low phase after 300 ps, so the supply ramp and the first ring edge do not overlap. The retime_ff sweep takes its clock from the same wave, and its D steps from 45 ps before to 21 ps after the ring node's rising midpoint, which brackets setup and hold at every corner.
+The ring nodes are driven by B sources whose wave is a function of the simulation time (benches/divider/ring_edges.sp). Each edge is a raised cosine whose span is the measured 20-80% time divided by 0.41, the rise is centred at 0.3 and the fall at 0.8 of the period, and the levels are 0 and vdd. The sources therefore set no breakpoints, unlike pulse sources, whose four corners a period each cut the step to a tenth of the gap to the next corner. The second node runs half a period later. Both stay low until the middle of their first flat low phase after 300 ps, so the supply ramp and the first ring edge do not overlap. The retime_ff sweep takes its clock from the same wave.
 
-Removing the breakpoints halved the points of the top-frequency run at tt (15 088 against 33 992) and cut those of the 2.0 GHz run by a fifth (53 211 against 65 799). Both count runs now take their largest step at every point, so their cost is the run length over the largest step.
+## Moduli and run length
 
-## Largest step
+A 2.0 GHz input can only carry the moduli that N.F from 8.0 to 16.0 sets, N alone or N plus the carry, which is 8 to 16. Band search and acquisition can hold the lowest band near 2.0 GHz whatever the target, so the bench does not narrow this further with a band's frequency that only a simulation knows. The 2.0 GHz run counts 8, 16, 15, 16, 9, 14, 10, 13, 11 and 12, so every one of those moduli is counted once and 15 and 16 are crossed both ways. The top-frequency run keeps every modulus from 8 to 31, as before. Both runs start with three cycles at 8 that leave power-up and are not counted.
 
-The largest step is limited because a time step whose Newton iteration fails never recovers on this kit. Every retry at a smaller step fails as well, down to 1e-23 s, and the run stops with "timestep too small". This happens even for a single inverter of 2-fin lvt devices with a 0.15 fF load, driven through 100 Ω and 20 fF, at a 40 ps largest step, while a 30 ps step runs it cleanly. A step must therefore be small enough to converge at the first try across every tap edge. At 2.0 GHz the edges come every 250 ps, so most steps are quiet ones taken at the largest step.
+The stop time is the sum of the sequence plus 4 input periods for the first DIVOUT edge and 2 for the last cycle to close. At power-up the first two cycles last 2 and 4 periods, not 8 (tt, both frequencies, run folder /work/runs/div/before_tt), so the settling cycles leave another 10 periods. The earlier allowance of 12 and 10 periods left four uncounted cycles of 8 at the end of every run. A run that stops before its last counted cycle closes fails, because the programmed cycles are not found.
 
-The following did not raise the largest step of the count run at tt above 5 ps. Each was tried on the first 5 to 20 ns at 2.0 GHz.
+The retime_ff sweep steps D from 33 ps before to 14 ps after the clock's ring node midpoint, instead of 45 ps before to 21 ps after. At the sign-off corners setup stays below 20 ps and hold below 10 ps, and D's gates track the clock's tap within 5 ps, so the sweep still brackets both with room. Each direction of D is sampled every 2 ps, and the lead stays odd so that the samples fall on the same picoseconds as before. A sweep from 32 ps moved every setup and hold time by about 1 ps and retime_slack_ps from 10.77 to 11.76 ps at tt (run folder /work/runs/div/after_tt_lead32).
 
-| Change | Result |
+## Collapsed first try
+
+### What was seen
+
+Until this change each count run first tried the trapezoidal rule at 5 ps and ran again with Gear at 2.5 ps when the step collapsed ("Timestep too small"). In the clean-clone CI run of 23f3ff4 the 2.0 GHz run collapsed at tt after 505 s, and the whole bench took 1919 s at tt. In the hand run at tt before this change (/work/runs/div/before_tt) both count runs collapsed, the 2.0 GHz run after 278 s and the top-frequency run after 63 s, and the two tries were a third of the bench's 1050 s. At ff the trapezoidal rule collapses at 5 ps within the first nanosecond.
+
+### Cause
+
+The step collapses where a 5 ps step crosses a tap edge. Once the Newton iteration of one time step fails, ngspice cuts the step by 8 again and again, no try converges, and the run stops at a step of 6.25e-24 s. The same run with a shorter largest step passes that edge. These checks were made on the 2.0 GHz count deck at ff over its first 3 ns (run folder /work/runs/div/p_ff1, schematic):
+
+| Deck | Result |
 |---|---|
-| 7, 10 or 20 ps with the trapezoidal rule, Gear, or trapezoidal damping (xmu 0 to 0.4) | step collapses at the first tap edges |
-| trtol 7 instead of the 1 that the XSPICE flops impose (`set xtrtol=7`) | collapses at the first tap edges |
-| Truncation error on the device charges (chgtol 1e-16 to 1e-18, 20 ps largest step) | runs, but with more points and iterations than 5 ps (4 914 points and 24 542 iterations against 4 027 and 13 271 in 20 ns) |
-| Breakpoints every 5 ps around each edge, 20 ps elsewhere | runs, but with 2.6 times the points |
-| A step-pacing capacitor whose charge curves only near the edges | with at most 5 ps near the edges, about as many points as 5 ps everywhere |
-| Taps replaced by sources through 2 kΩ onto DIVCK, PHCK and PHCKB | collapses on DIVCK at 10 ps |
-| Newton tolerance reltol 3e-3 | 4% fewer iterations |
+| As built, trapezoidal, 5 ps | collapses at 0.9275 ns, cause unrecorded |
+| As built, itl4 100 | the same |
+| Gear, 5 ps | collapses at 0.6625 ns |
+| MOD bridges replaced by fixed sources | collapses at 0.9275 ns on node ring |
+| The same without the PHCKB tap, the divider or phase3 | collapses at 1.4275, 0.6625 and 0.6625 ns on node ring |
+| The same with the ring node's resistor at 1 Ω instead of 100 Ω | collapses at 0.9275 ns on node ring |
 
-At ff the trapezoidal rule collapses at 5 ps within the first 2 ns, with the ring node's source resistance at 100 Ω, 300 Ω or 1 kΩ. At 3 ps it ran the first 20 ns but collapsed later in both count runs, so the bench goes from 5 ps straight to Gear at 2.5 ps, as before.
+One vco_tap driven by the ring-node source through 100 Ω and 20 fF, with nothing else on the deck, collapses in the same way. Its collapse at 1.1625 ns took about 3500 Newton iterations, against 670 for the 250 time points before it. Over 50 ns at ff it gave these results:
+
+| Input | Trapezoidal 5 / 4 / 3 / 2.5 ps | Gear 4 / 3 / 2.5 ps |
+|---|---|---|
+| 2.0 GHz | collapses / runs / runs / runs | runs / runs / runs |
+| 6.5 GHz | collapses / collapses / collapses / runs | collapses / collapses / runs |
+| 8.0 GHz | runs / collapses / runs / runs | collapses / collapses / runs |
+
+A sine source in place of the raised cosine, and the raised cosine on the gates without the resistor, collapse at 5 ps at some frequency as well. A pulse source passed the 20 ns tried, because its corners cut the step, which costs about twice the points (see above). Two inverters driven in the same way collapse at 5 ps with reltol 1e-4, abstol 1e-9, vntol 1e-4, chgtol 1e-16, gmin 1e-10, or rshunt 1e9 or 1e12, each at the same or a later edge. The failure is therefore not in one element of the deck. Whether a step passes depends on where the time points fall on the edge, so a setting that passes one corner and frequency can fail at the next. Why a failed step never converges again at a smaller step was not found. The kit's BSIM-CMG has no voltage limiting, and ngspice does not go back to the last accepted solution before it tries the shorter step, which may explain it, but that was not checked.
+
+### Fix
+
+Both count runs take Gear at 2.5 ps from the start, the one setting that has completed every count run in which it was tried (the runs at tt and ff in the earlier version of this note, and every run in the table below). Gear at 1.8 ps stays behind it as a fallback. When a try collapses, its log is kept as count_LABEL_METHOD_STEPps.log, and the progress line names the time and node of the collapse.
 
 ## Results
 
-CPU time of each run from `python3 benches/divider/bench.py --corner CORNER --dir DIR`, schematic, with other benches running on most cores (load average 5.5 to 8 on 8 cores, so each figure can move by half). The ring changed between the runs, and its latch size is given with each.
+CPU time of each run from `python3 benches/divider/bench.py --corner CORNER --dir DIR`, schematic, with other benches running on every core (load average 8 to 10 on 8 cores). "Before" is commit 81898ad, "after" is this change.
 
-| Corner, ring latch | Ring (s) | Flop sweep (s) | Count at 2.0 GHz (s) | Count at the top (s) | Whole bench (s) |
-|---|---|---|---|---|---|
-| tt, 5/8 | 11.8 | 27.4 | 363.9 (trap, 53 211 points) | 147.0 at 7.181 GHz (trap, 15 088 points) | 550.1 |
-| ss, 5/8 | 7.4 | 22.5 | 417.2 (trap, 53 210 points) | 160.9 at 5.691 GHz (trap, 18 797 points) | 608.1 |
-| tt, 3/4 | 12.7 | 28.1 | 506.4 (trap, 53 214 points) | 138 (trap, collapsed) + 423.4 at 6.572 GHz (Gear, 32 475 points) | 1108.8 |
-| ss, 3/4 | 12.3 | 26.2 | 538.8 (trap, 53 210 points) | 250.1 at 5.178 GHz (trap, 20 652 points) | 827.4 |
-| ff, 3/4 | 11.8 | 28.1 | 2 (trap, collapsed) + 842.6 (Gear, 106 319 points) | 4 (trap, collapsed) + 319.0 at 8.004 GHz (Gear, 26 729 points) | 1208.0 |
+| Corner, run folder | Ring (s) | Flop sweep (s) | Count at 2.0 GHz (s) | Count at the top (s) | Bench (s) | count_errors | retime_slack_ps |
+|---|---|---|---|---|---|---|---|
+| tt before, /work/runs/div/before_tt | 6.2 | 15.2 | 278 (trap, collapsed) + 514.8 (Gear, 106 314 points) | 63 (trap, collapsed) + 173.3 (Gear, 32 475 points) | 1050.5 | 0 | 10.77 |
+| tt after, /work/runs/div/after_tt | 8.5 | 15.0 | 146.9 (Gear, 31 073 points) | 164.7 (Gear, 31 501 points) | 335.1 | 0 | 10.77 |
 
-The earlier bench took 1035.5 s at tt, 623.5 s at ss and 1229.8 s at ff, with the ring's latch at half its main inverter.
-
-Without breakpoints the trapezoidal rule at 5 ps is less robust. At tt with the 3/4 latch the top-frequency run collapsed after 138 s and fell back to Gear at 2.5 ps, while the same run with the earlier pulse sources (and their breakpoints) finished at 5 ps with 32 892 points in 236.5 s. At that corner the pulse sources were the cheaper choice, and at ss the raised-cosine sources were.
+The clean-clone CI run of 23f3ff4 gave 1919, 806 and 1272 s at tt, ss and ff, with retime_slack_ps of 10.8, 17.7 and 9.09 ps and no count error. At tt its 1919 s is 1.83 times the 1050 s of the hand run before this change, so the 335 s after it stands for about 610 s in CI.
 
 ## Still open
 
-The bench still takes two to three times its budget. The count at 2.0 GHz alone is 53 200 steps of 5 ps with 3.3 Newton iterations each, about 510 s at CI's load (11.5 µs a transistor and iteration), and at ff, where Gear at 2.5 ps is needed, twice that. The top-frequency run at tt collapsed at 5 ps with the 3/4 latch, which doubles its cost. Meeting 6 minutes needs a largest step near 20 ps between edges, which the kit's non-recovering steps do not allow, or a count at 2.0 GHz that covers fewer moduli.
+ss now takes the longest count run, because its top band is the slowest (5.18 GHz, so 99 ns against 78 ns at tt). The count runs are set by the largest step, and a largest step above 2.5 ps needs either a step control that takes short steps only across the edges or the cause of the non-recovering step inside the model.

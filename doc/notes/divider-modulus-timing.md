@@ -28,7 +28,7 @@ The accumulator sets MOD on FBCLK, which rises two input periods after the DIVCK
 
 Each cell reads its bit on the first edge of the cycle in which its MODIN is high. After the wave that raises DIVOUT, every cell restarts, so the earliest read comes one full CK period of the last active cell later. Cell 2 is the last active cell in the range 8 to 15, and its first read for the next cycle comes five input periods after DIVOUT's clock edge. A behavioural model of the chain counts right for every sequence when MOD arrives between one and five input periods after that edge. The arrival measured in the bench lies inside that window.
 
-The table gives the earliest MOD arrival after power-up in each run, from the schematic with `python3 benches/divider/bench.py --corner CORNER` and the ring's latch at 3/4 of its main inverter. Every modulus from 8 to 31 is counted once at each frequency, with 15 and 16 crossed both ways.
+The table gives the earliest MOD arrival after power-up in each run, from the schematic with `python3 benches/divider/bench.py --corner CORNER` and the ring's latch at 3/4 of its main inverter. In those runs every modulus from 8 to 31 was counted once at each frequency, with 15 and 16 crossed both ways. The bench now counts 8 to 31 at the top frequency and 8 to 16 at 2.0 GHz, the moduli that input can carry (see "Divider bench: CPU time").
 
 | Corner | Input | Cycles counted | Count errors | MOD arrival after DIVOUT rises (input periods) |
 |---|---|---|---|---|
