@@ -44,8 +44,8 @@ RING_HOLD = 300e-12
 # 20-80% time of a raised-cosine edge as a fraction of its span
 RAISED_COSINE_2080 = 1 - 2 * math.acos(0.6) / math.pi
 # Input periods allowed for the first DIVOUT edge after power-up and for the last cycle to close.
-# The first two cycles after power-up last 2 and 4 periods, not 8, so the settling cycles
-# already leave 10 periods to spare.
+# The cycles after power-up are shorter than 8 periods, so the settling cycles leave at least
+# 8 periods more.
 START_PERIODS = 4
 END_PERIODS = 2
 

@@ -7,9 +7,9 @@ The divider bench has 800 CPU-seconds a corner under CI's load (Architecture, Ve
 | Run | Transistors | Length | Method and largest step |
 |---|---|---|---|
 | Ring in its top band | about 165 | 2 ns | trapezoidal, 1 ps |
-| retime_ff sweep | about 50 | 48 steps of D, 24 ns | trapezoidal, 2 ps |
+| retime_ff sweep | about 50 | 48 steps of D, 26 ns | trapezoidal, 2 ps |
 | Count at 2.0 GHz, moduli 8 to 16 | 256 | 154 input periods, 77.6 ns | Gear, 2.5 ps |
-| Count at the top frequency, moduli 8 to 31 | 256 | 514 input periods | Gear, 2.5 ps |
+| Count at the top frequency, moduli 8 to 31 | 256 | 514 input periods, 64.6 to 99.7 ns | Gear, 2.5 ps |
 
 The count runs hold no ring. Their 256 transistors are the divider (156), phase3 (76), the three taps (18) and the converter's input gates (6), and the ring nodes come from sources through 100 Ω with 20 fF. Each count run takes its largest step at nearly every point, so its cost is its length over the largest step, at about 3 Newton iterations a point (3.8 at the top frequency).
 
@@ -21,7 +21,7 @@ The ring nodes are driven by B sources whose wave is a function of the simulatio
 
 A 2.0 GHz input can only carry the moduli that N.F from 8.0 to 16.0 sets, N alone or N plus the carry, which is 8 to 16. Band search and acquisition can hold the lowest band near 2.0 GHz whatever the target, so the bench does not narrow this further with a band's frequency that only a simulation knows. The 2.0 GHz run counts 8, 16, 15, 16, 9, 14, 10, 13, 11 and 12, so every one of those moduli is counted once and 15 and 16 are crossed both ways. The top-frequency run keeps every modulus from 8 to 31, as before. Both runs start with three cycles at 8 that leave power-up and are not counted.
 
-The stop time is the sum of the sequence plus 4 input periods for the first DIVOUT edge and 2 for the last cycle to close. At power-up the first two cycles last 2 and 4 periods, not 8 (tt, both frequencies, run folder /work/runs/div/before_tt), so the settling cycles leave another 10 periods. The earlier allowance of 12 and 10 periods left four uncounted cycles of 8 at the end of every run. A run that stops before its last counted cycle closes fails, because the programmed cycles are not found.
+The stop time is the sum of the sequence plus 4 input periods for the first DIVOUT edge and 2 for the last cycle to close. The cycles after power-up are shorter than 8 periods (2 and 4 at tt, 2 and 6 at ff, and at ss 3 with the count starting a cycle earlier), so the settling cycles leave at least 8 periods more, and every run in the table below closed at least one whole cycle after its last counted one. The earlier allowance of 12 and 10 periods left four uncounted cycles of 8 at the end of both runs at tt (/work/runs/div/before_tt). A run that stops before its last counted cycle closes fails, because the programmed cycles are not found.
 
 The retime_ff sweep steps D from 33 ps before to 14 ps after the clock's ring node midpoint, instead of 45 ps before to 21 ps after. At the sign-off corners setup stays below 20 ps and hold below 10 ps, and D's gates track the clock's tap within 5 ps, so the sweep still brackets both with room. Each direction of D is sampled every 2 ps, and the lead stays odd so that the samples fall on the same picoseconds as before. A sweep from 32 ps moved every setup and hold time by about 1 ps and retime_slack_ps from 10.77 to 11.76 ps at tt (run folder /work/runs/div/after_tt_lead32).
 
@@ -52,7 +52,7 @@ One vco_tap driven by the ring-node source through 100 Ω and 20 fF, with nothin
 | 6.5 GHz | collapses / collapses / collapses / runs | collapses / collapses / runs |
 | 8.0 GHz | runs / collapses / runs / runs | collapses / collapses / runs |
 
-A sine source in place of the raised cosine, and the raised cosine on the gates without the resistor, collapse at 5 ps at some frequency as well. A pulse source passed the 20 ns tried, because its corners cut the step, which costs about twice the points (see above). Two inverters driven in the same way collapse at 5 ps with reltol 1e-4, abstol 1e-9, vntol 1e-4, chgtol 1e-16, gmin 1e-10, or rshunt 1e9 or 1e12, each at the same or a later edge. The failure is therefore not in one element of the deck. Whether a step passes depends on where the time points fall on the edge, so a setting that passes one corner and frequency can fail at the next. Why a failed step never converges again at a smaller step was not found. The kit's BSIM-CMG has no voltage limiting, and ngspice does not go back to the last accepted solution before it tries the shorter step, which may explain it, but that was not checked.
+A sine source in place of the raised cosine collapses at 5 ps as well, on the tap at 4 GHz without the resistor and on two inverters at 2 and 4 GHz. A pulse source passed the 20 ns tried, because its corners cut the step, which costs about twice the points (see above). The two inverters, driven by the 2 GHz sine through 100 Ω and 20 fF, collapse at 5 ps with reltol 1e-4, abstol 1e-9, vntol 1e-4, chgtol 1e-16, gmin 1e-10, or rshunt 1e9 or 1e12, each at the same or a later edge. The failure is therefore not in one element of the deck. Whether a step passes depends on where the time points fall on the edge, so a setting that passes one corner and frequency can fail at the next. Why a failed step never converges again at a smaller step was not found. The kit's BSIM-CMG has no voltage limiting, and ngspice may start the shorter step from the failed iterate rather than from the last accepted solution. Either may explain it, but neither was checked.
 
 ### Fix
 
@@ -66,9 +66,13 @@ CPU time of each run from `python3 benches/divider/bench.py --corner CORNER --di
 |---|---|---|---|---|---|---|---|
 | tt before, /work/runs/div/before_tt | 6.2 | 15.2 | 278 (trap, collapsed) + 514.8 (Gear, 106 314 points) | 63 (trap, collapsed) + 173.3 (Gear, 32 475 points) | 1050.5 | 0 | 10.77 |
 | tt after, /work/runs/div/after_tt | 8.5 | 15.0 | 146.9 (Gear, 31 073 points) | 164.7 (Gear, 31 501 points) | 335.1 | 0 | 10.77 |
+| ff after, /work/runs/div/after_ff | 7.4 | 8.8 | 120.7 (Gear, 31 075 points) | 127.2 (Gear, 25 930 points) | 264.1 | 0 | 9.09 |
+| ss after, /work/runs/div/after_ss | 6.3 | 16.1 | 173.3 (Gear, 31 072 points) | 218.6 (Gear, 39 960 points) | 414.3 | 0 | 17.91 |
 
-The clean-clone CI run of 23f3ff4 gave 1919, 806 and 1272 s at tt, ss and ff, with retime_slack_ps of 10.8, 17.7 and 9.09 ps and no count error. At tt its 1919 s is 1.83 times the 1050 s of the hand run before this change, so the 335 s after it stands for about 610 s in CI.
+The clean-clone CI run of 23f3ff4 gave 1919, 806 and 1272 s at tt, ss and ff, with retime_slack_ps of 10.8, 17.7 and 9.09 ps and no count error. At tt its 1919 s is 1.83 times the 1050 s of the hand run before this change. At that ratio the bench after this change stands for about 610, 760 and 480 s in CI at tt, ss and ff.
+
+retime_slack_ps is the hold slack of the flop on DIVOUT in the top-frequency run at every corner. It is unchanged at tt (10.7689 ps before and after) and at ff (9.087 ps against 9.09 ps). At ss it reads 17.91 ps against 17.7 ps. The sweep samples each direction of D every 2 ps, so the figure is good to about 1 ps. The ss figure of CI came from a run whose counts may have used the trapezoidal rule at 5 ps, as the earlier hand runs at ss did, and the method moves the edges by a fraction of a picosecond.
 
 ## Still open
 
-ss now takes the longest count run, because its top band is the slowest (5.18 GHz, so 99 ns against 78 ns at tt). The count runs are set by the largest step, and a largest step above 2.5 ps needs either a step control that takes short steps only across the edges or the cause of the non-recovering step inside the model.
+ss now costs the most, because its top band is the slowest (5.18 GHz, so 99.7 ns of top-frequency count against 78.5 ns at tt), and it is the corner nearest the budget. The count runs are set by the largest step. A largest step above 2.5 ps needs either a step control that takes short steps only across the edges, or the cause of the step that does not recover inside the model. The earlier version of this note tried the first at tt with breakpoints every 5 ps around each edge (2.6 times the points) and with a step-pacing capacitor (as many points as a fixed 5 ps step), and the trapezoidal rule with trtol 7, damping or a charge tolerance did not raise the step either.
