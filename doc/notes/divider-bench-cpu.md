@@ -29,7 +29,7 @@ The retime_ff sweep steps D from 33 ps before to 14 ps after the clock's ring no
 
 ### What was seen
 
-Until this change each count run first tried the trapezoidal rule at 5 ps and ran again with Gear at 2.5 ps when the step collapsed ("Timestep too small"). In the clean-clone CI run of 23f3ff4 the 2.0 GHz run collapsed at tt after 505 s, and the whole bench took 1919 s at tt. In the hand run at tt before this change (/work/runs/div/before_tt) both count runs collapsed, the 2.0 GHz run after 278 s and the top-frequency run after 63 s, and the two tries were a third of the bench's 1050 s. At ff the trapezoidal rule collapses at 5 ps within the first nanosecond.
+Until this change each count run first tried the trapezoidal rule at 5 ps and ran again with Gear at 2.5 ps when the step collapsed ("Timestep too small"). In the clean-clone CI run of 23f3ff4 the 2.0 GHz run collapsed at tt after 505 s, and the whole bench took 1919 s at tt. In the hand run at tt before this change (/work/runs/div/before_tt) both count runs collapsed, the 2.0 GHz run after 278 s and the top-frequency run after 63 s, and the two tries were a third of the bench's 1050 s. At ff both count runs collapsed within their first nanoseconds, after 2 and 3 s (/work/runs/div/before_ff).
 
 ### Cause
 
@@ -60,16 +60,17 @@ Both count runs take Gear at 2.5 ps from the start, the one setting that has com
 
 ## Results
 
-CPU time of each run from `python3 benches/divider/bench.py --corner CORNER --dir DIR`, schematic, with other benches running on every core (load average 8 to 10 on 8 cores). "Before" is commit 81898ad, "after" is this change.
+CPU time of each run from `python3 benches/divider/bench.py --corner CORNER --dir DIR`, schematic, with other benches running on every core (load average 8 to 10 on 8 cores). "Before" is commit 81898ad (at ff from its tree in /work/runs/div/code_before), "after" is this change.
 
 | Corner, run folder | Ring (s) | Flop sweep (s) | Count at 2.0 GHz (s) | Count at the top (s) | Bench (s) | count_errors | retime_slack_ps |
 |---|---|---|---|---|---|---|---|
 | tt before, /work/runs/div/before_tt | 6.2 | 15.2 | 278 (trap, collapsed) + 514.8 (Gear, 106 314 points) | 63 (trap, collapsed) + 173.3 (Gear, 32 475 points) | 1050.5 | 0 | 10.77 |
 | tt after, /work/runs/div/after_tt | 8.5 | 15.0 | 146.9 (Gear, 31 073 points) | 164.7 (Gear, 31 501 points) | 335.1 | 0 | 10.77 |
+| ff before, /work/runs/div/before_ff | 7.4 | 17.5 | 2 (trap, collapsed) + 506.3 (Gear, 106 316 points) | 3 (trap, collapsed) + 159.7 (Gear, 26 729 points) | 696.2 | 0 | 9.09 |
 | ff after, /work/runs/div/after_ff | 7.4 | 8.8 | 120.7 (Gear, 31 075 points) | 127.2 (Gear, 25 930 points) | 264.1 | 0 | 9.09 |
 | ss after, /work/runs/div/after_ss | 6.3 | 16.1 | 173.3 (Gear, 31 072 points) | 218.6 (Gear, 39 960 points) | 414.3 | 0 | 17.91 |
 
-The clean-clone CI run of 23f3ff4 gave 1919, 806 and 1272 s at tt, ss and ff, with retime_slack_ps of 10.8, 17.7 and 9.09 ps and no count error. At tt its 1919 s is 1.83 times the 1050 s of the hand run before this change. At that ratio the bench after this change stands for about 610, 760 and 480 s in CI at tt, ss and ff.
+The clean-clone CI run of 23f3ff4 gave 1919, 806 and 1272 s at tt, ss and ff, with retime_slack_ps of 10.8, 17.7 and 9.09 ps and no count error. Its 1919 and 1272 s at tt and ff are both 1.83 times the hand runs before this change (1050 and 696 s). At that ratio the bench after this change stands for about 610, 760 and 480 s in CI at tt, ss and ff.
 
 retime_slack_ps is the hold slack of the flop on DIVOUT in the top-frequency run at every corner. It is unchanged at tt (10.7689 ps before and after) and at ff (9.087 ps against 9.09 ps). At ss it reads 17.91 ps against 17.7 ps. The sweep samples each direction of D every 2 ps, so the figure is good to about 1 ps. The ss figure of CI came from a run whose counts may have used the trapezoidal rule at 5 ps, as the earlier hand runs at ss did, and the method moves the edges by a fraction of a picosecond.
 
