@@ -72,7 +72,7 @@ CPU time of each run from `python3 benches/divider/bench.py --corner CORNER --di
 
 The clean-clone CI run of 23f3ff4 gave 1919, 806 and 1272 s at tt, ss and ff, with retime_slack_ps of 10.8, 17.7 and 9.09 ps and no count error. Its 1919 and 1272 s at tt and ff are both 1.83 times the hand runs before this change (1050 and 696 s). At that ratio the bench after this change stands for about 610, 760 and 480 s in CI at tt, ss and ff.
 
-Run under signoff (`signoff sim signoff/kerfrac.toml divider --corner ss` from this change), the bench printed the same figures at ss with 422.4 s, and both rows were met.
+Run under signoff (`signoff sim signoff/kerfrac.toml divider --corner ss` from this change), the bench printed the same figures at ss with 422.4 s, and both rows were met. Gear at 2.5 ps also ran both count runs at two crossings by hand: ff_hot, where the trapezoidal try had collapsed after 559 s in the crossing runs, took 352.9 s with 0 count errors and 10.39 ps of retime slack (/work/runs/div/after_ff_hot), and ss_cold took 316.6 s with 0 count errors and 15.75 ps (/work/runs/div/after_ss_cold).
 
 retime_slack_ps is the hold slack of the flop on DIVOUT in the top-frequency run at every corner. It is unchanged at tt (10.7689 ps before and after) and at ff (9.087 ps against 9.09 ps). At ss it reads 17.91 ps against 17.7 ps. The sweep samples each direction of D every 2 ps, so the figure is good to about 1 ps. The ss figure of CI came from a run whose counts may have used the trapezoidal rule at 5 ps, as the earlier hand runs at ss did, and the method moves the edges by a fraction of a picosecond.
 
