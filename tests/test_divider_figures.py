@@ -85,6 +85,25 @@ def test_ring_shape_known_answer():
     assert fall == pytest.approx(0.6 * 50e-12 / period, rel=0.02)
 
 
+@pytest.mark.parametrize("rise, fall", [(20e-12, 50e-12), (50e-12, 20e-12)])
+def test_ring_shape_keeps_rise_and_fall_apart(rise, fall):
+    period = 250e-12
+    time = np.arange(0, 4e-9, 0.1e-12)
+    frequency, rise_fraction, fall_fraction = figures.ring_shape(time, trapezoid(time, period, rise, fall), VDD,
+                                                                 2e-9)
+    assert frequency == pytest.approx(4e9, rel=1e-4)
+    assert rise_fraction == pytest.approx(0.6 * rise / period, rel=0.02)
+    assert fall_fraction == pytest.approx(0.6 * fall / period, rel=0.02)
+
+
+def test_ring_shape_of_garbled_input_fails():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    node = trapezoid(time, 125e-12, 20e-12, 50e-12)
+    node[5000] = np.nan
+    with pytest.raises(ValueError):
+        figures.ring_shape(time, node, VDD, 1e-9)
+
+
 def test_ring_shape_without_oscillation_fails():
     time = np.arange(0, 2e-9, 1e-12)
     with pytest.raises(ValueError, match="ring edges"):
@@ -134,6 +153,15 @@ def test_flop_timing_known_answer():
         assert setup_time == pytest.approx(SETUP[direction], abs=2.1e-12)
         assert hold_time == pytest.approx(HOLD[direction], abs=2.1e-12)
         assert delay == pytest.approx(CLOCK_TO_Q, abs=0.2e-12)
+
+
+def test_flop_timing_keeps_the_directions_apart():
+    setup = {"rise": 16e-12, "fall": 8e-12}
+    hold = {"rise": -2e-12, "fall": 6e-12}
+    timing = figures.flop_timing(*flop_run(setup=setup, hold=hold, cases=100, grid=1e-12), VDD)
+    for direction in ("rise", "fall"):
+        assert timing[direction][0] == pytest.approx(setup[direction], abs=2.1e-12)
+        assert timing[direction][1] == pytest.approx(hold[direction], abs=2.1e-12)
 
 
 def test_flop_sweep_that_misses_the_window_fails():
@@ -224,6 +252,12 @@ def test_mod_arrival_known_answer():
     assert figures.mod_arrival(time, divout, bits, VDD, 250e-12).min() == pytest.approx(2.2, abs=0.01)
 
 
+def test_mod_arrival_without_a_change_fails():
+    time, clock, divout, bits = divider_run([8, 8, 8, 8])
+    with pytest.raises(ValueError, match="never changed"):
+        figures.mod_arrival(time, divout, bits, VDD, 250e-12)
+
+
 # Retiming slack
 
 @pytest.mark.parametrize("order", [(30e-12, 50e-12), (50e-12, 30e-12)])
@@ -256,3 +290,69 @@ def test_retime_slack_without_data_edges_fails():
     clock = wave(time, [250e-12 * (k + 1) for k in range(10)], [250e-12 * (k + 1.5) for k in range(10)])
     with pytest.raises(ValueError):
         figures.retime_slack(time, clock, np.zeros_like(time), {"rise": (0, 0, 0), "fall": (0, 0, 0)}, VDD)
+
+
+# Moduli in use
+
+def test_reachable_moduli_known_answer():
+    assert figures.reachable_moduli(8.0, 16.0) == list(range(8, 17))
+    assert figures.reachable_moduli(8.0, 10.4) == [8, 9, 10, 11]
+    assert figures.reachable_moduli(8.0, 8.0) == [8]
+    assert figures.reachable_moduli(8.0, 8.5) == [8, 9]
+
+
+@pytest.mark.parametrize("lowest, highest", [(16.0, 8.0), (float("nan"), 16.0), (8.0, float("inf")), ("8", None),
+                                             (0.0, 16.0)])
+def test_reachable_moduli_refuses_bad_ranges(lowest, highest):
+    with pytest.raises(ValueError):
+        figures.reachable_moduli(lowest, highest)
+
+
+# Programmed cycles and count errors
+
+def test_programmed_cycles_known_answer():
+    moduli = [11, 8, 8, 8, 16, 15, 16, 9, 8]
+    assert figures.programmed_cycles(moduli, [8, 16, 15, 16, 9], 2) == 3
+    assert figures.programmed_cycles(moduli, [8, 8, 16], 0) == 2
+
+
+def test_programmed_cycles_off_by_one_and_missing_fail():
+    moduli = [8, 8, 8, 16, 15, 16]
+    with pytest.raises(ValueError, match="never run"):
+        figures.programmed_cycles(moduli, [8, 16, 15, 16], 3)
+    with pytest.raises(ValueError, match="never run"):
+        figures.programmed_cycles(moduli, [8, 16, 15, 16, 9], 0)
+    with pytest.raises(ValueError, match="never run"):
+        figures.programmed_cycles(moduli, [16, 8, 15], 0)
+
+
+def test_programmed_cycles_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        figures.programmed_cycles([8, 8], [], 0)
+    with pytest.raises(ValueError):
+        figures.programmed_cycles([8, "x"], [8], 0)
+    with pytest.raises(ValueError):
+        figures.programmed_cycles([8, 8], [8], -1)
+    with pytest.raises(ValueError):
+        figures.programmed_cycles([8, 8], [8], 0.5)
+
+
+def test_count_errors_known_answer():
+    moduli = [8, 16, 15, 16, 31, 9]
+    assert figures.count_errors(moduli, moduli) == 0
+    # a count twice the modulus, and one off by one
+    assert figures.count_errors([16, 16, 15, 16, 31, 9], moduli) == 1
+    assert figures.count_errors([8, 16, 16, 16, 31, 10], moduli) == 2
+
+
+@pytest.mark.parametrize("counts, moduli", [([8, 9], [9, 8]), ([9, 8], [8, 9])])
+def test_count_errors_unequal_in_both_orders(counts, moduli):
+    assert figures.count_errors(counts, moduli) == 2
+    assert figures.count_errors(moduli, counts) == 2
+
+
+@pytest.mark.parametrize("counts, moduli", [([8, 9], [8]), ([], []), ([8.5], [8]), ([float("nan")], [8]),
+                                            (["8"], [8]), ([[8, 9]], [[8, 9]])])
+def test_count_errors_refuses_garbled_input(counts, moduli):
+    with pytest.raises(ValueError):
+        figures.count_errors(counts, moduli)
