@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from kerfrac.measure import _series, worst
+from kerfrac.measure import _series, crossings, frequency, worst
 
 
 def _bands(lows, highs):
@@ -75,3 +75,43 @@ def acquisition_period(window, lows, highs, tops, fref, targets):
         cases.append((band, float(target)))
     least = worst(periods, "min")
     return least, cases[periods.index(least)]
+
+
+def stage_frequency(time, differences, window):
+    """Frequency estimates inside window, one from each kind of crossing seen at least twice there.
+
+    differences are the stages' differential outputs (p - n), and each stage's rising and
+    falling zero crossings are two kinds. The kinds are spread over a period, so a window of
+    1.3 periods shows at least two of them twice. Returns None if fewer than two kinds do.
+    """
+    time = np.asarray(time, dtype=float)
+    begin, end = (float(edge) for edge in window)
+    if not end > begin:
+        raise ValueError("window is empty")
+    inside = (time >= begin) & (time <= end)
+    found = []
+    for difference in differences:
+        difference = np.asarray(difference, dtype=float)
+        if difference.shape != time.shape:
+            raise ValueError(f"time has {time.size} points, a stage {difference.size}")
+        for edge in ("rise", "fall"):
+            edges = crossings(time[inside], difference[inside], 0.0, edge)
+            if edges.size >= 2:
+                found.append(frequency(edges))
+    return found if len(found) >= 2 else None
+
+
+def settled(found, spread=0.01):
+    """Mean of frequency estimates, which must agree within spread (a fraction)."""
+    found = _series(found, "frequency estimates", least=1)
+    if np.any(found <= 0):
+        raise ValueError("frequency estimate not positive")
+    if found.max() / found.min() - 1 > spread:
+        raise ValueError(f"estimates from {found.min() / 1e9:.4f} to {found.max() / 1e9:.4f} GHz, not settled")
+    return float(np.mean(found))
+
+
+def spans(lows, highs):
+    """Each band's span over the control window, top over bottom less one, in percent."""
+    lows, highs = _bands(lows, highs)
+    return [float(100 * (high / low - 1)) for low, high in zip(lows, highs)]

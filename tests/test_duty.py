@@ -1,8 +1,11 @@
 """Duty cycle measurement"""
 
+import math
+
 import numpy as np
 import pytest
 
+from kerfrac import duty
 from kerfrac.duty import duty_cycle
 
 
@@ -52,3 +55,46 @@ def test_length_mismatch_fails():
     time, wave = clock(0.40)
     with pytest.raises(ValueError):
         duty_cycle(time, wave[:-1], 0.35)
+
+
+def ramped(duty, rise, fall, period=250e-12, cycles=8, step=0.5e-12, vdd=0.7):
+    """Clock whose rising ramp starts each period and whose falling ramp starts at duty of it."""
+    time = np.arange(0.0, cycles * period, step)
+    phase = time % period
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip(1 - (phase - duty * period) / fall, 0, 1)
+    return time, np.where(phase < duty * period, up, down) * vdd
+
+
+def test_output_duty_at_half_supply():
+    # Slow, unequal ramps: at vdd/2 the high time is half the period plus (fall - rise)/2
+    time, wave = ramped(0.5, 20e-12, 80e-12)
+    print(f"duty at vdd/2: {duty.output_duty(time, wave, 0.7, 0.0):.3f}%")
+    assert duty.output_duty(time, wave, 0.7, 0.0) == pytest.approx(62.0, abs=0.1)
+    assert duty.output_duty(time, wave, 0.7, 300e-12) == pytest.approx(62.0, abs=0.1)
+    assert duty.output_duty(time, 0.7 - wave, 0.7, 0.0) == pytest.approx(38.0, abs=0.1)
+
+
+def test_output_duty_with_equal_ramps_is_the_set_duty():
+    time, wave = ramped(0.47, 60e-12, 60e-12)
+    assert duty.output_duty(time, wave, 0.7, 0.0) == pytest.approx(47.0, abs=0.1)
+    assert duty.output_duty(time, wave * 2, 1.4, 0.0) == pytest.approx(47.0, abs=0.1)
+
+
+def test_output_duty_starts_after_start():
+    time, wave = ramped(0.5, 20e-12, 20e-12, cycles=4)
+    with pytest.raises(ValueError):
+        duty.output_duty(time, wave, 0.7, 2.2 * 250e-12)
+    with pytest.raises(ValueError):
+        duty.output_duty(time, wave, 0.0, 0.0)
+
+
+def test_output_frequency_and_target():
+    time, wave = ramped(0.5, 20e-12, 80e-12)
+    found = duty.output_frequency(time, wave, 0.7, 100e-12)
+    assert found == pytest.approx(4.0e9, rel=1e-6)
+    assert duty.near_target(found, 4.0e9 / 1.09, 0.10)
+    assert not duty.near_target(found, 4.0e9 / 1.11, 0.10)
+    assert not duty.near_target(found, 4.0e9 / 0.89, 0.10)
+    with pytest.raises(ValueError):
+        duty.near_target(math.nan, 4.0e9, 0.1)

@@ -93,3 +93,44 @@ def test_acquisition_period_needs_picked_top():
         ring.acquisition_period(WINDOW, [2.0e9], [4.5e9], {}, 250e6, [3.0e9])
     with pytest.raises(ValueError):
         ring.acquisition_period(WINDOW, [2.0e9], [4.5e9], {0: 5e9}, 250e6, [])
+
+
+def stages(frequency=4.0e9, length=3e-9, step=0.5e-12, amplitude=0.6):
+    """Four differential stage outputs a quarter period apart, as a running ring shows."""
+    time = np.arange(0.0, length, step)
+    return time, [amplitude * np.sin(2 * np.pi * (frequency * time - k / 8)) for k in range(4)]
+
+
+def test_stage_frequency_from_a_short_window():
+    time, differences = stages()
+    found = ring.stage_frequency(time, differences, (1e-9, 1e-9 + 1.3 / 4.0e9))
+    print(f"{len(found)} estimates from {min(found) / 1e9:.4f} to {max(found) / 1e9:.4f} GHz")
+    assert len(found) >= 2
+    assert ring.settled(found) == pytest.approx(4.0e9, rel=1e-4)
+
+
+def test_stage_frequency_too_short_a_window_gives_none():
+    time, differences = stages()
+    assert ring.stage_frequency(time, differences, (1e-9, 1e-9 + 0.5 / 4.0e9)) is None
+
+
+def test_stage_frequency_refuses_bad_input():
+    time, differences = stages()
+    with pytest.raises(ValueError):
+        ring.stage_frequency(time, [differences[0][:-1]], (1e-9, 2e-9))
+    with pytest.raises(ValueError):
+        ring.stage_frequency(time, differences, (2e-9, 1e-9))
+
+
+def test_settled_needs_agreement():
+    assert ring.settled([4.0e9, 4.02e9]) == pytest.approx(4.01e9)
+    assert ring.settled([4.02e9, 4.0e9]) == pytest.approx(4.01e9)
+    for found in ([4.0e9, 4.1e9], [4.1e9, 4.0e9], [4.0e9, math.nan], [], [-4.0e9, -4.0e9]):
+        with pytest.raises(ValueError):
+            ring.settled(found)
+
+
+def test_spans():
+    assert ring.spans([2.0e9, 3.0e9], [3.0e9, 3.3e9]) == pytest.approx([50.0, 10.0])
+    with pytest.raises(ValueError):
+        ring.spans([3.0e9], [2.0e9])

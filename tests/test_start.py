@@ -1,5 +1,7 @@
 """Ring start figures"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -121,3 +123,66 @@ def test_bad_input_fails():
         start.band_cycles(time, difference, float("inf"), TOLERANCE, SWING)
     with pytest.raises(ValueError):
         start.band_cycles(time, difference, FREQUENCY, TOLERANCE, SWING, "both")
+
+
+def test_runs_at_the_expected_frequency():
+    time, difference = record([(1e-9, 0, 0.6), (4 * PERIOD, FREQUENCY, 0.6)])
+    assert start.runs_at(time, difference, FREQUENCY, 0.03, SWING)[0]
+    assert not start.runs_at(time, difference, 1.05 * FREQUENCY, 0.03, SWING)[0]
+    assert not start.runs_at(time, difference, 0.95 * FREQUENCY, 0.03, SWING)[0]
+    assert start.runs_at(time, -difference, FREQUENCY, 0.03, SWING)[0]
+
+
+def test_runs_at_needs_swing_and_crossings():
+    time, difference = record([(1e-9, 0, 0.6), (4 * PERIOD, FREQUENCY, 0.3)])
+    assert not start.runs_at(time, difference, FREQUENCY, 0.03, SWING)[0]
+    time, difference = record([(4 * PERIOD, FREQUENCY, 0.6), (1e-9, 0, 0.6)])
+    assert not start.runs_at(time, difference, FREQUENCY, 0.03, SWING)[0]
+    with pytest.raises(ValueError):
+        start.runs_at(time, difference[:-1], FREQUENCY, 0.03, SWING)
+
+
+def test_least_stage_cycles_takes_the_worst_stage():
+    time, running = record([(4.1 * PERIOD, FREQUENCY, 0.6)])
+    _, stalled = record([(4.1 * PERIOD, FREQUENCY / 4, 0.6)])
+    assert start.least_stage_cycles(time, [running, running], FREQUENCY, TOLERANCE, SWING) == 3
+    assert start.least_stage_cycles(time, [running, stalled], FREQUENCY, TOLERANCE, SWING) == 0
+    assert start.least_stage_cycles(time, [stalled, running], FREQUENCY, TOLERANCE, SWING) == 0
+    with pytest.raises(ValueError):
+        start.least_stage_cycles(time, [], FREQUENCY, TOLERANCE, SWING)
+
+
+def stopped(vdd=0.7):
+    levels = {"clkout": [0.0, 0.001], "outp": [0.0], "outn": [vdd]}
+    levels.update({f"ring{stage}{side}": [vdd] for stage in range(1, 5) for side in "pn"})
+    return levels
+
+
+def test_off_checks_pass_a_stopped_ring():
+    checks = start.off_checks(stopped(), 0.7, 80e-6, 0.01e-6, 200e-6, 10e-6)
+    assert all(checks.values()) and len(checks) == 6
+
+
+@pytest.mark.parametrize("node, value", [("clkout", 0.08), ("outp", 0.08), ("outn", 0.62), ("ring3n", 0.62)])
+def test_off_checks_catch_each_level(node, value):
+    levels = stopped()
+    levels[node] = list(levels[node]) + [value]
+    checks = start.off_checks(levels, 0.7, 80e-6, 0.01e-6, 200e-6, 10e-6)
+    assert sum(not ok for ok in checks.values()) == 1
+
+
+def test_off_checks_catch_currents_of_either_sign():
+    for ring_current, buffer_current in ((250e-6, 0.0), (-250e-6, 0.0), (0.0, 20e-6), (0.0, -20e-6)):
+        checks = start.off_checks(stopped(), 0.7, ring_current, buffer_current, 200e-6, 10e-6)
+        assert sum(not ok for ok in checks.values()) == 1
+
+
+def test_off_checks_refuse_missing_nodes():
+    levels = stopped()
+    del levels["ring2p"]
+    with pytest.raises(ValueError):
+        start.off_checks(levels, 0.7, 0.0, 0.0, 200e-6, 10e-6)
+    levels = stopped()
+    levels["clkout"] = [math.nan]
+    with pytest.raises(ValueError):
+        start.off_checks(levels, 0.7, 0.0, 0.0, 200e-6, 10e-6)
