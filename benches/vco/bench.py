@@ -2,7 +2,6 @@
 """Oscillator band, start-up and off-state bench"""
 
 import argparse
-import math
 import pathlib
 import re
 import sys
@@ -11,19 +10,24 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
-from kerfrac import measure, ring  # noqa: E402
+from kerfrac import measure, ring, start as ring_start  # noqa: E402
 from kerfrac.bench import BenchError, Setup, load_bench, progress, report, run_main  # noqa: E402
-from kerfrac.start import band_cycles  # noqa: E402
 
 LEAVES = ["vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
 PARENTS = ["vco", "phase3"]
 DECK = HERE / "ring.sp"
 
-# 2 ps moves the fastest band by less than 20 ppm against 1 ps (--step-check)
+# Largest step at tt and ss
 STEP = 2e-12
 
-# The start from a stated state can collapse the 2 ps step in its first time points (seen at ff),
-# so such a run is repeated at 1 ps.
+# At ff the 2 ps and 1.5 ps steps collapse on the ring's edges (Newton fails at node di_stop),
+# from any start and with any shunt or tolerance option tried, and 1.25 ps completes. The step
+# is therefore a share of band 15's period at vdd - 0.2 V, which the first run measures at
+# FIRST_STEP: 1.25 ps at ff, 1.54 ps at tt and 1.96 ps at ss.
+FIRST_STEP = 1.25e-12
+STEPS_PER_TOP_PERIOD = 113
+
+# A run whose step still collapses is repeated at 1 ps
 RETRY_STEP = 1e-12
 STOP = 2.5e-9
 FREF = 250e6
@@ -35,6 +39,14 @@ FIRST_SETTLE = 2.0
 SETTLE = 1.0
 MEASURE = 1.3
 BAND_RATIO = 1.2
+
+# A band's guess is the next two bands' frequencies extrapolated and made GUESS_MARGIN low
+# (the extrapolation was within 0.5% at ff); with one band known it is that band's over
+# BAND_RATIO and the margin. The top's guess is the upper window end's times TOP_RATIO
+# (vdd over vdd - 0.2 V is 1.13 to 1.15).
+GUESS_MARGIN = 1.04
+TOP_RATIO = 1.08
+PICK_MARGIN = 1.08
 
 # Step check: the fastest point, measured after it has settled
 STEP_CHECK_STOP = 8e-9
@@ -179,51 +191,74 @@ class Sweep:
         raise BenchError(f"{name}: less than a period at some level at every length tried")
 
 
-def stage_frequency(data, window):
-    """Frequency estimates inside window, one from each crossing of a stage's differential
-    output (rising or falling, stages 1 to 4) seen at least twice there, or None if fewer than two.
+def differences(data):
+    """Differential output of each stage, stage 1 first."""
+    return [data[:, COLUMN[f"ring{stage}p"]] - data[:, COLUMN[f"ring{stage}n"]] for stage in range(1, 5)]
 
-    The eight kinds of crossing are spread over a period, so a window of 1.3 periods shows
-    at least two of them twice.
-    """
-    time = data[:, 0]
-    inside = (time >= window[0]) & (time <= window[1])
-    found = []
-    for stage in range(1, 5):
-        difference = data[inside, COLUMN[f"ring{stage}p"]] - data[inside, COLUMN[f"ring{stage}n"]]
-        for edge in ("rise", "fall"):
-            edges = measure.crossings(time[inside], difference, 0.0, edge)
-            if edges.size >= 2:
-                found.append(measure.frequency(edges))
-    return found if len(found) >= 2 else None
+
+def stage_frequency(data, window):
+    """Frequency estimates inside window from the stages' crossings, or None if too few."""
+    return ring.stage_frequency(data[:, 0], differences(data), window)
 
 
 def settled(found, label):
     """Mean of the estimates, once they agree within 1%."""
-    if max(found) / min(found) - 1 > 0.01:
-        raise BenchError(f"{label}: estimates from {min(found) / 1e9:.4f} to {max(found) / 1e9:.4f} GHz, not settled")
-    return float(np.mean(found))
+    try:
+        return ring.settled(found)
+    except ValueError as error:
+        raise BenchError(f"{label}: {error}") from None
+
+
+def run_step(f_top):
+    """Largest step for a ring whose band 15 runs at f_top with VCTRL at vdd - 0.2 V."""
+    return min(STEP, 1 / (STEPS_PER_TOP_PERIOD * f_top))
+
+
+def may_be_picked(band, guesses):
+    """Whether a band might be picked for a target, from its guessed window ends.
+
+    A band is picked for targets near the middle of its window, within about half a band
+    step (6 to 10%) of the geometric mean of its ends. A band that this misses is run for
+    its top apart.
+    """
+    centre = GUESS_MARGIN * (guesses[0] * guesses[1]) ** 0.5
+    return band == 15 or TARGETS[0] / PICK_MARGIN <= centre <= TARGETS[-1] * PICK_MARGIN
 
 
 def band_table(sweep, window):
-    """Each band's frequency at both ends of the control window, fastest band first."""
+    """Each band's frequency at both ends of the control window, fastest band first, and the
+    frequency with VCTRL at vdd of band 15 and of every band that might be picked.
+
+    The top is the last level of the band's own run, so no band is run twice, and the window's
+    ends are measured as in a run without it.
+    """
     low, high = window
-    table = {}
+    vdd = sweep.setup.vdd
+    table, top = {}, {}
     guesses = [4e9, 4e9]
     for band in range(15, -1, -1):
+        if band == 14:
+            sweep.step = run_step(table[15][1])
+            progress(f"largest step {sweep.step * 1e12:.3f} ps from band 14 on")
         if band + 2 in table:
-            guesses = [table[band + 1][k] ** 2 / table[band + 2][k] / 1.1 for k in (0, 1)]
+            guesses = [table[band + 1][k] ** 2 / table[band + 2][k] / GUESS_MARGIN for k in (0, 1)]
         elif band + 1 in table:
-            guesses = [table[band + 1][k] / BAND_RATIO / 1.1 for k in (0, 1)]
-        f_high, f_low = sweep.staircase(band, [high, low], guesses[::-1], f"band{band}")
+            guesses = [table[band + 1][k] / BAND_RATIO / GUESS_MARGIN for k in (0, 1)]
+        if may_be_picked(band, guesses):
+            f_high, f_low, f_top = sweep.staircase(band, [high, low, vdd], guesses[::-1] + [TOP_RATIO * guesses[1]],
+                                                   f"band{band}")
+            top[band] = f_top
+        else:
+            f_high, f_low = sweep.staircase(band, [high, low], guesses[::-1], f"band{band}")
         table[band] = (f_low, f_high)
         progress(f"band {band:2d}: {f_low / 1e9:.3f} GHz at {low} V, {f_high / 1e9:.3f} GHz at {high} V, "
-                 f"span {100 * (f_high / f_low - 1):.1f}%, cpu {sweep.setup.cpu[f'band{band}']:.1f} s")
-    return [table[band] for band in range(16)]
+                 + (f"{top[band] / 1e9:.3f} GHz at {vdd} V, " if band in top else "")
+                 + f"span {100 * (f_high / f_low - 1):.1f}%, cpu {sweep.setup.cpu[f'band{band}']:.1f} s")
+    return [table[band] for band in range(16)], top
 
 
 def tops(sweep, bands, table):
-    """Frequency of each band with VCTRL at vdd."""
+    """Frequency of each band with VCTRL at vdd, one run a band."""
     found = {}
     for band in sorted(bands):
         found[band] = sweep.staircase(band, [sweep.setup.vdd], [table[band][1]], f"top{band}")[0]
@@ -247,19 +282,8 @@ def startups(sweep, window, table):
 
 
 def oscillates(setup, data, expected, tolerance=START_TOLERANCE):
-    """Whether the last two expected periods show full differential swing at the expected frequency."""
-    time = data[:, 0]
-    late = time > time[-1] - 2.2 / expected
-    difference = data[late, COLUMN["ring1p"]] - data[late, COLUMN["ring1n"]]
-    if not (difference.max() > 0.6 * setup.vdd and difference.min() < -0.6 * setup.vdd):
-        return False, f"differential swing {difference.min():.3f} to {difference.max():.3f} V"
-    edges = measure.crossings(time[late], difference, 0.0)
-    if edges.size < 2:
-        return False, f"{edges.size} rising crossings of ring1p - ring1n in the last two periods"
-    frequency = measure.frequency(edges)
-    if abs(frequency / expected - 1) > tolerance:
-        return False, f"{frequency / 1e9:.3f} GHz against {expected / 1e9:.3f} GHz from the staircase"
-    return True, f"runs at {frequency / 1e9:.3f} GHz"
+    """Whether the last two expected periods of stage 1 show full differential swing at the expected frequency."""
+    return ring_start.runs_at(data[:, 0], differences(data)[0], expected, tolerance, 0.6 * setup.vdd)
 
 
 def mismatched_ring(setup, seed):
@@ -286,16 +310,8 @@ def seeded_start(sweep, seed, band, vctrl, stop, step=None):
 
 
 def stage_cycles(setup, data, expected):
-    """Least count over the four stages of whole cycles at the end of the run at the expected frequency.
-
-    A stage's count is the larger of those between its rising and between its falling crossings.
-    """
-    counts = []
-    for stage in range(1, 5):
-        difference = data[:, COLUMN[f"ring{stage}p"]] - data[:, COLUMN[f"ring{stage}n"]]
-        counts.append(measure.worst([band_cycles(data[:, 0], difference, expected, MISMATCH_TOLERANCE,
-                                                 0.6 * setup.vdd, edge) for edge in ("rise", "fall")], "max"))
-    return int(measure.worst(counts, "min"))
+    """Least count over the four stages of whole cycles at the end of the run at the expected frequency."""
+    return ring_start.least_stage_cycles(data[:, 0], differences(data), expected, MISMATCH_TOLERANCE, 0.6 * setup.vdd)
 
 
 def mismatch_starts(sweep, window, table):
@@ -365,14 +381,8 @@ def off_state(sweep):
     # ngspice gives a delivering source's current as negative
     ring_current = -level("i_vco").mean()
     d2s_current = -level("i_d2s").mean()
-    checks = {
-        "CLKOUT low": level("clkout").max() < 0.1 * setup.vdd,
-        "OUTP low": level("outp").max() < 0.1 * setup.vdd,
-        "OUTN high": level("outn").min() > 0.9 * setup.vdd,
-        "every ring node high": min(level(node).min() for node in RING_NODES) > 0.9 * setup.vdd,
-        f"d2s below {OFF_D2S_LIMIT * 1e6:.0f} uA": abs(d2s_current) < OFF_D2S_LIMIT,
-        f"ring below {OFF_RING_LIMIT * 1e6:.0f} uA": abs(ring_current) < OFF_RING_LIMIT,
-    }
+    checks = ring_start.off_checks({node: level(node) for node in ["clkout", "outp", "outn"] + RING_NODES},
+                                   setup.vdd, ring_current, d2s_current, OFF_RING_LIMIT, OFF_D2S_LIMIT)
     for check, ok in checks.items():
         progress(f"off state: {check}: {'pass' if ok else 'FAIL'}")
     progress(f"off state: CLKOUT {level('clkout').max() * 1e3:.1f} mV, ring {ring_current * 1e6:.2f} uA, "
@@ -409,19 +419,22 @@ def main():
     if args.start_mismatch:
         start_mismatch(setup)
         return
-    sweep = Sweep(setup)
+    sweep = Sweep(setup, step=FIRST_STEP)
     window = (0.2, round(setup.vdd - 0.2, 4))
 
-    # sweep every band at both ends of the window
-    table = band_table(sweep, window)
+    # sweep every band at both ends of the window, with the tops the picked bands need
+    table, top = band_table(sweep, window)
     lows = [f_low for f_low, _ in table]
     highs = [f_high for _, f_high in table]
     overlaps = ring.overlaps(lows, highs)
 
-    # top of every band that 2.0 to 4.0 GHz picks, and of band 15
+    # top of every band that 2.0 to 4.0 GHz picks, and of band 15, run apart only if the guess missed it
     picked = {ring.picked_band(target, window, lows, highs) for target in TARGETS}
     progress(f"bands picked for 2.0 to 4.0 GHz: {', '.join(str(band) for band in sorted(picked))}")
-    top = tops(sweep, picked | {15}, table)
+    missing = (picked | {15}) - set(top)
+    if missing:
+        progress(f"bands without a top from the table: {', '.join(str(band) for band in sorted(missing))}")
+        top.update(tops(sweep, missing, table))
     period, (band, target) = ring.acquisition_period(window, lows, highs, top, FREF, TARGETS)
     progress(f"shortest acquisition period at {target / 1e9:.3f} GHz in band {band}")
 
@@ -433,7 +446,7 @@ def main():
     report("f_low_ghz", lows[0] / 1e9)
     report("f_high_ghz", highs[15] / 1e9)
     report("overlap_pct", measure.worst(overlaps, "min"))
-    report("span_min_pct", measure.worst([100 * (high / low - 1) for low, high in table], "min"))
+    report("span_min_pct", measure.worst(ring.spans(lows, highs), "min"))
     report("top_ghz", top[15] / 1e9)
     report("acquisition_period_ns", period * 1e9)
     report("startup_failures", start_failures)

@@ -60,6 +60,6 @@ At 4.0 GHz and tt the oscillator with its taps draws 6.9 mW and d2s draws 0.12 m
 
 ## Benches
 
-Run the oscillator bench from the repository root as `python3 benches/vco/bench.py --corner tt` (the run folder defaults to build/bench/tt, and `--dir` moves it). The deck is benches/vco/ring.sp, and the script sets its parameters and the VCTRL source. Each band takes one run from a running state with VCTRL stepped from vdd − 0.2 V to 0.2 V, then come the top of band 15 and of each picked band at VCTRL = vdd, three starts from equal outputs, 20 seeded starts from equal outputs in band 15 at 0.2 V (see "Ring start over threshold mismatch"), and one stop. The bench prints its figures and its own CPU time, and fails on any start-up or off-state failure. `simulate(setup, band, vctrl_source, stop=..., name=...)` runs the deck with a voltage or a source such as `PWL(...)` on VCTRL and returns the time, DIVCK, PHCK, PHCKB and CLKOUT columns followed by the supply currents, the eight ring nodes, OUTP and OUTN. `Sweep(setup).staircase(band, levels, guesses, name)` returns the frequency at each level of one run. The cost and the time step are in "Oscillator bench: CPU time".
+Run the oscillator bench from the repository root as `python3 benches/vco/bench.py --corner tt` (the run folder defaults to build/bench/tt, and `--dir` moves it). The deck is benches/vco/ring.sp, and the script sets its parameters and the VCTRL source. Each band takes one run from a running state with VCTRL stepped from vdd − 0.2 V to 0.2 V and, in band 15 and each band that might be picked, on to vdd for the band's top, then come three starts from equal outputs, 20 seeded starts from equal outputs in band 15 at 0.2 V (see "Ring start over threshold mismatch"), and one stop. The bench prints its figures and its own CPU time, and fails on any start-up or off-state failure. `simulate(setup, band, vctrl_source, stop=..., name=...)` runs the deck with a voltage or a source such as `PWL(...)` on VCTRL and returns the time, DIVCK, PHCK, PHCKB and CLKOUT columns followed by the supply currents, the eight ring nodes, OUTP and OUTN. `Sweep(setup).staircase(band, levels, guesses, name)` returns the frequency at each level of one run. The cost and the time step are in "Oscillator bench: CPU time".
 
 The duty cycle over threshold mismatch is measured by `python3 benches/buffer/bench.py`. It picks the band whose frequency at vdd/2 is nearest 2.0 and 4.0 GHz and the VCTRL for each, then runs the ring and d2s with CLKOUT on the spine for 20 seeds (numpy default_rng seeds 1 to 20, 10 mV sigma of delvtrand on every transistor of the ring, its taps and d2s), each from the running state. Its deck is benches/buffer/duty.sp, and its taps other than OUTP and OUTN carry no load beyond their wire, because the tap buffers keep the ring from seeing them.
