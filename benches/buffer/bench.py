@@ -14,9 +14,8 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "vco"))
 import bench as vco_bench  # noqa: E402
-from kerfrac import measure  # noqa: E402
+from kerfrac import duty, measure  # noqa: E402
 from kerfrac.bench import ANALOG, BenchError, Setup, progress, report, run_main  # noqa: E402
-from kerfrac.duty import duty_cycle  # noqa: E402
 
 LEAVES = ["vco_stage", "vco_tap", "d2s"]
 DECK = HERE / "duty.sp"
@@ -25,9 +24,15 @@ SIGMA = 0.010
 TARGETS = (2.0e9, 4.0e9)
 STEP = 2e-12
 
-# A seed runs SETTLE periods from the running state, then MEASURE whole output cycles
+# At ff the 2 ps step collapses on the ring's edges, so the step is a share of the period of
+# the first search run (band 8 at mid control), which runs at the oscillator bench's first
+# step: 1.24 ps at ff, about 1.8 ps at tt and 2 ps at ss
+STEPS_PER_FIRST_PERIOD = 280
+
+# A seed runs SETTLE periods from the running state, then MEASURE whole output cycles. At ff
+# the first cycle after SETTLE was within 0.02 points of the mean of every later one.
 SETTLE = 1.5
-MEASURE = 2
+MEASURE = 1
 # The offsets move the ring by a few percent at a fixed VCTRL, which the loop would take up
 FREQUENCY_TOLERANCE = 0.10
 BAND_RATIO = 1.15
@@ -91,6 +96,7 @@ class Runs:
 
     def __init__(self, setup):
         self.setup = setup
+        self.step = vco_bench.FIRST_STEP
         self.cpu = 0.0
 
     def run(self, cells, band, vctrl, stop, name):
@@ -109,7 +115,7 @@ class Runs:
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1e-12 {stop:.6e} 0 {STEP:.4e} uic
+tran 1e-12 {stop:.6e} 0 {self.step:.4e} uic
 wrdata {output} {" ".join(vco_bench.SAVED)}
 .endc
 .end
@@ -120,8 +126,8 @@ wrdata {output} {" ".join(vco_bench.SAVED)}
             self.cpu += setup.cpu.get(name, 0.0)
             if "timestep too small" not in str(error).lower():
                 raise
-            progress(f"{name}: step collapsed at {STEP * 1e12:.0f} ps, again at {vco_bench.RETRY_STEP * 1e12:.0f} ps")
-            deck = deck.replace(f"0 {STEP:.4e} uic", f"0 {vco_bench.RETRY_STEP:.4e} uic")
+            progress(f"{name}: step collapsed at {self.step * 1e12:.3f} ps, again at {vco_bench.RETRY_STEP * 1e12:.0f} ps")
+            deck = deck.replace(f"0 {self.step:.4e} uic", f"0 {vco_bench.RETRY_STEP:.4e} uic")
             setup.run(name, deck, outputs=[output])
         self.cpu += setup.cpu[name]
         data = np.loadtxt(setup.folder / output, skiprows=1, ndmin=2)
@@ -130,7 +136,10 @@ wrdata {output} {" ".join(vco_bench.SAVED)}
         return data
 
     def frequency(self, cells, band, vctrl, guess, name):
-        """Settled ring frequency, from a run sized by a guess that is best a little low."""
+        """Settled ring frequency, from a run sized by a guess that is best a little low.
+
+        A run that shows too few crossings halves the guess and runs again.
+        """
         for _ in range(3):
             period = 1 / guess
             stop = (vco_bench.FIRST_SETTLE + vco_bench.MEASURE) * period
@@ -142,23 +151,37 @@ wrdata {output} {" ".join(vco_bench.SAVED)}
         raise BenchError(f"{name}: less than a period at every length tried")
 
 
-def operating_point(runs, cells, target):
-    """Band whose frequency at mid control is nearest the target, and VCTRL for the target in it."""
+def operating_point(runs, cells, target, found):
+    """Band whose frequency at mid control is nearest the target, and VCTRL for the target in it.
+
+    found holds each band's frequency at mid control and is shared by the targets, so no
+    band is run twice at mid control. A band's guess comes from the nearest band already
+    run, by the band ratio and 15% low, or from the target halved.
+    """
     vdd = runs.setup.vdd
     middle = round(vdd / 2, 4)
-    found = {}
     band = 8
-    while band not in found:
-        guess = target * BAND_RATIO ** (band - 8) / 2
-        found[band] = runs.frequency(cells, band, middle, guess, f"search{target / 1e9:.0f}_{band}")
-        progress(f"{target / 1e9:.1f} GHz: band {band} runs at {found[band] / 1e9:.3f} GHz at {middle} V")
+    while True:
+        if band not in found:
+            known = min(found, key=lambda b: abs(b - band), default=None)
+            guess = target / 2 if known is None else found[known] * BAND_RATIO ** (band - known) / 1.15
+            found[band] = runs.frequency(cells, band, middle, guess, f"search_{band}")
+            progress(f"band {band} runs at {found[band] / 1e9:.3f} GHz at {middle} V")
+            if len(found) == 1:
+                runs.step = min(STEP, 1 / (STEPS_PER_FIRST_PERIOD * found[band]))
+                progress(f"largest step {runs.step * 1e12:.3f} ps from here on")
         step = round(math.log(target / found[band]) / math.log(BAND_RATIO))
-        band = min(15, max(0, band + step))
+        following = min(15, max(0, band + step))
+        if following == band or following in found:
+            break
+        band = following
     band = min(found, key=lambda b: abs(math.log(target / found[b])))
 
     # move VCTRL by ln f, linear over 0.1 V about the middle
-    other = middle + (0.1 if target > found[band] else -0.1)
-    f_other = runs.frequency(cells, band, other, found[band] * 0.7, f"slope{target / 1e9:.0f}_{band}")
+    rising = target > found[band]
+    other = middle + (0.1 if rising else -0.1)
+    f_other = runs.frequency(cells, band, other, found[band] * (1.0 if rising else 0.75),
+                             f"slope{target / 1e9:.0f}_{band}")
     slope = math.log(f_other / found[band]) / (other - middle)
     vctrl = middle + math.log(target / found[band]) / slope
     if not 0.2 <= vctrl <= vdd - 0.2:
@@ -181,8 +204,9 @@ def main():
     nominal.write_text(mismatched_cells(setup, 0, sigma=0.0))
 
     duties = {}
+    found = {}
     for target in TARGETS:
-        band, vctrl = operating_point(runs, nominal, target)
+        band, vctrl = operating_point(runs, nominal, target, found)
         progress(f"{target / 1e9:.1f} GHz: band {band} at {vctrl:.4f} V")
         # size the run for a seed as slow as the frequency check allows
         period = 1 / target
@@ -196,14 +220,15 @@ def main():
             name = f"duty{target / 1e9:.0f}_{seed}"
             data = runs.run(cells, band, vctrl, stop, name)
             time, clock = data[:, 0], data[:, vco_bench.COLUMN["clkout"]]
-            late = time > SETTLE * period
-            rises = measure.crossings(time[late], clock[late], setup.vdd / 2)
-            frequency = measure.frequency(rises)
-            if abs(frequency / target - 1) > FREQUENCY_TOLERANCE:
-                raise BenchError(f"{name}: CLKOUT at {frequency / 1e9:.3f} GHz, target {target / 1e9:.1f} GHz")
-            duty = duty_cycle(time[late], clock[late], setup.vdd / 2, settle=0, least=MEASURE)
-            duties[name] = duty
-            progress(f"{target / 1e9:.1f} GHz seed {seed:2d}: duty {duty:.2f}%, CLKOUT {frequency / 1e9:.3f} GHz, "
+            try:
+                frequency = duty.output_frequency(time, clock, setup.vdd, SETTLE * period)
+                if not duty.near_target(frequency, target, FREQUENCY_TOLERANCE):
+                    raise BenchError(f"{name}: CLKOUT at {frequency / 1e9:.3f} GHz, target {target / 1e9:.1f} GHz")
+                value = duty.output_duty(time, clock, setup.vdd, SETTLE * period, least=MEASURE)
+            except ValueError as error:
+                raise BenchError(f"{name}: {error}") from None
+            duties[name] = value
+            progress(f"{target / 1e9:.1f} GHz seed {seed:2d}: duty {value:.2f}%, CLKOUT {frequency / 1e9:.3f} GHz, "
                      f"cpu {setup.cpu[name]:.1f} s")
 
     report("duty_min_pct", measure.worst(duties, "min"))
