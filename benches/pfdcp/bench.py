@@ -10,9 +10,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from kerfrac import measure, spur, waves  # noqa: E402
+from kerfrac import measure, pump, spur, waves  # noqa: E402
 from kerfrac.bench import ANALOG, BenchError, Setup, progress, report, run_main, load_bench  # noqa: E402
-from kerfrac.pump import pump_code  # noqa: E402
 
 LEAVES = ["bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet", "vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
 PARENTS = ["cp"]
@@ -39,10 +38,15 @@ SEED_PULSE = (0.1e-9, 0.6e-9)
 LEADS = (0.6, -0.6, 0.4, -0.4, 0.2, -0.2, 0.1, -0.1, 0.05, -0.05)
 ARBITER_PERIOD = 1e-9
 
+# 9 of 20 seeded arbiter runs collapsed a 2 ps step at ff (Newton fails in the REF driver),
+# and 1.5 ps ran all of them
+ARBITER_STEPS = ("1.5p", "1p", "0.5p")
+
 # Ring runs for the oscillator gain
 BAND_RATIO = 1.13
 FIRST_BAND = 13
-RING_STEPS = (2e-12, 1e-12, 0.5e-12)
+# The ring collapses a 2 ps step at ff (see the oscillator bench), so its runs start at that bench's first step
+RING_STEPS = (1.25e-12, 1e-12, 0.5e-12)
 GAIN_SPREAD = 0.03
 
 # Detector run: FB offset each reference cycle; the last cycle is the range case
@@ -174,6 +178,14 @@ def retry(setup, name, make_deck, outputs=(), steps=("2p", "1p", "0.5p")):
     raise BenchError(f"{name}: no step given")
 
 
+def figure(function, *args):
+    """Call a figure function of kerfrac, its refusal of bad input raised as a bench error."""
+    try:
+        return function(*args)
+    except ValueError as error:
+        raise BenchError(f"{function.__name__}: {error}") from None
+
+
 def static_inputs(vdd, names_values):
     """Static logic inputs through bench drivers."""
     text = ""
@@ -206,33 +218,41 @@ def ring_frequencies(vco, setup, band, levels, guess):
 
 
 def oscillator_gain(setup):
-    """Band for 4.0 GHz, its control voltage and its gain from two ring levels."""
+    """Band for 4.0 GHz, its control voltage and its gain from two ring levels.
+
+    Each band of the walk runs at two levels GAIN_SPREAD either side of mid control, so the
+    run that picks the band also gives its gain. A second run about the estimate is made
+    only when the estimate lies farther than GAIN_SPREAD from the levels' middle.
+    """
     vco = load_bench("vco")
     low, high = 0.2, setup.vdd - 0.2
     middle = (low + high) / 2
+    levels = [middle - GAIN_SPREAD, middle + GAIN_SPREAD]
     seen = {}
     band = FIRST_BAND
     while band not in seen:
-        seen[band] = ring_frequencies(vco, setup, band, [middle], TARGET_HZ)[0]
-        progress(f"band {band}: {seen[band] / 1e9:.3f} GHz at {middle:.3f} V")
-        step = round(math.log(TARGET_HZ / seen[band]) / math.log(BAND_RATIO))
+        seen[band] = ring_frequencies(vco, setup, band, levels, TARGET_HZ)
+        centre = math.sqrt(seen[band][0] * seen[band][1])
+        progress(f"band {band}: {centre / 1e9:.3f} GHz about {middle:.3f} V")
+        step = round(math.log(TARGET_HZ / centre) / math.log(BAND_RATIO))
         band = max(0, min(15, band + step))
-    band = min(seen, key=lambda b: abs(math.log(TARGET_HZ / seen[b])))
+    band = min(seen, key=lambda b: abs(math.log(TARGET_HZ / math.sqrt(seen[b][0] * seen[b][1]))))
 
-    # Two levels about the estimate, then a straight line through them
-    guess = middle
-    for _ in range(2):
-        levels = [guess - GAIN_SPREAD, guess + GAIN_SPREAD]
-        freqs = ring_frequencies(vco, setup, band, levels, TARGET_HZ)
+    # Straight line through the two levels, once more about the estimate if it lies outside them
+    freqs = seen[band]
+    for attempt in range(2):
         kvco = (freqs[1] - freqs[0]) / (levels[1] - levels[0])
         if not kvco > 0:
             raise BenchError(f"band {band}: frequency does not rise with VCTRL ({freqs})")
         vctrl = levels[0] + (TARGET_HZ - freqs[0]) / kvco
         progress(f"band {band}: {freqs[0] / 1e9:.4f} and {freqs[1] / 1e9:.4f} GHz at "
                  f"{levels[0]:.3f} and {levels[1]:.3f} V, Kvco {kvco / 1e9:.3f} GHz/V, 4.0 GHz at {vctrl:.4f} V")
-        if abs(vctrl - guess) < GAIN_SPREAD:
+        guess = (levels[0] + levels[1]) / 2
+        if abs(vctrl - guess) < GAIN_SPREAD or attempt == 1:
             break
         guess = min(max(vctrl, low), high)
+        levels = [guess - GAIN_SPREAD, guess + GAIN_SPREAD]
+        freqs = ring_frequencies(vco, setup, band, levels, TARGET_HZ)
     if not low <= vctrl <= high:
         raise BenchError(f"4.0 GHz needs VCTRL {vctrl:.3f} V in band {band}, outside the control window")
     return band, vctrl, kvco
@@ -279,10 +299,8 @@ def pump_run(setup, icp, vctrl, enable=True):
               f"meas tran vsource find v(xcp.isource_cas) at={PUMP_MARKS[0]:.6g}"]
     log = retry(setup, name, lambda step: deck + control(PUMP_MARKS[-1] + 0.1e-9, step, lines))
     m = measures(log, [f"q{k}" for k in range(5)] + ["vdump", "vsink", "vsource"])
-    net_short, net_long = m["q1"] - m["q0"], m["q2"] - m["q1"]
-    down_short, down_long = m["q3"] - m["q2"], m["q4"] - m["q3"]
-    current_down = -(down_long - down_short) / (ALONE[1][1] - ALONE[0][1])
-    current_up = current_down + (net_long - net_short) / (BOTH[1][1] - BOTH[0][1])
+    current_up, current_down = figure(pump.currents_from_charges, [m[f"q{k}"] for k in range(5)],
+                                      [width for _, width in BOTH], [width for _, width in ALONE])
     if enable:
         progress(f"{name}: dump {1e3 * (m['vdump'] - vctrl):+.1f} mV from VCTRL, sink at {m['vsink']:.3f} V, "
                  f"source at vdd - {vdd - m['vsource']:.3f} V")
@@ -341,22 +359,12 @@ Nload_n early_load early 0 0 nmos_lvt l=20n nfin=2
     lines += [f"meas tran skew{k} trig v(fb) val={vdd / 2} rise={k + 1} targ v(ref) val={vdd / 2} rise={k + 1}"
               for k in range(len(edges))]
     names = [f"early{k}" for k in range(len(edges))] + [f"skew{k}" for k in range(len(edges))]
-    log = retry(setup, name, lambda step: deck + control(edges[-1] + period, step, lines))
+    log = retry(setup, name, lambda step: deck + control(edges[-1] + period, step, lines), steps=ARBITER_STEPS)
     m = measures(log, names)
-    decisions = []
-    for k in range(len(edges)):
-        level = m[f"early{k}"] / vdd
-        if 0.2 < level < 0.8:
-            raise BenchError(f"{name}: EARLY undecided at a lead of {m[f'skew{k}'] * 1e12:.2f} ps")
-        decisions.append((m[f"skew{k}"], level > 0.5))
-    decisions.sort()
-    early = [lead for lead, high in decisions if high]
-    late = [lead for lead, high in decisions if not high]
-    if not early or not late:
-        raise BenchError(f"{name}: EARLY did not flip within +-{max(LEADS)} ps: {decisions}")
-    if min(early) < max(late):
-        raise BenchError(f"{name}: EARLY does not switch once with the FB lead: {decisions}")
-    return (min(early) + max(late)) / 2, (min(early) - max(late)) / 2
+    decisions = [(m[f"skew{k}"], figure(pump.logic_level, m[f"early{k}"], vdd,
+                                        f"{name}: EARLY at a lead of {m[f'skew{k}'] * 1e12:.2f} ps"))
+                 for k in range(len(edges))]
+    return figure(pump.arbiter_threshold, decisions)
 
 
 # ---------------------------------------------------------------- detector and lock sampler
@@ -416,18 +424,8 @@ Nload2_n early_load early 0 0 nmos_lvt l=20n nfin=2
             raise BenchError(f"detector: {key} at {m[key] * 1e9:.3f} ns, expected just after {at * 1e9:.3f} ns")
 
     # Sampler decisions, the first cycle left out as start-up
-    wrong = {"on_time": 0, "early": 0, "late": 0}
-    for k, offset in enumerate(OFFSETS[:-1]):
-        level = m[f"ok{k}"] / vdd
-        if 0.2 < level < 0.8:
-            raise BenchError(f"PHASE_OK at {level * vdd:.3f} V in cycle {k}")
-        if k == 0:
-            continue
-        kind = "on_time" if offset == 0 else ("early" if offset < 0 else "late")
-        wrong[kind] += int((level > 0.5) != (offset == 0))
-    overlap = min(m["up_fall"], m["dn_fall"]) - max(m["up_rise"], m["dn_rise"])
-    if not overlap > 0:
-        raise BenchError(f"detector: UP and DN do not overlap in the second cycle ({overlap * 1e12:.1f} ps)")
+    wrong = figure(pump.lock_window_errors, [m[f"ok{k}"] for k in range(len(OFFSETS) - 1)], OFFSETS[:-1], vdd)
+    overlap = figure(pump.reset_pulse, m["up_rise"], m["up_fall"], m["dn_rise"], m["dn_fall"])
     return {"reset": overlap, "wrong": wrong, "late_up": m["late_up"], "late_dn": m["late_dn"],
             "late_charge": m["late_q1"] - m["late_q0"], "sample_delay": m["sample_delay"],
             "power": -m["supply"] * vdd}
@@ -517,9 +515,9 @@ Xlf vctrl 0 lf
 """
     lines = [f"meas tran hold_rise when v(hold)={vdd / 2} rise=1",
              "meas tran vctrl_100 find v(vctrl) at=102.1n"]
-    # Start at 20 ps: at 100 ps the solver stalled on the HOLD edge at tt, and at ff 20 ps can stall too.
+    # Start at 5 ps: the solver stalled on the HOLD edge at 100 ps at tt and at 20 ps at ff
     log = retry(setup, "vset_" + ("high" if start_high else "low"), lambda step: deck + control(103e-9, step, lines),
-                steps=("20p", "5p", "1p"))
+                steps=("5p", "1p"))
     m = measures(log, ["hold_rise", "vctrl_100"])
     return m["vctrl_100"] - vdd / 2
 
@@ -562,18 +560,19 @@ def main():
 
     # Measure the unit current, then pick ICP from the measured gain
     progress("pump: unit current at the nominal code")
-    up, down, _ = pump_run(setup, ICP_NOMINAL, vdd / 2)
-    unit = (up + down) / 2 / (ICP_NOMINAL + 1)
-    icp = pump_code(kvco, N_RATIO, unit, R1_NOMINAL * setup.rscale)
+    nominal = pump_run(setup, ICP_NOMINAL, vdd / 2)
+    unit = figure(pump.unit_current, nominal[0], nominal[1], ICP_NOMINAL)
+    icp = figure(pump.pump_code, kvco, N_RATIO, unit, R1_NOMINAL * setup.rscale)
     progress(f"unit {unit * 1e6:.3f} uA, ICP {icp} for band {band}, N {N_RATIO}")
     report("icp_code", icp)
 
-    # Pump over the control window at the chosen code, and the off state
-    currents = {v: pump_run(setup, icp, v) for v in window}
+    # Pump over the control window at the chosen code, and the off state; the nominal run serves
+    # for vdd/2 when the code is the nominal one
+    currents = {v: nominal if (icp, v) == (ICP_NOMINAL, vdd / 2) else pump_run(setup, icp, v) for v in window}
     current = (currents[vdd / 2][0] + currents[vdd / 2][1]) / 2
     report("icp_up_ua", currents[vdd / 2][0] * 1e6)
     report("icp_dn_ua", currents[vdd / 2][1] * 1e6)
-    mismatch = {v: 200 * (u - d) / (u + d) for v, (u, d, _) in currents.items()}
+    mismatch = {v: figure(pump.mismatch_pct, u, d) for v, (u, d, _) in currents.items()}
     for v, value in mismatch.items():
         progress(f"mismatch at {v:.3f} V: {value:+.3f}%")
     report("mismatch_pct", measure.worst(mismatch, "abs"))
@@ -585,10 +584,10 @@ def main():
     detector = detector_run(setup, icp)
     reset = detector["reset"]
     report("reset_pulse_ps", reset * 1e12)
-    net = detector["late_up"] - detector["late_dn"]
+    net = figure(pump.net_pump_time, detector["late_up"], detector["late_dn"])
     progress(f"FB {LATE * 1e9:.1f} ns late: UP {detector['late_up'] * 1e9:.3f} ns, DN {detector['late_dn'] * 1e9:.3f} ns")
     report("late_pump_ns", net * 1e9)
-    report("late_charge_pct", 100 * detector["late_charge"] / (currents[vdd / 2][0] * LATE))
+    report("late_charge_pct", figure(pump.late_charge_pct, detector["late_charge"], currents[vdd / 2][0], LATE))
     wrong = detector["wrong"]
     report("phase_ok_wrong_on_time", wrong["on_time"])
     report("phase_ok_wrong_early", wrong["early"])
@@ -617,12 +616,11 @@ def main():
     for seed in SEEDS:
         shares = seeded_mismatch(setup, seed, icp, levels, current)
         arbiter, resolution = arbiter_offset(setup, setup.folder / f"cells_seed{seed}.spice", f"arbiter_seed{seed}")
-        pump_part = measure.worst([abs(x) for x in shares], "max") * reset
-        total = pump_part + abs(arbiter)
+        total = figure(pump.static_offset, shares, reset, arbiter)
         seeded_pump.append(measure.worst(shares, "abs"))
         seeded_arbiter.append(arbiter)
         offsets.append(total)
-        lock_offsets.append(abs(shares[1]) * reset + abs(arbiter))
+        lock_offsets.append(figure(pump.static_offset, shares[1:2], reset, arbiter))
         progress(f"seed {seed:2d}: mismatch {', '.join(f'{100 * x:+.2f}' for x in shares)} %, "
                  f"arbiter {arbiter * 1e12:+.3f} ps (+-{resolution * 1e12:.3f}), offset {total * 1e12:.3f} ps")
     report("seed_mismatch_pct", 100 * measure.worst(seeded_pump, "abs"))
