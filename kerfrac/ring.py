@@ -115,3 +115,11 @@ def spans(lows, highs):
     """Each band's span over the control window, top over bottom less one, in percent."""
     lows, highs = _bands(lows, highs)
     return [float(100 * (high / low - 1)) for low, high in zip(lows, highs)]
+
+
+def change_ppm(found, reference):
+    """Change of a frequency from its reference, in parts per million."""
+    found, reference = _series([found, reference], "frequencies", least=2)
+    if found <= 0 or reference <= 0:
+        raise ValueError("frequencies must be positive")
+    return float(1e6 * (found / reference - 1))

@@ -134,3 +134,12 @@ def test_spans():
     assert ring.spans([2.0e9, 3.0e9], [3.0e9, 3.3e9]) == pytest.approx([50.0, 10.0])
     with pytest.raises(ValueError):
         ring.spans([3.0e9], [2.0e9])
+
+
+def test_change_ppm_sign_and_scale():
+    assert ring.change_ppm(7.899301e9, 7.905347e9) == pytest.approx(-764.8, abs=0.1)
+    assert ring.change_ppm(7.905347e9, 7.899301e9) == pytest.approx(765.4, abs=0.1)
+    with pytest.raises(ValueError):
+        ring.change_ppm(math.nan, 7.9e9)
+    with pytest.raises(ValueError):
+        ring.change_ppm(7.9e9, 0.0)

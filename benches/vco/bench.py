@@ -401,7 +401,7 @@ def step_check(setup):
         edges = edges[edges > STEP_CHECK_SETTLE]
         found[step] = measure.frequency(edges)
         progress(f"{name}: {found[step] / 1e9:.6f} GHz over {edges.size - 1} periods, cpu {setup.cpu[name]:.0f} s")
-    report("step_error_ppm", 1e6 * (found[2e-12] / found[1e-12] - 1))
+    report("step_error_ppm", ring.change_ppm(found[2e-12], found[1e-12]))
 
 
 def main():
