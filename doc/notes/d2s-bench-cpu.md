@@ -24,7 +24,9 @@ The bench finds the band and VCTRL for 2.0 and 4.0 GHz with the nominal cells (a
 
 The time points count only the runs kept, so the collapsed tries of the first run are in its CPU alone. The last two runs took 4.3 and 4.2 s a seed under different load, although the last one's seeds are 22% shorter in simulated time. Every run picked band 3 at 0.3357 V for 2.0 GHz and band 12 at 0.3548 V for 4.0 GHz, and the worst seeds are seed 3 at 2.0 GHz (low) and seed 4 at 4.0 GHz (high). No seed's duty moved by more than 0.04 points.
 
-At the ratio of the clean-clone run to the first run (740 to 394 s), the bench would take about 380 s at ff in CI, still over 300. tt and ss were not rerun. At tt the step falls to about 1.8 ps, which adds to the seeds' cost.
+At the ratio of the clean-clone run to the first run (740 to 394 s), the bench would take about 380 s at ff in CI, still over 300.
+
+At tt, in the same way, the bench took 122.6 s before and 118.0 s after (87.4 and 67.1 ns simulated, 44 590 and 38 976 time points), with no collapse in either. The step there is 1.80 ps. duty_min_pct moved from 47.7019 to 47.7027 and duty_max_pct from 51.8732 to 51.8733. ss was not rerun.
 
 ## Start from the nominal ring's state
 

@@ -44,6 +44,10 @@ No run collapsed in the second run.
 
 The arbiter's worst seed moved. Seed 9 gave −0.175 ± 0.047 ps at 1 ps (its rerun) and −0.141 ± 0.038 ps at 1.5 ps, and seed 8 +0.098 ± 0.023 and +0.134 ± 0.038 ps. Both changes lie inside the decision's resolution, the half gap between the leads that bracket the flip, because the leads are measured from the simulated edges and move by a few hundredths of a picosecond with the step. The seeds that ran at 2 ps before moved by 0.004 ps or less. Seed 20 (−0.149 ps) is now the worst.
 
+## At tt
+
+The same pair of runs at tt, made next, took 208.2 s before and 230.8 s after (+11%), with no collapse in either. The seeded arbiter runs went from 65.3 to 93.3 s, because 2 ps ran there and 1.5 ps costs about 40% more. The clean-clone run took 349 s at tt, so tt should stay under 400 s. arbiter_offset_ps moved from 0.2199 to 0.2235 ps (resolution ±0.032 ps) and offset_ps from 1.527 to 1.530 ps.
+
 ## Still open
 
 At the ratio of the clean-clone run to the first run above (477 to 282 s), the bench would take about 440 s at ff in CI (420 s at equal load), still over 400. The seeded arbiter runs are two fifths of it, and each is ten decisions of 1 ns. The detector, lock and seeded pump runs were not changed.
