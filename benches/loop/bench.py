@@ -46,8 +46,21 @@ S0 = 8
 SETTLE_TIME = 0.5e-6
 STEP_ERROR = 100e-12
 REF_RISE = 20e-12
-# Largest time steps of the settling run, tried in turn
-SETTLE_STEPS = ("4p", "2.5p", "1.8p")
+# Settling run: largest step between reference edges, and the pacing source's corners.
+# A step longer than about 3 ps across a regenerating flop of the detector, the arbiter or
+# the lock sampler leaves the kit's models unable to converge at any shorter step, so in
+# a window about each switching edge a corner every PACE_SPACING holds the step near 1 ps.
+# The windows are set about the rising reference edge, the feedback edge's fall FB2_DELAY
+# oscillator cycles after its rise, and the reference edge's fall.
+SETTLE_STEP = "10p"
+PACE_SPACING = 4e-12
+PACE_RISE = (-200e-12, 150e-12)
+PACE_FEEDBACK_FALL = (-200e-12, 300e-12)
+PACE_REFERENCE_FALL = (-50e-12, 250e-12)
+# The feedback driver starts to switch PACE_LEAD before FB crosses mid-supply, and the reset
+# pulse and the lock sampler's delayed clocks end within PACE_TAIL of the later edge
+PACE_LEAD = 30e-12
+PACE_TAIL = 80e-12
 
 # Preset run: ring start, length of each control level, control levels about the fit
 PRESET_START = 0.6e-9
@@ -282,7 +295,83 @@ Cw_ref REF 0 {{cwire*cscale}}
 """
 
 
-def settling_deck(setup, fit, dtc, icp, logic, stop, step_error, step):
+def pace_windows(frequency):
+    """Stretches of each reference cycle, from its rising reference edge, in which the step is held short."""
+    feedback_fall = FB2_DELAY / frequency
+    return [PACE_RISE, (feedback_fall + PACE_FEEDBACK_FALL[0], feedback_fall + PACE_FEEDBACK_FALL[1]),
+            (TREF / 2 + PACE_REFERENCE_FALL[0], TREF / 2 + PACE_REFERENCE_FALL[1])]
+
+
+def pace_source(first_edge, windows):
+    """A source on a bare resistor with a corner every PACE_SPACING inside each window."""
+    start = windows[0][0]
+    times = []
+    for low, high in windows:
+        corners = round((high - low) / PACE_SPACING)
+        times += [low - start + k * PACE_SPACING for k in range(corners + 1)]
+    if times[-1] >= TREF:
+        raise BenchError("settling run: the short-step windows overrun the reference period")
+    points = " ".join(f"{time:.5e} {k % 2}" for k, time in enumerate(times))
+    return f"""
+Vpace pace 0 PWL({points} {TREF:.6e} {len(times) % 2}) td={first_edge + start:.6e} r=0
+Rpace pace 0 1k
+"""
+
+
+# Latch outputs held low while the loop core's operating point is found. A source that
+# holds an output against its own driver carries tens of microamperes, and leakage at
+# 125 C about 0.14 uA.
+REST_HELD = {"up": 0, "dn": 0, "early": 0}
+REST_CURRENT = 2e-6
+
+
+def detector_rest(setup, icp, vctrl):
+    """Node voltages of the loop core at rest, as .ic lines, from an operating point.
+
+    The detector's flops and the arbiter's latch are each bistable with REF and FB low,
+    and the settling run's own operating point can settle at their metastable point,
+    from which the first edges collapse the step. Here the latch outputs are held low
+    by sources, and the sources must carry no more than leakage.
+    """
+    held = "\n".join(f"Vrest_{node} {node} 0 {level}" for node, level in REST_HELD.items())
+    deck = f"""* loop core at rest
+{setup.preamble(parents=['cp'])}
+Vdd VDD 0 {{vdd}}
+{loop_core(icp)}
+Vref REF 0 0
+Vfb FB 0 0
+Vctrl VCTRL 0 {vctrl:.6f}
+{held}
+.control
+set num_threads=1
+op
+print all
+.endc
+.end
+"""
+    log = setup.run("settle_rest", deck)
+    values = {}
+    pattern = r"^\s*((?:x(?:bias|pfd|cp|vset|bbpd|lockdet)\.[a-z0-9_.]+)|up|up_b|dn|dn_b|early|phase_ok|isnk)\s*=\s*([-+0-9.e]+)\s*$"
+    for match in re.finditer(pattern, log, re.MULTILINE):
+        values[match.group(1)] = float(match.group(2))
+    currents = {}
+    for node in REST_HELD:
+        found = re.search(rf"^\s*vrest_{node}#branch\s*=\s*([-+0-9.e]+)\s*$", log, re.MULTILINE)
+        if not found:
+            raise BenchError(f"settle_rest: no current through the source holding {node}")
+        currents[node] = float(found.group(1))
+    if len(values) < 40:
+        raise BenchError(f"settle_rest: the operating point gave {len(values)} node voltages")
+    loaded = {node: current for node, current in currents.items() if abs(current) > REST_CURRENT}
+    if loaded:
+        raise BenchError("settle_rest: the held latches are not at rest, "
+                         + ", ".join(f"{node} takes {current*1e9:.2f} nA" for node, current in loaded.items()))
+    progress(f"settling run start: {len(values)} loop-core nodes at rest, held latches carry at most "
+             f"{max(abs(c) for c in currents.values())*1e9:.3f} nA")
+    return "\n".join(f"+ v({node})={value:.6g}" for node, value in values.items())
+
+
+def settling_deck(setup, fit, dtc, icp, logic, stop, step_error, step, rest):
     """Behavioural fractional divider (fitted oscillator, divider, phase3 and converter) around the transistor loop."""
     c0, c1, c2 = fit["coeffs"]
     frequency = c0 + c1 * fit["vctrl"] + c2 * fit["vctrl"] ** 2
@@ -296,6 +385,7 @@ def settling_deck(setup, fit, dtc, icp, logic, stop, step_error, step):
 {BRIDGES}
 Vdd VDD 0 {{vdd}}
 {reference_source(first_fb + step_error)}
+{pace_source(first_fb + step_error, pace_windows(frequency))}
 {loop_core(icp)}
 
 * Oscillator phase in cycles, from the fitted band curve
@@ -315,7 +405,7 @@ aadc [rst_n FB fb2_raw] [d_rst_n d_fb d_fb2] adc_half
 {dac_bits(names)}
 {logic}
 .ic v(VCTRL)={fit['vctrl']:.6f} v(xlf.vc1)={fit['vctrl']:.6f} v(vphase)=0
-.nodeset v(up)=0 v(up_b)={{vdd}} v(dn)=0 v(dn_b)={{vdd}}
+{rest}
 .options method=gear
 .control
 set num_threads=1
@@ -335,8 +425,10 @@ def settling_run(setup, fit, dtc, icp, gain_word):
     logic = logic_lines(setup, "behave_logic", {"N": SETTLE_N, "F": SETTLE_F, "GAIN": gain_word, "S0": S0},
                         {"RST_N": ["d_rst_n"], "FB": ["d_fb"], "FB2": ["d_fb2"]}, names, "lb_")
     progress(f"settling run: {SETTLE_TIME*1e9:.0f} ns from a 100 ps phase error, behavioural fractional divider")
-    _, cpu = run_steps(setup, "settle", SETTLE_STEPS, lambda step: setup.run(
-        "settle", settling_deck(setup, fit, dtc, icp, logic, stop, STEP_ERROR, step), outputs=["settle.txt"]))
+    rest = detector_rest(setup, icp, fit["vctrl"])
+    setup.run("settle", settling_deck(setup, fit, dtc, icp, logic, stop, STEP_ERROR, SETTLE_STEP, rest),
+              outputs=["settle.txt"])
+    cpu = setup.cpu["settle_rest"] + setup.cpu["settle"]
     data = read_run(setup.folder / "settle.txt", ["v(ref)", "v(fb)", "v(vctrl)"], stop)
     ref_edges = measure.crossings(data["time"], data["v(ref)"], setup.vdd / 2)
     fb_edges = measure.crossings(data["time"], data["v(fb)"], setup.vdd / 2)
@@ -347,6 +439,7 @@ def settling_run(setup, fit, dtc, icp, gain_word):
     if wrong:
         raise BenchError(f"settling run: {wrong} reference cycles without exactly one FB edge")
     check_step(errors)
+    check_paced(errors)
     lock_error = measure.rms_about_mean(errors[-32:])
     progress(f"settling run: {len(errors)} cycles, first error {errors[0]*1e12:.1f} ps, "
              f"mean of last 32 {sum(errors[-32:])/32*1e12:.2f} ps, cpu {cpu:.0f} s")
@@ -360,6 +453,15 @@ def check_step(errors):
         raise BenchError(f"settling run: first phase error {first*1e12:.1f} ps, the step was {STEP_ERROR*1e12:.0f} ps")
     if not last < 0.2 * STEP_ERROR:
         raise BenchError(f"settling run: phase error still {last*1e12:.1f} ps in the last 32 cycles")
+
+
+def check_paced(errors):
+    """Every feedback edge, and the reset and lock sampler that follow it, must fall where the step is held short."""
+    earliest, latest = measure.worst(errors, key="min"), measure.worst(errors)
+    low, high = PACE_RISE[0] + PACE_LEAD, PACE_RISE[1] - PACE_TAIL
+    if earliest < low or latest > high:
+        raise BenchError(f"settling run: feedback edges from {earliest*1e12:+.1f} to {latest*1e12:+.1f} ps about the "
+                         f"reference, outside the short-step window of {low*1e12:+.0f} to {high*1e12:+.0f} ps")
 
 
 # ---------------------------------------------------------------- model against the settling run
