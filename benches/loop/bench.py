@@ -30,8 +30,15 @@ POWER_N, POWER_F = 16, 0
 
 # Band search: frequency ratio between bands; control steps of the fit runs
 BAND_RATIO = 1.13
-STAIR = 1.4e-9
 STAIR_SETTLE = 0.4e-9
+# Each control step is measured over FIT_EDGES oscillator edges at the lowest frequency
+# expected in its run, with EDGE_MARGIN to spare. A band not run yet may sit as low as
+# SEARCH_SHARE of the target at the bottom of its search levels.
+FIT_EDGES = 4
+EDGE_MARGIN = 1.1
+SEARCH_SHARE = 0.75
+# Refining levels about the VCTRL found by the band search
+REFINE_SPAN = 0.02
 
 
 # Pump code at which the unit current is measured; filter resistor before its spread
@@ -164,32 +171,42 @@ class Fit:
         self.dtc = load_bench("dtc")
         self.pump = load_bench("pfdcp")
         self.curves = {}
+        self.fitted = {}
 
-    def staircase(self, band, levels, stair=None):
-        """Frequencies at several control voltages from one run, the control stepped between them."""
-        stair = stair or STAIR
-        points = []
-        for k, level in enumerate(levels):
-            start = k * stair
-            points += [f"{start + (0.02e-9 if k else 0):.4e} {level:.5f}", f"{start + stair:.4e} {level:.5f}"]
-        stop = stair * len(levels)
-        data = self.vco.simulate(self.setup, band, f"PWL({' '.join(points)})", stop=stop, name=f"stair_band{band}")
-        edges = measure.crossings(data[:, 0], data[:, 1], self.setup.vdd / 2)
-        windows = [edges[(edges > k * stair + STAIR_SETTLE) & (edges < (k + 1) * stair)] for k in range(len(levels))]
-        if min(len(window) for window in windows) < 4:
-            if stair > 4 * STAIR:
-                raise BenchError(f"band {band}: too few oscillator edges to measure its frequency")
-            return self.staircase(band, levels, 2 * stair)
-        return [measure.frequency(window) for window in windows]
+    def staircase(self, band, levels, lowest_hz):
+        """Frequencies at several control voltages from one run, the control stepped between them.
 
-    def band_curve(self, target_hz, band=11):
-        """Pick the band whose window holds the target nearest its middle, and fit f(VCTRL) there."""
+        A step whose window holds fewer than FIT_EDGES edges is measured again in a run
+        with windows twice as long, at most twice.
+        """
+        stair = STAIR_SETTLE + FIT_EDGES * EDGE_MARGIN / lowest_hz
+        for _ in range(3):
+            points = []
+            for k, level in enumerate(levels):
+                start = k * stair
+                points += [f"{start + (0.02e-9 if k else 0):.4e} {level:.5f}", f"{start + stair:.4e} {level:.5f}"]
+            stop = stair * len(levels)
+            data = self.vco.simulate(self.setup, band, f"PWL({' '.join(points)})", stop=stop, name=f"stair_band{band}")
+            edges = measure.crossings(data[:, 0], data[:, 1], self.setup.vdd / 2)
+            windows = [edges[(edges > k * stair + STAIR_SETTLE) & (edges < (k + 1) * stair)] for k in range(len(levels))]
+            if min(len(window) for window in windows) >= FIT_EDGES:
+                return [measure.frequency(window) for window in windows]
+            stair = STAIR_SETTLE + 2 * (stair - STAIR_SETTLE)
+        raise BenchError(f"band {band}: too few oscillator edges to measure its frequency")
+
+    def search(self, target_hz, band=11):
+        """Band whose window holds the target nearest its middle, and the VCTRL its search levels give."""
         low, high = 0.2, self.setup.vdd - 0.2
         levels = [low + (high - low) * k / 4 for k in (1, 2, 3)]
         curves = {}
         while band not in curves:
             if band not in self.curves:
-                self.curves[band] = self.staircase(band, levels)
+                known = min(self.curves, key=lambda b: abs(b - band), default=None)
+                if known is None:
+                    lowest = SEARCH_SHARE * target_hz
+                else:
+                    lowest = self.curves[known][0] * BAND_RATIO ** (band - known) / EDGE_MARGIN
+                self.curves[band] = self.staircase(band, levels, lowest)
                 progress(f"band {band}: {', '.join(f'{f/1e9:.3f}' for f in self.curves[band])} GHz "
                          f"at {', '.join(f'{v:.3f}' for v in levels)} V")
             curves[band] = self.curves[band]
@@ -200,15 +217,34 @@ class Fit:
         vctrl = solve_quadratic(coeffs, target_hz, levels[1])
         if not low <= vctrl <= high:
             raise BenchError(f"{target_hz/1e9:.4f} GHz needs VCTRL {vctrl:.3f} V in band {band}, outside the window")
+        return band, vctrl, coeffs
 
-        # Refine about the target
-        points = [vctrl - 0.02, vctrl, vctrl + 0.02]
-        freqs = self.staircase(band, points)
-        coeffs = fit_quadratic(points, freqs)
-        vctrl = solve_quadratic(coeffs, target_hz, vctrl)
-        gain = coeffs[1] + 2 * coeffs[2] * vctrl
-        progress(f"band {band}: VCTRL {vctrl:.4f} V for {target_hz/1e9:.4f} GHz, Kvco {gain/1e9:.3f} GHz/V")
-        return {"band": band, "vctrl": vctrl, "kvco": gain, "coeffs": coeffs, "points": points, "freqs": freqs}
+    def fit_bands(self, targets, band=11):
+        """Band and f(VCTRL) about each target. Targets in one band are refined in one run."""
+        found = {target: self.search(target, band) for target in targets if target not in self.fitted}
+        for picked in sorted({pick[0] for pick in found.values()}):
+            members = [target for target, pick in found.items() if pick[0] == picked]
+            points = []
+            for target in members:
+                vctrl = found[target][1]
+                points += [vctrl - REFINE_SPAN, vctrl, vctrl + REFINE_SPAN]
+            coeffs = found[members[0]][2]
+            lowest = min(coeffs[0] + coeffs[1] * v + coeffs[2] * v * v for v in points) / EDGE_MARGIN
+            freqs = self.staircase(picked, points, lowest)
+            for k, target in enumerate(members):
+                levels, measured = points[3 * k:3 * k + 3], freqs[3 * k:3 * k + 3]
+                coeffs = fit_quadratic(levels, measured)
+                vctrl = solve_quadratic(coeffs, target, levels[1])
+                gain = coeffs[1] + 2 * coeffs[2] * vctrl
+                progress(f"band {picked}: VCTRL {vctrl:.4f} V for {target/1e9:.4f} GHz, Kvco {gain/1e9:.3f} GHz/V")
+                self.fitted[target] = {"band": picked, "vctrl": vctrl, "kvco": gain, "coeffs": coeffs,
+                                       "points": levels, "freqs": measured}
+
+    def band_curve(self, target_hz, band=11):
+        """The band picked for the target and f(VCTRL) refined about it."""
+        if target_hz not in self.fitted:
+            self.fit_bands([target_hz], band)
+        return self.fitted[target_hz]
 
     def converter(self, freq_hz, range_bits):
         delays = self.dtc.transfer(self.setup, freq_hz, [0, 64, 127], range_bits)
@@ -853,6 +889,12 @@ def main():
     cancel_hz = ratio(CANCEL_N, CANCEL_F) * FREF
     power_hz = ratio(POWER_N, POWER_F) * FREF
     runs = {}
+
+    # Refine targets that share a band in one run
+    targets = [ratio(SETTLE_N, SETTLE_F) * FREF, cancel_hz]
+    if args.power or judged_at("power", setup.corner):
+        targets.append(power_hz)
+    fit.fit_bands(targets)
     case = settle_case(setup, fit)
     unit, r1 = case["unit"], case["r1"]
 
@@ -878,7 +920,7 @@ def main():
                                                POWER_N, POWER_F, "power", cycles=POWER_CYCLES)
     else:
         progress("power run left out: no power row at this corner")
-    fit_cpu = sum(setup.cpu.values())
+    fit_cpu = cpu_seconds()
     progress(f"fits: cpu {fit_cpu:.0f} s")
 
     # Run side by side, each in its own ngspice process
