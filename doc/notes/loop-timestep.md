@@ -11,3 +11,5 @@ The failures come at switching edges that a long step crosses. After the rejecte
 ## Fix
 
 Loop runs use Gear integration and a 3 ps maximum step, which ran every deck tried so far. The bench reads the last time point of every run and fails when a run ended before its stop time, so a silent early end cannot pass.
+
+The settling run no longer takes one largest step for the whole run. It starts from the loop core's rest state and keeps its steps short only in windows about its switching edges (see "Settling run: collapsing step at switching edges").
