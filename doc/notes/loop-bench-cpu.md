@@ -28,3 +28,36 @@ Attempt 1's part figures come from a bench run at tt on an idle machine and its 
 ## Still open
 
 The transistor run alone costs about 24 minutes at tt, and device evaluation at the 2.5 ps step sets that cost, so the 30-minute aim is out of reach while the whole-loop runs need that step. The wall time of the bench at a corner is the fits plus the longest run, about 38 minutes. In the clean-clone `.ci/run` of this revision the bench took 2873 s of CPU at tt, its best figure, and 4083 s at ff, where the transistor run had to be retried at a 1.8 ps step. The item stays in signoff/pending as loop_bench_cpu with that figure.
+
+## Settling run and fits
+
+The settling run now starts from the loop core's rest state and holds its step short only in windows about the switching edges, with a 10 ps step between them (see "Settling run: collapsing step at switching edges"). It runs once at every corner, where it used to collapse at 4 ps everywhere and again at 2.5 ps at ff. The fits size each staircase from the lowest frequency it expects, so no staircase is thrown away for holding too few edges (at ff every staircase about the settling target was), and targets that pick one band are refined in one run (at tt the cancel and power targets, both in band 14).
+
+The parts were measured with a scratch driver that imports the bench and runs the fits (as main() makes them), the settling run and the model comparison, one corner at a time, with other work on the machine. Before is commit 81898ad, after is this change. The run folders are under /work/runs/loops (before_ff, after_ff, before_tt, after_tt). The settling run is schematic and model_error_pct compares it with the model.
+
+| Part | ff before | ff after | tt before | tt after |
+|---|---|---|---|---|
+| Fits, CPU (s) | 485 | 294 | 230 | 189 |
+| Settling run, CPU (s) | 1096 | 539 | 707 | 602 |
+| Settling run, tries | 4 ps and 2.5 ps collapsed, 1.8 ps ran (645 s) | one | 4 ps collapsed, 2.5 ps ran (452 s) | one |
+| lock_error_ps | 0.870 | 0.948 | 1.449 | 1.398 |
+| model_error_pct | 2.33 | 2.98 | 4.72 | 2.07 |
+
+The model run adds under 1 s at each corner. The before figures match the last clean-clone sign-off run at both corners (0.87 ps and 2.33% at ff, 1.45 ps and 4.72% at tt). The fits picked the same bands, ICP and GAIN as before, with VCTRL within 0.2 mV and the oscillator gain within 1.1% (band 14 at 3.829 GHz at tt, 5.635 against 5.574 GHz/V), which is the scatter of a slope from three points 20 mV apart.
+
+At ff the figures moved because the 1.8 ps step of the old run was itself too long. The first 25 cycles were run again from the after run's deck at ff (run folder /work/runs/loops/var). With the rest start and a uniform 1.8 ps step the phase errors matched the before run within 0.11 ps, so the start does not move them. With a uniform 1.2 ps step they lay 0.59 ps above the before run in cycle 24, and the paced run 0.96 ps above it. With the same windows and a 4 ps step between them they matched the paced run within 0.01 ps, so the long step between edges does not move them either. The paced run's short steps inside the windows (0.9 ps on average) take the loop's phase toward the finer run. Over the whole run the paced run at ff lies from 0.05 ps below to 1.47 ps above the before run.
+
+At tt the old run started from the metastable point (UP and DN at 0.362 V, EARLY at 0.350 V in its initial transient solution), so both pump switches were half on before the first edge. Its first phase error was −98.6 ps against −99.7 ps from the rest state, and it lay up to 3.4 ps nearer zero than the new run in cycles 1 to 9, where the model's largest difference had been (−4.72 ps in cycle 4). From cycle 33 on the new run lies 0 to 0.7 ps above the old one, as at ff. model_error_pct therefore fell from 4.72 to 2.07%, and lock_error_ps moved from 1.45 to 1.40 ps.
+
+The run stays 0.5 µs long, because lock_error_ps needs it. The phase error overshoots after the step and returns slowly: at ff (before run) it is above 20 ps in cycles 29 to 44 and within 3 ps only from cycle 89 on, and at tt (after run) it peaks at 18.8 ps in cycle 44 and is still 4.0 ps on average over the last 32 cycles. The same records, cut to their first n cycles, give:
+
+| Cycles | lock_error_ps, ff before | lock_error_ps, ff after | lock_error_ps, tt after |
+|---|---|---|---|
+| 64 | 3.96 | 3.86 | 1.62 |
+| 80 | 4.22 | 4.19 | 2.52 |
+| 96 | 2.50 | 2.59 | 2.16 |
+| 125 | 0.87 | 0.95 | 1.40 |
+
+model_error_pct would not change at ff, where the largest difference lies in cycle 8 or 9, but a shorter run would raise lock_error_ps at every corner.
+
+The pump still runs twice, at ICP 7 for the code rule and at the code in use for the model, because the code comes from the first run. At ff each staircase still collapses first at the oscillator bench's 2 ps step and runs again at 1 ps, and each converter transfer collapses at 5 ps and runs again with a shorter step. Both are the oscillator and converter benches' own runs and were not changed here.
