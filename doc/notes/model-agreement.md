@@ -26,6 +26,8 @@ Model runs made by hand on the first settling records, with the pump current at 
 
 The settling run's reference source now starts half its rise time early, so that it crosses mid-supply at the aligned time. The settling run's operating point is steered to the detector's reset state (`.nodeset` on UP, DN and their complements), as the transistor run's start state is. The model's fit takes the pump current at the code in use, in the loop bench and in model/fit.py, which its parameter table already stated.
 
+The `.nodeset` did not hold: the sign-off run at tt still started with UP and DN at 0.362 V. The settling run now takes `.ic` values from an operating point of the loop core with UP, DN and EARLY held low (see "Settling run: collapsing step at switching edges"). With that start its first error at tt is −99.7 ps, and model_error_pct at tt fell from 4.72 to 2.07% (loop bench functions run by hand, run folders /work/runs/loops/before_tt and after_tt, schematic against the model).
+
 ## Results
 
 The figures below come from the loop bench's own functions (the fits, the settling run and the model comparison, without the transistor and power runs), run by hand at each corner. The settling run is schematic and the other record is the model's.
