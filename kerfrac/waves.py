@@ -65,3 +65,54 @@ def read(path, vectors=(), min_rows=2):
     if missing:
         raise ValueError(f"{path}: missing vectors {', '.join(missing)}")
     return waves
+
+
+def read_raw(path):
+    """Read an ngspice binary raw file of real vectors: names, types and a (points, vectors) array.
+
+    The scale (time) is the first column.
+    """
+    path = pathlib.Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+
+    # Read the header
+    fields = {}
+    names, types = [], []
+    for number, line in enumerate(header):
+        if line.startswith("Variables:"):
+            for entry in header[number + 1:]:
+                parts = entry.split()
+                if len(parts) < 3:
+                    break
+                names.append(parts[1].lower())
+                types.append(parts[2].lower())
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+    if "complex" in fields.get("flags", ""):
+        raise ValueError(f"{path}: complex data")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no vector or point count in the header") from None
+    if len(names) != count or count < 2 or points < 1:
+        raise ValueError(f"{path}: {len(names)} vectors listed, {count} counted, {points} points")
+
+    # Read the values, point by point
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise ValueError(f"{path}: {len(body)} bytes of values, {8 * count * points} expected")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: value not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise ValueError(f"{path}: {names[0]} decreases")
+    return names, types, table

@@ -75,7 +75,146 @@ def test_sign_errors_refuse_bad_input():
     with pytest.raises(ValueError):
         lf.sign_errors([1e-15], [1e-12, 2e-12])
     with pytest.raises(ValueError):
-        lf.sign_errors([float("inf")], [1e-12])
+        lf.sign_errors([float("inf"), 1e-15], [1e-12, -1e-12])
+
+
+def test_sign_errors_refuse_errors_of_one_sign():
+    # A pump that only pumps down passes every cycle of a run whose errors are all negative
+    errors = [-20e-12, -15e-12, -11e-12]
+    with pytest.raises(ValueError, match="both signs"):
+        lf.sign_errors([-1e-15, -1e-15, -1e-15], errors)
+    with pytest.raises(ValueError, match="both signs"):
+        lf.sign_errors([1e-15, 1e-15], [3e-12, 0.0])
+
+
+# Pump charge from the output current
+
+def pulses(t, edges, charges, width=10e-12):
+    """Gaussian current pulses of the given charges, centred 30 ps after each edge."""
+    current = np.zeros_like(t)
+    for edge, charge in zip(edges, charges):
+        current += charge / (width * np.sqrt(2 * np.pi)) * np.exp(-0.5 * ((t - edge - 30e-12) / width) ** 2)
+    return current
+
+
+T = np.linspace(0, 11 * TREF, 440001)
+CHARGES = np.array([0.3, -0.5, 0.2, 0.4, -0.1, 0.6, -0.3, 0.25, -0.45, 0.15]) * 1e-15
+
+
+def test_pump_charges_known_answer():
+    current = pulses(T, REF, np.concatenate(([2e-15], CHARGES[:9])))
+    charges = lf.pump_charges(T, current, REF, 1e-9)
+    assert charges.size == 9
+    assert np.allclose(charges, CHARGES[:9], atol=1e-19)
+
+
+def test_pump_charges_belong_to_their_own_edge():
+    # A pulse up to a nanosecond after a REF edge counts there, not at the next edge
+    current = pulses(T, REF + 0.9e-9, np.concatenate(([0.0], CHARGES[:9])))
+    charges = lf.pump_charges(T, current, REF, 1e-9)
+    assert np.allclose(charges, CHARGES[:9], atol=1e-19)
+    assert lf.pump_charges(T, 2 * current, REF, 1e-9) == pytest.approx(2 * charges, abs=1e-19)
+    assert lf.pump_charges(T, -current, REF, 1e-9) == pytest.approx(-charges, abs=1e-19)
+
+
+def test_pump_charges_ignore_ring_ripple_on_the_nodes():
+    # VCTRL ripples 0.52 mV peak to peak at the ring's frequency, and its displacement
+    # current through 10 fF of pump output reaches the pump's series source. A 30 pF
+    # filter sampled at two instants would read it as about 16 fC, far above the pulses.
+    ring = 3.83e9
+    ripple = 0.26e-3 * np.sin(2 * np.pi * ring * T)
+    displacement = 10e-15 * np.gradient(ripple, T)
+    current = pulses(T, REF, np.concatenate(([0.0], CHARGES[:9]))) + displacement
+    charges = lf.pump_charges(T, current, REF, 1e-9)
+    assert np.allclose(charges, CHARGES[:9], atol=1e-17)
+    assert lf.sign_errors(charges, CHARGES[:9] * 1e3) == 0
+
+
+def test_pump_charges_refuse_bad_input():
+    current = pulses(T, REF, np.zeros(10))
+    with pytest.raises(ValueError):
+        lf.pump_charges(T, current[:-1], REF, 1e-9)
+    with pytest.raises(ValueError):
+        lf.pump_charges(T, current, REF, 5e-9)
+    with pytest.raises(ValueError):
+        lf.pump_charges(T, current, REF, 0.0)
+    with pytest.raises(ValueError):
+        lf.pump_charges(T[:1000], current[:1000], REF, 1e-9)
+    with pytest.raises(ValueError):
+        lf.pump_charges(T, current, REF[::-1], 1e-9)
+    bad = current.copy()
+    bad[5] = float("nan")
+    with pytest.raises(ValueError):
+        lf.pump_charges(T, bad, REF, 1e-9)
+
+
+# Modulus of each division cycle
+
+def mod_bus(t, ends, moduli, delay, vdd=0.7):
+    """MOD bits, MSB first, set `delay` after each cycle's start to the modulus of that cycle."""
+    value = np.full(t.size, moduli[0])
+    for start, modulus in zip(ends[:-1], moduli):
+        value = np.where(t >= start + delay, modulus, value)
+    return [vdd * ((value >> bit) & 1) for bit in range(4, -1, -1)]
+
+
+DIVOUT = REF - 0.2e-9
+MODULI = [15, 16, 15, 16, 16, 15, 16, 15, 15]
+
+
+def test_cycle_moduli_known_answer():
+    bits = mod_bus(T, DIVOUT, MODULI, 0.6e-9)
+    assert list(lf.cycle_moduli(T, bits, DIVOUT, 0.35, 0.3e-9)) == MODULI
+
+
+def test_cycle_moduli_fail_when_read_a_cycle_early():
+    # MOD set late in its cycle: a read at the cycle's start would give the one before
+    bits = mod_bus(T, DIVOUT, MODULI, 3.0e-9)
+    assert list(lf.cycle_moduli(T, bits, DIVOUT, 0.35, 0.3e-9)) == MODULI
+    early = lf.cycle_moduli(T, bits, DIVOUT, 0.35, 3.9e-9)
+    assert list(early) != MODULI
+
+
+def test_cycle_moduli_bit_order_and_weights():
+    bits = mod_bus(T, DIVOUT, [31, 8, 17, 1, 30, 16, 15, 12, 9], 0.6e-9)
+    assert list(lf.cycle_moduli(T, bits, DIVOUT, 0.35, 0.3e-9)) == [31, 8, 17, 1, 30, 16, 15, 12, 9]
+
+
+def test_cycle_moduli_refuse_bad_input():
+    bits = mod_bus(T, DIVOUT, MODULI, 0.6e-9)
+    with pytest.raises(ValueError):
+        lf.cycle_moduli(T, bits, DIVOUT, 0.35, 0.0)
+    with pytest.raises(ValueError):
+        lf.cycle_moduli(T, bits, DIVOUT, 0.35, 5e-9)
+    with pytest.raises(ValueError):
+        lf.cycle_moduli(T, [], DIVOUT, 0.35, 0.3e-9)
+    with pytest.raises(ValueError):
+        lf.cycle_moduli(T, [bit[:-1] for bit in bits], DIVOUT, 0.35, 0.3e-9)
+    with pytest.raises(ValueError):
+        lf.cycle_moduli(T, bits, DIVOUT[::-1], 0.35, 0.3e-9)
+
+
+# Cycle-to-cycle change
+
+def test_cycle_change_rms_known_answer():
+    errors = np.array([-20, -18, -16, -14, -12, 28, 26, 24, 22, 20, 18]) * 1e-12
+    assert lf.cycle_change_rms(errors, 5) == pytest.approx(2e-12)
+    assert lf.cycle_change_rms(errors) == pytest.approx(np.sqrt((9 * 4 + 1600) / 10) * 1e-12)
+    assert lf.cycle_change_rms(errors, 4) > 10e-12
+
+
+def test_cycle_change_rms_refuses_bad_step():
+    errors = [1e-12, 2e-12, 4e-12]
+    with pytest.raises(ValueError):
+        lf.cycle_change_rms(errors, 0)
+    with pytest.raises(ValueError):
+        lf.cycle_change_rms(errors, 3)
+    with pytest.raises(ValueError):
+        lf.cycle_change_rms(errors, 1.0)
+    with pytest.raises(ValueError):
+        lf.cycle_change_rms([1e-12, 2e-12], 1)
+    with pytest.raises(ValueError):
+        lf.cycle_change_rms([1e-12, float("nan")])
 
 
 # Relative error

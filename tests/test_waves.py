@@ -177,3 +177,51 @@ def test_header_only_raises(tmp_path):
     path = write_table(tmp_path / "header.txt", NAMES, [])
     with pytest.raises(ValueError, match="0 rows"):
         waves.read(path)
+
+
+# Binary raw files
+
+def raw_bytes(names, types, rows, points=None):
+    header = ["Title: * test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, types))]
+    body = np.array(rows, dtype="<f8").tobytes()
+    return ("\n".join(header) + "\nBinary:\n").encode() + body
+
+
+RAW_NAMES = ["time", "v(xvco.ring1p)", "v(fb)", "i(vdd)"]
+RAW_TYPES = ["time", "voltage", "voltage", "current"]
+RAW_ROWS = [[0.0, 0.1, 0.0, -1e-3], [1e-12, 0.2, 0.7, -2e-3], [2e-12, 0.3, 0.35, -3e-3]]
+
+
+def test_read_raw_known_answer(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(raw_bytes(RAW_NAMES, RAW_TYPES, RAW_ROWS))
+    names, types, table = waves.read_raw(path)
+    assert names == RAW_NAMES
+    assert types == RAW_TYPES
+    assert table.shape == (3, 4)
+    assert table[1, 2] == 0.7
+    assert table[2, 1] == 0.3
+    assert list(table[:, 0]) == [0.0, 1e-12, 2e-12]
+
+
+def test_read_raw_refuses_cut_or_garbled_files(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(raw_bytes(RAW_NAMES, RAW_TYPES, RAW_ROWS)[:-8])
+    with pytest.raises(ValueError, match="bytes"):
+        waves.read_raw(path)
+    path.write_bytes(raw_bytes(RAW_NAMES, RAW_TYPES, RAW_ROWS, points=4))
+    with pytest.raises(ValueError):
+        waves.read_raw(path)
+    path.write_bytes(raw_bytes(RAW_NAMES, RAW_TYPES, RAW_ROWS).replace(b"Binary:", b"Values:"))
+    with pytest.raises(ValueError, match="binary"):
+        waves.read_raw(path)
+    path.write_bytes(raw_bytes(RAW_NAMES, RAW_TYPES, [RAW_ROWS[1], RAW_ROWS[0], RAW_ROWS[2]]))
+    with pytest.raises(ValueError, match="decreases"):
+        waves.read_raw(path)
+    path.write_bytes(raw_bytes(RAW_NAMES, RAW_TYPES, [RAW_ROWS[0], [1e-12, float("nan"), 0.0, 0.0], RAW_ROWS[2]]))
+    with pytest.raises(ValueError, match="finite"):
+        waves.read_raw(path)
+    with pytest.raises(ValueError):
+        waves.read_raw(tmp_path / "missing.raw")
