@@ -438,13 +438,14 @@ def model_agreement(setup, case, settle):
 
 # ---------------------------------------------------------------- transistor run
 
-def oscillator_lines(fit, range_bits):
+def oscillator_lines(fit, range_bits, running):
     """Oscillator, output buffer and spine, divider, phase3 and converter, as the loop places them."""
+    enable = "{vdd}" if running else "PWL(0 0 50p 0 70p {vdd})"
     return f"""
-* Oscillator, started from its stopped state, output buffer and spine
+* Oscillator, output buffer and spine
 xvco VCTRL vco_en {bus('band', 4)} outp outn DIVCK phck phck_b VDD 0 vco
 {static_bits('band', fit['band'], 4)}
-Vvco_en vco_en 0 PWL(0 0 50p 0 70p {{vdd}})
+Vvco_en vco_en 0 {enable}
 xd2s outp outn CLKOUT VDD 0 d2s
 Cspine CLKOUT 0 {{25f*cscale}}
 
@@ -456,37 +457,51 @@ xdtc p0 p05 p1 {bus('code', 7)} {bus('range', 2)} FB VDD 0 dtc
 """
 
 
-def transistor_deck(setup, fit, vctrl, icp, range_bits, logic, stop, state, step, name, saved, control=None):
+def ic_lines(values):
+    """Node voltages as .ic continuation lines."""
+    return "\n".join(f"+ v({node})={value}" for node, value in values.items())
+
+
+def transistor_deck(setup, fit, vctrl, icp, range_bits, logic, stop, start, step, name, saved,
+                    control=None, step_edge=None):
     """The whole loop on transistors, with the synthesised accumulator and scaler.
 
     The reference comes from a digital generator that starts one period after a
     settled feedback edge, so the run starts in lock without a second pass to find
     that edge. It reaches the detector through the pad driver like any reference.
-    With a control waveform given, a source sets VCTRL in place of the filter.
+    With a control waveform given, a source sets VCTRL in place of the filter, the
+    reference stays low, the pump stays off, the ring starts from its stopped state
+    and every node voltage is written out. Otherwise the run starts from the node
+    voltages in start, with the ring running.
     """
-    core = loop_core(icp, cp_enable=None)
-    start = f"v(VCTRL)={vctrl:.6f} v(xlf.vc1)={vctrl:.6f}"
+    core = loop_core(icp, cp_enable=None).replace("isnk VCTRL VDD 0 cp", "isnk cp_out VDD 0 cp")
     if control:
         core = core.replace("xlf VCTRL 0 lf", f"Vctrl VCTRL 0 {control}")
-        start = ""
+        reference = "Vref_src ref_src 0 0\nVcp_en cp_en 0 0"
+        state = f"{VCO_STOPPED}\n{ic_lines(start)}"
+        write = f"write {name}.raw"
+    else:
+        reference = reference_generator(step_edge)
+        state = f".ic v(VDD)={{vdd}}\n{ic_lines(start)}"
+        write = ""
     return f"""* kerfrac loop on transistors
 {setup.preamble(parents=PARENTS)}
 {driver_cells()}
 {BRIDGES}
 Vdd VDD 0 {{vdd}}
 {core}
+* Pump output current into the filter
+Vcp_out cp_out VCTRL 0
 
-{reference_generator()}
+{reference}
 xref_driver ref_src REF VDD 0 pad_driver
 Cw_ref REF 0 {{cwire*cscale}}
-{oscillator_lines(fit, range_bits)}
+{oscillator_lines(fit, range_bits, running=not control)}
 * Accumulator and scaler, synthesised
 Vrst rst_n 0 PWL(0 0 100p 0 120p {{vdd}})
 aadc [rst_n FBCLK] [d_rst_n d_fbclk] adc_half
 {dac_bits(LOGIC_NETS)}
 {logic}
-{VCO_STOPPED}
-+ {start} v(VDD)={{vdd}} v(REF)=0 v(xref_driver.mid)={{vdd}}
 {state}
 .options method=gear
 .control
@@ -495,14 +510,15 @@ set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6e} 0 {step} uic
 wrdata {name}.txt {" ".join(saved)}
+{write}
 .endc
 .end
 """
 
 
 LOGIC_NETS = [f"mod{bit}" for bit in range(4, -1, -1)] + [f"code{bit}" for bit in range(6, -1, -1)]
-SAVED = (["v(REF)", "v(FB)", "v(DIVOUT)", "v(DIVCK)", "v(FBCLK)", "v(VCTRL)", "v(xlf.vc1)", "v(up)", "v(dn)", "i(Vdd)"]
-         + [f"v({name})" for name in LOGIC_NETS])
+SAVED = (["v(REF)", "v(FB)", "v(DIVOUT)", "v(DIVCK)", "v(FBCLK)", "v(VCTRL)", "v(xlf.vc1)", "v(up)", "v(dn)",
+          "i(Vdd)", "i(Vcp_out)"] + [f"v({name})" for name in LOGIC_NETS])
 
 
 def preset_run(setup, fit, icp, range_bits, logic, state, target_hz, label, step):
@@ -513,6 +529,10 @@ def preset_run(setup, fit, icp, range_bits, logic, state, target_hz, label, step
     ring with the trapezoidal rule at 1 ps, while the whole loop needs Gear at a longer
     step, which runs the ring about 0.4% fast at 3.8 GHz, so a preset from the
     staircase alone leaves the run far from lock.
+
+    The run also gives the transistor run its start: every node voltage at one time
+    point with the ring, divider and converter in their cycle, STATE_LEAD before the
+    last feedback edge that leaves that point in a level's steady part, else at the end.
     """
     levels = [fit["vctrl"] - PRESET_SPREAD, fit["vctrl"] + PRESET_SPREAD]
     points = []
@@ -521,14 +541,17 @@ def preset_run(setup, fit, icp, range_bits, logic, state, target_hz, label, step
         points += [f"{start + (0.02e-9 if k else -PRESET_START):.4e} {level:.6f}", f"{start + PRESET_STAIR:.4e} {level:.6f}"]
     stop = PRESET_START + PRESET_STAIR * len(levels)
     name = f"{label}_preset"
-    deck = transistor_deck(setup, fit, levels[0], icp, range_bits, logic, stop, state, step, name, ["v(DIVCK)"],
-                           control=f"PWL({' '.join(points)})")
-    setup.run(name, deck, outputs=[f"{name}.txt"])
-    data = read_run(setup.folder / f"{name}.txt", ["v(divck)"], stop)
+    start_state = {"vdd": "{vdd}", "ref": 0, "xref_driver.mid": "{vdd}", "cp_out": f"{levels[0]:.6f}", **state}
+    deck = transistor_deck(setup, fit, levels[0], icp, range_bits, logic, stop, start_state, step, name,
+                           ["v(DIVCK)", "v(FB)"], control=f"PWL({' '.join(points)})")
+    setup.run(name, deck, outputs=[f"{name}.txt", f"{name}.raw"])
+    data = read_run(setup.folder / f"{name}.txt", ["v(divck)", "v(fb)"], stop)
     edges = measure.crossings(data["time"], data["v(divck)"], setup.vdd / 2)
     freqs = []
+    steady = []
     for k in range(len(levels)):
         start = PRESET_START + k * PRESET_STAIR
+        steady.append((start + STAIR_SETTLE, start + PRESET_STAIR))
         window = edges[(edges > start + STAIR_SETTLE) & (edges < start + PRESET_STAIR)]
         if len(window) < 4:
             raise BenchError(f"{name}: {len(window)} oscillator edges at {levels[k]:.4f} V, at least 4 needed")
@@ -539,7 +562,37 @@ def preset_run(setup, fit, icp, range_bits, logic, state, target_hz, label, step
     vctrl = levels[0] + (target_hz - freqs[0]) / slope
     progress(f"{name}: {freqs[0]/1e9:.5f} and {freqs[1]/1e9:.5f} GHz at {levels[0]:.4f} and {levels[1]:.4f} V "
              f"in the whole deck at a {step} step, VCTRL {vctrl:.5f} V for {target_hz/1e9:.5f} GHz")
-    return vctrl
+
+    # Take the start state just ahead of the latest feedback edge in a steady level
+    fb_edges = measure.crossings(data["time"], data["v(fb)"], setup.vdd / 2)
+    late = [edge for edge in fb_edges if any(low <= edge - STATE_LEAD <= high for low, high in steady)]
+    try:
+        names, types, table = waves.read_raw(setup.folder / f"{name}.raw")
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+    if table[-1, 0] < 0.999 * stop:
+        raise BenchError(f"{name}: the node voltages end at {table[-1, 0]*1e9:.3f} ns of {stop*1e9:.3f} ns")
+    at = late[-1] - STATE_LEAD if late else stop
+    row = int(last_point_at(table[:, 0], at))
+    first_edge = late[-1] - table[row, 0] if late else None
+    running = {}
+    for column, (vector, kind) in enumerate(zip(names, types)):
+        node = vector[2:-1] if vector.startswith("v(") and vector.endswith(")") else vector
+        if kind != "voltage" or "#" in node or node in NOT_CARRIED:
+            continue
+        running[node] = f"{table[row, column]:.6g}"
+    progress(f"{name}: start state of {len(running)} nodes at {table[row, 0]*1e9:.3f} ns, "
+             + (f"feedback edge {first_edge*1e12:.0f} ps after it" if late else "no feedback edge to align it to"))
+    return vctrl, running, first_edge
+
+
+def last_point_at(times, at):
+    """Index of the last time point at or before at."""
+    import numpy
+    index = numpy.searchsorted(times, at, side="right") - 1
+    if index < 0:
+        raise BenchError(f"no time point at or before {at:.6g} s")
+    return index
 
 
 # The ring's stopped state, as the oscillator leaves it with EN low
@@ -547,11 +600,16 @@ VCO_STOPPED = """.ic v(xvco.di_run)=0 v(xvco.di_stop)={vdd} v(vco_en)=0
 + v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd} v(xvco.ring2p)={vdd} v(xvco.ring2n)=0
 + v(xvco.ring3p)={vdd} v(xvco.ring3n)={vdd} v(xvco.ring4p)=0 v(xvco.ring4n)={vdd}"""
 
+# Nodes whose start comes from their own source or from the run's preset, not from the preset run's state
+NOT_CARRIED = {"vdd", "vctrl", "rst_n", "vco_en", "ref_src", "cp_en"}
+# Start state: time ahead of the feedback edge it is taken before
+STATE_LEAD = 1.0e-9
 
-LF_C1 = 30e-12
-LF_C2 = 1.5e-12
+
 OFFSET = -20e-12
 CYCLES = 10
+# The offset changes sign at this reference edge, so the errors take both signs
+STEP_EDGE = 5
 # Largest time steps, tried in turn
 MAX_STEPS = ("2.5p", "1.8p", "1.2p")
 POWER_CYCLES = 3
@@ -559,31 +617,39 @@ POWER_CYCLES = 3
 LOCKED_ERROR = 100e-12
 LOCKED_FREQUENCY = 0.005
 SETTLED_EDGE = 2
-# Feedback edges are counted from this time on
-ARM_TIME = 4e-9
+# Feedback edges are counted from this time after reset on
+ARM_TIME = 0.3e-9
+# Room for the first feedback edge to move against the preset run, and for the last pump pulse
+EDGE_ROOM = 0.5e-9
+CHARGE_AFTER = 1e-9
 # Counter flop, half the dac edge and the pad driver, from feedback edge to reference edge
 REFERENCE_PATH = 22e-12
 GATE_DELAY = 1e-12
 ENABLE_DELAY = 150e-12
+# MOD is read this long before the end of the division cycle it acts on
+MOD_READ = 0.3e-9
 
 
-def bus_value(data, prefix, width, at, vdd):
-    """Value of a bus of analog bridge outputs at one time."""
-    import numpy
-    value = 0
-    for bit in range(width):
-        level = numpy.interp(at, data["time"], data[f"v({prefix}{bit})"])
-        value += (1 << bit) * (level > vdd / 2)
-    return int(value)
+def reference_generator(step_edge=None):
+    """Bench reference: a digital ring of exact period, started a set delay after feedback edge SETTLED_EDGE.
 
-
-def reference_generator():
-    """Bench reference: a digital ring of exact period, started a set delay after feedback edge SETTLED_EDGE."""
-    delay = TREF - OFFSET - REFERENCE_PATH
+    With step_edge given, a second ring 2 x OFFSET ahead takes over from that reference
+    edge on, so the offset changes sign within the run.
+    """
+    delay = TREF - OFFSET - REFERENCE_PATH - 2 * GATE_DELAY
     half = TREF / 2 - GATE_DELAY
-    # The counter is held in reset until the divider has left its power-up cycles, so
-    # neither FB's power-up level nor a short first division is taken as a settled edge.
+    # The counter is held in reset until the logic has left its own reset, so FB's level at
+    # the start is not taken as an edge. The first edge counted ends a division begun in the
+    # preset run, and the second one the first division under the run's own logic.
     chain = [f"aref_count{k} d_count{k-1} d_fb NULL d_ref_reset d_count{k} NULL ref_dff" for k in range(1, SETTLED_EDGE + 1)]
+
+    # Switch rings a quarter period before the step edge, while both are low
+    if step_edge is None:
+        select = "aref_select d_select ref_pulldown"
+        switch = TREF
+    else:
+        select = "aref_select d_start d_select ref_switch"
+        switch = (step_edge - 0.25) * TREF
     return f"""* Reference aligned to a settled feedback edge
 aref_adc [FB rst_n] [d_fb d_ref_rst_n] adc_half
 aref_arm d_ref_rst_n d_ref_armed ref_arm
@@ -591,14 +657,26 @@ aref_reset d_ref_armed d_ref_reset ref_not
 aref_one d_count0 ref_pullup
 {chr(10).join(chain)}
 aref_delay d_count{SETTLED_EDGE} d_start ref_delay
-aref_ring [d_start d_ring_b] d_ref ref_and
-aref_ring_inv d_ref d_ring_b ref_half
+aref_ring [d_start d_ring_b] d_ring ref_and
+aref_ring_inv d_ring d_ring_b ref_half
+aref_delay_after d_count{SETTLED_EDGE} d_start_after ref_delay_after
+aref_ring_after [d_start_after d_ring_after_b] d_ring_after ref_and
+aref_ring_after_inv d_ring_after d_ring_after_b ref_half
+{select}
+aref_select_b d_select d_select_b ref_not
+aref_before [d_ring d_select_b] d_ref_before ref_and
+aref_after [d_ring_after d_select] d_ref_after ref_and
+aref_out [d_ref_before d_ref_after] d_ref ref_or
 aref_enable d_start d_cp_en ref_enable
 adac_ref [d_ref d_cp_en] [ref_src cp_en] dac20
 .model ref_pullup d_pullup
+.model ref_pulldown d_pulldown
 .model ref_dff d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model ref_delay d_buffer(rise_delay={delay:.6e} fall_delay={delay:.6e})
+.model ref_delay_after d_buffer(rise_delay={delay + 2 * OFFSET:.6e} fall_delay={delay + 2 * OFFSET:.6e})
+.model ref_switch d_buffer(rise_delay={switch:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_and d_and(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
+.model ref_or d_or(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_not d_inverter(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_arm d_buffer(rise_delay={ARM_TIME:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_half d_inverter(rise_delay={half:.6e} fall_delay={half:.6e})
@@ -607,7 +685,7 @@ adac_ref [d_ref d_cp_en] [ref_src cp_en] dac20
 
 
 def loop_state(setup, icp, vctrl, label):
-    """Operating point of the detector, pump, bias, vset, arbiter and lock sampler, as .ic lines.
+    """Operating point of the detector, pump, bias, vset, arbiter and lock sampler, by node.
 
     The run starts as the loop does before the reference arrives: REF and FB low, the
     pump disabled, HOLD low and VCTRL at its preset. The whole loop's operating point
@@ -630,44 +708,50 @@ print all
 .end
 """
     log = setup.run(f"{label}_state", deck)
-    lines = []
+    state = {}
     pattern = r"^\s*((?:x(?:bias|pfd|cp|vset|bbpd|lockdet)\.[a-z0-9_.]+)|up|up_b|dn|dn_b|early|phase_ok)\s*=\s*([-+0-9.e]+)\s*$"
     for match in re.finditer(pattern, log, re.MULTILINE):
-        lines.append(f"+ v({match.group(1)})={float(match.group(2)):.6g}")
-    if len(lines) < 20:
-        raise BenchError(f"{label}_state: the operating point gave {len(lines)} node voltages")
-    return "\n".join(lines)
+        state[match.group(1)] = f"{float(match.group(2)):.6g}"
+    if len(state) < 20:
+        raise BenchError(f"{label}_state: the operating point gave {len(state)} node voltages")
+    return state
 
 
-def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=CYCLES):
-    """Reference cycles of the whole loop on transistors, started in lock."""
+def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=CYCLES, step_edge=STEP_EDGE):
+    """Reference cycles of the whole loop on transistors, started in lock from a running state."""
     names = {"MOD": [f"d_{name}" for name in LOGIC_NETS[:5]], "RESIDUE": [f"d_{name}" for name in LOGIC_NETS[5:]]}
     logic = logic_lines(setup, "loop_logic", {"N": n, "F": f, "GAIN": gain_word},
                         {"RST_N": ["d_rst_n"], "FBCLK": ["d_fbclk"]}, names, "ll_")
-    stop = ARM_TIME + (SETTLED_EDGE + cycles + 1) * TREF + 1e-9
     target = ratio(n, f) * FREF
-    progress(f"{label}: whole loop on transistors for {stop*1e9:.0f} ns at N = {n} + {f}/8192")
     cpu = 0.0
+    stop = None
 
     def attempt(step):
-        nonlocal cpu
+        nonlocal cpu, stop
         state = loop_state(setup, icp, fit["vctrl"], label)
         try:
-            vctrl = preset_run(setup, fit, icp, range_bits, logic, state, target, label, step)
+            vctrl, running, first_edge = preset_run(setup, fit, icp, range_bits, logic, state, target, label, step)
         finally:
             cpu += setup.cpu.get(f"{label}_preset", 0.0)
-        state = loop_state(setup, icp, vctrl, label)
-        deck = transistor_deck(setup, fit, vctrl, icp, range_bits, logic, stop, state, step, label, SAVED)
+
+        # Stop after the last reference edge and its pump pulse
+        if first_edge is None:
+            first_edge = ARM_TIME + TREF
+        stop = first_edge + EDGE_ROOM + (SETTLED_EDGE + cycles) * TREF + CHARGE_AFTER + EDGE_ROOM
+        progress(f"{label}: whole loop on transistors for {stop*1e9:.1f} ns at N = {n} + {f}/8192")
+        start = {**running, "vctrl": f"{vctrl:.6f}", "xlf.vc1": f"{vctrl:.6f}", "cp_out": f"{vctrl:.6f}",
+                 "ref": 0, "xref_driver.mid": "{vdd}", **loop_state(setup, icp, vctrl, label)}
+        deck = transistor_deck(setup, fit, vctrl, icp, range_bits, logic, stop, start, step, label, SAVED,
+                               step_edge=step_edge)
         return setup.run(label, deck, outputs=[f"{label}.txt"])
 
     _, run_cpu = run_steps(setup, label, MAX_STEPS, attempt)
     cpu += run_cpu
     data = read_run(setup.folder / f"{label}.txt", [name.lower() for name in SAVED], stop)
-    return analyse(data, setup.vdd, n, f, label, cpu, setup.cscale, cycles)
+    return analyse(data, setup.vdd, n, f, label, cpu, cycles, step_edge)
 
 
-def analyse(data, vdd, n, f, label, cpu, cscale, cycles):
-    import numpy
+def analyse(data, vdd, n, f, label, cpu, cycles, step_edge):
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2)
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2)
@@ -693,29 +777,34 @@ def analyse(data, vdd, n, f, label, cpu, cscale, cycles):
     counts = measure.count_between(divck, window)
     if len(counts) < cycles - 1:
         raise BenchError(f"{label}: {len(counts)} division cycles in the window, at least {cycles - 1} needed")
-    moduli = [bus_value(data, "mod", 5, window[k + 1] - 0.3e-9, vdd) for k in range(len(counts))]
+    bits = [data[f"v({name})"] for name in LOGIC_NETS[:5]]
+    moduli = loop_figures.cycle_moduli(t, bits, window, vdd / 2, MOD_READ)
     for k, (count, modulus) in enumerate(zip(counts, moduli)):
         if count != modulus:
             progress(f"{label}: division cycle ending {window[k+1]*1e9:.3f} ns counted {count}, modulus {modulus}")
     count_errors = loop_figures.count_errors(counts, moduli)
 
-    # Pump charge each cycle against the phase error's sign
-    c1, c2 = LF_C1 * cscale, LF_C2 * cscale
-    charges = []
-    for k in range(1, cycles + 1):
-        start, end = ref_edges[k] - 1e-9, ref_edges[k] + 2e-9
-        dv1 = numpy.interp(end, t, data["v(xlf.vc1)"]) - numpy.interp(start, t, data["v(xlf.vc1)"])
-        dv2 = numpy.interp(end, t, data["v(vctrl)"]) - numpy.interp(start, t, data["v(vctrl)"])
-        charges.append(c1 * dv1 + c2 * dv2)
-    sign_errors = loop_figures.sign_errors(charges, errors[1:cycles + 1])
-    cancel = measure.rms_cycle_change(errors)
+    # Pump charge each cycle, from the pump's output current
+    charges = loop_figures.pump_charges(t, data["i(vcp_out)"], ref_edges, CHARGE_AFTER)
+    progress(f"{label}: phase errors {', '.join(f'{e*1e12:.1f}' for e in errors)} ps")
+    progress(f"{label}: pump charge {', '.join(f'{q*1e15:.3f}' for q in charges)} fC")
+
+    # The applied step must show, and the errors take both signs, before the sign figure means anything
+    sign_errors = None
+    if step_edge is not None and step_edge < len(errors):
+        jump = errors[step_edge] - errors[step_edge - 1]
+        if not abs(jump + 2 * OFFSET) < abs(OFFSET):
+            raise BenchError(f"{label}: the phase error moved by {jump*1e12:+.1f} ps at reference edge {step_edge}, "
+                             f"where the offset steps by {-2 * OFFSET * 1e12:+.0f} ps")
+        sign_errors = loop_figures.sign_errors(charges, errors[1:])
+        cancel = loop_figures.cycle_change_rms(errors, step_edge)
+    else:
+        cancel = loop_figures.cycle_change_rms(errors)
     power = measure.average_power(t, data["i(vdd)"], vdd, ref_edges[1], ref_edges[-1])
     inside = divck[(divck >= ref_edges[1]) & (divck <= ref_edges[-1])]
     frequency = measure.frequency(inside)
-    progress(f"{label}: phase errors {', '.join(f'{e*1e12:.1f}' for e in errors)} ps")
-    progress(f"{label}: pump charge {', '.join(f'{q*1e15:.2f}' for q in charges)} fC")
     progress(f"{label}: {len(counts)} division cycles, cpu {cpu:.0f} s")
-    return {"count_errors": count_errors, "sign_errors": sign_errors, "cancel": cancel,
+    return {"count_errors": count_errors, "sign_errors": sign_errors, "cancel": cancel, "charges": charges,
             "power": power, "errors": errors, "cycles": len(counts), "frequency": frequency}
 
 
@@ -773,7 +862,7 @@ def main():
         power_range = range_table.range_bits(power_band['band'], POWER_N)
         power_icp = pump_code(power_band["kvco"], ratio(POWER_N, POWER_F))
         runs["power"] = lambda: transistor_run(setup, power_band, power_icp, power_range, 2048,
-                                               POWER_N, POWER_F, "power", cycles=POWER_CYCLES)
+                                               POWER_N, POWER_F, "power", cycles=POWER_CYCLES, step_edge=None)
     else:
         progress("power run left out: no power row at this corner")
     fit_cpu = sum(setup.cpu.values())
