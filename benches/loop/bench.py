@@ -639,8 +639,8 @@ def reference_generator(step_edge=None):
     delay = TREF - OFFSET - REFERENCE_PATH - 2 * GATE_DELAY
     half = TREF / 2 - GATE_DELAY
     # The counter is held in reset until the logic has left its own reset, so FB's level at
-    # the start is not taken as an edge. The first edge counted ends a division begun in the
-    # preset run, and the second one the first division under the run's own logic.
+    # the start is not taken as an edge. The first edge counted ends the division under way
+    # in the preset run's state, whose modulus and code the run's logic did not set.
     chain = [f"aref_count{k} d_count{k-1} d_fb NULL d_ref_reset d_count{k} NULL ref_dff" for k in range(1, SETTLED_EDGE + 1)]
 
     # Switch rings a quarter period before the step edge, while both are low

@@ -72,7 +72,7 @@ The table comes from the clean-clone `.ci/run` of commit 23f3ff4 (`signoff run s
 | pump_off | 60.4 | 113 | 27.7 | 200 at most nA | ss | 43% | pass |
 | retune_settle | 0.876 |  |  | 4 at most us | tt | 78% | pass |
 
-The settling run of the loop bench has the oscillator, divider, phase3 and converter behavioural and fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The model runs the same case from the same fits, and model_agreement is the largest difference between the two phase-error records over the run, as a share of the 100 ps step. The transistor run is ten reference cycles of the whole loop on transistors (about 870 devices) at N = 15 + 2592/8192, started in lock with the reference 20 ps late, so the modulus crosses 15 and 16 and the converter's codes span 0 to 127. The power run is the whole loop on transistors in lock at N = 16. The jitter is an estimate from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at bias points of the cycle, with a −150 dBc/Hz reference floor and 0.5 ps of converter jitter assumed. The fractional spur comes from the model at N = 12 + 2592/8192 with the converter's 128 delays measured in one stepped transient at that corner.
+The settling run of the loop bench has the oscillator, divider, phase3 and converter behavioural and fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The model runs the same case from the same fits, and model_agreement is the largest difference between the two phase-error records over the run, as a share of the 100 ps step. The transistor run is ten reference cycles of the whole loop on transistors (about 870 devices) at N = 15 + 2592/8192, started in lock from a running state with the reference 20 ps late for five cycles and 20 ps early for the rest, so the phase error takes both signs, the modulus crosses 15 and 16 and the converter's codes span 0 to 127. The power run is the whole loop on transistors in lock at N = 16. The jitter is an estimate from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at bias points of the cycle, with a −150 dBc/Hz reference floor and 0.5 ps of converter jitter assumed. The fractional spur comes from the model at N = 12 + 2592/8192 with the converter's 128 delays measured in one stepped transient at that corner.
 
 ### Rows below 20% margin
 
