@@ -566,10 +566,12 @@ def preset_run(setup, fit, icp, range_bits, logic, state, target_hz, label, step
     # Take the start state just ahead of the latest feedback edge in a steady level
     fb_edges = measure.crossings(data["time"], data["v(fb)"], setup.vdd / 2)
     late = [edge for edge in fb_edges if any(low <= edge - STATE_LEAD <= high for low, high in steady)]
+    # Drop the raw file once read, because it holds every node at every point (about 45 MB)
     try:
         names, types, table = waves.read_raw(setup.folder / f"{name}.raw")
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from None
+    (setup.folder / f"{name}.raw").unlink()
     if table[-1, 0] < 0.999 * stop:
         raise BenchError(f"{name}: the node voltages end at {table[-1, 0]*1e9:.3f} ns of {stop*1e9:.3f} ns")
     at = late[-1] - STATE_LEAD if late else stop
