@@ -23,8 +23,31 @@ Both whole-loop runs are about 870 transistors at a largest step of 2.5 ps (Gear
 
 3. Solver settings, tried by hand on the first 4 ns of the bench's whole-loop schematic deck at tt with VCTRL held (ring start, band 13). That stretch took 2410 time points, 416 of them rejected, and 9048 Newton iterations (3.75 a point) at about 10.7 µs a device and iteration, so device evaluation sets the cost. The KLU solver gave the same 192 s for 8 ns as the default solver, with the same frequency to 1 ppm. A larger trtol (15) changed no time point. Looser tolerances (abstol 1e-10, vntol 1e-5) saved 2% of the iterations and no time. reltol 2e-3 saved 15%, but moved the ring's frequency by −0.11% through the changed steps, and with the looser abstol and vntol as well the run stopped with "Timestep too small" at 1.09 ns. None of these is taken.
 
+4. Running-state start of the whole-loop runs (see "Whole-loop run: operating point"). The preset run still starts the ring from its stopped state, and the transistor and power runs start from its node voltages 1 ns before a feedback edge. The reference generator arms at 0.3 ns instead of 4 ns, and the stop time follows from the feedback edge expected in the run, so the transistor run covers 51.0 ns instead of 57 and its first reference edge comes at 6.7 ns instead of 13.0 ns. The run still takes about 600 accepted points a nanosecond at ff and 500 at tt, before and after its first reference edge and before and after the change, so the ring's start was not dearer per nanosecond than the rest, and the saving is the shorter run: 10.4% fewer accepted points at ff (30 585 against 34 138) and 10.4% fewer at tt (25 520 against 28 484). The power run's stop falls from 29 to about 23 ns in the same way; it was not run for this attempt.
+
+| Deck, transistor run alone | ff before (s) | ff after (s) | tt before (s) | tt after (s) |
+|---|---|---|---|---|
+| Loop core operating point, two of them | 0.7 | 1.0 | 0.6 | 0.4 |
+| Preset run, 3.6 ns | 99 | 94 | 61 | 55 |
+| Transistor run | 1278 (57 ns) | 1172 (51.0 ns) | 983 (57 ns) | 1002 (51.0 ns) |
+| Together | 1379 | 1268 | 1046 | 1059 |
+
+| Figure | ff before | ff after | tt before | tt after | Last sign-off (tt, ff) |
+|---|---|---|---|---|---|
+| count_errors | 0 | 0 | 0 | 0 | 0, 0 |
+| sign_errors | 0 | 0 | 0 | 0 | 0, 0 |
+| cancel_error_ps | 2.40 | 2.85 | 2.22 | 1.66 | 2.21, 2.41 |
+
+The CPU time did not follow the points at tt: the run after the change cost 39.3 ms a point against 34.5 ms before, so it took 1% more CPU in all, while at ff the two runs cost 38.3 and 37.4 ms a point and the saving was 8%. The runs were made one after another beside other helpers' simulations, whose number changed from run to run, so the count of accepted points is the better measure of the change, and its CPU saving has still to be confirmed in a bench run on a quiet machine.
+
+The after runs include the offset step through zero and the charge from the pump's output current (see "Transistor run: sign of the pump's correction"), so cancel_error_ps there is taken over the nine cycle pairs that leave out the applied step. At ff its largest part is the first change, −6.3 ps: VCTRL still stands about 0.9 mV above C1 at the first reference edge, 6.7 ns after the start, from the step that it takes at the first time point of every uic start (6.3 mV above C1 at ff, 3.5 mV at tt), and the first cycle runs 0.12% fast. Before the change the reference started at 13 ns, when that step had decayed further. Every time step was the first try: Gear at a largest step of 2.5 ps completed at ff and tt both before and after the change, so no retry at 1.8 ps was needed. No larger step was tried, because only 20% of the run's steps sit at the 2.5 ps limit at ff, and ss was not run.
+
+These figures come from the schematic, in a scratch driver (/work/runs/loopt/driver.py) that imports the bench module and runs the fits that the transistor run needs and then transistor_run alone, at ff and then tt. The before runs use the source of commit 81898ad (run folders before_ff and before_tt), the after runs that of commit 5b66295 (after_ff and after_tt), whose bench file differs from the one run only in a comment and a local variable. The second run at each corner reused the fits of the first, which were made by the same code. Other helpers' simulations shared the machine's 8 cores throughout.
+
 Attempt 1's part figures come from a bench run at tt on an idle machine and its total from CI. Attempt 2's figures come from `signoff sim signoff/kerfrac.toml loop --corner tt` with the three runs side by side and nothing else running. The CPU in CI's run is given in the README.
 
 ## Still open
 
 The transistor run alone costs about 24 minutes at tt, and device evaluation at the 2.5 ps step sets that cost, so the 30-minute aim is out of reach while the whole-loop runs need that step. The wall time of the bench at a corner is the fits plus the longest run, about 38 minutes. In the clean-clone `.ci/run` of this revision the bench took 2873 s of CPU at tt, its best figure, and 4083 s at ff, where the transistor run had to be retried at a 1.8 ps step. The item stays in signoff/pending as loop_bench_cpu with that figure.
+
+After attempt 4 the transistor run with its preset costs 1059 s at tt and 1268 s at ff in the runs above, with other simulations on the machine. The whole bench has not been run since, by hand or in CI, so loop_bench_cpu keeps the clean-clone figure. What is left ahead of the first reference edge is the counted feedback edge, one division that the reference is aligned to, and one period, about 6.7 ns, and the preset run still starts its ring from the stopped state. A uic start also steps VCTRL by 3 to 6 mV at its first time point (see "Transistor run: phase drift from the oscillator preset"), and the model's internal nodes start at 0 V because .ic cannot name them. A start without uic, in which ngspice would solve those internal nodes with every named node held at its value, was not tried.

@@ -24,6 +24,7 @@ Schematic runs of the transistor run alone, made with a scratch driver that impo
 |---|---|---|---|---|---|---|
 | ff, before_ff (commit 81898ad, no step) | −26.7 to −13.6 (all eleven) | none | −0.68 to −0.05 | none | 0 | 2.40 |
 | ff, after_ff (this change) | −38.6 to −32.4 | +5.5 to +9.1 | −0.69 to −0.43 | +0.038 to +0.097 | 0 | 2.85 |
+| tt, before_tt (commit 81898ad, no step) | −28.9 to −16.0 (all eleven) | none | −0.38 to −0.10 | none | 0 | 2.22 |
 | tt, after_tt (this change) | −34.3 to −29.9 | +7.2 to +10.2 | −0.374 to −0.362 | +0.083 to +0.125 | 0 | 1.66 |
 
 At ff the charge after the step is small, because the DN pulse stays longer than UP: a straight line through the ten charges against their errors crosses zero at an error of about +2.3 ps (−0.5 ps at tt). The run's errors after the step stay 5 to 9 ps above zero, so the row passes, but a cycle whose error came within 2 ps of zero would count as wrong while the loop corrects in the right direction. This is the pump's offset (see "Pump mismatch under threshold mismatch"), which the row now shows instead of hiding it.
