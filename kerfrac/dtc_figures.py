@@ -64,16 +64,23 @@ def step_errors(codes, edges, static, lsb, limit_lsb=2.0):
     return errors
 
 
-def inl_lsb(delays):
-    """Largest endpoint INL of a full transfer (all 128 codes), in LSB."""
+def inl_errors(delays):
+    """Endpoint INL of every code of a full transfer (all 128 codes), in LSB, with its sign.
+
+    The line runs through codes 0 and 127, and a code that comes late is positive.
+    """
     delays = np.asarray(measure._series(delays, "delays", least=128), dtype=float)
     if delays.size != 128:
         raise ValueError(f"{delays.size} delays, 128 needed")
     step = (delays[-1] - delays[0]) / 127
     if not step > 0:
         raise ValueError("transfer does not increase from code 0 to code 127")
-    error = (delays - delays[0]) / step - np.arange(128)
-    return measure.worst(np.abs(error), "max")
+    return (delays - delays[0]) / step - np.arange(128)
+
+
+def inl_lsb(delays):
+    """Largest endpoint INL of a full transfer (all 128 codes), in LSB, either sign."""
+    return measure.worst(np.abs(inl_errors(delays)), "max")
 
 
 def least_width(starts, fires):

@@ -92,21 +92,76 @@ def test_step_errors_counts_each_kind():
         dtc_figures.step_errors([64], [edge(1e-9)], static, lsb)
 
 
-def test_inl_known_bow():
+def linear(lsb=2e-12, latency=1e-9):
+    return latency + lsb * np.arange(128)
+
+
+def test_inl_known_bow_of_either_sign():
     codes = np.arange(128)
     lsb = 2e-12
     bow = 0.75 * np.sin(np.pi * codes / 127)
-    delays = 1e-9 + lsb * (codes + bow)
-    assert dtc_figures.inl_lsb(delays) == pytest.approx(0.75, abs=0.01)
-    assert dtc_figures.inl_lsb(1e-9 + lsb * codes) == pytest.approx(0.0, abs=1e-9)
+    print("INL of a bow up and a bow down:", dtc_figures.inl_lsb(linear() + lsb * bow),
+          dtc_figures.inl_lsb(linear() - lsb * bow))
+    assert dtc_figures.inl_lsb(linear() + lsb * bow) == pytest.approx(0.75, abs=0.01)
+    # A transfer that bows below its end-point line has the same INL
+    assert dtc_figures.inl_lsb(linear() - lsb * bow) == pytest.approx(0.75, abs=0.01)
+    assert dtc_figures.inl_lsb(linear()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_inl_known_answer_per_code():
+    lsb = 2e-12
+    delays = linear(lsb)
+    delays[30] += 0.3 * lsb
+    delays[90] -= 0.6 * lsb
+    errors = dtc_figures.inl_errors(delays)
+    assert errors[30] == pytest.approx(0.3)
+    assert errors[90] == pytest.approx(-0.6)
+    assert np.count_nonzero(np.abs(errors) > 1e-9) == 2
+    assert dtc_figures.inl_lsb(delays) == pytest.approx(0.6)
+
+    # The larger error wins whichever sign and place it has
+    swapped = linear(lsb)
+    swapped[30] -= 0.6 * lsb
+    swapped[90] += 0.3 * lsb
+    assert dtc_figures.inl_lsb(swapped) == pytest.approx(0.6)
+
+    # Errors are in LSB of the end-point step, so half the step doubles them
+    assert dtc_figures.inl_lsb(linear(lsb / 2) + (delays - linear(lsb))) == pytest.approx(1.2)
+
+
+def test_inl_line_through_both_end_codes():
+    lsb = 2e-12
+    # A latency or a span error alone is no INL
+    assert dtc_figures.inl_lsb(linear(1.07 * lsb, 0.7e-9)) == pytest.approx(0.0, abs=1e-9)
+
+    # A last code one LSB late tilts the line, so code 126 sits 126/128 LSB below it
+    delays = linear(lsb)
+    delays[127] += lsb
+    errors = dtc_figures.inl_errors(delays)
+    assert errors[127] == pytest.approx(0.0, abs=1e-9)
+    assert errors[126] == pytest.approx(-126 / 128, abs=1e-9)
+    assert dtc_figures.inl_lsb(delays) == pytest.approx(126 / 128, abs=1e-9)
+
+
+def test_inl_refuses_bad_input():
+    delays = linear()
     with pytest.raises(ValueError):
         dtc_figures.inl_lsb(delays[:127])
     with pytest.raises(ValueError):
-        dtc_figures.inl_lsb(delays[::-1])
-    bad = delays.copy()
-    bad[5] = np.inf
+        dtc_figures.inl_lsb(np.append(delays, delays[-1] + 2e-12))
     with pytest.raises(ValueError):
-        dtc_figures.inl_lsb(bad)
+        dtc_figures.inl_lsb(delays[::-1])
+    with pytest.raises(ValueError):
+        dtc_figures.inl_lsb(np.full(128, 1e-9))
+    for bad_value in (np.inf, np.nan):
+        bad = delays.copy()
+        bad[5] = bad_value
+        with pytest.raises(ValueError):
+            dtc_figures.inl_lsb(bad)
+    with pytest.raises(ValueError):
+        dtc_figures.inl_errors([None] * 128)
+    with pytest.raises(ValueError):
+        dtc_figures.inl_lsb([])
 
 
 def test_least_width_known_answer_in_both_orders():

@@ -392,7 +392,7 @@ def inl(setup, delays):
     """Endpoint INL over all 128 codes, in LSB, with every code's error kept in inl.txt."""
     delays = np.asarray(delays, dtype=float)
     value = dtc_figures.inl_lsb(delays)
-    error = (delays - delays[0]) / ((delays[-1] - delays[0]) / 127) - np.arange(128)
+    error = dtc_figures.inl_errors(delays)
     np.savetxt(setup.folder / "inl.txt", np.column_stack([np.arange(128), delays, error]),
                header="code delay_s inl_lsb")
     worst = int(np.argmax(np.abs(error)))
