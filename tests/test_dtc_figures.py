@@ -231,3 +231,49 @@ def test_repeated_end_row_is_dropped_once(tmp_path):
     assert path.read_text() == " time v(fb)\n 0.0e+00 0.1\n 1.0e-09 0.2\n"
     bench.drop_repeated_end(path)
     assert path.read_text() == " time v(fb)\n 0.0e+00 0.1\n 1.0e-09 0.2\n"
+
+
+class FakeSweep:
+    """Ring bands at both ends of the window, with uneven band steps, counting the runs."""
+
+    def __init__(self, base):
+        steps = [1.10, 1.14, 1.09, 1.15, 1.12, 1.11, 1.13, 1.10, 1.14, 1.12, 1.08, 1.13, 1.12, 1.11, 1.15]
+        self.lows = [base * float(np.prod(steps[:band])) for band in range(16)]
+        self.highs = [1.25 * low for low in self.lows]
+        self.runs = []
+
+    def staircase(self, band, levels, guesses, name):
+        self.runs.append(band)
+        return [self.highs[band], self.lows[band]]
+
+
+def band_search(base):
+    bench = converter_bench()
+    search = object.__new__(bench.BandSearch)
+    search.sweep = FakeSweep(base)
+    search.window = (0.2, 0.465)
+    search.curves = {}
+    return bench, search
+
+
+def test_band_search_picks_as_over_every_band():
+    from kerfrac import ring
+    for base in (0.55e9, 0.8e9, 1.1e9):
+        for target in np.arange(1.6e9, 5.0e9, 37e6):
+            bench, search = band_search(base)
+            try:
+                expected = ring.picked_band(target, search.window, search.sweep.lows, search.sweep.highs)
+            except ValueError:
+                with pytest.raises(bench.BenchError):
+                    search.pick(target)
+                continue
+            assert search.pick(target) == expected, (base, target)
+
+
+def test_band_search_runs_few_bands():
+    for base in (0.65e9, 0.8e9, 1.1e9):
+        bench, search = band_search(base)
+        picked = [search.pick(target) for target in (2.0e9, 3.0e9, 4.0e9)]
+        print(f"bands from {base / 1e9:.2f} GHz: picked {picked}, ran {sorted(set(search.sweep.runs))}")
+        assert len(search.sweep.runs) == len(set(search.sweep.runs))
+        assert len(search.sweep.runs) <= 7

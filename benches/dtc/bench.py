@@ -23,6 +23,9 @@ PARENTS = ["phase3", "pi_unit", "dtc_stage", "code_reg", "dtc"]
 DECK = pathlib.Path(__file__).with_name("converter.sp")
 FREF = 250e6
 
+# Ratio of mid-window frequencies from one band to the next, used only to guess the next band to run
+BAND_RATIO = 1.12
+
 # Pulse spacing of the trains, the shortest FBCLK period of acquisition taken as a design bound,
 # and the gap of lock kept once for each kind of step. The least FBCLK period found on the ring is
 # 2.363 ns (N = 9 over band 12 with VCTRL at vdd, at ss and -40 C), so the bound sits below it.
@@ -160,7 +163,7 @@ def drop_repeated_end(path):
         path.write_text("".join(lines[:-1]))
 
 
-def run_train(setup, title, train, range_bits):
+def run_train(setup, title, train, range_bits, steps=None):
     """Run one train through phase3 and return its waveforms."""
     folder = setup.folder / title
     folder.mkdir(exist_ok=True)
@@ -171,8 +174,8 @@ def run_train(setup, title, train, range_bits):
     write_table(folder / "code.txt", train.code_points(vdd))
     stop = train.stop()
     body = DECK.read_text()
-    for step in MAX_STEPS:
-        step = min(step, train.period / 50)
+    steps = steps or [min(step, train.period / 50) for step in MAX_STEPS]
+    for step in steps:
         deck = (f"* converter {title}\n{setup.preamble(parents=PARENTS)}"
                 f".param period={train.period:.6e} stop={stop:.6e} max_step={step:.4e}\n"
                 f".param range1={(range_bits >> 1) & 1} range0={range_bits & 1}\n{body}")
@@ -181,7 +184,7 @@ def run_train(setup, title, train, range_bits):
             break
         except BenchError:
             log = (folder / f"{title}.log").read_text()
-            if "timestep too small" not in log.lower() or step <= MAX_STEPS[-1]:
+            if "timestep too small" not in log.lower() or step == steps[-1]:
                 raise
             progress(f"{title}: step collapsed at {step * 1e12:.2f} ps, again with a smaller step")
     drop_repeated_end(folder / "waves.txt")
@@ -279,21 +282,26 @@ class BandSearch:
     def middle(self, band):
         return math.sqrt(self.curve(band)[0] * self.curve(band)[1])
 
-    def pick(self, target):
-        # Find the two bands whose mid-window frequencies bracket the target
-        low, high = 0, 15
-        if target <= self.middle(low):
-            candidates = [low]
-        elif target >= self.middle(high):
-            candidates = [high]
+    def probe(self, target, low, high):
+        """Next band to run inside (low, high), guessed from the nearest band already run."""
+        if self.curves:
+            nearest = min(self.curves, key=lambda band: abs(math.log(self.middle(band) / target)))
+            band = nearest + round(math.log(target / self.middle(nearest)) / math.log(BAND_RATIO))
         else:
-            while high - low > 1:
-                mid = (low + high) // 2
-                if self.middle(mid) <= target:
-                    low = mid
-                else:
-                    high = mid
-            candidates = [low, high]
+            band = (low + high) // 2
+        return min(max(band, low + 1), high - 1)
+
+    def pick(self, target):
+        # Find the two bands whose mid-window frequencies bracket the target. Bands -1 and 16
+        # stand for the ends, so band 0 or 15 is run only when the target lies near it.
+        low, high = -1, 16
+        while high - low > 1:
+            band = self.probe(target, low, high)
+            if self.middle(band) <= target:
+                low = band
+            else:
+                high = band
+        candidates = [band for band in (low, high) if 0 <= band <= 15]
 
         # Take the nearer to mid-window of those that reach the target
         centre = 0.5 * sum(self.window)
