@@ -11,3 +11,7 @@ The converter holds 18 Schmitt triggers and 7 latches, all bistable, so the oper
 ## Fix
 
 The bench ramps VDD, RANGE and CODE from zero over the first 0.25 ns, so the operating point is the trivial one at zero. Every run starts with a 2 ps maximum step (T/50 where that is shorter), and a run that stops with "Timestep too small" is repeated with 1.5 ps and then 1.125 ps steps. Any other failure, and a third stop, end the bench with an error line.
+
+## Later change
+
+The first step is now 5 ps, and the retries go 3.5, 3, 2 and 1.5 ps. At ff every run still stalls at 5 ps, at phase3's power-up edge of P05, and of the solver settings tried only a tighter charge tolerance got past it, at about twice the cost of 3.5 ps (see the note on the converter bench's CPU time).

@@ -1,0 +1,65 @@
+# Converter bench: CPU time
+
+## Runs
+
+The plan gives the converter bench 700 CPU-seconds a corner (Architecture, Verification). At every corner the bench runs band search on the ring for 2, 3 and 4 GHz, then three trains through phase3, two at a time. At ss the 4 GHz train goes on into the all-code run, because the INL row is judged there. The spur bench makes the same all-code run at 3.08 GHz through the model fit at every corner.
+
+The run below is the converter bench at ss before the changes in this note (`python3 benches/dtc/bench.py --corner ss`, schematic, commit 81898ad, run folder /work/runs/dtc/dtc_ss_before). Other simulations loaded the machine, but less than in CI, where the same bench took 1,720 s.
+
+| Run | Pulses | Largest step | CPU |
+|---|---|---|---|
+| Band search, bands 0, 15, 7, 11, 9, 10, 13 and 14 | | | 142 s |
+| 2 GHz stepped train, band 11, RANGE 0 | 10 | 5 ps | 74 s |
+| 3 GHz train, band 13, RANGE 0 | 3 | 5 ps | 31 s |
+| 4 GHz stepped train and all 128 codes, band 15, RANGE 0 | 139 | 5 ps | 695 s |
+| Bench, every run | | | 942 s |
+
+The all-code part is three quarters of the bench at ss, and every figure of the bench other than the INL comes from the other quarter.
+
+## Band search
+
+The bisection over 16 bands ran bands 0 and 15 at every search, because it first checked the ends, and then halved the range from the middle. Each probe is now guessed from the nearest band already run, taking 12% from one band to the next, and the ends are run only when a frequency lies near them. The picked band is the same as before. A test checks it against the choice over every band, for frequencies from 1.6 to 5 GHz on bands with uneven steps, and the three searches run six or seven bands there instead of eight to ten.
+
+## Largest step
+
+A larger step than 5 ps moves the INL too far. Each row below is one run at ss, 4 GHz, RANGE 0, with codes 0 and 127 at 2.3 ns, then code 0 uncounted and codes 0, 8, 16 to 120 and 127 at the all-code spacing of 1.75 ns (run folder /work/runs/dtc/study, schematic). The INL is taken against the line through codes 0 and 127 of that run.
+
+| Largest step | Time points | CPU | Worst INL | Largest change of one code's INL against 5 ps |
+|---|---|---|---|---|
+| 4 ps | 10,252 | 164 s | 0.266 LSB | 0.099 LSB |
+| 5 ps | 8,203 | 148 s | 0.294 LSB | |
+| 6 ps | 6,838 | 89 s | 0.366 LSB | 0.348 LSB |
+| 7.5 ps | 5,473 | 91 s | 0.386 LSB | 0.459 LSB |
+| 10 ps | | | collapsed at 20.4 ns | |
+| 12.5 ps | | | collapsed at 1.7 ns | |
+
+The worst INL moves by 0.028 LSB from 4 to 5 ps and by 0.072 LSB from 5 to 6 ps, so 5 ps is the largest step that keeps the INL within 0.05 LSB. Note that single codes move by up to 0.1 LSB even between 4 and 5 ps, which the spur bench's 128-code table carries. Above 5 ps the codes move by several tenths of an LSB in no pattern, so the error no longer cancels against the end-point line.
+
+The 2 GHz train is held to 5 ps as well. At 10 ps (T/50 there) its gain error moved from 0.372 to 0.066% (same run folder, codes 0 and 127 only).
+
+## Code spacing
+
+The all-code conversions come 3T + 0.95 ns apart, rounded up to whole periods, which is 7 periods at 4 GHz and 6 at 3.08 GHz. In the ss run above the common reset ended 1.647 to 1.659 ns after P0 rose, and the next stage 1 input edge came at least 117 ps after that. One period less would put that edge 133 ps inside the reset, so the spacing is already the shortest that recovery allows at ss. A shorter spacing at the faster corners would have to be chosen from the corner, which the bench does not do.
+
+## Collapse at ff
+
+At ff every converter run stalls at 5 ps on its first try and is repeated at a smaller step, as in the divider bench. The stall costs a few seconds, but the repeat ran the whole train at 3 ps. The tries below were made on a 4 GHz train at ff, RANGE 1, with codes 0 and 127 (run folder /work/runs/dtc/collapse). The 5 ps stall comes at 0.31 ns, on phase3's power-up edge of P05, and the message names the node ring.
+
+| Change at 5 ps | Result |
+|---|---|
+| Gear; trtol 1; trapezoidal damping (xmu 0.45, 0.4) | collapses at 0.30 to 0.44 ns |
+| itl4 40 or 100; reltol 1e-4; vntol 1e-8 with abstol 1e-14 | collapses at 0.31 to 0.42 ns |
+| rshunt 1e12; gmin 1e-15; the default sparse solver instead of KLU; tstep 0.1 ps | collapses at 0.31 ns |
+| 0.15, 2, 20 or 50 fF on the ring nodes | collapses at 0.31 to 0.45 ns |
+| Supplies ramped over 1 ns instead of 0.25 ns | collapses at 2.44 ns |
+| chgtol 1e-15 | collapses at 0.30 ns |
+| chgtol 2e-16 | runs, 5,898 points and 135 s |
+| chgtol 1e-17 | runs, 13,748 points and 225 s |
+| 4 ps, no other change | collapses at 7.8 ns |
+| 3.5 ps, no other change | runs, 4,715 points and 65 s |
+
+The runs with a tighter charge tolerance pass because the truncation error then cuts the step at the fast edges, but they cost twice as much as 3.5 ps. The retries now go 5, 3.5, 3, 2 and 1.5 ps. The cause of the stall inside the solver was not found.
+
+## INL function
+
+The INL row takes the worst absolute end-point error of the 128 codes, and inl.txt holds every code's signed error, both from kerfrac.dtc_figures. The only known answer used to be a bow above the line. A copy of the figure code whose INL dropped the absolute value (run folder /work/runs/dtc/planted) passed all 13 tests of that version and fails 3 of the present ones, which add a bow below the line, single codes of both signs in both orders, the scale of the end-point step and a tilted line.
