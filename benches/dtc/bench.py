@@ -53,10 +53,10 @@ RECOVERY = 0.95e-9
 REPEAT_LIMIT_LSB = 0.5
 
 # Largest steps, tried in turn, because the kit's models now and then stall a trap step at an
-# edge. At ff, 5 ps stalls within the first nanosecond and 4 ps a few nanoseconds later. A step
-# longer than T/50 is never taken, and none longer than 5 ps, which holds the INL within 0.03 LSB
-# of a 4 ps run at ss where 6 ps moves it by 0.07 LSB.
-MAX_STEPS = (5e-12, 3.5e-12, 3e-12, 2e-12, 1.5e-12)
+# edge. At ff, 5 ps stalls within the first nanosecond, and 4 and 3.5 ps stall later in a run.
+# A step longer than T/50 is never taken, and none longer than 5 ps, which holds the INL within
+# 0.03 LSB of a 4 ps run at ss where 6 ps moves it by 0.07 LSB.
+MAX_STEPS = (5e-12, 3e-12, 2e-12, 1.5e-12)
 
 
 class Train:

@@ -34,7 +34,7 @@ These runs were made while other simulations loaded the machine, so the CPU per 
 
 ## What was taken
 
-- The largest step is 5 ps (T/50 at 4 GHz) instead of 2 ps, which replaces the 2 ps start given in the note on bench convergence. Against 2 ps runs of the same codes, every delay moved by at most 0.2 ps, and the difference between any two codes by at most 0.14 ps (0.07 LSB). At 10 ps the delays moved by up to 2.1 ps, about one LSB, so 5 ps is kept. At ff a 5 ps or 4 ps run stops with "Timestep too small" within the first nanosecond, while 3 ps runs through, so the retries went 5, 3, 2 and 1.5 ps. They now go 5, 3.5, 3, 2 and 1.5 ps (see the note on the converter bench's CPU time, which also checks 4, 6 and 7.5 ps against 5 ps).
+- The largest step is 5 ps (T/50 at 4 GHz) instead of 2 ps, which replaces the 2 ps start given in the note on bench convergence. Against 2 ps runs of the same codes, every delay moved by at most 0.2 ps, and the difference between any two codes by at most 0.14 ps (0.07 LSB). At 10 ps the delays moved by up to 2.1 ps, about one LSB, so 5 ps is kept. At ff a 5 ps or 4 ps run stops with "Timestep too small" within the first nanosecond, while 3 ps runs through, so the retries go 5, 3, 2 and 1.5 ps. The note on the converter bench's CPU time checks 4, 6 and 7.5 ps against 5 ps and lists what was tried against the stall at ff.
 - The ring nodes under the clock buffers are driven by sine waves that cross mid-supply at the same times and with the ring node's slope (π VDD/T) through the same 300 Ohm. A trapezoid sets four breakpoints a period, each of which cuts the step. The sine saves 8% of the time points at 2 ps and 19% at 5 ps, and it moved no delay by more than 0.01 ps against the trapezoid at 2 ps. The converter's range still comes from the clock's period. The figures do not depend on the ring's jitter, so the ring itself is not needed.
 - KLU replaces the default solver (16% less CPU at the same time points, the same delays to 0.01 ps).
 - The conversions of the all-code part come 3T + 0.95 ns apart, rounded up to whole periods. At ss and 4 GHz the common reset ends 1.65 ns after P0 rises and the next P0 comes at 1.75 ns (7 periods). At 3.08 GHz the spacing is 6 periods (1.95 ns). The train starts with conversions at the acquisition spacing, and codes 0 and 127 of the all-code part must repeat their delays there within 0.5 LSB, or the bench fails. In the 23-code run every code at the short spacing came 0.34 to 0.37 ps (0.18 LSB) later than at the acquisition spacing, the same for codes 0, 40, 120 and 127, so the end-point line takes it out.

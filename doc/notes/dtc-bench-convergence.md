@@ -14,4 +14,4 @@ The bench ramps VDD, RANGE and CODE from zero over the first 0.25 ns, so the ope
 
 ## Later change
 
-The first step is now 5 ps, and the retries go 3.5, 3, 2 and 1.5 ps. At ff every run still stalls at 5 ps, at phase3's power-up edge of P05, and of the solver settings tried only a tighter charge tolerance got past it, at about twice the cost of 3.5 ps (see the note on the converter bench's CPU time).
+The first step is now 5 ps, and the retries go 3, 2 and 1.5 ps. At ff every run still stalls at 5 ps, at phase3's power-up edge of P05, and 3.5 ps stalled later in a long run. Of the solver settings tried, only a tighter charge tolerance got past the stall, at about twice the cost (see the note on the converter bench's CPU time).

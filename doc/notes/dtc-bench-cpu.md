@@ -56,9 +56,27 @@ At ff every converter run stalls at 5 ps on its first try and is repeated at a s
 | chgtol 2e-16 | runs, 5,898 points and 135 s |
 | chgtol 1e-17 | runs, 13,748 points and 225 s |
 | 4 ps, no other change | collapses at 7.8 ns |
-| 3.5 ps, no other change | runs, 4,715 points and 65 s |
+| 3.5 ps, no other change | runs, 4,715 points and 65 s, but the spur bench's all-code run at ff collapsed at 3.5 ps after about 370 s of CPU |
 
-The runs with a tighter charge tolerance pass because the truncation error then cuts the step at the fast edges, but they cost twice as much as 3.5 ps. The retries now go 5, 3.5, 3, 2 and 1.5 ps. The cause of the stall inside the solver was not found.
+The runs with a tighter charge tolerance pass because the truncation error then cuts the step at the fast edges, but they cost about twice as much as a fixed step of 3.5 ps. A 3.5 ps rung was tried in the retries, and it failed in the long run (run folder /work/runs/dtc/spur_ff_after, stopped once the 3 ps repeat had started), so the retries stay at 5, 3, 2 and 1.5 ps. The cause of the stall inside the solver was not found.
+
+## Results
+
+The converter bench at ss was run again with the band search above (`python3 benches/dtc/bench.py --corner ss`, schematic, run folder /work/runs/dtc/dtc_ss_after). It picked the same bands and printed the same figures to the last digit.
+
+| Figure | Before (dtc_ss_before) | After (dtc_ss_after) |
+|---|---|---|
+| gain_error_pct | 0.3716 (0.372, 0.317 and 0.275% at 2, 3 and 4 GHz) | 0.3716 (the same) |
+| step_errors | 0 | 0 |
+| inl_lsb | 0.3719 (+0.372 LSB at code 31) | 0.3719 (the same) |
+| Repeat of codes 0 and 127 at 1.75 ns | 0.207 LSB | 0.207 LSB |
+| Band search | 8 bands, 142 s | 6 bands, 80 s |
+| 2, 3 and 4 GHz trains | 74, 31 and 695 s | 79, 27 and 694 s |
+| cpu_s | 942 s | 879 s |
+
+The bench still takes more than 700 s at ss, because the all-code run alone takes about 600 s of the 4 GHz train here, and more under CI's load. It can only come down with a larger step or a shorter spacing, and the sections above show that neither holds the INL and the recovery.
+
+The spur bench's all-code call was run at ff through model/fit.py's converter() with all 128 codes, 3.08 GHz and RANGE 1, from a driver in the run folder (/work/runs/dtc/spur_ff_before, commit 81898ad). The 5 ps try stalled at once, and the 3 ps repeat took 1,211 s of CPU (1,247 s of wall time) and gave a worst INL of −1.183 LSB at code 106, a span of 1.00517 of 127/128 T, a latency of 372.9 ps, and codes 0 and 127 repeated within 0.035 LSB. The spur bench's all-code run is unchanged by this note, since its step and spacing are those above, so it was not run again after the change. The attempt with 3.5 ps is the one described under "Collapse at ff".
 
 ## INL function
 
