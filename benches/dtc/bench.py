@@ -164,7 +164,7 @@ def drop_repeated_end(path):
         path.write_text("".join(lines[:-1]))
 
 
-def run_train(setup, title, train, range_bits, steps=None):
+def run_train(setup, title, train, range_bits):
     """Run one train through phase3 and return its waveforms."""
     folder = setup.folder / title
     folder.mkdir(exist_ok=True)
@@ -175,8 +175,8 @@ def run_train(setup, title, train, range_bits, steps=None):
     write_table(folder / "code.txt", train.code_points(vdd))
     stop = train.stop()
     body = DECK.read_text()
-    steps = steps or [min(step, train.period / 50) for step in MAX_STEPS]
-    for step in steps:
+    for step in MAX_STEPS:
+        step = min(step, train.period / 50)
         deck = (f"* converter {title}\n{setup.preamble(parents=PARENTS)}"
                 f".param period={train.period:.6e} stop={stop:.6e} max_step={step:.4e}\n"
                 f".param range1={(range_bits >> 1) & 1} range0={range_bits & 1}\n{body}")
@@ -185,7 +185,7 @@ def run_train(setup, title, train, range_bits, steps=None):
             break
         except BenchError:
             log = (folder / f"{title}.log").read_text()
-            if "timestep too small" not in log.lower() or step == steps[-1]:
+            if "timestep too small" not in log.lower() or step <= MAX_STEPS[-1]:
                 raise
             progress(f"{title}: step collapsed at {step * 1e12:.2f} ps, again with a smaller step")
     drop_repeated_end(folder / "waves.txt")

@@ -32,8 +32,10 @@ A larger step than 5 ps moves the INL too far. Each row below is one run at ss, 
 | 7.5 ps | 5,473 | 91 s | 0.386 LSB | 0.459 LSB |
 | 10 ps | | | collapsed at 20.4 ns | |
 | 12.5 ps | | | collapsed at 1.7 ns | |
+| 5 ps, chgtol 2e-16 | 11,211 | 185 s | 0.301 LSB | 0.156 LSB |
+| 10 ps, chgtol 2e-16 | 9,918 | 149 s | 0.358 LSB | 0.263 LSB |
 
-The worst INL moves by 0.028 LSB from 4 to 5 ps and by 0.072 LSB from 5 to 6 ps, so 5 ps is the largest step that keeps the INL within 0.05 LSB. Note that single codes move by up to 0.1 LSB even between 4 and 5 ps, which the spur bench's 128-code table carries. Above 5 ps the codes move by several tenths of an LSB in no pattern, so the error no longer cancels against the end-point line.
+The worst INL moves by 0.028 LSB from 4 to 5 ps and by 0.072 LSB from 5 to 6 ps, so 5 ps is the largest step that keeps the INL within 0.05 LSB. A tighter charge tolerance lets the truncation error set the step at the edges, but with a 10 ps limit it took as long as 5 ps without it and moved the INL more. Note that single codes move by up to 0.1 LSB even between 4 and 5 ps, which the spur bench's 128-code table carries. Above 5 ps the codes move by several tenths of an LSB in no pattern, so the error no longer cancels against the end-point line.
 
 The 2 GHz train is held to 5 ps as well. At 10 ps (T/50 there) its gain error moved from 0.372 to 0.066% (same run folder, codes 0 and 127 only).
 
