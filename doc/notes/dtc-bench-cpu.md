@@ -14,7 +14,7 @@ The run below is the converter bench at ss before the changes in this note (`pyt
 | 4 GHz stepped train and all 128 codes, band 15, RANGE 0 | 139 | 5 ps | 695 s |
 | Bench, every run | | | 942 s |
 
-The all-code part is three quarters of the bench at ss, and every figure of the bench other than the INL comes from the other quarter.
+The all-code part takes about 600 s of the 4 GHz train, two thirds of the bench at ss, and only the INL comes from it.
 
 ## Band search
 
@@ -45,7 +45,7 @@ The all-code conversions come 3T + 0.95 ns apart, rounded up to whole periods, w
 
 ## Collapse at ff
 
-At ff every converter run stalls at 5 ps on its first try and is repeated at a smaller step, as in the divider bench. The stall costs a few seconds, but the repeat ran the whole train at 3 ps. The tries below were made on a 4 GHz train at ff, RANGE 1, with codes 0 and 127 (run folder /work/runs/dtc/collapse). The 5 ps stall comes at 0.31 ns, on phase3's power-up edge of P05, and the message names the node ring.
+At ff every converter run stalls at 5 ps on its first try and is repeated at a smaller step, as in the divider bench. The stall costs a few seconds, but the repeat runs the whole train at 3 ps. The tries below were made on a 4 GHz train at ff, RANGE 1, with codes 0 and 127 (run folder /work/runs/dtc/collapse). The 5 ps stall comes at 0.31 ns, on phase3's power-up edge of P05, and the message names the node ring.
 
 | Change at 5 ps | Result |
 |---|---|
@@ -76,7 +76,7 @@ The converter bench at ss was run again with the band search above (`python3 ben
 | 2, 3 and 4 GHz trains | 74, 31 and 695 s | 79, 27 and 694 s |
 | cpu_s | 942 s | 879 s |
 
-The bench still takes more than 700 s at ss, because the all-code run alone takes about 600 s of the 4 GHz train here, and more under CI's load. It can only come down with a larger step or a shorter spacing, and the sections above show that neither holds the INL and the recovery.
+The bench still takes more than 700 s at ss, because the all-code run alone takes about 600 s here, and more under CI's load. It can only come down with a larger step or a shorter spacing, and the sections above show that neither holds the INL and the recovery.
 
 The spur bench's all-code call was run at ff through model/fit.py's converter() with all 128 codes, 3.08 GHz and RANGE 1, from a driver in the run folder (/work/runs/dtc/spur_ff_before, commit 81898ad). The 5 ps try stalled at once, and the 3 ps repeat took 1,211 s of CPU (1,247 s of wall time) and gave a worst INL of −1.183 LSB at code 106, a span of 1.00517 of 127/128 T, a latency of 372.9 ps, and codes 0 and 127 repeated within 0.035 LSB. The spur bench's all-code run is unchanged by this note, since its step and spacing are those above, so it was not run again after the change. The attempt with 3.5 ps is the one described under "Collapse at ff".
 
