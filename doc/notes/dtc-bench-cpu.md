@@ -76,6 +76,8 @@ The converter bench at ss was run again with the band search above (`python3 ben
 | 2, 3 and 4 GHz trains | 74, 31 and 695 s | 79, 27 and 694 s |
 | cpu_s | 942 s | 879 s |
 
+The bench was also run at ff after the change (run folder /work/runs/dtc/dtc_ff_after, no run before it on this machine). It printed gain_error_pct 0.7247 (0.725 in CI's last run), step_errors 0, least_width_ps 181.4 and cpu_s 575. Band search ran nine bands there in 246 s, where the bisection would have run eleven, because the mid-window frequencies of the low bands at ff step by only 5 to 6% a band. Eight of the nine band runs stalled at 2 ps and were repeated at 1 ps, as described in the note on the oscillator bench's running start at ff, and each train stalled at 5 ps and ran at 3 ps.
+
 The bench still takes more than 700 s at ss, because the all-code run alone takes about 600 s here, and more under CI's load. It can only come down with a larger step or a shorter spacing, and the sections above show that neither holds the INL and the recovery.
 
 The spur bench's all-code call was run at ff through model/fit.py's converter() with all 128 codes, 3.08 GHz and RANGE 1, from a driver in the run folder (/work/runs/dtc/spur_ff_before, commit 81898ad). The 5 ps try stalled at once, and the 3 ps repeat took 1,211 s of CPU (1,247 s of wall time) and gave a worst INL of −1.183 LSB at code 106, a span of 1.00517 of 127/128 T, a latency of 372.9 ps, and codes 0 and 127 repeated within 0.035 LSB. The spur bench's all-code run is unchanged by this note, since its step and spacing are those above, so it was not run again after the change. The attempt with 3.5 ps is the one described under "Collapse at ff".
