@@ -284,12 +284,18 @@ class BandSearch:
         return math.sqrt(self.curve(band)[0] * self.curve(band)[1])
 
     def probe(self, target, low, high):
-        """Next band to run inside (low, high), guessed from the nearest band already run."""
-        if self.curves:
-            nearest = min(self.curves, key=lambda band: abs(math.log(self.middle(band) / target)))
-            band = nearest + round(math.log(target / self.middle(nearest)) / math.log(BAND_RATIO))
-        else:
-            band = (low + high) // 2
+        """Next band to run inside (low, high), guessed from the nearest bands already run."""
+        if not self.curves:
+            return min(max((low + high) // 2, low + 1), high - 1)
+        nearest = sorted(self.curves, key=lambda band: abs(math.log(self.middle(band) / target)))
+
+        # Take the step between bands from the two nearest, since it shrinks in the low bands
+        ratio = BAND_RATIO
+        if len(nearest) > 1:
+            measured = (self.middle(nearest[0]) / self.middle(nearest[1])) ** (1 / (nearest[0] - nearest[1]))
+            if measured > 1:
+                ratio = measured
+        band = nearest[0] + round(math.log(target / self.middle(nearest[0])) / math.log(ratio))
         return min(max(band, low + 1), high - 1)
 
     def pick(self, target):

@@ -18,7 +18,7 @@ The all-code part takes about 600 s of the 4 GHz train, two thirds of the bench 
 
 ## Band search
 
-The bisection over 16 bands ran bands 0 and 15 at every search, because it first checked the ends, and then halved the range from the middle. Each probe is now guessed from the nearest band already run, taking 12% from one band to the next, and the ends are run only when a frequency lies near them. The picked band is the same as before. A test checks it against the choice over every band, for frequencies from 1.6 to 5 GHz on bands with uneven steps, and the three searches run six or seven bands there instead of eight to ten.
+The bisection over 16 bands ran bands 0 and 15 at every search, because it first checked the ends, and then halved the range from the middle. Each probe is now guessed from the nearest band already run, taking 12% from one band to the next until two bands have been run, and the ends are run only when a frequency lies near them. The picked band is the same as before. A test checks it against the choice over every band, for frequencies from 1.6 to 5 GHz on bands with uneven steps, and the three searches run six or seven bands there instead of eight to ten.
 
 ## Largest step
 
@@ -76,7 +76,7 @@ The converter bench at ss was run again with the band search above (`python3 ben
 | 2, 3 and 4 GHz trains | 74, 31 and 695 s | 79, 27 and 694 s |
 | cpu_s | 942 s | 879 s |
 
-The bench was also run at ff after the change (run folder /work/runs/dtc/dtc_ff_after, no run before it on this machine). It printed gain_error_pct 0.7247 (0.725 in CI's last run), step_errors 0, least_width_ps 181.4 and cpu_s 575. Band search ran nine bands there in 246 s, where the bisection would have run eleven, because the mid-window frequencies of the low bands at ff step by only 5 to 6% a band. Eight of the nine band runs stalled at 2 ps and were repeated at 1 ps, as described in the note on the oscillator bench's running start at ff, and each train stalled at 5 ps and ran at 3 ps.
+The bench was also run at ff after the change (run folder /work/runs/dtc/dtc_ff_after, no run before it on this machine). It printed gain_error_pct 0.7247 (0.725 in CI's last run), step_errors 0, least_width_ps 181.4 and cpu_s 575. Band search ran nine bands there in 246 s, where the bisection would have run eleven, because the mid-window frequencies of the low bands at ff step by only 5 to 6% a band. The probe now takes the step between bands from the two bands run nearest the target once it has them. Replayed on the band ends of that run, it runs eight bands at ff (7, 4, 2, 1, 8, 9, 12 and 11) and the same six at ss, and picks the same bands. That replay was not followed by another ff run. Eight of the nine band runs stalled at 2 ps and were repeated at 1 ps, as described in the note on the oscillator bench's running start at ff, and each train stalled at 5 ps and ran at 3 ps.
 
 The bench still takes more than 700 s at ss, because the all-code run alone takes about 600 s here, and more under CI's load. It can only come down with a larger step or a shorter spacing, and the sections above show that neither holds the INL and the recovery.
 
