@@ -23,6 +23,9 @@ PARENTS = ["phase3", "pi_unit", "dtc_stage", "code_reg", "dtc"]
 DECK = pathlib.Path(__file__).with_name("converter.sp")
 FREF = 250e6
 
+# Ratio of mid-window frequencies from one band to the next, used only to guess the next band to run
+BAND_RATIO = 1.12
+
 # Pulse spacing of the trains, the shortest FBCLK period of acquisition taken as a design bound,
 # and the gap of lock kept once for each kind of step. The least FBCLK period found on the ring is
 # 2.363 ns (N = 9 over band 12 with VCTRL at vdd, at ss and -40 C), so the bound sits below it.
@@ -50,8 +53,9 @@ RECOVERY = 0.95e-9
 REPEAT_LIMIT_LSB = 0.5
 
 # Largest steps, tried in turn, because the kit's models now and then stall a trap step at an
-# edge. At ff the first two stall within the first nanosecond. A step longer than T/50 is
-# never taken.
+# edge. At ff, 5 ps stalls within the first nanosecond, and 4 and 3.5 ps stall later in a run.
+# A step longer than T/50 is never taken, and none longer than 5 ps, which holds the INL within
+# 0.03 LSB of a 4 ps run at ss where 6 ps moves it by 0.07 LSB.
 MAX_STEPS = (5e-12, 3e-12, 2e-12, 1.5e-12)
 
 
@@ -279,21 +283,32 @@ class BandSearch:
     def middle(self, band):
         return math.sqrt(self.curve(band)[0] * self.curve(band)[1])
 
+    def probe(self, target, low, high):
+        """Next band to run inside (low, high), guessed from the nearest bands already run."""
+        if not self.curves:
+            return min(max((low + high) // 2, low + 1), high - 1)
+        nearest = sorted(self.curves, key=lambda band: abs(math.log(self.middle(band) / target)))
+
+        # Take the step between bands from the two nearest, since it shrinks in the low bands
+        ratio = BAND_RATIO
+        if len(nearest) > 1:
+            measured = (self.middle(nearest[0]) / self.middle(nearest[1])) ** (1 / (nearest[0] - nearest[1]))
+            if measured > 1:
+                ratio = measured
+        band = nearest[0] + round(math.log(target / self.middle(nearest[0])) / math.log(ratio))
+        return min(max(band, low + 1), high - 1)
+
     def pick(self, target):
-        # Find the two bands whose mid-window frequencies bracket the target
-        low, high = 0, 15
-        if target <= self.middle(low):
-            candidates = [low]
-        elif target >= self.middle(high):
-            candidates = [high]
-        else:
-            while high - low > 1:
-                mid = (low + high) // 2
-                if self.middle(mid) <= target:
-                    low = mid
-                else:
-                    high = mid
-            candidates = [low, high]
+        # Find the two bands whose mid-window frequencies bracket the target. Bands -1 and 16
+        # stand for the ends, so band 0 or 15 is run only when the target lies near it.
+        low, high = -1, 16
+        while high - low > 1:
+            band = self.probe(target, low, high)
+            if self.middle(band) <= target:
+                low = band
+            else:
+                high = band
+        candidates = [band for band in (low, high) if 0 <= band <= 15]
 
         # Take the nearer to mid-window of those that reach the target
         centre = 0.5 * sum(self.window)
@@ -392,7 +407,7 @@ def inl(setup, delays):
     """Endpoint INL over all 128 codes, in LSB, with every code's error kept in inl.txt."""
     delays = np.asarray(delays, dtype=float)
     value = dtc_figures.inl_lsb(delays)
-    error = (delays - delays[0]) / ((delays[-1] - delays[0]) / 127) - np.arange(128)
+    error = dtc_figures.inl_errors(delays)
     np.savetxt(setup.folder / "inl.txt", np.column_stack([np.arange(128), delays, error]),
                header="code delay_s inl_lsb")
     worst = int(np.argmax(np.abs(error)))
