@@ -276,4 +276,5 @@ def test_band_search_runs_few_bands():
         picked = [search.pick(target) for target in (2.0e9, 3.0e9, 4.0e9)]
         print(f"bands from {base / 1e9:.2f} GHz: picked {picked}, ran {sorted(set(search.sweep.runs))}")
         assert len(search.sweep.runs) == len(set(search.sweep.runs))
-        assert len(search.sweep.runs) <= 7
+        # Five counts a search, band 8 shared by all three
+        assert len(search.sweep.runs) <= 1 + 3 * 4

@@ -24,7 +24,6 @@ DECK = pathlib.Path(__file__).with_name("converter.sp")
 FREF = 250e6
 
 # Ratio of mid-window frequencies from one band to the next, used only to guess the next band to run
-BAND_RATIO = 1.12
 
 # Pulse spacing of the trains, the shortest FBCLK period of acquisition taken as a design bound,
 # and the gap of lock kept once for each kind of step. The least FBCLK period found on the ring is
@@ -263,8 +262,8 @@ def load_oscillator_bench():
 class BandSearch:
     """Band that band search picks for a frequency, from the ring's own runs at this corner.
 
-    Each band is run once at both ends of the control window. The picked band is the one
-    whose curve passes through the frequency nearest mid-window.
+    Each band is run once at both ends of the control window, and only when the search
+    counts it. The count with VCTRL held at vdd/2 is taken at the middle of the window.
     """
 
     def __init__(self, setup):
@@ -280,46 +279,16 @@ class BandSearch:
             progress(f"band {band}: {f_low / 1e9:.3f} to {f_high / 1e9:.3f} GHz")
         return self.curves[band]
 
-    def middle(self, band):
-        return math.sqrt(self.curve(band)[0] * self.curve(band)[1])
-
-    def probe(self, target, low, high):
-        """Next band to run inside (low, high), guessed from the nearest bands already run."""
-        if not self.curves:
-            return min(max((low + high) // 2, low + 1), high - 1)
-        nearest = sorted(self.curves, key=lambda band: abs(math.log(self.middle(band) / target)))
-
-        # Take the step between bands from the two nearest, since it shrinks in the low bands
-        ratio = BAND_RATIO
-        if len(nearest) > 1:
-            measured = (self.middle(nearest[0]) / self.middle(nearest[1])) ** (1 / (nearest[0] - nearest[1]))
-            if measured > 1:
-                ratio = measured
-        band = nearest[0] + round(math.log(target / self.middle(nearest[0])) / math.log(ratio))
-        return min(max(band, low + 1), high - 1)
-
     def pick(self, target):
-        # Find the two bands whose mid-window frequencies bracket the target. Bands -1 and 16
-        # stand for the ends, so band 0 or 15 is run only when the target lies near it.
-        low, high = -1, 16
-        while high - low > 1:
-            band = self.probe(target, low, high)
-            if self.middle(band) <= target:
-                low = band
-            else:
-                high = band
-        candidates = [band for band in (low, high) if 0 <= band <= 15]
+        """Replay the logic's band search, running only the bands that it counts."""
+        def count(band):
+            low, high = self.curve(band)
+            return ring.WINDOW_CYCLES * math.sqrt(low * high) / target
 
-        # Take the nearer to mid-window of those that reach the target
-        centre = 0.5 * sum(self.window)
-        distances = {}
-        for band in candidates:
-            vctrl = ring.control_for(target, self.window, *self.curve(band))
-            if vctrl is not None:
-                distances[band] = abs(vctrl - centre)
-        if not distances:
-            raise BenchError(f"no band reaches {target / 1e9:.3f} GHz")
-        return min(distances, key=distances.get)
+        band = ring.band_search(count)
+        if ring.control_for(target, self.window, *self.curve(band)) is None:
+            raise BenchError(f"band search picks band {band}, which does not reach {target / 1e9:.3f} GHz")
+        return band
 
 
 def step_codes():
