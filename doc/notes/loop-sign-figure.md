@@ -27,4 +27,10 @@ Schematic runs of the transistor run alone, made with a scratch driver that impo
 | tt, before_tt (commit 81898ad, no step) | −28.9 to −16.0 (all eleven) | none | −0.38 to −0.10 | none | 0 | 2.22 |
 | tt, after_tt (this change) | −34.3 to −29.9 | +7.2 to +10.2 | −0.374 to −0.362 | +0.083 to +0.125 | 0 | 1.66 |
 
+The charges of the before runs come from the two node samples, those of the after runs from the pump's output current.
+
 At ff the charge after the step is small, because the DN pulse stays longer than UP: a straight line through the ten charges against their errors crosses zero at an error of about +2.3 ps (−0.5 ps at tt). The run's errors after the step stay 5 to 9 ps above zero, so the row passes, but a cycle whose error came within 2 ps of zero would count as wrong while the loop corrects in the right direction. This is the pump's offset (see "Pump mismatch under threshold mismatch"), which the row now shows instead of hiding it.
+
+## Check with the UP path open
+
+tests/planted/cp_up_open.patch is a deliberate test bug: it ties the gate of the pump's UP output switch (Npup_out) to VDD, so the UP path delivers no current. It was applied with `patch -p1` to a copy of the source of this change and the transistor run made at tt with the same driver and the fits of after_tt (run folder planted_tt, schematic, outside CI). The run completed with 0 count errors, and the errors before the step (−35.6 to −30.8 ps) drew the right down charge (−0.75 to −0.70 fC). After the step every error was positive and grew from +14.7 to +29.9 ps, while every charge stayed down (−0.41 to −0.35 fC), so sign_errors was 6 and the rows lock_sign_tt and lock_sign fail. cancel_error_ps was 3.02 ps, inside its 10 ps limit, so the sign row is the only one that catches this bug.
