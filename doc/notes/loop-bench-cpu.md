@@ -50,4 +50,4 @@ Attempt 1's part figures come from a bench run at tt on an idle machine and its 
 
 The transistor run alone costs about 24 minutes at tt, and device evaluation at the 2.5 ps step sets that cost, so the 30-minute aim is out of reach while the whole-loop runs need that step. The wall time of the bench at a corner is the fits plus the longest run, about 38 minutes. In the clean-clone `.ci/run` of this revision the bench took 2873 s of CPU at tt, its best figure, and 4083 s at ff, where the transistor run had to be retried at a 1.8 ps step. The item stays in signoff/pending as loop_bench_cpu with that figure.
 
-After attempt 4 the transistor run with its preset costs 1059 s at tt and 1268 s at ff in the runs above, with other simulations on the machine. The whole bench has not been run since, by hand or in CI, so loop_bench_cpu keeps the clean-clone figure. What is left ahead of the first reference edge is the counted feedback edge, one division that the reference is aligned to, and one period, about 6.7 ns, and the preset run still starts its ring from the stopped state. A uic start also steps VCTRL by 3 to 6 mV at its first time point (see "Transistor run: phase drift from the oscillator preset"), and the model's internal nodes start at 0 V because .ic cannot name them. A start without uic was tried by hand on the first 0.5 ns of the after_tt and after_ff transistor decks (run folders nouic_tt and nouic_ff, schematic): ngspice then solves the operating point with every named node held at its start value, which took under 10 s of CPU at either corner, and VCTRL stayed within 0.2 mV of C1, against 1.2 mV (tt) and 2.9 mV (ff) above it 0.5 ns into the uic runs. The detector's UP and DN then sit at 0.362 V, their value in the loop core's operating point, for the first 100 ps. This start has not been run through a whole transistor run or at ss, so the bench still uses uic.
+After attempt 4 the transistor run with its preset costs 1059 s at tt and 1268 s at ff in the runs above, with other simulations on the machine. The whole bench has not been run since, by hand or in CI, so loop_bench_cpu keeps the clean-clone figure. What is left ahead of the first reference edge is the counted feedback edge, one division that the reference is aligned to, and one period, about 6.7 ns, and the preset run still starts its ring from the stopped state. A uic start also steps VCTRL by 3 to 6 mV at its first time point (see "Transistor run: phase drift from the oscillator preset"), and the model's internal nodes, which the start state does not carry, start at 0 V. A start without uic was tried by hand on the first 0.5 ns of the after_tt and after_ff transistor decks (run folders nouic_tt and nouic_ff, schematic): ngspice then solves the operating point with every named node held at its start value, which took under 10 s of CPU at either corner, and VCTRL stayed within 0.2 mV of C1, against 1.2 mV (tt) and 2.9 mV (ff) above it 0.5 ns into the uic runs. The detector's UP and DN then sit at 0.362 V, their value in the loop core's operating point, for the first 100 ps. This start has not been run through a whole transistor run or at ss, so the bench still uses uic.
