@@ -33,7 +33,7 @@ The transistor run alone costs about 24 minutes at tt, and device evaluation at 
 
 The settling run now starts from the loop core's rest state and holds its step short only in windows about the switching edges, with a 10 ps step between them (see "Settling run: collapsing step at switching edges"). It runs once at every corner, where it used to collapse at 4 ps everywhere and again at 2.5 ps at ff. The fits size each staircase from the lowest frequency it expects, so no staircase is thrown away for holding too few edges (at ff every staircase about the settling target was), and targets that pick one band are refined in one run (at tt the cancel and power targets, both in band 14).
 
-The parts were measured with a scratch driver that imports the bench and runs the fits (as main() makes them), the settling run and the model comparison, one corner at a time, with other work on the machine. Before is commit 81898ad, after is this change. The run folders are under /work/runs/loops (before_ff, after_ff, before_tt, after_tt). The settling run is schematic and model_error_pct compares it with the model.
+The parts were measured with a scratch driver that imports the bench and runs the fits (as main() makes them), the settling run and the model comparison, one corner at a time, with other work on the machine. Before is commit 81898ad, after is this change. The run folders are under /work/runs/loops (before_ff, after_ff, before_tt, after_tt, after_ss). The settling run is schematic and model_error_pct compares it with the model.
 
 | Part | ff before | ff after | tt before | tt after |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ The parts were measured with a scratch driver that imports the bench and runs th
 | lock_error_ps | 0.870 | 0.948 | 1.449 | 1.398 |
 | model_error_pct | 2.33 | 2.98 | 4.72 | 2.07 |
 
-The model run adds under 1 s at each corner. The before figures match the last clean-clone sign-off run at both corners (0.87 ps and 2.33% at ff, 1.45 ps and 4.72% at tt). The fits picked the same bands, ICP and GAIN as before, with VCTRL within 0.2 mV and the oscillator gain within 1.1% (band 14 at 3.829 GHz at tt, 5.635 against 5.574 GHz/V), which is the scatter of a slope from three points 20 mV apart.
+At ss only the new code was run (run folder after_ss): the fits took 214 s and the settling run 555 s in one try, with lock_error_ps 1.068 and model_error_pct 3.14%, against 1.03 ps and 3.99% in the last clean-clone sign-off run. The model run adds under 1 s at each corner. The before figures match the last clean-clone sign-off run at both corners (0.87 ps and 2.33% at ff, 1.45 ps and 4.72% at tt). The fits picked the same bands, ICP and GAIN as before, with VCTRL within 0.2 mV and the oscillator gain within 1.1% (band 14 at 3.829 GHz at tt, 5.635 against 5.574 GHz/V), which is the scatter of a slope from three points 20 mV apart.
 
 At ff the figures moved because the 1.8 ps step of the old run was itself too long. The first 25 cycles were run again from the after run's deck at ff (run folder /work/runs/loops/var). With the rest start and a uniform 1.8 ps step the phase errors matched the before run within 0.11 ps, so the start does not move them. With a uniform 1.2 ps step they lay 0.59 ps above the before run in cycle 24, and the paced run 0.96 ps above it. With the same windows and a 4 ps step between them they matched the paced run within 0.01 ps, so the long step between edges does not move them either. The paced run's short steps inside the windows (0.9 ps on average) take the loop's phase toward the finer run. Over the whole run the paced run at ff lies from 0.05 ps below to 1.47 ps above the before run.
 

@@ -4,7 +4,7 @@
 
 The settling run's first try at a 4 ps largest step stopped with "Timestep too small", and it was run again at 2.5 ps. At ff the 2.5 ps try stopped as well, and the run completed only at 1.8 ps, so the corner paid for three tries. Almost every time step sat at the largest step, so the step never rose between edges although the loop core is quiet for most of each reference cycle.
 
-The operating point did not start the run from a defined state. With REF and FB low, the detector's flops and the arbiter's hold latch are each bistable, and the `.nodeset` on UP and DN steers only the first Newton iterations. In a short settling deck at ff the arbiter's EARLY and do_late sat at 0.3625 V, and in the sign-off run's settling deck at tt UP and DN sat at 0.362 V ("kerfrac architecture", Verification). During gmin stepping ngspice named the internal drain node of the reset delay's MOS capacitor (xpfd.nncap, whose drain, source and bulk are all on VSS) as singular.
+The operating point did not start the run from a defined state. With REF and FB low, the detector's flops and the arbiter's hold latch are each bistable, and the `.nodeset` on UP and DN steers only the first Newton iterations. In the settling run at tt (run folder /work/runs/loops/before_tt) UP and DN sat at 0.362 V and the arbiter's EARLY and do_late at 0.350 V, and in a short settling deck at ff EARLY and do_late sat at 0.3625 V. During gmin stepping ngspice named the internal drain node of the reset delay's MOS capacitor (xpfd.nncap, whose drain, source and bulk are all on VSS) as singular.
 
 ## Cause
 
@@ -22,7 +22,7 @@ The switching of each reference cycle falls in three stretches of about 210 ps, 
 
 ## Fix
 
-The run starts from the loop core's rest state. An operating point of the loop core alone, with REF and FB low, VCTRL at the preset and the latch outputs (UP, DN, EARLY) held low by sources, gives every node of the core. The settling run takes them as `.ic`, so its own operating point holds them. The holding sources must carry less than 2 µA, far below what an output driven the other way would take; they carry 0.36 nA at ff, 7.7 nA at tt and 0.14 µA at ss (a short deck with VCTRL at 0.37 V).
+The run starts from the loop core's rest state. An operating point of the loop core alone, with REF and FB low, VCTRL at the preset and the latch outputs (UP, DN, EARLY) held low by sources, gives every node of the core. The settling run takes them as `.ic`, so its own operating point holds them. The holding sources must carry less than 2 µA, far below what an output driven the other way would take. They carry 0.36 nA at ff, 7.7 nA at tt and 0.14 µA at ss, where leakage is highest.
 
 A pacing source, a PWL source on a bare resistor, puts a time point every 4 ps in a window about each of the three stretches. The windows are set from each rising reference edge: −200 to +150 ps, the fall of FB (1.5 oscillator cycles after its rise) −200 to +300 ps, and the fall of REF −50 to +250 ps. Each corner restarts the step small. In the settling run at ff (run folder /work/runs/loops/after_ff) the steps inside the windows averaged 0.89 ps and 99% of them were 2.05 ps or shorter, and between the windows the step rose to its 10 ps limit (9.0 ps on average). The run took 199 622 time points, 80% of them inside the windows. The run fails unless every feedback edge falls from −170 to +70 ps about its reference edge, so that the reset and the lock sampler after it also fall inside the first window.
 
