@@ -292,3 +292,57 @@ def test_step_settings_refuse_a_narrow_or_garbled_band():
         budget.step_settings([2.8e9, 3.4e9, float("nan")], 1.10)
     with pytest.raises(ValueError):
         budget.step_settings([-2.8e9, 3.4e9, 4.2e9], 1.10)
+
+
+def test_loop_delay_is_half_a_reference_period_plus_latency():
+    print(f"loop delay without latency: {budget.loop_delay(0.0) * 1e9:.3f} ns")
+    assert budget.loop_delay(0.0) == pytest.approx(2e-9, rel=1e-12)
+    assert budget.loop_delay(1.5e-9) == pytest.approx(3.5e-9, rel=1e-12)
+
+
+def test_operating_point_of_a_known_curve():
+    # f = 2 GHz + 2 GHz/V v + 1 GHz/V^2 v^2 gives 2.69 GHz and 2.6 GHz/V at 0.3 V
+    curve = {"coeffs": (2e9, 2e9, 1e9), "window": (0.2, 0.5)}
+    vctrl, kvco = budget.operating_point(curve, 2.69e9)
+    print(f"operating point: {vctrl:.4f} V, {kvco / 1e9:.4f} GHz/V")
+    assert vctrl == pytest.approx(0.3, abs=1e-6)
+    assert kvco == pytest.approx(2.6e9, rel=1e-6)
+    assert budget.operating_point(curve, 2.3e9) is None
+
+
+def test_oscillator_transfer_peaks_by_the_margin_at_crossover():
+    # With G = exp(j(margin - 180 deg)), |1 / (1 + G)| = 1 / (2 sin(margin / 2))
+    loop, _, _ = second_order()
+    crossover = budget.crossover_hz(loop)
+    margin = math.radians(budget.phase_margin_deg(loop))
+    found = abs(budget.oscillator_transfer(loop, crossover))
+    print(f"oscillator transfer at crossover: {found:.4f}")
+    assert found == pytest.approx(1 / (2 * math.sin(margin / 2)), rel=1e-6)
+    assert abs(budget.oscillator_transfer(loop, crossover / 100)) < 0.01
+
+
+def test_step_response_takes_the_largest_of_three_cycles_after_the_step():
+    time = np.arange(1, 101) * budget.TREF
+    errors = np.full(time.size, 0.5e-12)
+    step = np.flatnonzero(time > 0.2e-6)[0]
+    errors[step:step + 3] = [-30e-12, -70e-12, 50e-12]
+    errors[-32] = 3e-12
+    before, first, last = budget.step_response(time, errors, 0.2e-6)
+    print(f"before {before * 1e12:.2f} ps, first {first * 1e12:.2f} ps, last {last * 1e12:.2f} ps")
+    assert before == pytest.approx(0.5e-12, rel=1e-9, abs=0)
+    assert first == pytest.approx(-70e-12, rel=1e-9, abs=0)
+    assert last == pytest.approx(3e-12, rel=1e-9, abs=0)
+    errors[-32] = 0.5e-12
+    errors[-33] = 3e-12
+    assert budget.step_response(time, errors, 0.2e-6)[2] == pytest.approx(0.5e-12, rel=1e-9, abs=0)
+
+
+def test_counted_frequency_leaves_out_a_cycle_ending_at_the_time():
+    time = np.arange(1, 41) * budget.TREF
+    cycles = np.concatenate((np.arange(20) * 12.0, 19 * 12.0 + np.arange(1, 21) * 13.0)) + 12.0
+    at = time[19]
+    found = budget.counted_frequency(time, cycles, at)
+    print(f"counted before the step: {found / 1e9:.4f} GHz")
+    assert found == pytest.approx(3.0e9, rel=1e-12)
+    assert budget.counted_frequency(time, cycles, time[20]) == pytest.approx(3.0e9, rel=1e-12)
+    assert budget.counted_frequency(time, cycles, time[21]) == pytest.approx(3.03125e9, rel=1e-12)

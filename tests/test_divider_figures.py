@@ -252,6 +252,19 @@ def test_mod_arrival_known_answer():
     assert figures.mod_arrival(time, divout, bits, VDD, 250e-12).min() == pytest.approx(2.2, abs=0.01)
 
 
+def test_mod_arrival_takes_the_earliest_change_of_each_cycle():
+    period = 250e-12
+    time = np.arange(0, 7e-9, STEP)
+    divout = wave(time, [1e-9, 3e-9, 5e-9], [1.25e-9, 3.25e-9, 5.25e-9])
+    first = wave(time, [1.5e-9], [3.8e-9])
+    second = wave(time, [2.0e-9], [7.5e-9])
+    delays = figures.mod_arrival(time, divout, [first, second], VDD, period)
+    print("MOD arrival per cycle:", delays)
+    assert delays == pytest.approx([2.0, 3.2], abs=0.01)
+    delays = figures.mod_arrival(time, divout, [second, first], VDD, period)
+    assert delays == pytest.approx([2.0, 3.2], abs=0.01)
+
+
 def test_mod_arrival_without_a_change_fails():
     time, clock, divout, bits = divider_run([8, 8, 8, 8])
     with pytest.raises(ValueError, match="never changed"):
@@ -356,3 +369,10 @@ def test_count_errors_unequal_in_both_orders(counts, moduli):
 def test_count_errors_refuses_garbled_input(counts, moduli):
     with pytest.raises(ValueError):
         figures.count_errors(counts, moduli)
+
+
+def test_programmed_cycles_found_at_the_very_end():
+    assert figures.programmed_cycles([8, 9, 10, 11], [10, 11], 0) == 2
+    assert figures.programmed_cycles([8, 9, 10, 11], [8, 9, 10, 11], 0) == 0
+    with pytest.raises(ValueError):
+        figures.programmed_cycles([8, 9, 10, 11], [11, 12], 0)

@@ -40,6 +40,15 @@ def test_missing_and_doubled_pulses_show():
     assert edges[2]["counts"] == [2, 2, 2, 2] and not dtc_figures.clean(edges[2])
 
 
+def test_doubled_pulse_keeps_the_first_delay():
+    time, p0 = pulses([1e-9, 3e-9], 0.5e-9, 5e-9)
+    _, fb = pulses([1.6e-9, 2.4e-9, 3.7e-9], 0.2e-9, 5e-9)
+    edges = dtc_figures.pulse_edges(time, p0, fb, VDD)
+    print("delays with a doubled pulse:", [edge["delay"] for edge in edges])
+    assert edges[0]["delay"] == pytest.approx(0.6e-9, abs=0.2e-12)
+    assert edges[1]["delay"] == pytest.approx(0.7e-9, abs=0.2e-12)
+
+
 def test_runt_is_not_clean():
     time, p0 = pulses([1e-9], 0.5e-9, 3e-9)
     _, fb = pulses([1.8e-9], 0.3e-9, 3e-9)

@@ -302,3 +302,32 @@ def test_gain_word_of_the_span():
     for bad in (0.0, -1.0, float("nan"), float("inf")):
         with pytest.raises(BenchError):
             fit.gain_word(bad)
+
+
+def test_ratio_and_window_known_answers():
+    print(f"12 + 2592/8192 = {fit.ratio(12, 2592)}, window at 0.7 V: {fit.window(0.7)}")
+    assert fit.ratio(12, 2592) == pytest.approx(12.31640625, abs=1e-12)
+    assert fit.ratio(8, 0) == 8
+    assert fit.window(0.7) == pytest.approx((0.2, 0.5), abs=1e-12)
+    assert fit.window(0.665) == pytest.approx((0.2, 0.465), abs=1e-12)
+
+
+def test_pick_band_takes_a_target_on_either_edge_of_the_window():
+    curves = {6: {"freqs": (2.5e9, 2.7e9, 2.9e9)}}
+    assert fit.pick_band(curves, 2.5e9) == 6
+    assert fit.pick_band(curves, 2.9e9) == 6
+    with pytest.raises(BenchError):
+        fit.pick_band(curves, 2.4999e9)
+    with pytest.raises(BenchError):
+        fit.pick_band(curves, 2.9001e9)
+
+
+def test_vctrl_for_takes_the_root_nearer_the_middle():
+    # f - 3 GHz = 1 GHz/V^2 (v - 0.22)(v - 0.40): both roots lie in the 0.2 to 0.5 V window
+    curve = {"coeffs": (3.088e9, -0.62e9, 1e9), "window": (0.2, 0.5)}
+    print(f"VCTRL for 3 GHz on a curve with two roots: {fit.vctrl_for(curve, 3e9):.4f} V")
+    assert fit.vctrl_for(curve, 3e9) == pytest.approx(0.40, abs=1e-6)
+    curve = {"coeffs": (3.088e9, -0.62e9, 1e9), "window": (0.25, 0.5)}
+    assert fit.vctrl_for(curve, 3e9) == pytest.approx(0.40, abs=1e-6)
+    curve = {"coeffs": (3.088e9, -0.62e9, 1e9), "window": (0.1, 0.38)}
+    assert fit.vctrl_for(curve, 3e9) == pytest.approx(0.22, abs=1e-6)

@@ -33,6 +33,15 @@ def test_edge_just_inside_half_period_counts_in_its_own_cycle():
     assert list(lf.edges_per_cycle(REF, fb))[3:5] == [2, 0]
 
 
+def test_edge_on_a_boundary_counts_in_the_later_cycle():
+    fb = REF.copy()
+    fb[4] = REF[3] + (REF[4] - REF[3]) / 2
+    print("edges per cycle, one on a boundary:", list(lf.edges_per_cycle(REF, fb)))
+    assert list(lf.edges_per_cycle(REF, fb)) == [1] * 10
+    fb[4] = REF[4] + (REF[5] - REF[4]) / 2
+    assert list(lf.edges_per_cycle(REF, fb))[3:6] == [1, 0, 2]
+
+
 def test_no_feedback_edges_at_all():
     assert lf.missing_or_extra(REF, []) == 10
 

@@ -87,8 +87,8 @@ def test_bias_points_sample_the_window():
 def test_white_and_flicker_fit():
     freqs = np.asarray(phase_noise.NOISE_FREQS)
     white, flicker = phase_noise.white_and_flicker(freqs, 2e-24 + 3e-18 / freqs)
-    assert white == pytest.approx(2e-24, rel=1e-6)
-    assert flicker == pytest.approx(3e-18, rel=1e-6)
+    assert white == pytest.approx(2e-24, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(3e-18, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         phase_noise.white_and_flicker(freqs, np.zeros(freqs.size))
     with pytest.raises(ValueError):
@@ -125,7 +125,7 @@ def test_noise_on_grid_is_log_interpolated():
     freqs = np.asarray(phase_noise.NOISE_FREQS)
     density = 1e-18 / freqs
     grid = np.geomspace(2e3, 5e8, 7)
-    assert phase_noise.on_grid(grid, freqs, density) == pytest.approx(1e-18 / grid, rel=1e-9)
+    assert phase_noise.on_grid(grid, freqs, density) == pytest.approx(1e-18 / grid, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         phase_noise.on_grid(grid, freqs[::-1], density)
     with pytest.raises(ValueError):
@@ -141,3 +141,35 @@ def test_level_at_reads_between_grid_points():
         phase_noise.level_at(grid, level, 1e9)
     with pytest.raises(ValueError):
         phase_noise.level_at(grid, level[:-1], 1e6)
+
+
+def test_kicks_given_out_of_phase_order_come_back_sorted():
+    # Kicks land at 0, 3/8, 6/8, ... of the cycle, so the input is not in phase order
+    law = lambda phase: 0.05e-12 * math.sin(2 * math.pi * phase)  # noqa: E731
+    steps = np.array([0, 3, 6, 1, 4, 7, 2, 5]) / 8
+    starts = [LEAD * PERIOD + k * SPACING * PERIOD + step * PERIOD for k, step in enumerate(steps)]
+    edges = np.arange(0, starts[-1] + SPACING * PERIOD + PERIOD, PERIOD) + 0.1e-12
+    for start in starts:
+        last = edges[edges < start][-1]
+        edges = np.where(edges > start, edges + law(((start + WIDTH / 2 - last) / PERIOD) % 1.0), edges)
+    phases, shifts, _, _ = phase_noise.kick_sensitivity(edges, starts, PERIOD, CHARGE, WIDTH, SPACING)
+    print("phases:", np.round(phases, 4))
+    assert np.all(np.diff(phases) > 0)
+    expected = [-2 * math.pi * law(phase) / PERIOD / CHARGE for phase in phases]
+    assert shifts == pytest.approx(expected, abs=1e-3 * max(np.abs(expected)))
+
+
+def test_noise_between_decades_is_log_interpolated():
+    freqs = np.array([1e3, 1e4, 1e5])
+    density = np.array([1e-20, 1e-22, 1e-23])
+    found = phase_noise.on_grid(np.array([math.sqrt(1e7), math.sqrt(1e9)]), freqs, density)
+    print("density between decades:", found)
+    assert found == pytest.approx([1e-21, math.sqrt(1e-45)], rel=1e-9, abs=0)
+
+
+def test_zero_period_or_charge_fails():
+    with pytest.raises(ValueError):
+        phase_noise.kick_starts(0.0, KICKS, SPACING, LEAD)
+    edges, starts = ring_edges(lambda phase: 0.1e-12)
+    with pytest.raises(ValueError):
+        phase_noise.kick_sensitivity(edges, starts, PERIOD, 0.0, WIDTH, SPACING)

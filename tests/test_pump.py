@@ -196,3 +196,19 @@ def test_net_pump_time_sign():
     assert pump.net_pump_time(0.03e-9, 3.53e-9) == close(-3.5e-9)
     with pytest.raises(ValueError):
         pump.net_pump_time(3.5e-9, 0.0)
+
+
+def test_lock_window_keeps_early_and_late_apart():
+    offsets = [0.0, -200e-12, -200e-12, 200e-12, 0.0]
+    wrong = pump.lock_window_errors([0.0, 0.7, 0.7, 0.0, 0.7], offsets, 0.7)
+    print("wrong decisions:", wrong)
+    assert wrong == {"on_time": 0, "early": 2, "late": 0}
+    wrong = pump.lock_window_errors([0.0, 0.0, 0.0, 0.7, 0.7], offsets, 0.7)
+    assert wrong == {"on_time": 0, "early": 0, "late": 1}
+
+
+def test_reset_pulse_refuses_pulses_that_only_touch():
+    with pytest.raises(ValueError):
+        pump.reset_pulse(1.00e-9, 1.02e-9, 1.02e-9, 1.05e-9)
+    with pytest.raises(ValueError):
+        pump.reset_pulse(1.02e-9, 1.05e-9, 1.00e-9, 1.02e-9)

@@ -294,3 +294,20 @@ def test_change_ppm_sign_and_scale():
         ring.change_ppm(math.nan, 7.9e9)
     with pytest.raises(ValueError):
         ring.change_ppm(7.9e9, 0.0)
+
+
+def test_stage_frequency_needs_two_kinds_seen_twice():
+    # One stage over 1.3 periods from just before a rising crossing: two rises and one fall
+    time, differences = stages()
+    window = (1e-9 - 0.1 / 4.0e9, 1e-9 + 1.2 / 4.0e9)
+    assert ring.stage_frequency(time, differences[:1], window) is None
+    assert len(ring.stage_frequency(time, differences[:2], window)) >= 2
+
+
+def test_settled_takes_the_mean_within_the_spread():
+    assert ring.settled([4.0e9, 4.039e9]) == pytest.approx(4.0195e9, rel=1e-12)
+    assert ring.settled([4.039e9, 4.0e9, 4.0e9, 4.0e9]) == pytest.approx(4.00975e9, rel=1e-12)
+    with pytest.raises(ValueError):
+        ring.settled([4.0e9, 4.05e9])
+    with pytest.raises(ValueError):
+        ring.settled([4.05e9, 4.0e9], spread=0.01)

@@ -84,6 +84,14 @@ def test_ring_that_stops_counts_nothing():
     assert cycles(time, difference) == 0
 
 
+def test_ring_stopped_under_two_periods_before_the_end_counts_nothing():
+    # the last rising crossing, at 3.25 periods, lies 1.95 periods before the end
+    time, difference = record([(4 * PERIOD, FREQUENCY, 0.6), (1.2 * PERIOD, 0, 0.6)])
+    assert cycles(time, difference) == 0
+    time, difference = record([(4 * PERIOD, FREQUENCY, 0.6), (0.3 * PERIOD, 0, 0.6)])
+    assert cycles(time, difference) == 3
+
+
 def test_inverted_output_is_still_counted():
     time, difference = record([(4.1 * PERIOD, FREQUENCY, 0.6)])
     assert cycles(time, -difference) == 3
@@ -186,3 +194,18 @@ def test_off_checks_refuse_missing_nodes():
     levels["clkout"] = [math.nan]
     with pytest.raises(ValueError):
         start.off_checks(levels, 0.7, 0.0, 0.0, 200e-6, 10e-6)
+
+
+def test_runs_at_needs_both_sides_of_the_swing():
+    time, difference = record([(1e-9, 0, 0.6), (4 * PERIOD, FREQUENCY, 0.6)])
+    assert not start.runs_at(time, difference + 0.3, FREQUENCY, 0.03, SWING)[0]
+    assert not start.runs_at(time, difference - 0.3, FREQUENCY, 0.03, SWING)[0]
+
+
+def test_least_stage_cycles_takes_the_better_edge_of_a_stage():
+    # After a hold, 2.6 periods give rising crossings 2.25, 3.25 and 4.25 periods in, falling 2.75 and 3.75
+    time, difference = record([(2 * PERIOD, 0, 0.6), (2.6 * PERIOD, FREQUENCY, 0.6)])
+    assert start.band_cycles(time, difference, FREQUENCY, TOLERANCE, SWING, "rise") == 2
+    assert start.band_cycles(time, difference, FREQUENCY, TOLERANCE, SWING, "fall") == 1
+    assert start.least_stage_cycles(time, [difference], FREQUENCY, TOLERANCE, SWING) == 2
+    assert start.least_stage_cycles(time, [-difference], FREQUENCY, TOLERANCE, SWING) == 2
