@@ -346,3 +346,17 @@ def test_counted_frequency_leaves_out_a_cycle_ending_at_the_time():
     assert found == pytest.approx(3.0e9, rel=1e-12)
     assert budget.counted_frequency(time, cycles, time[20]) == pytest.approx(3.0e9, rel=1e-12)
     assert budget.counted_frequency(time, cycles, time[21]) == pytest.approx(3.03125e9, rel=1e-12)
+
+
+def test_resistor_noise_divides_between_the_capacitors():
+    # R1 in series with C1, C2 across: the source sees Z_C2 / (R1 + Z_C1 + Z_C2) onto VCTRL
+    loop = budget.Loop(5e9, 10e-6, 6e3, 30e-12, 10e-12, 12.3, budget.loop_delay(1e-9))
+    freq = np.array([1e5, 1e6, 1e7])
+    s = 2j * math.pi * freq
+    divider = (1 / (s * 10e-12)) / (6e3 + 1 / (s * 30e-12) + 1 / (s * 10e-12))
+    expected = divider * 2 * math.pi * 5e9 / s * budget.oscillator_transfer(loop, freq)
+    found = budget.resistor_transfer(loop, freq)
+    print("resistor transfer:", np.abs(found))
+    assert np.abs(found) == pytest.approx(np.abs(expected), rel=1e-9, abs=0)
+    assert np.abs(found[0] / budget.oscillator_transfer(loop, freq[0]) * s[0] / (2 * math.pi * 5e9)) == \
+        pytest.approx(0.75, rel=1e-3)

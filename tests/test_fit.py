@@ -331,3 +331,13 @@ def test_vctrl_for_takes_the_root_nearer_the_middle():
     assert fit.vctrl_for(curve, 3e9) == pytest.approx(0.40, abs=1e-6)
     curve = {"coeffs": (3.088e9, -0.62e9, 1e9), "window": (0.1, 0.38)}
     assert fit.vctrl_for(curve, 3e9) == pytest.approx(0.22, abs=1e-6)
+
+
+def test_all_bands_keeps_each_fitted_band_and_scales_from_the_nearest():
+    fitted = curves()
+    table = fit.all_bands(fitted)
+    step = fitted[11]["freqs"][1] / fitted[10]["freqs"][1]
+    assert table[10] == pytest.approx(fitted[10]["coeffs"], rel=1e-12)
+    assert table[11] == pytest.approx(fitted[11]["coeffs"], rel=1e-12)
+    assert table[13] == pytest.approx([c * step ** 2 for c in fitted[11]["coeffs"]], rel=1e-12)
+    assert table[8] == pytest.approx([c / step ** 2 for c in fitted[10]["coeffs"]], rel=1e-12)

@@ -225,3 +225,14 @@ def test_read_raw_refuses_cut_or_garbled_files(tmp_path):
         waves.read_raw(path)
     with pytest.raises(ValueError):
         waves.read_raw(tmp_path / "missing.raw")
+
+
+def test_read_raw_lowers_names_and_refuses_infinity(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(raw_bytes(["TIME", "V(XVCO.RING1P)", "V(FB)", "I(VDD)"], RAW_TYPES, RAW_ROWS))
+    names, _, _ = waves.read_raw(path)
+    assert names == RAW_NAMES
+    for bad in (float("inf"), float("-inf")):
+        path.write_bytes(raw_bytes(RAW_NAMES, RAW_TYPES, [RAW_ROWS[0], [1e-12, bad, 0.0, 0.0], RAW_ROWS[2]]))
+        with pytest.raises(ValueError, match="finite"):
+            waves.read_raw(path)

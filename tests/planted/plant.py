@@ -616,6 +616,25 @@ CHANGES = [
      "level_at: frequency outside the spectrum accepted"),
     (NOISE, 'if not math.isfinite(number) or number <= 0:', 'if not math.isfinite(number) or number < 0:', 1,
      "positive: zero accepted"),
+
+    # raw reader, settle line, transfers and the band table
+    (WAVES, 'names.append(parts[1].lower())', 'names.append(parts[1])', 1, "read_raw: names not lowered"),
+    (WAVES, 'if not np.all(np.isfinite(table)):', 'if np.any(np.isnan(table)):', 1, "read_raw: an infinity let through"),
+    (WAVES, 'table = np.frombuffer(body, dtype="<f8")', 'table = np.frombuffer(body, dtype=">f8")', 1,
+     "read_raw: big-endian values"),
+    (RETUNE, 'if not match or match.group(1) != name or found is not None:', 'if not match or match.group(1) != name:', 1,
+     "settle_line: printed twice accepted"),
+    (RETUNE, 'found = tuple(float(match.group(k)) for k in (2, 3, 4))',
+     'found = tuple(float(match.group(k)) for k in (2, 4, 3))', 1, "settle_line: target and settling time swapped"),
+    (BUDGET, 'return c0 + c1 * vctrl + c2 * vctrl * vctrl', 'return c0 + c1 * vctrl + c2 * vctrl', 1,
+     "band_frequency: square dropped"),
+    (BUDGET, 'return loop.ratio * loop.closed(freq) * 2 * math.pi / loop.icp', 'return loop.closed(freq) * 2 * math.pi / loop.icp',
+     1, "pump_transfer: division ratio dropped"),
+    (BUDGET, 'onto_vctrl = 1 / (1 + s * loop.r1 * loop.c2 + loop.c2 / loop.c1)', 'onto_vctrl = 1 / (1 + s * loop.r1 * loop.c2)',
+     1, "resistor_transfer: C1 share dropped"),
+    (FIT, 'scale = step ** (band - nearest)', 'scale = step ** (nearest - band)', 1, "all_bands: scaled the wrong way"),
+    (FIT, 'nearest = min(fitted, key=lambda b: abs(b - band))', 'nearest = max(fitted, key=lambda b: abs(b - band))', 1,
+     "all_bands: farthest fitted band"),
 ]
 
 FAILED = re.compile(r"^(FAILED|ERROR) (.+?)(?: - .*)?$")
