@@ -155,7 +155,7 @@ Four more targets run longer studies and checks, and their results are recorded 
 | `make release` | `signoff run --release`, with the circuit and layout faults | none yet |
 | `make wires` | converter and divider at 1 and 2 times the wire load, tt, ss and ff | doc/wires.md |
 | `make crossings` | oscillator, pump, buffer, divider and converter benches at the four crossings | doc/crossings.md |
-| `make planted` | one-line changes planted one at a time in a copy of the figure code, each against its tests (about 8 minutes) | the note "Planted changes in the figure code" |
+| `make planted` | one-line changes planted one at a time in a copy of the figure code, each against its tests (about 10 minutes) | the note "Planted changes in the figure code" |
 
 ## Layout
 
