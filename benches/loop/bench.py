@@ -750,8 +750,9 @@ OFFSET = -20e-12
 CYCLES = 10
 # The offset changes sign at this reference edge, so the errors take both signs
 STEP_EDGE = 5
-# Largest time steps, tried in turn
-MAX_STEPS = ("2.5p", "1.8p", "1.2p")
+# Largest time steps, tried in turn. At ff the transistor run collapsed at 2.5 ps in two of
+# three runs whose presets differed by 20 uV, each after about 20 minutes, so it starts at 1.8 ps.
+MAX_STEPS = ("1.8p", "1.2p")
 POWER_CYCLES = 3
 # Largest phase error and frequency offset of a run in lock
 LOCKED_ERROR = 100e-12
