@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. Each finding below was shown with a failing case, and the plan was changed as stated. A second reading of the plan and the specification, done later without simulation, added the cases R-1 to R-5. After the first loop was built, its netlists, benches and waveforms were read against the plan, and the suspect cases were simulated one block at a time at the corner that showed them (L-1 to L-10). The revised plan was then read once more with the measured figures (V-1 to V-5). The runs at the crossings of the specification's ranges and with every wire load doubled added C-1 to C-4. No limit of the specification was eased by any fix.
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. Each finding below was shown with a failing case, and the plan was changed as stated. A second reading of the plan and the specification, done later without simulation, added the cases R-1 to R-5. After the first loop was built, its netlists, benches and waveforms were read against the plan, and the suspect cases were simulated one block at a time at the corner that showed them (L-1 to L-10). The revised plan was then read once more with the measured figures (V-1 to V-5). The runs at the crossings of the specification's ranges and with every wire load doubled added C-1 to C-4. The landed design was then read again by three readers with hold-out cases, planted changes and a profile of the sign-off run (T-1 to T-13), and the plan revised after it once more (P-2 to P-4). No limit of the specification was eased by any fix.
 
 The last column names the run or row that covers each fix. A row listed in signoff/pending is not met yet, and the table says so.
 
@@ -189,3 +189,83 @@ The last column names the run or row that covers each fix. A row listed in signo
      - minor
      - None yet. The pump of the third pump attempt leaves room for it in the 1 ps sum, but is not in the design.
      - Project row arbiter_offset, listed in signoff/pending.
+   * - T-1
+     - At ss in band 15 with VCTRL at vdd (5.18 GHz), RANGE 0, only the first pulse leaves the converter, because its reset pulse generator cannot make a pulse in the code clock's 274 to 282 ps low phase.
+     - serious
+     - None yet. The reset is to become a self-timed one-shot that starts after the last stage has fired.
+     - Not built. Listed in signoff/pending as dtc_top_band.
+   * - T-2
+     - At ff, 2.0 GHz and RANGE 3, FBCLK − FB is +30 to −468 ps over the codes, so the LMS samples EARLY inside its flop's window or from the wrong edge at low codes.
+     - serious
+     - None yet. EARLY is to be sampled at least 200 ps from its own change (for example on REF's falling edge) and paired with the residue of the same edge.
+     - Not built. Listed in signoff/pending as early_sampling.
+   * - T-3
+     - The spur bench presets the trimmed GAIN and runs no LMS, and the model's arbiter offset is zero, while a sign-sign LMS stops within ±2.07% (±42 words) at the worst seed's 3.36 ps offset at ss.
+     - serious
+     - None yet. The spur bench is to run the LMS by the logic's rule from GAIN = 2048 with the worst seed's offset and pump mismatch, and the model is to fit the reset pulse, the lock sampler's delay and the RANGE step at its corner.
+     - Not built. Listed in signoff/pending as spur_lms_trim.
+   * - T-4
+     - ICP is chosen in each bench from the Kvco, unit current and R1 simulated at the corner, which a chip cannot know; with the register's reset value the bandwidth at N = 12 + 2592/8192 is 7.4 to 9.0 MHz.
+     - serious
+     - None yet. ICP is to come from one table from BAND and N in the logic while ICP_AUTO is set.
+     - Not built. Listed in signoff/pending as icp_table.
+   * - T-5
+     - Seeds 21 to 40 give a static offset of 2.43 ps at tt and 3.25 ps at ss, and the arbiter alone 0.30 ps at ss.
+     - serious
+     - None yet beyond the three recorded pump attempts.
+     - Project rows pump_offset and arbiter_offset, listed in signoff/pending.
+   * - T-6
+     - Five of twenty planted one-line changes in a copy of the figure code left every test passing, and the bench scripts' own figure code had no tests.
+     - serious
+     - Figure code that the oscillator, buffer, pump, divider, model, spur and loop bench scripts computed inline moved into functions under kerfrac/ and model/ with known-answer tests, and the converter's INL got a test that catches a dropped absolute value. The planted-change campaign (make planted) covers every figure module.
+     - make planted at commit fe8b3ad caught 317 of 317 changes, the five above among them (the note "Planted changes in the figure code").
+   * - T-7
+     - On a fresh machine make loop-tt ran 38 minutes and then failed on a missing scipy, and make test stopped at once without pytest.
+     - serious
+     - Both make targets install requirements.txt into the interpreter first, and every bench imports its packages before its first simulation.
+     - Fresh-clone runs of make test and make loop-tt with an interpreter that had numpy alone (the note "Python set-up on a fresh machine"); tests/test_bench_plumbing.py.
+   * - T-8
+     - The sign-off run cost about 540 CPU-minutes and 92 minutes on 8 cores, with collapsing first tries in the settling, divider and ring runs and a ring start in every whole-loop run.
+     - serious
+     - Whole-loop runs start from a running state, the settling run starts from the detector's rest state with short steps only about its edges, the divider and ring runs take steps that complete at every corner, and each bench makes only the runs its rows read.
+     - The clean-clone .ci/run of c584f82 took 36.5 minutes and about 200 CPU-minutes, with every bench within its budget but the converter bench at ss (718 s against 700, block_bench_cpu in signoff/pending); the note "CI run time".
+   * - T-9
+     - Near-integer channels are 12 to 17 dB worse than the specified one, and the spur function ignored lines below 0.75 MHz.
+     - minor
+     - None yet.
+     - Not built. Listed in signoff/pending as spur_lms_trim.
+   * - T-10
+     - The bias current moves 17 to 21% over the supply's ±5%, and the start-up diode passes 4 to 8% of it.
+     - minor
+     - None yet.
+     - Not built. Listed in signoff/pending as bias_supply.
+   * - T-11
+     - H (12.6%) comes from an older band table, and the register block refuses N = 16 while F ≠ 0 in either write order.
+     - minor
+     - None yet.
+     - Not built. Listed in signoff/pending as retune_half_span.
+   * - T-12
+     - The sign figure took the pump's charge from two point samples of VCTRL and vc1, which carry the ring's ripple, so the row passed or failed by where the sample fell.
+     - serious
+     - The charge is the integral of the pump's output current through a 0 V source in series, over each cycle.
+     - lock_sign_tt and lock_sign (loop bench, transistor run), met at tt and ff and missed at ss, where the pump delivers about 0.25 fC a cycle of extra down charge that fades over 20 ns after a run of DN pulses, for a cause not yet found (kerfrac:spec:lock_sign in signoff/pending); tests/test_loop_figures.py with ripple on the nodes.
+   * - T-13
+     - The transistor run started with FB 20 ps early, so every phase error and every charge had one sign, and a pump whose UP path delivered nothing would still pass.
+     - serious
+     - The reference offset steps from 20 ps late to 20 ps early within the ten cycles, cancel_error_ps leaves out the cycle pair across the step, and the sign figure refuses a run whose errors do not take both signs.
+     - lock_sign and cancel rows (loop bench); a copy with the pump's UP path open (tests/planted/cp_up_open.patch, a deliberate test bug) gave 6 sign errors at tt in a hand run outside CI (the note "Transistor run: sign of the pump's correction")
+   * - P-2
+     - The budgets sat below single runs that no listed cut removed.
+     - serious
+     - The 2.0 GHz count covers the moduli 8 to 16, the full 8 to 31 runs at the top frequency; budgets as in the plan.
+     - divider bench in CI; the remaining benches over budget are listed in signoff/pending as block_bench_cpu.
+   * - P-3
+     - With EARLY sampled on REF's falling edge, the flow's asynchronous clock groups would leave its path into the LMS untimed.
+     - serious
+     - None yet. Comes with T-2.
+     - Not built. Listed in signoff/pending as early_sampling.
+   * - P-4
+     - The converter's reset starts a fixed delay after P1 falls, and 2T + D > L holds by only about 4 ps at 5.18 GHz at ss and fails at ss and −40 °C.
+     - serious
+     - None yet. Comes with T-1.
+     - Not built. Listed in signoff/pending as dtc_top_band.

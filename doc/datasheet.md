@@ -66,7 +66,7 @@ While the loop runs, a loss of lock (a count window other than 64, or 16 cycles 
 
 ## Performance
 
-Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at −40 °C with the passives at ±20%), from the clean-clone sign-off run of this revision. The README's results table gives every row at every corner with its margin.
+Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at −40 °C with the passives at ±20%), from the clean-clone sign-off run of commit c584f82. The README's results table gives every row at every corner with its margin.
 
 | Row | Worst figure | Corner | Limit | Source |
 |---|---|---|---|---|
@@ -74,38 +74,38 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 | Band overlap | 13.2% | ss | at least 3% | schematic, oscillator bench |
 | Closed-loop bandwidth, N from 8 to 16 | 4.02 to 7.37 MHz | tt, ss | 1.5 to 12 MHz | model |
 | Phase margin | 56.1° | ff | at least 45° | model |
-| Integrated jitter, 10 kHz to 100 MHz, N = 12 + 2592/8192 | 1.83 ps rms (estimate) | ss | at most 5 ps | model |
+| Integrated jitter, 10 kHz to 100 MHz, N = 12 + 2592/8192 | 1.84 ps rms (estimate) | ss | at most 5 ps | model |
 | Fractional spur at N = 12 + 2592/8192 | −57.9 dBc | ff | at most −32 dBc (−38 stretch) | model with the converter's measured delays |
 | Reference spur, 4.0 GHz, integer mode | −87.4 dBc | ff | at most −33 dBc | schematic, pump bench |
 | Output duty over 20 mismatch seeds | 47.2 to 52.1% | ss, ff | 46 to 54% | schematic, buffer bench |
-| Divider count, moduli 8 to 31 every cycle, and retime slack | 0 errors, 9.1 ps | ff | 0 errors, slack at least 0 | schematic, divider bench |
+| Divider count (moduli 8 to 16 changed every cycle at 2.0 GHz, 8 to 31 at the top band's frequency) and retime slack | 0 errors, 9.1 ps | ff | 0 errors, slack at least 0 | schematic, divider bench |
 | Converter full-scale error | 0.72% | ff | at most 10% | schematic, converter bench |
 | Converter INL at 4 GHz | 0.37 LSB | ss | at most 1 LSB (stretch) | schematic, converter bench |
-| Settling, 10% step within one band, to 100 ppm | 1.24 µs | ss | at most 4 µs | model |
+| Settling, 10% step within one band, to 100 ppm | 1.25 µs | ss | at most 4 µs | model |
 | Settling through the UPDATE sequence | 0.88 µs | | at most 4 µs | RTL and model |
-| Lock, rms phase error after a 100 ps step | 1.45 ps | tt | at most 10 ps | schematic, settling run |
-| Cycle-to-cycle phase change, whole loop | 3.40 ps | ss | at most 10 ps | schematic, transistor run |
-| Model against the settling run | 4.72% | tt | at most 20% | model and schematic |
-| Power at 4.0 GHz | 7.19 mW | tt | at most 30 mW | schematic, power run |
-| Logic timing with a 5% derate | setup 0.147 ns, hold 0.026 ns, 0 routing violations | slow, fast | no negative slack, no routing violation | logic's layout |
+| Lock, rms phase error after a 100 ps step | 1.40 ps | tt | at most 10 ps | schematic, settling run |
+| Cycle-to-cycle phase change, whole loop | 2.74 ps | ff | at most 10 ps | schematic, transistor run |
+| Model against the settling run | 3.14% | ss | at most 20% | model and schematic |
+| Power at 4.0 GHz | 7.21 mW | tt | at most 30 mW | schematic, power run |
+| Logic timing with a 5% derate | setup 0.151 ns, hold 0.027 ns, 0 routing violations | slow, fast | no negative slack, no routing violation | logic's layout |
 
 
 ## Power
 
 | Part | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Whole loop at 4.0 GHz (ring, taps, output buffer, divider, phase3, converter, detector, pump, bias) | 7.19 mW | 4.95 mW | 11.15 mW | schematic, power run of the loop bench (ss and ff from the clean-clone run of 19d4bf3, since when the power run is made at tt only) |
+| Whole loop at 4.0 GHz (ring, taps, output buffer, divider, phase3, converter, detector, pump, bias) | 7.21 mW | 4.95 mW | 11.15 mW | schematic, power run of the loop bench (ss and ff from the clean-clone run of 19d4bf3, since when the power run is made at tt only) |
 | Detector, pump and lock sampler in lock at 4.0 GHz | 0.049 mW | 0.043 mW | 0.065 mW | schematic, pump bench |
 | Control logic | | 1.45 mW (slow library) | 2.38 mW (fast library) | the flow's estimate at its default switching activity, flow bench in the same run |
 
-The power row is judged at tt, where the whole loop draws 7.19 mW against 30 mW. The logic is not in the loop run. Its estimate takes the tool's default activity on every net and is above the plan's budget of 1.0 mW. A breakdown of the loop's power by block has not been simulated for this revision.
+The power row is judged at tt, where the whole loop draws 7.21 mW against 30 mW. The logic is not in the loop run. Its estimate takes the tool's default activity on every net and is above the plan's budget of 1.0 mW. A breakdown of the loop's power by block has not been simulated for this revision.
 
-The figure of merit, 10 log10((jitter / 1 s)² × power / 1 mW), is −226.2 dB with the jitter estimate at ss (1.83 ps) and the power at tt (7.19 mW), and −227.8 dB with the power at ss (4.95 mW, clean-clone run of 19d4bf3).
+The figure of merit, 10 log10((jitter / 1 s)² × power / 1 mW), is −226.1 dB with the jitter estimate at ss (1.84 ps) and the power at tt (7.21 mW), both from the clean-clone run of c584f82, and −227.8 dB with the power at ss (4.95 mW, clean-clone run of 19d4bf3).
 
 
 ## Phase noise and jitter
 
-The closed-loop phase noise at ss is drawn by source below. Of the 1.83 ps integrated from 10 kHz to 100 MHz, the filter resistor gives 1.55 ps, the oscillator 0.88 ps, the pump and bias 0.40 ps, the converter 0.12 ps (0.5 ps of converter jitter assumed) and the reference 0.08 ps (−150 dBc/Hz assumed). These are estimates: ngspice has no periodic noise analysis, so the oscillator's part comes from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at 12 bias points of the cycle, through the loop fitted at that corner (model bench at ss, clean-clone CI run).
+The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integrated from 10 kHz to 100 MHz, the filter resistor gives 1.55 ps, the oscillator 0.88 ps, the pump and bias 0.40 ps, the converter 0.12 ps (0.5 ps of converter jitter assumed) and the reference 0.08 ps (−150 dBc/Hz assumed). These are estimates: ngspice has no periodic noise analysis, so the oscillator's part comes from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at 12 bias points of the cycle, through the loop fitted at that corner (model bench at ss, clean-clone CI run of c584f82).
 
 
 ## Plots
@@ -120,9 +120,14 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.83 ps integ
 
 ## Known limits of this revision
 
+- At ss the pump delivers extra down charge for about five reference cycles after a run of DN pulses, so in the whole-loop transistor run 5 of 10 cycles just after the reference steps from late to early draw charge of the wrong sign, and the lock_sign row is missed there. tt and ff show none. The cause is not found yet.
 - The pump's static offset under 10 mV of threshold mismatch reaches 3.4 ps at ss and 1.5 ps at tt at the ends of the control window, against the 1 ps that the gain trim assumes. At the control voltage of 4.0 GHz it is 1.15 ps at ss and 0.28 ps at tt. Three attempts are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop.
-- The arbiter's own offset over the same seeds is 0.22 ps at tt and 0.30 ps at ss, above its 0.2 ps share.
+- The arbiter's own offset over the same seeds is 0.22 ps at tt and 0.39 ps at ss, above its 0.2 ps share.
+- At ss in band 15 with VCTRL at vdd (5.18 GHz) the converter passes only its first edge, because its reset depends on the code clock's low time. A VCTRL overshoot to vdd in that band would stop FB until the 16 µs lock timeout reruns band search.
+- EARLY is sampled on FBCLK, which at ff and N = 8 comes close to FB's own change at low codes, so the LMS can read EARLY in its flop's window.
+- The pump current is set by the benches from figures simulated at the corner. The logic has no ICP table yet, so with ICP left at its reset value the bandwidth at N = 12 + 2592/8192 is 7.4 to 9.0 MHz, inside the 1.5 to 12 MHz limit but away from the 5 MHz design point.
+- The fractional spur is computed with GAIN preset to the fitted span, not trimmed by the LMS from 2048, and the near-integer and near-half-integer channels are 12 to 17 dB worse than the specified one.
+- The bias current moves by up to 21% over the supply's ±5%.
 - At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss.
 - With every wire load doubled (doc/wires.md) every row held except the divider at ss, which passed in a patched copy once the retime flop's evaluate pair was widened. That flop is now in the design, but the whole study has not been rerun with it.
 - The loop's power is not broken down by block, and the logic's power is a default-activity estimate above its budget.
-- The benches and CI are over the plan's CPU budgets (see the README).

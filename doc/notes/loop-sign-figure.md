@@ -35,10 +35,12 @@ At ff the charge after the step is small, because the DN pulse stays longer than
 
 tests/planted/cp_up_open.patch is a deliberate test bug: it ties the gate of the pump's UP output switch (Npup_out) to VDD, so the UP path delivers no current. It was applied with `patch -p1` to a copy of the source of this change and the transistor run made at tt with the same driver and the fits of after_tt (run folder planted_tt, schematic, outside CI). The run completed with 0 count errors, and the errors before the step (−35.6 to −30.8 ps) drew the right down charge (−0.75 to −0.70 fC). After the step every error was positive and grew from +14.7 to +29.9 ps, while every charge stayed down (−0.41 to −0.35 fC), so sign_errors was 6 and the rows lock_sign_tt and lock_sign fail. cancel_error_ps was 3.02 ps, inside its 10 ps limit, so the sign row is the only one that catches this bug.
 
-## At ss: the pump's lock point
+## At ss: charge that lags the error
 
-The clean-clone `.ci/run` of commit c957c9b is the first run of the stepped transistor run at ss. Its errors were −41.6 to −34.9 ps before the step and +3.9 to +15.0 ps after it, while the charges stayed down for the first five cycles after the step (−0.36, −0.36, −0.33, −0.21 and −0.02 fC) and turned up only at the last (+0.10 fC). sign_errors was 5, so lock_sign is missed at ss (schematic, loop bench). tt gave 0 (errors −34.3 to +10.8 ps, charges −0.375 to +0.129 fC) in the same run.
+The clean-clone `.ci/run` runs of commits c957c9b and c584f82 are the first runs of the stepped transistor run at ss. In the second, the errors were −40.4 to −33.7 ps before the step and +4.8 to +15.5 ps after it, while the charges stayed down for the first four cycles after the step (−0.359, −0.363, −0.328 and −0.204 fC), were nearly zero at the fifth (−0.011 fC) and turned up only at the last (+0.106 fC). sign_errors was 5, so lock_sign is missed at ss (schematic, loop bench, at a 1.8 ps step; the first run gave the same at 2.5 ps). tt gave 0 and ff 0 in the same run.
 
-Before the step the charge moves by 0.36 fC over 44 ps of error, about 8 µA, which is the pump current at that code. At an error of +4 ps the pump still delivers −0.36 fC a cycle, about 90 nA of net down current averaged over the 4 ns period. That is the size of the pump's output current with CP_EN low at ss and 125 °C (pump_off, 113 nA in the same run). The pump's lock point at ss therefore lies well above zero phase error, and the whole loop in lock would sit there. The static-offset row (pump_offset) counts the pump's mismatch times the reset pulse and the arbiter's offset, but not this leakage, so it reads 3.4 ps at ss while the lock point is off by more than 10 ps.
+At tt each charge is the error times the pump current within a few percent on both sides of the step (−0.36 fC at −33 ps, +0.12 fC at +10 ps, about 11 µA). At ss the charge before the step is 0.64 to 0.72 fC down for errors of 34 to 40 ps, about 0.25 fC more than the pulses give, and after the step the extra down charge fades over about five cycles (20 ns). The pump therefore delivers extra down charge at ss that depends on the pulses before it, and the sign figure reads that as a wrong correction. The settling run at ss, with the same detector and pump on transistors, locks with a mean error of 2.45 ps over its last 32 cycles (same CI run), so the extra charge is not a steady offset of the lock point.
 
-The row stays missed at ss and stands in signoff/pending. The mend belongs in the pump: its output switches' leakage at ss and 125 °C must be brought far below the pulse charge (1 ps at 10 µA is 10 aC a cycle, so about 2.5 nA over the 4 ns period), for example with longer or stacked output switches held off by the replica loop, and pump_offset should then count the leakage as well. The errors before and after the step are also centred 10 to 15 ps below zero at every corner, where the ±20 ps step was meant to centre them on zero, so the errors after the step are only +4 to +15 ps at ss. The cause of that has not been found.
+The cause has not been found. The pump's replica loop, which is known to move the source current during long lone pulses (pump_acquisition_gain in signoff/pending), and the output switches' leakage at 125 °C (pump_off, 113 nA with CP_EN low) are the first candidates. The next step is a pump bench case at ss with the transistor run's pulse pattern, five DN pulses of 40 ps and then UP pulses of 5 to 15 ps, that integrates the charge of each pulse. The row stays missed at ss and stands in signoff/pending.
+
+The errors before and after the step are also centred 10 to 15 ps below zero at every corner, where the ±20 ps step was meant to centre them on zero, so the errors after the step are only +5 to +15 ps at ss. The cause of that has not been found either.
