@@ -46,11 +46,7 @@ These figures come from the schematic, in a scratch driver (/work/runs/loopt/dri
 
 Attempt 1's part figures come from a bench run at tt on an idle machine and its total from CI. Attempt 2's figures come from `signoff sim signoff/kerfrac.toml loop --corner tt` with the three runs side by side and nothing else running. The CPU in CI's run is given in the README.
 
-## Still open
-
-The transistor run alone costs about 24 minutes at tt, and device evaluation at the 2.5 ps step sets that cost, so the 30-minute aim is out of reach while the whole-loop runs need that step. The wall time of the bench at a corner is the fits plus the longest run, about 38 minutes. In the clean-clone `.ci/run` of this revision the bench took 2873 s of CPU at tt, its best figure, and 4083 s at ff, where the transistor run had to be retried at a 1.8 ps step. The item stays in signoff/pending as loop_bench_cpu with that figure.
-
-## Settling run and fits
+## Attempt 5: settling run and fits
 
 The settling run now starts from the loop core's rest state and holds its step short only in windows about the switching edges, with a 10 ps step between them (see "Settling run: collapsing step at switching edges"). It runs once at every corner, where it used to collapse at 4 ps everywhere and again at 2.5 ps at ff. The fits size each staircase from the lowest frequency it expects, so no staircase is thrown away for holding too few edges (at ff every staircase about the settling target was), and targets that pick one band are refined in one run (at tt the cancel and power targets, both in band 14).
 
@@ -84,3 +80,19 @@ model_error_pct would not change at ff, where the largest difference lies in cyc
 The pump still runs twice, at ICP 7 for the code rule and at the code in use for the model, because the code comes from the first run. At ff each staircase still collapses first at the oscillator bench's 2 ps step and runs again at 1 ps, and each converter transfer collapses at 5 ps and runs again with a shorter step. Both are the oscillator and converter benches' own runs and were not changed here.
 
 After attempt 4 the transistor run with its preset costs 1059 s at tt and 1268 s at ff in the runs above, with other simulations on the machine. The whole bench has not been run since, by hand or in CI, so loop_bench_cpu keeps the clean-clone figure. What is left ahead of the first reference edge is the counted feedback edge, one division that the reference is aligned to, and one period, about 6.7 ns, and the preset run still starts its ring from the stopped state. A uic start also steps VCTRL by 3 to 6 mV at its first time point (see "Transistor run: phase drift from the oscillator preset"), and the model's internal nodes, which the start state does not carry, start at 0 V. A start without uic was tried by hand on the first 0.5 ns of the after_tt and after_ff transistor decks (run folders nouic_tt and nouic_ff, schematic): ngspice then solves the operating point with every named node held at its start value, which took under 10 s of CPU at either corner, and VCTRL stayed within 0.2 mV of C1, against 1.2 mV (tt) and 2.9 mV (ff) above it 0.5 ns into the uic runs. The detector's UP and DN then sit at 0.362 V, their value in the loop core's operating point, for the first 100 ps. This start has not been run through a whole transistor run or at ss, so the bench still uses uic.
+
+## Attempt 5: step of the whole-loop runs
+
+In the first clean-clone run of this revision (commit c957c9b) and in a hand run of the merged bench at ff (`signoff sim signoff/kerfrac.toml loop --corner ff`), the transistor run at ff collapsed at 2.5 ps after about 20 minutes and ran again at 1.8 ps. Its preset differed by 20 µV from the hand runs above, which had passed at 2.5 ps, so the 2.5 ps step completes at ff only by chance. The whole-loop runs now start at 1.8 ps at every corner, with 1.2 ps as the fallback.
+
+## Result
+
+The clean-clone `.ci/run` of commit c584f82 (schematic, nothing else on the machine) gave:
+
+| Corner | Loop bench CPU (s) | Budget (s) | Transistor run at 1.8 ps (s) | Settling run (s) |
+|---|---|---|---|---|
+| tt | 1827, with the power run (396 s) | 2300 | 744 | 437 |
+| ss | 1296 | 1700 | 633 | 454 |
+| ff | 1677 | 1700 | 932 | 459 |
+
+No whole-loop or settling run collapsed. The bench meets the plan's budget at every corner, so loop_bench_cpu is no longer listed. lock_error_ps was 1.40, 1.07 and 0.95 ps, model_error_pct 2.07, 3.14 and 2.98%, count_errors 0 and cancel_error_ps 1.89, 2.50 and 2.74 ps at tt, ss and ff. lock_sign is missed at ss (see "Transistor run: sign of the pump's correction").
