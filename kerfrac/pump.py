@@ -2,6 +2,8 @@
 
 import math
 
+from kerfrac.measure import finite_number
+
 CROSSOVER_HZ = 3.5e6
 CODES = 16
 
@@ -51,13 +53,7 @@ def crossover(kvco_hz_per_v, n_ratio, unit_current_a, r1_ohm, code):
 
 
 def _finite(value, name):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name}: not a number") from None
-    if not math.isfinite(number):
-        raise ValueError(f"{name}: not finite")
-    return number
+    return finite_number(value, name)
 
 
 def currents_from_charges(charges, both, alone):

@@ -5,6 +5,18 @@ import numpy as np
 from kerfrac.measure import _increasing, _series, crossings, frequency, worst
 
 
+def _record(time, difference, expected, tolerance, swing):
+    """A stage's differential record and its checks, refused where they cannot be read."""
+    time = _increasing(time, "time")
+    difference = _series(difference, "difference")
+    if time.size != difference.size:
+        raise ValueError(f"time has {time.size} points, difference {difference.size}")
+    expected, tolerance, swing = _series([expected, tolerance, swing], "expected, tolerance and swing", least=3)
+    if expected <= 0 or swing <= 0 or not 0 < tolerance < 1:
+        raise ValueError("expected and swing must be positive and tolerance between 0 and 1")
+    return time, difference, expected, tolerance, swing
+
+
 def band_cycles(time, difference, expected, tolerance, swing, edge="rise"):
     """Whole cycles at the end of a record that run at the expected frequency.
 
@@ -15,13 +27,7 @@ def band_cycles(time, difference, expected, tolerance, swing, edge="rise"):
     more than one expected period and the tolerance before its end counts no cycle,
     because the ring has stopped or runs slower there.
     """
-    time = _increasing(time, "time")
-    difference = _series(difference, "difference")
-    if time.size != difference.size:
-        raise ValueError(f"time has {time.size} points, difference {difference.size}")
-    expected, tolerance, swing = _series([expected, tolerance, swing], "expected, tolerance and swing", least=3)
-    if expected <= 0 or swing <= 0 or not 0 < tolerance < 1:
-        raise ValueError("expected and swing must be positive and tolerance between 0 and 1")
+    time, difference, expected, tolerance, swing = _record(time, difference, expected, tolerance, swing)
     period = 1 / expected
 
     # count nothing if the last rising crossing is too old
@@ -48,13 +54,7 @@ def runs_at(time, difference, expected, tolerance, swing, periods=2.2):
     The differential output must pass both +swing and -swing, and its rising zero crossings
     in that stretch must give a frequency within tolerance of expected.
     """
-    time = _increasing(time, "time")
-    difference = _series(difference, "difference")
-    if time.size != difference.size:
-        raise ValueError(f"time has {time.size} points, difference {difference.size}")
-    expected, tolerance, swing = _series([expected, tolerance, swing], "expected, tolerance and swing", least=3)
-    if expected <= 0 or swing <= 0 or not 0 < tolerance < 1:
-        raise ValueError("expected and swing must be positive and tolerance between 0 and 1")
+    time, difference, expected, tolerance, swing = _record(time, difference, expected, tolerance, swing)
     late = time > time[-1] - periods / expected
     if not (difference[late].max() > swing and difference[late].min() < -swing):
         return False, f"differential swing {difference[late].min():.3f} to {difference[late].max():.3f} V"
