@@ -153,10 +153,14 @@ Four more targets run longer studies and checks, and their results are recorded 
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make release` | `signoff run --release`, with the circuit and layout faults | none yet |
+| `make release` | `signoff run --release`, with the circuit and layout faults | the section Release check below |
 | `make wires` | converter and divider at 1 and 2 times the wire load, tt, ss and ff | doc/wires.md |
 | `make crossings` | oscillator, pump, buffer, divider and converter benches at the four crossings | doc/crossings.md |
 | `make planted` | one-line changes planted one at a time in a copy of the figure code, each against its tests (about 10 minutes) | the note "Planted changes in the figure code" |
+
+## Release check
+
+`make release` ran once on a clean clone of commit c584f82 (empty HOME, with the planted-change campaign on one core for its first 14 minutes) in 2921 s (49 minutes). Its verdict was SIGNOFF FAIL: the release bars allow no open item, and spec passed 45 of 48 items, with pump_offset, arbiter_offset and lock_sign missed as in CI's run. All four faults (the logic, layout and two circuit faults) were planted and caught, in 453 s.
 
 ## Layout
 
