@@ -128,7 +128,7 @@ def arbiter_threshold(decisions):
     if not high or not low:
         raise ValueError(f"EARLY did not flip over the leads: {decisions}")
     if min(high) < max(low):
-        raise ValueError(f"EARLY does not switch once with the lead: {decisions}")
+        raise ValueError(f"EARLY does not switch once as FB goes from late to early: {decisions}")
     return (min(high) + max(low)) / 2, (min(high) - max(low)) / 2
 
 

@@ -214,7 +214,7 @@ def settle_time(time, cycles, target_hz, step_at, ppm=100.0, window=8):
 
 
 def step_response(time, errors, step_at, lead=0.1e-6, last=32):
-    """Largest error in the lead before a phase step, the first error after it and the largest in the last cycles.
+    """Largest error in the cycles before a phase step, the first error after it and the largest in the last cycles.
 
     The first error is the largest in magnitude of the three cycles after the step, with its
     sign. The two largest are magnitudes.

@@ -52,7 +52,7 @@ END_PERIODS = 2
 # Flop sweep: D's source steps from 33 ps before to 14 ps after the ring node's rising
 # midpoint in 1 ps steps, so each direction of D is sampled every 2 ps. D's three gates delay
 # about as much as the clock's tap, within 5 ps at every corner, and setup and hold stay
-# below 20 and 10 ps, so the sweep brackets both with 5 ps to spare. Keep the lead odd,
+# below 20 and 10 ps, so the sweep brackets both with 5 ps to spare. Keep the sweep's start odd,
 # because a change of parity moves each direction's grid, and setup and hold with it, by 1 ps.
 FLOP_PERIOD = 250e-12
 FLOP_VERNIER = 1e-12

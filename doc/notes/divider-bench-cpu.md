@@ -23,7 +23,7 @@ A 2.0 GHz input can only carry the moduli that N.F from 8.0 to 16.0 sets, N alon
 
 The stop time is the sum of the sequence plus 4 input periods for the first DIVOUT edge and 2 for the last cycle to close. The cycles after power-up are shorter than 8 periods (2 and 4 at tt, 2 and 6 at ff, and at ss 3 with the count starting a cycle earlier), so the settling cycles leave at least 8 periods more, and every run in the table below closed at least one whole cycle after its last counted one. The earlier allowance of 12 and 10 periods left four uncounted cycles of 8 at the end of both runs at tt (/work/runs/div/before_tt). A run that stops before its last counted cycle closes fails, because the programmed cycles are not found.
 
-The retime_ff sweep steps D from 33 ps before to 14 ps after the clock's ring node midpoint, instead of 45 ps before to 21 ps after. At the sign-off corners setup stays below 20 ps and hold below 10 ps, and D's gates track the clock's tap within 5 ps, so the sweep still brackets both with room. Each direction of D is sampled every 2 ps, and the lead stays odd so that the samples fall on the same picoseconds as before. A sweep from 32 ps moved every setup and hold time by about 1 ps and retime_slack_ps from 10.77 to 11.76 ps at tt (run folder /work/runs/div/after_tt_lead32).
+The retime_ff sweep steps D from 33 ps before to 14 ps after the clock's ring node midpoint, instead of 45 ps before to 21 ps after. At the sign-off corners setup stays below 20 ps and hold below 10 ps, and D's gates track the clock's tap within 5 ps, so the sweep still brackets both with room. Each direction of D is sampled every 2 ps, and the sweep's start stays odd so that the samples fall on the same picoseconds as before. A sweep from 32 ps moved every setup and hold time by about 1 ps and retime_slack_ps from 10.77 to 11.76 ps at tt (run folder /work/runs/div/after_tt_lead32).
 
 ## Collapsed first try
 
