@@ -24,6 +24,30 @@ def missing_or_extra(ref_edges, fb_edges):
     return int(np.count_nonzero(edges_per_cycle(ref_edges, fb_edges) != 1))
 
 
+def followed_edges(ref_edges, fb_edges, count, most):
+    """Delays of the first `count` REF edges behind the FB edge each follows, and the REF edges after them.
+
+    Before its ring starts, the bench's reference answers each feedback edge with a
+    REF edge of its own, so the detector resets and the pump stays in lock. Each of
+    those REF edges must come after an FB edge and within `most` of it.
+    """
+    ref = _increasing(ref_edges, "REF edges")
+    fb = _increasing(fb_edges, "FB edges", least=1)
+    count = int(count)
+    if count < 1 or ref.size <= count:
+        raise ValueError(f"{ref.size} REF edges, more than {count} needed")
+    most = _series([most], "most", least=1)[0]
+    if not most > 0:
+        raise ValueError(f"most must be positive, not {most:.3g} s")
+    delays = []
+    for edge in ref[:count]:
+        before = fb[fb <= edge]
+        if before.size == 0 or edge - before[-1] > most:
+            raise ValueError(f"REF edge at {edge:.6g} s follows no FB edge within {most:.3g} s")
+        delays.append(edge - before[-1])
+    return np.array(delays), ref[count:]
+
+
 def count_errors(counts, moduli):
     """Division cycles whose oscillator count differs from the modulus in force."""
     counts = _series(counts, "counts", least=1)

@@ -239,3 +239,44 @@ def test_relative_error_refuses_bad_target():
         lf.relative_error(1.0, 0.0)
     with pytest.raises(ValueError):
         lf.relative_error(float("nan"), 4e9)
+
+
+# Follower edges ahead of the bench's reference ring
+
+def test_followed_edges_delays_and_rest():
+    fb = [1e-9, 5e-9, 9e-9, 13e-9]
+    ref = [1.03e-9, 5.04e-9, 9.02e-9, 13.02e-9]
+    delays, rest = lf.followed_edges(ref, fb, 2, 100e-12)
+    assert delays == pytest.approx([30e-12, 40e-12])
+    assert rest == pytest.approx([9.02e-9, 13.02e-9])
+
+
+def test_followed_edges_count_is_not_off_by_one():
+    fb = [1e-9, 5e-9, 9e-9]
+    ref = [1.03e-9, 5.03e-9, 9.03e-9]
+    _, rest = lf.followed_edges(ref, fb, 1, 100e-12)
+    assert len(rest) == 2
+    _, rest = lf.followed_edges(ref, fb, 2, 100e-12)
+    assert len(rest) == 1
+
+
+def test_followed_edges_refuses_a_ref_edge_ahead_of_fb():
+    # REF 30 ps early: it follows the FB edge of the cycle before, 4 ns back
+    with pytest.raises(ValueError, match="follows no FB edge"):
+        lf.followed_edges([0.97e-9, 4.97e-9, 8.97e-9], [1e-9, 5e-9, 9e-9], 2, 100e-12)
+
+
+def test_followed_edges_refuses_a_late_ref_edge():
+    with pytest.raises(ValueError, match="follows no FB edge"):
+        lf.followed_edges([1.03e-9, 5.2e-9, 9.2e-9], [1e-9, 5e-9, 9e-9], 2, 100e-12)
+
+
+def test_followed_edges_refuses_too_few_edges_and_bad_input():
+    with pytest.raises(ValueError):
+        lf.followed_edges([1.03e-9, 5.03e-9], [1e-9, 5e-9], 2, 100e-12)
+    with pytest.raises(ValueError):
+        lf.followed_edges([1.03e-9, float("nan"), 9e-9], [1e-9, 5e-9], 1, 100e-12)
+    with pytest.raises(ValueError):
+        lf.followed_edges([1.03e-9, 5.03e-9, 9e-9], [], 1, 100e-12)
+    with pytest.raises(ValueError):
+        lf.followed_edges([1.03e-9, 5.03e-9, 9e-9], [1e-9], 1, -1e-12)

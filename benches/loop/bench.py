@@ -361,13 +361,14 @@ REST_HELD = {"up": 0, "dn": 0, "early": 0}
 REST_CURRENT = 2e-6
 
 
-def detector_rest(setup, icp, vctrl):
-    """Node voltages of the loop core at rest, as .ic lines, from an operating point.
+def rest_state(setup, icp, vctrl, name):
+    """Node voltages of the loop core at rest, pump enabled, from an operating point.
 
     The detector's flops and the arbiter's latch are each bistable with REF and FB low,
-    and the settling run's own operating point can settle at their metastable point,
-    from which the first edges collapse the step. Here the latch outputs are held low
-    by sources, and the sources must carry no more than leakage.
+    and an operating point can settle at their metastable point, from which the first
+    edges collapse the step. Here the latch outputs are held low by sources, and the
+    sources must carry no more than leakage. The pump is enabled, so its replica loop
+    starts settled, as it is after the microseconds of acquisition.
     """
     held = "\n".join(f"Vrest_{node} {node} 0 {level}" for node, level in REST_HELD.items())
     deck = f"""* loop core at rest
@@ -385,7 +386,7 @@ print all
 .endc
 .end
 """
-    log = setup.run("settle_rest", deck)
+    log = setup.run(name, deck)
     values = {}
     pattern = r"^\s*((?:x(?:bias|pfd|cp|vset|bbpd|lockdet)\.[a-z0-9_.]+)|up|up_b|dn|dn_b|early|phase_ok|isnk)\s*=\s*([-+0-9.e]+)\s*$"
     for match in re.finditer(pattern, log, re.MULTILINE):
@@ -394,16 +395,22 @@ print all
     for node in REST_HELD:
         found = re.search(rf"^\s*vrest_{node}#branch\s*=\s*([-+0-9.e]+)\s*$", log, re.MULTILINE)
         if not found:
-            raise BenchError(f"settle_rest: no current through the source holding {node}")
+            raise BenchError(f"{name}: no current through the source holding {node}")
         currents[node] = float(found.group(1))
     if len(values) < 40:
-        raise BenchError(f"settle_rest: the operating point gave {len(values)} node voltages")
+        raise BenchError(f"{name}: the operating point gave {len(values)} node voltages")
     loaded = {node: current for node, current in currents.items() if abs(current) > REST_CURRENT}
     if loaded:
-        raise BenchError("settle_rest: the held latches are not at rest, "
+        raise BenchError(f"{name}: the held latches are not at rest, "
                          + ", ".join(f"{node} takes {current*1e9:.2f} nA" for node, current in loaded.items()))
-    progress(f"settling run start: {len(values)} loop-core nodes at rest, held latches carry at most "
+    progress(f"{name}: {len(values)} loop-core nodes at rest, held latches carry at most "
              f"{max(abs(c) for c in currents.values())*1e9:.3f} nA")
+    return values
+
+
+def detector_rest(setup, icp, vctrl):
+    """The loop core's rest state as .ic lines, for the settling run."""
+    values = rest_state(setup, icp, vctrl, "settle_rest")
     return "\n".join(f"+ v({node})={value:.6g}" for node, value in values.items())
 
 
@@ -764,9 +771,13 @@ ARM_TIME = 0.3e-9
 EDGE_ROOM = 0.5e-9
 CHARGE_AFTER = 1e-9
 # Counter flop, half the dac edge and the pad driver, from feedback edge to reference edge
-REFERENCE_PATH = 22e-12
+# (the first errors of the clean-clone run of c584f82 were 12 to 14 ps beyond a 22 ps path)
+REFERENCE_PATH = 35e-12
 GATE_DELAY = 1e-12
-ENABLE_DELAY = 150e-12
+# Feedback edges are answered by REF edges until this long after edge SETTLED_EDGE, and a
+# follower REF edge must come within FOLLOW_MOST of its FB edge
+FOLLOW_TIME = 1e-9
+FOLLOW_MOST = 100e-12
 # MOD is read this long before the end of the division cycle it acts on
 MOD_READ = 0.3e-9
 
@@ -774,7 +785,10 @@ MOD_READ = 0.3e-9
 def reference_generator(step_edge=None):
     """Bench reference: a digital ring of exact period, started a set delay after feedback edge SETTLED_EDGE.
 
-    With step_edge given, a second ring 2 x OFFSET ahead takes over from that reference
+    Until then each feedback edge from the first one counted is answered by a REF
+    edge of its own, so the detector never holds DN for a whole period and the pump,
+    enabled and settled from the start, sees only pulses like those of lock. With
+    step_edge given, a second ring 2 x OFFSET ahead takes over from that reference
     edge on, so the offset changes sign within the run.
     """
     delay = TREF - OFFSET - REFERENCE_PATH - 2 * GATE_DELAY
@@ -792,11 +806,15 @@ def reference_generator(step_edge=None):
         select = "aref_select d_start d_select ref_switch"
         switch = (step_edge - 0.25) * TREF
     return f"""* Reference aligned to a settled feedback edge
+Vcp_en cp_en 0 {{vdd}}
 aref_adc [FB rst_n] [d_fb d_ref_rst_n] adc_half
 aref_arm d_ref_rst_n d_ref_armed ref_arm
 aref_reset d_ref_armed d_ref_reset ref_not
 aref_one d_count0 ref_pullup
 {chr(10).join(chain)}
+aref_follow_end d_count{SETTLED_EDGE} d_follow_end ref_follow_end
+aref_follow_on d_follow_end d_follow_on ref_not
+aref_follow [d_fb d_ref_armed d_follow_on] d_follow ref_and
 aref_delay d_count{SETTLED_EDGE} d_start ref_delay
 aref_ring [d_start d_ring_b] d_ring ref_and
 aref_ring_inv d_ring d_ring_b ref_half
@@ -807,55 +825,21 @@ aref_ring_after_inv d_ring_after d_ring_after_b ref_half
 aref_select_b d_select d_select_b ref_not
 aref_before [d_ring d_select_b] d_ref_before ref_and
 aref_after [d_ring_after d_select] d_ref_after ref_and
-aref_out [d_ref_before d_ref_after] d_ref ref_or
-aref_enable d_start d_cp_en ref_enable
-adac_ref [d_ref d_cp_en] [ref_src cp_en] dac20
+aref_out [d_ref_before d_ref_after d_follow] d_ref ref_or
+adac_ref [d_ref] [ref_src] dac20
 .model ref_pullup d_pullup
 .model ref_pulldown d_pulldown
 .model ref_dff d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model ref_delay d_buffer(rise_delay={delay:.6e} fall_delay={delay:.6e})
 .model ref_delay_after d_buffer(rise_delay={delay + 2 * OFFSET:.6e} fall_delay={delay + 2 * OFFSET:.6e})
+.model ref_follow_end d_buffer(rise_delay={FOLLOW_TIME:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_switch d_buffer(rise_delay={switch:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_and d_and(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_or d_or(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_not d_inverter(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_arm d_buffer(rise_delay={ARM_TIME:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_half d_inverter(rise_delay={half:.6e} fall_delay={half:.6e})
-.model ref_enable d_buffer(rise_delay={ENABLE_DELAY:.6e} fall_delay={ENABLE_DELAY:.6e})
 """
-
-
-def loop_state(setup, icp, vctrl, label):
-    """Operating point of the detector, pump, bias, vset, arbiter and lock sampler, by node.
-
-    The run starts as the loop does before the reference arrives: REF and FB low, the
-    pump disabled, HOLD low and VCTRL at its preset. The whole loop's operating point
-    does not converge with the ring stopped and the flops undefined, and a run from
-    all-zero nodes would spend about 100 ns settling the pump's replica loop.
-    """
-    deck = f"""* loop core operating point
-{setup.preamble(parents=['cp'])}
-Vdd VDD 0 {{vdd}}
-{loop_core(icp, cp_enable="0")}
-Vref REF 0 0
-Vfb FB 0 0
-Vctrl VCTRL 0 {vctrl:.6f}
-.nodeset v(up)=0 v(up_b)={{vdd}} v(dn)=0 v(dn_b)={{vdd}}
-.control
-set num_threads=1
-op
-print all
-.endc
-.end
-"""
-    log = setup.run(f"{label}_state", deck)
-    state = {}
-    pattern = r"^\s*((?:x(?:bias|pfd|cp|vset|bbpd|lockdet)\.[a-z0-9_.]+)|up|up_b|dn|dn_b|early|phase_ok)\s*=\s*([-+0-9.e]+)\s*$"
-    for match in re.finditer(pattern, log, re.MULTILINE):
-        state[match.group(1)] = f"{float(match.group(2)):.6g}"
-    if len(state) < 20:
-        raise BenchError(f"{label}_state: the operating point gave {len(state)} node voltages")
-    return state
 
 
 def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=CYCLES, step_edge=STEP_EDGE):
@@ -869,7 +853,7 @@ def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=C
 
     def attempt(step):
         nonlocal cpu, stop
-        state = loop_state(setup, icp, fit["vctrl"], label)
+        state = {node: f"{value:.6g}" for node, value in rest_state(setup, icp, fit["vctrl"], f"{label}_preset_rest").items()}
         try:
             vctrl, running, first_edge = preset_run(setup, fit, icp, range_bits, logic, state, target, label, step)
         finally:
@@ -881,7 +865,8 @@ def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=C
         stop = first_edge + EDGE_ROOM + (SETTLED_EDGE + cycles) * TREF + CHARGE_AFTER + EDGE_ROOM
         progress(f"{label}: whole loop on transistors for {stop*1e9:.1f} ns at N = {n} + {f}/8192")
         start = {**running, "vctrl": f"{vctrl:.6f}", "xlf.vc1": f"{vctrl:.6f}", "cp_out": f"{vctrl:.6f}",
-                 "ref": 0, "xref_driver.mid": "{vdd}", **loop_state(setup, icp, vctrl, label)}
+                 "ref": 0, "xref_driver.mid": "{vdd}",
+                 **{node: f"{value:.6g}" for node, value in rest_state(setup, icp, vctrl, f"{label}_rest").items()}}
         deck = transistor_deck(setup, fit, vctrl, icp, range_bits, logic, stop, start, step, label, SAVED,
                                step_edge=step_edge)
         return setup.run(label, deck, outputs=[f"{label}.txt"])
@@ -904,6 +889,15 @@ def analyse(data, vdd, n, f, label, cpu, cycles, step_edge):
         progress(f"{label}: REF crossed mid-supply before the generator was armed, at "
                  f"{', '.join(f'{edge*1e9:.3f}' for edge in early)} ns; those crossings are not reference edges")
     ref_edges = ref_edges[ref_edges >= ARM_TIME]
+
+    # REF edges that answered the first feedback edges, ahead of the ring
+    try:
+        follow, ref_edges = loop_figures.followed_edges(ref_edges, fb_edges[fb_edges >= ARM_TIME], SETTLED_EDGE,
+                                                        FOLLOW_MOST)
+    except ValueError as error:
+        raise BenchError(f"{label}: {error}") from None
+    progress(f"{label}: REF answered the first {SETTLED_EDGE} feedback edges "
+             f"{', '.join(f'{delay*1e12:.1f}' for delay in follow)} ps after them")
     divck = measure.crossings(t, data["v(divck)"], vdd / 2)
     if len(ref_edges) < cycles + 1:
         raise BenchError(f"{label}: {len(ref_edges)} reference edges, {cycles + 1} needed")
