@@ -96,6 +96,18 @@ def band_search(counts):
     return first
 
 
+def window_count(freq, target):
+    """Feedback edges over the band search's window with the oscillator at freq.
+
+    target is N.F times the reference, the frequency the divider's N.F in force asks for,
+    so the count is 256 at the target. The count is left unrounded (see held_counts).
+    """
+    freq, target = _series([freq, target], "oscillator and target frequencies", least=2)
+    if freq <= 0 or target <= 0:
+        raise ValueError("oscillator and target frequencies must be positive")
+    return float(WINDOW_CYCLES * freq / target)
+
+
 def held_counts(target, window, lows, highs):
     """Feedback count of each band over the window with VCTRL held at the window's middle.
 
@@ -110,7 +122,7 @@ def held_counts(target, window, lows, highs):
         raise ValueError("target frequency not positive")
     if not window[1] > window[0]:
         raise ValueError("control window is empty")
-    return [float(WINDOW_CYCLES * math.sqrt(low * high) / target) for low, high in zip(lows, highs)]
+    return [window_count(math.sqrt(low * high), target) for low, high in zip(lows, highs)]
 
 
 def picked_band(target, window, lows, highs):

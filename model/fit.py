@@ -8,6 +8,7 @@ import re
 import numpy as np
 
 from kerfrac import pump as pump_rule
+from kerfrac import ring
 from kerfrac.bench import ANALOG, ROOT, BenchError, progress, load_bench
 
 FREF = 250e6
@@ -109,66 +110,86 @@ def window(vdd):
     return 0.2, vdd - 0.2
 
 
-def band_curves(setup, low_hz=LOW_HZ, high_hz=HIGH_HZ, start=START_BAND):
-    """Quadratic f(VCTRL) of every band that band search picks for some frequency from low_hz to high_hz.
+class BandWalk:
+    """Staircase runs of the oscillator's bands at one corner, each band run once, when first asked for.
 
-    Each band takes one staircase run at both ends of the window and its middle. A band is
-    picked for the frequencies nearer its middle than its neighbours' (in ratio), so the walk
-    goes on while the boundary with the next band, predicted from the bands measured so far,
-    still lies inside the range.
+    Every run sets VCTRL to the bottom, middle and top of the control window in turn. The
+    middle is vdd/2, where the logic holds VCTRL while it counts a band.
     """
-    sweep = block("vco").Sweep(setup, step=CURVE_STEP)
-    low, high = window(setup.vdd)
-    levels = [low, (low + high) / 2, high]
-    measured = {}
 
-    def run(band, guesses):
-        freqs = sweep.staircase(band, levels, guesses, f"curve_band{band}")
-        if not freqs[0] < freqs[1] < freqs[2]:
-            raise BenchError(f"band {band}: frequency does not rise with VCTRL ({freqs})")
-        measured[band] = freqs
-        progress(f"band {band:2d}: {', '.join(f'{f / 1e9:.3f}' for f in freqs)} GHz "
-                 f"at {', '.join(f'{v:.3f}' for v in levels)} V")
+    def __init__(self, setup):
+        self.sweep = block("vco").Sweep(setup, step=CURVE_STEP)
+        low, high = window(setup.vdd)
+        self.levels = [low, (low + high) / 2, high]
+        self.measured = {}
 
-    def predict(band, step):
-        near, far = measured[band - step], measured.get(band - 2 * step)
-        if far is not None:
-            return [a * a / b for a, b in zip(near, far)]
-        return [f * BAND_RATIO ** step for f in near]
+    def freqs(self, band, guesses=None):
+        if band not in self.measured:
+            freqs = self.sweep.staircase(band, self.levels, guesses or self.guesses(band), f"curve_band{band}")
+            if not freqs[0] < freqs[1] < freqs[2]:
+                raise BenchError(f"band {band}: frequency does not rise with VCTRL ({freqs})")
+            self.measured[band] = freqs
+            progress(f"band {band:2d}: {', '.join(f'{f / 1e9:.3f}' for f in freqs)} GHz "
+                     f"at {', '.join(f'{v:.3f}' for v in self.levels)} V")
+        return self.measured[band]
 
+    def guesses(self, band):
+        """Expected frequencies of a band, from the two measured bands nearest it."""
+        if not self.measured:
+            raise BenchError(f"band {band}: no band measured to guess its frequencies from")
+        near = min(self.measured, key=lambda known: (abs(known - band), known))
+        others = [known for known in self.measured if known != near]
+        if not others:
+            return [f * BAND_RATIO ** (band - near) for f in self.measured[near]]
+
+        # Scale each level by the ratio per band between the nearest band and its nearest neighbour
+        far = min(others, key=lambda known: (abs(known - near), known))
+        steps = [(a / b) ** (1 / (near - far)) for a, b in zip(self.measured[near], self.measured[far])]
+        return [f * step ** (band - near) for f, step in zip(self.measured[near], steps)]
+
+    def pick(self, ratio):
+        return pick_band(self.freqs, ratio)
+
+
+def band_curves(setup, ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, start=START_BAND):
+    """Band that band search picks at N.F = ratio, and f(VCTRL) of every band it picks from low_hz to high_hz.
+
+    The walk runs the start band, then every band that the search visits at N.F = ratio and
+    at the two ends of the range, and then every band between the ends' bands. Bands picked
+    for frequencies inside the range lie between those at its ends, because a higher target
+    never picks a lower band. Bands visited only for their count are not fitted.
+    """
+    walk = BandWalk(setup)
     middle = (low_hz * high_hz) ** 0.5
-    run(start, [0.8 * middle, middle, 1.2 * middle])
-    for step in (-1, 1):
-        band = start
-        while 0 <= band + step <= 15:
-            guesses = predict(band + step, step)
-            boundary = math.sqrt(guesses[1] * measured[band][1])
-            edge = measured[band][0] if step < 0 else measured[band][2]
-            if (step < 0 and boundary < low_hz and edge <= low_hz) or (step > 0 and boundary > high_hz and edge >= high_hz):
-                break
-            band += step
-            run(band, guesses)
-
-    curves = {band: {"coeffs": [float(c) for c in np.polyfit(levels, freqs, 2)[::-1]],
-                     "window": [low, high], "freqs": freqs}
-              for band, freqs in sorted(measured.items())}
-    for target in (low_hz, high_hz):
-        pick_band(curves, target)
-    return curves, sweep.cpu
+    walk.freqs(start, [0.8 * middle, middle, 1.2 * middle])
+    band = walk.pick(ratio)
+    ends = [walk.pick(low_hz / FREF), walk.pick(high_hz / FREF)]
+    fitted = range(min(ends + [band]), max(ends + [band]) + 1)
+    curves = {}
+    for fit_band in fitted:
+        freqs = walk.freqs(fit_band)
+        curves[fit_band] = {"coeffs": [float(c) for c in np.polyfit(walk.levels, freqs, 2)[::-1]],
+                            "window": [walk.levels[0], walk.levels[2]], "freqs": freqs}
+    counted = sorted(set(walk.measured) - set(fitted))
+    if counted:
+        progress(f"bands counted and not fitted: {', '.join(map(str, counted))}")
+    return curves, band
 
 
-def pick_band(curves, target_hz):
-    """Band whose window holds the target nearest its middle in frequency, as band search picks."""
-    best = None
-    for band, curve in curves.items():
-        f_low, f_mid, f_high = curve["freqs"]
-        if f_low <= target_hz <= f_high:
-            distance = abs(math.log(target_hz / f_mid))
-            if best is None or distance < best[0]:
-                best = (distance, band)
-    if best is None:
-        raise BenchError(f"no fitted band holds {target_hz / 1e9:.4f} GHz")
-    return best[1]
+def pick_band(freqs, ratio):
+    """Band that the logic's band search picks at N.F = ratio, which must reach N.F times FREF.
+
+    freqs(band) gives a band's frequencies at the bottom, middle and top of the control
+    window. The search counts each band it visits with VCTRL at the middle, and only those
+    bands are asked for.
+    """
+    target = ratio * FREF
+    band = ring.band_search(lambda visited: ring.window_count(freqs(visited)[1], target))
+    f_low, _, f_high = freqs(band)
+    if not f_low <= target <= f_high:
+        raise BenchError(f"band search picks band {band} at N.F {ratio:.5f}, which runs from "
+                         f"{f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz and does not reach {target / 1e9:.4f} GHz")
+    return band
 
 
 def vctrl_for(curve, target_hz):
@@ -259,9 +280,8 @@ def converter_fit(delays, period):
 def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES):
     """Block runs at the setup's corner, and the model's parameters from them."""
     cpu_before = sum(setup.cpu.values())
-    curves, _ = band_curves(setup, low_hz, high_hz)
+    curves, band = band_curves(setup, settle_ratio, low_hz, high_hz)
     target = settle_ratio * FREF
-    band = pick_band(curves, target)
     vctrl = vctrl_for(curves[band], target)
     c0, c1, c2 = curves[band]["coeffs"]
     kvco = c1 + 2 * c2 * vctrl

@@ -9,6 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from kerfrac import ring
 from kerfrac.bench import BenchError
 from model import fit
 
@@ -95,14 +96,74 @@ def curves():
     return out
 
 
-def test_pick_band_nearest_middle_in_either_order():
-    both = curves()
-    reversed_order = dict(reversed(list(both.items())))
-    for table in (both, reversed_order):
-        assert fit.pick_band(table, 2.75e9) == 10
-        assert fit.pick_band(table, 3.2e9) == 11
+# Bands 7 and 8 run at 1.87 and 2.135 GHz with VCTRL at vdd/2, and 2.0 GHz (N.F = 8.0) lies
+# between their geometric and arithmetic means. The nearer count picks band 7, the middle of
+# the window in ln f band 8.
+BAND_STEP = 2.135 / 1.87
+
+
+def middle_of(band):
+    return 1.87e9 * BAND_STEP ** (band - 7)
+
+
+def table(band, bottom=0.85, top=1.2):
+    middle = middle_of(band)
+    return (bottom * middle, middle, top * middle)
+
+
+def middle_of_window_rule(freqs, target):
+    holding = [band for band in range(16) if freqs(band)[0] <= target <= freqs(band)[2]]
+    return min(holding, key=lambda band: abs(math.log(target / freqs(band)[1])))
+
+
+def test_pick_band_takes_the_nearer_count_at_nf_8():
+    target = 8.0 * fit.FREF
+    print(f"counts {256 * middle_of(7) / target:.2f} and {256 * middle_of(8) / target:.2f} at N.F = 8.0")
+    assert middle_of_window_rule(table, target) == 8
+    assert fit.pick_band(table, 8.0) == 7
+
+    # Just above the arithmetic mean the upper band's count is the nearer one
+    assert fit.pick_band(table, 8.02) == 8
+    assert fit.pick_band(table, 7.99) == 7
+
+
+def test_pick_band_counts_only_the_bands_it_visits():
+    visited = []
+
+    def freqs(band):
+        visited.append(band)
+        return table(band)
+
+    assert fit.pick_band(freqs, 8.0) == 7
+    print(f"bands asked for: {visited}")
+    assert visited[0] == 8
+    assert set(visited) == {4, 6, 7, 8}
+
+
+def test_pick_band_counts_at_the_middle_of_the_window():
+    # The window's ends do not move the choice, only the band's frequency at vdd/2
+    assert fit.pick_band(lambda band: table(band, bottom=0.5, top=1.5), 8.0) == 7
+    assert fit.pick_band(lambda band: table(band, bottom=0.9, top=1.1), 8.0) == 7
+
+
+def test_pick_band_takes_a_target_on_either_edge_of_the_window():
+    target = 8.0 * fit.FREF
+
+    def edge(low, high):
+        return lambda band: (low, middle_of(7), high) if band == 7 else table(band)
+
+    assert fit.pick_band(edge(1.6e9, target), 8.0) == 7
+    assert fit.pick_band(edge(target, 2.2e9), 8.0) == 7
     with pytest.raises(BenchError):
-        fit.pick_band(both, 4.5e9)
+        fit.pick_band(edge(1.6e9, 0.9999 * target), 8.0)
+    with pytest.raises(BenchError):
+        fit.pick_band(edge(1.0001 * target, 2.2e9), 8.0)
+
+
+def test_pick_band_at_the_top_of_the_range():
+    # 4.0 GHz: band 12 counts 232.2, band 13 265.1, so band 13 is nearer
+    assert fit.pick_band(table, 16.0) == 13
+    assert fit.pick_band(table, 16.0) == ring.band_search([256 * middle_of(band) / 4.0e9 for band in range(16)])
 
 
 def test_vctrl_for_solves_the_band_curve():
@@ -188,11 +249,46 @@ def test_band_walk_fits_exactly_the_picked_bands(monkeypatch):
 
     vco = fake_vco(law)
     monkeypatch.setattr(fit, "block", lambda name: vco)
-    curves, _ = fit.band_curves(FakeSetup())
-    picked = {fit.pick_band(curves, f) for f in np.linspace(2.0e9, 4.0e9, 401)}
+    curves, band = fit.band_curves(FakeSetup(), 12.0)
+
+    def freqs(b):
+        return [law(b, v) for v in (0.2, 0.35, 0.5)]
+
+    picked = {fit.pick_band(freqs, f / fit.FREF) for f in np.linspace(2.0e9, 4.0e9, 401)}
     print(sorted(curves), sorted(picked), vco.Sweep.runs)
     assert picked == set(curves)
+    assert band == fit.pick_band(freqs, 12.0)
     assert len(vco.Sweep.runs) == len(set(vco.Sweep.runs))
+
+
+def test_band_walk_ends_on_the_logic_band_at_nf_8(monkeypatch):
+    # The bands of the pick_band tests, with VCTRL at 0.35 V in the middle of the window
+    def law(band, v):
+        return middle_of(band) * (1 + 2 * (v - 0.35))
+
+    vco = fake_vco(law)
+    monkeypatch.setattr(fit, "block", lambda name: vco)
+    curves, band = fit.band_curves(FakeSetup(), 8.0)
+    print(sorted(curves), vco.Sweep.runs)
+    assert band == 7 and min(curves) == 7
+    assert middle_of_window_rule(lambda b: [law(b, v) for v in (0.2, 0.35, 0.5)], 2.0e9) == 8
+
+    # Bands counted at N.F = 8.0 and 16.0 but picked for neither end are run, not fitted
+    assert max(curves) == 13
+    assert set(vco.Sweep.runs) - set(curves) == {4, 6, 14}
+
+
+def test_band_walk_spur_target_only(monkeypatch):
+    def law(band, v):
+        return middle_of(band) * (1 + 2 * (v - 0.35))
+
+    vco = fake_vco(law)
+    monkeypatch.setattr(fit, "block", lambda name: vco)
+    ratio = fit.ratio(12, 2592)
+    curves, band = fit.band_curves(FakeSetup(), ratio, ratio * fit.FREF, ratio * fit.FREF)
+    print(f"band {band}, fitted {sorted(curves)}, runs {vco.Sweep.runs}")
+    assert sorted(curves) == [band]
+    assert band == ring.band_search([256 * middle_of(b) / (ratio * fit.FREF) for b in range(16)])
 
 
 def test_band_walk_fails_when_the_bands_cannot_reach(monkeypatch):
@@ -201,7 +297,7 @@ def test_band_walk_fails_when_the_bands_cannot_reach(monkeypatch):
 
     monkeypatch.setattr(fit, "block", lambda name: fake_vco(law))
     with pytest.raises(BenchError):
-        fit.band_curves(FakeSetup())
+        fit.band_curves(FakeSetup(), 12.0)
 
 
 def test_band_walk_refuses_a_falling_band(monkeypatch):
@@ -210,7 +306,7 @@ def test_band_walk_refuses_a_falling_band(monkeypatch):
 
     monkeypatch.setattr(fit, "block", lambda name: fake_vco(law))
     with pytest.raises(BenchError):
-        fit.band_curves(FakeSetup())
+        fit.band_curves(FakeSetup(), 12.0)
 
 
 def test_converter_table_recovers_inl():
@@ -310,16 +406,6 @@ def test_ratio_and_window_known_answers():
     assert fit.ratio(8, 0) == 8
     assert fit.window(0.7) == pytest.approx((0.2, 0.5), abs=1e-12)
     assert fit.window(0.665) == pytest.approx((0.2, 0.465), abs=1e-12)
-
-
-def test_pick_band_takes_a_target_on_either_edge_of_the_window():
-    curves = {6: {"freqs": (2.5e9, 2.7e9, 2.9e9)}}
-    assert fit.pick_band(curves, 2.5e9) == 6
-    assert fit.pick_band(curves, 2.9e9) == 6
-    with pytest.raises(BenchError):
-        fit.pick_band(curves, 2.4999e9)
-    with pytest.raises(BenchError):
-        fit.pick_band(curves, 2.9001e9)
 
 
 def test_vctrl_for_takes_the_root_nearer_the_middle():

@@ -197,6 +197,22 @@ def test_held_counts_known():
     assert ring.held_counts(2.0e9, WINDOW, lows, highs) == pytest.approx([384.0] * 16)
 
 
+def test_window_count_known():
+    # 256 at the target, in proportion to the oscillator, and not symmetric in its arguments
+    assert ring.window_count(3.0e9, 3.0e9) == pytest.approx(256.0)
+    assert ring.window_count(6.0e9, 3.0e9) == pytest.approx(512.0)
+    assert ring.window_count(2.0e9, 3.0e9) == pytest.approx(512.0 / 3)
+    assert ring.window_count(3.0e9, 2.0e9) == pytest.approx(384.0)
+    # band 7 at 1.87 GHz with N.F = 8.0 in force
+    assert ring.window_count(1.87e9, 8.0 * 250e6) == pytest.approx(239.36)
+
+
+def test_window_count_refuses_bad_input():
+    for freq, target in ((0.0, 3e9), (3e9, 0.0), (-3e9, 3e9), (float("nan"), 3e9), (3e9, float("inf")), ("3e9", 3e9)):
+        with pytest.raises(ValueError):
+            ring.window_count(freq, target)
+
+
 def test_picked_band_needs_sixteen_bands_and_a_band_that_reaches():
     lows, highs = bands(count=4)
     with pytest.raises(ValueError):

@@ -1,7 +1,6 @@
 # Loop bench
 
 import argparse
-import math
 import re
 import pathlib
 import resource
@@ -10,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from kerfrac import agreement, loop_figures, measure, pump, range_table, waves, xspice  # noqa: E402
+from kerfrac import agreement, loop_figures, measure, pump, range_table, ring, waves, xspice  # noqa: E402
 from kerfrac.bench import ANALOG, ROOT, BenchError, Setup, judged_at, progress, report, load_bench  # noqa: E402
 from model import fit as model_fit  # noqa: E402
 
@@ -32,11 +31,13 @@ POWER_N, POWER_F = 16, 0
 BAND_RATIO = 1.13
 STAIR_SETTLE = 0.4e-9
 # Each control step is measured over FIT_EDGES oscillator edges at the lowest frequency
-# expected in its run, with EDGE_MARGIN to spare. A band not run yet may sit as low as
-# SEARCH_SHARE of the target at the bottom of its search levels.
+# expected in its run, with EDGE_MARGIN to spare. The band that the search picks may sit as
+# low as SEARCH_SHARE of the target at the bottom of its search levels. The search counts
+# band 8 first, which may run as low as COUNT_SHARE of the target with VCTRL at vdd/2.
 FIT_EDGES = 4
 EDGE_MARGIN = 1.1
 SEARCH_SHARE = 0.75
+COUNT_SHARE = 0.4
 # Refining levels about the VCTRL found by the band search
 REFINE_SPAN = 0.02
 
@@ -170,10 +171,11 @@ class Fit:
         self.vco = load_bench("vco")
         self.dtc = load_bench("dtc")
         self.pump = load_bench("pfdcp")
+        self.middles = {}
         self.curves = {}
         self.fitted = {}
 
-    def staircase(self, band, levels, lowest_hz):
+    def staircase(self, band, levels, lowest_hz, name=None):
         """Frequencies at several control voltages from one run, the control stepped between them.
 
         A step whose window holds fewer than FIT_EDGES edges is measured again in a run
@@ -186,7 +188,8 @@ class Fit:
                 start = k * stair
                 points += [f"{start + (0.02e-9 if k else 0):.4e} {level:.5f}", f"{start + stair:.4e} {level:.5f}"]
             stop = stair * len(levels)
-            data = self.vco.simulate(self.setup, band, f"PWL({' '.join(points)})", stop=stop, name=f"stair_band{band}")
+            data = self.vco.simulate(self.setup, band, f"PWL({' '.join(points)})", stop=stop,
+                                     name=name or f"stair_band{band}")
             edges = measure.crossings(data[:, 0], data[:, 1], self.setup.vdd / 2)
             windows = [edges[(edges > k * stair + STAIR_SETTLE) & (edges < (k + 1) * stair)] for k in range(len(levels))]
             if min(len(window) for window in windows) >= FIT_EDGES:
@@ -194,34 +197,40 @@ class Fit:
             stair = STAIR_SETTLE + 2 * (stair - STAIR_SETTLE)
         raise BenchError(f"band {band}: too few oscillator edges to measure its frequency")
 
-    def search(self, target_hz, band=11):
-        """Band whose window holds the target nearest its middle, and the VCTRL its search levels give."""
+    def search(self, target_hz):
+        """Band that the logic's band search picks for the target, and the VCTRL its search levels give."""
         low, high = 0.2, self.setup.vdd - 0.2
         levels = [low + (high - low) * k / 4 for k in (1, 2, 3)]
-        curves = {}
-        while band not in curves:
-            if band not in self.curves:
-                known = min(self.curves, key=lambda b: abs(b - band), default=None)
-                if known is None:
-                    lowest = SEARCH_SHARE * target_hz
+
+        # Count each band the search visits, from a run with VCTRL held at vdd/2 alone
+        def count(band):
+            if band not in self.middles:
+                if self.middles:
+                    known = min(self.middles, key=lambda b: abs(b - band))
+                    lowest = self.middles[known] * BAND_RATIO ** (band - known) / EDGE_MARGIN
                 else:
-                    lowest = self.curves[known][0] * BAND_RATIO ** (band - known) / EDGE_MARGIN
-                self.curves[band] = self.staircase(band, levels, lowest)
-                progress(f"band {band}: {', '.join(f'{f/1e9:.3f}' for f in self.curves[band])} GHz "
-                         f"at {', '.join(f'{v:.3f}' for v in levels)} V")
-            curves[band] = self.curves[band]
-            step = round(math.log(target_hz / curves[band][1]) / math.log(BAND_RATIO))
-            band = max(0, min(15, band + step))
-        band = min(curves, key=lambda b: abs(math.log(target_hz / curves[b][1])))
-        coeffs = fit_quadratic(levels, curves[band])
+                    lowest = COUNT_SHARE * target_hz
+                self.middles[band] = self.staircase(band, [levels[1]], lowest, name=f"count_band{band}")[0]
+                progress(f"band {band}: {self.middles[band]/1e9:.3f} GHz at {levels[1]:.3f} V")
+            return ring.window_count(self.middles[band], target_hz)
+
+        band = ring.band_search(count)
+        progress(f"band search picks band {band} for {target_hz/1e9:.4f} GHz, count {count(band):.1f}")
+
+        # Run the picked band at the three search levels for its VCTRL
+        if band not in self.curves:
+            self.curves[band] = self.staircase(band, levels, SEARCH_SHARE * target_hz)
+            progress(f"band {band}: {', '.join(f'{f/1e9:.3f}' for f in self.curves[band])} GHz "
+                     f"at {', '.join(f'{v:.3f}' for v in levels)} V")
+        coeffs = fit_quadratic(levels, self.curves[band])
         vctrl = solve_quadratic(coeffs, target_hz, levels[1])
         if not low <= vctrl <= high:
             raise BenchError(f"{target_hz/1e9:.4f} GHz needs VCTRL {vctrl:.3f} V in band {band}, outside the window")
         return band, vctrl, coeffs
 
-    def fit_bands(self, targets, band=11):
+    def fit_bands(self, targets):
         """Band and f(VCTRL) about each target. Targets in one band are refined in one run."""
-        found = {target: self.search(target, band) for target in targets if target not in self.fitted}
+        found = {target: self.search(target) for target in targets if target not in self.fitted}
         for picked in sorted({pick[0] for pick in found.values()}):
             members = [target for target, pick in found.items() if pick[0] == picked]
             points = []
@@ -240,10 +249,10 @@ class Fit:
                 self.fitted[target] = {"band": picked, "vctrl": vctrl, "kvco": gain, "coeffs": coeffs,
                                        "points": levels, "freqs": measured}
 
-    def band_curve(self, target_hz, band=11):
+    def band_curve(self, target_hz):
         """The band picked for the target and f(VCTRL) refined about it."""
         if target_hz not in self.fitted:
-            self.fit_bands([target_hz], band)
+            self.fit_bands([target_hz])
         return self.fitted[target_hz]
 
     def converter(self, freq_hz, range_bits):
