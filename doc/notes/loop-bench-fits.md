@@ -11,3 +11,5 @@ The staircase length was set for the upper bands at tt. The slowest band at ss h
 ## Fix
 
 The staircase is run again with steps twice as long whenever a window holds fewer than four edges, up to four times the first length, and the band search now starts at band 11, nearer the operating points. A measurement error of the fit now ends the bench with an error line instead of a traceback.
+
+The band search has since been replaced by the logic's own, which counts band 8 first (see "Band choice in the oscillator bench").

@@ -65,7 +65,7 @@ iverilog -g2012 -DPLL_MODEL_FIT -I run/tt -o tb model/pll_model.sv rtl/dsm.sv rt
 
 ## Fit
 
-The fit walks the bands from band 11. Each band gets one staircase run at 0.2 V, mid-window and vdd − 0.2 V, and a quadratic through the three points. The walk goes on while the boundary with the next band (the geometric mean of the two mid-window frequencies, predicted from the bands already measured) still lies inside 2.0 to 4.0 GHz, so exactly the bands that band search picks for that range are fitted. Bands outside it are scaled from the nearest fitted band by the mean step between fitted bands.
+The fit runs band 11 and then every band that the logic's band search (kerfrac.ring.band_search) visits at N = 12 + 2592/8192 and at N.F = 8.0 and 16.0, each counted from its own frequency at mid-window (vdd/2) and the N.F in force. It then runs every band between the bands picked at 8.0 and 16.0, so exactly the bands that band search picks for 2.0 to 4.0 GHz are fitted. Each band gets one staircase run at 0.2 V, mid-window and vdd − 0.2 V, and a quadratic through the three points. Bands outside the fitted ones are scaled from the nearest fitted band by the mean step between fitted bands (see "Band choice in the oscillator bench").
 
 ICP is set, as band search would set it from the measured gain, for a crossover of 3.5 MHz at N = 12 + 2592/8192 with the design product of unit current and R1 (15 mV). The pump is then run again at the chosen ICP, and the model's unit current is that current over ICP + 1, because the pump's current does not scale with ICP + 1 (at tt, 9.37 µA at ICP 3 against 8.57 µA from the unit at ICP 7). The same ICP is then held over every N and band. RANGE comes from the logic's own table (rtl/range_table.sv) at the fitted band and N, never from the corner.
 
