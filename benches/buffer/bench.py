@@ -14,7 +14,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "vco"))
 import bench as vco_bench  # noqa: E402
-from kerfrac import duty, measure  # noqa: E402
+from kerfrac import duty, measure, ring  # noqa: E402
 from kerfrac.bench import ANALOG, BenchError, Setup, progress, report, run_main  # noqa: E402
 
 LEAVES = ["vco_stage", "vco_tap", "d2s"]
@@ -152,16 +152,17 @@ wrdata {output} {" ".join(vco_bench.SAVED)}
 
 
 def operating_point(runs, cells, target, found):
-    """Band whose frequency at mid control is nearest the target, and VCTRL for the target in it.
+    """Band that the logic's band search picks for the target, and VCTRL for the target in it.
 
-    found holds each band's frequency at mid control and is shared by the targets, so no
-    band is run twice at mid control. A band's guess comes from the nearest band already
-    run, by the band ratio and 15% low, or from the target halved.
+    The search counts each band it visits with VCTRL at mid control. found holds each
+    band's frequency there and is shared by the targets, so no band is run twice at mid
+    control. A band's guess comes from the nearest band already run, by the band ratio
+    and 15% low, or from the target halved.
     """
     vdd = runs.setup.vdd
     middle = round(vdd / 2, 4)
-    band = 8
-    while True:
+
+    def middle_frequency(band):
         if band not in found:
             known = min(found, key=lambda b: abs(b - band), default=None)
             guess = target / 2 if known is None else found[known] * BAND_RATIO ** (band - known) / 1.15
@@ -170,12 +171,12 @@ def operating_point(runs, cells, target, found):
             if len(found) == 1:
                 runs.step = min(STEP, 1 / (STEPS_PER_FIRST_PERIOD * found[band]))
                 progress(f"largest step {runs.step * 1e12:.3f} ps from here on")
-        step = round(math.log(target / found[band]) / math.log(BAND_RATIO))
-        following = min(15, max(0, band + step))
-        if following == band or following in found:
-            break
-        band = following
-    band = min(found, key=lambda b: abs(math.log(target / found[b])))
+        return found[band]
+
+    try:
+        band = ring.band_search(lambda visited: ring.window_count(middle_frequency(visited), target))
+    except ValueError as error:
+        raise BenchError(f"band search for {target / 1e9:.1f} GHz: {error}") from None
 
     # move VCTRL by ln f, linear over 0.1 V about the middle
     rising = target > found[band]

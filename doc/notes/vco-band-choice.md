@@ -66,6 +66,6 @@ The set of bands picked at each N, from which the converter's range table was bu
 
 The logic bench's band_search case checks the band chosen at N.F = 8.0 (band_8), and in run /work/runs/band/logic (RTL and model, this revision) it picked band 7 at 2.0335 GHz for 2.0 GHz, with failures = 0 over every case in 33.5 s of CPU. The check fails when a neighbour that was counted is more than 0.5% nearer the target in frequency.
 
-## Open
+## Buffer bench
 
-The buffer bench (benches/buffer/bench.py) still takes the band whose frequency at vdd/2 is nearest the target in ln f.
+The buffer bench now picks its band for 2.0 and 4.0 GHz by the same replay, counting each band the search visits at vdd/2 (benches/buffer/bench.py, operating_point). At ff (`signoff sim signoff/kerfrac.toml buffer --corner ff`, schematic, this revision) it picked band 2 for 2.0 GHz, where the old rule took band 3 in the clean-clone CI run of c584f82, and band 12 for 4.0 GHz as before. duty_low moved from 47.72 to 47.80% and duty_high stayed at 52.09%, against 46 and 54%. The bench took 161 s of CPU against 158 s. tt and ss were not run by hand.
