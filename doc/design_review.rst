@@ -248,11 +248,11 @@ The last column names the run or row that covers each fix. A row listed in signo
      - The sign figure took the pump's charge from two point samples of VCTRL and vc1, which carry the ring's ripple, so the row passed or failed by where the sample fell.
      - serious
      - The charge is the integral of the pump's output current through a 0 V source in series, over each cycle.
-     - lock_sign_tt and lock_sign (loop bench, transistor run), met at tt and ff and missed at ss, where the pump delivers about 0.25 fC a cycle of extra down charge that fades over 20 ns after a run of DN pulses, for a cause not yet found (kerfrac:spec:lock_sign in signoff/pending); tests/test_loop_figures.py with ripple on the nodes.
+     - lock_sign_tt and lock_sign (loop bench, transistor run) at tt, ss and ff; tests/test_loop_figures.py with ripple on the nodes. The first runs of this figure missed lock_sign at ss, because the run enabled the pump a few nanoseconds before its first reference edge and the replica loop was still settling; the run now starts with the pump enabled and settled (the note "Transistor run: sign of the pump's correction").
    * - T-13
      - The transistor run started with FB 20 ps early, so every phase error and every charge had one sign, and a pump whose UP path delivered nothing would still pass.
      - serious
-     - The reference offset steps from 20 ps late to 20 ps early within the ten cycles, cancel_error_ps leaves out the cycle pair across the step, and the sign figure refuses a run whose errors do not take both signs.
+     - The reference offset steps from 20 ps late to 20 ps early within the ten cycles, cancel_error_ps leaves out the cycle pair across the step, and the sign figure refuses a run whose errors do not take both signs. The pump runs enabled and settled from the start, and the reference answers the feedback edges ahead of its ring.
      - lock_sign and cancel rows (loop bench); a copy with the pump's UP path open (tests/planted/cp_up_open.patch, a deliberate test bug) gave 6 sign errors at tt in a hand run outside CI (the note "Transistor run: sign of the pump's correction")
    * - P-2
      - The budgets sat below single runs that no listed cut removed.

@@ -120,7 +120,6 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 
 ## Known limits of this revision
 
-- At ss the pump delivers extra down charge for about five reference cycles after a run of DN pulses, so in the whole-loop transistor run 5 of 10 cycles just after the reference steps from late to early draw charge of the wrong sign, and the lock_sign row is missed there. tt and ff show none. The cause is not found yet.
 - The pump's static offset under 10 mV of threshold mismatch reaches 3.4 ps at ss and 1.5 ps at tt at the ends of the control window, against the 1 ps that the gain trim assumes. At the control voltage of 4.0 GHz it is 1.15 ps at ss and 0.28 ps at tt. Three attempts are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop.
 - The arbiter's own offset over the same seeds is 0.22 ps at tt and 0.39 ps at ss, above its 0.2 ps share.
 - At ss in band 15 with VCTRL at vdd (5.18 GHz) the converter passes only its first edge, because its reset depends on the code clock's low time. A VCTRL overshoot to vdd in that band would stop FB until the 16 µs lock timeout reruns band search.

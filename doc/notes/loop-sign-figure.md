@@ -41,6 +41,26 @@ The clean-clone `.ci/run` runs of commits c957c9b and c584f82 are the first runs
 
 At tt each charge is the error times the pump current within a few percent on both sides of the step (−0.36 fC at −33 ps, +0.12 fC at +10 ps, about 11 µA). At ss the charge before the step is 0.64 to 0.72 fC down for errors of 34 to 40 ps, about 0.25 fC more than the pulses give, and after the step the extra down charge fades over about five cycles (20 ns). The pump therefore delivers extra down charge at ss that depends on the pulses before it, and the sign figure reads that as a wrong correction. The settling run at ss, with the same detector and pump on transistors, locks with a mean error of 2.45 ps over its last 32 cycles (same CI run), so the extra charge is not a steady offset of the lock point.
 
-The cause has not been found. The pump's replica loop, which is known to move the source current during long lone pulses (pump_acquisition_gain in signoff/pending), and the output switches' leakage at 125 °C (pump_off, 113 nA with CP_EN low) are the first candidates. The next step is a pump bench case at ss with the transistor run's pulse pattern, five DN pulses of 40 ps and then UP pulses of 5 to 15 ps, that integrates the charge of each pulse. The row stays missed at ss and stands in signoff/pending.
+### Cause
 
-The errors before and after the step are also centred 10 to 15 ps below zero at every corner, where the ±20 ps step was meant to centre them on zero, so the errors after the step are only +5 to +15 ps at ss. The cause of that has not been found either.
+The pump started the run disabled. The transistor run took the loop core's operating point with CP_EN low (the state run), and the reference generator raised CP_EN 150 ps after its ring started, a few nanoseconds before the first reference edge. The pump's replica loop takes up to 200 ns to settle from power-up (see "Pump replica loop"), and from the disabled state it had only those few nanoseconds, so through the ten cycles its source was still far below its sink. In the run of c584f82 at ss, the pump's output current stayed at −8 to −9 µA while UP and DN were both on (cycles 4 and 6 read by hand from cancel.txt), where a settled pump gives nearly zero, and the lone-UP part of a pulse reached only +1.8 µA. The detector was right in every cycle: UP was 4 to 15 ps longer than DN after the step. The extra down charge faded as the replica loop settled, which is the 20 ns fade seen above. At tt and ff the replica loop settles faster, and the first cycle's charge at ff (−0.69 fC against −0.46 to −0.49 fC in the next three at the same error) shows the same transient there. The errors sat 12 to 15 ps below their design values because the path from a feedback edge to the reference edge (counter flop, the dac's edge and the pad driver) is about 35 ps, not the 22 ps that the generator assumed.
+
+### Fix
+
+- The transistor and power runs start the loop core from its rest state with the pump enabled (rest_state, the same operating point that starts the settling run, with the latch outputs held low by sources that must carry no more than leakage). CP_EN is tied high for the whole run, so the replica loop starts settled, as it is after the microseconds of acquisition in the chip.
+- With the pump enabled, a feedback edge without a reference edge after it would hold DN for a whole period. The reference generator therefore answers feedback edges 1 and 2 (the ones it counts before its ring starts) with a REF edge of its own, through the same dac and pad driver, until 1 ns after edge 2. The bench drops those REF edges before its figures and checks that each came after its feedback edge and within 100 ps (kerfrac.loop_figures.followed_edges, with tests).
+- REFERENCE_PATH is 35 ps, so the errors sit near −20 ps before the step and +20 ps after it.
+
+### Results
+
+Schematic runs of the transistor run alone, made with a scratch driver that imports the bench module (fits, then transistor_run), run folders under /work/runs/sign, commit 4ef036c. The tt and ff runs took their fits from the files of the runs above; the ss run made its own.
+
+| Corner, run folder | REF after its FB edge (follower) | Errors before the step (ps) | Errors after the step (ps) | Charges before (fC) | Charges after (fC) | sign_errors | cancel_error_ps | CPU of the run (s), before → after |
+|---|---|---|---|---|---|---|---|---|
+| tt, run_tt | 24.3, 25.6 ps | −16.7 to −20.7 | +21.5 to +12.5 | −0.192 to −0.227 | +0.246 to +0.145 | 0 | 2.17 | 744 → 716 |
+| ss, run_ss | 28.5, 27.9 ps | −19.0 to −25.1 | +16.0 to +8.7 | −0.182 to −0.229 | +0.163 to +0.099 | 0 | 1.95 | 633 → 594 |
+| ff, run_ff | 22.3, 23.3 ps | −18.4 to −25.1 | +19.3 to +9.8 | −0.297 to −0.312 | +0.210 to +0.087 | 0 | 2.67 | 932 → 935 |
+
+At ss each charge is now 8.6 to 11.4 aC per picosecond of error on both sides of the step, about the 9.0 µA that the pump gives at ICP 4 (1.80 µA a unit in the run's own pump fit), where the run of c584f82 gave 17 aC/ps before the step and charge of the wrong sign after it. The errors after the step fall back towards zero cycle by cycle, as the loop corrects them. The CPU figures before are those of the transistor run (deck cancel) in the clean-clone CI run of c584f82, and those after were taken with seven to nine other simulations on the machine's eight cores, so the run costs no more than before within that spread.
+
+The check with the UP path open was made again with this change: tests/planted/cp_up_open.patch applied with `patch -p1` to a copy of commit 4ef036c (run folder planted_tt, tt, the fits of run_tt, schematic, outside CI). The errors before the step were −14.7 to −8.2 ps with −0.53 to −0.39 fC of charge, and after it every error was positive and grew from +36.7 to +51.2 ps while every charge stayed at −0.38 fC (the sink's charge during the reset overlap). sign_errors was 6, so lock_sign_tt and lock_sign fail. cancel_error_ps was 2.86 ps and count_errors 0, so the sign row is again the only one that catches this bug. The run took 839 s of CPU.
