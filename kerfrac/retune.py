@@ -9,39 +9,51 @@ import numpy as np
 
 from kerfrac import measure
 
-TUNING_COLUMNS = ["corner", "band", "vctrl_low_v", "f_low_ghz", "vctrl_high_v", "f_high_ghz"]
+BAND_COLUMNS = ["corner", "band", "vctrl_low_v", "f_low_ghz", "vctrl_mid_v", "f_mid_ghz", "vctrl_high_v", "f_high_ghz"]
 TRACE_COLUMNS = 6
 
 
-def band_table(text):
-    """Rows (corner, band, f_low_hz, f_high_hz) of the oscillator bench's band table.
+def band_table_text(corner, levels, bands):
+    """The oscillator bench's band table of one corner as CSV, from (f_low, f_mid, f_high) in Hz for
+    bands 0 to 15 at the control levels (low, vdd/2, high) in V."""
+    if len(bands) != 16 or len(levels) != 3:
+        raise ValueError(f"{len(bands)} bands and {len(levels)} levels, 16 and 3 expected")
+    lines = [",".join(BAND_COLUMNS)]
+    for band, freqs in enumerate(bands):
+        fields = [f"{level:.4f},{freq / 1e9:.5f}" for level, freq in zip(levels, freqs)]
+        lines.append(f"{corner},{band}," + ",".join(fields))
+    return "\n".join(lines) + "\n"
 
-    Lines starting with # are comments. The header must name the bench's columns, every
-    corner must list 16 bands once each, and each band's top must lie above its bottom.
+
+def band_table(text):
+    """Rows (corner, band, f_low_hz, f_mid_hz, f_high_hz) of band tables that the oscillator bench wrote.
+
+    Lines starting with # are comments, and a header line may repeat between corners. The header
+    must name the bench's columns, every corner must list 16 bands once each, and each band must
+    rise from the bottom of the window through vdd/2 to its top.
     """
     lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.reader(io.StringIO("\n".join(lines)))
-    header = next(reader, None)
-    if header != TUNING_COLUMNS:
-        raise ValueError(f"band table header {header}, expected {TUNING_COLUMNS}")
+    header = ",".join(BAND_COLUMNS)
+    if not lines or lines[0] != header:
+        raise ValueError(f"band table header {lines[:1]}, expected {header}")
 
     rows = []
     seen = {}
-    for record in reader:
-        if len(record) != len(TUNING_COLUMNS):
+    for record in csv.reader(io.StringIO("\n".join(line for line in lines if line != header))):
+        if len(record) != len(BAND_COLUMNS):
             raise ValueError(f"band table row {record} has {len(record)} fields")
         corner = record[0]
         try:
             band = int(record[1])
-            f_low, f_high = float(record[3]) * 1e9, float(record[5]) * 1e9
+            f_low, f_mid, f_high = (float(record[k]) * 1e9 for k in (3, 5, 7))
         except ValueError:
             raise ValueError(f"band table row {record} is not numeric") from None
-        if not (0 <= band <= 15 and math.isfinite(f_low) and math.isfinite(f_high) and 0 < f_low < f_high):
+        if not (0 <= band <= 15 and all(map(math.isfinite, (f_low, f_mid, f_high))) and 0 < f_low < f_mid < f_high):
             raise ValueError(f"band table row {record} is out of range")
         if band in seen.setdefault(corner, set()):
             raise ValueError(f"band {band} listed twice at {corner}")
         seen[corner].add(band)
-        rows.append((corner, band, f_low, f_high))
+        rows.append((corner, band, f_low, f_mid, f_high))
 
     if not rows:
         raise ValueError("band table is empty")
@@ -51,16 +63,21 @@ def band_table(text):
     return rows
 
 
-def half_span(f_low, f_high):
-    """Half a band's width about its centre, as a share of the centre."""
-    if not (0 < f_low < f_high):
-        raise ValueError(f"band from {f_low} to {f_high} Hz")
-    return (f_high - f_low) / (f_high + f_low)
+def half_span(f_low, f_mid, f_high):
+    """Largest change of target, as a share of the target, from a band's count at vdd/2 that the
+    band still reaches inside its control window, on the nearer side.
+
+    A target T is kept when |S - T| <= H T, so the band reaches it upward while S/(1 - H) <= f_high
+    and downward while S/(1 + H) >= f_low.
+    """
+    if not (0 < f_low < f_mid < f_high):
+        raise ValueError(f"band from {f_low} through {f_mid} to {f_high} Hz")
+    return min(1 - f_mid / f_high, f_mid / f_low - 1)
 
 
 def least_half_span(rows):
     """Least half-span over every band and corner, and the (corner, band) that sets it."""
-    spans = {(corner, band): half_span(f_low, f_high) for corner, band, f_low, f_high in rows}
+    spans = {(corner, band): half_span(f_low, f_mid, f_high) for corner, band, f_low, f_mid, f_high in rows}
     least = measure.worst(spans, "min")
     return least, next(key for key, value in spans.items() if value == least)
 
@@ -72,12 +89,50 @@ def drift(cold_hz, hot_hz):
     return abs(hot_hz - cold_hz) / min(cold_hz, hot_hz)
 
 
+def worst_drift(rows, pairs):
+    """Largest drift at vdd/2 over the bands of each (cold, hot) pair of corners, whose band tables
+    differ only in temperature, and the (cold, hot, band) that sets it."""
+    mids = {(corner, band): f_mid for corner, band, _, f_mid, _ in rows}
+    drifts = {}
+    for cold, hot in pairs:
+        for band in range(16):
+            if (cold, band) not in mids or (hot, band) not in mids:
+                raise ValueError(f"band {band} missing at {cold} or {hot}")
+            drifts[cold, hot, band] = drift(mids[cold, band], mids[hot, band])
+    worst = measure.worst(drifts, "max")
+    return worst, next(key for key, value in drifts.items() if value == worst)
+
+
 def half_span_code(least, change, scale=1024):
     """H in 1/scale of the target: the least half-span less the drift, rounded down."""
     margin = least - change
     if not math.isfinite(margin) or margin <= 0:
         raise ValueError(f"half-span {least} less drift {change} leaves no band to keep")
     return math.floor(margin * scale)
+
+
+def derive_half_span(text, pairs, scale=1024):
+    """H from the oscillator bench's band tables: the least half-span about vdd/2 over every band
+    and corner in the tables, less the worst drift at vdd/2 over the (cold, hot) pairs.
+
+    Returns the code, the least half-span and its (corner, band), and the drift and its
+    (cold, hot, band).
+    """
+    rows = band_table(text)
+    least, where = least_half_span(rows)
+    change, source = worst_drift(rows, pairs)
+    return half_span_code(least, change, scale), least, where, change, source
+
+
+RTL_HALF_SPAN = re.compile(r"parameter\s+int\s+HALF_SPAN\s*=\s*(\d+)\s*[,)\n]")
+
+
+def rtl_half_span(text):
+    """HALF_SPAN as set in a SystemVerilog module's parameter list; it must be set exactly once."""
+    found = RTL_HALF_SPAN.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"HALF_SPAN set {len(found)} times")
+    return int(found[0])
 
 
 def read_trace(text):

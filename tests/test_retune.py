@@ -1,25 +1,32 @@
 """Frequency change figure tests"""
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
 from kerfrac import retune
 
-HEADER = "corner,band,vctrl_low_v,f_low_ghz,vctrl_high_v,f_high_ghz"
+HEADER = "corner,band,vctrl_low_v,f_low_ghz,vctrl_mid_v,f_mid_ghz,vctrl_high_v,f_high_ghz"
 PERIOD = 4e-9
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
-def table_text(corners=("tt",), narrow=None):
-    """Band table with 16 bands a corner, each spanning 2.0 to 3.0 GHz scaled by band, one narrower."""
-    lines = ["# band table", HEADER]
-    for corner in corners:
-        for band in range(16):
-            scale = 1.2 ** band
-            high = 2.5 if (corner, band) == narrow else 3.0
-            lines.append(f"{corner},{band},0.2,{2.0 * scale:.6f},0.5,{high * scale:.6f}")
-    return "\n".join(lines) + "\n"
+def band_rows(scale=1.0, narrow=None, corner="tt"):
+    """16 bands from 2.0 through 2.4 to 3.0 GHz, times 1.2 a band and scale; the narrow band tops at 2.6."""
+    rows = []
+    for band in range(16):
+        step = scale * 1.2 ** band
+        high = 2.6 if band == narrow else 3.0
+        rows.append((2.0e9 * step, 2.4e9 * step, high * 1e9 * step))
+    return corner, rows
+
+
+def table_text(*corners):
+    """Band tables as the oscillator bench writes them, one after another with their headers."""
+    return "# band tables\n" + "".join(retune.band_table_text(corner, (0.2, 0.35, 0.5), rows)
+                                       for corner, rows in corners)
 
 
 def trace_text(time, cycles):
@@ -39,22 +46,33 @@ def stepped_trace(f0=3.0e9, f1=3.3e9, update_at=402e-9, offset_ppm=500.0, offset
 
 # Band table
 
-def test_band_table_reads_rows():
-    rows = retune.band_table(table_text(("tt", "ss")))
+def test_band_table_text_round_trip():
+    text = table_text(band_rows(), band_rows(corner="ss"))
+    rows = retune.band_table(text)
     assert len(rows) == 32
-    assert rows[0] == ("tt", 0, 2.0e9, 3.0e9)
+    assert rows[0] == ("tt", 0, 2.0e9, 2.4e9, 3.0e9)
     assert rows[-1][:2] == ("ss", 15)
+    assert text.splitlines()[1] == HEADER
+    assert text.splitlines()[2] == "tt,0,0.2000,2.00000,0.3500,2.40000,0.5000,3.00000"
+
+
+def test_band_table_text_refuses_wrong_count():
+    with pytest.raises(ValueError):
+        retune.band_table_text("tt", (0.2, 0.35, 0.5), band_rows()[1][:15])
 
 
 @pytest.mark.parametrize("text", [
     "",
-    table_text().replace(HEADER, "corner,band,f_low_ghz,f_high_ghz"),
-    table_text().replace("tt,7,", "tt,6,"),
-    "\n".join(table_text().splitlines()[:-1]),
-    table_text().replace("tt,3,0.2,3.456000", "tt,3,0.2,nan"),
-    table_text().replace("tt,3,0.2,3.456000", "tt,3,0.2,x"),
-    table_text().replace("tt,3,0.2,3.456000,0.5,5.184000", "tt,3,0.2,5.184000,0.5,3.456000"),
-    table_text().replace("tt,3,0.2,3.456000,0.5,5.184000", "tt,3,0.2,3.456000"),
+    table_text(band_rows()).replace(HEADER, "corner,band,vctrl_low_v,f_low_ghz,vctrl_high_v,f_high_ghz"),
+    table_text(band_rows()).replace("tt,7,", "tt,6,"),
+    "\n".join(table_text(band_rows()).splitlines()[:-1]),
+    table_text(band_rows()).replace("tt,3,0.2000,3.45600", "tt,3,0.2000,nan"),
+    table_text(band_rows()).replace("tt,3,0.2000,3.45600", "tt,3,0.2000,x"),
+    table_text(band_rows()).replace("0.3500,4.14720", "0.3500,5.20000"),
+    table_text(band_rows()).replace("0.3500,4.14720", "0.3500,3.40000"),
+    table_text(band_rows()).replace("tt,3,0.2000,3.45600,0.3500,4.14720,0.5000,5.18400",
+                                    "tt,3,0.2000,5.18400,0.3500,4.14720,0.5000,3.45600"),
+    table_text(band_rows()).replace(",0.5000,5.18400", ""),
 ])
 def test_band_table_refuses_bad_tables(text):
     with pytest.raises(ValueError):
@@ -62,21 +80,35 @@ def test_band_table_refuses_bad_tables(text):
 
 
 def test_half_span_known_answer():
-    assert retune.half_span(1.0e9, 3.0e9) == pytest.approx(0.5)
-    assert retune.half_span(4.115e9, 5.53e9) == pytest.approx(0.14671, abs=1e-5)
+    # up 1 - 2.4/3.0 = 20%, down 2.4/2.0 - 1 = 20%; the nearer side sets it
+    assert retune.half_span(2.0e9, 2.4e9, 3.0e9) == pytest.approx(0.2)
+    assert retune.half_span(2.0e9, 2.4e9, 2.6e9) == pytest.approx(1 - 2.4 / 2.6)
+    assert retune.half_span(2.2e9, 2.4e9, 3.0e9) == pytest.approx(2.4 / 2.2 - 1)
+    assert retune.half_span(3.331e9, 3.844e9, 4.522e9) == pytest.approx(0.149934, abs=1e-6)
 
 
-def test_half_span_refuses_swapped_ends():
+def test_half_span_is_a_share_of_the_target_at_each_end():
+    # a target at the top or bottom of the window is exactly H from the count at vdd/2
+    f_low, f_mid, f_high = 2.0e9, 2.5e9, 3.3e9
+    reach = retune.half_span(f_low, f_mid, f_high)
+    assert abs(f_high - f_mid) / f_high == pytest.approx(reach)
+    assert abs(f_low - f_mid) / f_low > reach
+
+
+@pytest.mark.parametrize("ends", [(3.0e9, 2.4e9, 2.0e9), (2.0e9, 3.0e9, 2.4e9), (2.4e9, 2.0e9, 3.0e9),
+                                  (0.0, 2.4e9, 3.0e9)])
+def test_half_span_refuses_disordered_ends(ends):
     with pytest.raises(ValueError):
-        retune.half_span(3.0e9, 1.0e9)
+        retune.half_span(*ends)
 
 
-@pytest.mark.parametrize("narrow", [("tt", 3), ("ss", 12)])
-def test_least_half_span_finds_narrowest_band(narrow):
-    rows = retune.band_table(table_text(("tt", "ss"), narrow=narrow))
-    least, where = retune.least_half_span(rows)
-    assert where == narrow
-    assert least == pytest.approx(0.5 / 4.5)
+@pytest.mark.parametrize("narrow, corner", [(3, "tt"), (12, "ss")])
+def test_least_half_span_finds_narrowest_band(narrow, corner):
+    corners = [band_rows(narrow=narrow if corner == "tt" else None),
+               band_rows(narrow=narrow if corner == "ss" else None, corner="ss")]
+    least, where = retune.least_half_span(retune.band_table(table_text(*corners)))
+    assert where == (corner, narrow)
+    assert least == pytest.approx(1 - 2.4 / 2.6, abs=1e-5)
 
 
 def test_least_half_span_refuses_empty():
@@ -97,15 +129,90 @@ def test_drift_refuses_bad_frequencies(cold, hot):
         retune.drift(cold, hot)
 
 
-def test_half_span_code_of_the_design():
+def drifted_rows(shares, corner):
+    """band_rows with each band's vdd/2 point moved by its share."""
+    _, rows = band_rows(corner=corner)
+    return corner, [(low, mid * (1 + share), high) for (low, mid, high), share in zip(rows, shares)]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_drift_takes_largest_band_either_way(sign):
+    shares = [0.01] * 16
+    shares[9] = sign * 0.03
+    rows = retune.band_table(table_text(band_rows(corner="cold"), drifted_rows(shares, "hot")))
+    worst, where = retune.worst_drift(rows, [("cold", "hot")])
+    assert where == ("cold", "hot", 9)
+    expected = 0.03 if sign > 0 else 0.03 / 0.97
+    assert worst == pytest.approx(expected, abs=1e-5)
+
+
+def test_worst_drift_takes_worst_pair():
+    shares = [-0.01] * 16
+    shares[4] = -0.03
+    rows = retune.band_table(table_text(band_rows(corner="ss_cold"), drifted_rows([0.02] * 16, "ss"),
+                                        band_rows(corner="ff"), drifted_rows(shares, "ff_hot")))
+    worst, where = retune.worst_drift(rows, [("ss_cold", "ss"), ("ff", "ff_hot")])
+    assert where == ("ff", "ff_hot", 4)
+    assert worst == pytest.approx(0.03 / 0.97, abs=1e-5)
+    assert retune.worst_drift(rows, [("ss_cold", "ss")])[0] == pytest.approx(0.02, abs=1e-5)
+
+
+def test_worst_drift_compares_the_named_corners_only():
+    rows = retune.band_table(table_text(band_rows(corner="cold"), drifted_rows([0.02] * 16, "hot"),
+                                        drifted_rows([0.2] * 16, "other")))
+    assert retune.worst_drift(rows, [("cold", "hot")])[0] == pytest.approx(0.02, abs=1e-5)
+    assert retune.worst_drift(rows, [("hot", "cold")])[0] == pytest.approx(0.02, abs=1e-5)
+
+
+@pytest.mark.parametrize("pairs", [[("cold", "hot")], []])
+def test_worst_drift_refuses_missing_corner_or_no_pair(pairs):
+    rows = retune.band_table(table_text(band_rows(corner="cold")))
+    with pytest.raises(ValueError):
+        retune.worst_drift(rows, pairs)
+
+
+def test_half_span_code_known_answers():
     assert retune.half_span_code(0.14671, 0.02066) == 129
     assert retune.half_span_code(0.25, 0.05) == 204
+    assert retune.half_span_code(0.25, 0.05, scale=100) == 20
 
 
 @pytest.mark.parametrize("least, change", [(0.1, 0.1), (0.1, 0.2), (math.nan, 0.0)])
 def test_half_span_code_refuses_no_margin(least, change):
     with pytest.raises(ValueError):
         retune.half_span_code(least, change)
+
+
+def test_derive_half_span_known_answer():
+    # least half-span 1 - 2.4/2.6 = 7.692% in band 5 at cold, worst drift 2% in band 11:
+    # 5.692% of 1024 is 58.3, so 58
+    shares = [0.01] * 16
+    shares[11] = 0.02
+    text = table_text(band_rows(narrow=5, corner="cold"), drifted_rows(shares, "hot"))
+    code, least, where, change, source = retune.derive_half_span(text, [("cold", "hot")])
+    assert (code, where, source) == (58, ("cold", 5), ("cold", "hot", 11))
+    assert least == pytest.approx(1 - 2.4 / 2.6, abs=1e-5)
+    assert change == pytest.approx(0.02, abs=1e-5)
+
+
+# RTL value
+
+@pytest.mark.parametrize("text, value", [
+    ("module m #(\n    parameter int HALF_SPAN = 129,\n    parameter int X = 1\n);", 129),
+    ("module m #(\n    parameter int X = 1,\n    parameter int HALF_SPAN = 95\n);", 95),
+])
+def test_rtl_half_span_reads_parameter(text, value):
+    assert retune.rtl_half_span(text) == value
+
+
+@pytest.mark.parametrize("text", [
+    "module m #(parameter int X = 1);",
+    "parameter int HALF_SPAN = 129,\nparameter int HALF_SPAN = 130,",
+    "parameter int HALF_SPAN = x,",
+])
+def test_rtl_half_span_refuses_missing_or_repeated(text):
+    with pytest.raises(ValueError):
+        retune.rtl_half_span(text)
 
 
 # Trace and settling

@@ -10,7 +10,7 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
-from kerfrac import measure, ring, start as ring_start  # noqa: E402
+from kerfrac import measure, retune, ring, start as ring_start  # noqa: E402
 from kerfrac.bench import BenchError, Setup, load_bench, progress, report, run_main  # noqa: E402
 
 LEAVES = ["vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
@@ -226,15 +226,17 @@ def may_be_picked(band, guesses):
 
 
 def band_table(sweep, window):
-    """Each band's frequency at both ends of the control window, fastest band first, and the
-    frequency with VCTRL at vdd of band 15 and of every band that might be picked.
+    """Each band's frequency at both ends of the control window, fastest band first, the
+    frequency at vdd/2, and the frequency with VCTRL at vdd of band 15 and of every band that
+    might be picked.
 
-    The top is the last level of the band's own run, so no band is run twice, and the window's
-    ends are measured as in a run without it.
+    The top and vdd/2 are the last levels of the band's own run, so no band is run twice, and
+    the window's ends are measured as in a run without them.
     """
     low, high = window
     vdd = sweep.setup.vdd
-    table, top = {}, {}
+    middle = round(vdd / 2, 4)
+    table, top, mid = {}, {}, {}
     guesses = [4e9, 4e9]
     for band in range(15, -1, -1):
         if band == 14:
@@ -244,17 +246,22 @@ def band_table(sweep, window):
             guesses = [table[band + 1][k] ** 2 / table[band + 2][k] / GUESS_MARGIN for k in (0, 1)]
         elif band + 1 in table:
             guesses = [table[band + 1][k] / BAND_RATIO / GUESS_MARGIN for k in (0, 1)]
+        # vdd/2 comes last, where the stored count of band search is taken
+        guess_mid = (guesses[0] * guesses[1]) ** 0.5
         if may_be_picked(band, guesses):
-            f_high, f_low, f_top = sweep.staircase(band, [high, low, vdd], guesses[::-1] + [TOP_RATIO * guesses[1]],
-                                                   f"band{band}")
+            f_high, f_low, f_top, f_mid = sweep.staircase(
+                band, [high, low, vdd, middle], guesses[::-1] + [TOP_RATIO * guesses[1], guess_mid], f"band{band}")
             top[band] = f_top
         else:
-            f_high, f_low = sweep.staircase(band, [high, low], guesses[::-1], f"band{band}")
+            f_high, f_low, f_mid = sweep.staircase(band, [high, low, middle], guesses[::-1] + [guess_mid],
+                                                   f"band{band}")
         table[band] = (f_low, f_high)
+        mid[band] = f_mid
         progress(f"band {band:2d}: {f_low / 1e9:.3f} GHz at {low} V, {f_high / 1e9:.3f} GHz at {high} V, "
                  + (f"{top[band] / 1e9:.3f} GHz at {vdd} V, " if band in top else "")
+                 + f"{f_mid / 1e9:.4f} GHz at {middle} V, "
                  + f"span {100 * (f_high / f_low - 1):.1f}%, cpu {sweep.setup.cpu[f'band{band}']:.1f} s")
-    return [table[band] for band in range(16)], top
+    return [table[band] for band in range(16)], top, [mid[band] for band in range(16)]
 
 
 def tops(sweep, bands, table):
@@ -421,12 +428,20 @@ def main():
         return
     sweep = Sweep(setup, step=FIRST_STEP)
     window = (0.2, round(setup.vdd - 0.2, 4))
+    (setup.folder / "bands.csv").unlink(missing_ok=True)
 
     # sweep every band at both ends of the window, with the tops the picked bands need
-    table, top = band_table(sweep, window)
+    table, top, mids = band_table(sweep, window)
     lows = [f_low for f_low, _ in table]
     highs = [f_high for _, f_high in table]
     overlaps = ring.overlaps(lows, highs)
+
+    # band table with vdd/2, from which the logic's kept-band half-span is derived
+    levels = (window[0], round(setup.vdd / 2, 4), window[1])
+    text = retune.band_table_text(setup.corner, levels, list(zip(lows, mids, highs)))
+    (setup.folder / "bands.csv").write_text(text)
+    least, (_, least_band) = retune.least_half_span(retune.band_table(text))
+    progress(f"least half-span about vdd/2: {100 * least:.2f}% in band {least_band}")
 
     # top of every band that 2.0 to 4.0 GHz picks, and of band 15, run apart only if the guess missed it
     picked = {ring.picked_band(target, window, lows, highs) for target in TARGETS}
