@@ -26,6 +26,7 @@ module regs #(
     input  wire         busy,
     input  wire         band_done,
 
+    // N.F taken by the last START or UPDATE
     output logic [4:0]  n,
     output logic [12:0] f,
     output logic [3:0]  band,
@@ -51,24 +52,28 @@ module regs #(
     localparam int CTRL_LMS_EN  = 2;
     localparam int CTRL_UPDATE  = 3;
 
-    logic cfg_err;
-    logic n_ok;
-    logic f_ok;
-    logic gain_ok;
-    logic word_ok;
+    logic        cfg_err;
+    logic [4:0]  n_written;
+    logic [12:0] f_written;
+    logic        pair_ok;
+    logic        ctrl_ok;
+    logic        gain_ok;
+    logic        word_ok;
 
-    // Check that the written word keeps N.F within 8.0 to 16.0
-    assign n_ok    = CFG_WDATA >= 16'd8 && (CFG_WDATA < 16'd16 || (CFG_WDATA == 16'd16 && f == '0));
-    assign f_ok    = CFG_WDATA < 16'd8192 && (n != 5'd16 || CFG_WDATA == 16'd0);
+    // N and F are held as written, and the pair is checked only when START or UPDATE takes it,
+    // so the two may be written in either order
+    assign pair_ok = n_written >= 5'd8 && (n_written < 5'd16 || (n_written == 5'd16 && f_written == '0));
+    assign ctrl_ok = pair_ok || !(CFG_WDATA[CTRL_START] || CFG_WDATA[CTRL_UPDATE]);
     assign gain_ok = CFG_WDATA >= 16'(GAIN_MIN) && CFG_WDATA <= 16'(GAIN_MAX);
 
     always_comb begin
         case (CFG_ADDR)
-            ADDR_N:    word_ok = n_ok;
-            ADDR_F:    word_ok = f_ok;
+            ADDR_N:    word_ok = CFG_WDATA < 16'd32;
+            ADDR_F:    word_ok = CFG_WDATA < 16'd8192;
             ADDR_BAND: word_ok = CFG_WDATA < 16'd16;
             ADDR_ICP:  word_ok = CFG_WDATA < 16'd16;
             ADDR_GAIN: word_ok = gain_ok;
+            ADDR_CTRL: word_ok = ctrl_ok;
             default:   word_ok = 1'b1;
         endcase
     end
@@ -76,6 +81,8 @@ module regs #(
     // Write port
     always_ff @(posedge REF or negedge RST_N) begin
         if (!RST_N) begin
+            n_written  <= N_RESET;
+            f_written  <= F_RESET;
             n          <= N_RESET;
             f          <= F_RESET;
             band       <= BAND_RESET;
@@ -98,8 +105,8 @@ module regs #(
             end else if (CFG_WE && CFG_ADDR < ADDR_STATUS) begin
                 cfg_err <= 1'b0;
                 case (CFG_ADDR)
-                    ADDR_N:    n    <= CFG_WDATA[4:0];
-                    ADDR_F:    f    <= CFG_WDATA[12:0];
+                    ADDR_N:    n_written <= CFG_WDATA[4:0];
+                    ADDR_F:    f_written <= CFG_WDATA[12:0];
                     ADDR_BAND: band <= CFG_WDATA[3:0];
                     ADDR_ICP:  icp  <= CFG_WDATA[3:0];
                     ADDR_GAIN: begin
@@ -111,6 +118,12 @@ module regs #(
                         preset <= CFG_WDATA[CTRL_PRESET];
                         lms_en <= CFG_WDATA[CTRL_LMS_EN];
                         update <= CFG_WDATA[CTRL_UPDATE];
+
+                        // Pass the checked pair on with START or UPDATE
+                        if (CFG_WDATA[CTRL_START] || CFG_WDATA[CTRL_UPDATE]) begin
+                            n <= n_written;
+                            f <= f_written;
+                        end
                     end
                     default: ;
                 endcase
@@ -124,8 +137,8 @@ module regs #(
     // Read port
     always_comb begin
         case (CFG_ADDR)
-            ADDR_N:      CFG_RDATA = {11'd0, n};
-            ADDR_F:      CFG_RDATA = {3'd0, f};
+            ADDR_N:      CFG_RDATA = {11'd0, n_written};
+            ADDR_F:      CFG_RDATA = {3'd0, f_written};
             ADDR_BAND:   CFG_RDATA = {12'd0, band};
             ADDR_ICP:    CFG_RDATA = {12'd0, icp};
             ADDR_GAIN:   CFG_RDATA = {4'd0, gain_live};

@@ -17,6 +17,9 @@ module tb_logic #(
     localparam int CASE_RETUNE = 8;
     localparam int CASE_BAND_CHANGE = 9;
     localparam int CASE_DRIFT = 10;
+    localparam int CASE_N_FIRST = 11;
+    localparam int CASE_F_FIRST = 12;
+    localparam int CASE_NEAR_H = 13;
 
     // Converter 5% slow for the trim, 20% slow for the failing calibration
     localparam real DTC_GAIN = CASE == CASE_TRIM ? 0.95 : (CASE == CASE_CAL_FAIL ? 0.8 : 1.0);
@@ -33,6 +36,12 @@ module tb_logic #(
     localparam int RETUNE_N1 = 12;
     localparam int RETUNE_F1 = 8029;
     localparam int SETTLE_WINDOW = 8;
+
+    // Change of 10% from 12.5 to 13.75, whose distance from the stored count lies near H
+    localparam int NEAR_N0 = 12;
+    localparam int NEAR_F0 = 4096;
+    localparam int NEAR_N1 = 13;
+    localparam int NEAR_F1 = 6144;
 
     // Least half-span of any band at any corner in the oscillator bench's table. A target this
     // far from a band's stored count must never keep the band, whatever the temperature.
@@ -368,6 +377,51 @@ module tb_logic #(
         check("lock_drops", lock === 1'b0, "");
     endtask
 
+    // A START or UPDATE with N.F outside 8.0 to 16.0 sets CFG_ERR and changes nothing
+    task automatic check_refused(input string name, input logic [15:0] control, input int n_in_force,
+                                 input int f_in_force, input int searches_before);
+        logic [15:0] status;
+        logic [15:0] ctrl;
+        write_reg(ADDR_CTRL, control);
+        wait_cycles(8);
+        read_reg(ADDR_STATUS, status);
+        read_reg(ADDR_CTRL, ctrl);
+        check(name, status[STATUS_CFG_ERR] === 1'b1 && lock === 1'b1 && hold === 1'b0
+              && searches == searches_before && int'(u_logic.n_active) == n_in_force
+              && int'(u_logic.f_active) == f_in_force && ctrl == LMS_EN,
+              $sformatf("CFG_ERR %0d, LOCK %0d, %0d searches, N.F in force %0d + %0d/8192, CTRL %0h",
+                        status[STATUS_CFG_ERR], lock, searches, u_logic.n_active, u_logic.f_active, ctrl));
+    endtask
+
+    // A write held without CFG_ERR reads back as written
+    task automatic check_held(input string name, input logic [2:0] address, input logic [15:0] written);
+        logic [15:0] status;
+        logic [15:0] value;
+        read_reg(ADDR_STATUS, status);
+        read_reg(address, value);
+        check(name, status[STATUS_CFG_ERR] === 1'b0 && value == written,
+              $sformatf("CFG_ERR %0d, reads %0d", status[STATUS_CFG_ERR], value));
+    endtask
+
+    // Change to a new N.F through band search and lock there
+    task automatic search_and_lock(input string name, input int n, input int f);
+        int taken;
+        int earlier_searches;
+        earlier_searches = searches;
+        update_loop(n, f);
+        wait_cycles(100);
+        check({"search_", name}, searches == earlier_searches + 1 && hold === 1'b1, $sformatf("%0d searches", searches));
+        wait_lock(LOCK_WAIT_CYCLES, taken);
+        check({"lock_", name}, taken >= 0 && searches == earlier_searches + 1 && int'(u_logic.n_active) == n
+              && int'(u_logic.f_active) == f,
+              $sformatf("%0d cycles, %0d searches, N.F in force %0d + %0d/8192", taken, searches,
+                        u_logic.n_active, u_logic.f_active));
+        check_band_choice({"band_", name});
+        check_range({"range_", name});
+        wait_cycles(AVERAGE_CYCLES);
+        check_frequency({"frequency_", name});
+    endtask
+
     // Settling of the last UPDATE, LOCK rising only after it
     task automatic check_settling(input string name);
         check(name, left_target && settled_time > update_time && lock_rise_time >= settled_time && lock === 1'b1,
@@ -424,6 +478,9 @@ module tb_logic #(
             CASE_RETUNE:       case_name = "retune";
             CASE_BAND_CHANGE:  case_name = "band_change";
             CASE_DRIFT:        case_name = "drift";
+            CASE_N_FIRST:      case_name = "n_first";
+            CASE_F_FIRST:      case_name = "f_first";
+            CASE_NEAR_H:       case_name = "near_h";
             default:           case_name = "unknown";
         endcase
 
@@ -500,14 +557,13 @@ module tb_logic #(
                 check_frequency("frequency_high");
                 check_range("range_high");
 
-                // No fraction can be added to N = 16
+                // A fraction written at N = 16 is held, and UPDATE refuses the pair
                 write_reg(ADDR_F, 16'd8191);
-                read_reg(ADDR_STATUS, value);
-                check("f_at_16", value[STATUS_CFG_ERR] === 1'b1, "");
-                read_reg(ADDR_F, value);
-                check("f_unchanged", value == 16'd0, $sformatf("F %0d", value));
+                check_held("f_held_at_16", ADDR_F, 16'd8191);
+                check_refused("update_refused_at_16", UPDATE | LMS_EN, 16, 0, 2);
 
                 // The bottom of the range, N.F = 8.0, searched again from N = 16
+                write_reg(ADDR_F, 16'd0);
                 write_reg(ADDR_N, 16'd8);
                 update_loop(8, 0);
                 wait_cycles(100);
@@ -552,7 +608,8 @@ module tb_logic #(
                 check_frequency("frequency");
             end
 
-            // Writes outside 8.0 to 16.0 are refused and change nothing
+            // Words too wide for their field are refused at the write, and START or UPDATE with
+            // N.F outside 8.0 to 16.0 is refused; neither changes anything
             CASE_CONFIG_ERROR: begin
                 start_loop(12, 2592, LMS_EN);
                 wait_lock(LOCK_WAIT_CYCLES, taken);
@@ -560,21 +617,24 @@ module tb_logic #(
                 for (int a = 0; a < 4; a++) read_reg(3'(a), saved[a]);
 
                 write_reg(ADDR_N, 16'd7);
-                read_reg(ADDR_STATUS, value);
-                check("n_below", value[STATUS_CFG_ERR] === 1'b1, "");
+                check_held("n_below_held", ADDR_N, 16'd7);
+                check_refused("n_below", UPDATE | LMS_EN, 12, 2592, 1);
                 write_reg(ADDR_ICP, saved[ADDR_ICP]);
                 read_reg(ADDR_STATUS, value);
                 check("cfg_err_clears", value[STATUS_CFG_ERR] === 1'b0, "");
 
                 write_reg(ADDR_N, 16'd17);
-                read_reg(ADDR_STATUS, value);
-                check("n_above", value[STATUS_CFG_ERR] === 1'b1, "");
-                write_reg(ADDR_ICP, saved[ADDR_ICP]);
+                check_held("n_above_held", ADDR_N, 16'd17);
+                check_refused("n_above", UPDATE | LMS_EN, 12, 2592, 1);
 
                 write_reg(ADDR_N, 16'd16);
-                read_reg(ADDR_STATUS, value);
-                check("n_16_with_fraction", value[STATUS_CFG_ERR] === 1'b1, "");
-                write_reg(ADDR_ICP, saved[ADDR_ICP]);
+                check_held("n_16_held", ADDR_N, 16'd16);
+                check_refused("n_16_with_fraction", UPDATE | LMS_EN, 12, 2592, 1);
+                check_refused("start_n_16_with_fraction", START | LMS_EN, 12, 2592, 1);
+
+                // A refused CTRL word leaves LMS_EN as it was
+                check_refused("lms_en_kept", UPDATE, 12, 2592, 1);
+                write_reg(ADDR_N, saved[ADDR_N]);
 
                 write_reg(ADDR_N, 16'h010C);
                 read_reg(ADDR_STATUS, value);
@@ -785,6 +845,100 @@ module tb_logic #(
                       $sformatf("%0d cycles, %0d searches, band %0d after %0d, ring at %.4f", taken, searches, band,
                                 earlier, drift_scale));
                 check_band_choice("band_new");
+                check_frequency("frequency");
+            end
+
+            // Into and out of N = 16 with N written first: the pair is held between the writes
+            // where it lies outside 8.0 to 16.0, and an UPDATE there is refused
+            CASE_N_FIRST: begin
+                start_loop(12, 2592, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_first", taken >= 0, $sformatf("%0d cycles", taken));
+
+                write_reg(ADDR_N, 16'd16);
+                check_held("n_held", ADDR_N, 16'd16);
+                check_refused("update_refused", UPDATE | LMS_EN, 12, 2592, 1);
+                write_reg(ADDR_F, 16'd0);
+                check_held("f_written", ADDR_F, 16'd0);
+                search_and_lock("16", 16, 0);
+
+                write_reg(ADDR_N, 16'(NEAR_N1));
+                check_held("n_out_of_16", ADDR_N, 16'(NEAR_N1));
+                write_reg(ADDR_F, 16'(NEAR_F1));
+                check_held("f_out_of_16", ADDR_F, 16'(NEAR_F1));
+                search_and_lock("13_75", NEAR_N1, NEAR_F1);
+            end
+
+            // Into and out of N = 16 with F written first
+            CASE_F_FIRST: begin
+                start_loop(12, 2592, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_first", taken >= 0, $sformatf("%0d cycles", taken));
+
+                write_reg(ADDR_F, 16'd0);
+                check_held("f_written", ADDR_F, 16'd0);
+                write_reg(ADDR_N, 16'd16);
+                check_held("n_written", ADDR_N, 16'd16);
+                search_and_lock("16", 16, 0);
+
+                write_reg(ADDR_F, 16'(NEAR_F1));
+                check_held("f_held", ADDR_F, 16'(NEAR_F1));
+                check_refused("update_refused", UPDATE | LMS_EN, 16, 0, 2);
+                check_refused("start_refused", START | LMS_EN, 16, 0, 2);
+                write_reg(ADDR_N, 16'(NEAR_N1));
+                check_held("n_out_of_16", ADDR_N, 16'(NEAR_N1));
+                search_and_lock("13_75", NEAR_N1, NEAR_F1);
+            end
+
+            // 12.5 to 13.75: the band is kept exactly when the new target lies within H of its
+            // stored count, and a kept band must reach the target inside its control window
+            CASE_NEAR_H: begin
+                longint stored;
+                longint target;
+                longint distance;
+                bit     expect_keep;
+                real    share;
+                string  decision;
+
+                start_loop(NEAR_N0, NEAR_F0, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_first", taken >= 0, $sformatf("%0d cycles", taken));
+                wait_cycles(1000);
+                earlier = band;
+
+                // Judge the change as the logic must, in counts over 256 reference cycles times 8192
+                stored = longint'(u_logic.u_band_search.stored);
+                target = longint'(NEAR_N1 * 8192 + NEAR_F1) * 256;
+                distance = stored > target ? stored - target : target - stored;
+                expect_keep = distance * 1024 <= longint'(u_logic.HALF_SPAN) * target;
+                share = real'(distance) / real'(target);
+                decision = expect_keep ? "kept" : "searched again";
+                $display("note %s stored count %.4f GHz, change %.3f%% of the target against H %.3f%%, band %0s",
+                         case_name, real'(stored) / (8192.0 * 256.0) * F_REF / 1.0e9, 100.0 * share,
+                         100.0 * u_logic.HALF_SPAN / 1024.0, decision);
+
+                write_reg(ADDR_N, 16'(NEAR_N1));
+                write_reg(ADDR_F, 16'(NEAR_F1));
+                update_loop(NEAR_N1, NEAR_F1);
+                wait_cycles(100);
+                if (expect_keep) begin
+                    check("band_kept", band == earlier && hold === 1'b0 && searches == 1,
+                          $sformatf("band %0d, %0d searches", band, searches));
+                    check("band_reaches", u_model.band_freq(band, u_model.V_LOW) < target_hz
+                          && u_model.band_freq(band, u_model.V_HIGH) > target_hz,
+                          $sformatf("band %0d from %.4f to %.4f GHz", band,
+                                    u_model.band_freq(band, u_model.V_LOW) / 1.0e9,
+                                    u_model.band_freq(band, u_model.V_HIGH) / 1.0e9));
+                end else begin
+                    check("search_at_update", searches == 2 && hold === 1'b1, $sformatf("%0d searches", searches));
+                end
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("relock", taken >= 0 && searches == (expect_keep ? 1 : 2),
+                      $sformatf("%0d cycles, %0d searches, band %0d", taken, searches, band));
+                if (!expect_keep) check_band_choice("band_new");
+                check_range("range_new");
+                wait_cycles(1000);
+                check_settling("settled_before_lock");
                 check_frequency("frequency");
             end
 
