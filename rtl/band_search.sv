@@ -6,7 +6,7 @@ module band_search #(
     parameter int WINDOW_CYCLES = 256,
     parameter int SETTLE_CYCLES = 32,
     // H, the half-span that keeps a band, in 1024ths of the target count (set by the top)
-    parameter int HALF_SPAN = 129
+    parameter int HALF_SPAN = 73
 ) (
     input  wire                   REF,
     input  wire                   RST_N,

@@ -3,10 +3,12 @@
 
 module kerfrac_logic #(
     // H, the half-span that keeps a band on UPDATE, in 1024ths of the target. The least
-    // half-span in the oscillator bench's band table is 14.67% (ss, band 15, 4.115 to
-    // 5.530 GHz over the window). The ring drifts by 2.07% from -40 to 125 C at tt, band 11,
-    // VCTRL 0.35 V (3.1525 against 3.0887 GHz), which leaves 12.60%, so 129.
-    parameter int HALF_SPAN = 129,
+    // half-span about the vdd/2 count is 14.80% (ff process at 0.735 V and 125 C, band 15,
+    // 5.261 GHz at vdd/2 against 6.175 GHz at the window's top). The ring drifts at vdd/2 by
+    // up to 7.60% from -40 to 125 C (ff, band 14), which leaves 7.20%, so 73. Oscillator bench
+    // band tables of commit 3567c31 at tt, ss, ff, ss -40 C and ff 125 C, kept in
+    // doc/half_span_bands.csv.
+    parameter int HALF_SPAN = 73,
     parameter int LOCK_TIMEOUT = 4000,
     parameter int SETTLE_CYCLES = 32
 ) (

@@ -215,6 +215,15 @@ def test_rtl_half_span_refuses_missing_or_repeated(text):
         retune.rtl_half_span(text)
 
 
+def test_rtl_half_span_is_derived_from_the_band_tables():
+    # The logic's H and band search's default must both equal the figure derived from the
+    # oscillator bench's recorded band tables
+    text = (ROOT / "doc" / "half_span_bands.csv").read_text()
+    code = retune.derive_half_span(text, [("ss_cold", "ss"), ("ff", "ff_125")])[0]
+    for path in ("rtl/kerfrac_logic.sv", "rtl/band_search.sv"):
+        assert retune.rtl_half_span((ROOT / path).read_text()) == code, path
+
+
 # Trace and settling
 
 def test_read_trace_returns_time_and_cycles():

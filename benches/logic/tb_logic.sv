@@ -30,11 +30,12 @@ module tb_logic #(
     localparam int AVERAGE_CYCLES = 256;
     localparam int LOCK_WAIT_CYCLES = 12000;
 
-    // Frequency changes: 10% within band 11, from 11 + 6554/8192 to 12 + 8029/8192
+    // Frequency changes: 10% within band 11, from 11 + 4260/8192 to 12 + 5505/8192, 4.2% below
+    // and 5.3% above the band's stored count, so that both lie within H of it
     localparam int RETUNE_N0 = 11;
-    localparam int RETUNE_F0 = 6554;
+    localparam int RETUNE_F0 = 4260;
     localparam int RETUNE_N1 = 12;
-    localparam int RETUNE_F1 = 8029;
+    localparam int RETUNE_F1 = 5505;
     localparam int SETTLE_WINDOW = 8;
 
     // Change of 10% from 12.5 to 13.75, whose distance from the stored count lies near H
@@ -43,9 +44,9 @@ module tb_logic #(
     localparam int NEAR_N1 = 13;
     localparam int NEAR_F1 = 6144;
 
-    // Least half-span of any band at any corner in the oscillator bench's table. A target this
-    // far from a band's stored count must never keep the band, whatever the temperature.
-    localparam real LEAST_HALF_SPAN = 0.1467;
+    // Least half-span about the vdd/2 count of any band at any corner in the oscillator bench's
+    // tables. A target this far from a band's stored count must never keep the band.
+    localparam real LEAST_HALF_SPAN = 0.1480;
 
     // Die heating: the ring slows by DRIFT_RATE of its frequency a reference cycle, to DRIFT_END.
     // The rate is far above a real die's but still leaves the loop's tracking error near 30 ps.
