@@ -242,8 +242,8 @@ The last column names the run or row that covers each fix. A row listed in signo
    * - T-11
      - H (12.6%) comes from an older band table, and the register block refuses N = 16 while F ≠ 0 in either write order.
      - minor
-     - None yet.
-     - Not built. Listed in signoff/pending as retune_half_span.
+     - H is derived again from the oscillator bench's band tables with each band at vdd/2 (the least half-span about the vdd/2 count, 14.80% at ff and 125 °C, less the worst drift at vdd/2 from −40 to 125 °C, 7.60%), so HALF_SPAN is 73 (7.13%). N and F are held as written and the pair is checked once, at START or UPDATE, which refuse the whole CTRL word and set CFG_ERR when it lies outside 8.0 to 16.0.
+     - tests/test_retune.py derives H from the recorded tables and compares it with both RTL parameters; logic bench cases n_first and f_first (both write orders into and out of N = 16 with F = 0, each with a refused UPDATE between the writes), near_h (12.5 to 13.75 judged with the new H, now a band search) and config_error; the note "Frequency change".
    * - T-12
      - The sign figure took the pump's charge from two point samples of VCTRL and vc1, which carry the ring's ripple, so the row passed or failed by where the sample fell.
      - serious

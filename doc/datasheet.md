@@ -35,7 +35,7 @@ Registers are written on REF's rising edge with CFG_WE high.
 | 5 | CTRL | 3:0 | 0 | START (bit 0), PRESET (1), LMS_EN (2), UPDATE (3) |
 | 6 | STATUS | 4:0 | 0 | LOCK (0), CAL_FAIL (1), BUSY (2), BAND_DONE (3), CFG_ERR (4), read only |
 
-A write that would put N.F outside 8.0 to 16.0, a GAIN outside 1792 to 2304, or a BAND or ICP above 15 is ignored and sets CFG_ERR, which the next accepted write clears. To move between N = 8 + 8191/8192 and 16, write F = 0 first. START and UPDATE are strobes. PRESET and LMS_EN are levels, and every CTRL write sets all four bits, so keep LMS_EN set in the word that carries UPDATE.
+N and F are held as written, and you can write them in either order. The pair is checked when START or UPDATE takes it, and a CTRL write with START or UPDATE while N.F lies outside 8.0 to 16.0 is ignored as a whole and sets CFG_ERR, so the loop stays at the N.F in force. A GAIN outside 1792 to 2304, a BAND or ICP above 15, an N above 31 or an F above 8191 is ignored at the write and sets CFG_ERR. The next accepted write clears CFG_ERR. START and UPDATE are strobes. PRESET and LMS_EN are levels, and every CTRL write sets all four bits, so keep LMS_EN set in the word that carries UPDATE.
 
 ICP must suit the band in use: the loop's bandwidth scales with ICP times the oscillator's gain. The model bench picks ICP from the measured gain and pump current for each operating point, and the values that it picks at each corner are printed in its output.
 
@@ -43,14 +43,14 @@ ICP must suit the band in use: the loop's bandwidth scales with ICP times the os
 
 1. Hold RST_N low until REF runs, then release it.
 2. Write N and F, ICP, and GAIN = 2048.
-3. Write CTRL with START and LMS_EN set. For a known operating point you can write BAND first and set PRESET as well, and the logic then checks that band with one count instead of searching.
+3. Write CTRL with START and LMS_EN set. For a known operating point you can write BAND first and set PRESET as well, and the logic then checks that band with one count instead of searching. If CFG_ERR is set after this write, N.F lies outside 8.0 to 16.0 and the logic has not started.
 4. Wait for LOCK in STATUS or on the LOCK port.
 
 The sequencer biases the ring for 64 reference cycles with VCTRL held at mid-supply, runs band search (five counts of 256 reference cycles, about 5.8 µs) with the accumulator running at the programmed N.F, loads RANGE from the band and N, closes the loop, and asserts LOCK after eight 64-cycle count windows of exactly 64 feedback edges and 512 cycles in a row with the phase within the lock sampler's window. If the loop does not lock within 4000 cycles (16 µs), band search runs again. The LMS trims GAIN only while LOCK is high and the residue is moving, so GAIN stays put in integer mode.
 
 ## Changing frequency
 
-Write N and F, then write CTRL with UPDATE (and LMS_EN) set. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, where H is 12.6% (the least half-span of any band at any corner, less the ring's drift from −40 to 125 °C). GAIN and RANGE are kept with the band. Otherwise band search runs again. A 10% change within one band settles to 100 ppm in 0.88 µs through this sequence (logic bench, RTL and model), against 4 µs.
+Write N and F in either order, then write CTRL with UPDATE (and LMS_EN) set, and check that CFG_ERR is clear. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, its count at VCTRL = vdd/2. H is 7.13%, the least half-span about that count of any band at any corner (14.80%, ff at 125 °C) less the ring's drift at vdd/2 from −40 to 125 °C (7.60%). GAIN and RANGE are kept with the band. Otherwise band search runs again, and LOCK returns about 8.2 µs after UPDATE. A 10% change within one band whose stored count lies between the two targets settles to 100 ppm in 0.91 µs through this sequence (logic bench, RTL and model), against 4 µs. A change of 10% that ends more than 7.13% from the stored count, such as 12.5 to 13.75 in the model's band 11, searches again and settles in about 6.3 µs.
 
 While the loop runs, a loss of lock (a count window other than 64, or 16 cycles in a row with the phase outside the sampler's window) drops LOCK and returns the sequencer to acquisition. If lock does not return within 16 µs, band search runs again. This recovers a band that the die's temperature has pulled out of reach.
 
@@ -62,7 +62,7 @@ While the loop runs, a loss of lock (a count window other than 64, or 16 cycles 
 | CAL_FAIL | GAIN reached 1792 or 2304 and stayed there | The converter span is out of the trim range; the fractional spurs rise |
 | BUSY | Band search or the preset check is running | |
 | BAND_DONE | The band is chosen and the loop is closed | |
-| CFG_ERR | The last write was refused | Check N.F and the value, and write again |
+| CFG_ERR | The last write, or the last START or UPDATE, was refused | Check N.F and the value, and write again |
 
 ## Performance
 
@@ -82,7 +82,7 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 | Converter full-scale error | 0.72% | ff | at most 10% | schematic, converter bench |
 | Converter INL at 4 GHz | 0.37 LSB | ss | at most 1 LSB (stretch) | schematic, converter bench |
 | Settling, 10% step within one band, to 100 ppm | 1.25 µs | ss | at most 4 µs | model |
-| Settling through the UPDATE sequence | 0.88 µs | | at most 4 µs | RTL and model |
+| Settling through the UPDATE sequence | 0.91 µs | | at most 4 µs | RTL and model (logic bench at commit 26fc818) |
 | Lock, rms phase error after a 100 ps step | 1.40 ps | tt | at most 10 ps | schematic, settling run |
 | Cycle-to-cycle phase change, whole loop | 2.74 ps | ff | at most 10 ps | schematic, transistor run |
 | Model against the settling run | 3.14% | ss | at most 20% | model and schematic |

@@ -30,9 +30,9 @@ Registers are written on REF with CFG_WE, CFG_ADDR and CFG_WDATA and read back c
 | 5 | CTRL | 3:0 | 0 | START (bit 0), PRESET (1), LMS_EN (2), UPDATE (3) |
 | 6 | STATUS | 4:0 | 0 | LOCK (0), CAL_FAIL (1), BUSY (2), BAND_DONE (3), CFG_ERR (4), read only |
 
-A write that would put N.F outside 8.0 to 16.0 is ignored and sets CFG_ERR. This covers N below 8 or above 16, N = 16 while F is not zero, F = 8192 or more, and F other than zero while N is 16, so you move from N = 8 + 8191/8192 to 16 by writing F = 0 first. The whole 16-bit word is checked, so a word with high bits set is refused rather than truncated. A GAIN outside 1792 to 2304, and a BAND or ICP above 15, are refused in the same way. CFG_ERR reports the last write: a refused write sets it and the next accepted write clears it, so read STATUS after each write that you need to check. Writes to address 6 (STATUS) and 7 have no effect.
+N and F are held as written and read back as written. The pair is checked once, when a CTRL write with START or UPDATE takes it: if N.F lies outside 8.0 to 16.0 (N below 8 or above 16, or N = 16 with F not zero), the whole CTRL word is refused and sets CFG_ERR, and nothing changes. N and F may therefore be written in either order, also into and out of N = 16, and a pair that lies outside the range only between the two writes does no harm. The pair that START or UPDATE takes is kept apart from the written registers, and it is the one that the sequencer and the keep decision use. A word too wide for its field is refused at the write (N of 32 or more, F of 8192 or more), because the whole 16-bit word is checked and a word with high bits set is refused rather than truncated. A GAIN outside 1792 to 2304, and a BAND or ICP above 15, are refused in the same way. CFG_ERR reports the last write: a refused write sets it and the next accepted write clears it, so read STATUS after each write that you need to check, and after each START or UPDATE. Writes to address 6 (STATUS) and 7 have no effect.
 
-START and UPDATE are strobes and read back as 0. PRESET and LMS_EN are levels, and every CTRL write sets all four bits, so keep LMS_EN (and PRESET) set in the word that carries UPDATE. START acts only while the sequencer is idle, after reset. UPDATE acts while the loop is closed, and an UPDATE written during band search is held until the loop closes. A BAND write takes effect at once, so it is meant for presetting the band before START.
+START and UPDATE are strobes and read back as 0. PRESET and LMS_EN are levels, and every CTRL write sets all four bits, so keep LMS_EN (and PRESET) set in the word that carries UPDATE. START acts only while the sequencer is idle, after reset. UPDATE acts while the loop is closed, and an UPDATE written during band search is held until the loop closes, with the pair that it checked. A BAND write takes effect at once, so it is meant for presetting the band before START.
 
 ## Sequence
 
@@ -46,7 +46,7 @@ START and UPDATE are strobes and read back as 0. PRESET and LMS_EN are levels, a
 
 START latches N and F as the N.F in force and passes them to the FBCLK domain, and search or check waits until they have arrived. With PRESET set, the preset BAND gets one count, and the loop closes on it only when that count lies within ±H of the target. Otherwise band search runs. LOCK is asserted in Run and drops on UPDATE, on loss of lock, and on a timeout. A timeout in Acquire reruns band search with VCTRL held again. A loss of lock in Run goes back to Acquire with a fresh 4000-cycle timer, so a lock that does not return leads to band search as well.
 
-On UPDATE the new N.F replaces the one in force, and the band is kept when the target lies within ±H of the band's stored count. The stored count is the count of the chosen band at VCTRL = vdd/2, multiplied by the N.F in force when it was taken, so it is in oscillator cycles and can be compared with any new target (256 × N.F). H is the kerfrac_logic parameter HALF_SPAN in 1024ths of the target. Its default, 129 (12.60%), is the least half-span of any band at any corner of the oscillator bench (14.67%, ss, band 15) less the ring's drift at vdd/2 from −40 to 125 °C (2.07%), and it must be derived again if the bank changes. The note "Frequency change" gives the derivation and the runs. RANGE is loaded from range_table with the band and the N in force one cycle after band search or the preset check ends and one cycle after an UPDATE that keeps the band, and at no other time.
+On UPDATE the new N.F replaces the one in force, and the band is kept when the target lies within ±H of the band's stored count. The stored count is the count of the chosen band at VCTRL = vdd/2, multiplied by the N.F in force when it was taken, so it is in oscillator cycles and can be compared with any new target (256 × N.F). H is the kerfrac_logic parameter HALF_SPAN in 1024ths of the target. Its default, 73 (7.13%), is the least half-span about the vdd/2 count of any band at any corner of the oscillator bench (14.80%, ff at 0.735 V and 125 °C, band 15) less the ring's worst drift at vdd/2 from −40 to 125 °C (7.60%, ff, band 14), and it must be derived again if the bank changes. The note "Frequency change" gives the derivation and the runs. RANGE is loaded from range_table with the band and the N in force one cycle after band search or the preset check ends and one cycle after an UPDATE that keeps the band, and at no other time.
 
 ## Band search
 
@@ -88,13 +88,16 @@ The logic bench closes the loop around model/pll_model.sv. Each case is built an
 | integer | 1 ps arbiter offset | N = 12, F = 0: lock, GAIN never changes over 3000 cycles in Run, no CAL_FAIL |
 | trim | converter 5% slow | N = 12 + 2592/8192: GAIN settles within 25 of 2156, no CAL_FAIL |
 | calibration_failure | converter 20% slow | GAIN clips at 2304 and CAL_FAIL rises and stays |
-| band_search | design values | N = 8 + 8191/8192 picks the nearer band and locks, UPDATE to N = 16 drops LOCK, reruns band search at once and locks, and so does a further UPDATE to N.F = 8.0; RANGE matches the table each time |
+| band_search | design values | N = 8 + 8191/8192 picks the nearer band and locks, UPDATE to N = 16 drops LOCK, reruns band search at once and locks, F = 8191 written at N = 16 is held and the UPDATE after it refused, and a further UPDATE to N.F = 8.0 searches and locks; RANGE matches the table each time |
 | kept_band | keep forced at the UPDATE | An UPDATE to 0.1% above the kept band's top keeps the band, LOCK stays low for 3900 cycles, band search reruns at the timeout and the loop locks |
-| config_error | design values | Six refused writes each set CFG_ERR and change no register, LOCK holds, UPDATE relocks at the same N.F without band search |
+| config_error | design values | N = 7, 17 and 16 (with F = 2592) are held without CFG_ERR, and UPDATE or START with each is refused: CFG_ERR set, LOCK held, no band search, the N.F in force and LMS_EN unchanged; three words too wide for their field are refused at the write; no register changes, and UPDATE relocks at the same N.F without band search |
 | preset | design values | A right preset band locks after one count without band search, a wrong one leads to band search and the same band |
 | lock_rules | none (lock_detect alone) | Lock after 512 cycles, loss on a 65-edge window, lock kept through 15 cycles of low PHASE_OK and lost on 16, no lock with one short window in eight or with PHASE_OK low every 300 cycles |
-| retune | design values | A 10% change within one band keeps the band and GAIN, LOCK stays low until the frequency is within 100 ppm; prints retune_settle_us |
+| retune | design values | A 10% change within one band, either side of its stored count, keeps the band and GAIN, LOCK stays low until the frequency is within 100 ppm; prints retune_settle_us |
 | band_change | design values | A change by the least half-span reruns band search at once and locks in the next band |
 | drift | band_scale falling to 0.7 | After a kept change, the ring slows until lock is lost in Run, band search reruns at the timeout and the loop locks in a faster band |
+| n_first | design values | From 12 + 2592/8192, N = 16 written first is held, and an UPDATE before F = 0 is refused with nothing changed; after F = 0, UPDATE searches and locks at 4.0 GHz. Out of N = 16, N = 13 then F = 6144 and UPDATE search and lock at 13.75 |
+| f_first | design values | From 12 + 2592/8192, F = 0 then N = 16 and UPDATE search and lock at 4.0 GHz. Out of N = 16, F = 6144 written first is held, and UPDATE and START before N = 13 are refused; after it, UPDATE searches and locks at 13.75 |
+| near_h | design values | 12.5 to 13.75 keeps the band exactly when the new target lies within H of the stored count, a kept band reaches the target inside its window, and the loop locks |
 
-On this machine the bench took 47 to 82 s of CPU and reported failures = 0, calibration_failure_raised = 1 and retune_settle_us = 0.868. The last three cases are described in the note "Frequency change". Changes planted one at a time in a copy of the RTL were each caught by at least one case: the LMS without its activity gate, the LMS sign reversed, EARLY paired with the next edge's residue, a CAL_FAIL counter that clears on an unclipped update, band search with the accumulator stopped, the search direction reversed, the nearer-neighbour step skipped, UPDATE always keeping the band, LOCK kept through UPDATE, no lock timeout, a preset band closed without its check, RANGE not loaded on a kept UPDATE, loss of lock only at two edges off, no loss of lock on a bad window, no PHASE_OK run, N = 16 accepted with a fraction, H at 166, a GAIN preset sent on every UPDATE, no loss of lock on a run of low PHASE_OK, a run of 8 cycles dropping lock, and no band search after a lock lost in Run.
+On this machine the bench took 39 to 42 s of CPU and reported failures = 0, calibration_failure_raised = 1 and retune_settle_us = 0.908 (commit 26fc818, run folder /work/runs/retune/logic_h). The retune, band_change, drift and near_h cases are described in the note "Frequency change". Changes planted one at a time in a copy of the RTL were each caught by at least one case: the LMS without its activity gate, the LMS sign reversed, EARLY paired with the next edge's residue, a CAL_FAIL counter that clears on an unclipped update, band search with the accumulator stopped, the search direction reversed, the nearer-neighbour step skipped, UPDATE always keeping the band, LOCK kept through UPDATE, no lock timeout, a preset band closed without its check, RANGE not loaded on a kept UPDATE, loss of lock only at two edges off, no loss of lock on a bad window, no PHASE_OK run, N = 16 accepted with a fraction, H at 166, a GAIN preset sent on every UPDATE, no loss of lock on a run of low PHASE_OK, a run of 8 cycles dropping lock, and no band search after a lock lost in Run.

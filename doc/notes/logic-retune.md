@@ -1,8 +1,8 @@
 # Frequency change
 
-To move the clock, you write N and F and then CTRL with UPDATE set, keeping LMS_EN set in the same word. The new N.F takes effect only at UPDATE, so the two writes can come in any order and at any time before it.
+To move the clock, you write N and F and then CTRL with UPDATE set, keeping LMS_EN set in the same word. N and F are held as written and take effect only at UPDATE, so the two writes can come in any order and at any time before it. The pair is checked once, when UPDATE (or START) takes it. A pair outside 8.0 to 16.0 refuses the whole CTRL word, sets CFG_ERR and changes nothing, so the loop stays at the N.F in force. A pair that lies outside the range only between the two writes, such as 16 + 2592/8192 on the way from 12 + 2592/8192 to 16.0 with N written first, is therefore harmless.
 
-At UPDATE the sequencer makes the new N.F the one in force, passes it to the FBCLK domain and decides whether the band can stay. The band is kept when the new target count T = 256 × N.F lies within ±H of the band's stored count S, that is when |S − T| ≤ H·T. S is the count that band search or the preset check took for the chosen band with VCTRL held at vdd/2, multiplied by the N.F in force at that time, so it is in oscillator cycles over 256 reference cycles and compares directly with any new target.
+At UPDATE the sequencer makes the new N.F the one in force, passes it to the FBCLK domain and decides whether the band can stay. The band is kept when the new target count T = 256 × N.F lies within ±H of the band's stored count S, that is when |S − T| ≤ H·T. S is the count that band search or the preset check took for the chosen band with VCTRL held at vdd/2, multiplied by the N.F in force at that time, so it is in oscillator cycles over 256 reference cycles and compares directly with any new target. An UPDATE written during band search waits until the loop closes and then takes the pair that the UPDATE checked, not a later write.
 
 | Step | Band kept | Band not kept |
 |---|---|---|
@@ -14,52 +14,60 @@ At UPDATE the sequencer makes the new N.F the one in force, passes it to the FBC
 
 If lock has not come 16 µs (4000 cycles) after UPDATE, band search runs again. Lock that is lost in Run (a count window other than 64, or 16 cycles in a row without PHASE_OK) drops LOCK and returns the sequencer to Acquire with a fresh 4000-cycle timer. If lock does not return in that time, band search runs again with VCTRL held. A die that heats or cools after band search moves the ring away from its stored count, and this is how the logic recovers when the band can no longer reach the target.
 
+## Write order into and out of N = 16
+
+Before this rule the register block checked each write against the other register. N = 16 was refused while F was not 0, and F other than 0 was refused while N was 16, so a move into N = 16 worked only with F written first and a move out of it only with N written first. The datasheet asked for F = 0 first, which covers the way in but not the way out, while this note already said that the writes may come in any order. Now only a word too wide for its field (N of 32 or more, F of 8192 or more) is refused at the write.
+
 ## Kept-band half-span H
 
-H is the least half-span of any band at any corner, less the ring's drift over the temperature range. It is the HALF_SPAN parameter of kerfrac_logic, in 1024ths of the target, and it is 129 (12.60%).
+H is the least half-span of any band at any corner, less the ring's drift over the temperature range. It is the HALF_SPAN parameter of kerfrac_logic (and band_search's default), in 1024ths of the target, and it is 73 (7.13%).
 
-A band's half-span is taken as (f_high − f_low)/(f_high + f_low), half its width about its centre, with f_low and f_high at the ends of the control window (0.2 V and vdd − 0.2 V) from the oscillator bench's band table (doc/plots/tuning.csv, schematic, all 16 bands at tt, ss and ff). The narrowest bands are at ss.
+The half-span of a band is taken about its count at vdd/2, because that is where band search stores S. With the rule above, the band reaches a target above S while S/(1 − H) ≤ f_high and one below S while S/(1 + H) ≥ f_low, so its half-span is the lesser of 1 − f_mid/f_high and f_mid/f_low − 1, where f_low and f_high are at the ends of the control window (0.2 V and vdd − 0.2 V) and f_mid at vdd/2. Band 15 is the narrowest at every corner, and the top of its window sets it everywhere except at ss and −40 °C.
 
-| Corner | Band | f_low (GHz) | f_high (GHz) | Half-span |
+| Corner | f_low (GHz) | f_mid (GHz) | f_high (GHz) | Half-span, band 15 |
 |---|---|---|---|---|
-| ss | 15 | 4.115 | 5.530 | 14.67% |
-| ss | 14 | 3.371 | 4.615 | 15.58% |
-| ss | 13 | 2.757 | 3.835 | 16.35% |
+| tt | 3.947 | 4.679 | 5.739 | 18.48% |
+| ss | 3.331 | 3.844 | 4.522 | 15.00% |
+| ff | 4.683 | 5.651 | 7.094 | 20.35% |
+| ss, 0.665 V, −40 °C (ss_cold) | 3.491 | 4.072 | 5.119 | 16.65% |
+| ff, 0.735 V, 125 °C (ff_125) | 4.495 | 5.261 | 6.175 | 14.80% |
 
-The drift comes from one run of the ring with the oscillator bench's deck (benches/vco/ring.sp, the ring with its divider, phase3 and d2s loads) and its staircase measurement, at typical process and 0.7 V, band 11, with VCTRL stepped through 0.2, 0.35 and 0.5 V at −40, 25 and 125 °C. The models and supply stay at tt and only `.temp` changes. The step was 2 ps, and the −40 °C run was repeated at 1 ps after its step collapsed at the start. The three runs took 39.2, 12.8 and 11.1 s of CPU, one at a time. The figures are from the schematic.
+The drift is the change of f_mid between −40 and 125 °C at the same process, supply and passives, as a share of the lower frequency, taken per band. Between ss_cold and ss it is 5.46 to 6.47% (worst in band 8, 5.92% in band 15), and between ff and ff_125 it is 6.10 to 7.60% (worst in band 14, 7.41% in band 15). H is therefore 14.80% − 7.60% = 7.20%, rounded down to 73/1024. kerfrac/retune.py computes every step from the recorded tables (doc/half_span_bands.csv), and a test derives H from them and compares it with both RTL parameters.
 
-| VCTRL | −40 °C (GHz) | 25 °C (GHz) | 125 °C (GHz) | Change from −40 to 125 °C |
-|---|---|---|---|---|
-| 0.20 V | 2.5895 | 2.5233 | 2.6052 | +0.60% |
-| 0.35 V (vdd/2) | 3.1525 | 3.0603 | 3.0887 | −2.02% (2.07% of the hot figure) |
-| 0.50 V | 4.1028 | 3.8587 | 3.6959 | −9.92% |
+Every figure is from the schematic. The tables come from the oscillator bench at commit 3567c31, which adds vdd/2 as the last level of each band's run, so the window's ends are measured as before. tt, ss and ff ran as `signoff sim signoff/kerfrac.toml vco --corner C` (run folders /work/runs/retune/vco_tt, vco_ss and vco_ff, 286, 325 and 320 s of CPU). ss_cold and ff_125 ran the same bench's band_table function alone at those conditions (vco_ss_cold and vco_ff_125, 284 and 210 s), because only the band table is needed there and ff_125 is not one of the bench's named corners. The ends of the window at tt, ss and ff agree with the clean-clone run of c584f82 to the printed digit (ss band 15, 3.331 and 4.522 GHz), and ss_cold agrees with the crossings study (5.12 GHz at the top).
 
-The drift at vdd/2, where the stored count is taken, is 2.07% as a share of the lower frequency. H is therefore 14.67% − 2.07% = 12.60%, rounded down to 129/1024. kerfrac/retune.py computes both steps from the band table and the two frequencies.
+The rule of the plan subtracts the worst drift from the least half-span even where the two come from different bands and corners. A bound taken per band, with S counted at one temperature and the window at the other, is 8.49% (ff band 15, counted cold, target above it at 125 °C). H lies below it, so a band kept by H reaches its target over the whole temperature range.
 
-Note that the top of the window moves much more with temperature than its middle, because the hot ring gains less from VCTRL. The worst pairing in this run still leaves margin. A band counted cold (3.1525 GHz) keeps targets up to 3.607 GHz, below its hot top of 3.696 GHz, and a band counted at 25 °C (3.0603 GHz) keeps targets down to 2.718 GHz, above its highest bottom of 2.605 GHz. The loop can also take VCTRL beyond the window. The ring's frequency at vdd/2 also lies about 4% below the centre of the window's frequencies (25 °C in this run), so a band reaches less far below its stored count than above it. This is one more reason that a target as far as the least half-span from the stored count must never keep the band, which the band_change case checks.
+### Previous value
 
-An earlier value of 166 (16.2%) was half the least span taken as a share of the band's bottom (34.4% at ss) less 1%. That is wider than the narrowest band's half-span about its centre, so a target outside that band's window could keep it. If the band bank or the oscillator bench's table changes, H must be derived again.
+The value before, 129 (12.60%), took the half-span about the centre of the window from an older band table (14.67%, ss, band 15 from 4.115 to 5.530 GHz) and a drift of 2.07% measured at tt, band 11, on an older ring. The present ring drifts three times as much at ss and ff. With 129, a band 15 counted at ff and −40 °C would be kept for targets up to 6.47 GHz, beyond its 6.175 GHz top at 125 °C, and the loop would then wait for the 16 µs timeout and band search. Before that, 166 (16.2%) was half the least span taken as a share of the band's bottom less 1%. If the band bank or the oscillator bench's table changes, H must be derived again.
+
+The narrower H keeps fewer changes. A 10% change stays in its band only when the stored count lies between the two targets, within 7.13% of the new one. The retune case used to go from 11 + 6554/8192 (2.950 GHz, 1.9% below S) to 12 + 8029/8192 (3.245 GHz, 7.3% above S). With H = 73 that change reruns band search and settles in 6.52 µs (logic bench, run folder /work/runs/retune/logic2, RTL and model), above the 4 µs row. The case now makes its 10% change on either side of S, as described below. The change from 12.5 to 13.75, which 129 kept by 0.31 points (12.29% from S against 12.60%), now reruns band search as well.
 
 ## Testbench cases
 
-The self-checking logic bench (`python3 benches/logic/run.py --dir DIR`) runs three cases of the frequency change around the model at its design values. Each case also keeps the checks that every case has: LOCK never high while the frequency averaged over 256 reference cycles is more than 100 ppm from the N.F in force, and no model assertion. Settling is counted over 8 reference cycles, as in the model bench's settle figure, and dated at the end of the count.
+The self-checking logic bench (`python3 benches/logic/run.py --dir DIR`) runs four cases of the frequency change around the model at its design values. Each case also keeps the checks that every case has: LOCK never high while the frequency averaged over 256 reference cycles is more than 100 ppm from the N.F in force, and no model assertion. Settling is counted over 8 reference cycles, as in the model bench's settle figure, and dated at the end of the count.
 
 | Case | Change | What must happen |
 |---|---|---|
-| retune | 11 + 6554/8192 (2.950 GHz) to 12 + 8029/8192 (3.245 GHz), 10% within band 11 | band kept without band search, RANGE from the table, no GAIN preset and GAIN within 4 of its value before, LOCK low within 4 cycles, frequency within 100 ppm before LOCK returns, LOCK high at the end |
-| band_change | from 2.950 GHz to 14.67% above the stored count (14 + 809/8192, 3.525 GHz) | band search at once, lock in the next band, which is the nearer one, frequency within 100 ppm before LOCK returns |
-| drift | a kept change to 98% of the highest target H keeps (13 + 5939/8192, 3.431 GHz), then the model's band_scale falls by 2×10⁻⁵ a reference cycle to 0.7 | lock lost in Run without band search, LOCK low, band search at the timeout, lock in a faster band at the right frequency |
+| retune | 11 + 4260/8192 (2.880 GHz) to 12 + 5505/8192 (3.168 GHz), 10% within band 11, 4.2% below and 5.3% above its stored count | band kept without band search, RANGE from the table, no GAIN preset and GAIN within 4 of its value before, LOCK low within 4 cycles, frequency within 100 ppm before LOCK returns, LOCK high at the end |
+| band_change | from 2.880 GHz to 14.80% above the stored count (14 + 837/8192, 3.526 GHz) | band search at once, lock in the next band, which is the nearer one, frequency within 100 ppm before LOCK returns |
+| drift | a kept change to 98% of the highest target H keeps (12 + 7516/8192, 3.229 GHz), then the model's band_scale falls by 2×10⁻⁵ a reference cycle to 0.7 | lock lost in Run without band search, LOCK low, band search at the timeout, lock in a faster band at the right frequency |
+| near_h | 12 + 4096/8192 (3.125 GHz) to 13 + 6144/8192 (3.4375 GHz) | the band is kept exactly when |S − T| ≤ H·T, a kept band must reach the target inside its window, and the loop locks at the new N.F with the frequency within 100 ppm before LOCK returns |
+
+The two write-order cases, n_first and f_first, are described in the note "Control logic".
 
 The drift case moves the ring through the model's band_scale, a factor on every band's frequency that only the testbench sets. The model's bands reach from about 0.53 to 1.47 times their stored count between the rails, far beyond H, so the case slows the ring by 30%, more than the measured drift, to use up the band. The rate is far above a real die's, and it leaves the loop's tracking error near 30 ps.
 
-Results from `python3 benches/logic/run.py`, model at its design values, with failures = 0:
+Results from `python3 benches/logic/run.py` at commit 26fc818 (run folder /work/runs/retune/logic_h), model at its design values, with failures = 0:
 
 | Case | Figure |
 |---|---|
-| retune | settled to 100 ppm 0.868 µs after UPDATE (retune_settle_us), LOCK back 2.730 µs after UPDATE, GAIN 2045 before and 2046 at relock |
-| band_change | band 11 to band 12, settled 6.456 µs after UPDATE, LOCK back 8.302 µs after UPDATE |
-| drift | lock lost 7959 cycles into the drift, ring at 0.8408 and VCTRL 0.617 V, band 14 found and locked 6028 cycles later, at most 30.90 ppm while LOCK was high |
+| retune | settled to 100 ppm 0.908 µs after UPDATE (retune_settle_us), LOCK back 2.718 µs after UPDATE, GAIN 2053 before and 2052 at relock |
+| band_change | band 11 to band 12, settled 6.332 µs after UPDATE, LOCK back 8.194 µs after UPDATE |
+| drift | lock lost 10338 cycles into the drift, ring at 0.7932 and VCTRL 0.615 V, band 14 found and locked 6029 cycles later, at most 29.47 ppm while LOCK was high |
+| near_h | S at 3.0151 GHz, 12.29% from the target against H of 7.13%, so band search ran; band 12, settled 6.292 µs and LOCK back 8.166 µs after UPDATE |
 
 retune_settle_us is computed from the model's trace of each reference edge by kerfrac/retune.py and must agree with the testbench's own count within one reference cycle. It is the figure to hold to the settle row's limit of 4 µs.
 
-The whole bench took 47 to 82 s of CPU for its eleven cases on this machine.
+The whole bench took 39 to 42 s of CPU for its fourteen cases on this machine.

@@ -24,6 +24,8 @@ pytest.approx adds an absolute tolerance of 1e-12 unless it is given one, which 
 
 Every change is caught.
 
+After that run the retune figures changed: the band table gained a column at vdd/2, and a band's half-span is taken about its count there (the note "Frequency change"). Change 177 (half_span doubled) was replaced by two changes on the new half-span, and five more cover the check of the vdd/2 point, the drift over pairs of corners and the reading of HALF_SPAN from the RTL, so the campaign has 323 changes. The 17 changes of kerfrac/retune.py were run alone against tests/test_retune.py on a copy of commit 26fc818 with the same functions of tests/planted/plant.py, and all 17 were caught. The whole campaign was not rerun, and the table below is from the run at fe8b3ad.
+
 The table names the first test that failed for each change and how many more did. The last column says whether the tests of commit 37415d6 caught the change, or that it was not yet in that campaign.
 
 | # | File | Planted change | Caught by | Caught before |

@@ -50,3 +50,20 @@ The cut is 42%. At the ratio of the clean-clone run to the first run above (784 
 At tt the step falls from 2 ps to 1.54 ps, which costs more than the top runs that are no longer made. The same pair of runs at tt, made next under the same load, took 322.6 s before and 351.8 s after (+9%), so tt would take about 555 s in CI against its 509 s. Its figures moved by 100 ppm or less in frequency (f_high_ghz 5.73871 to 5.73920, overlap_pct 20.8972 to 20.9074), because the shorter step reads the ring slightly faster. ss was not rerun. There the step stays near 2 ps and the top runs go, so ss should fall.
 
 The full start from equal outputs over threshold mismatch (`--start-mismatch`, 60 runs a corner) is run by hand, because it costs far more than the bench itself. The bench runs its cut set of 20 seeded starts, which adds 138 to 155 s a corner (see "Ring start over threshold mismatch").
+
+## The level at vdd/2
+
+Each band's run ends with one more level, VCTRL at vdd/2, where band search stores its count, because the logic's kept-band half-span is taken about that count (the note "Frequency change"). It settles for one expected period and is measured over 1.3, like the other levels after the first, and it comes after them, so the window's ends and the top are measured as before. The bench writes the corner's band table with the vdd/2 column to bands.csv in its run folder and prints the corner's least half-span.
+
+Both runs below are the bench at ss on the schematic, made one after the other on a loaded machine (load average 6 to 9 on 8 cores): `signoff sim signoff/kerfrac.toml vco --corner ss` at commit 3567c31 (run folder /work/runs/retune/vco_ss), and `python3 benches/vco/bench.py --corner ss` from a copy of the commit before it (/work/runs/retune/vco_ss_before).
+
+| | Before | After |
+|---|---|---|
+| CPU of the band runs (s) | 183.2 | 240.6 |
+| CPU of the bench (s) | 280.7 | 324.7 |
+| f_low_ghz, f_high_ghz | 0.64633, 4.52236 | 0.64633, 4.52236 |
+| overlap_pct, span_min_pct | 13.1861, 35.7775 | 13.1861, 35.7775 |
+| top_ghz, acquisition_period_ns | 5.17863, 2.47812 | 5.17863, 2.47812 |
+| off_current_ua | 136.397 | 136.397 |
+
+Every figure is unchanged to its printed digit. The band runs cost 31% more, and the bench 16% more (its seeded starts took 61 s before and 51 s after, which is the load and not the change). At tt and ff the same bench took 286 and 320 s in the same session. Scaled by the clean-clone run's ratio at ss, the bench would take about 300 s a corner in CI, inside its budget of 400 s. Only ss was run before the change.
