@@ -155,3 +155,26 @@ def derates(sdc_text):
     if set(found) != {"early", "late"}:
         raise FlowReportError("constraints: early or late derate missing")
     return found["early"], found["late"]
+
+
+_SET = re.compile(r"^set (\w+) (\S+)\s*$", re.M)
+_CODE_DELAY = re.compile(r"^set_output_delay (\S+) -clock FBCLK -clock_fall \[get_ports \{RESIDUE\[\*\] MOD\[\*\]\}\]\s*$", re.M)
+
+
+def code_budget_ps(sdc_text):
+    """Time from FBCLK's rising edge by which the constraints make RESIDUE and MOD settle.
+
+    The constraints time both on FBCLK's falling edge, fb_high after the rise, with an
+    output delay before it, so the budget is fb_high less that delay.
+    """
+    values = dict(_SET.findall(sdc_text))
+    if "fb_high" not in values:
+        raise FlowReportError("constraints: fb_high not set")
+    high = _number(values["fb_high"], "fb_high")
+    delays = _CODE_DELAY.findall(sdc_text)
+    if len(delays) != 1:
+        raise FlowReportError(f"constraints: {len(delays)} output delays on RESIDUE and MOD, one needed")
+    delay = _number(delays[0], "code output delay")
+    if not 0 <= delay < high:
+        raise FlowReportError(f"constraints: output delay {delay} ps does not fit FBCLK's {high} ps high time")
+    return high - delay

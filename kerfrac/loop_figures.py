@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from kerfrac.measure import _increasing, _series
+from kerfrac.measure import _increasing, _series, crossings
 
 
 def edges_per_cycle(ref_edges, fb_edges):
@@ -152,3 +152,27 @@ def relative_error(measured, target):
     if target <= 0:
         raise ValueError("target must be positive")
     return float((measured - target) / target)
+
+
+def change_delays(time, bits, edges, threshold):
+    """Delay of every bit crossing after the clock edge before it, over the clock's cycles.
+
+    bits holds one waveform a bit. A crossing before the first edge, or after the last
+    edge's cycle (as long as the cycle before it), is not counted.
+    """
+    t = _increasing(time, "time")
+    clock = _increasing(edges, "clock edges")
+    if not len(bits):
+        raise ValueError("no bits given")
+    threshold = _series([threshold], "threshold", least=1)[0]
+    end = clock[-1] + (clock[-1] - clock[-2])
+    delays = []
+    for bit in bits:
+        v = _series(bit, "bit")
+        if v.size != t.size:
+            raise ValueError(f"time has {t.size} points, a bit {v.size}")
+        both = np.sort(np.concatenate((crossings(t, v, threshold, "rise"), crossings(t, v, threshold, "fall"))))
+        both = both[(both >= clock[0]) & (both < end)]
+        before = clock[np.searchsorted(clock, both, side="right") - 1]
+        delays.extend(both - before)
+    return np.array(sorted(delays))

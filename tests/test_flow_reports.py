@@ -5,7 +5,7 @@ import pathlib
 import pytest
 
 from kerfrac.flow_reports import (
-    FlowReportError, corner_power_mw, corner_slacks, derates, missed_before_routing, route_violations,
+    FlowReportError, code_budget_ps, corner_power_mw, corner_slacks, derates, missed_before_routing, route_violations,
     worst_slacks,
 )
 
@@ -212,3 +212,35 @@ def test_derates():
 def test_missing_derate_fails():
     with pytest.raises(FlowReportError):
         derates(SDC.replace("set_timing_derate -late 1.0500\n", ""))
+
+
+# Code budget from the constraints
+
+CODE_SDC = """set fb_high 500
+create_clock -name FBCLK -period $fb_period -waveform [list 0 $fb_high] [get_ports FBCLK]
+set_output_delay 100 -clock FBCLK -clock_fall [get_ports {RESIDUE[*] MOD[*]}]
+"""
+
+
+def test_code_budget_is_high_time_less_output_delay():
+    assert code_budget_ps(CODE_SDC) == pytest.approx(400)
+    assert code_budget_ps(CODE_SDC.replace("set fb_high 500", "set fb_high 600")) == pytest.approx(500)
+    assert code_budget_ps(CODE_SDC.replace("set_output_delay 100", "set_output_delay 150")) == pytest.approx(350)
+
+
+def test_code_budget_of_the_project_constraints():
+    sdc = (pathlib.Path(__file__).resolve().parent.parent / "flow/constraint.sdc").read_text()
+    assert code_budget_ps(sdc) == pytest.approx(400)
+
+
+def test_code_budget_refuses_missing_or_doubled_lines():
+    with pytest.raises(FlowReportError):
+        code_budget_ps(CODE_SDC.replace("set fb_high 500\n", ""))
+    with pytest.raises(FlowReportError):
+        code_budget_ps(CODE_SDC.replace("set_output_delay", "set_input_delay"))
+    with pytest.raises(FlowReportError):
+        code_budget_ps(CODE_SDC + CODE_SDC.splitlines()[2] + "\n")
+    with pytest.raises(FlowReportError):
+        code_budget_ps(CODE_SDC.replace("set_output_delay 100", "set_output_delay 700"))
+    with pytest.raises(FlowReportError):
+        code_budget_ps(CODE_SDC.replace("set fb_high 500", "set fb_high x"))

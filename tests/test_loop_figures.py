@@ -280,3 +280,44 @@ def test_followed_edges_refuses_too_few_edges_and_bad_input():
         lf.followed_edges([1.03e-9, 5.03e-9, 9e-9], [], 1, 100e-12)
     with pytest.raises(ValueError):
         lf.followed_edges([1.03e-9, 5.03e-9, 9e-9], [1e-9], 1, -1e-12)
+
+
+# Code changes against the clock edge before them
+
+def _bit(t, changes, start=0.0):
+    level = np.full(t.size, start)
+    for k, at in enumerate(changes):
+        level[t >= at] = 0.7 if (start == 0) == (k % 2 == 0) else 0.0
+    return level
+
+
+def test_change_delays_of_two_bits():
+    t = np.arange(0, 10e-9, 1e-12)
+    clock = [1e-9, 5e-9]
+    bits = [_bit(t, [1.4e-9, 5.38e-9]), _bit(t, [1.39e-9])]
+    delays = lf.change_delays(t, bits, clock, 0.35)
+    assert delays == pytest.approx([0.38e-9, 0.39e-9, 0.4e-9], abs=2e-12)
+
+
+def test_change_delays_takes_the_edge_before_not_after():
+    t = np.arange(0, 10e-9, 1e-12)
+    delays = lf.change_delays(t, [_bit(t, [4.9e-9])], [1e-9, 5e-9], 0.35)
+    assert delays == pytest.approx([3.9e-9], abs=2e-12)
+
+
+def test_change_delays_leaves_out_changes_outside_the_cycles():
+    t = np.arange(0, 12e-9, 1e-12)
+    delays = lf.change_delays(t, [_bit(t, [0.5e-9, 1.2e-9, 9.5e-9])], [1e-9, 5e-9], 0.35)
+    assert delays == pytest.approx([0.2e-9], abs=2e-12)
+
+
+def test_change_delays_refuses_bad_input():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(ValueError):
+        lf.change_delays(t, [], [1e-9, 5e-9], 0.35)
+    with pytest.raises(ValueError):
+        lf.change_delays(t, [_bit(t, [2e-9])[:-1]], [1e-9, 5e-9], 0.35)
+    with pytest.raises(ValueError):
+        lf.change_delays(t, [_bit(t, [2e-9])], [1e-9], 0.35)
+    with pytest.raises(ValueError):
+        lf.change_delays(t, [_bit(t, [2e-9])], [5e-9, 1e-9], 0.35)

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from kerfrac import agreement, loop_figures, measure, pump, range_table, ring, waves, xspice  # noqa: E402
+from kerfrac import agreement, flow_reports, loop_figures, measure, pump, range_table, ring, waves, xspice  # noqa: E402
 from kerfrac.bench import ANALOG, ROOT, BenchError, Setup, judged_at, progress, report, load_bench  # noqa: E402
 from model import fit as model_fit  # noqa: E402
 
@@ -654,6 +654,7 @@ Cw_ref REF 0 {{cwire*cscale}}
 * Accumulator and scaler, synthesised
 Vrst rst_n 0 PWL(0 0 100p 0 120p {{vdd}})
 aadc [rst_n FBCLK] [d_rst_n d_fbclk] adc_half
+{code_delay_lines()}
 {dac_bits(LOGIC_NETS)}
 {logic}
 {state}
@@ -671,6 +672,25 @@ wrdata {name}.txt {" ".join(saved)}
 
 
 LOGIC_NETS = [f"mod{bit}" for bit in range(4, -1, -1)] + [f"code{bit}" for bit in range(6, -1, -1)]
+# Time from FBCLK by which the constraints make MOD and RESIDUE settle, and the part of it
+# that the run's own path takes (the bridge, the logic's flop and gates, half the dac edge)
+CODE_BUDGET = flow_reports.code_budget_ps((ROOT / "flow/constraint.sdc").read_text()) * 1e-12
+LOGIC_PATH = 35e-12
+# Every code and modulus change must land within this of the budget, and never after it
+CODE_WINDOW = 40e-12
+
+
+def code_delay_lines():
+    """Delays that bring the logic's MOD and code to the converter and divider at the constraints' budget.
+
+    The synthesised logic in the run answers FBCLK within about LOGIC_PATH, while the
+    routed logic may take up to the budget, so the run holds each bit back to that
+    latest time.
+    """
+    delay = CODE_BUDGET - LOGIC_PATH
+    lines = [f"acode_{name} d_{name}_logic d_{name} code_late" for name in LOGIC_NETS]
+    lines.append(f".model code_late d_buffer(rise_delay={delay:.6e} fall_delay={delay:.6e})")
+    return "* MOD and code at the constraints' budget after FBCLK\n" + "\n".join(lines)
 SAVED = (["v(REF)", "v(FB)", "v(DIVOUT)", "v(DIVCK)", "v(FBCLK)", "v(VCTRL)", "v(xlf.vc1)", "v(up)", "v(dn)",
           "i(Vdd)", "i(Vcp_out)"] + [f"v({name})" for name in LOGIC_NETS])
 
@@ -853,7 +873,8 @@ adac_ref [d_ref] [ref_src] dac20
 
 def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=CYCLES, step_edge=STEP_EDGE):
     """Reference cycles of the whole loop on transistors, started in lock from a running state."""
-    names = {"MOD": [f"d_{name}" for name in LOGIC_NETS[:5]], "RESIDUE": [f"d_{name}" for name in LOGIC_NETS[5:]]}
+    names = {"MOD": [f"d_{name}_logic" for name in LOGIC_NETS[:5]],
+             "RESIDUE": [f"d_{name}_logic" for name in LOGIC_NETS[5:]]}
     logic = logic_lines(setup, "loop_logic", {"N": n, "F": f, "GAIN": gain_word},
                         {"RST_N": ["d_rst_n"], "FBCLK": ["d_fbclk"]}, names, "ll_")
     target = ratio(n, f) * FREF
@@ -927,6 +948,19 @@ def analyse(data, vdd, n, f, label, cpu, cycles, step_edge):
         if count != modulus:
             progress(f"{label}: division cycle ending {window[k+1]*1e9:.3f} ns counted {count}, modulus {modulus}")
     count_errors = loop_figures.count_errors(counts, moduli)
+
+    # MOD and code must have changed at the constraints' budget, not earlier
+    fbclk = measure.crossings(t, data["v(fbclk)"], vdd / 2)
+    fbclk = fbclk[(fbclk > ref_edges[0] - TREF) & (fbclk < ref_edges[-1])]
+    delays = loop_figures.change_delays(t, [data[f"v({name})"] for name in LOGIC_NETS], fbclk, vdd / 2)
+    if not len(delays):
+        raise BenchError(f"{label}: MOD and code did not change in the run")
+    early, late = measure.worst(delays, "min"), measure.worst(delays)
+    progress(f"{label}: MOD and code changed {early*1e12:.1f} to {late*1e12:.1f} ps after FBCLK, "
+             f"budget {CODE_BUDGET*1e12:.0f} ps")
+    if early < CODE_BUDGET - CODE_WINDOW or late > CODE_BUDGET:
+        raise BenchError(f"{label}: MOD and code changed {early*1e12:.1f} to {late*1e12:.1f} ps after FBCLK, "
+                         f"outside {(CODE_BUDGET - CODE_WINDOW)*1e12:.0f} to {CODE_BUDGET*1e12:.0f} ps")
 
     # Pump charge each cycle, from the pump's output current
     charges = loop_figures.pump_charges(t, data["i(vcp_out)"], ref_edges, CHARGE_AFTER)

@@ -258,6 +258,14 @@ CHANGES = [
     (LOOP, 'charges * errors <= 0', 'charges * errors >= 0', 1, "sign_errors: sign swapped"),
     (LOOP, 'return float((measured - target) / target)', 'return float((target - measured) / target)', 1,
      "relative_error: sign swapped"),
+    (LOOP, 'if before.size == 0 or edge - before[-1] > most:', 'if before.size == 0:', 1,
+     "followed_edges: a late REF edge accepted"),
+    (LOOP, 'return np.array(delays), ref[count:]', 'return np.array(delays), ref[count - 1:]', 1,
+     "followed_edges: one follower edge kept"),
+    (LOOP, 'before = clock[np.searchsorted(clock, both, side="right") - 1]',
+     'before = clock[np.searchsorted(clock, both, side="right")]', 1, "change_delays: edge after, not before"),
+    (LOOP, 'both = both[(both >= clock[0]) & (both < end)]', 'both = both[both >= clock[0]]', 1,
+     "change_delays: changes past the last cycle counted"),
 
     # pump code
     (PUMP, 'return n_ratio * 2 * math.pi * crossover / (r1 * kvco)', 'return n_ratio * math.pi * crossover / (r1 * kvco)',
@@ -322,6 +330,7 @@ CHANGES = [
 
     # flow reports
     (FLOW, 'count = int(counts[-1])', 'count = int(counts[0])', 1, "route_violations: first count, not last"),
+    (FLOW, 'return high - delay', 'return high + delay', 1, "code_budget_ps: output delay added"),
     (FLOW, 'if listed != count:', 'if listed > count:', 1, "route_violations: short DRC report accepted"),
     (FLOW, 'check = "setup" if match.group(1) == "max" else "hold"',
      'check = "hold" if match.group(1) == "max" else "setup"', 1, "corner_slacks: setup and hold swapped"),
