@@ -26,6 +26,8 @@ Every change is caught.
 
 After that run the retune figures changed: the band table gained a column at vdd/2, and a band's half-span is taken about its count there (the note "Frequency change"). Change 177 (half_span doubled) was replaced by two changes on the new half-span, and five more cover the check of the vdd/2 point, the drift over pairs of corners and the reading of HALF_SPAN from the RTL, so the campaign has 323 changes. The 17 changes of kerfrac/retune.py were run alone against tests/test_retune.py on a copy of commit 26fc818 with the same functions of tests/planted/plant.py, and all 17 were caught. The whole campaign was not rerun, and the table below is from the run at fe8b3ad.
 
+The band choice then moved to the logic's rule in model/fit.py and the loop bench (six changes replaced the two on pick_band and those on held_counts), and five changes were added on the loop bench's follower edges and code timing (followed_edges, change_delays) and on the code budget read from the constraints (code_budget_ps). `make planted` at commit 5de3687 (run folder /work/runs/sign, log planted_campaign.log) applied all 330 changes and caught all 330. The table below is still the one from the run at fe8b3ad, and the new changes are listed by the campaign's own table (build/planted.md) when it runs.
+
 The table names the first test that failed for each change and how many more did. The last column says whether the tests of commit 37415d6 caught the change, or that it was not yet in that campaign.
 
 | # | File | Planted change | Caught by | Caught before |
