@@ -1,6 +1,6 @@
 # Transistor run: code and modulus at the constraints' budget
 
-The flow constrains RESIDUE and MOD to settle 100 ps before FBCLK's falling edge, which the constraints put 500 ps after its rising edge (two oscillator periods at 4.0 GHz), so the routed logic may take up to 400 ps after FBCLK to change them (the note "Logic flow", and flow/constraint.sdc). The whole-loop transistor run used to take both from the synthesised logic mapped to digital primitives, which answers FBCLK in about 35 ps (the bridge, a 20 ps flop, gates of 1 ps and half the 20 ps dac edge), so the run never showed that the converter and the divider work with the code as late as the flow allows.
+The flow constrains RESIDUE and MOD to settle 100 ps before FBCLK's falling edge, which the constraints put 500 ps after its rising edge (two oscillator periods at 4.0 GHz), so the routed logic may take up to 400 ps after FBCLK to change them (the note "Logic layout flow", and the constraints in flow/). The whole-loop transistor run used to take both from the synthesised logic mapped to digital primitives, which answers FBCLK in about 35 ps (the bridge, a 20 ps flop, gates of 1 ps and half the 20 ps dac edge), so the run never showed that the converter and the divider work with the code as late as the flow allows.
 
 ## Change
 
