@@ -179,7 +179,7 @@ module kerfrac_logic #(
     );
 
     lms u_lms (
-        .FBCLK(FBCLK), .RST_N(fb_rst_n), .run(lms_run_fb), .early(EARLY),
+        .FBCLK(FBCLK), .RST_N(fb_rst_n), .REF(REF), .REF_RST_N(ref_rst_n), .run(lms_run_fb), .early(EARLY),
         .residue_msb(acc[12]), .gain_load(gain_load_fb), .gain_preset(gain_preset_fb),
         .gain(gain_fb), .cal_fail(cal_fail_fb)
     );

@@ -10,6 +10,8 @@ module lms #(
 ) (
     input  wire         FBCLK,
     input  wire         RST_N,
+    input  wire         REF,
+    input  wire         REF_RST_N,
     input  wire         run,
     input  wire         early,
     input  wire         residue_msb,
@@ -25,6 +27,7 @@ module lms #(
 
     logic                  msb_edge;
     logic                  msb_sample;
+    logic                  early_held;
     logic                  early_sample;
     logic [AGE_WIDTH-1:0]  age_high;
     logic [AGE_WIDTH-1:0]  age_low;
@@ -40,6 +43,15 @@ module lms #(
     assign raise   = early_sample == msb_sample;
     assign clipped = raise ? gain == GAIN_MAX : gain == GAIN_MIN;
 
+    // Sample EARLY on REF's falling edge. In lock FB sits at REF's rising edge and EARLY
+    // settles one arbiter delay later, so this edge is half a reference period from every
+    // change of EARLY whatever the code. FBCLK is not, because it keeps a fixed place after
+    // the divider edge while FB moves with the code.
+    always_ff @(negedge REF or negedge REF_RST_N) begin
+        if (!REF_RST_N) early_held <= 1'b0;
+        else            early_held <= early;
+    end
+
     always_ff @(posedge FBCLK or negedge RST_N) begin
         if (!RST_N) begin
             msb_edge     <= 1'b0;
@@ -51,11 +63,12 @@ module lms #(
             fail_count   <= '0;
             cal_fail     <= 1'b0;
         end else begin
-            // Pair EARLY from reference edge k, read at FBCLK k + 1, with the residue
-            // of edge k. At FBCLK k the accumulator still holds the residue of edge k.
+            // Pair EARLY from reference edge k with the residue of edge k. At FBCLK k the
+            // accumulator still holds the residue of edge k, and REF's falling edge k comes
+            // between FBCLK k and FBCLK k + 1, which takes the held sample.
             msb_edge     <= residue_msb;
             msb_sample   <= msb_edge;
-            early_sample <= early;
+            early_sample <= early_held;
 
             // Track how long ago each residue sign was seen
             if (msb_sample)              age_high <= '0;

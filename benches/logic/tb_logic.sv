@@ -17,10 +17,26 @@ module tb_logic #(
     localparam int CASE_RETUNE = 8;
     localparam int CASE_BAND_CHANGE = 9;
     localparam int CASE_DRIFT = 10;
+    localparam int CASE_PAIRING = 11;
 
-    // Converter 5% slow for the trim, 20% slow for the failing calibration
-    localparam real DTC_GAIN = CASE == CASE_TRIM ? 0.95 : (CASE == CASE_CAL_FAIL ? 0.8 : 1.0);
+    // Converter 5% slow for the trim, 20% slow for the failing calibration, 5% fast for the pairing
+    localparam real DTC_GAIN = CASE == CASE_TRIM ? 0.95 : (CASE == CASE_CAL_FAIL ? 0.8
+                               : (CASE == CASE_PAIRING ? 1.05 : 1.0));
     localparam real BBPD_OFFSET = 1.0e-12;
+
+    // Pairing case: N = 8 + 4100/8192, where the residue's MSB alternates from one edge to the
+    // next, so an update that pairs EARLY with the residue of the edge before or after its own
+    // reverses. The converter's latency is cut to 100 ps at the range table's RANGE 3, so FBCLK
+    // comes after FB and after EARLY's change for most codes, as at ff and N = 8 but further.
+    localparam int PAIRING_N = 8;
+    localparam int PAIRING_F = 4100;
+    localparam real PAIRING_LATENCY = 100e-12;
+    localparam int PAIRING_RANGE = 3;
+    localparam real DTC_LATENCY = CASE == CASE_PAIRING ? PAIRING_LATENCY : `PLL_DTC_LATENCY;
+    localparam int DTC_RANGE = CASE == CASE_PAIRING ? PAIRING_RANGE : `PLL_DTC_RANGE;
+
+    // Least time between the LMS's sample of EARLY and a change of EARLY, in ns
+    localparam real SEPARATION_LIMIT = 0.2;
 
     localparam real F_REF = 250.0e6;
     localparam real PPM_LIMIT = 100.0;
@@ -82,7 +98,9 @@ module tb_logic #(
     logic [2:0]  cfg_addr = 3'd0;
     logic [15:0] cfg_wdata = 16'd0;
 
-    pll_model #(.DTC_GAIN(DTC_GAIN), .BBPD_OFFSET(BBPD_OFFSET)) u_model (
+    pll_model #(
+        .DTC_GAIN(DTC_GAIN), .DTC_LATENCY(DTC_LATENCY), .DTC_RANGE(DTC_RANGE), .BBPD_OFFSET(BBPD_OFFSET)
+    ) u_model (
         .ref_clk(ref_clk), .fbclk(fbclk), .early(early), .phase_ok(phase_ok),
         .band(band), .icp(icp), .cp_en(cp_en), .hold(hold), .mod(mod), .residue(residue),
         .range_bits(range_bits)
@@ -252,6 +270,46 @@ module tb_logic #(
                 u_model.band_scale = drift_scale;
             end
         end
+    end
+
+    // Timing of EARLY against its sample on REF's falling edge, and of FBCLK against FB, in lock.
+    // Times are in ns. FB and FBCLK of one divider edge lie within a reference half period.
+    real   early_change_time = -1.0;
+    real   early_sample_time = -1.0;
+    real   least_separation = 1.0e9;
+    real   fb_time = -1.0e9;
+    real   fbclk_time = -1.0e9;
+    real   least_lead = 1.0e9;
+    real   most_lead = -1.0e9;
+    int    leads_after_early = 0;
+
+    always @(early) begin
+        early_change_time = $realtime;
+        if (lock === 1'b1 && early_sample_time >= 0.0 && $realtime - early_sample_time < least_separation)
+            least_separation = $realtime - early_sample_time;
+    end
+
+    always @(negedge ref_clk) begin
+        early_sample_time = $realtime;
+        if (lock === 1'b1 && early_change_time >= 0.0 && $realtime - early_change_time < least_separation)
+            least_separation = $realtime - early_change_time;
+    end
+
+    task automatic take_lead(input real lead);
+        if (lock !== 1'b1 || abs_real(lead) > 0.5 / F_REF * 1.0e9) return;
+        if (lead < least_lead) least_lead = lead;
+        if (lead > most_lead) most_lead = lead;
+        if (lead > u_model.EARLY_DELAY * 1.0e9) leads_after_early += 1;
+    endtask
+
+    always @(posedge u_model.fb) begin
+        fb_time = $realtime;
+        take_lead(fbclk_time - fb_time);
+    end
+
+    always @(posedge fbclk) begin
+        fbclk_time = $realtime;
+        take_lead(fbclk_time - fb_time);
     end
 
     // Count each release of HOLD, which closes the loop
@@ -424,6 +482,7 @@ module tb_logic #(
             CASE_RETUNE:       case_name = "retune";
             CASE_BAND_CHANGE:  case_name = "band_change";
             CASE_DRIFT:        case_name = "drift";
+            CASE_PAIRING:      case_name = "pairing";
             default:           case_name = "unknown";
         endcase
 
@@ -786,6 +845,27 @@ module tb_logic #(
                                 earlier, drift_scale));
                 check_band_choice("band_new");
                 check_frequency("frequency");
+            end
+
+            // FBCLK after FB and EARLY at most codes: the sample on REF's falling edge must pair
+            // with its own edge's residue, and GAIN must move down to about 1950
+            CASE_PAIRING: begin
+                start_loop(PAIRING_N, PAIRING_F, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock", taken >= 0, $sformatf("%0d cycles", taken));
+                check("range", range_bits == 2'(PAIRING_RANGE), $sformatf("RANGE %0d, band %0d", range_bits, band));
+                wait_cycles(6000);
+                read_reg(ADDR_GAIN, value);
+                check("gain_trimmed", value >= 16'd1926 && value <= 16'd1976,
+                      $sformatf("GAIN %0d against 1950", value));
+                check("no_cal_fail", cal_fail === 1'b0, "");
+                check("lock_kept", lock === 1'b1, "");
+                check_frequency("frequency");
+                check("fbclk_after_early", leads_after_early > 1000,
+                      $sformatf("FBCLK - FB %.0f to %.0f ps, %0d edges with FBCLK after EARLY's change",
+                                least_lead * 1.0e3, most_lead * 1.0e3, leads_after_early));
+                check("sample_separation", least_separation >= SEPARATION_LIMIT && least_separation < 1.0e9,
+                      $sformatf("%.0f ps", least_separation * 1.0e3));
             end
 
             default: check("case", 1'b0, "no such case");
