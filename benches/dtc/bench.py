@@ -15,10 +15,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from kerfrac import dtc_figures, measure, range_table, ring, waves  # noqa: E402
-from kerfrac.bench import WIRE_LOAD, BenchError, Setup, judged_at, progress, report, run_main  # noqa: E402
+from kerfrac import dtc_figures, early_timing, measure, range_table, ring, waves  # noqa: E402
+from kerfrac.bench import (  # noqa: E402
+    WIRE_LOAD, BenchError, Setup, judged_at, load_bench, progress, report, run_main,
+)
 
-LEAVES = ["retime_ff", "schmitt", "mux2", "code_latch", "vco_stage", "vco_tap", "d2s", "div23"]
+LEAVES = ["retime_ff", "schmitt", "mux2", "code_latch", "vco_stage", "vco_tap", "d2s", "div23", "bbpd"]
 PARENTS = ["phase3", "pi_unit", "dtc_stage", "code_reg", "dtc"]
 DECK = pathlib.Path(__file__).with_name("converter.sp")
 FREF = 250e6
@@ -50,6 +52,13 @@ WIDTH_FREQUENCY = 4.0e9
 # Codes 0 and 127 at that spacing must repeat their delays at the acquisition spacing.
 RECOVERY = 0.95e-9
 REPEAT_LIMIT_LSB = 0.5
+
+# Arbiter in lock: REF at 250 MHz and high for half its period, FB leading it by these amounts in
+# ps, the sign alternating so that every decision changes EARLY. The first decision only sets the
+# latch from its power-up state. FB is high for the least time the converter gave when it leads,
+# and for the longest when REF leads, because EARLY can follow the input that stays high.
+ARBITER_LEADS = (-20.0, 5.0, -5.0, 0.5, -0.5)
+ARBITER_STEPS = ("1.5p", "1p", "0.5p")
 
 # Largest steps, tried in turn, because the kit's models now and then stall a trap step at an
 # edge. At ff, 5 ps stalls within the first nanosecond, and 4 and 3.5 ps stall later in a run.
@@ -354,6 +363,7 @@ def run_case(setup, freq_hz, band, stepped, all_codes=False):
         raise BenchError(f"{title}: no clean FB pulse at code 0 or 127")
 
     result = {"freq": freq_hz, "range": bits, "latency": edges[0]["delay"],
+              "title": title, "codes": train.codes, "edges": every,
               "gain_error": dtc_figures.gain_error_pct(edges[0]["delay"], edges[1]["delay"], train.period),
               "step_errors": 0, "steps": 0}
     if stepped:
@@ -370,6 +380,91 @@ def run_case(setup, freq_hz, band, stepped, all_codes=False):
     progress(f"{title}: latency {result['latency'] * 1e12:.1f} ps, gain error {result['gain_error']:.3f} %, "
              f"step errors {result['step_errors']}")
     return result
+
+
+def arbiter_spans(setup, fb_short, fb_long):
+    """Spans in which EARLY holds each decision of the arbiter in lock, and REF's falling edges."""
+    pfdcp = load_bench("pfdcp")
+    vdd = setup.vdd
+    period = 1 / FREF
+    starts = [0.3e-9 + k * period for k in range(len(ARBITER_LEADS))]
+    fb = [(start - lead * 1e-12, fb_short if lead > 0 else fb_long) for start, lead in zip(starts, ARBITER_LEADS)]
+    deck = f"""* arbiter in lock
+{setup.preamble()}{pfdcp.DRIVER}
+Vdd vdd 0 {vdd}
+Vdrive vdrive 0 {vdd}
+Vref ref_src 0 {pfdcp.pwl_pulses(vdd, [(start, period / 2) for start in starts])}
+Vfb fb_src 0 {pfdcp.pwl_pulses(vdd, fb)}
+Xref_drive ref_src ref vdrive 0 bench_driver
+Xfb_drive fb_src fb vdrive 0 bench_driver
+Xbbpd ref fb early vdd 0 bbpd
+* logic input, one gate of 2 fins
+Nload_p early_load early vdrive vdrive pmos_lvt l=20n nfin=2
+Nload_n early_load early 0 0 nmos_lvt l=20n nfin=2
+"""
+    name = "arbiter"
+    stop = starts[-1] + period
+    lines = [f"wrdata {name}.txt v(ref) v(fb) v(early)"]
+    pfdcp.retry(setup, name, lambda step: deck + pfdcp.control(stop, step, lines), outputs=[f"{name}.txt"],
+                steps=ARBITER_STEPS)
+    data = waves.read(setup.folder / f"{name}.txt", ["v(ref)", "v(fb)", "v(early)"], min_rows=100)
+    if data["time"][-1] < 0.999 * stop:
+        raise BenchError(f"{name}: waveform ends at {data['time'][-1]:.4e} s before {stop:.4e} s")
+
+    # Edges at the arbiter's inputs, the first decision left out
+    half = vdd / 2
+    edges = {(node, edge): measure.crossings(data["time"], data[f"v({node})"], half, edge)
+             for node in ("ref", "fb") for edge in ("rise", "fall")}
+    if any(times.size != len(starts) for times in edges.values()):
+        raise BenchError(f"{name}: REF and FB do not each pulse once for {len(starts)} decisions")
+    decisions = np.maximum(edges["ref", "rise"], edges["fb", "rise"])[1:]
+    values = [lead > 0 for lead in ARBITER_LEADS[1:]]
+    windows = early_timing.decision_windows(data["time"], data["v(early)"], vdd, decisions, values)
+    samples = edges["ref", "fall"][1:]
+    widths = (edges["fb", "fall"] - edges["fb", "rise"])[1:]
+    for lead, decision, width, (start, end), sample in zip(ARBITER_LEADS[1:], decisions, widths, windows, samples):
+        progress(f"{name}: FB {lead:+.1f} ps on REF, high {width * 1e12:.0f} ps; EARLY {'high' if lead > 0 else 'low'} "
+                 f"from {(start - decision) * 1e12:.1f} to {(end - decision) * 1e12:.1f} ps after the later edge, "
+                 f"REF falls at {(sample - decision) * 1e12:.1f} ps")
+    progress(f"{name}: CPU {setup.cpu[name]:.1f} s")
+    return windows, samples
+
+
+def early_sampling(setup, results):
+    """EARLY's sample on REF's falling edge against EARLY's own span, and against the LMS's FBCLK.
+
+    In lock FB sits at REF. The arbiter runs in lock with FB as short and as long as the
+    converter made it at the codes and frequencies of the trains. The LMS takes the sample
+    on the next FBCLK, which comes a reference period plus FBCLK - FB after REF.
+    """
+    period = 1 / FREF
+    half = setup.vdd / 2
+    widths, captures = [], []
+    for result in results:
+        pulses = [(code, edge) for code, edge in zip(result["codes"], result["edges"]) if dtc_figures.clean(edge)]
+        if not pulses:
+            raise BenchError(f"{result['title']}: no clean FB pulse for the sampling figures")
+        data = waves.read(setup.folder / result["title"] / "waves.txt", ["v(fb)", "v(fbclk)"], min_rows=100)
+        fbclk = measure.crossings(data["time"], data["v(fbclk)"], half, "rise")
+        inputs = [edge["input"] for _, edge in pulses]
+        delays = [edge["delay"] for _, edge in pulses]
+        leads = np.array(early_timing.feedback_leads(inputs, delays, fbclk))
+        high = early_timing.high_times(np.add(inputs, delays), measure.crossings(data["time"], data["v(fb)"], half, "fall"))
+        codes = [code for code, _ in pulses]
+        low, top = int(np.argmin(leads)), int(np.argmax(leads))
+        progress(f"{result['title']}: N {int(result['freq'] // FREF)}, RANGE {result['range']}, FBCLK - FB from "
+                 f"{leads[low] * 1e12:+.1f} ps at code {codes[low]} to {leads[top] * 1e12:+.1f} ps at code "
+                 f"{codes[top]}, FB high {min(high) * 1e12:.0f} to {max(high) * 1e12:.0f} ps, "
+                 f"over {len(codes)} pulses of {len(set(codes))} codes")
+        widths += high
+        captures.append(early_timing.least_separation(period + leads, [period / 2] * len(leads), period))
+
+    windows, samples = arbiter_spans(setup, measure.worst(widths, "min"), measure.worst(widths, "max"))
+    separation = early_timing.window_separation(windows, samples)
+    capture = measure.worst(captures, "min")
+    progress(f"EARLY's sample on REF's falling edge lies {separation * 1e12:.1f} ps inside its decision's span "
+             f"(negative: outside it); the FBCLK edges on each side of it are at least {capture * 1e12:.1f} ps away")
+    return separation, capture
 
 
 def inl(setup, delays):
@@ -437,6 +532,10 @@ def main():
     report("width_margin", measure.worst([2 / result["freq"] / result["least_width"] for result in stepped], "min"))
     if all_codes:
         report("inl_lsb", next(result["inl"] for result in results if "inl" in result))
+
+    separation, capture = early_sampling(setup, results)
+    report("early_separation_ps", separation * 1e12)
+    report("early_capture_ps", capture * 1e12)
 
     # Count every ngspice run, retried ones too, which setup.cpu keeps only once a name
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
