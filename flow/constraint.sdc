@@ -13,9 +13,11 @@ create_clock -name REF -period $ref_period [get_ports REF]
 create_clock -name FBCLK -period $fb_period -waveform [list 0 $fb_high] [get_ports FBCLK]
 
 # Separate the domains
-# Every crossing goes through a handshake, a Gray count or two flops. EARLY is the
-# exception: it is timed by the loop and constrained on FBCLK below.
-set_clock_groups -asynchronous -group [get_clocks REF] -group [get_clocks FBCLK]
+# Every crossing goes through a handshake, a Gray count or two flops, except the sample
+# of EARLY, which is timed below. It is the only path from REF's falling edge into FBCLK,
+# so only paths launched by REF's rising edge are cut in that direction.
+set_false_path -from [get_clocks FBCLK] -to [get_clocks REF]
+set_false_path -rise_from [get_clocks REF] -to [get_clocks FBCLK]
 
 # Derate every delay by 5 percent
 set_timing_derate -early 0.95
@@ -33,10 +35,19 @@ set_output_delay $port_budget -clock REF \
     [get_ports {CFG_RDATA[*] LOCK CAL_FAIL BAND[*] ICP[*] CP_EN HOLD RANGE[*]}]
 
 # Arbiter decision
-# EARLY is valid 1 ns after REF and never changes before it. In lock FBCLK sits
-# near REF, so the next FBCLK edge reads it about 3 ns later.
-set_input_delay -max 1000 -clock FBCLK [get_ports EARLY]
-set_input_delay -min 0 -clock FBCLK [get_ports EARLY]
+# EARLY is valid 1 ns after REF and never changes before the next REF edge. REF's
+# falling edge samples it.
+set_input_delay -max 1000 -clock REF [get_ports EARLY]
+set_input_delay -min 0 -clock REF [get_ports EARLY]
+
+# Sample of EARLY into the LMS
+# In lock FB sits at REF, and FBCLK comes T - L - cT/128 after FB, where T is the
+# oscillator's period, L the converter's latency and c its code. The FBCLK edge that
+# takes the sample comes 2000 ps + T - L - cT/128 after REF's falling edge, at least
+# 1140 ps in the converter bench (ss, code 127), and the edge before it at least
+# 1500 ps ahead of REF's falling edge, because FBCLK never follows FB by more than T.
+set_max_delay 700 -fall_from [get_clocks REF] -to [get_clocks FBCLK]
+set_min_delay -1500 -fall_from [get_clocks REF] -to [get_clocks FBCLK]
 
 # Converter code and modulus
 # The converter loads CODE from P1's falling edge, two oscillator periods after
