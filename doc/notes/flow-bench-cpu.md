@@ -44,13 +44,17 @@ Each run is `python3 benches/flow/run.py --dir /work/runs/flow/RUN`, started fro
 | pad1 | 7eab873 (padding, no stage reports) | 0 | 0.151 | 0.0267 | 890 | 9.4 |
 | m5 | pad1 and routing on M2 to M5 | 0 | 0.148 | 0.0219 | 950 | 11.5 |
 | final | 1127823 (pad1 and the stop after global routing) | 0 | 0.151 | 0.0267 | 954 | 10.1 |
-| fault | 7eab873 with tests/faults/flow_hold_margin_skip.patch | not measured | not measured | −0.116 | 206 | 2.9 |
+| fault | 7eab873 with the HOLD_SLACK_MARGIN fault (since replaced) | not measured | not measured | −0.116 | 206 | 2.9 |
+| fault2 | 4aa78e2 with tests/faults/flow_min_delay_sign.patch | not measured | not measured | −1.465 | 155 | 2.5 |
+| early | 4aa78e2 (`signoff sim signoff/kerfrac.toml flow`) | 0 | 0.155 | 0.0270 | 815 | 9.1 |
 
 The runs pad1 and final gave the same slacks to 0.1 ps, and their CPU differs by 7% with the load. The runs before and pad1 differ in the layout, so their figures moved within a few picoseconds. In final, the flow through global routing took about 190 s of CPU and detailed routing 705 s (22 s pin access, then iterations of 294, 329, 34 and 5 s). If CI's load doubles these figures, as it did before, the bench still stays below 2400 s.
 
 ## Layout fault
 
-The fault leaves HOLD_SLACK_MARGIN at −200 ps, so no hold miss is repaired and the EARLY flop keeps one. After global routing its hold slack was −116.1 ps at the slow corner and −74.8 ps at the fast one, and the bench stopped there with hold_slack_ns = −0.116. `signoff sim signoff/kerfrac.toml flow` in a second patched copy judged the hold_slack row missed (−0.116 ns against at least 0) and the other two rows not measured, in 2 minutes 30 seconds. The whole flow under the same fault took 2836 s of CPU before the stop was added, so the fault now runs in CI's `signoff run` rather than at release only.
+The first layout fault left HOLD_SLACK_MARGIN at −200 ps, so no hold miss was repaired and the EARLY flop kept one. After global routing its hold slack was −116.1 ps at the slow corner and −74.8 ps at the fast one, and the bench stopped there with hold_slack_ns = −0.116. `signoff sim signoff/kerfrac.toml flow` in a second patched copy judged the hold_slack row missed (−0.116 ns against at least 0) and the other two rows not measured, in 2 minutes 30 seconds. The whole flow under the same fault took 2836 s of CPU before the stop was added, so the fault runs in CI's `signoff run` rather than at release only.
+
+Since REF's falling edge samples EARLY, that input has about 2 ns of hold and no endpoint misses hold before repair (the worst is +14.6 ps at clock tree synthesis in run early), so the fault would pass. The present fault, tests/faults/flow_min_delay_sign.patch, drops the sign of the EARLY sample path's hold bound (1500 ps instead of −1500 ps). In run fault2 (`python3 benches/flow/run.py --dir /work/runs/early/faultcopy/run` in a patched copy outside the checkout) clock tree synthesis found that path 1474 ps short, could not repair it, and the bench stopped after global routing with hold_slack_ns = −1.465 (−1.416 ns at the slow corner), after 155 s of CPU.
 
 ## Stopping after global routing
 

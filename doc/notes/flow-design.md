@@ -41,11 +41,12 @@ The SDC is in ps and fF.
 |---|---|---|
 | REF | 4000 ps | 250 MHz reference |
 | FBCLK | 4000 ps, high from 0 to 500 ps | FBCLK is P1 through its own buffer, high for two oscillator periods (500 ps at 4.0 GHz) |
-| Clock groups | REF and FBCLK asynchronous | Every crossing is a handshake, a Gray count or a two-flop synchroniser |
+| Crossings | False paths from FBCLK to REF and from REF's rising edge to FBCLK | Every crossing is a handshake, a Gray count or a two-flop synchroniser, except the EARLY sample, launched by REF's falling edge |
+| EARLY sample into the LMS | 700 ps max and −1500 ps min from REF's falling edge to FBCLK | In lock the FBCLK edge after REF's falling edge comes at least 700 ps later and the one before it at least 1500 ps earlier (note "Sampling EARLY") |
 | Derate | 0.95 early, 1.05 late | 5% on every cell and net delay, data and clock |
 | Register port | CFG_WE, CFG_ADDR, CFG_WDATA in, CFG_RDATA, LOCK, CAL_FAIL out, 800 ps on REF | A fifth of the period for the host on each side |
 | Control outputs | BAND, ICP, CP_EN, HOLD, RANGE, 800 ps on REF | Levels that the analog blocks take through their own input inverters |
-| EARLY | 1000 ps max, 0 min on FBCLK | Valid 1 ns after REF and never before it. In lock FBCLK sits near REF, so the next FBCLK edge reads it |
+| EARLY | 1000 ps max, 0 min on REF | Valid 1 ns after REF and held until the next REF edge. REF's falling edge samples it |
 | RESIDUE, MOD | 100 ps before FBCLK's falling edge | The converter loads CODE from P1's falling edge, two periods after FBCLK rises. The 100 ps covers FBCLK's buffer |
 | RST_N, PHASE_OK | false path | Asynchronous assertion and two-flop synchronisers |
 | Port drive and load | BUFx2 on inputs, 2 fF on outputs | A standard cell drives every input, and each output goes to one analog input inverter and its wire |
@@ -54,7 +55,7 @@ The code path is the one that finding R-1 of the design review named. The scaler
 
 FBCLK is constrained at 4000 ps, its period in lock. During acquisition it can come every 2.7 ns, which the FBCLK paths must meet as well (see the results).
 
-The flow repairs hold to a margin of 25 ps (HOLD_SLACK_MARGIN), so that routing and the final extraction leave it positive. The EARLY input needs that repair, because its data reaches the port at the FBCLK edge while the capture flop's clock arrives through the tree. Before repair at clock tree synthesis its hold slack was −111 ps, the only negative one of six endpoints under the margin.
+The flow repairs hold to a margin of 25 ps (HOLD_SLACK_MARGIN), so that routing and the final extraction leave it positive. While EARLY was sampled on FBCLK its input needed that repair, because its data reached the port at the FBCLK edge while the capture flop's clock arrived through the tree. Before repair at clock tree synthesis its hold slack was −111 ps, the only negative one of six endpoints under the margin. Sampled on REF's falling edge, it has about 2 ns of hold.
 
 ## Results
 
@@ -77,11 +78,13 @@ The run took 954 s of CPU and 10.1 minutes, against the 2400 s that the architec
 
 ![Routed logic, cell outlines and M2 to M6](../plots/layout.png)
 
+After EARLY moved to REF's falling edge, `signoff sim signoff/kerfrac.toml flow` on commit 4aa78e2 (layout, two threads, other benches on the machine) gave a setup slack of 0.155 ns at the slow corner and 0.278 ns at the fast one, a hold slack of 0.060 and 0.027 ns, no routing violation and 1.56 and 2.53 mW, in 815 s of CPU and 9.1 minutes. Clock tree synthesis found 4 endpoints under the 25 ps hold margin, the worst at +14.6 ps (`u_fb_counter.gray_sync[3]`), and inserted 4 buffers.
+
 The earlier run on the RTL before the count path change (`--dir /work/runs/flow/bench1`) gave a setup slack of −0.875 ns at the slow corner, on the half-period path described in "Count path timing", with hold slack 0.024 ns, no routing violation, 1.90 and 3.12 mW, and 2509 s of CPU. The layout image comes from the run of /work/runs/timing/flow, before the padding.
 
 ## Layout fault
 
-tests/faults/flow_hold_margin_skip.patch leaves HOLD_SLACK_MARGIN at −200 ps, a value used to skip hold repair while a floorplan is explored. The flow then repairs no hold miss smaller than 200 ps, and the EARLY flop (`u_lms.early_sample`) keeps its miss. The bench sees the miss in the slack after global routing and stops there, so the fault runs in CI's `signoff run`.
+tests/faults/flow_min_delay_sign.patch types the hold bound of the EARLY sample's path as 1500 ps instead of −1500 ps. The path then needs 1.5 ns at hold against 700 ps at setup, so the flow cannot repair it. The bench sees the miss in the slack after global routing and stops there, so the fault runs in CI's `signoff run`. The fault before it left HOLD_SLACK_MARGIN at −200 ps and relied on the EARLY input's hold miss, which is gone now that REF's falling edge samples EARLY. Before repair at clock tree synthesis the worst hold slack is now +14.6 ps, so that fault would no longer fail the row.
 
 Applied with `patch -p1` to a copy of the checkout and run as `python3 benches/flow/run.py --dir /work/runs/flow/fault` from that copy, the bench stopped after global routing with hold slack −116.1 ps at the slow corner and −74.8 ps at the fast corner, and printed hold_slack_ns = −0.116, so the hold_slack row fails. Setup slack there was 129.1 ps (slow) and 257.5 ps (fast), as in the clean run pad1. The run took 206 s of CPU and 2 minutes 52 seconds, against about 950 s and 10 minutes for the whole flow. Under `signoff sim signoff/kerfrac.toml flow` in a second patched copy the hold_slack row was missed (−0.116 ns against at least 0) and the other two rows not measured.
 
