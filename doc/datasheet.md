@@ -54,6 +54,12 @@ Write N and F, then write CTRL with UPDATE (and LMS_EN) set. LOCK drops at once.
 
 While the loop runs, a loss of lock (a count window other than 64, or 16 cycles in a row with the phase outside the sampler's window) drops LOCK and returns the sequencer to acquisition. If lock does not return within 16 µs, band search runs again. This recovers a band that the die's temperature has pulled out of reach.
 
+## Gain calibration
+
+An arbiter decides at each reference edge whether FB came before REF, and holds that decision on EARLY until the next edge. The logic samples EARLY on REF's falling edge, 2 ns after the rising edge at which FB sits in lock, and pairs the sample with the sign of the same edge's residue. GAIN rises by one when the feedback edge came early with the residue above one half, or late with it below, and falls by one otherwise, within 1792 to 2304. The trim runs only while LOCK is high, LMS_EN is set and the residue's sign has taken both values within the last 64 edges, so GAIN stays put in integer mode. Each update that would pass a limit counts up, and each other update counts down, and CAL_FAIL is set when the count reaches 1024.
+
+The sample needs REF's falling edge well inside the span in which EARLY holds its decision. With REF at 50% duty it lies at least 1.94 ns from either end of that span at every corner, and the FBCLK edges that take it into the LMS at least 1.14 ns from it (converter bench). The arbiter decides only while REF and FB are both high, which lock always gives.
+
 ## Status
 
 | Bit | Meaning | What to do |
@@ -81,6 +87,8 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 | Divider count (moduli 8 to 16 changed every cycle at 2.0 GHz, 8 to 31 at the top band's frequency) and retime slack | 0 errors, 9.1 ps | ff | 0 errors, slack at least 0 | schematic, divider bench |
 | Converter full-scale error | 0.72% | ff | at most 10% | schematic, converter bench |
 | Converter INL at 4 GHz | 0.37 LSB | ss | at most 1 LSB (stretch) | schematic, converter bench |
+| EARLY's sample on REF's falling edge, from the ends of the arbiter's hold span | 1945 ps | ss | at least 200 ps | schematic, converter bench (runs of 4cf8cc3, after the clean-clone run) |
+| REF's falling edge to the FBCLK edges around it, in lock | 1140 ps | ss | at least 700 ps | schematic, converter bench (the same runs) |
 | Settling, 10% step within one band, to 100 ppm | 1.25 µs | ss | at most 4 µs | model |
 | Settling through the UPDATE sequence | 0.88 µs | | at most 4 µs | RTL and model |
 | Lock, rms phase error after a 100 ps step | 1.40 ps | tt | at most 10 ps | schematic, settling run |
@@ -124,7 +132,7 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 - The pump's static offset under 10 mV of threshold mismatch reaches 3.4 ps at ss and 1.5 ps at tt at the ends of the control window, against the 1 ps that the gain trim assumes. At the control voltage of 4.0 GHz it is 1.15 ps at ss and 0.28 ps at tt. Three attempts are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop.
 - The arbiter's own offset over the same seeds is 0.22 ps at tt and 0.39 ps at ss, above its 0.2 ps share.
 - At ss in band 15 with VCTRL at vdd (5.18 GHz) the converter passes only its first edge, because its reset depends on the code clock's low time. A VCTRL overshoot to vdd in that band would stop FB until the 16 µs lock timeout reruns band search.
-- EARLY is sampled on FBCLK, which at ff and N = 8 comes close to FB's own change at low codes, so the LMS can read EARLY in its flop's window.
+- The arbiter decides only while REF and FB overlap, so far from lock (FB ahead by more than its own width, or behind by more than 2 ns) EARLY keeps its last decision. The LMS does not run there.
 - The pump current is set by the benches from figures simulated at the corner. The logic has no ICP table yet, so with ICP left at its reset value the bandwidth at N = 12 + 2592/8192 is 7.4 to 9.0 MHz, inside the 1.5 to 12 MHz limit but away from the 5 MHz design point.
 - The fractional spur is computed with GAIN preset to the fitted span, not trimmed by the LMS from 2048, and the near-integer and near-half-integer channels are 12 to 17 dB worse than the specified one.
 - The bias current moves by up to 21% over the supply's ±5%.

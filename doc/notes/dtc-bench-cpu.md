@@ -85,3 +85,7 @@ The spur bench's all-code call was run at ff through model/fit.py's converter() 
 ## INL function
 
 The INL row takes the worst absolute end-point error of the 128 codes, and inl.txt holds every code's signed error, both from kerfrac.dtc_figures. The only known answer used to be a bow above the line. A copy of the figure code whose INL dropped the absolute value (run folder /work/runs/dtc/planted) passed all 13 tests of that version and fails 3 of the present ones, which add a bow below the line, single codes of both signs in both orders, the scale of the end-point step and a tilted line.
+
+## Arbiter run
+
+The sampling rows (note "Sampling EARLY") add one run of the arbiter alone, five reference cycles of 4 ns at a largest step of 1.5 ps, and read FBCLK and FB from the trains' own waveforms. In the runs of commit 4cf8cc3 (`signoff sim signoff/kerfrac.toml dtc --corner C`, schematic) it took 9.2, 8.5 and 7.4 s of CPU at tt, ss and ff, and the bench took 217.6, 788.4 and 410.3 s in all. Other helpers' runs loaded the machine, so the bench's totals are not comparable with the runs above. The run is about 1% of the bench at ss.

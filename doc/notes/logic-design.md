@@ -10,7 +10,7 @@ The control logic runs mostly on REF (250 MHz). The accumulator, the converter c
 | band_search | REF | Feedback counts over 256 cycles, binary search over four bits, nearer neighbour, keep decision on UPDATE |
 | lock_detect | REF | 64-cycle count windows and the PHASE_OK run |
 | fb_counter | FBCLK, REF falling edge | Gray-coded count of FBCLK edges, sampled on REF's falling edge |
-| lms | FBCLK | Sign-sign LMS on EARLY and the residue's MSB, CAL_FAIL counter |
+| lms | FBCLK, REF falling edge | Sign-sign LMS on EARLY and the residue's MSB, CAL_FAIL counter; EARLY is sampled on REF's falling edge |
 | dsm, scaler | FBCLK | Accumulator and converter code (unchanged by the control logic) |
 | range_table | none | Interpolator range from BAND and N |
 | handshake | both | Toggle handshake with a two-flop synchroniser on each side |
@@ -58,7 +58,7 @@ fb_counter counts FBCLK in Gray code, and REF's falling edge samples it through 
 
 ## Gain calibration
 
-The LMS pairs EARLY from reference edge k, read at FBCLK k + 1, with the residue MSB of edge k, and updates GAIN one FBCLK later. GAIN rises by one when EARLY equals the MSB (the feedback edge is early above one half of the residue, so the converter is short) and falls by one otherwise, within 1792 to 2304. Updates run only in Run with LMS_EN set and only while the MSB has taken both values in the last 64 cycles, which holds GAIN in integer mode. A counter rises on each update clipped at a limit and falls on each other update, floored at zero. CAL_FAIL is set when it reaches 1024 and stays set until reset.
+REF's falling edge samples EARLY into a flop of its own. In lock FB sits at REF's rising edge and the arbiter holds its decision from about 50 ps after that edge until the next decision, so the falling edge is about 1.9 ns from any change of EARLY at every code, RANGE and N. FBCLK could not take this sample, because it comes one oscillator period after the divider edge while FB moves with the code: at ff and N = 8 it comes 30 ps after FB at code 0 and 468 ps before it at code 127 (Design review, T-2). FBCLK k comes before REF's falling edge k and FBCLK k + 1 after it, so FBCLK k + 1 takes the held sample, and the LMS pairs it with the residue MSB of edge k, which it took at FBCLK k, and updates GAIN one FBCLK later. GAIN rises by one when EARLY equals the MSB (the feedback edge is early above one half of the residue, so the converter is short) and falls by one otherwise, within 1792 to 2304. Updates run only in Run with LMS_EN set and only while the MSB has taken both values in the last 64 cycles, which holds GAIN in integer mode. A counter rises on each update clipped at a limit and falls on each other update, floored at zero. CAL_FAIL is set when it reaches 1024 and stays set until reset.
 
 ## Crossings and timing exceptions
 
@@ -69,9 +69,10 @@ The LMS pairs EARLY from reference edge k, read at FBCLK k + 1, with the residue
 | Feedback count | FBCLK | REF falling edge | Gray code, two flops |
 | Accumulator and LMS enables | REF | FBCLK | Two flops, from registered sources |
 | CAL_FAIL, PHASE_OK | FBCLK, analog | REF | Two flops |
-| EARLY | analog | FBCLK | One flop, used a cycle later |
+| EARLY | analog | REF falling edge | One flop, timed from REF |
+| EARLY sample | REF falling edge | FBCLK | One flop, timed by the loop (700 ps) |
 
-EARLY is valid 1 ns after REF and is read about 3 ns later by FBCLK k + 1, so it is sampled by one flop only. The value is used only while the loop is in lock, and the flop has a whole FBCLK cycle to settle before it is used. The fb_counter sampling flops run on REF's falling edge, so the paths from them into the rising-edge logic have half a REF period. These paths are real and carry no exception, so the logic keeps them short. band_search takes only the 12-bit subtraction into `measured` in that half period, and lock_detect its own window subtraction and the compare with 64. Everything that follows `measured` has a whole period (see "Count path timing"). The flow must declare REF and FBCLK asynchronous, except for the EARLY flop, which is timed by the loop.
+EARLY is valid 1 ns after REF and holds until the next reference edge, so REF's falling edge samples it with one flop, timed as an input on REF. In lock the FBCLK edge that takes that sample comes at least 700 ps after REF's falling edge and the one before it at least 1.5 ns ahead of it (note "Sampling EARLY"), so the path from the sample into the LMS is timed with those bounds rather than cut. The value is used only while the loop is in lock. The fb_counter sampling flops run on REF's falling edge, so the paths from them into the rising-edge logic have half a REF period. These paths are real and carry no exception, so the logic keeps them short. band_search takes only the 12-bit subtraction into `measured` in that half period, and lock_detect its own window subtraction and the compare with 64. Everything that follows `measured` has a whole period (see "Count path timing"). The flow cuts every path between REF and FBCLK except the one from REF's falling edge into FBCLK, which only the EARLY sample takes.
 
 Every flop has an asynchronous reset. RST_N asserts at once and is released through rst_sync on REF and, separately, on FBCLK, so the FBCLK domain stays in reset until FBCLK runs.
 
@@ -96,5 +97,6 @@ The logic bench closes the loop around model/pll_model.sv. Each case is built an
 | retune | design values | A 10% change within one band keeps the band and GAIN, LOCK stays low until the frequency is within 100 ppm; prints retune_settle_us |
 | band_change | design values | A change by the least half-span reruns band search at once and locks in the next band |
 | drift | band_scale falling to 0.7 | After a kept change, the ring slows until lock is lost in Run, band search reruns at the timeout and the loop locks in a faster band |
+| pairing | converter 5% fast, latency 100 ps at RANGE 3 | N = 8 + 4100/8192, where the residue's MSB alternates, so an update paired with the wrong edge's residue reverses: GAIN settles within 25 of 1950, no CAL_FAIL. FBCLK must come after EARLY's change on more than 1000 edges, and EARLY must never change within 200 ps of REF's falling edge while LOCK is high |
 
-On this machine the bench took 47 to 82 s of CPU and reported failures = 0, calibration_failure_raised = 1 and retune_settle_us = 0.868. The last three cases are described in the note "Frequency change". Changes planted one at a time in a copy of the RTL were each caught by at least one case: the LMS without its activity gate, the LMS sign reversed, EARLY paired with the next edge's residue, a CAL_FAIL counter that clears on an unclipped update, band search with the accumulator stopped, the search direction reversed, the nearer-neighbour step skipped, UPDATE always keeping the band, LOCK kept through UPDATE, no lock timeout, a preset band closed without its check, RANGE not loaded on a kept UPDATE, loss of lock only at two edges off, no loss of lock on a bad window, no PHASE_OK run, N = 16 accepted with a fraction, H at 166, a GAIN preset sent on every UPDATE, no loss of lock on a run of low PHASE_OK, a run of 8 cycles dropping lock, and no band search after a lock lost in Run.
+On this machine the bench took 47 to 82 s of CPU and reported failures = 0, calibration_failure_raised = 1 and retune_settle_us = 0.868. With the pairing case it took 35 s and reported the same figures, with retune_settle_us = 0.876 as in the run just before the change (/work/runs/early/logic_before and logic_after). In the pairing case FBCLK − FB runs from −104 to +371 ps and EARLY's least separation from REF's falling edge is 1942 ps. The same case fails with EARLY sampled on FBCLK as before (GAIN walks to 2304), with the sample paired with the next edge's residue, and with it paired with the edge before (GAIN at 2304 and CAL_FAIL raised in both), each tried on a copy of the RTL. The retune, band_change and drift cases are described in the note "Frequency change". Changes planted one at a time in a copy of the RTL were each caught by at least one case: the LMS without its activity gate, the LMS sign reversed, EARLY paired with the next edge's residue, a CAL_FAIL counter that clears on an unclipped update, band search with the accumulator stopped, the search direction reversed, the nearer-neighbour step skipped, UPDATE always keeping the band, LOCK kept through UPDATE, no lock timeout, a preset band closed without its check, RANGE not loaded on a kept UPDATE, loss of lock only at two edges off, no loss of lock on a bad window, no PHASE_OK run, N = 16 accepted with a fraction, H at 166, a GAIN preset sent on every UPDATE, no loss of lock on a run of low PHASE_OK, a run of 8 cycles dropping lock, and no band search after a lock lost in Run.
