@@ -35,6 +35,23 @@ The arbiter run of the converter bench puts the arbiter in lock: REF at 250 MHz 
 | Follows the grants | ff (FB 406 ps) | 5.4 to 421.4 ps | −1578.8 ps |
 | Set and reset only while the loser is high | ff (FB 406 ps) | 14.6 to 4005.0 ps | 1974.4 ps |
 
+The converter bench and the pump bench were run with the new latch. The loop, model and spur benches, whose decks also hold the arbiter, were not run again.
+
+## Pump bench after the latch change
+
+The pump bench was run at each corner after the change (`signoff sim signoff/kerfrac.toml pfdcp --corner C`, schematic, commit 4aa78e2, logs in /work/runs/early). The rows that do not use mismatch moved little or not at all. The reference spur moved by several dB both ways, far inside its limit.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| reset_pulse_ps | 32.8 | 32.9 | 39.7 | 39.7 | 28.3 | 28.0 |
+| mismatch_pct | 0.345 | 0.345 | 0.427 | 0.427 | 0.973 | 0.973 |
+| Lock sampler's wrong decisions (three rows) | 0 | 0 | 0 | 0 | 0 | 0 |
+| ref_spur_dbc | −94.5 | −103.0 | −91.8 | −91.6 | −87.4 | −79.0 |
+| arbiter_offset_ps | 0.223 | 0.359 | 0.385 | 0.352 | 0.149 | 0.293 |
+| offset_ps | 1.53 | 2.00 | 3.44 | 3.18 | 0.87 | 1.30 |
+
+"Before" is the clean-clone sign-off run of c584f82. The mismatch figures moved for two reasons that have nothing to do with the latch's function. The bench draws one threshold offset for every transistor in the order of the netlist, and the pump comes after the arbiter, so the 12 added devices gave every seed's pump new draws. The arbiter's own 32 devices keep theirs. The arbiter's threshold is also the middle of the two leads that bracket it, which lie 0.1 to 0.2 ps apart. Run from a copy outside the checkout with the same seeds at tt (the pump bench's own arbiter deck), the old and the new latch gave −0.223 and −0.359 ps for seed 20, −0.214 and −0.198 ps for seed 9, +0.208 and +0.196 ps for seed 8, and −0.096 and −0.168 ps for seed 15. A finer series of leads on seed 20, each after a lead of +0.2 ps, found the new latch's decision changing back and forth between −0.25 and −0.28 ps, so at this resolution a decision also depends on the one before it. pump_offset now misses its 1 ps at ff as well as at tt and ss, and arbiter_offset stays missed (signoff/pending).
+
 ## Converter bench figures
 
 early_separation_ps is the least time between REF's falling edge and the ends of the span in which EARLY holds the decision of its own edge, over the arbiter run's decisions. early_capture_ps is the least time in lock between REF's falling edge and the FBCLK edges before and after it (one reference period plus FBCLK − FB after REF's rising edge), over every clean pulse of the trains at N = 8, 12 and 16. The functions are in kerfrac/early_timing.py with known-answer tests in tests/test_early_timing.py.
