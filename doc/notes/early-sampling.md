@@ -22,7 +22,7 @@ The table comes from the converter bench (`signoff sim signoff/kerfrac.toml dtc 
 
 ## The arbiter's latch
 
-The arbiter is a mutual exclusion element followed by a set-reset latch. When both inputs are high and the winner falls first, the element grants the input that is still high. The latch used to follow that grant, so EARLY changed a second time in every cycle in which FB won, as soon as FB fell. In lock FB is 0.4 to 1.3 ns wide and REF 2 ns, so FB always falls first, and EARLY was low at REF's falling edge whatever the decision. The FBCLK sample of the earlier logic, one reference period later, read the same low level, so the LMS could never have trimmed on transistors. It had run only against the model, whose EARLY holds.
+The arbiter is a mutual exclusion element followed by a set-reset latch. When both inputs are high and the winner falls first, the element grants the input that is still high. The latch used to follow that grant, so EARLY changed a second time in every cycle in which FB won, as soon as FB fell. In lock FB is 0.37 to 1.38 ns wide and REF 2 ns, so FB always falls first, and EARLY was low at REF's falling edge whatever the decision. The FBCLK sample of the earlier logic, one reference period later, read the same low level, so the LMS could never have trimmed on transistors. It had run only against the model, whose EARLY holds.
 
 The pump bench's arbiter runs did not show this, because there both inputs are 0.5 ns wide and the leads are below 1 ps, so the winner's input falls less than a picosecond before the loser's.
 
@@ -50,7 +50,7 @@ The pump bench was run at each corner after the change (`signoff sim signoff/ker
 | arbiter_offset_ps | 0.223 | 0.359 | 0.385 | 0.352 | 0.149 | 0.293 |
 | offset_ps | 1.53 | 2.00 | 3.44 | 3.18 | 0.87 | 1.30 |
 
-"Before" is the clean-clone sign-off run of c584f82. The mismatch figures moved for two reasons that have nothing to do with the latch's function. The bench draws one threshold offset for every transistor in the order of the netlist, and the pump comes after the arbiter, so the 12 added devices gave every seed's pump new draws. The arbiter's own 32 devices keep theirs. The arbiter's threshold is also the middle of the two leads that bracket it, which lie 0.1 to 0.2 ps apart. Run from a copy outside the checkout with the same seeds at tt (the pump bench's own arbiter deck), the old and the new latch gave −0.223 and −0.359 ps for seed 20, −0.214 and −0.198 ps for seed 9, +0.208 and +0.196 ps for seed 8, and −0.096 and −0.168 ps for seed 15. A finer series of leads on seed 20, each after a lead of +0.2 ps, found the new latch's decision changing back and forth between −0.25 and −0.28 ps, so at this resolution a decision also depends on the one before it. pump_offset now misses its 1 ps at ff as well as at tt and ss, and arbiter_offset stays missed (signoff/pending).
+"Before" is the clean-clone sign-off run of c584f82. The mismatch figures moved for two reasons that have nothing to do with the latch's function. The bench draws one threshold offset for every transistor in the order of the netlist, and the pump comes after the arbiter, so the 12 added devices gave every seed's pump new draws. The element's 32 devices keep theirs, and the latch's 8 take new ones. The arbiter's threshold is also the middle of the two leads that bracket it, which lie 0.1 to 0.2 ps apart. Run from a copy outside the checkout with the same seeds at tt (the pump bench's own arbiter deck), the old and the new latch gave −0.223 and −0.359 ps for seed 20, −0.214 and −0.198 ps for seed 9, +0.208 and +0.196 ps for seed 8, and −0.096 and −0.168 ps for seed 15. A finer series of leads on seed 20, each after a lead of +0.2 ps, found the new latch's decision changing back and forth between −0.25 and −0.28 ps, so at this resolution a decision also depends on the one before it. pump_offset now misses its 1 ps at ff as well as at tt and ss, and arbiter_offset stays missed (signoff/pending).
 
 ## Converter bench figures
 
@@ -71,3 +71,5 @@ Both rows are met at every corner, the first against 200 ps and the second again
 The flow cuts the paths from FBCLK to REF and from REF's rising edge to FBCLK, and constrains the path from the EARLY sample into the LMS to 700 ps (setup) and −1500 ps (hold). FBCLK never follows FB by more than one oscillator period (500 ps at 2 GHz), so the FBCLK edge before the sample is at least 1.5 ns ahead of REF's falling edge. EARLY's input is timed on REF: 1000 ps after REF's rising edge at most, into a flop on its falling edge.
 
 Before the flow bench, the constraints were checked on the synthesised netlist alone (`make synth` through the flow, then OpenSTA with both libraries, run folder /work/runs/early/synth). The sample path had 566 ps of setup slack at the slow corner and 1529 ps of hold slack at the fast one, the EARLY input 965 ps of setup and 1985 ps of hold, and no path was found from REF's rising edge to FBCLK or from FBCLK to REF. The worst slacks of the whole netlist were the same as with the previous constraints (204 ps setup, 27 ps hold, before placement).
+
+The flow bench then met every row with the new constraints: setup slack 0.155 ns, hold slack 0.027 ns and no routing violation (note "Logic layout flow", Results). The layout fault had to change with them, because the EARLY input no longer needs hold repair (note "Flow bench CPU time", Layout fault).
