@@ -27,6 +27,7 @@ PUMP = "kerfrac/pump.py"
 START = "kerfrac/start.py"
 DIVIDER = "kerfrac/divider_figures.py"
 DTC = "kerfrac/dtc_figures.py"
+EARLY = "kerfrac/early_timing.py"
 FLOW = "kerfrac/flow_reports.py"
 LOGIC = "kerfrac/logic_figures.py"
 SPECTRUM = "kerfrac/phase_spectrum.py"
@@ -530,6 +531,40 @@ CHANGES = [
      1, "inl_errors: off by one"),
     (DTC, 'return (delays - delays[0]) / step - np.arange(128)', 'return np.arange(128) - (delays - delays[0]) / step',
      1, "inl_errors: sign swapped"),
+
+    # EARLY's decision spans and sample timing
+    (EARLY, 'after = falls[(falls > rise) & (falls < end)]', 'after = falls[falls < end]', 1,
+     "high_times: fall before the rise taken"),
+    (EARLY, 'widths.append(float(after[0] - rise))', 'widths.append(float(after[0] - rise) / 2)', 1, "high_times: halved"),
+    (EARLY, 'if after.size == 0:\n            raise ValueError(f"the pulse', 'if after.size < 0:\n            raise ValueError(f"the pulse',
+     1, "high_times: pulse without a fall accepted"),
+    (EARLY, 'arrive, leave = (rises, falls) if value else (falls, rises)',
+     'arrive, leave = (falls, rises) if value else (rises, falls)', 1, "decision_windows: high and low swapped"),
+    (EARLY, 'if level == value:', 'if level != value:', 1, "decision_windows: level test reversed"),
+    (EARLY, 'later = leave[(leave > start) & (leave < bound)]', 'later = leave[leave > start]', 1,
+     "decision_windows: span runs past the next decision"),
+    (EARLY, 'ends = list(decisions[1:]) + [float(time[-1])]', 'ends = list(decisions[1:]) + [math.inf]', 1,
+     "decision_windows: last span without an end"),
+    (EARLY, 'if decisions[0] <= time[0] or decisions[-1] >= time[-1]:', 'if decisions[0] <= time[0]:', 1,
+     "decision_windows: decision after the waveform accepted"),
+    (EARLY, 'np.minimum(samples - starts, ends - samples)', 'np.maximum(samples - starts, ends - samples)', 1,
+     "window_separation: farther end for nearer"),
+    (EARLY, 'np.minimum(samples - starts, ends - samples)', 'np.minimum(starts - samples, ends - samples)', 1,
+     "window_separation: sign of the start swapped"),
+    (EARLY, 'starts, ends = bounds[0::2], bounds[1::2]', 'starts, ends = bounds[1::2], bounds[0::2]', 1,
+     "window_separation: start and end swapped"),
+    (EARLY, 'leads.append(float(after[0] - (start + delay)))', 'leads.append(float((start + delay) - after[0]))', 1,
+     "feedback_leads: FB minus FBCLK"),
+    (EARLY, 'leads.append(float(after[0] - (start + delay)))', 'leads.append(float(after[-1] - (start + delay)))', 1,
+     "feedback_leads: last FBCLK taken"),
+    (EARLY, 'after = clock[(clock > start) & (clock < end)]', 'after = clock[clock > start]', 1,
+     "feedback_leads: FBCLK after the next P0 accepted"),
+    (EARLY, 'if np.any(delays <= 0):', 'if np.any(delays < -1):', 1, "feedback_leads: FB before P0 accepted"),
+    (EARLY, 'before = changes + period - samples', 'before = changes + 2 * period - samples', 1,
+     "least_separation: next change two periods on"),
+    (EARLY, 'after = samples - changes', 'after = changes - samples', 1, "least_separation: sign swapped"),
+    (EARLY, 'if not math.isfinite(period) or period <= 0:', 'if not math.isfinite(period) or period < 0:', 1,
+     "least_separation: zero period accepted"),
 
     # loop charges, moduli and cancellation
     (LOOP, 'running = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))',

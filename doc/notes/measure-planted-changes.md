@@ -14,6 +14,8 @@ The target copies the checkout as it stands into a temporary folder and writes t
 
 The campaign has 317 changes and covers every figure module and every figure function. In run /work/runs/planted (`make planted` at commit fe8b3ad, log planted.log there) 317 of them were caught, and none failed to apply. The tests of commit 37415d6 caught 202 of the first 217 (run /work/runs/merge, log planted.log). In that run the INL change no longer applied, because inl_lsb had moved its absolute value onto inl_errors, and the change now follows the new text.
 
+The 18 changes in kerfrac/early_timing.py (the span in which EARLY holds a decision, FB's high time, FBCLK against FB and a sample's separation) came after that run, so the campaign now has 335. They were run alone, through plant.py's own copy and test functions on a copy outside the checkout, and all 18 were caught by tests/test_early_timing.py. The whole campaign was not run again.
+
 The new known-answer tests catch the cycles skipped at the start and the least cycle count of the duty cycle, a cycle without a falling edge, an FB edge exactly on a cycle boundary, a ring that stopped under two periods before the end of its record, the latest MOD change taken in a DIVOUT cycle, the last output edge of a doubled pulse, a whole reference period of loop delay, the band's slope halved, the feedback sign of the oscillator's transfer at the crossover, the ratio's fraction, the fit window's top, the band bottom in pick_band and the root farther from the window's middle in vctrl_for. Each of these changes alters the answer for some input the function accepts, so none was removed.
 
 The five changes named in the review of the third landing (T-6) are caught: the first cycle skipped in the cycle-to-cycle change of the cancel figure (270), the buffer's duty threshold at 0.4 vdd (239), the absolute value dropped in the INL (142) and in the pump's offset sum (224), and the modulus read a cycle early in the loop's pairing of counts with moduli (266).
