@@ -66,6 +66,15 @@ The same runs gave these figures.
 
 Both rows are met at every corner, the first against 200 ps and the second against the flow's 700 ps. The other figures of the converter bench did not move against the clean-clone run of c584f82 (gain_error_pct 0.711, 0.372 and 0.725% at tt, ss and ff, inl_lsb 0.372 at ss, step_errors 0). The sampling figures read the trains' own waveforms, so the arbiter run is the only simulation added. At ss the bench still takes more than its 700 s budget, as before (note "Converter bench: CPU time").
 
+The four crossings were run by hand with the same code (`python3 benches/dtc/bench.py --corner C --dir /work/runs/early/dtc_C`, schematic, commit a3a59f5). Both figures hold there with at least as much margin as at ss.
+
+| Crossing | early_separation_ps | early_capture_ps | FBCLK − FB, code 0 to code 127 at N = 8 | cpu_s |
+|---|---|---|---|---|
+| ss_cold | 1953.2 | 1241.6 | −258.1 to −757.1 ps (RANGE 0) | 228.7 |
+| ff_hot | 1966.6 | 1375.3 | −127.1 to −624.8 ps (RANGE 3) | 202.0 |
+| ss_rc_low | 1953.8 | 1355.7 | −144.7 to −643.3 ps (RANGE 0) | 210.7 |
+| ff_rc_high | 1970.6 | 1361.0 | −140.6 to −639.0 ps (RANGE 3) | 373.0 |
+
 ## Flow constraint
 
 The flow cuts the paths from FBCLK to REF and from REF's rising edge to FBCLK, and constrains the path from the EARLY sample into the LMS to 700 ps (setup) and −1500 ps (hold). FBCLK never follows FB by more than one oscillator period (500 ps at 2 GHz), so the FBCLK edge before the sample is at least 1.5 ns ahead of REF's falling edge. EARLY's input is timed on REF: 1000 ps after REF's rising edge at most, into a flop on its falling edge.
