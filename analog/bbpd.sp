@@ -5,41 +5,44 @@
 
 * mutual exclusion element
 * The two halves are identical and each request enters at the bottom of its stack, so the
-* only offset left is the load on each side. do_ref_b and do_fb_b each drive one gate of
-* the other half and one gate of the latch. Each device is four in parallel, because
-* threshold mismatch is drawn per device and four draws halve the decision offset.
-Npref_req_a   do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: symmetric with the FB half
-Npref_req_b   do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Npref_req_c   do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Npref_req_d   do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Npref_fb_a    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: cross-coupled
-Npref_fb_b    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Npref_fb_c    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Npref_fb_d    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnref_fb_a    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: cross-coupled
-Nnref_fb_b    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnref_fb_c    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnref_fb_d    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnref_req_a   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: request at the bottom of the stack
-Nnref_req_b   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnref_req_c   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnref_req_d   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Npfb_req_a    do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: same as npref_req
-Npfb_req_b    do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Npfb_req_c    do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Npfb_req_d    do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Npfb_ref_a    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: same as npref_fb
-Npfb_ref_b    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Npfb_ref_c    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Npfb_ref_d    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnfb_ref_a    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: same as nnref_fb
-Nnfb_ref_b    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnfb_ref_c    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnfb_ref_d    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnfb_req_a    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin, one of four in parallel: same as nnref_req
-Nnfb_req_b    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnfb_req_c    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
-Nnfb_req_d    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin: same
+* only offset left is threshold mismatch. A threshold offset on a request device becomes a
+* time offset of its share over the slope of the REF or FB edge, and every fin on those
+* pins slows the edge (about 0.4 ps of 20-80% rise a fin at ss), so the pins carry only the
+* request devices that decide. Mismatch is drawn per device, so the deciding devices are
+* split into single-fin devices in parallel to average their draws.
+Npref_req     do_ref_b   REF        VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin: only resets the output between decisions, and a larger device slows the pin's edge
+Npref_fb_a    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1 $ 1 fin, one of two in parallel: cross-coupled, holds the losing side high, and its offset hardly moves the decision
+Npref_fb_b    do_ref_b   do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1 $ same
+Nnref_fb_a    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ 1 fin, one of eight in parallel: cross-coupled, the second largest share of the offset
+Nnref_fb_b    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ same
+Nnref_fb_c    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ same
+Nnref_fb_d    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ same
+Nnref_fb_e    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ same
+Nnref_fb_f    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ same
+Nnref_fb_g    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ same
+Nnref_fb_h    do_ref_b   do_fb_b    di_ref_mid  VSS  nmos_lvt l=20n nfin=1 $ same
+Nnref_req_a   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ 1 fin, one of five in parallel: request, the largest share. More fins average more draws but slow the edge about as much
+Nnref_req_b   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ same
+Nnref_req_c   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ same
+Nnref_req_d   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ same
+Nnref_req_e   di_ref_mid REF        VSS         VSS  nmos_lvt l=20n nfin=1 $ same
+
+Npfb_req      do_fb_b    FB         VDD         VDD  pmos_lvt l=20n nfin=1 $ same as npref_req
+Npfb_ref_a    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1 $ same as npref_fb
+Npfb_ref_b    do_fb_b    do_ref_b   VDD         VDD  pmos_lvt l=20n nfin=1 $ same
+Nnfb_ref_a    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ same as nnref_fb
+Nnfb_ref_b    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ same
+Nnfb_ref_c    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ same
+Nnfb_ref_d    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ same
+Nnfb_ref_e    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ same
+Nnfb_ref_f    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ same
+Nnfb_ref_g    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ same
+Nnfb_ref_h    do_fb_b    do_ref_b   di_fb_mid   VSS  nmos_lvt l=20n nfin=1 $ same
+Nnfb_req_a    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ same as nnref_req
+Nnfb_req_b    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ same
+Nnfb_req_c    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ same
+Nnfb_req_d    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ same
+Nnfb_req_e    di_fb_mid  FB         VSS         VSS  nmos_lvt l=20n nfin=1 $ same
 
 * hold latch, set when FB wins
 Npset_in    EARLY      do_fb_b    VDD         VDD  pmos_lvt l=20n nfin=1  $ 1 fin: decision is already made, speed is not needed
