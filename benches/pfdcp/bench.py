@@ -38,9 +38,9 @@ SEED_PULSE = (0.1e-9, 0.6e-9)
 LEADS = (0.6, -0.6, 0.4, -0.4, 0.2, -0.2, 0.1, -0.1, 0.05, -0.05)
 ARBITER_PERIOD = 1e-9
 
-# Run the seeded arbiter decks at 1 ps, because the leads that bracket a flip are read from
-# the simulated REF and FB edges and move by up to 0.09 ps at 1.5 ps and 2 ps against 0.5 ps
-# (0.02 ps at 1 ps). 2 ps also collapsed at ff in 9 of 20 seeds.
+# Run the arbiter decks at 1 ps, because the leads that bracket a flip are read from the
+# simulated REF and FB edges, and against 0.5 ps they move by up to 0.04 ps at 1.5 ps and
+# 0.08 ps at 2 ps, but 0.02 ps at 1 ps. 2 ps also collapsed at ff in 9 of 20 seeds.
 ARBITER_STEPS = ("1p", "0.5p")
 
 # Ring runs for the oscillator gain
