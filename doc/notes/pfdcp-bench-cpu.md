@@ -48,6 +48,8 @@ The arbiter's worst seed moved. Seed 9 gave −0.175 ± 0.047 ps at 1 ps (its re
 
 The same pair of runs at tt, made next, took 208.2 s before and 230.8 s after (+11%), with no collapse in either. The seeded arbiter runs went from 65.3 to 93.3 s, because 2 ps ran there and 1.5 ps costs about 40% more. The clean-clone run took 349 s at tt, so tt should stay under 400 s. arbiter_offset_ps moved from 0.2199 to 0.2235 ps (resolution ±0.032 ps) and offset_ps from 1.527 to 1.530 ps.
 
+The seeded arbiter runs have since moved to 1 ps, which costs about 40% more than 1.5 ps, because the leads read at 1.5 ps moved by up to 0.04 ps (see "Arbiter decision offset under mismatch").
+
 ## Still open
 
 At the ratio of the clean-clone run to the first run above (477 to 282 s), the bench would take about 440 s at ff in CI (420 s at equal load), still over 400. The seeded arbiter runs are two fifths of it, and each is ten decisions of 1 ns. The detector, lock and seeded pump runs were not changed.

@@ -27,7 +27,7 @@ The pump steers a source and a sink between VCTRL and a dump node. While no puls
 
 The preset drives VCTRL to vdd/2 through a transmission gate while HOLD is high. Each half of the gate has its own divider, so that with HOLD low both halves are held past off and the leakage stays below 1 nA at every corner. The dividers draw 1.2 mA, only while HOLD is high.
 
-The arbiter is a NAND mutual exclusion element followed by a NAND set-reset latch. Its two halves are identical and loaded alike, and each device of the mutual exclusion element is four single-fin devices in parallel to average their threshold offsets. EARLY is high when FB rose first, and it holds until the next decision.
+The arbiter is a NAND mutual exclusion element followed by a NAND set-reset latch. Its two halves are identical and loaded alike. The request NMOS and the cross-coupled NMOS, which set the decision, are five and eight single-fin devices in parallel to average their threshold offsets, and each pin carries only one request PMOS besides, because every fin on REF and FB slows the edge over which a threshold offset becomes a time offset. EARLY is high when FB rose first, and it holds until the next decision (but see "Arbiter decision offset under mismatch" for what it does when FB falls before REF).
 
 The lock sampler delays REF and FB by about 90 ps (an ideal resistor into an NMOS gate, then two inverters), samples UP on the delayed REF and DN on the delayed FB in single-phase clocked flops, and asserts PHASE_OK when both samples are low.
 
@@ -52,7 +52,7 @@ The figures come from the schematic, with `python3 benches/pfdcp/bench.py --corn
 | Reference spur at 4.0 GHz (dBc) | −94.3 | −90.3 | −85.8 |
 | Worst pump mismatch over 20 seeds, whole window (%) | 3.99 | 7.71 | 2.54 |
 | Worst pump mismatch over 20 seeds, VCTRL for 4.0 GHz (%) | 0.18 | 1.77 | 0.43 |
-| Worst arbiter offset over 20 seeds (ps) | 0.22 | 0.30 | 0.17 |
+| Worst arbiter offset over 20 seeds (ps), from "Arbiter decision offset under mismatch" | 0.17 | 0.17 | 0.09 |
 | Worst static offset over 20 seeds, whole window (ps) | 1.53 | 3.36 | 0.87 |
 | Worst static offset over 20 seeds, VCTRL for 4.0 GHz (ps) | 0.28 | 1.01 | 0.22 |
 | Bias current (µA) | 10.26 | 8.59 | 13.11 |
