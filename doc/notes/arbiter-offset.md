@@ -41,7 +41,7 @@ The pump's own figures (mismatch, currents, leakage, the seeded mismatch) did no
 
 The bench runs after were made with the load average near 9 on 8 cores, against CI's load, so the CPU figures are not comparable with those before. At equal load the 20 seeded arbiter runs at ss took 85.7 s at 1.5 ps and 122.7 s at 1 ps (/work/runs/arbiter/arb_ss_a1_1p5 and arb_ss_a1_1p), so the bench should take about 40 s more a corner in CI, about 235 s against its 400 s budget.
 
-At the crossings the seeded arbiter runs alone (the bench's own function, 1 ps) gave 0.189 ps at ff_hot and 0.158 ps at ss_rc_low (/work/runs/arbiter/arb_ff_hot_a1_1p and arb_ss_rc_low_a1_1p), against 0.39 and 0.30 ps before at 1.5 ps. ss_cold and ff_rc_high were not run.
+At the crossings the seeded arbiter runs alone (the bench's own function, 1 ps) gave 0.189 ps at ff_hot, 0.158 ps at ss_rc_low, 0.185 ps at ss_cold and 0.090 ps at ff_rc_high (/work/runs/arbiter/arb_CROSSING_a1_1p), against 0.39 and 0.30 ps before at 1.5 ps at the first two. The whole pump bench was not run at the crossings.
 
 ### Margin
 
