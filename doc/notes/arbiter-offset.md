@@ -4,7 +4,7 @@ The arbiter is a NAND mutual exclusion element followed by a NAND set-reset latc
 
 ## Where the offset comes from
 
-A threshold offset on a device whose gate is REF or FB moves the instant at which that device turns on by the offset over the slope of the edge. Every fin on the pins also slows that edge, because the pins are driven by a 3-fin inverter pair that stands for the pad or logic driver. At ss each fin of gate on the pin adds about 0.4 ps to the 20-80% rise time of REF, and the driver alone accounts for about 1.4 ps of it.
+A threshold offset on a device whose gate is REF or FB moves the instant at which that device turns on by the offset over the slope of the edge. Every fin on the pins also slows that edge, because the pins are driven by a 3-fin inverter pair that stands for the pad or logic driver. At ss each fin of gate on the pin adds about 0.4 ps to the 20-80% rise time of REF, and the driver alone accounts for about 1.4 ps of it (extra NMOS gates on both pins, /work/runs/arbiter/explore/ss_slew).
 
 The share of each device class was found at ss by shifting the threshold of one class on the REF side and reading the difference of the two mutual exclusion outputs during regeneration, at zero lead, against the same difference per picosecond of lead (runs in /work/runs/arbiter/explore). The method agrees with a search for the flip within the resolution of the leads (0.30 against 0.29 ps for 20 mV on the request NMOS).
 
@@ -18,7 +18,7 @@ The share of each device class was found at ss by shifting the threshold of one 
 
 With 10 mV on every device, the two halves give a predicted sigma of 0.115 ps before and 0.066 ps after. The request NMOS decide, and the request PMOS only loaded the pins, so the kept design moves the pins' gate load onto the devices that decide.
 
-## Kept design
+## Kept design (first attempt)
 
 Each half has one request PMOS of 1 fin, five request NMOS of 1 fin in parallel, eight cross-coupled NMOS of 1 fin and two cross-coupled PMOS of 1 fin. The latch is unchanged, and the cell still has 40 transistors, so the seeded draws of every other cell, the pump's included, are the same as before. More request NMOS average more draws but slow the edge by about as much (six gave a sigma of 0.073 ps against 0.066 ps for five, twelve cross-coupled NMOS 0.074 ps against eight).
 
@@ -59,9 +59,17 @@ Measured in one arbiter deck at each corner, at 0.5 ps, with the bench's drivers
 | Output released after REF falls (ps) | 4.3, 14.1 | 5.9, 20.0 | 3.2, 10.4 |
 | Supply power at one decision a nanosecond (µW) | 1.02, 1.04 | 1.02, 1.00 | 1.07, 1.11 |
 
-The pins carry 6 fins of gate instead of 8, EARLY comes 1.4 to 3.3 ps sooner, and the power is the same within 4%. The winning output returns high more slowly after its request falls, because a single PMOS fin now pulls it up, which is far inside the 4 ns reference period. The loop bench, which runs the arbiter inside the whole loop, was not run.
+The pins carry 6 fins of gate instead of 8, EARLY comes 1.4 to 3.3 ps sooner, and the power is the same within 4%. The winning output returns high more slowly after its request falls, because a single PMOS fin now pulls it up, which is far inside the 4 ns reference period. The loop bench runs the arbiter inside the whole loop. At tt (`signoff sim signoff/kerfrac.toml loop --corner tt` at f55fc3f, log in /work/runs/arbiter/sim_loop_tt) its rows moved as follows against the clean-clone CI run of c584f82:
 
-## Attempts not kept
+| Figure | Before | After |
+|---|---|---|
+| lock_error_ps | 1.398 | 1.372 |
+| count_errors, sign_errors | 0, 0 | 0, 0 |
+| cancel_error_ps | 1.890 | 1.864 |
+| power_mw | 7.2079 | 7.2079 |
+| model_error_pct | 2.07 | 2.11 |
+
+## Second and third attempts, not kept
 
 Both were run at ss only, with the bench's seeded arbiter runs alone at 1 ps.
 
@@ -85,7 +93,7 @@ The figure rose at ss from 0.30 ps (clean-clone run of 23f3ff4, seeded arbiter r
 
 Over all ten leads of this seed, 1.5 ps moves a lead by up to 0.04 ps against 0.5 ps and 2 ps by up to 0.08 ps. At 1 ps the leads and the figure move by 0.02 ps or less, in every case compared (seed 20 of the old design at ss, seeds 8, 9 and 20 of the old design at tt, seven seeds of the kept design at ss). At tt the old design read 0.223 ps at 1.5 ps, 0.200 ps at 1 ps and 0.189 ps at 0.5 ps. The seeded arbiter runs now start at 1 ps. Note that 1 ps reads 0.01 to 0.02 ps lower than 0.5 ps at ss and 0.01 ps higher at tt, so the bench's figure is good to about 0.02 ps.
 
-The leads read at the pins also differ from the sources' leads by a few hundredths of a picosecond even at 0.5 ps (0.04 ps for seed 20), because the seeded request devices load REF and FB unequally. This is a real part of the arbiter's offset, and it adds to the offset in most of the worst seeds.
+The leads read at the pins also differ from the sources' leads by a few hundredths of a picosecond even at 0.5 ps (0.04 ps for seed 20), because the seeded request devices load REF and FB unequally. This is a real part of the arbiter's offset. In each of the seven worst seeds of the kept design at ss it adds 0.01 to 0.04 ps to the figure (0.5 ps runs).
 
 ## EARLY after FB falls
 
