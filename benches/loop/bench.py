@@ -695,7 +695,7 @@ SAVED = (["v(REF)", "v(FB)", "v(DIVOUT)", "v(DIVCK)", "v(FBCLK)", "v(VCTRL)", "v
           "i(Vdd)", "i(Vcp_out)"] + [f"v({name})" for name in LOGIC_NETS])
 
 
-def preset_run(setup, fit, icp, range_bits, logic, state, target_hz, label, step):
+def preset_run(setup, fit, icp, range_bits, logic, state, target_hz, label, step, tail=0.0):
     """VCTRL at which the loop's own oscillator runs at the target, under the transistor run's numerics.
 
     The whole deck runs with a source in place of the filter, stepped between two
@@ -707,13 +707,15 @@ def preset_run(setup, fit, icp, range_bits, logic, state, target_hz, label, step
     The run also gives the transistor run its start: every node voltage at one time
     point with the ring, divider and converter in their cycle, STATE_LEAD before the
     last feedback edge that leaves that point in a level's steady part, else at the end.
+    The last level is held tail longer.
     """
     levels = [fit["vctrl"] - PRESET_SPREAD, fit["vctrl"] + PRESET_SPREAD]
+    lengths = [PRESET_STAIR] * (len(levels) - 1) + [PRESET_STAIR + tail]
     points = []
     for k, level in enumerate(levels):
         start = PRESET_START + k * PRESET_STAIR
-        points += [f"{start + (0.02e-9 if k else -PRESET_START):.4e} {level:.6f}", f"{start + PRESET_STAIR:.4e} {level:.6f}"]
-    stop = PRESET_START + PRESET_STAIR * len(levels)
+        points += [f"{start + (0.02e-9 if k else -PRESET_START):.4e} {level:.6f}", f"{start + lengths[k]:.4e} {level:.6f}"]
+    stop = PRESET_START + PRESET_STAIR * (len(levels) - 1) + lengths[-1]
     name = f"{label}_preset"
     start_state = {"vdd": "{vdd}", "ref": 0, "xref_driver.mid": "{vdd}", "cp_out": f"{levels[0]:.6f}", **state}
     deck = transistor_deck(setup, fit, levels[0], icp, range_bits, logic, stop, start_state, step, name,
@@ -725,8 +727,8 @@ def preset_run(setup, fit, icp, range_bits, logic, state, target_hz, label, step
     steady = []
     for k in range(len(levels)):
         start = PRESET_START + k * PRESET_STAIR
-        steady.append((start + STAIR_SETTLE, start + PRESET_STAIR))
-        window = edges[(edges > start + STAIR_SETTLE) & (edges < start + PRESET_STAIR)]
+        steady.append((start + STAIR_SETTLE, start + lengths[k]))
+        window = edges[(edges > start + STAIR_SETTLE) & (edges < start + lengths[k])]
         if len(window) < 4:
             raise BenchError(f"{name}: {len(window)} oscillator edges at {levels[k]:.4f} V, at least 4 needed")
         freqs.append(measure.frequency(window))
@@ -803,9 +805,8 @@ CHARGE_AFTER = 1e-9
 # (the first errors of the clean-clone run of c584f82 were 12 to 14 ps beyond a 22 ps path)
 REFERENCE_PATH = 35e-12
 GATE_DELAY = 1e-12
-# Feedback edges are answered by REF edges until this long after edge SETTLED_EDGE, and a
-# follower REF edge must come within FOLLOW_MOST of its FB edge
-FOLLOW_TIME = 1e-9
+# Width of the REF pulse that answers each counted feedback edge, and the most it may lag that edge
+FOLLOW_WIDTH = 0.5e-9
 FOLLOW_MOST = 100e-12
 # MOD is read this long before the end of the division cycle it acts on
 MOD_READ = 0.3e-9
@@ -814,9 +815,9 @@ MOD_READ = 0.3e-9
 def reference_generator(step_edge=None):
     """Bench reference: a digital ring of exact period, started a set delay after feedback edge SETTLED_EDGE.
 
-    Until then each feedback edge from the first one counted is answered by a REF
-    edge of its own, so the detector never holds DN for a whole period and the pump,
-    enabled and settled from the start, sees only pulses like those of lock. With
+    Until then each counted feedback edge is answered by a REF pulse of its own, so
+    the detector never holds DN for a whole period and the pump, enabled and settled
+    from the start, sees only pulses like those of lock. With
     step_edge given, a second ring 2 x OFFSET ahead takes over from that reference
     edge on, so the offset changes sign within the run.
     """
@@ -826,6 +827,14 @@ def reference_generator(step_edge=None):
     # the start is not taken as an edge. The first edge counted ends the division under way
     # in the preset run's state, whose modulus and code the run's logic did not set.
     chain = [f"aref_count{k} d_count{k-1} d_fb NULL d_ref_reset d_count{k} NULL ref_dff" for k in range(1, SETTLED_EDGE + 1)]
+
+    # A pulse of FOLLOW_WIDTH from each counted edge answers it, so FB's level at the start is never taken
+    follow = []
+    for k in range(1, SETTLED_EDGE + 1):
+        follow += [f"aref_follow{k}_late d_count{k} d_follow{k}_late ref_follow_width",
+                   f"aref_follow{k}_stop d_follow{k}_late d_follow{k}_on ref_not",
+                   f"aref_follow{k} [d_count{k} d_follow{k}_on] d_follow{k} ref_and"]
+    follow.append(f"aref_follow [{' '.join(f'd_follow{k}' for k in range(1, SETTLED_EDGE + 1))}] d_follow ref_or")
 
     # Switch rings a quarter period before the step edge, while both are low
     if step_edge is None:
@@ -841,9 +850,7 @@ aref_arm d_ref_rst_n d_ref_armed ref_arm
 aref_reset d_ref_armed d_ref_reset ref_not
 aref_one d_count0 ref_pullup
 {chr(10).join(chain)}
-aref_follow_end d_count{SETTLED_EDGE} d_follow_end ref_follow_end
-aref_follow_on d_follow_end d_follow_on ref_not
-aref_follow [d_fb d_ref_armed d_follow_on] d_follow ref_and
+{chr(10).join(follow)}
 aref_delay d_count{SETTLED_EDGE} d_start ref_delay
 aref_ring [d_start d_ring_b] d_ring ref_and
 aref_ring_inv d_ring d_ring_b ref_half
@@ -861,7 +868,7 @@ adac_ref [d_ref] [ref_src] dac20
 .model ref_dff d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model ref_delay d_buffer(rise_delay={delay:.6e} fall_delay={delay:.6e})
 .model ref_delay_after d_buffer(rise_delay={delay + 2 * OFFSET:.6e} fall_delay={delay + 2 * OFFSET:.6e})
-.model ref_follow_end d_buffer(rise_delay={FOLLOW_TIME:.6e} fall_delay={GATE_DELAY:.6e})
+.model ref_follow_width d_buffer(rise_delay={FOLLOW_WIDTH:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_switch d_buffer(rise_delay={switch:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_and d_and(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
 .model ref_or d_or(rise_delay={GATE_DELAY:.6e} fall_delay={GATE_DELAY:.6e})
@@ -888,6 +895,18 @@ def transistor_run(setup, fit, icp, range_bits, gain_word, n, f, label, cycles=C
             vctrl, running, first_edge = preset_run(setup, fit, icp, range_bits, logic, state, target, label, step)
         finally:
             cpu += setup.cpu.get(f"{label}_preset", 0.0)
+
+        # Hold the last level a reference period longer when no feedback edge fell in a steady part,
+        # so the run starts STATE_LEAD before an edge and never with FB high or an edge before arming
+        if first_edge is None:
+            progress(f"{label}_preset: no feedback edge in a steady part, run again with the last level {TREF*1e9:.0f} ns longer")
+            try:
+                vctrl, running, first_edge = preset_run(setup, fit, icp, range_bits, logic, state, target, label, step,
+                                                        tail=TREF)
+            finally:
+                cpu += setup.cpu.get(f"{label}_preset", 0.0)
+            if first_edge is None:
+                raise BenchError(f"{label}_preset: no feedback edge in a steady part of the longer run")
 
         # Stop after the last reference edge and its pump pulse
         if first_edge is None:
