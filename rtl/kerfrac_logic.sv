@@ -70,6 +70,9 @@ module kerfrac_logic #(
     logic [COUNT_WIDTH-1:0]    count;
     logic [11:0]               gain_live;
     logic [1:0]                range_bits;
+    logic [3:0]                icp_override;
+    logic                      icp_auto;
+    logic [3:0]                icp_entry;
     logic                      phase_ok;
 
     // FBCLK domain
@@ -103,7 +106,7 @@ module kerfrac_logic #(
         .CFG_WE(CFG_WE), .CFG_ADDR(CFG_ADDR), .CFG_WDATA(CFG_WDATA), .CFG_RDATA(CFG_RDATA),
         .band_load(band_load), .band_value(band_value), .gain_live(gain_live),
         .lock(lock), .cal_fail(cal_fail), .busy(busy), .band_done(band_done),
-        .n(n), .f(f), .band(BAND), .icp(ICP), .gain(gain),
+        .n(n), .f(f), .band(BAND), .icp(icp_override), .icp_auto(icp_auto), .gain(gain),
         .start(start), .preset(preset), .lms_en(lms_en), .update(update),
         .gain_write(gain_write)
     );
@@ -152,6 +155,14 @@ module kerfrac_logic #(
     always_ff @(posedge REF or negedge ref_rst_n) begin
         if (!ref_rst_n)     RANGE <= 2'd0;
         else if (range_load) RANGE <= range_bits;
+    end
+
+    // Pump current from the table while ICP_AUTO is set, else from the ICP register
+    icp_table u_icp_table (.band(BAND), .n(n_active), .icp(icp_entry));
+
+    always_ff @(posedge REF or negedge ref_rst_n) begin
+        if (!ref_rst_n) ICP <= 4'd0;
+        else            ICP <= icp_auto ? icp_entry : icp_override;
     end
 
     // Pass N.F in force and the preset gain to the feedback clock

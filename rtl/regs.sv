@@ -5,7 +5,7 @@ module regs #(
     parameter logic [4:0]  N_RESET    = 5'd12,
     parameter logic [12:0] F_RESET    = 13'd0,
     parameter logic [3:0]  BAND_RESET = 4'd8,
-    parameter logic [3:0]  ICP_RESET  = 4'd6,
+    parameter logic [3:0]  ICP_RESET  = 4'd0,
     parameter logic [11:0] GAIN_RESET = 12'd2048,
     parameter logic [11:0] GAIN_MIN   = 12'd1792,
     parameter logic [11:0] GAIN_MAX   = 12'd2304
@@ -30,6 +30,7 @@ module regs #(
     output logic [12:0] f,
     output logic [3:0]  band,
     output logic [3:0]  icp,
+    output logic        icp_auto,
     output logic [11:0] gain,
     output logic        start,
     output logic        preset,
@@ -50,6 +51,7 @@ module regs #(
     localparam int CTRL_PRESET  = 1;
     localparam int CTRL_LMS_EN  = 2;
     localparam int CTRL_UPDATE  = 3;
+    localparam int CTRL_ICP_AUTO = 4;
 
     logic cfg_err;
     logic n_ok;
@@ -80,6 +82,7 @@ module regs #(
             f          <= F_RESET;
             band       <= BAND_RESET;
             icp        <= ICP_RESET;
+            icp_auto   <= 1'b1;
             gain       <= GAIN_RESET;
             start      <= 1'b0;
             preset     <= 1'b0;
@@ -111,6 +114,7 @@ module regs #(
                         preset <= CFG_WDATA[CTRL_PRESET];
                         lms_en <= CFG_WDATA[CTRL_LMS_EN];
                         update <= CFG_WDATA[CTRL_UPDATE];
+                        icp_auto <= CFG_WDATA[CTRL_ICP_AUTO];
                     end
                     default: ;
                 endcase
@@ -129,7 +133,7 @@ module regs #(
             ADDR_BAND:   CFG_RDATA = {12'd0, band};
             ADDR_ICP:    CFG_RDATA = {12'd0, icp};
             ADDR_GAIN:   CFG_RDATA = {4'd0, gain_live};
-            ADDR_CTRL:   CFG_RDATA = {12'd0, 1'b0, lms_en, preset, 1'b0};
+            ADDR_CTRL:   CFG_RDATA = {11'd0, icp_auto, 1'b0, lms_en, preset, 1'b0};
             ADDR_STATUS: CFG_RDATA = {11'd0, cfg_err, band_done, busy, cal_fail, lock};
             default:     CFG_RDATA = 16'd0;
         endcase

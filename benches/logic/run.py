@@ -14,7 +14,7 @@ from kerfrac.logic_figures import LogicOutputError, case_result  # noqa: E402
 from kerfrac.retune import retune_settle  # noqa: E402
 
 RTL = ["rst_sync", "bit_sync", "handshake", "fb_counter", "regs", "sequencer", "band_search",
-       "lock_detect", "lms", "dsm", "scaler", "range_table", "kerfrac_logic"]
+       "lock_detect", "lms", "dsm", "scaler", "range_table", "icp_table", "kerfrac_logic"]
 SOURCES = [f"rtl/{name}.sv" for name in RTL] + ["model/pll_model.sv", "benches/logic/tb_logic.sv"]
 
 # Case numbers of tb_logic, in the order they run

@@ -55,6 +55,7 @@ module tb_logic #(
     localparam logic [15:0] PRESET = 16'h0002;
     localparam logic [15:0] LMS_EN = 16'h0004;
     localparam logic [15:0] UPDATE = 16'h0008;
+    localparam logic [15:0] ICP_AUTO = 16'h0010;
 
     localparam int STATUS_LOCK = 0;
     localparam int STATUS_CAL_FAIL = 1;
@@ -105,6 +106,10 @@ module tb_logic #(
     logic [11:0] rule_sampled = 12'd0;
     int          rule_phase = 0;
     wire         rule_locked;
+
+    // The pump current that the table gives for the band and N in force
+    wire  [3:0]  icp_expected;
+    icp_table u_icp_expected (.band(band), .n(u_logic.n_active), .icp(icp_expected));
 
     lock_detect u_rule_lock (
         .REF(ref_clk), .RST_N(rst_n), .enable(rule_enable), .clear(rule_clear), .count(rule_sampled),
@@ -342,6 +347,11 @@ module tb_logic #(
               band, u_logic.n_active));
     endtask
 
+    task automatic check_icp(input string name);
+        check(name, icp === icp_expected, $sformatf("ICP %0d for band %0d, N %0d, table %0d", icp, band,
+              u_logic.n_active, icp_expected));
+    endtask
+
     task automatic reset_logic();
         @(negedge ref_clk);
         rst_n = 1'b0;
@@ -356,12 +366,12 @@ module tb_logic #(
         write_reg(ADDR_F, 16'(f));
         set_target(n, f);
         clear_seen();
-        write_reg(ADDR_CTRL, START | control);
+        write_reg(ADDR_CTRL, START | ICP_AUTO | control);
     endtask
 
     // UPDATE must drop LOCK within a few cycles
     task automatic update_loop(input int n, input int f);
-        write_reg(ADDR_CTRL, UPDATE | LMS_EN);
+        write_reg(ADDR_CTRL, UPDATE | LMS_EN | ICP_AUTO);
         set_target(n, f);
         clear_seen();
         wait_cycles(4);
@@ -486,6 +496,7 @@ module tb_logic #(
                 check_band_choice("band_low");
                 check_frequency("frequency_low");
                 check_range("range_low");
+                check_icp("icp_low");
                 check("one_search", searches == 1, $sformatf("%0d searches", searches));
 
                 write_reg(ADDR_F, 16'd0);
@@ -499,6 +510,7 @@ module tb_logic #(
                 check_band_choice("band_high");
                 check_frequency("frequency_high");
                 check_range("range_high");
+                check_icp("icp_high");
 
                 // No fraction can be added to N = 16
                 write_reg(ADDR_F, 16'd8191);
@@ -517,6 +529,7 @@ module tb_logic #(
                 check_band_choice("band_8");
                 check_frequency("frequency_8");
                 check_range("range_8");
+                check_icp("icp_8");
             end
 
             // A kept band 0.1% short of its target: LOCK stays low and band search reruns
@@ -540,6 +553,7 @@ module tb_logic #(
                 check("band_kept", band == earlier && hold === 1'b0 && searches == 1,
                       $sformatf("band %0d, %0d searches, N %0d, F %0d", band, searches, short_n, short_f));
                 check_range("range_kept");
+                check_icp("icp_kept");
                 wait_lock(3900, taken);
                 check("no_lock_while_short", taken < 0 && searches == 1,
                       $sformatf("LOCK after %0d cycles, %0d searches, VCTRL %.3f V", taken, searches,
@@ -554,6 +568,10 @@ module tb_logic #(
 
             // Writes outside 8.0 to 16.0 are refused and change nothing
             CASE_CONFIG_ERROR: begin
+                read_reg(ADDR_CTRL, value);
+                read_reg(ADDR_ICP, saved[0]);
+                check("icp_auto_at_reset", value[4] === 1'b1 && saved[0] == 16'd0,
+                      $sformatf("CTRL %0h, ICP register %0d", value, saved[0]));
                 start_loop(12, 2592, LMS_EN);
                 wait_lock(LOCK_WAIT_CYCLES, taken);
                 check("lock", taken >= 0, $sformatf("%0d cycles", taken));
@@ -605,6 +623,21 @@ module tb_logic #(
                 check("relock", taken >= 0 && searches == 1, $sformatf("%0d cycles, %0d searches", taken,
                       searches));
                 check_frequency("frequency");
+
+                // The ICP register takes over while ICP_AUTO is clear
+                check_icp("icp_from_table");
+                write_reg(ADDR_ICP, 16'd9);
+                wait_cycles(2);
+                check("icp_auto_keeps_table", icp === icp_expected && icp_expected != 4'd9,
+                      $sformatf("ICP %0d, table %0d", icp, icp_expected));
+                write_reg(ADDR_CTRL, LMS_EN);
+                wait_cycles(2);
+                read_reg(ADDR_CTRL, value);
+                check("icp_override", icp === 4'd9 && value[4] === 1'b0,
+                      $sformatf("ICP %0d, CTRL %0h", icp, value));
+                write_reg(ADDR_CTRL, LMS_EN | ICP_AUTO);
+                wait_cycles(2);
+                check_icp("icp_auto_again");
             end
 
             // A preset band is checked by one count; a wrong one leads to band search
@@ -714,6 +747,7 @@ module tb_logic #(
                 check("band_kept", band == earlier && hold === 1'b0 && searches == 1,
                       $sformatf("band %0d, %0d searches", band, searches));
                 check_range("range_kept");
+                check_icp("icp_kept");
                 wait_lock(LOCK_WAIT_CYCLES, taken);
                 check("relock", taken >= 0 && searches == 1, $sformatf("%0d cycles, %0d searches", taken, searches));
                 check("gain_kept", gain_loads == loads_before && int'(u_logic.gain_fb) - gain_before <= 4

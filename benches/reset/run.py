@@ -13,7 +13,7 @@ from kerfrac.bench import BenchError, progress, report, run_folder  # noqa: E402
 from kerfrac.logic_figures import LogicOutputError, unknown_outputs  # noqa: E402
 
 RTL = ["rst_sync", "bit_sync", "handshake", "fb_counter", "regs", "sequencer", "band_search",
-       "lock_detect", "lms", "dsm", "scaler", "range_table", "kerfrac_logic"]
+       "lock_detect", "lms", "dsm", "scaler", "range_table", "icp_table", "kerfrac_logic"]
 SOURCES = [f"rtl/{name}.sv" for name in RTL] + ["benches/reset/tb_reset.sv"]
 OUTPUT_BITS = 42
 ADDRESSES = 8
