@@ -142,7 +142,8 @@ def sweep(curves, icp, r1, c1, c2, latency, ratios):
 
     curves maps band to {"coeffs": (c0, c1, c2) about v = 0, "window": (low, high)}.
     Every band that could hold the frequency is taken, so the figures do not rest on which
-    neighbour band search picks.
+    neighbour band search picks. icp is the pump current in A, or a function of band and
+    N.F that returns it.
     """
     if not curves:
         raise ValueError("no band curves")
@@ -157,8 +158,9 @@ def sweep(curves, icp, r1, c1, c2, latency, ratios):
                 continue
             found = True
             vctrl, kvco = point
-            loop = Loop(kvco, icp, r1, c1, c2, ratio, delay)
-            rows.append({"ratio": ratio, "band": band, "vctrl": vctrl, "kvco": kvco,
+            current = icp(band, ratio) if callable(icp) else icp
+            loop = Loop(kvco, current, r1, c1, c2, ratio, delay)
+            rows.append({"ratio": ratio, "band": band, "vctrl": vctrl, "kvco": kvco, "icp": loop.icp,
                          "crossover_hz": crossover_hz(loop), "bandwidth_hz": bandwidth_hz(loop),
                          "margin_deg": phase_margin_deg(loop)})
         if not found:

@@ -7,8 +7,7 @@ import re
 
 import numpy as np
 
-from kerfrac import pump as pump_rule
-from kerfrac import ring
+from kerfrac import icp_table, ring
 from kerfrac.bench import ANALOG, ROOT, BenchError, progress, load_bench
 
 FREF = 250e6
@@ -20,10 +19,6 @@ BAND_RATIO = 1.2
 # Largest step of the staircase runs. At ff most bands stop at 2 ps with the step collapsed at
 # di_stop once VCTRL is high, and the 1 ps rerun costs twice a 2 ps run; 1.25 ps runs through.
 CURVE_STEP = 1.25e-12
-
-# Pump code at which the unit current is measured
-ICP_PROBE = 7
-CROSSOVER_HZ = 3.5e6
 
 # Detector reset pulse, design value
 T_RESET = 32e-12
@@ -287,9 +282,8 @@ def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES):
     kvco = c1 + 2 * c2 * vctrl
     filter_params = filter_values((ANALOG / "lf.sp").read_text(), setup.rscale, setup.cscale)
 
-    # Set ICP from the measured unit current and oscillator gain
-    measured = pump(setup, ICP_PROBE)
-    icp = pump_rule.pump_code(kvco, settle_ratio, measured["icp_unit"], filter_params["r1"])
+    # Take ICP and RANGE from the logic's tables at the band and N in use
+    icp = icp_table.icp(band, icp_table.column(settle_ratio))
     table = range_table((ROOT / "rtl" / "range_table.sv").read_text())
     range_bits = range_setting(table, band, settle_ratio)
     progress(f"operating point: band {band}, VCTRL {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
@@ -298,8 +292,8 @@ def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES):
     params = {"vdd": setup.vdd, "t_reset": T_RESET, "bbpd_offset": 0.0, "dtc_range": range_bits}
     params.update(filter_params)
 
-    # Take the current at the code in use, because it does not scale with ICP + 1
-    params.update(measured if icp == ICP_PROBE else pump(setup, icp))
+    # Measure the pump at the code in use, because its current does not scale with ICP + 1
+    params.update(pump(setup, icp))
     converter_before = sum(setup.cpu.values())
     params.update(converter(setup, target, range_bits, codes))
     converter_cpu = sum(setup.cpu.values()) - converter_before
@@ -307,6 +301,7 @@ def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES):
     progress(f"converter at {target / 1e9:.4f} GHz, RANGE {range_bits}: latency {params['dtc_latency'] * 1e12:.1f} ps, "
              f"span {params['dtc_gain']:.4f}, bow {params['dtc_bow'] * 1e12:.2f} ps")
     return {"params": params, "curves": curves, "bands": all_bands(curves), "icp": icp, "inl": inl,
+            "pump_currents": {icp: params["icp_unit"] * (icp + 1)},
             "band": band, "vctrl": vctrl, "kvco": kvco, "range_table": table,
             "cpu": sum(setup.cpu.values()) - cpu_before, "converter_cpu": converter_cpu}
 

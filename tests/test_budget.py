@@ -109,6 +109,30 @@ def test_sweep_takes_every_band_that_holds_the_target():
     assert rows[2]["kvco"] == pytest.approx(6e9)
 
 
+def test_sweep_takes_each_band_and_ratio_its_own_current():
+    # Band 5 gets twice band 4's current at 14.0, so its loop matches a constant-current sweep at 20 uA
+    def current(band, ratio):
+        return 20e-6 if (band, ratio) == (5, 14.0) else 10e-6
+
+    rows = budget.sweep(curves(), current, 6e3, 30e-12, 1.5e-12, 1e-9, [12.8, 14.0])
+    single = budget.sweep(curves(), 10e-6, 6e3, 30e-12, 1.5e-12, 1e-9, [12.8, 14.0])
+    double = budget.sweep(curves(), 20e-6, 6e3, 30e-12, 1.5e-12, 1e-9, [14.0])
+    print([(row["band"], row["icp"], row["crossover_hz"]) for row in rows])
+    assert [row["icp"] for row in rows] == [10e-6, 10e-6, 20e-6]
+    assert rows[0]["crossover_hz"] == pytest.approx(single[0]["crossover_hz"])
+    assert rows[1]["crossover_hz"] == pytest.approx(single[1]["crossover_hz"])
+    assert rows[2]["crossover_hz"] == pytest.approx(double[1]["crossover_hz"])
+    assert rows[2]["margin_deg"] == pytest.approx(double[1]["margin_deg"])
+    assert rows[2]["crossover_hz"] > 1.5 * single[2]["crossover_hz"]
+
+
+def test_sweep_refuses_a_bad_current_from_its_function():
+    for bad in (0.0, -1e-6, float("nan"), None):
+        print("refused current:", bad)
+        with pytest.raises(ValueError):
+            budget.sweep(curves(), lambda band, ratio: bad, 6e3, 30e-12, 1.5e-12, 1e-9, [12.8])
+
+
 def test_sweep_fails_outside_every_band():
     with pytest.raises(ValueError):
         budget.sweep(curves(), 10e-6, 6e3, 30e-12, 1.5e-12, 1e-9, [8.0])

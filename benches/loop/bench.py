@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from kerfrac import agreement, loop_figures, measure, pump, range_table, ring, waves, xspice  # noqa: E402
+from kerfrac import agreement, icp_table, loop_figures, measure, range_table, ring, waves, xspice  # noqa: E402
 from kerfrac.bench import ANALOG, ROOT, BenchError, Setup, judged_at, progress, report, load_bench  # noqa: E402
 from model import fit as model_fit  # noqa: E402
 
@@ -40,11 +40,6 @@ SEARCH_SHARE = 0.75
 COUNT_SHARE = 0.4
 # Refining levels about the VCTRL found by the band search
 REFINE_SPAN = 0.02
-
-
-# Pump code at which the unit current is measured; filter resistor before its spread
-ICP_PROBE = 7
-LF_R1 = 6e3
 
 # Behavioural divider edge: tanh width and FB2 delay, in oscillator cycles.
 # A sharper edge than 0.03 cycles stalls the 4 ps step at the first feedback edge.
@@ -297,16 +292,13 @@ def settle_case(setup, fit):
     band = fit.band_curve(settle_hz)
     range_bits = range_table.range_bits(band["band"], SETTLE_N)
     dtc = fit.converter(settle_hz, range_bits)
-    unit = fit.pump_current(ICP_PROBE) / (ICP_PROBE + 1)
-    r1 = LF_R1 * setup.rscale
-    icp = pump.pump_code(band["kvco"], ratio(SETTLE_N, SETTLE_F), unit, r1)
+    icp = icp_table.icp(band["band"], SETTLE_N)
     gain = round(2048 / dtc["gain"])
-    progress(f"preset: ICP {icp}, GAIN {gain}, band {band['band']}, VCTRL {band['vctrl']:.4f} V")
+    progress(f"preset: ICP {icp} from the logic's table, GAIN {gain}, band {band['band']}, VCTRL {band['vctrl']:.4f} V")
 
-    # Measure the code in use for the model, because the current does not scale with ICP + 1
-    if icp != ICP_PROBE:
-        fit.pump_current(icp)
-    return {"band": band, "range": range_bits, "dtc": dtc, "unit": unit, "r1": r1, "icp": icp, "gain": gain,
+    # Measure the pump at the code in use for the model
+    fit.pump_current(icp)
+    return {"band": band, "range": range_bits, "dtc": dtc, "icp": icp, "gain": gain,
             "pump": dict(fit.pump_measured)}
 
 
@@ -991,10 +983,6 @@ def main():
         targets.append(power_hz)
     fit.fit_bands(targets)
     case = settle_case(setup, fit)
-    unit, r1 = case["unit"], case["r1"]
-
-    def pump_code(kvco, n_ratio):
-        return pump.pump_code(kvco, n_ratio, unit, r1)
 
     runs["settle"] = lambda: settling_run(setup, case["band"], case["dtc"], case["icp"], case["gain"])
 
@@ -1002,7 +990,7 @@ def main():
     cancel_range = range_table.range_bits(cancel_band['band'], CANCEL_N)
     cancel_dtc = fit.converter(cancel_hz, cancel_range)
     cancel_gain = round(2048 / cancel_dtc["gain"])
-    cancel_icp = pump_code(cancel_band["kvco"], ratio(CANCEL_N, CANCEL_F))
+    cancel_icp = icp_table.icp(cancel_band["band"], CANCEL_N)
     runs["cancel"] = lambda: transistor_run(setup, cancel_band, cancel_icp, cancel_range, cancel_gain,
                                             CANCEL_N, CANCEL_F, "cancel")
 
@@ -1010,7 +998,7 @@ def main():
     if args.power or judged_at("power", setup.corner):
         power_band = fit.band_curve(power_hz)
         power_range = range_table.range_bits(power_band['band'], POWER_N)
-        power_icp = pump_code(power_band["kvco"], ratio(POWER_N, POWER_F))
+        power_icp = icp_table.icp(power_band["band"], POWER_N)
         runs["power"] = lambda: transistor_run(setup, power_band, power_icp, power_range, 2048,
                                                POWER_N, POWER_F, "power", cycles=POWER_CYCLES, step_edge=None)
     else:

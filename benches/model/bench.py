@@ -13,7 +13,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kerfrac import measure  # noqa: E402
+from kerfrac import icp_table, measure  # noqa: E402
 from kerfrac.bench import (BenchError, Setup, cpu_seconds, judged_at, progress, report,  # noqa: E402
                            require_programs, run_main)
 from model import budget, fit, phase_noise  # noqa: E402
@@ -25,7 +25,9 @@ import noise  # noqa: E402
 fit.load_blocks()
 
 SETTLE_N, SETTLE_F = 12, 2592
-RATIOS = np.linspace(8.0, 16.0, 33)
+
+# Every quarter, and the last fraction below each integer, where the ICP table's column ends
+RATIOS = np.union1d(np.linspace(8.0, 16.0, 33), np.arange(8, 16) + 8191 / 8192)
 
 # Phase step run
 STEP = 100e-12
@@ -123,11 +125,13 @@ def frequency_step(folder, result, table):
     vctrl = fit.vctrl_for(curve, start_hz)
     range0 = fit.range_setting(table, band, n0)
     range1 = fit.range_setting(table, band, n1)
+    icp0, icp1 = icp_table.icp(band, n0), icp_table.icp(band, n1)
     gain_word = fit.gain_word(result["params"]["dtc_gain"])
     arguments = plusargs_for(result, gain_word, band, range0, vctrl)
-    arguments.update({"n1": n1, "f1": f1, "range1": range1, "step_at": f"{FREQUENCY_STEP_AT:.6e}"})
+    arguments.update({"icp": icp0, "n1": n1, "f1": f1, "range1": range1, "icp1": icp1,
+                      "step_at": f"{FREQUENCY_STEP_AT:.6e}"})
     progress(f"frequency step in band {band}: {start_hz / 1e9:.4f} to {target_hz / 1e9:.4f} GHz, "
-             f"N.F {n0} + {f0}/8192 to {n1} + {f1}/8192, RANGE {range0} to {range1}")
+             f"N.F {n0} + {f0}/8192 to {n1} + {f1}/8192, RANGE {range0} to {range1}, ICP {icp0} to {icp1}")
     rows = run_model(folder, "frequency_step", n0, f0, arguments, FREQUENCY_STOP)
     before = budget.counted_frequency(rows[:, 0], rows[:, 4], FREQUENCY_STEP_AT, WINDOW)
     if abs(before / start_hz - 1) * 1e6 > SETTLED_PPM:
@@ -179,18 +183,31 @@ def jitter(setup, result):
 
 # ---------------------------------------------------------------- budget
 
-def dynamics(result):
+def table_code(band, ratio):
+    return icp_table.icp(band, icp_table.column(ratio))
+
+
+def dynamics(setup, result):
+    """Loop figures over N and the bands in use, each with the ICP that the logic's table gives."""
     params = result["params"]
-    icp = params["icp_unit"] * (result["icp"] + 1)
-    rows = budget.sweep(result["curves"], icp, params["r1"], params["c1"], params["c2"],
-                        params["dtc_latency"], RATIOS)
+    currents = dict(result["pump_currents"])
+
+    # Measure the pump at every code that the table gives over the sweep
+    codes = {table_code(band, ratio) for ratio in RATIOS for band, curve in result["curves"].items()
+             if budget.operating_point(curve, ratio * budget.FREF) is not None}
+    for code in sorted(codes - set(currents)):
+        currents[code] = fit.pump(setup, code)["icp_unit"] * (code + 1)
+    rows = budget.sweep(result["curves"], lambda band, ratio: currents[table_code(band, ratio)],
+                        params["r1"], params["c1"], params["c2"], params["dtc_latency"], RATIOS)
     for row in rows:
         progress(f"N.F {row['ratio']:6.3f} band {row['band']:2d}: VCTRL {row['vctrl']:.3f} V, "
-                 f"Kvco {row['kvco'] / 1e9:.3f} GHz/V, crossover {row['crossover_hz'] / 1e6:.3f} MHz, "
+                 f"Kvco {row['kvco'] / 1e9:.3f} GHz/V, ICP {table_code(row['band'], row['ratio'])} "
+                 f"({row['icp'] * 1e6:.2f} uA), crossover {row['crossover_hz'] / 1e6:.3f} MHz, "
                  f"bandwidth {row['bandwidth_hz'] / 1e6:.3f} MHz, margin {row['margin_deg']:.1f} deg")
-    spread = measure.worst([row["crossover_hz"] / fit.CROSSOVER_HZ - 1 for row in rows], "abs")
-    progress(f"crossover at most {100 * spread:+.1f}% from {fit.CROSSOVER_HZ / 1e6:.1f} MHz, "
-             f"ICP {result['icp']} ({icp * 1e6:.2f} uA), loop delay {budget.loop_delay(params['dtc_latency']) * 1e9:.3f} ns")
+    spread = measure.worst([row["crossover_hz"] / icp_table.CROSSOVER_HZ - 1 for row in rows], "abs")
+    progress(f"crossover at most {100 * spread:+.1f}% from {icp_table.CROSSOVER_HZ / 1e6:.1f} MHz with ICP "
+             f"{min(codes)} to {max(codes)} from the logic's table, loop delay "
+             f"{budget.loop_delay(params['dtc_latency']) * 1e9:.3f} ns")
     return {"bw_min": measure.worst([row["bandwidth_hz"] for row in rows], "min"),
             "bw_max": measure.worst([row["bandwidth_hz"] for row in rows], "max"),
             "pm_min": measure.worst([row["margin_deg"] for row in rows], "min")}
@@ -218,7 +235,7 @@ def main():
     progress(f"block runs for the fit: cpu {result['cpu']:.0f} s")
 
     # Loop dynamics over N and the bands in use
-    figures = dynamics(result)
+    figures = dynamics(setup, result)
     source = "model: loop gain from the oscillator, pump, filter and converter fitted at this corner (schematic runs)"
     progress(f"bw_min_mhz, bw_max_mhz and pm_min_deg from the {source}")
     report("bw_min_mhz", figures["bw_min"] / 1e6)

@@ -17,7 +17,7 @@ module tb_model;
     logic       rst_n;
     logic [12:0] acc, acc_next;
     real        stop, step_at;
-    int         value, n1, f1, range1;
+    int         value, n1, f1, range1, icp1;
 
 `ifndef TB_REF_STEP
 `define TB_REF_STEP 0.0
@@ -54,6 +54,7 @@ module tb_model;
         n1 = `TB_N;
         f1 = `TB_F;
         range1 = -1;
+        icp1 = -1;
         if ($value$plusargs("band=%d", value)) band = 4'(value);
         if ($value$plusargs("icp=%d", value)) icp = 4'(value);
         if ($value$plusargs("range=%d", value)) range_bits = 2'(value);
@@ -61,6 +62,7 @@ module tb_model;
         if ($value$plusargs("n1=%d", value)) n1 = value;
         if ($value$plusargs("f1=%d", value)) f1 = value;
         if ($value$plusargs("range1=%d", value)) range1 = value;
+        if ($value$plusargs("icp1=%d", value)) icp1 = value;
         void'($value$plusargs("stop=%f", stop));
         void'($value$plusargs("step_at=%f", step_at));
 
@@ -77,6 +79,7 @@ module tb_model;
             n = 5'(n1);
             f = 13'(f1);
             if (range1 >= 0) range_bits = 2'(range1);
+            if (icp1 >= 0) icp = 4'(icp1);
         end
         #(stop - $realtime);
         $display("model run: %0d FBCLK edges, %0d assertion failures, VCTRL %.4f V, %.6e Hz",

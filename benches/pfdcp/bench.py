@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from kerfrac import measure, pump, spur, waves  # noqa: E402
+from kerfrac import icp_table, measure, pump, spur, waves  # noqa: E402
 from kerfrac.bench import ANALOG, BenchError, Setup, progress, report, run_main, load_bench  # noqa: E402
 
 LEAVES = ["bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet", "vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
@@ -20,8 +20,6 @@ FREF = 250e6
 TREF = 1 / FREF
 TARGET_HZ = 4.0e9
 N_RATIO = 16
-R1_NOMINAL = 6e3
-ICP_NOMINAL = 6
 
 # Mismatch run
 SEEDS = range(1, 21)
@@ -558,18 +556,16 @@ def main():
     report("kvco_ghz_per_v", kvco / 1e9)
     report("vctrl_lock_v", vctrl_lock)
 
-    # Measure the unit current, then pick ICP from the measured gain
-    progress("pump: unit current at the nominal code")
-    nominal = pump_run(setup, ICP_NOMINAL, vdd / 2)
-    unit = figure(pump.unit_current, nominal[0], nominal[1], ICP_NOMINAL)
-    icp = figure(pump.pump_code, kvco, N_RATIO, unit, R1_NOMINAL * setup.rscale)
-    progress(f"unit {unit * 1e6:.3f} uA, ICP {icp} for band {band}, N {N_RATIO}")
+    # Take ICP from the logic's table at the band and N of the lock run
+    icp = icp_table.icp(band, N_RATIO)
+    progress(f"ICP {icp} from the logic's table for band {band}, N {N_RATIO}")
     report("icp_code", icp)
 
-    # Pump over the control window at the chosen code, and the off state; the nominal run serves
-    # for vdd/2 when the code is the nominal one
-    currents = {v: nominal if (icp, v) == (ICP_NOMINAL, vdd / 2) else pump_run(setup, icp, v) for v in window}
+    # Pump over the control window at that code, and the off state
+    currents = {v: pump_run(setup, icp, v) for v in window}
     current = (currents[vdd / 2][0] + currents[vdd / 2][1]) / 2
+    unit = figure(pump.unit_current, currents[vdd / 2][0], currents[vdd / 2][1], icp)
+    progress(f"unit {unit * 1e6:.3f} uA at ICP {icp}")
     report("icp_up_ua", currents[vdd / 2][0] * 1e6)
     report("icp_dn_ua", currents[vdd / 2][1] * 1e6)
     mismatch = {v: figure(pump.mismatch_pct, u, d) for v, (u, d, _) in currents.items()}

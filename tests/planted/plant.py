@@ -31,6 +31,7 @@ FLOW = "kerfrac/flow_reports.py"
 LOGIC = "kerfrac/logic_figures.py"
 SPECTRUM = "kerfrac/phase_spectrum.py"
 RANGE = "kerfrac/range_table.py"
+ICP_TABLE = "kerfrac/icp_table.py"
 RETUNE = "kerfrac/retune.py"
 SPUR = "kerfrac/spur.py"
 WIRES = "kerfrac/wires.py"
@@ -259,16 +260,16 @@ CHANGES = [
     (LOOP, 'return float((measured - target) / target)', 'return float((target - measured) / target)', 1,
      "relative_error: sign swapped"),
 
-    # pump code
-    (PUMP, 'return n_ratio * 2 * math.pi * crossover / (r1 * kvco)', 'return n_ratio * math.pi * crossover / (r1 * kvco)',
-     1, "pump_current: halved"),
-    (PUMP, 'round(current / unit) - 1))', 'round(current / unit)))', 1, "pump_code: off by one"),
-    (PUMP, 'return max(0, min(CODES - 1,', 'return max(0, min(CODES,', 1, "pump_code: code 16 allowed"),
-    (PUMP, 'return unit * (code + 1) * r1 * kvco', 'return unit * code * r1 * kvco', 1, "crossover: off by one"),
-    (PUMP, 'if not math.isfinite(number) or number <= 0:', 'if not math.isfinite(number) or number < 0:', 1,
-     "positive: zero accepted"),
-    (PUMP, 'return n_ratio * 2 * math.pi * crossover / (r1 * kvco)', 'return 2 * math.pi * crossover / (r1 * kvco)', 1,
-     "pump_current: division ratio dropped"),
+    # pump current table
+    (ICP_TABLE, 'table[band] = values[::-1]', 'table[band] = values', 1, "read: row order reversed"),
+    (ICP_TABLE, 'min(max(n, N_LOW), N_HIGH) - N_LOW]', 'min(max(n, N_LOW), N_HIGH) - N_LOW - 1]', 1,
+     "icp: column off by one"),
+    (ICP_TABLE, 'return int(math.floor(value))', 'return int(round(value))', 1, "column: ratio rounded"),
+    (ICP_TABLE, 'distances.append(abs(math.log(value / target)))', 'distances.append(math.log(value / target))', 1,
+     "spread: absolute value dropped"),
+    (ICP_TABLE, 'return min(sorted(crossovers), key=', 'return min(sorted(crossovers, reverse=True), key=', 1,
+     "nearest_code: tie to the higher code"),
+    (ICP_TABLE, 'key=lambda c: (abs(c - n), c))', 'key=lambda c: (abs(c - n), -c))', 1, "fill: tie to the higher N"),
 
     # ring start
     (START, 'if abs((edges[end] - begin) / period - 1) > tolerance:', 'if (edges[end] - begin) / period - 1 > tolerance:',
