@@ -30,27 +30,50 @@ Registers are written on REF's rising edge with CFG_WE high.
 | 0 | N | 4:0 | 12 | Integer part, 8 to 16 |
 | 1 | F | 12:0 | 0 | Fraction in 8192ths |
 | 2 | BAND | 3:0 | 8 | Oscillator band, set by band search or written as a preset |
-| 3 | ICP | 3:0 | 6 | Pump current code |
+| 3 | ICP | 3:0 | 0 | Pump current code, used only while ICP_AUTO is clear |
 | 4 | GAIN | 11:0 | 2048 | Converter gain word. A write presets it, a read returns the word in use |
-| 5 | CTRL | 3:0 | 0 | START (bit 0), PRESET (1), LMS_EN (2), UPDATE (3) |
+| 5 | CTRL | 4:0 | 0x10 | START (bit 0), PRESET (1), LMS_EN (2), UPDATE (3), ICP_AUTO (4) |
 | 6 | STATUS | 4:0 | 0 | LOCK (0), CAL_FAIL (1), BUSY (2), BAND_DONE (3), CFG_ERR (4), read only |
 
-A write that would put N.F outside 8.0 to 16.0, a GAIN outside 1792 to 2304, or a BAND or ICP above 15 is ignored and sets CFG_ERR, which the next accepted write clears. To move between N = 8 + 8191/8192 and 16, write F = 0 first. START and UPDATE are strobes. PRESET and LMS_EN are levels, and every CTRL write sets all four bits, so keep LMS_EN set in the word that carries UPDATE.
+A write that would put N.F outside 8.0 to 16.0, a GAIN outside 1792 to 2304, or a BAND or ICP above 15 is ignored and sets CFG_ERR, which the next accepted write clears. To move between N = 8 + 8191/8192 and 16, write F = 0 first. START and UPDATE are strobes. PRESET, LMS_EN and ICP_AUTO are levels, and every CTRL write sets all five bits, so keep LMS_EN and ICP_AUTO set in the word that carries START or UPDATE.
 
-ICP must suit the band in use: the loop's bandwidth scales with ICP times the oscillator's gain. The model bench picks ICP from the measured gain and pump current for each operating point, and the values that it picks at each corner are printed in its output.
+## Pump current
+
+While ICP_AUTO is set, which it is after reset, the logic sets the pump current from the band in use and the integer part N in force through a fixed table. ICP follows every band that band search or a preset check loads and every UPDATE. The loop's gain is the pump current times R1 times the oscillator's gain over N, and the oscillator's gain over its frequency rises with VCTRL within a band, so the table picks, for each band and N, the code that keeps the crossover nearest 3.5 MHz at tt, ss and ff. The pump current is resistor-set, so its product with R1 is the same at every corner (13.8 to 14.1 mV a unit at ICP 4). Over N from 8 to 16 and every band in use, the model gives a closed-loop bandwidth of 4.3 to 7.4 MHz and a phase margin of at least 56° with the table's ICP.
+
+| Band | N = 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 1 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 2 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 4 | 4 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 5 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 6 | 5 | 4 | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 7 | 5 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 8 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 |
+| 9 | 4 | 3 | 4 | 4 | 4 | 3 | 3 | 3 | 3 |
+| 10 | 5 | 4 | 3 | 4 | 4 | 4 | 3 | 3 | 3 |
+| 11 | 4 | 5 | 4 | 4 | 4 | 4 | 4 | 3 | 3 |
+| 12 | 5 | 4 | 5 | 4 | 4 | 4 | 4 | 4 | 4 |
+| 13 | 6 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 3 |
+| 14 | 6 | 6 | 6 | 6 | 5 | 5 | 5 | 4 | 4 |
+| 15 | 6 | 6 | 6 | 6 | 6 | 6 | 5 | 5 | 5 |
+
+Clear ICP_AUTO and write ICP when you need a bandwidth other than the table's, for example a narrower loop behind a noisy reference or a wider one to suppress more of the oscillator's noise, or to hold the pump at one current while you measure the loop. The pump delivers about 2.3 µA × (ICP + 1) at tt (2.0 µA at ss, 2.9 µA at ff), and the crossover scales with it. The phase margin stays above 47° for crossovers from 2 to 7 MHz, which is about half to twice the table's current. ICP_AUTO takes effect on the next REF cycle, and the ICP register keeps its value while the table is in use.
 
 ## Starting the loop
 
 1. Hold RST_N low until REF runs, then release it.
-2. Write N and F, ICP, and GAIN = 2048.
-3. Write CTRL with START and LMS_EN set. For a known operating point you can write BAND first and set PRESET as well, and the logic then checks that band with one count instead of searching.
+2. Write N and F, and GAIN = 2048.
+3. Write CTRL with START, LMS_EN and ICP_AUTO set. For a known operating point you can write BAND first and set PRESET as well, and the logic then checks that band with one count instead of searching.
 4. Wait for LOCK in STATUS or on the LOCK port.
 
 The sequencer biases the ring for 64 reference cycles with VCTRL held at mid-supply, runs band search (five counts of 256 reference cycles, about 5.8 µs) with the accumulator running at the programmed N.F, loads RANGE from the band and N, closes the loop, and asserts LOCK after eight 64-cycle count windows of exactly 64 feedback edges and 512 cycles in a row with the phase within the lock sampler's window. If the loop does not lock within 4000 cycles (16 µs), band search runs again. The LMS trims GAIN only while LOCK is high and the residue is moving, so GAIN stays put in integer mode.
 
 ## Changing frequency
 
-Write N and F, then write CTRL with UPDATE (and LMS_EN) set. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, where H is 12.6% (the least half-span of any band at any corner, less the ring's drift from −40 to 125 °C). GAIN and RANGE are kept with the band. Otherwise band search runs again. A 10% change within one band settles to 100 ppm in 0.88 µs through this sequence (logic bench, RTL and model), against 4 µs.
+Write N and F, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, where H is 12.6% (the least half-span of any band at any corner, less the ring's drift from −40 to 125 °C). GAIN is kept with the band, and RANGE and ICP follow the new N. Otherwise band search runs again. A 10% change within one band settles to 100 ppm in 0.88 µs through this sequence (logic bench, RTL and model), against 4 µs.
 
 While the loop runs, a loss of lock (a count window other than 64, or 16 cycles in a row with the phase outside the sampler's window) drops LOCK and returns the sequencer to acquisition. If lock does not return within 16 µs, band search runs again. This recovers a band that the die's temperature has pulled out of reach.
 
@@ -125,7 +148,7 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 - The arbiter's own offset over the same seeds is 0.22 ps at tt and 0.39 ps at ss, above its 0.2 ps share.
 - At ss in band 15 with VCTRL at vdd (5.18 GHz) the converter passes only its first edge, because its reset depends on the code clock's low time. A VCTRL overshoot to vdd in that band would stop FB until the 16 µs lock timeout reruns band search.
 - EARLY is sampled on FBCLK, which at ff and N = 8 comes close to FB's own change at low codes, so the LMS can read EARLY in its flop's window.
-- The pump current is set by the benches from figures simulated at the corner. The logic has no ICP table yet, so with ICP left at its reset value the bandwidth at N = 12 + 2592/8192 is 7.4 to 9.0 MHz, inside the 1.5 to 12 MHz limit but away from the 5 MHz design point.
+- The ICP table was designed from the band curves and pump currents of tt, ss and ff. It has not been checked at the crossings, and the cells that none of the three corners uses (bands 0 and 1, and the ends of most rows) take the code of the nearest cell in use.
 - The fractional spur is computed with GAIN preset to the fitted span, not trimmed by the LMS from 2048, and the near-integer and near-half-integer channels are 12 to 17 dB worse than the specified one.
 - The bias current moves by up to 21% over the supply's ±5%.
 - At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss.

@@ -4,7 +4,7 @@ The control logic runs mostly on REF (250 MHz). The accumulator, the converter c
 
 | Module | Clock | Function |
 |---|---|---|
-| kerfrac_logic | both | Top: holds the blocks below, the RANGE register and the crossings |
+| kerfrac_logic | both | Top: holds the blocks below, the RANGE and ICP registers and the crossings |
 | regs | REF | Register block, write check and status |
 | sequencer | REF | Start-up, band search or preset check, loop close, lock wait, run, UPDATE, lock timeout |
 | band_search | REF | Feedback counts over 256 cycles, binary search over four bits, nearer neighbour, keep decision on UPDATE |
@@ -13,6 +13,7 @@ The control logic runs mostly on REF (250 MHz). The accumulator, the converter c
 | lms | FBCLK | Sign-sign LMS on EARLY and the residue's MSB, CAL_FAIL counter |
 | dsm, scaler | FBCLK | Accumulator and converter code (unchanged by the control logic) |
 | range_table | none | Interpolator range from BAND and N |
+| icp_table | none | Pump current from BAND and N |
 | handshake | both | Toggle handshake with a two-flop synchroniser on each side |
 | bit_sync, rst_sync | any | Two-flop synchroniser, reset synchroniser |
 
@@ -25,14 +26,14 @@ Registers are written on REF with CFG_WE, CFG_ADDR and CFG_WDATA and read back c
 | 0 | N | 4:0 | 12 | Integer part, 8 to 16 |
 | 1 | F | 12:0 | 0 | Fraction in 8192ths |
 | 2 | BAND | 3:0 | 8 | Oscillator band, written by band search or as a preset |
-| 3 | ICP | 3:0 | 6 | Pump current code |
+| 3 | ICP | 3:0 | 0 | Pump current code, used only while ICP_AUTO is clear |
 | 4 | GAIN | 11:0 | 2048 | A write presets the LMS gain, a read returns the LMS gain in use |
-| 5 | CTRL | 3:0 | 0 | START (bit 0), PRESET (1), LMS_EN (2), UPDATE (3) |
+| 5 | CTRL | 4:0 | 0x10 | START (bit 0), PRESET (1), LMS_EN (2), UPDATE (3), ICP_AUTO (4) |
 | 6 | STATUS | 4:0 | 0 | LOCK (0), CAL_FAIL (1), BUSY (2), BAND_DONE (3), CFG_ERR (4), read only |
 
 A write that would put N.F outside 8.0 to 16.0 is ignored and sets CFG_ERR. This covers N below 8 or above 16, N = 16 while F is not zero, F = 8192 or more, and F other than zero while N is 16, so you move from N = 8 + 8191/8192 to 16 by writing F = 0 first. The whole 16-bit word is checked, so a word with high bits set is refused rather than truncated. A GAIN outside 1792 to 2304, and a BAND or ICP above 15, are refused in the same way. CFG_ERR reports the last write: a refused write sets it and the next accepted write clears it, so read STATUS after each write that you need to check. Writes to address 6 (STATUS) and 7 have no effect.
 
-START and UPDATE are strobes and read back as 0. PRESET and LMS_EN are levels, and every CTRL write sets all four bits, so keep LMS_EN (and PRESET) set in the word that carries UPDATE. START acts only while the sequencer is idle, after reset. UPDATE acts while the loop is closed, and an UPDATE written during band search is held until the loop closes. A BAND write takes effect at once, so it is meant for presetting the band before START.
+START and UPDATE are strobes and read back as 0. PRESET, LMS_EN and ICP_AUTO are levels, and every CTRL write sets all five bits, so keep LMS_EN, ICP_AUTO (and PRESET) set in the word that carries UPDATE. START acts only while the sequencer is idle, after reset. UPDATE acts while the loop is closed, and an UPDATE written during band search is held until the loop closes. A BAND write takes effect at once, so it is meant for presetting the band before START.
 
 ## Sequence
 
@@ -46,7 +47,7 @@ START and UPDATE are strobes and read back as 0. PRESET and LMS_EN are levels, a
 
 START latches N and F as the N.F in force and passes them to the FBCLK domain, and search or check waits until they have arrived. With PRESET set, the preset BAND gets one count, and the loop closes on it only when that count lies within ±H of the target. Otherwise band search runs. LOCK is asserted in Run and drops on UPDATE, on loss of lock, and on a timeout. A timeout in Acquire reruns band search with VCTRL held again. A loss of lock in Run goes back to Acquire with a fresh 4000-cycle timer, so a lock that does not return leads to band search as well.
 
-On UPDATE the new N.F replaces the one in force, and the band is kept when the target lies within ±H of the band's stored count. The stored count is the count of the chosen band at VCTRL = vdd/2, multiplied by the N.F in force when it was taken, so it is in oscillator cycles and can be compared with any new target (256 × N.F). H is the kerfrac_logic parameter HALF_SPAN in 1024ths of the target. Its default, 129 (12.60%), is the least half-span of any band at any corner of the oscillator bench (14.67%, ss, band 15) less the ring's drift at vdd/2 from −40 to 125 °C (2.07%), and it must be derived again if the bank changes. The note "Frequency change" gives the derivation and the runs. RANGE is loaded from range_table with the band and the N in force one cycle after band search or the preset check ends and one cycle after an UPDATE that keeps the band, and at no other time.
+On UPDATE the new N.F replaces the one in force, and the band is kept when the target lies within ±H of the band's stored count. The stored count is the count of the chosen band at VCTRL = vdd/2, multiplied by the N.F in force when it was taken, so it is in oscillator cycles and can be compared with any new target (256 × N.F). H is the kerfrac_logic parameter HALF_SPAN in 1024ths of the target. Its default, 129 (12.60%), is the least half-span of any band at any corner of the oscillator bench (14.67%, ss, band 15) less the ring's drift at vdd/2 from −40 to 125 °C (2.07%), and it must be derived again if the bank changes. The note "Frequency change" gives the derivation and the runs. RANGE is loaded from range_table with the band and the N in force one cycle after band search or the preset check ends and one cycle after an UPDATE that keeps the band, and at no other time. ICP is registered on every REF cycle, from icp_table with BAND and the N in force while ICP_AUTO is set and from the ICP register otherwise, so it follows each band that band search tries while the pump is off and settles with the band. The note "Pump current table" gives the table's derivation.
 
 ## Band search
 

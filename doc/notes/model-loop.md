@@ -67,11 +67,11 @@ iverilog -g2012 -DPLL_MODEL_FIT -I run/tt -o tb model/pll_model.sv rtl/dsm.sv rt
 
 The fit runs band 11 and then every band that the logic's band search (kerfrac.ring.band_search) visits at N = 12 + 2592/8192 and at N.F = 8.0 and 16.0, each counted from its own frequency at mid-window (vdd/2) and the N.F in force. It then runs every band between the bands picked at 8.0 and 16.0, so exactly the bands that band search picks for 2.0 to 4.0 GHz are fitted. Each band gets one staircase run at 0.2 V, mid-window and vdd − 0.2 V, and a quadratic through the three points. Bands outside the fitted ones are scaled from the nearest fitted band by the mean step between fitted bands (see "Band choice in the oscillator bench").
 
-ICP is set, as band search would set it from the measured gain, for a crossover of 3.5 MHz at N = 12 + 2592/8192 with the design product of unit current and R1 (15 mV). The pump is then run again at the chosen ICP, and the model's unit current is that current over ICP + 1, because the pump's current does not scale with ICP + 1 (at tt, 9.37 µA at ICP 3 against 8.57 µA from the unit at ICP 7). The same ICP is then held over every N and band. RANGE comes from the logic's own table (rtl/range_table.sv) at the fitted band and N, never from the corner.
+ICP comes from the logic's table (rtl/icp_table.sv) at the fitted band and N, as the chip sets it (see "Pump current table"). The pump is run at that code, and the model's unit current is that current over ICP + 1, because the pump's current does not scale with ICP + 1 (at tt, 9.37 µA at ICP 3 against 8.57 µA from the unit at ICP 7). The budget sweep takes each row's ICP from the same table at that row's band and N, with the current measured at that code. RANGE comes from the logic's own table (rtl/range_table.sv) at the fitted band and N, never from the corner.
 
 ## Budget
 
-model/budget.py takes the loop in the phase domain, G(s) = Icp Kvco Z(s) / (N s) e^(−s τ), with Kvco in Hz/V, Z(s) the impedance of R1 + C1 with C2 in shunt, and τ half a reference period plus the converter's latency. The bench evaluates every N.F from 8 to 16 in steps of 0.25 and, at each, every fitted band whose window holds the frequency. The closed-loop bandwidth is the −3 dB point of G / (1 + G), found above the peak.
+model/budget.py takes the loop in the phase domain, G(s) = Icp Kvco Z(s) / (N s) e^(−s τ), with Kvco in Hz/V, Z(s) the impedance of R1 + C1 with C2 in shunt, and τ half a reference period plus the converter's latency. The bench evaluates every N.F from 8 to 16 in steps of 0.25, and N + 8191/8192 for every N, where a column of the ICP table ends, and at each every fitted band whose window holds the frequency. The closed-loop bandwidth is the −3 dB point of G / (1 + G), found above the peak.
 
 The settling time is measured on the model's trace after a 10% step of N.F within the band that serves N = 12 + 2592/8192. The frequency is counted over eight reference cycles, and the time is taken from the step to the end of the last window that lies outside 100 ppm.
 

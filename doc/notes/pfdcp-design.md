@@ -65,9 +65,9 @@ The static offset misses its 1 ps over the whole control window at tt and ss, an
 
 ## Reference spur
 
-The detector, pump and filter run in lock for four reference cycles from the operating point, with VCTRL and C1 preset to the voltage that gives 4.0 GHz, REF and FB aligned through their drivers, ICP from `kerfrac.pump.pump_code` with the oscillator gain that the same bench measured, the preset attached with HOLD low, and the ring's control gates (528 fins) as the load. The spur is the narrowband FM sideband of the 250 MHz component of VCTRL over the last reference period, after the drift over that period is taken off (kerfrac/spur.py). The ripple is below 0.1 mV peak to peak, so the figure says only that the spur is far below −33 dBc. At that level it depends on the solver as much as on the circuit: the tt lock run with a 1 ps largest step instead of 2 ps gave −97.2 dBc instead of −94.3 dBc.
+The detector, pump and filter run in lock for four reference cycles from the operating point, with VCTRL and C1 preset to the voltage that gives 4.0 GHz, REF and FB aligned through their drivers, ICP from the logic's table at the picked band and N = 16, the preset attached with HOLD low, and the ring's control gates (528 fins) as the load. The spur is the narrowband FM sideband of the 250 MHz component of VCTRL over the last reference period, after the drift over that period is taken off (kerfrac/spur.py). The ripple is below 0.1 mV peak to peak, so the figure says only that the spur is far below −33 dBc. At that level it depends on the solver as much as on the circuit: the tt lock run with a 1 ps largest step instead of 2 ps gave −97.2 dBc instead of −94.3 dBc.
 
-The oscillator gain comes from the oscillator bench's ring deck (benches/vco), run here in the band nearest 4.0 GHz at two control levels 60 mV apart about the lock point. The pump code follows the crossover rule Icp × R1 × Kvco / (N × 2π × 3.5 MHz) = 1 with Icp the measured unit current times (ICP + 1) and R1 taken with its spread.
+The oscillator gain comes from the oscillator bench's ring deck (benches/vco), run here in the band nearest 4.0 GHz at two control levels 60 mV apart about the lock point. It serves the spur figure only. The pump code is the table's entry for that band at N = 16 (see "Pump current table"), not a code from the measured gain.
 
 ## Using the bench
 
