@@ -67,6 +67,34 @@ The model bench now measures the pump at every code that the table gives over it
 
 Before, each corner chose one code from its own Kvco, unit current and R1 at N = 12 + 2592/8192 and held it over every N. At that operating point the table gives the same code at each corner (4, 5 and 4), so the phase step, the jitter (1.83 ps at ss) and the spur bench's operating point do not move. The frequency step at ff runs from N = 12 to 13 in band 9, where the table steps from ICP 4 to 3, so the loop settles more slowly there (0.712 against 0.588 µs, limit 4 µs). The model takes the unit current of the code at the operating point for every code, which puts ICP 3 at ff 2% below its measured 11.85 µA. The CPU difference is one or two 3 s pump runs and the load of the shared machine.
 
+## Loop bench at tt
+
+The loop bench was run at tt before (commit 8f099bf, ICP chosen from the corner's simulated gain) and after (this branch), `signoff sim signoff/kerfrac.toml loop --corner tt`, schematic. The settling run now gets ICP 4 from the table (band 12, N = 12) where the old rule gave 3 from the bench's refined gain, the transistor run keeps ICP 4 (band 14, N = 15), and the power run gets ICP 4 (band 14, N = 16) instead of 3.
+
+| Figure | Before | After |
+|---|---|---|
+| lock_error_ps (settling run) | 1.399 | 1.098 |
+| model_error_pct | 2.07 | 1.22 |
+| count_errors (transistor run) | 0 | 0 |
+| sign_errors | 0 | 0 |
+| cancel_error_ps | 2.242 | 2.242 |
+| power_mw | not measured | not measured |
+| Bench CPU | 1718 s | 1866 s |
+
+The loop locks and corrects with the table's ICP. The power run failed in both runs on a reference edge that precedes the first feedback edge, which has nothing to do with the pump (see "Power run: a reference edge before the first feedback edge").
+
+## Pump bench
+
+The pump bench now runs its lock, mismatch and detector runs at the table's code for the band it picks at 4.0 GHz, N = 16, where the old rule gave one code less at every corner. It was run before (8f099bf) and after at each corner, `signoff sim signoff/kerfrac.toml pfdcp --corner C`, schematic, 20 seeds of 10 mV.
+
+| Corner | ICP before, after | pump_offset_ps | Worst seed's mismatch | mismatch_pct | ref_spur_dbc | CPU |
+|---|---|---|---|---|---|---|
+| tt | 3, 4 | 1.53, 2.20 | 3.99%, 6.03% | +0.35, +0.26 | −94.5, −96.8 | 161 s, 176 s |
+| ss | 4, 5 | 3.44, 3.12 | 7.71%, 6.88% | +0.43, −0.26 | −91.8, −88.6 | 170 s, 156 s |
+| ff | 3, 4 | 0.87, 1.39 | 2.54%, 4.38% | +0.97, +0.90 | −87.4, −110.4 | 158 s, 171 s |
+
+Every other row of the bench is met before and after. The pump offset, already missed at tt and ss, is now missed at ff as well, because the worst seed's mismatch at ICP 4 is larger than at ICP 3 at tt and ff (it falls from ICP 4 to 5 at ss). Why the mismatch under the same seeds depends on the code has not been examined. The code is the one the chip uses at 4.0 GHz, so this is the pump's offset in use, and a redesign of the pump has to meet 1 ps at every code that the table gives (3 to 6).
+
 ## Checks
 
 The logic bench checks that ICP equals the table's entry for the band and N in force after each band search and each kept band, that the ICP register reads 0 and ICP_AUTO reads 1 after reset, that a write of ICP does not change the pump while ICP_AUTO is set, that the register drives ICP once ICP_AUTO is cleared, and that the table returns when it is set again. The bench, the reset test and `make lint` pass.
