@@ -73,7 +73,7 @@ The sequencer biases the ring for 64 reference cycles with VCTRL held at mid-sup
 
 ## Changing frequency
 
-Write N and F, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, where H is 12.6% (the least half-span of any band at any corner, less the ring's drift from −40 to 125 °C). GAIN is kept with the band, and RANGE and ICP follow the new N. Otherwise band search runs again. A 10% change within one band settles to 100 ppm in 0.88 µs through this sequence (logic bench, RTL and model), against 4 µs.
+Write N and F, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, where H is 12.6% (the least half-span of any band at any corner, less the ring's drift from −40 to 125 °C). GAIN is kept with the band, and RANGE and ICP follow the new N. Otherwise band search runs again. A 10% change within one band settles to 100 ppm in 0.82 µs through this sequence (logic bench, RTL and model), against 4 µs.
 
 While the loop runs, a loss of lock (a count window other than 64, or 16 cycles in a row with the phase outside the sampler's window) drops LOCK and returns the sequencer to acquisition. If lock does not return within 16 µs, band search runs again. This recovers a band that the die's temperature has pulled out of reach.
 
@@ -144,7 +144,7 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 ## Known limits of this revision
 
 - At ss the pump delivers extra down charge for about five reference cycles after a run of DN pulses, so in the whole-loop transistor run 5 of 10 cycles just after the reference steps from late to early draw charge of the wrong sign, and the lock_sign row is missed there. tt and ff show none. The cause is not found yet.
-- The pump's static offset under 10 mV of threshold mismatch reaches 3.4 ps at ss and 1.5 ps at tt at the ends of the control window, against the 1 ps that the gain trim assumes. At the control voltage of 4.0 GHz it is 1.15 ps at ss and 0.28 ps at tt. Three attempts are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop.
+- The pump's static offset under 10 mV of threshold mismatch, at the ICP that the table gives for 4.0 GHz, reaches 3.1 ps at ss, 2.2 ps at tt and 1.4 ps at ff at the ends of the control window, against the 1 ps that the gain trim assumes. At the control voltage of 4.0 GHz it is 1.24 ps at ss and 0.35 ps at tt. Three attempts are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop.
 - The arbiter's own offset over the same seeds is 0.22 ps at tt and 0.39 ps at ss, above its 0.2 ps share.
 - At ss in band 15 with VCTRL at vdd (5.18 GHz) the converter passes only its first edge, because its reset depends on the code clock's low time. A VCTRL overshoot to vdd in that band would stop FB until the 16 µs lock timeout reruns band search.
 - EARLY is sampled on FBCLK, which at ff and N = 8 comes close to FB's own change at low codes, so the LMS can read EARLY in its flop's window.
