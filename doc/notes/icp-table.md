@@ -4,7 +4,7 @@ ICP[3:0] comes from BAND[3:0] and the N[4:0] in force through one fixed table, r
 
 ## Why one table holds
 
-The open-loop gain at crossover is about Icp × R1 × Kvco / (2π f N), and Kvco / N = (Kvco / f) × 250 MHz at lock. The pump current is set by a resistor, so Icp × R1 is nearly the same at every corner, and what is left to the table is the ring's relative gain, Kvco / f. That gain rises with VCTRL across a band, from about 1.0 per volt at the bottom of the window to 1.45 to 1.56 per volt at the top, at every corner (band curves below). A cell (band, N) fixes where in its band the ring runs at one corner, but not across corners, because one band serves a low N at ss and a high N at ff. Each cell therefore takes the code that suits every corner that uses it.
+Near the crossover f_c the open-loop gain is about Icp × R1 × Kvco / (2π f_c N), and in lock Kvco / N = (Kvco / f_osc) × 250 MHz. The pump current is set by a resistor, so Icp × R1 is nearly the same at every corner, and what is left to the table is the ring's relative gain, Kvco / f. That gain rises with VCTRL across a band, from about 1.0 per volt at the bottom of the window to 1.45 to 1.56 per volt at the top, at every corner (band curves below). A cell (band, N) fixes where in its band the ring runs at one corner, but not across corners, because one band serves a low N at ss and a high N at ff. Each cell therefore takes the code that suits every corner that uses it.
 
 Unit current times R1 at VCTRL = vdd/2, schematic, pump run of model/icp_design.py at each corner (commit 8f099bf):
 
@@ -93,10 +93,10 @@ The pump bench now runs its lock, mismatch and detector runs at the table's code
 | ss | 4, 5 | 3.44, 3.12 | 7.71%, 6.88% | +0.43, −0.26 | −91.8, −88.6 | 170 s, 156 s |
 | ff | 3, 4 | 0.87, 1.39 | 2.54%, 4.38% | +0.97, +0.90 | −87.4, −110.4 | 158 s, 171 s |
 
-Every other row of the bench is met before and after. The pump offset, already missed at tt and ss, is now missed at ff as well, because the worst seed's mismatch at ICP 4 is larger than at ICP 3 at tt and ff (it falls from ICP 4 to 5 at ss). Why the mismatch under the same seeds depends on the code has not been examined. The code is the one the chip uses at 4.0 GHz, so this is the pump's offset in use, and a redesign of the pump has to meet 1 ps at every code that the table gives (3 to 6).
+Every other row keeps its status before and after. The arbiter's offset, which does not depend on ICP, stays missed at tt and ss. The pump offset, already missed at tt and ss, is now missed at ff as well, because the worst seed's mismatch at ICP 4 is larger than at ICP 3 at tt and ff (it falls from ICP 4 to 5 at ss). Why the mismatch under the same seeds depends on the code has not been examined. The code is the one the chip uses at 4.0 GHz, so this is the pump's offset in use, and a redesign of the pump has to meet 1 ps at every code that the table gives (3 to 6).
 
 ## Checks
 
-The logic bench checks that ICP equals the table's entry for the band and N in force after each band search and each kept band, that the ICP register reads 0 and ICP_AUTO reads 1 after reset, that a write of ICP does not change the pump while ICP_AUTO is set, that the register drives ICP once ICP_AUTO is cleared, and that the table returns when it is set again. The bench, the reset test and `make lint` pass.
+The logic bench checks that ICP equals the table's entry for the band and N in force after each band search and each kept band, that the ICP register reads 0 and ICP_AUTO reads 1 after reset, that a write of ICP does not change the pump while ICP_AUTO is set, that the register drives ICP once ICP_AUTO is cleared, and that the table returns when it is set again. The logic bench (`signoff sim signoff/kerfrac.toml logic`) has no failed check, and its 10% change settles in 0.824 µs, against 0.876 µs at 8f099bf, where the logic bench ran with ICP at the register's old reset value of 6. The reset test has no unknown output, and `make lint` passes.
 
 The crossings (ss cold, ff hot and the passives at the opposite extreme) have not been run with the table. They put the ring elsewhere within a cell than tt, ss and ff do, and the fill cells rest on the rule above. The margin against the 45° row leaves room for a crossover from about 2 to 7 MHz.
