@@ -457,7 +457,7 @@ module tb_logic #(
         read_reg(ADDR_CTRL, ctrl);
         check(name, status[STATUS_CFG_ERR] === 1'b1 && lock === 1'b1 && hold === 1'b0
               && searches == searches_before && int'(u_logic.n_active) == n_in_force
-              && int'(u_logic.f_active) == f_in_force && ctrl == LMS_EN,
+              && int'(u_logic.f_active) == f_in_force && ctrl == (LMS_EN | ICP_AUTO),
               $sformatf("CFG_ERR %0d, LOCK %0d, %0d searches, N.F in force %0d + %0d/8192, CTRL %0h",
                         status[STATUS_CFG_ERR], lock, searches, u_logic.n_active, u_logic.f_active, ctrl));
     endtask
