@@ -34,6 +34,7 @@ RANGE = "kerfrac/range_table.py"
 RETUNE = "kerfrac/retune.py"
 SPUR = "kerfrac/spur.py"
 WIRES = "kerfrac/wires.py"
+BIAS = "kerfrac/bias_figures.py"
 BUDGET = "model/budget.py"
 FIT = "model/fit.py"
 NOISE = "model/phase_noise.py"
@@ -400,6 +401,21 @@ CHANGES = [
     (WIRES, 'return errors[-1] if errors else None', 'return errors[0] if errors else None', 1,
      "bench_error: first error line, not last"),
     (WIRES, 'missing = [name for name in names if name not in found]', 'missing = []', 1, "figures: missing figure accepted"),
+
+    # bias over the supply
+    (BIAS, 'return 100 * worst(np.abs(currents / currents[at[0]] - 1), "max")',
+     'return 100 * worst(currents / currents[at[0]] - 1, "max")', 1, "supply_spread_pct: absolute value dropped"),
+    (BIAS, 'currents / currents[at[0]] - 1', 'currents / currents[at[0] + 1] - 1', 1, "supply_spread_pct: off by one"),
+    (BIAS, 'return 100 * worst(np.abs(currents', 'return 50 * worst(np.abs(currents', 1, "supply_spread_pct: halved"),
+    (BIAS, 'if at.size != 1:', 'if at.size > 1:', 1, "supply_spread_pct: nominal point check removed"),
+    (BIAS, 'if np.any(np.diff(supplies) <= 0):', 'if np.any(np.diff(supplies) < -1):', 1,
+     "supply_spread_pct: falling sweep accepted"),
+    (BIAS, 'raise ValueError(f"{name}: zero or of both signs")', 'return np.abs(currents)', 1,
+     "one_sign: both signs accepted"),
+    (BIAS, 'return 100 * worst(np.abs(startup) / currents, "max")', 'return 100 * worst(startup / currents, "max")', 1,
+     "startup_share_pct: absolute value dropped"),
+    (BIAS, 'return 100 * worst(np.abs(startup) / currents, "max")', 'return 100 * worst(np.abs(startup) / currents, "min")', 1,
+     "startup_share_pct: least share for the worst"),
 
     # loop budget
     (BUDGET, 'return 1 / (2 * math.pi * self.r1 * self.c1)', 'return 1 / (math.pi * self.r1 * self.c1)', 1,
