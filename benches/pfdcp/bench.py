@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from kerfrac import measure, pump, spur, waves  # noqa: E402
+from kerfrac import bias_figures, measure, pump, spur, waves  # noqa: E402
 from kerfrac.bench import ANALOG, BenchError, Setup, progress, report, run_main, load_bench  # noqa: E402
 
 LEAVES = ["bias", "pfd", "cp_amp", "lf", "vset", "bbpd", "lockdet", "vco_stage", "vco_tap", "d2s", "div23", "retime_ff"]
@@ -58,6 +58,13 @@ START_STATE = ".ic v(xpfd.do_up_b)={vdd} v(xpfd.do_dn_b)={vdd}\n"
 
 # Lock run length in reference cycles
 LOCK_CYCLES = 4
+
+# Bias over the supply: a start from zero to the low end, then a slow sweep to the high end
+SUPPLY_LOW = 0.665
+SUPPLY_NOMINAL = 0.700
+SUPPLY_HIGH = 0.735
+SUPPLY_POINTS = 15
+SUPPLY_SETTLE = 0.002
 
 DRIVER = """
 * kit inverter pair standing in for a pad driver or a logic output, on its own supply
@@ -483,6 +490,13 @@ Xlockdet ref fb up dn phase_ok vdd 0 lockdet
 
 # ---------------------------------------------------------------- bias and preset
 
+# The supply ramps collapsed a 2 ns step at ss_cold and ff_rc_high, at the instant the bias
+# snaps on, and ran at 1 ns
+BIAS_STEPS = ("2n", "1n", "0.5n")
+
+# Drain current of the bias's start-up device, an operating value of the kit's model
+START_DEVICE = "@n.xbias.nnstart[ids]"
+
 def bias_start(setup):
     """Reference current into the pump after a 1 us supply ramp, and when it came up."""
     ramp = 1e-6
@@ -496,9 +510,63 @@ Xlf vctrl 0 lf
     lines = ["meas tran bias_current find i(Vsense) at=2u",
              "meas tran start when i(Vsense)=-5u fall=1",
              "meas tran start_vdd find v(vdd) when i(Vsense)=-5u fall=1"]
-    log = setup.run("bias_start", deck + control(2.05e-6, "2n", lines))
+    log = retry(setup, "bias_start", lambda step: deck + control(2.05e-6, step, lines), steps=BIAS_STEPS)
     m = measures(log, ["bias_current", "start", "start_vdd"])
     return m["bias_current"], m["start_vdd"]
+
+
+def bias_supply(setup):
+    """Reference current into the pump and current of the start-up device over the supply's range.
+
+    The supply rises from zero to SUPPLY_LOW in 1 us and holds, crosses to SUPPLY_HIGH in 1 us,
+    which the bias follows within nanoseconds, and at the end steps back to SUPPLY_LOW in 10 ps,
+    after which the current must settle to its value there without ringing.
+    """
+    start, sweep, stop = 1.5e-6, 1e-6, 2.65e-6
+    step_at = start + sweep + 0.1e-6
+    times = [start + sweep * k / (SUPPLY_POINTS - 1) for k in range(SUPPLY_POINTS)]
+    supplies = [SUPPLY_LOW + (SUPPLY_HIGH - SUPPLY_LOW) * k / (SUPPLY_POINTS - 1) for k in range(SUPPLY_POINTS)]
+    deck = f"""* bias over the supply
+{setup.preamble(parents=PARENTS)}
+Vdd vdd 0 pwl(0 0 1u {SUPPLY_LOW} {start:.6g} {SUPPLY_LOW} {start + sweep:.6g} {SUPPLY_HIGH} {step_at:.6g} {SUPPLY_HIGH} {step_at + 10e-12:.6g} {SUPPLY_LOW})
+Xbias isnk vdd 0 bias
+Vsense isnk isnk_pump 0
+Xcp 0 vdd 0 vdd 0 0 0 0 0 isnk_pump vctrl vdd 0 cp
+Xlf vctrl 0 lf
+"""
+    lines = []
+    for k, at in enumerate(times):
+        lines += [f"meas tran supply{k} find v(vdd) at={at:.6g}",
+                  f"meas tran current{k} find i(Vsense) at={at:.6g}",
+                  f"meas tran startup{k} find {START_DEVICE} at={at:.6g}"]
+    lines += [f"meas tran settled find i(Vsense) at={stop:.6g}",
+              f"meas tran ringing pp i(Vsense) from={stop - 20e-9:.6g} to={stop:.6g}"]
+
+    def make_deck(step):
+        return deck + (".control\nset num_threads=1\noption method=trap\n"
+                       f"save all {START_DEVICE}\ntran {step} {stop:.6g}\n" + "\n".join(lines) + "\n.endc\n.end\n")
+
+    log = retry(setup, "bias_supply", make_deck, steps=BIAS_STEPS)
+    names = [f"{kind}{k}" for k in range(SUPPLY_POINTS) for kind in ("supply", "current", "startup")]
+    m = measures(log, names + ["settled", "ringing"])
+
+    # Check the sweep and the settling before any figure
+    found = [m[f"supply{k}"] for k in range(SUPPLY_POINTS)]
+    if max(abs(f - s) for f, s in zip(found, supplies)) > 1e-4:
+        raise BenchError(f"bias_supply: supply {found} at the sweep points, {supplies} expected")
+    currents = [m[f"current{k}"] for k in range(SUPPLY_POINTS)]
+    low = abs(currents[0])
+    if abs(abs(m["settled"]) / low - 1) > SUPPLY_SETTLE or m["ringing"] / low > SUPPLY_SETTLE:
+        raise BenchError(f"bias_supply: 50 ns after the step to {SUPPLY_LOW} V the current is "
+                         f"{abs(m['settled']) * 1e6:.4f} uA against {low * 1e6:.4f} uA, "
+                         f"{m['ringing'] * 1e9:.2f} nA peak to peak over the last 20 ns")
+    progress(f"bias: {abs(currents[0]) * 1e6:.4f}, {abs(currents[SUPPLY_POINTS // 2]) * 1e6:.4f} and "
+             f"{abs(currents[-1]) * 1e6:.4f} uA at {supplies[0]:.3f}, {supplies[SUPPLY_POINTS // 2]:.3f} and "
+             f"{supplies[-1]:.3f} V; start-up device {max(abs(m[f'startup{k}']) for k in range(SUPPLY_POINTS)) * 1e9:.3f} nA "
+             f"at most; back at {SUPPLY_LOW} V after a 10 ps step, {abs(m['settled']) * 1e6:.4f} uA")
+    spread = figure(bias_figures.supply_spread_pct, supplies, currents, SUPPLY_NOMINAL)
+    share = figure(bias_figures.startup_share_pct, [m[f"startup{k}"] for k in range(SUPPLY_POINTS)], currents)
+    return spread, share
 
 
 def vset_settle(setup, start_high):
@@ -634,6 +702,10 @@ def main():
     bias_current, start_vdd = bias_start(setup)
     report("bias_ua", abs(bias_current) * 1e6)
     report("bias_start_vdd", start_vdd)
+    progress(f"bias over the supply, {SUPPLY_LOW} to {SUPPLY_HIGH} V")
+    spread, share = bias_supply(setup)
+    report("bias_supply_pct", spread)
+    report("bias_startup_pct", share)
     report("vset_error_mv", measure.worst([vset_settle(setup, high) * 1e3 for high in (False, True)], "abs"))
     report("vset_leak_na", vset_leak(setup) * 1e9)
 
