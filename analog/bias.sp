@@ -28,8 +28,10 @@ Nncas_out  ISNK    x       no     VSS  nmos_slvt l=20n nfin=8  $ 8 fins: copy of
 * With no current va is low, Rsense holds s at VDD and Nnstart pulls vg down, which turns on
 * the PMOS copies. Once va rises, Nnsense pulls s to a few millivolts and Nnstart is off.
 * Its leakage adds only to the current of Npdiode, which the loop takes back out of Nninv.
-Rsense     VDD     s       {2meg*rscale}
-Nnsense    s       va      VSS    VSS  nmos_slvt l=40n nfin=1  $ 1 fin: can sink a third of the reference current, far above the 0.3 to 0.5 uA of rsense
+* Rsense is low for a sense resistor because with 2 Mohm the operating point of three
+* seeded biases and pumps in one deck failed for 6 of 20 seeds at ff, and with 100 kohm for none.
+Rsense     VDD     s       {100k*rscale}
+Nnsense    s       va      VSS    VSS  nmos_slvt l=40n nfin=8  $ 8 fins: can sink over twice the reference current, far above the 5.5 to 9.2 uA of rsense
 Nnstart    vg      s       VSS    VSS  nmos_rvt  l=40n nfin=1  $ 1 fin: start-up kick
 
 * wire loads

@@ -490,8 +490,8 @@ Xlockdet ref fb up dn phase_ok vdd 0 lockdet
 
 # ---------------------------------------------------------------- bias and preset
 
-# The supply ramps collapsed a 2 ns step at ss_cold and ff_rc_high, at the instant the bias
-# snaps on, and ran at 1 ns
+# A supply ramp whose 2 ns step collapses at the instant the bias snaps on, as the bias's
+# first start-up did at ss_cold and ff_rc_high, runs again at 1 ns and then 0.5 ns
 BIAS_STEPS = ("2n", "1n", "0.5n")
 
 # Drain current of the bias's start-up device, an operating value of the kit's model
