@@ -26,7 +26,7 @@ Nncas_out  ISNK    x       no     VSS  nmos_slvt l=20n nfin=8  $ 8 fins: copy of
 
 * start-up
 * With no current va is low, Rsense holds s at VDD and Nnstart pulls vg down, which turns on
-* the PMOS copies. Once va rises, Nnsense pulls s to a few millivolts and Nnstart is off.
+* the PMOS copies. Once va rises, Nnsense pulls s below 20 mV and Nnstart is off.
 * Its leakage adds only to the current of Npdiode, which the loop takes back out of Nninv.
 * Rsense is low for a sense resistor because with 2 Mohm the operating point of three
 * seeded biases and pumps in one deck failed for 6 of 20 seeds at ff, and with 100 kohm for none.

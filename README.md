@@ -178,4 +178,4 @@ Four more targets run longer studies and checks, and their results are recorded 
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list. The rows missed are lock_sign at ss (the pump's extra down charge after a run of DN pulses, cause not found), the static pump offset under mismatch at tt, ss and two crossings (three recorded attempts, the third met on the pump bench but not yet in the design) and the arbiter's offset against its 0.2 ps share. The two circuit faults run only with `make release`. The findings of the third landing's review that are not built yet are listed there too: the converter's self-timed reset for the top band, EARLY sampled away from its own change, the logic's ICP table, the LMS run in the spur bench, the bias over the supply and H from the present bands. The pump bench's operating point at ss and −40 °C and the doubled-wire-load study with the changed retime flop are still open, and the converter bench at ss is 18 s over its CPU budget.
+Every row, cell and fault of the specification that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list. The rows missed are lock_sign at ss (the pump's extra down charge after a run of DN pulses, cause not found), the static pump offset under mismatch at tt, ss and two crossings (three recorded attempts, the third met on the pump bench but not yet in the design) and the arbiter's offset against its 0.2 ps share. The two circuit faults run only with `make release`. The findings of the third landing's review that are not built yet are listed there too: the converter's self-timed reset for the top band, EARLY sampled away from its own change, the logic's ICP table, the LMS run in the spur bench and H from the present bands. The pump bench's operating point at ss and −40 °C and the doubled-wire-load study with the changed retime flop are still open, and the converter bench at ss is 18 s over its CPU budget.

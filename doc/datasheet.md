@@ -127,7 +127,6 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 - EARLY is sampled on FBCLK, which at ff and N = 8 comes close to FB's own change at low codes, so the LMS can read EARLY in its flop's window.
 - The pump current is set by the benches from figures simulated at the corner. The logic has no ICP table yet, so with ICP left at its reset value the bandwidth at N = 12 + 2592/8192 is 7.4 to 9.0 MHz, inside the 1.5 to 12 MHz limit but away from the 5 MHz design point.
 - The fractional spur is computed with GAIN preset to the fitted span, not trimmed by the LMS from 2048, and the near-integer and near-half-integer channels are 12 to 17 dB worse than the specified one.
-- The bias current moves by up to 21% over the supply's ±5%.
 - At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss.
 - With every wire load doubled (doc/wires.md) every row held except the divider at ss, which passed in a patched copy once the retime flop's evaluate pair was widened. That flop is now in the design, but the whole study has not been rerun with it.
 - The loop's power is not broken down by block, and the logic's power is a default-activity estimate above its budget.

@@ -6,7 +6,7 @@ These cells form the transistor part of the settling run. The bias sets a 10 µA
 
 | Cell | Ports | Kind | Devices |
 |---|---|---|---|
-| bias | ISNK VDD VSS | leaf | 6 |
+| bias | ISNK VDD VSS | leaf | 10 |
 | pfd | REF FB UP UPB DN DNB VDD VSS | leaf | 33 |
 | cp | UP UPB DN DNB EN ICP3 ICP2 ICP1 ICP0 ISNK VCTRL VDD VSS | parent of cp_amp | 35 |
 | cp_amp | INP INN OUT VDD VSS | leaf | 16 |
@@ -19,7 +19,7 @@ A deck lists the leaves in its netlist and includes analog/cp.sp itself. The fil
 
 ## Operation
 
-The bias is a threshold-over-resistor reference. The follower forces the reference device's gate-source voltage (about 0.25 V) across Rref, and the PMOS mirror returns that current to the reference device. A PMOS diode on vb pulls the loop out of its zero-current state at power-up and passes well under 1% of the current once the loop runs.
+The bias is a threshold-over-resistor reference. Three matched PMOS copies drive the reference device's gate-source voltage (about 0.28 V) across Rref and return that current to the reference device, and an NMOS stage closes the loop on their gate. The copies that matter drain into fixed voltages and the output mirror is cascoded, so the current holds within 0.7% over the supply's ±5% at tt, ss and ff. A start-up device pulls the PMOS gate down while the reference device's gate is low, and a sense device turns it off once current flows. The design and its failures are in the note "Bias current over the supply".
 
 The detector has two resettable flops whose nodes are all held statically by weak keepers, so UP or DN stays asserted for a whole reference period at ss and 125 °C. Because the flops are static they have two DC states, and a deck that starts from the operating point sets the cleared one with `.ic`. The reset runs through an ideal resistor into the gate of an NMOS capacitor. That product moves by about 2% over corners, while the gates in the loop move by nearly 2:1, which is why the pulse stays inside 25 to 40 ps. UPB and DNB come from their own inverters for the steering pairs.
 
@@ -55,13 +55,15 @@ The figures come from the schematic, with `python3 benches/pfdcp/bench.py --corn
 | Worst arbiter offset over 20 seeds (ps) | 0.22 | 0.30 | 0.17 |
 | Worst static offset over 20 seeds, whole window (ps) | 1.53 | 3.36 | 0.87 |
 | Worst static offset over 20 seeds, VCTRL for 4.0 GHz (ps) | 0.28 | 1.01 | 0.22 |
-| Bias current (µA) | 10.26 | 8.59 | 13.11 |
-| Supply at which the bias starts (V) | 0.55 | 0.51 | 0.57 |
+| Bias current (µA) | 10.27 | 8.27 | 12.96 |
+| Supply at which the bias starts (V) | 0.41 | 0.42 | 0.41 |
+| Largest change of the bias current from 0.700 V, supply 0.665 to 0.735 V (%) | 0.48 | 0.62 | 0.37 |
+| Start-up device current over the bias current, same sweep (%) | 0.00006 | 0.0025 | 0.000001 |
 | VCTRL error 100 ns after HOLD (mV) | 14.6 | 15.8 | 12.7 |
 | Preset leakage with HOLD low (nA) | 0.09 | 0.90 | 0.15 |
 | ngspice CPU of the bench (s) | 290 | 390 | 349 |
 
-The static offset misses its 1 ps over the whole control window at tt and ss, and at ss also at the VCTRL for 4.0 GHz (see the note on pump mismatch). The current with EN low is the switch nodes being charged between VCTRL and the idle dump node at each pulse, about 0.1 fC a pulse. While the pump is off, HOLD keeps VCTRL at vdd/2 through the preset, so this moves VCTRL by well under 0.1 mV.
+The four bias rows come from the runs of the present bias (note "Bias current over the supply"), the others from the runs above. The static offset misses its 1 ps over the whole control window at tt and ss, and at ss also at the VCTRL for 4.0 GHz (see the note on pump mismatch). The current with EN low is the switch nodes being charged between VCTRL and the idle dump node at each pulse, about 0.1 fC a pulse. While the pump is off, HOLD keeps VCTRL at vdd/2 through the preset, so this moves VCTRL by well under 0.1 mV.
 
 ## Reference spur
 
@@ -73,4 +75,4 @@ The oscillator gain comes from the oscillator bench's ring deck (benches/vco), r
 
 Run `python3 benches/pfdcp/bench.py --corner tt` from the repository root. `pump_current(setup, icp)` returns the up and down currents at VCTRL = vdd/2 for the model fit. The bench runs one ngspice process at a time and prints its own CPU time (cpu_s).
 
-Every run except the bias start-up and the preset runs starts from the operating point at full supply, which settles the replica loop at once. The bias and preset runs ramp the supply from zero over 1 ns or 1 µs.
+Every run except the bias runs and the preset runs starts from the operating point at full supply, which settles the replica loop at once. The bias and preset runs ramp the supply from zero over 1 ns or 1 µs, and the bias's supply run then sweeps it from 0.665 to 0.735 V.
