@@ -497,6 +497,7 @@ BIAS_STEPS = ("2n", "1n", "0.5n")
 # Drain current of the bias's start-up device, an operating value of the kit's model
 START_DEVICE = "@n.xbias.nnstart[ids]"
 
+
 def bias_start(setup):
     """Reference current into the pump after a 1 us supply ramp, and when it came up."""
     ramp = 1e-6
@@ -552,7 +553,7 @@ Xlf vctrl 0 lf
 
     # Check the sweep and the settling before any figure
     found = [m[f"supply{k}"] for k in range(SUPPLY_POINTS)]
-    if max(abs(f - s) for f, s in zip(found, supplies)) > 1e-4:
+    if measure.worst([abs(f - s) for f, s in zip(found, supplies)], "max") > 1e-4:
         raise BenchError(f"bias_supply: supply {found} at the sweep points, {supplies} expected")
     currents = [m[f"current{k}"] for k in range(SUPPLY_POINTS)]
     low = abs(currents[0])
@@ -560,12 +561,13 @@ Xlf vctrl 0 lf
         raise BenchError(f"bias_supply: 50 ns after the step to {SUPPLY_LOW} V the current is "
                          f"{abs(m['settled']) * 1e6:.4f} uA against {low * 1e6:.4f} uA, "
                          f"{m['ringing'] * 1e9:.2f} nA peak to peak over the last 20 ns")
+    startup = [m[f"startup{k}"] for k in range(SUPPLY_POINTS)]
     progress(f"bias: {abs(currents[0]) * 1e6:.4f}, {abs(currents[SUPPLY_POINTS // 2]) * 1e6:.4f} and "
              f"{abs(currents[-1]) * 1e6:.4f} uA at {supplies[0]:.3f}, {supplies[SUPPLY_POINTS // 2]:.3f} and "
-             f"{supplies[-1]:.3f} V; start-up device {max(abs(m[f'startup{k}']) for k in range(SUPPLY_POINTS)) * 1e9:.3f} nA "
+             f"{supplies[-1]:.3f} V; start-up device {measure.worst([abs(i) for i in startup], 'max') * 1e9:.3f} nA "
              f"at most; back at {SUPPLY_LOW} V after a 10 ps step, {abs(m['settled']) * 1e6:.4f} uA")
     spread = figure(bias_figures.supply_spread_pct, supplies, currents, SUPPLY_NOMINAL)
-    share = figure(bias_figures.startup_share_pct, [m[f"startup{k}"] for k in range(SUPPLY_POINTS)], currents)
+    share = figure(bias_figures.startup_share_pct, startup, currents)
     return spread, share
 
 

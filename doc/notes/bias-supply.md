@@ -48,7 +48,7 @@ The present loop takes the diode out of the reference path: the PMOS diode carri
 
 ## Failures on the way
 
-The first version of the present loop had no Cx. It oscillated at every corner tried, 67 µA peak to peak at tt after starting from its operating point with a 5 ps step, while the sweeps at a 2 ns step showed steady currents, because that step cannot follow the oscillation. The loop has three gain stages (x, vg and va). A kick of 0.5 µA into va rang with 20 fF on x (undershoot to 2.7 times the final change at ff) and with 50 fF (1.5 times), and settled without overshoot at 100 fF (3% at ff) and 200 fF. 500 fF was slow to settle at ss. The bench's step at the end of the sweep now checks that the current settles, and it would fail a loop that rings.
+The first version of the present loop had no Cx. It oscillated at every corner tried, 67 µA peak to peak at tt after starting from its operating point with a 5 ps step, while the sweeps at a 2 ns step showed steady currents, because that step cannot follow the oscillation. The loop has three gain stages (x, vg and va). A kick of 0.5 µA into va rang with 20 fF on x (undershoot to 2.7 times the final change at ff) and with 50 fF (1.5 times), and settled without overshoot at 100 fF (3% at ff) and 200 fF. 500 fF was slow to settle at ss. The step at the end of the bench's sweep checks that the current settles. By hand at tt and ff, the bias with 20 fF fails that check (1.3 and 6.9 µA peak to peak 30 ns after the step), and without Cx the sweep's step collapses down to 0.5 ns as the bias starts.
 
 At ss_cold and ff_rc_high (cscale 1.2, −40 °C) the supply ramp collapsed its 2 ns step at about 0.6 µs, when the loop snaps on: until va reaches a few times kT/q, the path from x through nninv and npmirror back to x has more gain than the path through Rref, so the start is regenerative. Moving the sense to x, a weaker start-up device (100 and 200 nm) and a capacitor on vg did not help. A 1 ns step ran at every corner and crossing with the same figures, so both supply ramps of the pump bench (bias_start and bias_supply) start at 2 ns and rerun at 1 ns and 0.5 ns after a collapse.
 
