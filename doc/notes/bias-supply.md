@@ -34,7 +34,7 @@ The pump bench sweeps the supply from 0.665 to 0.735 V in 1 µs after a start fr
 | ss_rc_low | 8.28 | 1.69 | 2.60 | 0.0013 | 12.018, 14.909 |
 | ff_rc_high | 3.26 | 0.24 | 0.88 | 0.000001 | 8.436, 7.820 |
 
-All figures are from the schematic. The after figures at tt, ss and ff come from `signoff sim signoff/kerfrac.toml pfdcp --corner CORNER` at commit 6e78805 (logs in /work/runs/bias, after_CORNER.log), and at the crossings from the same two bias cases run by hand in /work/runs/bias/scratch. The before figures are the old bias run through the same case by hand in /work/runs/bias/scratch (old_supply_CORNER), with the settling check reported instead of enforced, because the old bias was still 0.2% (tt) and 0.6% (ff) away 50 ns after the step. The old bias moved 16.6% over the whole range at ss and 20.6% at ff_hot, the review's figures, which are about twice the change from 0.700 V given here.
+All figures are from the schematic. The after figures at tt, ss and ff come from `signoff sim signoff/kerfrac.toml pfdcp --corner CORNER` at commit 6e78805 (logs in /work/runs/bias, after_CORNER.log, and at tt again at commit 3754fb4 with the same figures, final_tt.log), and at the crossings from the same two bias cases run by hand in /work/runs/bias/scratch. The before figures are the old bias run through the same case by hand in /work/runs/bias/scratch (old_supply_CORNER), with the settling check reported instead of enforced, because the old bias was still 0.2% (tt) and 0.6% (ff) away 50 ns after the step. The old bias moved 16.6% over the whole range at ss and 20.6% at ff_hot, the review's figures, which are about twice the change from 0.700 V given here.
 
 ## What was seen in the old bias
 
@@ -44,7 +44,7 @@ The old bias was a follower loop: nnfollow forced nnref's gate-source voltage ac
 
 A cascoded NMOS mirror on the old loop (nncas_ref as a diode above nnref and nncas_out above nnout, both with their gates on vb) matched the two drains and brought the change from 0.700 V to 3.0%, 2.9% and 3.2% at tt, ss and ff. What was left came from the PMOS mirror, whose copy drains into vb (VDD − vb from 0.19 to 0.26 V) while its diode sees its own gate-source voltage. A wider follower, which lowers vb, gave 2.2%. A longer PMOS pair was worse (9.3% at ff with 100 nm, 40% with 200 nm), because it ran the follower out of headroom at 0.665 V, and there is no room for a PMOS cascode above vb at that supply.
 
-The present loop takes the diode out of the reference path: the PMOS diode carries only the current of nninv, and the two copies that matter drain into fixed voltages. With nnref at 4 fins, as in the old bias, it held 0.7% at tt, ss and ff and 1.8% at the crossings, but the current at ss was 5.3% lower than at tt in units of 1/rscale, against 0.5% higher before. The old bias looked flat only because its start-up leakage added 11% at tt and 125 °C and its supply slope moved each corner's figure. With 2 fins the corners' ratios matched the old ones within 3.5%, but at ss_rc_low nnref ran into triode (va 0.42 V against 0.17 V on its drain with 32 kΩ), and with 30 kΩ the current more than doubled. 3 fins is the compromise: the current at ss is 3.3% below tt and at ff 1.0% above, in units of 1/rscale, and the crossings stay within 1.7%.
+The present loop takes the diode out of the reference path: the PMOS diode carries only the current of nninv, and the two copies that matter drain into fixed voltages. With nnref at 4 fins, as in the old bias, it held 0.7% at tt, ss and ff and 1.8% at the crossings, but the current at ss was 5.3% lower than at tt in units of 1/rscale, against 0.5% higher before. The old bias looked flat only because its start-up leakage added 11% at tt and 125 °C and its supply slope moved each corner's figure. With 2 fins the corners' ratios matched the old ones within 3.5%, but at ss_rc_low nnref ran into triode (va 0.42 V against 0.17 V on its drain with 32 kΩ), and with 30 kΩ the current more than doubled. 3 fins is the compromise: the current at ss is 3.3% below tt and at ff 1.0% above, in units of 1/rscale, and the supply spread at the crossings stays within 1.7%. In the pump bench the unit current times R1 (6 kΩ × rscale) at the chosen code is 14.08, 13.62 and 14.06 mV at tt, ss and ff, against 14.06, 14.10 and 14.22 mV with the old bias. At the crossings the current moves further from the old bias's, by +11% at ss_cold, −12% at ff_hot, +24% at ss_rc_low and −7% at ff_rc_high. The old figures there carried the start-up leakage (hot) and the output's supply slope (at 0.665 V), while the new current follows nnref's gate-source voltage, which falls with heat, and at ss_rc_low nnref is further into moderate inversion.
 
 ## Failures on the way
 
