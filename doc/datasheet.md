@@ -157,7 +157,6 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 - The arbiter decides only while REF and FB overlap, so far from lock (FB ahead by more than its own width, or behind by more than 2 ns) EARLY keeps its last decision. The LMS does not run there.
 - The ICP table was designed from the band curves and pump currents of tt, ss and ff. It has not been checked at the crossings, and the cells that none of the three corners uses (bands 0 and 1, and the ends of most rows) take the code of the nearest cell in use.
 - The fractional spur is computed with GAIN preset to the fitted span, not trimmed by the LMS from 2048, and the near-integer and near-half-integer channels are 12 to 17 dB worse than the specified one.
-- The bias current moves by up to 21% over the supply's ±5%.
 - At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss.
 - With every wire load doubled (doc/wires.md) every row held except the divider at ss, which passed in a patched copy once the retime flop's evaluate pair was widened. That flop is now in the design, but the whole study has not been rerun with it.
 - The loop's power is not broken down by block, and the logic's power is a default-activity estimate above its budget.
