@@ -964,14 +964,17 @@ def analyse(data, vdd, n, f, label, cpu, cycles, step_edge):
     fbclk = measure.crossings(t, data["v(fbclk)"], vdd / 2)
     fbclk = fbclk[(fbclk > ref_edges[0] - TREF) & (fbclk < ref_edges[-1])]
     delays = loop_figures.change_delays(t, [data[f"v({name})"] for name in LOGIC_NETS], fbclk, vdd / 2)
-    if not len(delays):
-        raise BenchError(f"{label}: MOD and code did not change in the run")
-    early, late = measure.worst(delays, "min"), measure.worst(delays)
-    progress(f"{label}: MOD and code changed {early*1e12:.1f} to {late*1e12:.1f} ps after FBCLK, "
-             f"budget {CODE_BUDGET*1e12:.0f} ps")
-    if early < CODE_BUDGET - CODE_WINDOW or late > CODE_BUDGET:
-        raise BenchError(f"{label}: MOD and code changed {early*1e12:.1f} to {late*1e12:.1f} ps after FBCLK, "
-                         f"outside {(CODE_BUDGET - CODE_WINDOW)*1e12:.0f} to {CODE_BUDGET*1e12:.0f} ps")
+    if f and not len(delays):
+        raise BenchError(f"{label}: MOD and code did not change in a fractional run")
+    if len(delays):
+        early, late = measure.worst(delays, "min"), measure.worst(delays)
+        progress(f"{label}: MOD and code changed {early*1e12:.1f} to {late*1e12:.1f} ps after FBCLK, "
+                 f"budget {CODE_BUDGET*1e12:.0f} ps")
+        if early < CODE_BUDGET - CODE_WINDOW or late > CODE_BUDGET:
+            raise BenchError(f"{label}: MOD and code changed {early*1e12:.1f} to {late*1e12:.1f} ps after FBCLK, "
+                             f"outside {(CODE_BUDGET - CODE_WINDOW)*1e12:.0f} to {CODE_BUDGET*1e12:.0f} ps")
+    else:
+        progress(f"{label}: integer run, MOD and code held steady, so their timing is not exercised")
 
     # Pump charge each cycle, from the pump's output current
     charges = loop_figures.pump_charges(t, data["i(vcp_out)"], ref_edges, CHARGE_AFTER)

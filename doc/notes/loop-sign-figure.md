@@ -48,7 +48,7 @@ The pump started the run disabled. The transistor run took the loop core's opera
 ### Fix
 
 - The transistor and power runs start the loop core from its rest state with the pump enabled (rest_state, the same operating point that starts the settling run, with the latch outputs held low by sources that must carry no more than leakage). CP_EN is tied high for the whole run, so the replica loop starts settled, as it is after the microseconds of acquisition in the chip.
-- With the pump enabled, a feedback edge without a reference edge after it would hold DN for a whole period. The reference generator therefore answers feedback edges 1 and 2 (the ones it counts before its ring starts) with a REF edge of its own, through the same dac and pad driver, until 1 ns after edge 2. The bench drops those REF edges before its figures and checks that each came after its feedback edge and within 100 ps (kerfrac.loop_figures.followed_edges, with tests).
+- With the pump enabled, a feedback edge without a reference edge after it would hold DN for a whole period. The reference generator therefore answers feedback edges 1 and 2 (the ones it counts before its ring starts) with a REF pulse of its own, through the same dac and pad driver. Each pulse is 0.5 ns long and starts from that edge's counter flop, so FB's level at the start is never taken as an edge (see "Power run: a reference edge before the first feedback edge"). The bench drops those REF edges before its figures and checks that each came after its feedback edge and within 100 ps (kerfrac.loop_figures.followed_edges, with tests).
 - REFERENCE_PATH is 35 ps, so the errors sit near −20 ps before the step and +20 ps after it.
 
 ### Results
