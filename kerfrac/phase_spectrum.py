@@ -9,8 +9,7 @@ from kerfrac import measure
 
 # Samples needed so that the flat-top window resolves lines 1 MHz apart at 250 MHz
 LEAST_SAMPLES = 4096
-# Lines below this frequency are left out: the window's own leakage from DC sits there
-LOW_HZ = 0.75e6
+MODULUS = 8192
 # Spacing of the reference edges may differ from 1/fref by this share
 SPACING_TOLERANCE = 1e-3
 
@@ -55,8 +54,37 @@ def spectrum_dbc(phase, fs, least=LEAST_SAMPLES):
     return freqs, level
 
 
-def worst_spur(phase, fs, low=LOW_HZ, least=LEAST_SAMPLES):
+def pattern_frequency(fraction, fref, modulus=MODULUS):
+    """Lowest line of a fraction's residue pattern: fref gcd(F, modulus) / modulus.
+
+    The residues repeat every modulus / gcd(F, modulus) reference cycles, so every line of
+    the pattern and of its harmonics, folded, lies at a multiple of this frequency. It is
+    F / modulus fref for F = 8, and 2 (F / modulus fref - fref / 2) near a half.
+    """
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, np.integer)):
+        raise ValueError(f"fraction must be a whole number, not {fraction!r}")
+    if not 0 < fraction < modulus:
+        raise ValueError(f"fraction {fraction} outside 1 to {modulus - 1}")
+    if not math.isfinite(fref) or fref <= 0:
+        raise ValueError(f"reference frequency {fref!r}")
+    return fref * math.gcd(int(fraction), modulus) / modulus
+
+
+def lowest_line(fraction, fref, samples, modulus=MODULUS):
+    """Low limit of the spur search: the pattern frequency less half a bin of the record.
+
+    A line at the pattern frequency peaks within half a bin of it.
+    """
+    if isinstance(samples, bool) or not isinstance(samples, (int, np.integer)) or samples < 2:
+        raise ValueError(f"samples must be a whole number of at least 2, not {samples!r}")
+    return pattern_frequency(fraction, fref, modulus) - fref / (2 * samples)
+
+
+def worst_spur(phase, fs, low, least=LEAST_SAMPLES):
     """Frequency and level in dBc of the strongest line from low to fs/2."""
+    low = float(low)
+    if not math.isfinite(low) or low <= 0:
+        raise ValueError(f"low limit must be finite and positive, not {low!r}")
     freqs, level = spectrum_dbc(phase, fs, least)
     inside = (freqs >= low) & np.isfinite(level)
     if not np.any(inside):

@@ -25,8 +25,11 @@ CURVE_STEP = 1.25e-12
 ICP_PROBE = 7
 CROSSOVER_HZ = 3.5e6
 
-# Detector reset pulse, design value
+# Design values of the detector's reset pulse, the lock sampler's delay and the converter's
+# RANGE step, which the fit replaces with its own runs
 T_RESET = 32e-12
+LOCK_SAMPLE = 90e-12
+RANGE_STEP = 190e-12
 
 # Converter fit: codes and the spacing of its input pulses
 CODES = (0, 64, 127)
@@ -48,6 +51,9 @@ SCALARS = {
     "dtc_gain": "PLL_DTC_GAIN", "dtc_bow": "PLL_DTC_BOW", "dtc_range": "PLL_DTC_RANGE",
     "bbpd_offset": "PLL_BBPD_OFFSET",
 }
+
+# Written only when the fit has them, so that a caller with design values leaves them out
+MEASURED = {"lock_sample": "PLL_LOCK_SAMPLE", "dtc_range_step": "PLL_DTC_RANGE_STEP"}
 
 
 def ratio(n, f):
@@ -151,8 +157,10 @@ class BandWalk:
         return pick_band(self.freqs, ratio)
 
 
-def band_curves(setup, ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, start=START_BAND):
+def band_curves(setup, ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, start=START_BAND, channels=()):
     """Band that band search picks at N.F = ratio, and f(VCTRL) of every band it picks from low_hz to high_hz.
+
+    With channels (further N.F ratios inside the range) it also returns the band picked at each.
 
     The walk runs the start band, then every band that the search visits at N.F = ratio and
     at the two ends of the range, and then every band between the ends' bands. Bands picked
@@ -170,10 +178,13 @@ def band_curves(setup, ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, start=START_BAND):
         freqs = walk.freqs(fit_band)
         curves[fit_band] = {"coeffs": [float(c) for c in np.polyfit(walk.levels, freqs, 2)[::-1]],
                             "window": [walk.levels[0], walk.levels[2]], "freqs": freqs}
+    picks = {channel: walk.pick(channel) for channel in channels}
     counted = sorted(set(walk.measured) - set(fitted))
     if counted:
         progress(f"bands counted and not fitted: {', '.join(map(str, counted))}")
-    return curves, band
+    if set(picks.values()) - set(curves):
+        raise BenchError(f"channels pick bands {sorted(set(picks.values()))} outside the fitted {sorted(curves)}")
+    return (curves, band, picks) if channels else (curves, band)
 
 
 def pick_band(freqs, ratio):
@@ -242,6 +253,54 @@ def converter(setup, freq_hz, range_bits, codes=CODES):
     return converter_fit([delays[list(codes).index(code)] for code in CODES], 1 / freq_hz)
 
 
+def converter_ends(delays, period):
+    """Latency and span over 127/128 T from the delays at codes 0 and 127."""
+    d0, d127 = (float(d) for d in delays)
+    for name, value in (("code 0", d0), ("code 127", d127)):
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"converter: delay at {name} is {value!r}")
+    gain = (d127 - d0) / (127 / 128 * float(period))
+    if not 0.5 < gain < 1.5:
+        raise BenchError(f"converter: span {gain:.3f} of 127/128 T")
+    return {"dtc_latency": d0, "dtc_gain": gain}
+
+
+def range_step(latency, other_latency, range_bits, other_bits):
+    """Latency added by each RANGE setting, from code 0 at two settings."""
+    values = [float(latency), float(other_latency)]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"converter: latencies {values!r}")
+    if int(other_bits) == int(range_bits):
+        raise BenchError(f"converter: RANGE {range_bits} twice")
+    step = (values[1] - values[0]) / (int(other_bits) - int(range_bits))
+    if step <= 0:
+        raise BenchError(f"converter: latency falls with RANGE ({step * 1e12:.1f} ps a setting)")
+    return step
+
+
+def neighbour_range(range_bits):
+    return range_bits + 1 if range_bits < 3 else range_bits - 1
+
+
+def detector(setup, icp):
+    """Reset pulse and lock sampler delay from the pump bench's detector run."""
+    timing = block("pfdcp").detector_run(setup, icp)
+    reset, sample = timing["reset"], timing["sample_delay"]
+    for name, value in (("reset pulse", reset), ("lock sampler delay", sample)):
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"detector: {name} {value!r}")
+    progress(f"detector at ICP {icp}: reset pulse {reset * 1e12:.1f} ps, lock sampler {sample * 1e12:.1f} ps after the edge")
+    return {"t_reset": reset, "lock_sample": sample}
+
+
+def channel_converter(setup, freq_hz, range_bits):
+    """Latency and span at one channel's frequency and RANGE, from codes 0 and 127."""
+    delays = block("dtc").transfer(setup, freq_hz, [0, 127], range_bits, period=CONVERTER_SPACING)
+    if len(delays) != 2:
+        raise BenchError(f"converter: {len(delays)} delays for 2 codes")
+    return converter_ends(delays, 1 / freq_hz)
+
+
 def gain_word(span):
     """GAIN word that the LMS trims to for a converter span (in 127/128 T), 2048 at a span of one."""
     span = float(span)
@@ -277,10 +336,18 @@ def converter_fit(delays, period):
 
 # ---------------------------------------------------------------- the whole fit
 
-def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES):
-    """Block runs at the setup's corner, and the model's parameters from them."""
+def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES, channels=()):
+    """Block runs at the setup's corner, and the model's parameters from them.
+
+    Each of channels (N.F ratios) gets its own band, VCTRL, RANGE and the converter's
+    latency and span at its frequency, under result["channels"].
+    """
     cpu_before = sum(setup.cpu.values())
-    curves, band = band_curves(setup, settle_ratio, low_hz, high_hz)
+    if channels:
+        curves, band, picks = band_curves(setup, settle_ratio, low_hz, high_hz, channels=channels)
+    else:
+        curves, band = band_curves(setup, settle_ratio, low_hz, high_hz)
+        picks = {}
     target = settle_ratio * FREF
     vctrl = vctrl_for(curves[band], target)
     c0, c1, c2 = curves[band]["coeffs"]
@@ -295,8 +362,9 @@ def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES):
     progress(f"operating point: band {band}, VCTRL {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
              f"ICP {icp}, RANGE {range_bits}")
 
-    params = {"vdd": setup.vdd, "t_reset": T_RESET, "bbpd_offset": 0.0, "dtc_range": range_bits}
+    params = {"vdd": setup.vdd, "bbpd_offset": 0.0, "dtc_range": range_bits}
     params.update(filter_params)
+    params.update(detector(setup, icp))
 
     # Take the current at the code in use, because it does not scale with ICP + 1
     params.update(measured if icp == ICP_PROBE else pump(setup, icp))
@@ -306,15 +374,35 @@ def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES):
     inl = params.pop("inl", None)
     progress(f"converter at {target / 1e9:.4f} GHz, RANGE {range_bits}: latency {params['dtc_latency'] * 1e12:.1f} ps, "
              f"span {params['dtc_gain']:.4f}, bow {params['dtc_bow'] * 1e12:.2f} ps")
+
+    # Take the RANGE step from code 0 at the neighbouring setting
+    other = neighbour_range(range_bits)
+    other_latency = block("dtc").transfer(setup, target, [0], other, period=CONVERTER_SPACING)[0]
+    params["dtc_range_step"] = range_step(params["dtc_latency"], other_latency, range_bits, other)
+    progress(f"converter at RANGE {other}: latency {other_latency * 1e12:.1f} ps, "
+             f"{params['dtc_range_step'] * 1e12:.1f} ps a RANGE setting")
+
+    # Each channel's band, RANGE and converter at its own frequency
+    found = {}
+    for channel, channel_band in picks.items():
+        channel_hz = channel * FREF
+        channel_range = range_setting(table, channel_band, channel)
+        found[channel] = {"band": channel_band, "vctrl": vctrl_for(curves[channel_band], channel_hz),
+                          "dtc_range": channel_range}
+        found[channel].update(channel_converter(setup, channel_hz, channel_range))
+        progress(f"channel N.F {channel:.6f} ({channel_hz / 1e9:.5f} GHz): band {channel_band}, "
+                 f"VCTRL {found[channel]['vctrl']:.4f} V, RANGE {channel_range}, latency "
+                 f"{found[channel]['dtc_latency'] * 1e12:.1f} ps, span {found[channel]['dtc_gain']:.4f}")
     return {"params": params, "curves": curves, "bands": all_bands(curves), "icp": icp, "inl": inl,
-            "band": band, "vctrl": vctrl, "kvco": kvco, "range_table": table,
+            "band": band, "vctrl": vctrl, "kvco": kvco, "range_table": table, "channels": found,
             "cpu": sum(setup.cpu.values()) - cpu_before, "converter_cpu": converter_cpu}
 
 
 def include_text(params, bands, inl=None):
     """Macro definitions that replace the model's design values."""
     lines = ["// Fitted loop model parameters"]
-    for key, macro in SCALARS.items():
+    present = list(SCALARS.items()) + [(key, macro) for key, macro in MEASURED.items() if key in params]
+    for key, macro in present:
         value = params[key]
         if not math.isfinite(value):
             raise BenchError(f"fit: {key} is not finite")

@@ -47,6 +47,9 @@
 `ifndef PLL_LOCK_SAMPLE
 `define PLL_LOCK_SAMPLE 90e-12
 `endif
+`ifndef PLL_DTC_RANGE_STEP
+`define PLL_DTC_RANGE_STEP 190e-12
+`endif
 
 module pll_model #(
     parameter real VDD = `PLL_VDD,
@@ -78,7 +81,7 @@ module pll_model #(
     parameter real DTC_GAIN = `PLL_DTC_GAIN,
     parameter real DTC_BOW = `PLL_DTC_BOW,
     parameter int  DTC_RANGE = `PLL_DTC_RANGE,
-    parameter real DTC_RANGE_STEP = 190e-12,
+    parameter real DTC_RANGE_STEP = `PLL_DTC_RANGE_STEP,
 
     // arbiter and lock sampler
     parameter real BBPD_OFFSET = `PLL_BBPD_OFFSET,

@@ -87,6 +87,42 @@ def test_converter_fit_refuses_swapped_ends():
         fit.converter_fit([0.9e-9 + period * 127 / 128, 0.9e-9 + period / 2, 0.9e-9], period)
 
 
+def test_converter_ends():
+    period = 1 / 3e9
+    result = fit.converter_ends([0.88e-9, 0.88e-9 + 1.004 * period * 127 / 128], period)
+    assert result["dtc_latency"] == pytest.approx(0.88e-9)
+    assert result["dtc_gain"] == pytest.approx(1.004, rel=1e-9)
+    for delays in ([0.88e-9 + period * 127 / 128, 0.88e-9], [float("nan"), 1.2e-9], [0.0, 1.2e-9]):
+        with pytest.raises(BenchError):
+            fit.converter_ends(delays, period)
+
+
+def test_range_step_in_both_orders():
+    assert fit.range_step(881.7e-12, 1060.4e-12, 0, 1) == pytest.approx(178.7e-12)
+    assert fit.range_step(1060.4e-12, 881.7e-12, 1, 0) == pytest.approx(178.7e-12)
+    assert fit.range_step(700e-12, 1080e-12, 1, 3) == pytest.approx(190e-12)
+    for args in ((881.7e-12, 1060.4e-12, 1, 0), (881.7e-12, 881.7e-12, 0, 1), (881.7e-12, 1060.4e-12, 1, 1),
+                 (float("nan"), 1060.4e-12, 0, 1)):
+        with pytest.raises(BenchError):
+            fit.range_step(*args)
+
+
+def test_neighbour_range():
+    assert [fit.neighbour_range(bits) for bits in range(4)] == [1, 2, 3, 2]
+
+
+def test_include_writes_measured_timing_only_when_fitted():
+    params = {key: 1.0 for key in fit.SCALARS}
+    params["dtc_range"] = 1
+    bands = {band: [1e9, 1e9, 0.0] for band in range(16)}
+    text = fit.include_text(params, bands)
+    assert "PLL_LOCK_SAMPLE" not in text and "PLL_DTC_RANGE_STEP" not in text
+    params.update({"lock_sample": 114e-12, "dtc_range_step": 178e-12})
+    text = fit.include_text(params, bands)
+    assert "`define PLL_LOCK_SAMPLE 1.140000000e-10" in text
+    assert "`define PLL_DTC_RANGE_STEP 1.780000000e-10" in text
+
+
 def curves():
     levels = [0.2, 0.35, 0.5]
     out = {}

@@ -42,6 +42,8 @@ WINDOW = 8
 
 SOURCES = [ROOT / "model" / "pll_model.sv", ROOT / "rtl" / "dsm.sv", ROOT / "rtl" / "scaler.sv",
            HERE / "tb_model.sv"]
+# Built in only with TB_LMS, which runs the logic's LMS in place of a fixed GAIN
+LMS_SOURCE = ROOT / "rtl" / "lms.sv"
 TRACE_COLUMNS = 6
 
 
@@ -51,9 +53,10 @@ def compile_model(folder, name, n, f, defines=(), fitted=True):
     """Icarus build of the model bench, with the fitted include from folder unless told otherwise."""
     binary = folder / f"{name}.vvp"
     binary.unlink(missing_ok=True)
+    sources = SOURCES + ([LMS_SOURCE] if "TB_LMS" in defines else [])
     command = ["iverilog", "-g2012", *(["-DPLL_MODEL_FIT", f"-I{folder}"] if fitted else []),
                f"-DTB_N={n}", f"-DTB_F={f}",
-               *[f"-D{define}" for define in defines], "-o", str(binary), *map(str, SOURCES)]
+               *[f"-D{define}" for define in defines], "-o", str(binary), *map(str, sources)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not binary.exists():
         raise BenchError(f"{name}: iverilog failed: {done.stderr.strip()[:500]}")

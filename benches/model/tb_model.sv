@@ -14,10 +14,14 @@ module tb_model;
     logic [4:0] n;
     logic [12:0] f;
     logic [11:0] gain;
+    logic [11:0] gain_word;
     logic       rst_n;
+    logic       lms_run;
+    integer     gain_log;
     logic [12:0] acc, acc_next;
     real        stop, step_at;
     int         value, n1, f1, range1;
+    string      log_name;
 
 `ifndef TB_REF_STEP
 `define TB_REF_STEP 0.0
@@ -41,6 +45,30 @@ module tb_model;
         .FBCLK(fbclk), .RST_N(rst_n), .ACC_NEXT(acc_next), .GAIN(gain), .RESIDUE(residue)
     );
 
+`ifdef TB_LMS
+    // Trim GAIN by the logic's own LMS, from its reset value, paired as in the logic
+    /* verilator lint_off PINCONNECTEMPTY */
+    lms u_lms (
+        .FBCLK(fbclk), .RST_N(rst_n), .run(lms_run), .early(early), .residue_msb(acc[12]),
+        .gain_load(1'b0), .gain_preset(12'd2048), .gain(gain), .cal_fail()
+    );
+    /* verilator lint_on PINCONNECTEMPTY */
+`else
+    assign gain = gain_word;
+`endif
+
+    // Start the LMS at a set time, as the sequencer does once the loop has locked
+    initial begin : lms_start
+        real lms_at;
+        if ($value$plusargs("lms_at=%f", lms_at)) begin
+            #(lms_at);
+            lms_run = 1'b1;
+        end
+    end
+
+    // Log GAIN at every FBCLK when asked
+    always @(posedge fbclk) if (gain_log != 0) $fwrite(gain_log, "%.12e %0d\n", $realtime, gain);
+
     initial begin
         // Take the operating point from the plusargs
         n = 5'(`TB_N);
@@ -48,7 +76,9 @@ module tb_model;
         band = 4'd8;
         icp = 4'd3;
         range_bits = 2'd1;
-        gain = 12'd2048;
+        gain_word = 12'd2048;
+        lms_run = 1'b0;
+        gain_log = 0;
         stop = 2e-6;
         step_at = 0.0;
         n1 = `TB_N;
@@ -57,7 +87,8 @@ module tb_model;
         if ($value$plusargs("band=%d", value)) band = 4'(value);
         if ($value$plusargs("icp=%d", value)) icp = 4'(value);
         if ($value$plusargs("range=%d", value)) range_bits = 2'(value);
-        if ($value$plusargs("gain=%d", value)) gain = 12'(value);
+        if ($value$plusargs("gain=%d", value)) gain_word = 12'(value);
+        if ($value$plusargs("gain_log=%s", log_name)) gain_log = $fopen(log_name, "w");
         if ($value$plusargs("n1=%d", value)) n1 = value;
         if ($value$plusargs("f1=%d", value)) f1 = value;
         if ($value$plusargs("range1=%d", value)) range1 = value;
