@@ -295,7 +295,8 @@ def detector(setup, icp):
 
 def channel_converter(setup, freq_hz, range_bits):
     """Latency and span at one channel's frequency and RANGE, from codes 0 and 127."""
-    delays = block("dtc").transfer(setup, freq_hz, [0, 127], range_bits, period=CONVERTER_SPACING)
+    title = f"transfer_{freq_hz / 1e9:.5f}g_r{range_bits}"
+    delays = block("dtc").transfer(setup, freq_hz, [0, 127], range_bits, title=title, period=CONVERTER_SPACING)
     if len(delays) != 2:
         raise BenchError(f"converter: {len(delays)} delays for 2 codes")
     return converter_ends(delays, 1 / freq_hz)

@@ -25,7 +25,7 @@ pump_bench = fit.block("pfdcp")
 SPUR_N, SPUR_F = 12, 2592
 
 # Channels either side of an integer and of a half, where the converter's INL pattern falls
-# inside the loop bandwidth; all lie within 2% of 3.0 and 3.125 GHz
+# inside the loop bandwidth; all lie within 3% of 12 + 2592/8192, where the INL is measured
 NEAR = ((11, 8184), (12, 8), (12, 4088), (12, 4104))
 
 # Lock, then let the LMS trim, then record 4096 reference cycles

@@ -59,7 +59,7 @@ While the loop runs, a loss of lock (a count window other than 64, or 16 cycles 
 | Bit | Meaning | What to do |
 |---|---|---|
 | LOCK | The loop is in lock at the N.F in force | Wait for it after START or UPDATE |
-| CAL_FAIL | GAIN reached 1792 or 2304 and stayed there | The converter span is out of the trim range; the fractional spurs rise |
+| CAL_FAIL | GAIN reached 1792 or 2304 and stayed there | The converter span is out of the trim range, or N.F lies near an integer (see Known limits); the fractional spurs rise |
 | BUSY | Band search or the preset check is running | |
 | BAND_DONE | The band is chosen and the loop is closed | |
 | CFG_ERR | The last write was refused | Check N.F and the value, and write again |
@@ -75,7 +75,8 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 | Closed-loop bandwidth, N from 8 to 16 | 4.02 to 7.37 MHz | tt, ss | 1.5 to 12 MHz | model |
 | Phase margin | 56.1° | ff | at least 45° | model |
 | Integrated jitter, 10 kHz to 100 MHz, N = 12 + 2592/8192 | 1.84 ps rms (estimate) | ss | at most 5 ps | model |
-| Fractional spur at N = 12 + 2592/8192 | −57.9 dBc | ff | at most −32 dBc (−38 stretch) | model with the converter's measured delays |
+| Fractional spur at N = 12 + 2592/8192, after the LMS trim from GAIN = 2048 | −50.5 dBc | tt | at most −32 dBc (−38 stretch) | model with the logic's LMS, the worst mismatch seed and the converter's measured delays (spur bench run by hand at each corner, not yet in a CI run) |
+| Worst fractional spur at 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192, after the same trim | −22.4 dBc at 11 + 8184/8192 | ff | none | same runs, with GAIN still drifting near the integer (see below) |
 | Reference spur, 4.0 GHz, integer mode | −87.4 dBc | ff | at most −33 dBc | schematic, pump bench |
 | Output duty over 20 mismatch seeds | 47.2 to 52.1% | ss, ff | 46 to 54% | schematic, buffer bench |
 | Divider count (moduli 8 to 16 changed every cycle at 2.0 GHz, 8 to 31 at the top band's frequency) and retime slack | 0 errors, 9.1 ps | ff | 0 errors, slack at least 0 | schematic, divider bench |
@@ -126,7 +127,7 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 - At ss in band 15 with VCTRL at vdd (5.18 GHz) the converter passes only its first edge, because its reset depends on the code clock's low time. A VCTRL overshoot to vdd in that band would stop FB until the 16 µs lock timeout reruns band search.
 - EARLY is sampled on FBCLK, which at ff and N = 8 comes close to FB's own change at low codes, so the LMS can read EARLY in its flop's window.
 - The pump current is set by the benches from figures simulated at the corner. The logic has no ICP table yet, so with ICP left at its reset value the bandwidth at N = 12 + 2592/8192 is 7.4 to 9.0 MHz, inside the 1.5 to 12 MHz limit but away from the 5 MHz design point.
-- The fractional spur is computed with GAIN preset to the fitted span, not trimmed by the LMS from 2048, and the near-integer and near-half-integer channels are 12 to 17 dB worse than the specified one.
+- Near an integer channel the LMS does not stop. With the worst mismatch seed, GAIN drifts by 30 to 50 words every 1024 reference cycles towards 1792 or 2304, and the fractional spur there reaches −22 to −27 dBc in the model, above the −32 dBc that the specified channel must meet. Near a half the trim holds, and the spur is −43 to −54 dBc. CAL_FAIL can then come from a channel, not from the converter's span.
 - The bias current moves by up to 21% over the supply's ±5%.
 - At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss.
 - With every wire load doubled (doc/wires.md) every row held except the divider at ss, which passed in a patched copy once the retime flop's evaluate pair was widened. That flop is now in the design, but the whole study has not been rerun with it.

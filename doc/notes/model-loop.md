@@ -56,11 +56,14 @@ iverilog -g2012 -DPLL_MODEL_FIT -I run/tt -o tb model/pll_model.sv rtl/dsm.sv rt
 |---|---|---|
 | PLL_VDD | 0.7 V | corner supply |
 | PLL_ICP_UNIT | 2.5 µA | pump run at the chosen ICP, VCTRL = vdd/2 |
-| PLL_MISMATCH | 0 | same run, (up − down) / mean |
-| PLL_T_RESET | 32 ps | design value |
+| PLL_MISMATCH | 0 | same run, (up − down) / mean; in the spur bench, the worst seed's share |
+| PLL_T_RESET | 32 ps | reset pulse of the pump bench's detector run at the chosen ICP |
+| PLL_LOCK_SAMPLE | 90 ps | lock sampler's delay after REF in the same run |
+| PLL_BBPD_OFFSET | 0 | in the spur bench, the worst seed's arbiter offset |
 | PLL_R1, PLL_C1, PLL_C2 | 6 kΩ, 30 pF, 1.5 pF | filter deck times rscale and cscale |
 | PLL_DTC_LATENCY, PLL_DTC_GAIN, PLL_DTC_BOW | 0.9 ns, 1, 0 | converter through phase3 at codes 0, 64 and 127 |
 | PLL_DTC_RANGE | 1 | the logic's RANGE table at the fitted band and N |
+| PLL_DTC_RANGE_STEP | 190 ps | code 0 at the neighbouring RANGE (one higher, or 2 from RANGE 3) |
 | PLL_BAND_CURVES | 16 bands of a capacitor-bank law | staircase runs of the bands in use |
 
 ## Fit
@@ -83,9 +86,13 @@ The pump's noise current comes from .noise with both switches on, as during the 
 
 ## Fractional spur
 
-benches/spur/bench.py fits the band that serves N = 12 + 2592/8192, the pump and all 128 converter codes in one stepped transient. The INL of each code, in LSB of T/128 about the line through codes 0 and 127, goes into the model's include. The model then runs from lock with GAIN at the word that the LMS trims to for the fitted span (2048 divided by the span). After 1 µs it records 4096 reference cycles, sixteen repeats of the fraction's 256-cycle pattern. The output phase is the oscillator's phase at each reference edge, less N.F cycles a reference period and less its own mean frequency. kerfrac/phase_spectrum.py takes its spectrum through a flat-top window, which reads a tone's level within 0.01 dB wherever it falls, and converts a phase tone of β radians peak to a sideband of β/2. The figure is the strongest line from 0.75 MHz to 125 MHz. Reference edges that are missing, doubled or out of order, and a record shorter than 4096 cycles, make the measurement fail.
+benches/spur/bench.py fits the bands that serve N = 12 + 2592/8192 and four near-integer and near-half-integer channels (11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192), the pump, the detector and all 128 converter codes in one stepped transient at 3.08 GHz. The INL of each code, in LSB of T/128 about the line through codes 0 and 127, goes into the model's include. Each channel also gets codes 0 and 127 at its own frequency and RANGE, which give its latency and span, and the INL of the all-code run is used at every channel. The pump's ICP is the one chosen for 12 + 2592/8192 at every channel.
 
-The 128-code converter transient is 296 ns long, and at tt it ran at about 13 s of CPU a nanosecond with every core busy, so it needs about an hour of CPU against the bench's 10 minutes. No spur figure has been recorded yet.
+The bench then repeats the pump bench's mismatch run at its own ICP: 20 seeds of delvtrand (10 mV) on the pump, detector, bias and arbiter, the pump at 0.2 V, the specified channel's VCTRL and vdd − 0.2 V, and the arbiter's decision offset. The seeded netlist is drawn from the pump bench's cells in its order, so each seed draws the same offsets as there. The seed with the largest static offset (its largest mismatch share times the fitted reset pulse, plus its arbiter offset) is carried into the model, with the arbiter's threshold given the sign that adds to the pump's offset.
+
+The model runs with the logic's own LMS (rtl/lms.sv, built in with TB_LMS) between EARLY and the accumulator's MSB, as in kerfrac_logic. GAIN starts at 2048. The specified channel runs twice: with GAIN held at 2048, recorded from 1 µs, and with the LMS started at 1 µs and recorded from 4 µs. Each near channel runs with the LMS only. A record is 4096 reference cycles. The output phase is the oscillator's phase at each reference edge, less N.F cycles a reference period and less its own mean frequency. kerfrac/phase_spectrum.py takes its spectrum through a flat-top window, which reads a tone's level within 0.01 dB wherever it falls, and converts a phase tone of β radians peak to a sideband of β/2. The figure is the strongest line from the fraction's pattern frequency, fref gcd(F, 8192)/8192 less half a bin, to 125 MHz. That is 0.244 MHz for F = 8 and 0.977 MHz for F = 2592. Reference edges that are missing, doubled or out of order, a record shorter than 4096 cycles, and a GAIN log that stops early or leaves 1792 to 2304, make the measurement fail.
+
+frac_spur_dbc is the specified channel after the trim. The bench also prints frac_spur_untrimmed_dbc (GAIN held at 2048), gain_trimmed (GAIN at the end of the record) and near_spur_dbc (the worst of the four near channels), which no row judges. See "Spur bench: LMS trim and near-integer channels" for the runs.
 
 ## Results
 
