@@ -463,3 +463,29 @@ def test_all_bands_keeps_each_fitted_band_and_scales_from_the_nearest():
     assert table[11] == pytest.approx(fitted[11]["coeffs"], rel=1e-12)
     assert table[13] == pytest.approx([c * step ** 2 for c in fitted[11]["coeffs"]], rel=1e-12)
     assert table[8] == pytest.approx([c / step ** 2 for c in fitted[10]["coeffs"]], rel=1e-12)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+@pytest.mark.parametrize("span", [1.02, 0.98])
+def test_logic_lms_trims_gain_to_the_span(tmp_path, span):
+    # The logic's LMS around the model must take GAIN from 2048 towards 2048 / span, either way
+    values = params()
+    values.update({"dtc_gain": span, "lock_sample": 90e-12, "dtc_range_step": 190e-12})
+    (tmp_path / "pll_model_fit.svh").write_text(fit.include_text(values, fit.all_bands(curves())))
+    binary = tmp_path / "tb.vvp"
+    sources = [ROOT / "model/pll_model.sv", ROOT / "rtl/dsm.sv", ROOT / "rtl/scaler.sv", ROOT / "rtl/lms.sv",
+               ROOT / "benches/model/tb_model.sv"]
+    subprocess.run(["iverilog", "-g2012", "-DPLL_MODEL_FIT", f"-I{tmp_path}", "-DTB_N=12", "-DTB_F=2592",
+                    "-DTB_LMS", "-o", str(binary), *map(str, sources)], check=True)
+    vctrl = fit.vctrl_for(curves()[11], (12 + 2592 / 8192) * 250e6)
+    done = subprocess.run(["vvp", "-n", str(binary), "+band=11", "+icp=3", "+range=0", "+stop=4e-6",
+                           f"+pll_vctrl={vctrl:.4f}", "+lms_at=1e-6", f"+pll_trace={tmp_path / 'trace'}",
+                           f"+gain_log={tmp_path / 'gain'}"], capture_output=True, text=True, check=True)
+    assert " 0 assertion failures" in done.stdout
+    gains = np.loadtxt(tmp_path / "gain")
+    before = gains[gains[:, 0] < 1e-6, 1]
+    after = gains[gains[:, 0] > 3e-6, 1]
+    target = 2048 / span
+    print(f"span {span}: GAIN {after.min():.0f} to {after.max():.0f} at the end, {target:.0f} expected")
+    assert np.all(before == 2048)
+    assert abs(np.mean(after) - target) < 8

@@ -75,8 +75,8 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 | Closed-loop bandwidth, N from 8 to 16 | 4.02 to 7.37 MHz | tt, ss | 1.5 to 12 MHz | model |
 | Phase margin | 56.1° | ff | at least 45° | model |
 | Integrated jitter, 10 kHz to 100 MHz, N = 12 + 2592/8192 | 1.84 ps rms (estimate) | ss | at most 5 ps | model |
-| Fractional spur at N = 12 + 2592/8192, after the LMS trim from GAIN = 2048 | −50.5 dBc | tt | at most −32 dBc (−38 stretch) | model with the logic's LMS, the worst mismatch seed and the converter's measured delays (spur bench run by hand at each corner, not yet in a CI run) |
-| Worst fractional spur at 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192, after the same trim | −22.4 dBc at 11 + 8184/8192 | ff | none | same runs, with GAIN still drifting near the integer (see below) |
+| Fractional spur at N = 12 + 2592/8192, after the LMS trim from GAIN = 2048 | −50.5 dBc | tt | at most −32 dBc (−38 stretch) | model with the logic's LMS, the worst mismatch seed and the converter's measured delays (spur bench run by hand at tt, ss and ff at commit 5950c4f, not yet in a CI run) |
+| Worst fractional spur at 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192, after the same trim | −22.4 dBc at 11 + 8184/8192 | ff | none | the same spur bench runs (near_spur_dbc, printed with no limit), with GAIN still drifting near the integer (see Known limits) |
 | Reference spur, 4.0 GHz, integer mode | −87.4 dBc | ff | at most −33 dBc | schematic, pump bench |
 | Output duty over 20 mismatch seeds | 47.2 to 52.1% | ss, ff | 46 to 54% | schematic, buffer bench |
 | Divider count (moduli 8 to 16 changed every cycle at 2.0 GHz, 8 to 31 at the top band's frequency) and retime slack | 0 errors, 9.1 ps | ff | 0 errors, slack at least 0 | schematic, divider bench |
