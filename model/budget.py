@@ -142,11 +142,11 @@ def sweep(curves, icp, r1, c1, c2, latency, ratios):
 
     curves maps band to {"coeffs": (c0, c1, c2) about v = 0, "window": (low, high)}.
     Every band that could hold the frequency is taken, so the figures do not rest on which
-    neighbour band search picks.
+    neighbour band search picks. latency is the converter's latency in seconds, or a function
+    of (ratio, band) that gives it.
     """
     if not curves:
         raise ValueError("no band curves")
-    delay = loop_delay(latency)
     rows = []
     for ratio in ratios:
         target = _positive("ratio", ratio) * FREF
@@ -157,8 +157,9 @@ def sweep(curves, icp, r1, c1, c2, latency, ratios):
                 continue
             found = True
             vctrl, kvco = point
+            delay = loop_delay(latency(ratio, band) if callable(latency) else latency)
             loop = Loop(kvco, icp, r1, c1, c2, ratio, delay)
-            rows.append({"ratio": ratio, "band": band, "vctrl": vctrl, "kvco": kvco,
+            rows.append({"ratio": ratio, "band": band, "vctrl": vctrl, "kvco": kvco, "delay": delay,
                          "crossover_hz": crossover_hz(loop), "bandwidth_hz": bandwidth_hz(loop),
                          "margin_deg": phase_margin_deg(loop)})
         if not found:

@@ -278,6 +278,25 @@ def range_step(latency, other_latency, range_bits, other_bits):
     return step
 
 
+def latency_at(params, table, band, ratio):
+    """Converter latency at a band and N.F.
+
+    The fitted latency is moved by the RANGE step for the table's setting there. With
+    latency_points, (oscillator period, RANGE, latency) measured at several frequencies, the
+    points are first brought to the fitted RANGE the same way and interpolated in the period,
+    held flat beyond the outermost.
+    """
+    setting = range_setting(table, band, ratio)
+    step = params["dtc_range_step"]
+    base = params["dtc_range"]
+    latency = params["dtc_latency"]
+    points = params.get("latency_points")
+    if points:
+        known = sorted((period, value - (bits - base) * step) for period, bits, value in points)
+        latency = float(np.interp(1 / (ratio * FREF), [period for period, _ in known], [value for _, value in known]))
+    return latency + (setting - base) * step
+
+
 def neighbour_range(range_bits):
     return range_bits + 1 if range_bits < 3 else range_bits - 1
 
@@ -337,11 +356,13 @@ def converter_fit(delays, period):
 
 # ---------------------------------------------------------------- the whole fit
 
-def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES, channels=()):
+def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES, channels=(), ends=False):
     """Block runs at the setup's corner, and the model's parameters from them.
 
     Each of channels (N.F ratios) gets its own band, VCTRL, RANGE and the converter's
-    latency and span at its frequency, under result["channels"].
+    latency and span at its frequency, under result["channels"]. With ends, the converter's
+    latency is also measured at low_hz and high_hz, at the RANGE of the bands picked there,
+    for latency_at.
     """
     cpu_before = sum(setup.cpu.values())
     if channels:
@@ -382,6 +403,18 @@ def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES, channe
     params["dtc_range_step"] = range_step(params["dtc_latency"], other_latency, range_bits, other)
     progress(f"converter at RANGE {other}: latency {other_latency * 1e12:.1f} ps, "
              f"{params['dtc_range_step'] * 1e12:.1f} ps a RANGE setting")
+
+    # Latency at both ends of the range, in the bands picked there
+    if ends:
+        points = [(1 / target, range_bits, params["dtc_latency"])]
+        for end_hz, end_band in ((low_hz, min(curves)), (high_hz, max(curves))):
+            end_range = range_setting(table, end_band, end_hz / FREF)
+            latency = block("dtc").transfer(setup, end_hz, [0], end_range, period=CONVERTER_SPACING)[0]
+            if not math.isfinite(latency) or latency <= 0:
+                raise BenchError(f"converter at {end_hz / 1e9:.3f} GHz: latency {latency!r}")
+            points.append((1 / end_hz, end_range, latency))
+            progress(f"converter at {end_hz / 1e9:.3f} GHz, band {end_band}, RANGE {end_range}: latency {latency * 1e12:.1f} ps")
+        params["latency_points"] = points
 
     # Each channel's band, RANGE and converter at its own frequency
     found = {}

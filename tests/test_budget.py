@@ -109,6 +109,25 @@ def test_sweep_takes_every_band_that_holds_the_target():
     assert rows[2]["kvco"] == pytest.approx(6e9)
 
 
+def test_sweep_takes_each_band_and_ratio_latency():
+    fixed = budget.sweep(curves(), 10e-6, 6e3, 30e-12, 1.5e-12, 1e-9, [12.8, 14.0])
+    same = budget.sweep(curves(), 10e-6, 6e3, 30e-12, 1.5e-12, lambda ratio, band: 1e-9, [12.8, 14.0])
+    assert [row["margin_deg"] for row in same] == pytest.approx([row["margin_deg"] for row in fixed])
+    assert all(row["delay"] == pytest.approx(2e-9 + 1e-9) for row in same)
+
+    # A longer latency in band 5 alone lowers its margin and leaves band 4's
+    asked = []
+    def latency(ratio, band):
+        asked.append((ratio, band))
+        return 1.5e-9 if band == 5 else 1e-9
+    rows = budget.sweep(curves(), 10e-6, 6e3, 30e-12, 1.5e-12, latency, [12.8, 14.0])
+    print(asked)
+    assert asked == [(12.8, 4), (14.0, 4), (14.0, 5)]
+    assert rows[1]["margin_deg"] == pytest.approx(fixed[1]["margin_deg"])
+    assert rows[2]["margin_deg"] < fixed[2]["margin_deg"] - 0.5
+    assert rows[2]["delay"] == pytest.approx(3.5e-9)
+
+
 def test_sweep_fails_outside_every_band():
     with pytest.raises(ValueError):
         budget.sweep(curves(), 10e-6, 6e3, 30e-12, 1.5e-12, 1e-9, [8.0])

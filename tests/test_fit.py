@@ -107,6 +107,40 @@ def test_range_step_in_both_orders():
             fit.range_step(*args)
 
 
+def latency_table():
+    rows = "\n".join(f"4'd{band}: row = {{2'd3, 2'd3, 2'd3, 2'd2, 2'd2, 2'd1, 2'd1, 2'd0, 2'd0}};" for band in range(16))
+    return fit.range_table(rows)
+
+
+def test_latency_at_moves_by_the_range_step():
+    table = latency_table()
+    values = {"dtc_latency": 500e-12, "dtc_range": 0, "dtc_range_step": 100e-12}
+    assert fit.range_setting(table, 5, 8.5) == 0 and fit.range_setting(table, 5, 12.3) == 2
+    assert fit.latency_at(values, table, 5, 8.5) == pytest.approx(500e-12)
+    assert fit.latency_at(values, table, 5, 12.3) == pytest.approx(700e-12)
+    assert fit.latency_at(values, table, 5, 16.0) == pytest.approx(800e-12)
+
+
+def test_latency_at_interpolates_in_the_period():
+    table = latency_table()
+    values = {"dtc_latency": 500e-12, "dtc_range": 1, "dtc_range_step": 100e-12}
+    # Points at 2, 3 and 4 GHz: 900 ps at RANGE 0 and 2 GHz is 1000 ps at RANGE 1
+    values["latency_points"] = [(1 / 3e9, 1, 500e-12), (1 / 2e9, 0, 900e-12), (1 / 4e9, 3, 600e-12)]
+    for ratio in (8.0, 12.0, 16.0):
+        print(ratio, fit.range_setting(table, 5, ratio), fit.latency_at(values, table, 5, ratio))
+    assert fit.latency_at(values, table, 5, 8.0) == pytest.approx(1000e-12 - 100e-12)
+    assert fit.latency_at(values, table, 5, 12.0) == pytest.approx(500e-12 + 100e-12)
+    assert fit.latency_at(values, table, 5, 16.0) == pytest.approx(400e-12 + 200e-12)
+
+    # Halfway in period between 3 and 2 GHz, at RANGE 1 (N = 10 is 2.5 GHz, 0.4 ns)
+    period = 1 / 2.5e9
+    expected = 500e-12 + (1000e-12 - 500e-12) * (period - 1 / 3e9) / (1 / 2e9 - 1 / 3e9)
+    assert fit.latency_at(values, table, 5, 10.0) == pytest.approx(expected)
+
+    # Held flat beyond the outermost point
+    assert fit.latency_at(values, table, 5, 7.0) == pytest.approx(1000e-12 - 100e-12)
+
+
 def test_neighbour_range():
     assert [fit.neighbour_range(bits) for bits in range(4)] == [1, 2, 3, 2]
 

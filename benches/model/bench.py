@@ -185,15 +185,19 @@ def jitter(setup, result):
 def dynamics(result):
     params = result["params"]
     icp = params["icp_unit"] * (result["icp"] + 1)
+    table = result["range_table"]
     rows = budget.sweep(result["curves"], icp, params["r1"], params["c1"], params["c2"],
-                        params["dtc_latency"], RATIOS)
+                        lambda ratio, band: fit.latency_at(params, table, band, ratio), RATIOS)
     for row in rows:
         progress(f"N.F {row['ratio']:6.3f} band {row['band']:2d}: VCTRL {row['vctrl']:.3f} V, "
                  f"Kvco {row['kvco'] / 1e9:.3f} GHz/V, crossover {row['crossover_hz'] / 1e6:.3f} MHz, "
-                 f"bandwidth {row['bandwidth_hz'] / 1e6:.3f} MHz, margin {row['margin_deg']:.1f} deg")
+                 f"loop delay {row['delay'] * 1e9:.3f} ns, bandwidth {row['bandwidth_hz'] / 1e6:.3f} MHz, "
+                 f"margin {row['margin_deg']:.1f} deg")
     spread = measure.worst([row["crossover_hz"] / fit.CROSSOVER_HZ - 1 for row in rows], "abs")
     progress(f"crossover at most {100 * spread:+.1f}% from {fit.CROSSOVER_HZ / 1e6:.1f} MHz, "
-             f"ICP {result['icp']} ({icp * 1e6:.2f} uA), loop delay {budget.loop_delay(params['dtc_latency']) * 1e9:.3f} ns")
+             f"ICP {result['icp']} ({icp * 1e6:.2f} uA), loop delay "
+             f"{measure.worst([row['delay'] for row in rows], 'min') * 1e9:.3f} to "
+             f"{measure.worst([row['delay'] for row in rows], 'max') * 1e9:.3f} ns")
     return {"bw_min": measure.worst([row["bandwidth_hz"] for row in rows], "min"),
             "bw_max": measure.worst([row["bandwidth_hz"] for row in rows], "max"),
             "pm_min": measure.worst([row["margin_deg"] for row in rows], "min")}
@@ -216,7 +220,7 @@ def main():
 
     # Fit the blocks at this corner
     settle_ratio = fit.ratio(SETTLE_N, SETTLE_F)
-    result = fit.fit(setup, settle_ratio)
+    result = fit.fit(setup, settle_ratio, ends=True)
     fit.write(setup.folder, result)
     progress(f"block runs for the fit: cpu {result['cpu']:.0f} s")
 
