@@ -409,11 +409,13 @@ def fit(setup, settle_ratio, low_hz=LOW_HZ, high_hz=HIGH_HZ, codes=CODES, channe
         points = [(1 / target, range_bits, params["dtc_latency"])]
         for end_hz, end_band in ((low_hz, min(curves)), (high_hz, max(curves))):
             end_range = range_setting(table, end_band, end_hz / FREF)
-            latency = block("dtc").transfer(setup, end_hz, [0], end_range, period=CONVERTER_SPACING)[0]
-            if not math.isfinite(latency) or latency <= 0:
-                raise BenchError(f"converter at {end_hz / 1e9:.3f} GHz: latency {latency!r}")
+            # Codes 0 and 127 at the converter bench's own spacing, because at 2.0 GHz and ss
+            # a lone code 0 at the fit's 2 ns spacing gave doubled FB pulses
+            ends_fit = converter_ends(block("dtc").transfer(setup, end_hz, [0, 127], end_range), 1 / end_hz)
+            latency = ends_fit["dtc_latency"]
             points.append((1 / end_hz, end_range, latency))
-            progress(f"converter at {end_hz / 1e9:.3f} GHz, band {end_band}, RANGE {end_range}: latency {latency * 1e12:.1f} ps")
+            progress(f"converter at {end_hz / 1e9:.3f} GHz, band {end_band}, RANGE {end_range}: latency {latency * 1e12:.1f} ps, "
+                     f"span {ends_fit['dtc_gain']:.4f}")
         params["latency_points"] = points
 
     # Each channel's band, RANGE and converter at its own frequency

@@ -74,7 +74,7 @@ ICP is set, as band search would set it from the measured gain, for a crossover 
 
 ## Budget
 
-model/budget.py takes the loop in the phase domain, G(s) = Icp Kvco Z(s) / (N s) e^(−s τ), with Kvco in Hz/V, Z(s) the impedance of R1 + C1 with C2 in shunt, and τ half a reference period plus the converter's latency. The bench evaluates every N.F from 8 to 16 in steps of 0.25 and, at each, every fitted band whose window holds the frequency. The closed-loop bandwidth is the −3 dB point of G / (1 + G), found above the peak.
+model/budget.py takes the loop in the phase domain, G(s) = Icp Kvco Z(s) / (N s) e^(−s τ), with Kvco in Hz/V, Z(s) the impedance of R1 + C1 with C2 in shunt, and τ half a reference period plus the converter's latency at that N.F and band. The bench evaluates every N.F from 8 to 16 in steps of 0.25 and, at each, every fitted band whose window holds the frequency. The latency there comes from code 0 at 3.08 GHz, 2.0 GHz and 4.0 GHz, each at the RANGE of its band, brought to one RANGE by the measured RANGE step, interpolated in the oscillator period, and moved by the step to the RANGE that the table gives at that band and N (model/fit.py, latency_at). The closed-loop bandwidth is the −3 dB point of G / (1 + G), found above the peak.
 
 The settling time is measured on the model's trace after a 10% step of N.F within the band that serves N = 12 + 2592/8192. The frequency is counted over eight reference cycles, and the time is taken from the step to the end of the last window that lies outside 100 ppm.
 
