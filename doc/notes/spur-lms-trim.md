@@ -21,7 +21,7 @@ The worst spur over four channels, 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 a
 
 ## Results
 
-The runs are `signoff sim signoff/kerfrac.toml spur --corner C` and `... model --corner C` from the worktree at commit 5950c4f, copied to /work/runs/spur2 (spur_ss_command.log, spur_ff_command.log, model_ss_command.log and so on). Every figure is the model's, with the bands, pump, detector, arbiter, filter and converter simulated on the schematic at the corner. "Before" is the clean-clone CI run of c584f82, where GAIN was preset to round(2048/span), the model had no offsets beyond the nominal pump mismatch, and lines were read from 0.75 MHz.
+The spur bench runs are `signoff sim signoff/kerfrac.toml spur --corner C` from the worktree at commit 5950c4f, copied to /work/runs/spur2 (spur_tt_command.log, spur_ss_command.log, spur_ff_command.log). The later commits change only the channel decks' names in the spur bench. Every figure is the model's, with the bands, pump, detector, arbiter, filter and converter simulated on the schematic at the corner. "Before" is the clean-clone CI run of c584f82, where GAIN was preset to round(2048/span), the model had no offsets beyond the nominal pump mismatch, and lines were read from 0.75 MHz.
 
 | Spur bench | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -39,16 +39,22 @@ frac_spur meets its row and its stretch at every corner after the trim, by 18.5 
 
 The bench's other runs cost 301, 343 and 374 s at tt, ss and ff besides the all-code run (92 to 115 s for the 20 seeds, 22 to 27 s for the detector, 16 to 21 s for the RANGE step, 17 to 30 s for each channel's converter, 16 to 23 s for the one more band curve that band search visits, and 30 to 50 s of Python and model runs). The ff run used 1276 s of its 1500, with the all-code run 62 s above CI's. In these runs two channels with the same RANGE at 3.00 GHz shared a deck name, so the bench's list of runs showed one of them (the total is taken from the process and counts both); each channel's deck is now named by its frequency to 10 kHz.
 
+The model bench also takes the converter's latency at each N.F and band of its sweep over N, where one latency served every N. The fit measures codes 0 and 127 at 2.0 and 4.0 GHz, each at the RANGE of the band picked there, brings them and the 3.08 GHz latency to one RANGE with the measured step, and interpolates in the oscillator period (model/fit.py, latency_at). Brought to one RANGE, the latency moved by under 4 ps from 2.0 to 4.0 GHz at every corner, so the RANGE sets it. A lone code 0 at the fit's 2 ns spacing gave doubled FB pulses at 2.0 GHz and ss (the first try of these runs, /work/runs/spur2/model2_ss_failed_command.log), four periods apart, closer than any loop at 2.0 GHz puts them, so those runs take codes 0 and 127 at the converter bench's 2.3 ns.
+
+The model bench runs below are `signoff sim signoff/kerfrac.toml model --corner C` at commit 4253485 (/work/runs/spur2/model3_tt_command.log and the like). "Before" is again the CI run of c584f82.
+
 | Model bench | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| bw_min_mhz | 4.0181 | 4.0181 | 4.9428 | 4.9430 | 4.3285 | 4.3287 |
-| bw_max_mhz | 6.5156 | 6.5162 | 7.3664 | 7.3664 | 6.4055 | 6.4042 |
-| pm_min_deg | 61.013 | 61.013 | 58.912 | 58.912 | 56.111 | 56.112 |
+| Latency at 2.0, 3.08 and 4.0 GHz (ps) | | 734.9 (RANGE 2), 532.4 (0), 531.7 (0) | | 881.9 (0), 882.1 (0), 881.6 (0) | | 478.6 (3), 372.9 (1), 372.9 (1) |
+| Loop delay over the sweep (ns) | 2.532 | 2.532 to 2.833 | 2.882 | 2.882 to 3.060 | 2.373 | 2.318 to 2.481 |
+| bw_min_mhz | 4.0181 | 4.0181 | 4.9428 | 4.9430 | 4.3285 | 4.3245 |
+| bw_max_mhz | 6.5156 | 6.5575 | 7.3664 | 7.3664 | 6.4055 | 6.4100 |
+| pm_min_deg | 61.013 | 61.013 | 58.912 | 58.810 | 56.111 | 56.168 |
 | settle_us | 0.8524 | 0.8523 | 1.2487 | 1.2487 | 0.5883 | 0.5883 |
 | jitter_ps | not judged | not judged | 1.835 | 1.845 | not judged | not judged |
-| CPU (s) | 126 | 149 | 145 | 209 | 176 | 220 |
+| CPU (s) | 126 | 166 | 145 | 240 | 176 | 240 |
 
-The model bench's figures move by at most 0.02% (settle_us at tt by 0.1 ns) and its CPU rises by 23 to 64 s, most of it the detector run and the RANGE step. The jitter at ss rises by 0.5% because the pump's noise is scaled by the measured reset pulse (39.7 ps) in place of 32 ps.
+The bandwidths move by at most 0.6% and the least phase margin by 0.1°, all with wide margins to their rows. The CPU rises by 40 to 95 s: the detector run, the RANGE step and the two end-frequency runs. The jitter at ss rises by 0.5% because the pump's noise is scaled by the measured reset pulse (39.7 ps) in place of 32 ps. settle_us comes from the model's frequency step, which uses one latency at both ends.
 
 ## Failure: the LMS runs GAIN away near an integer
 
@@ -69,4 +75,4 @@ Not fixed. The LMS and its activity gate are the logic's, and the later-work ske
 - The INL of every channel is the one measured at 3.08 GHz.
 - The near channels take the ICP chosen at 12 + 2592/8192, pending the logic's ICP table.
 - The model applies the worst seed's largest mismatch share (at vdd − 0.2 V at every corner) at every VCTRL, which is pessimistic at the channels' VCTRL of 0.27 to 0.40 V.
-- The model bench's frequency step still uses one converter latency for both ends of its step.
+- The model's own frequency step (settle_us) still uses one converter latency, and a RANGE change in it moves the latency by the one measured step.
