@@ -25,11 +25,8 @@ CURVE_STEP = 1.25e-12
 ICP_PROBE = 7
 CROSSOVER_HZ = 3.5e6
 
-# Design values of the detector's reset pulse, the lock sampler's delay and the converter's
-# RANGE step, which the fit replaces with its own runs
+# Detector reset pulse, design value, for a model fit made without the detector run
 T_RESET = 32e-12
-LOCK_SAMPLE = 90e-12
-RANGE_STEP = 190e-12
 
 # Converter fit: codes and the spacing of its input pulses
 CODES = (0, 64, 127)
