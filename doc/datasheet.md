@@ -127,7 +127,7 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 - At ss in band 15 with VCTRL at vdd (5.18 GHz) the converter passes only its first edge, because its reset depends on the code clock's low time. A VCTRL overshoot to vdd in that band would stop FB until the 16 µs lock timeout reruns band search.
 - EARLY is sampled on FBCLK, which at ff and N = 8 comes close to FB's own change at low codes, so the LMS can read EARLY in its flop's window.
 - The pump current is set by the benches from figures simulated at the corner. The logic has no ICP table yet, so with ICP left at its reset value the bandwidth at N = 12 + 2592/8192 is 7.4 to 9.0 MHz, inside the 1.5 to 12 MHz limit but away from the 5 MHz design point.
-- Near an integer channel the LMS does not stop. With the worst mismatch seed, GAIN drifts by 30 to 50 words every 1024 reference cycles towards 1792 or 2304, and the fractional spur there reaches −22 to −27 dBc in the model, above the −32 dBc that the specified channel must meet. Near a half the trim holds, and the spur is −43 to −54 dBc. CAL_FAIL can then come from a channel, not from the converter's span.
+- Near an integer channel the LMS does not stop. With the worst mismatch seed, GAIN swings by up to 64 words in each 1024-cycle pattern of the residue and drifts towards 1792 or 2304 by up to 50 words a pattern, and the fractional spur there reaches −22 to −27 dBc in the model, above the −32 dBc that the specified channel must meet. Near a half the trim holds, and the spur is −43 to −54 dBc. CAL_FAIL can then come from a channel, not from the converter's span.
 - The bias current moves by up to 21% over the supply's ±5%.
 - At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss.
 - With every wire load doubled (doc/wires.md) every row held except the divider at ss, which passed in a patched copy once the retime flop's evaluate pair was widened. That flop is now in the design, but the whole study has not been rerun with it.

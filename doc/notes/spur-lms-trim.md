@@ -60,7 +60,7 @@ The bandwidths move by at most 0.6% and the least phase margin by 0.1°, all wit
 
 ### What was seen
 
-At 11 + 8184/8192 and 12 + 8/8192 the LMS does not stop. At ff, GAIN went from 2048 to 2265 at 12 + 8/8192 and to the floor, 1792, at 11 + 8184/8192 within 20 µs, and the spur over the record read −23.6 and −22.4 dBc, 10 dB above the −32 dBc of the specified row. At ss, 12 + 8/8192 read −26.75 dBc with GAIN between 2048 and 2111. The near-half channels trim like the specified one (−44.3 and −43.4 dBc at ff, −51.4 and −54.0 dBc at ss).
+At 11 + 8184/8192 and 12 + 8/8192 the LMS does not stop. At ff, GAIN went from 2048 to 2265 at 12 + 8/8192 and to the floor, 1792, at 11 + 8184/8192 within 20 µs, and the spur over the record read −23.6 and −22.4 dBc, 10 dB above the −32 dBc of the specified row. At ss, 12 + 8/8192 read −26.75 dBc with GAIN swinging between 2048 and 2111 within each pattern, and 11 + 8184/8192 drifted from 2048 to 1921 (−33.49 dBc). At tt the two read −24.12 and −27.87 dBc. The near-half channels trim like the specified one (−44.3 and −43.4 dBc at ff, −51.4 and −54.0 dBc at ss).
 
 ### Cause
 
