@@ -37,7 +37,7 @@ The spur bench runs are `signoff sim signoff/kerfrac.toml spur --corner C` from 
 
 frac_spur meets its row and its stretch at every corner after the trim, by 18.5 dB at tt, where it is worst. At tt and ss the trim costs 7 dB against GAIN held at 2048. Inside the dead zone GAIN walks a sawtooth of 8 to 11 words about its mean, one step each cycle, and that walk adds lines at 1 to 3 MHz. The trim ends near 2048, not at the span's word (2040 at ss, 2037 at ff), because the offset, not the span error, decides EARLY inside the dead zone. Note that at F = 2592 every residue is a multiple of 32, so a GAIN up to about 0.2% high changes no code, while any GAIN below 2048 lowers about half the codes by one.
 
-The bench's other runs cost 301, 343 and 374 s at tt, ss and ff besides the all-code run (92 to 115 s for the 20 seeds, 22 to 27 s for the detector, 16 to 21 s for the RANGE step, 17 to 30 s for each channel's converter, 16 to 23 s for the one more band curve that band search visits, and 30 to 50 s of Python and model runs). The ff run used 1276 s of its 1500, with the all-code run 62 s above CI's. In these runs two channels with the same RANGE at 3.00 GHz shared a deck name, so the bench's list of runs showed one of them (the total is taken from the process and counts both); each channel's deck is now named by its frequency to 10 kHz.
+The bench's other runs cost 301, 343 and 374 s at tt, ss and ff besides the all-code run (92 to 115 s for the 20 seeds, 22 to 27 s for the detector, 16 to 21 s for the RANGE step, 17 to 30 s for each channel's converter, 16 to 23 s for the one more band curve that band search visits, and 30 to 50 s of Python and model runs). The ff run used 1276 s of its 1500, with the all-code run 62 s above CI's. In these runs two channels with the same RANGE at 3.00 GHz shared a deck name, so the bench's list of runs showed one of them (the total is taken from the process and counts both); each channel's deck is now named by its frequency to 10 kHz. A rerun at tt on commit 232c7f9, with those names (/work/runs/spur2/spur2_tt_command.log), printed the same four figures to the last digit in 701 s of CPU, 427 s of it the all-code run.
 
 The model bench also takes the converter's latency at each N.F and band of its sweep over N, where one latency served every N. The fit measures codes 0 and 127 at 2.0 and 4.0 GHz, each at the RANGE of the band picked there, brings them and the 3.08 GHz latency to one RANGE with the measured step, and interpolates in the oscillator period (model/fit.py, latency_at). Brought to one RANGE, the latency moved by under 4 ps from 2.0 to 4.0 GHz at every corner, so the RANGE sets it. A lone code 0 at the fit's 2 ns spacing gave doubled FB pulses at 2.0 GHz and ss (the first try of these runs, /work/runs/spur2/model2_ss_failed_command.log), four periods apart, closer than any loop at 2.0 GHz puts them, so those runs take codes 0 and 127 at the converter bench's 2.3 ns.
 
