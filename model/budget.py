@@ -143,11 +143,11 @@ def sweep(curves, icp, r1, c1, c2, latency, ratios):
     curves maps band to {"coeffs": (c0, c1, c2) about v = 0, "window": (low, high)}.
     Every band that could hold the frequency is taken, so the figures do not rest on which
     neighbour band search picks. icp is the pump current in A, or a function of band and
-    N.F that returns it.
+    N.F that returns it. latency is the converter's latency in seconds, or a function
+    of (ratio, band) that gives it.
     """
     if not curves:
         raise ValueError("no band curves")
-    delay = loop_delay(latency)
     rows = []
     for ratio in ratios:
         target = _positive("ratio", ratio) * FREF
@@ -159,8 +159,9 @@ def sweep(curves, icp, r1, c1, c2, latency, ratios):
             found = True
             vctrl, kvco = point
             current = icp(band, ratio) if callable(icp) else icp
+            delay = loop_delay(latency(ratio, band) if callable(latency) else latency)
             loop = Loop(kvco, current, r1, c1, c2, ratio, delay)
-            rows.append({"ratio": ratio, "band": band, "vctrl": vctrl, "kvco": kvco, "icp": loop.icp,
+            rows.append({"ratio": ratio, "band": band, "vctrl": vctrl, "kvco": kvco, "icp": loop.icp, "delay": delay,
                          "crossover_hz": crossover_hz(loop), "bandwidth_hz": bandwidth_hz(loop),
                          "margin_deg": phase_margin_deg(loop)})
         if not found:

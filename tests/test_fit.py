@@ -87,6 +87,76 @@ def test_converter_fit_refuses_swapped_ends():
         fit.converter_fit([0.9e-9 + period * 127 / 128, 0.9e-9 + period / 2, 0.9e-9], period)
 
 
+def test_converter_ends():
+    period = 1 / 3e9
+    result = fit.converter_ends([0.88e-9, 0.88e-9 + 1.004 * period * 127 / 128], period)
+    assert result["dtc_latency"] == pytest.approx(0.88e-9)
+    assert result["dtc_gain"] == pytest.approx(1.004, rel=1e-9)
+    for delays in ([0.88e-9 + period * 127 / 128, 0.88e-9], [float("nan"), 1.2e-9], [0.0, 1.2e-9]):
+        with pytest.raises(BenchError):
+            fit.converter_ends(delays, period)
+
+
+def test_range_step_in_both_orders():
+    assert fit.range_step(881.7e-12, 1060.4e-12, 0, 1) == pytest.approx(178.7e-12)
+    assert fit.range_step(1060.4e-12, 881.7e-12, 1, 0) == pytest.approx(178.7e-12)
+    assert fit.range_step(700e-12, 1080e-12, 1, 3) == pytest.approx(190e-12)
+    for args in ((881.7e-12, 1060.4e-12, 1, 0), (881.7e-12, 881.7e-12, 0, 1), (881.7e-12, 1060.4e-12, 1, 1),
+                 (float("nan"), 1060.4e-12, 0, 1)):
+        with pytest.raises(BenchError):
+            fit.range_step(*args)
+
+
+def latency_table():
+    rows = "\n".join(f"4'd{band}: row = {{2'd3, 2'd3, 2'd3, 2'd2, 2'd2, 2'd1, 2'd1, 2'd0, 2'd0}};" for band in range(16))
+    return fit.range_table(rows)
+
+
+def test_latency_at_moves_by_the_range_step():
+    table = latency_table()
+    values = {"dtc_latency": 500e-12, "dtc_range": 0, "dtc_range_step": 100e-12}
+    assert fit.range_setting(table, 5, 8.5) == 0 and fit.range_setting(table, 5, 12.3) == 2
+    assert fit.latency_at(values, table, 5, 8.5) == pytest.approx(500e-12)
+    assert fit.latency_at(values, table, 5, 12.3) == pytest.approx(700e-12)
+    assert fit.latency_at(values, table, 5, 16.0) == pytest.approx(800e-12)
+
+
+def test_latency_at_interpolates_in_the_period():
+    table = latency_table()
+    values = {"dtc_latency": 500e-12, "dtc_range": 1, "dtc_range_step": 100e-12}
+    # Points at 2, 3 and 4 GHz: 900 ps at RANGE 0 and 2 GHz is 1000 ps at RANGE 1
+    values["latency_points"] = [(1 / 3e9, 1, 500e-12), (1 / 2e9, 0, 900e-12), (1 / 4e9, 3, 600e-12)]
+    for ratio in (8.0, 12.0, 16.0):
+        print(ratio, fit.range_setting(table, 5, ratio), fit.latency_at(values, table, 5, ratio))
+    assert fit.latency_at(values, table, 5, 8.0) == pytest.approx(1000e-12 - 100e-12)
+    assert fit.latency_at(values, table, 5, 12.0) == pytest.approx(500e-12 + 100e-12)
+    assert fit.latency_at(values, table, 5, 16.0) == pytest.approx(400e-12 + 200e-12)
+
+    # Halfway in period between 3 and 2 GHz, at RANGE 1 (N = 10 is 2.5 GHz, 0.4 ns)
+    period = 1 / 2.5e9
+    expected = 500e-12 + (1000e-12 - 500e-12) * (period - 1 / 3e9) / (1 / 2e9 - 1 / 3e9)
+    assert fit.latency_at(values, table, 5, 10.0) == pytest.approx(expected)
+
+    # Held flat beyond the outermost point
+    assert fit.latency_at(values, table, 5, 7.0) == pytest.approx(1000e-12 - 100e-12)
+
+
+def test_neighbour_range():
+    assert [fit.neighbour_range(bits) for bits in range(4)] == [1, 2, 3, 2]
+
+
+def test_include_writes_measured_timing_only_when_fitted():
+    params = {key: 1.0 for key in fit.SCALARS}
+    params["dtc_range"] = 1
+    bands = {band: [1e9, 1e9, 0.0] for band in range(16)}
+    text = fit.include_text(params, bands)
+    assert "PLL_LOCK_SAMPLE" not in text and "PLL_DTC_RANGE_STEP" not in text
+    params.update({"lock_sample": 114e-12, "dtc_range_step": 178e-12})
+    text = fit.include_text(params, bands)
+    assert "`define PLL_LOCK_SAMPLE 1.140000000e-10" in text
+    assert "`define PLL_DTC_RANGE_STEP 1.780000000e-10" in text
+
+
 def curves():
     levels = [0.2, 0.35, 0.5]
     out = {}
@@ -427,3 +497,29 @@ def test_all_bands_keeps_each_fitted_band_and_scales_from_the_nearest():
     assert table[11] == pytest.approx(fitted[11]["coeffs"], rel=1e-12)
     assert table[13] == pytest.approx([c * step ** 2 for c in fitted[11]["coeffs"]], rel=1e-12)
     assert table[8] == pytest.approx([c / step ** 2 for c in fitted[10]["coeffs"]], rel=1e-12)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+@pytest.mark.parametrize("span", [1.02, 0.98])
+def test_logic_lms_trims_gain_to_the_span(tmp_path, span):
+    # The logic's LMS around the model must take GAIN from 2048 towards 2048 / span, either way
+    values = params()
+    values.update({"dtc_gain": span, "lock_sample": 90e-12, "dtc_range_step": 190e-12})
+    (tmp_path / "pll_model_fit.svh").write_text(fit.include_text(values, fit.all_bands(curves())))
+    binary = tmp_path / "tb.vvp"
+    sources = [ROOT / "model/pll_model.sv", ROOT / "rtl/dsm.sv", ROOT / "rtl/scaler.sv", ROOT / "rtl/lms.sv",
+               ROOT / "benches/model/tb_model.sv"]
+    subprocess.run(["iverilog", "-g2012", "-DPLL_MODEL_FIT", f"-I{tmp_path}", "-DTB_N=12", "-DTB_F=2592",
+                    "-DTB_LMS", "-o", str(binary), *map(str, sources)], check=True)
+    vctrl = fit.vctrl_for(curves()[11], (12 + 2592 / 8192) * 250e6)
+    done = subprocess.run(["vvp", "-n", str(binary), "+band=11", "+icp=3", "+range=0", "+stop=4e-6",
+                           f"+pll_vctrl={vctrl:.4f}", "+lms_at=1e-6", f"+pll_trace={tmp_path / 'trace'}",
+                           f"+gain_log={tmp_path / 'gain'}"], capture_output=True, text=True, check=True)
+    assert " 0 assertion failures" in done.stdout
+    gains = np.loadtxt(tmp_path / "gain")
+    before = gains[gains[:, 0] < 1e-6, 1]
+    after = gains[gains[:, 0] > 3e-6, 1]
+    target = 2048 / span
+    print(f"span {span}: GAIN {after.min():.0f} to {after.max():.0f} at the end, {target:.0f} expected")
+    assert np.all(before == 2048)
+    assert abs(np.mean(after) - target) < 8

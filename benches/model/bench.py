@@ -44,6 +44,8 @@ WINDOW = 8
 
 SOURCES = [ROOT / "model" / "pll_model.sv", ROOT / "rtl" / "dsm.sv", ROOT / "rtl" / "scaler.sv",
            HERE / "tb_model.sv"]
+# Built in only with TB_LMS, which runs the logic's LMS in place of a fixed GAIN
+LMS_SOURCE = ROOT / "rtl" / "lms.sv"
 TRACE_COLUMNS = 6
 
 
@@ -53,9 +55,10 @@ def compile_model(folder, name, n, f, defines=(), fitted=True):
     """Icarus build of the model bench, with the fitted include from folder unless told otherwise."""
     binary = folder / f"{name}.vvp"
     binary.unlink(missing_ok=True)
+    sources = SOURCES + ([LMS_SOURCE] if "TB_LMS" in defines else [])
     command = ["iverilog", "-g2012", *(["-DPLL_MODEL_FIT", f"-I{folder}"] if fitted else []),
                f"-DTB_N={n}", f"-DTB_F={f}",
-               *[f"-D{define}" for define in defines], "-o", str(binary), *map(str, SOURCES)]
+               *[f"-D{define}" for define in defines], "-o", str(binary), *map(str, sources)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not binary.exists():
         raise BenchError(f"{name}: iverilog failed: {done.stderr.strip()[:500]}")
@@ -191,6 +194,7 @@ def dynamics(setup, result):
     """Loop figures over N and the bands in use, each with the ICP that the logic's table gives."""
     params = result["params"]
     currents = dict(result["pump_currents"])
+    table = result["range_table"]
 
     # Measure the pump at every code that the table gives over the sweep
     codes = {table_code(band, ratio) for ratio in RATIOS for band, curve in result["curves"].items()
@@ -198,16 +202,19 @@ def dynamics(setup, result):
     for code in sorted(codes - set(currents)):
         currents[code] = fit.pump(setup, code)["icp_unit"] * (code + 1)
     rows = budget.sweep(result["curves"], lambda band, ratio: currents[table_code(band, ratio)],
-                        params["r1"], params["c1"], params["c2"], params["dtc_latency"], RATIOS)
+                        params["r1"], params["c1"], params["c2"],
+                        lambda ratio, band: fit.latency_at(params, table, band, ratio), RATIOS)
     for row in rows:
         progress(f"N.F {row['ratio']:6.3f} band {row['band']:2d}: VCTRL {row['vctrl']:.3f} V, "
                  f"Kvco {row['kvco'] / 1e9:.3f} GHz/V, ICP {table_code(row['band'], row['ratio'])} "
                  f"({row['icp'] * 1e6:.2f} uA), crossover {row['crossover_hz'] / 1e6:.3f} MHz, "
+                 f"loop delay {row['delay'] * 1e9:.3f} ns, "
                  f"bandwidth {row['bandwidth_hz'] / 1e6:.3f} MHz, margin {row['margin_deg']:.1f} deg")
     spread = measure.worst([row["crossover_hz"] / icp_table.CROSSOVER_HZ - 1 for row in rows], "abs")
     progress(f"crossover at most {100 * spread:+.1f}% from {icp_table.CROSSOVER_HZ / 1e6:.1f} MHz with ICP "
              f"{min(codes)} to {max(codes)} from the logic's table, loop delay "
-             f"{budget.loop_delay(params['dtc_latency']) * 1e9:.3f} ns")
+             f"{measure.worst([row['delay'] for row in rows], 'min') * 1e9:.3f} to "
+             f"{measure.worst([row['delay'] for row in rows], 'max') * 1e9:.3f} ns")
     return {"bw_min": measure.worst([row["bandwidth_hz"] for row in rows], "min"),
             "bw_max": measure.worst([row["bandwidth_hz"] for row in rows], "max"),
             "pm_min": measure.worst([row["margin_deg"] for row in rows], "min")}
@@ -230,7 +237,7 @@ def main():
 
     # Fit the blocks at this corner
     settle_ratio = fit.ratio(SETTLE_N, SETTLE_F)
-    result = fit.fit(setup, settle_ratio)
+    result = fit.fit(setup, settle_ratio, ends=True)
     fit.write(setup.folder, result)
     progress(f"block runs for the fit: cpu {result['cpu']:.0f} s")
 
