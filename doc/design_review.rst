@@ -197,23 +197,23 @@ The last column names the run or row that covers each fix. A row listed in signo
    * - T-2
      - At ff, 2.0 GHz and RANGE 3, FBCLK − FB is +30 to −468 ps over the codes, so the LMS samples EARLY inside its flop's window or from the wrong edge at low codes.
      - serious
-     - None yet. EARLY is to be sampled at least 200 ps from its own change (for example on REF's falling edge) and paired with the residue of the same edge.
-     - Not built. Listed in signoff/pending as early_sampling.
+     - EARLY is sampled on REF's falling edge and paired with the residue of the same feedback edge. The arbiter's latch now sets only while REF is high and resets only while FB is high, because it used to follow the grant back to REF when FB fell first, so EARLY held only while FB was high (the note "Sampling EARLY").
+     - Project rows early_separation (at least 200 ps, 1946 to 1974 ps at tt, ss and ff) and early_capture (converter bench); logic bench case pairing, which fails with the old sampling and with either wrong pairing in copies of the RTL.
    * - T-3
      - The spur bench presets the trimmed GAIN and runs no LMS, and the model's arbiter offset is zero, while a sign-sign LMS stops within ±2.07% (±42 words) at the worst seed's 3.36 ps offset at ss.
      - serious
-     - None yet. The spur bench is to run the LMS by the logic's rule from GAIN = 2048 with the worst seed's offset and pump mismatch, and the model is to fit the reset pulse, the lock sampler's delay and the RANGE step at its corner.
-     - Not built. Listed in signoff/pending as spur_lms_trim.
+     - The spur bench builds the model with the logic's own LMS, starts it from GAIN = 2048 with the worst of its own 20 seeds' mismatch and arbiter offset, and prints the spur with GAIN held and after the trim with the trimmed GAIN. The fit takes the reset pulse and the lock sampler's delay from the detector run and the RANGE step from the converter at the corner.
+     - frac_spur after the trim (spur bench at tt, ss and ff); tests of the fit and of the model's LMS in tests/test_fit.py; the note "Spur bench: LMS trim and near-integer channels". Near an integer the trim does not stop (lms_near_integer in signoff/pending).
    * - T-4
      - ICP is chosen in each bench from the Kvco, unit current and R1 simulated at the corner, which a chip cannot know; with the register's reset value the bandwidth at N = 12 + 2592/8192 is 7.4 to 9.0 MHz.
      - serious
-     - None yet. ICP is to come from one table from BAND and N in the logic while ICP_AUTO is set.
-     - Not built. Listed in signoff/pending as icp_table.
+     - ICP comes from one fixed table of BAND and N in the logic (icp_table) while ICP_AUTO is set, with the ICP register as an override, and every bench takes ICP from the table's Python copy. The table keeps the crossover within −20% and +23% of 3.5 MHz over every band and N in use at tt, ss and ff.
+     - bandwidth_low, bandwidth_high and phase_margin (model bench) judged with the table's ICP; tests/test_icp_table.py checks the copy against the RTL over all 512 inputs; the note "Pump current table".
    * - T-5
      - Seeds 21 to 40 give a static offset of 2.43 ps at tt and 3.25 ps at ss, and the arbiter alone 0.30 ps at ss.
      - serious
-     - None yet beyond the three recorded pump attempts.
-     - Project rows pump_offset and arbiter_offset, listed in signoff/pending.
+     - The arbiter's deciding devices are split into single-fin devices in parallel (five request and eight cross-coupled NMOS a side), with one request PMOS, so the pins' edges stay fast (the note "Arbiter decision offset under mismatch"). The pump keeps its three recorded attempts.
+     - arbiter_offset is met at tt, ss and ff in hand runs of the pump bench with the present arbiter, latch, bias and ICP table (0.151, 0.195 and 0.104 ps); pump_offset is still missed at tt and ss and stands in signoff/pending.
    * - T-6
      - Five of twenty planted one-line changes in a copy of the figure code left every test passing, and the bench scripts' own figure code had no tests.
      - serious
@@ -232,13 +232,13 @@ The last column names the run or row that covers each fix. A row listed in signo
    * - T-9
      - Near-integer channels are 12 to 17 dB worse than the specified one, and the spur function ignored lines below 0.75 MHz.
      - minor
-     - None yet.
-     - Not built. Listed in signoff/pending as spur_lms_trim.
+     - The spur function reads every line down to the fraction's pattern frequency, and the spur bench prints the worst of four near-integer and near-half-integer channels (near_spur_dbc), which the datasheet gives.
+     - tests/test_phase_spectrum.py pins the function on a line at 0.2 MHz; near_spur_dbc in the spur bench.
    * - T-10
      - The bias current moves 17 to 21% over the supply's ±5%, and the start-up diode passes 4 to 8% of it.
      - minor
-     - None yet.
-     - Not built. Listed in signoff/pending as bias_supply.
+     - The bias is a supply-independent loop with matched PMOS copies and a cascoded output mirror, and a sense device turns its start-up device off once current flows (the note "Bias current over the supply").
+     - Project rows bias_supply (0.37 to 0.62% against 3%) and bias_startup (at most 0.0025% against 0.1%) in the pump bench at tt, ss and ff.
    * - T-11
      - H (12.6%) comes from an older band table, and the register block refuses N = 16 while F ≠ 0 in either write order.
      - minor
@@ -262,8 +262,8 @@ The last column names the run or row that covers each fix. A row listed in signo
    * - P-3
      - With EARLY sampled on REF's falling edge, the flow's asynchronous clock groups would leave its path into the LMS untimed.
      - serious
-     - None yet. Comes with T-2.
-     - Not built. Listed in signoff/pending as early_sampling.
+     - The constraints time EARLY as an input on REF and hold the path from the sample to the LMS to 700 ps, with false paths only from FBCLK to REF and from REF's rising edge to FBCLK.
+     - setup_slack and hold_slack (flow bench); the layout fault tests/faults/flow_min_delay_sign.patch.
    * - P-4
      - The converter's reset starts a fixed delay after P1 falls, and 2T + D > L holds by only about 4 ps at 5.18 GHz at ss and fails at ss and −40 °C.
      - serious
