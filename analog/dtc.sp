@@ -2,7 +2,7 @@
 * Step T/128 of the P0, P05, P1 spacing; latency at 2 GHz 0.88 ns at ss (RANGE 0), 0.73 ns at tt (RANGE 2)
 * Least input pulse width at 4 GHz: 0.35 ns at ss (RANGE 0), 0.23 ns at tt (RANGE 0), 0.18 ns at ff (RANGE 1);
 * 1.3 times the worst is 0.46 ns, under two periods (0.5 ns). Stage 1's middle unit sets it.
-.subckt dtc P0 P05 P1 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0 FB VDD VSS clock_cap=5f reset_cap=5f
+.subckt dtc P0 P05 P1 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0 FB VDD VSS
 
 * phase inputs
 Nnin_p0 p0_b P0 VSS VSS nmos_rvt l=20n nfin=2       $ 2 fins: the load phase3 is sized for
@@ -43,43 +43,71 @@ xstage4 early3_b late3_b di_sel2 di_sel2_b di_range1 di_range0 di_range1_b di_ra
 xstage5 early4_b late4_b di_sel1 di_sel1_b di_range1 di_range0 di_range1_b di_range0_b do_reset early5_b late5_b VDD VSS dtc_stage scale=0.0625 switch_fins=1 reset_fins=8
 xstage6 early5_b late5_b di_sel0 di_sel0_b di_range1 di_range0 di_range1_b di_range0_b do_reset early6_b late6_b VDD VSS dtc_stage scale=0.03125 switch_fins=1 reset_fins=8
 
-* code clock
-* Clock the code and the reset from P1's trailing edge, which comes every cycle even when a pulse is lost.
-* The delay lets the late unit of stage 6 fire first at the slowest setting used at 4 GHz.
+* code clock and reset
+* A copy of the six units that carry P1 at code 127, with their banks, RANGE and loads, starts on P1's rising
+* edge and fires with stage 6's last unit at every corner. The code loads and the reset starts a delay after
+* the copy fires, once P1 has fallen too, which comes every cycle, even when a pulse is lost.
 Nnclock_in do_clock1 p1_b VSS VSS nmos_rvt l=20n nfin=1     $ 1 fin: light load on p1_b, matched on p0_b and p05_b
 Npclock_in do_clock1 p1_b VDD VDD pmos_rvt l=20n nfin=1     $ 1 fin: as above
-Nnclock2 do_clock2 do_clock1 VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: delay line
-Npclock2 do_clock2 do_clock1 VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: delay line
-Nnclock3 do_clock3 do_clock2 VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: delay line
-Npclock3 do_clock3 do_clock2 VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: delay line
-Nnclock4 code_clock do_clock3 VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: delay line
-Npclock4 code_clock do_clock3 VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: delay line
-Cclock1 do_clock1 VSS {clock_cap*cscale}
-Cclock2 do_clock2 VSS {clock_cap*cscale}
-Cclock3 do_clock3 VSS {clock_cap*cscale}
+Nnreplica_in do_replica_in do_clock1 VSS VSS nmos_rvt l=20n nfin=2    $ 2 fins: drives four charging gates, as late0_b does
+Npreplica_in do_replica_in do_clock1 VDD VDD pmos_rvt l=20n nfin=2    $ 2 fins: as above
 Nndummy_clock_p0 dummy_clock_p0 p0_b VSS VSS nmos_rvt l=20n nfin=1     $ 1 fin: copy of the code clock input
 Npdummy_clock_p0 dummy_clock_p0 p0_b VDD VDD pmos_rvt l=20n nfin=1     $ 1 fin: copy of the code clock input
 Nndummy_clock_p05 dummy_clock_p05 p05_b VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: copy of the code clock input
 Npdummy_clock_p05 dummy_clock_p05 p05_b VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: copy of the code clock input
+xreplica1 do_replica_in do_replica_in do_replica1_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=1 switch_fins=12 reset_fins=24
+xreplica2 do_replica1_b do_replica1_b do_replica2_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=0.5 switch_fins=6 reset_fins=12
+xreplica3 do_replica2_b do_replica2_b do_replica3_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=0.25 switch_fins=3 reset_fins=8
+xreplica4 do_replica3_b do_replica3_b do_replica4_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=0.125 switch_fins=2 reset_fins=8
+xreplica5 do_replica4_b do_replica4_b do_replica5_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=0.0625 switch_fins=1 reset_fins=8
+xreplica6 do_replica5_b do_replica5_b do_replica6_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=0.03125 switch_fins=1 reset_fins=8
+Nnreplica_load1 VSS do_replica1_b VSS VSS nmos_rvt l=20n nfin=4    $ 4 fins: with the p side, the load of a late output's mux pair and the next stage's extra unit
+Npreplica_load1 VDD do_replica1_b VDD VDD pmos_rvt l=20n nfin=6    $ 6 fins: as above
+Nnreplica_load2 VSS do_replica2_b VSS VSS nmos_rvt l=20n nfin=4    $ as above
+Npreplica_load2 VDD do_replica2_b VDD VDD pmos_rvt l=20n nfin=6    $ as above
+Nnreplica_load3 VSS do_replica3_b VSS VSS nmos_rvt l=20n nfin=4    $ as above
+Npreplica_load3 VDD do_replica3_b VDD VDD pmos_rvt l=20n nfin=6    $ as above
+Nnreplica_load4 VSS do_replica4_b VSS VSS nmos_rvt l=20n nfin=4    $ as above
+Npreplica_load4 VDD do_replica4_b VDD VDD pmos_rvt l=20n nfin=6    $ as above
+Nnreplica_load5 VSS do_replica5_b VSS VSS nmos_rvt l=20n nfin=4    $ as above
+Npreplica_load5 VDD do_replica5_b VDD VDD pmos_rvt l=20n nfin=6    $ as above
+Nnreplica_load6 VSS do_replica6_b VSS VSS nmos_rvt l=20n nfin=4    $ as above
+Npreplica_load6 VDD do_replica6_b VDD VDD pmos_rvt l=20n nfin=6    $ as above
+Nnreplica_delay1 do_replica_delay do_replica6_b VSS VSS nmos_rvt l=20n nfin=1      $ 1 fin: the late path's muxes and the reset's margin
+Npreplica_delay1 do_replica_delay do_replica6_b VDD VDD pmos_rvt l=20n nfin=1      $ 1 fin: as above
+Nnreplica_delay2 do_replica_done_b do_replica_delay VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: as above
+Npreplica_delay2 do_replica_done_b do_replica_delay VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: as above
+Creplica_delay do_replica_delay VSS {1f*cscale}
+
+* code clock
+* High once the replica has fired, its delayed copy has followed and P1 is low. It falls as soon as the
+* reset has emptied the replica's last unit, without the delay.
+Npfire_a vfire_a do_replica_done_b VDD VDD pmos_rvt l=20n nfin=3       $ 3 fins: series stack of three
+Npfire_b vfire_b do_replica6_b vfire_a VDD pmos_rvt l=20n nfin=3       $ 3 fins: series stack of three
+Npfire_c code_clock do_clock1 vfire_b VDD pmos_rvt l=20n nfin=3        $ 3 fins: series stack of three
+Nnfire_a code_clock do_replica_done_b VSS VSS nmos_rvt l=20n nfin=1    $ 1 fin
+Nnfire_b code_clock do_replica6_b VSS VSS nmos_rvt l=20n nfin=1        $ 1 fin
+Nnfire_c code_clock do_clock1 VSS VSS nmos_rvt l=20n nfin=1            $ 1 fin
 
 * reset pulse
-* Every ramp is emptied together, once the code clock shows that the last unit has fired or never will.
-Nnreset_clock_b do_reset_clock_b code_clock VSS VSS nmos_rvt l=20n nfin=1     $ 1 fin: NOR input
-Npreset_clock_b do_reset_clock_b code_clock VDD VDD pmos_rvt l=20n nfin=1     $ 1 fin: NOR input
-Nnreset_delay1 do_reset_delay1 code_clock VSS VSS nmos_rvt l=20n nfin=1       $ 1 fin: sets the pulse width
-Npreset_delay1 do_reset_delay1 code_clock VDD VDD pmos_rvt l=20n nfin=1       $ 1 fin: sets the pulse width
-Nnreset_delay2 do_reset_delay2 do_reset_delay1 VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: sets the pulse width
-Npreset_delay2 do_reset_delay2 do_reset_delay1 VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: sets the pulse width
-Creset_delay1 do_reset_delay1 VSS {reset_cap*cscale}
-Creset_delay2 do_reset_delay2 VSS {reset_cap*cscale}
-Npreset_nor_a vreset_nor do_reset_clock_b VDD VDD pmos_rvt l=20n nfin=2        $ 2 fins: series pair
-Npreset_nor_b do_reset_pulse do_reset_delay2 vreset_nor VDD pmos_rvt l=20n nfin=2 $ 2 fins: series pair
-Nnreset_nor_a do_reset_pulse do_reset_clock_b VSS VSS nmos_rvt l=20n nfin=1    $ 1 fin
-Nnreset_nor_b do_reset_pulse do_reset_delay2 VSS VSS nmos_rvt l=20n nfin=1     $ 1 fin
+* The reset empties the replica too, which ends the code clock, and the pulse is held for a fixed delay after
+* that. It depends on no input's low time.
+Nnfire_inv do_fire_b code_clock VSS VSS nmos_rvt l=20n nfin=1                  $ 1 fin
+Npfire_inv do_fire_b code_clock VDD VDD pmos_rvt l=20n nfin=1                  $ 1 fin
+Nnhold1 do_hold1 do_fire_b VSS VSS nmos_rvt l=20n nfin=1                       $ 1 fin: sets the hold time
+Nphold1 do_hold1 do_fire_b VDD VDD pmos_rvt l=20n nfin=1                       $ 1 fin: sets the hold time
+Nnhold2 do_hold2_b do_hold1 VSS VSS nmos_rvt l=20n nfin=1                      $ 1 fin: sets the hold time
+Nphold2 do_hold2_b do_hold1 VDD VDD pmos_rvt l=20n nfin=1                      $ 1 fin: sets the hold time
+Chold1 do_hold1 VSS {3f*cscale}
+Chold2 do_hold2_b VSS {3f*cscale}
+Nnreset_nand_a vreset_nand do_fire_b VSS VSS nmos_rvt l=20n nfin=2             $ 2 fins: series pair
+Nnreset_nand_b do_reset_pulse do_hold2_b vreset_nand VSS nmos_rvt l=20n nfin=2 $ 2 fins: series pair
+Npreset_nand_a do_reset_pulse do_fire_b VDD VDD pmos_rvt l=20n nfin=1          $ 1 fin
+Npreset_nand_b do_reset_pulse do_hold2_b VDD VDD pmos_rvt l=20n nfin=1         $ 1 fin
 Nnreset_buf1 do_reset_b do_reset_pulse VSS VSS nmos_rvt l=20n nfin=3           $ 3 fins: taper of 3
 Npreset_buf1 do_reset_b do_reset_pulse VDD VDD pmos_rvt l=20n nfin=3           $ 3 fins: taper of 3
-Nnreset_buf2 do_reset do_reset_b VSS VSS nmos_rvt l=20n nfin=10                $ 10 fins: 162 reset gate fins
-Npreset_buf2 do_reset do_reset_b VDD VDD pmos_rvt l=20n nfin=10                $ 10 fins: 162 reset gate fins
+Nnreset_buf2 do_reset do_reset_b VSS VSS nmos_rvt l=20n nfin=10                $ 10 fins: 162 reset gate fins and the copy's 68
+Npreset_buf2 do_reset do_reset_b VDD VDD pmos_rvt l=20n nfin=10                $ 10 fins: 162 reset gate fins and the copy's 68
 
 * Load stage 6's late output like its early output, which drives the FB buffer.
 Nndummy_late6 dummy_late6 late6_b VSS VSS nmos_rvt l=20n nfin=2     $ 2 fins: copy of the first FB buffer
@@ -101,16 +129,25 @@ Cw_di_range1 di_range1 VSS {cwire*cscale}
 Cw_di_range0_b di_range0_b VSS {cwire*cscale}
 Cw_di_range0 di_range0 VSS {cwire*cscale}
 Cw_do_clock1 do_clock1 VSS {cwire*cscale}
-Cw_do_clock2 do_clock2 VSS {cwire*cscale}
-Cw_do_clock3 do_clock3 VSS {cwire*cscale}
+Cw_do_replica_in do_replica_in VSS {cwire*cscale}
+Cw_do_replica1_b do_replica1_b VSS {cwire*cscale}
+Cw_do_replica2_b do_replica2_b VSS {cwire*cscale}
+Cw_do_replica3_b do_replica3_b VSS {cwire*cscale}
+Cw_do_replica4_b do_replica4_b VSS {cwire*cscale}
+Cw_do_replica5_b do_replica5_b VSS {cwire*cscale}
+Cw_do_replica6_b do_replica6_b VSS {cwire*cscale}
+Cw_do_replica_delay do_replica_delay VSS {cwire*cscale}
+Cw_do_replica_done_b do_replica_done_b VSS {cwire*cscale}
+Cw_vfire_a vfire_a VSS {cwire*cscale}
+Cw_vfire_b vfire_b VSS {cwire*cscale}
 Cw_code_clock code_clock VSS {cwire*cscale}
 Cw_dummy_clock_p0 dummy_clock_p0 VSS {cwire*cscale}
 Cw_dummy_clock_p05 dummy_clock_p05 VSS {cwire*cscale}
 Cw_dummy_late6 dummy_late6 VSS {cwire*cscale}
-Cw_do_reset_clock_b do_reset_clock_b VSS {cwire*cscale}
-Cw_do_reset_delay1 do_reset_delay1 VSS {cwire*cscale}
-Cw_do_reset_delay2 do_reset_delay2 VSS {cwire*cscale}
-Cw_vreset_nor vreset_nor VSS {cwire*cscale}
+Cw_do_fire_b do_fire_b VSS {cwire*cscale}
+Cw_do_hold1 do_hold1 VSS {cwire*cscale}
+Cw_do_hold2_b do_hold2_b VSS {cwire*cscale}
+Cw_vreset_nand vreset_nand VSS {cwire*cscale}
 Cw_do_reset_pulse do_reset_pulse VSS {cwire*cscale}
 Cw_do_reset_b do_reset_b VSS {cwire*cscale}
 Cw_do_reset do_reset VSS {cwire*cscale}

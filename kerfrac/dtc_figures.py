@@ -114,3 +114,52 @@ def repeat_error_lsb(reference, repeat, lsb):
     if not lsb > 0 or not math.isfinite(lsb):
         raise ValueError("lsb must be positive")
     return measure.worst(np.abs(repeat - reference) / lsb, "max")
+
+
+def edges_lost(edges, pulses):
+    """Input pulses of a train whose output edge is missing, doubled or a runt.
+
+    edges holds pulse_edges' result for the pulses that carry a code, and pulses is how
+    many the train sent, so a pulse that phase3 or the analysis dropped also counts.
+    """
+    if isinstance(pulses, bool) or int(pulses) != pulses or pulses < 1:
+        raise ValueError(f"{pulses!r} pulses: a positive count is needed")
+    if len(edges) != pulses:
+        raise ValueError(f"{len(edges)} input edges for {pulses} pulses")
+    return sum(not clean(edge) for edge in edges)
+
+
+def reset_margins(time, inputs, fires, reset, vdd, after=None):
+    """Time from the last unit's firing to the start of the reset, for each input pulse.
+
+    fires holds the output waveforms of the last stage's units, which fall when a unit
+    fires. In each input pulse's span, up to the next input edge, the latest first fall
+    of those outputs is taken against the first rise of the reset that follows the input
+    edge. A reset that starts before the last unit fires gives a negative margin. A span
+    without a firing or a reset is an error. With after, only the input edges after that
+    time are taken.
+    """
+    time = np.asarray(time, dtype=float)
+    starts = measure.crossings(time, inputs, vdd / 2, "rise")
+    if after is not None:
+        starts = starts[starts > after]
+    if starts.size == 0:
+        raise ValueError("no input edge")
+    if not fires:
+        raise ValueError("no unit outputs")
+    falls = [measure.crossings(time, wave, vdd / 2, "fall") for wave in fires]
+    rises = measure.crossings(time, reset, vdd / 2, "rise")
+    bounds = list(starts[1:]) + [time[-1]]
+    margins = []
+    for start, end in zip(starts, bounds):
+        firsts = []
+        for fall in falls:
+            inside = fall[(fall > start) & (fall <= end)]
+            if not inside.size:
+                raise ValueError(f"a unit did not fire after the input edge at {start:.4e} s")
+            firsts.append(inside[0])
+        resets = rises[(rises > start) & (rises <= end)]
+        if not resets.size:
+            raise ValueError(f"no reset after the input edge at {start:.4e} s")
+        margins.append(float(resets[0] - max(firsts)))
+    return margins

@@ -287,3 +287,81 @@ def test_band_search_runs_few_bands():
         assert len(search.sweep.runs) == len(set(search.sweep.runs))
         # Five counts a search, band 8 shared by all three
         assert len(search.sweep.runs) <= 1 + 3 * 4
+
+
+def fb_edges(inputs, outputs, stop):
+    time, p0 = pulses(inputs, 0.5e-9, stop)
+    _, fb = pulses(outputs, 0.2e-9, stop)
+    return dtc_figures.pulse_edges(time, p0, fb, VDD)
+
+
+def test_edges_lost_counts_missing_doubled_and_runt_pulses():
+    inputs = [1e-9, 3e-9, 5e-9, 7e-9]
+    edges = fb_edges(inputs, [1.8e-9, 3.8e-9, 5.8e-9, 7.8e-9], 9e-9)
+    print("edges lost, all clean:", dtc_figures.edges_lost(edges, 4))
+    assert dtc_figures.edges_lost(edges, 4) == 0
+
+    # one missing, then one doubled
+    edges = fb_edges(inputs, [1.8e-9, 5.6e-9, 6.2e-9, 7.8e-9], 9e-9)
+    print("edges lost, one missing and one doubled:", dtc_figures.edges_lost(edges, 4))
+    assert dtc_figures.edges_lost(edges, 4) == 2
+
+    # the same loss first or last
+    first = fb_edges(inputs, [3.8e-9, 5.8e-9, 7.8e-9], 9e-9)
+    last = fb_edges(inputs, [1.8e-9, 3.8e-9, 5.8e-9], 9e-9)
+    assert dtc_figures.edges_lost(first, 4) == dtc_figures.edges_lost(last, 4) == 1
+
+    # only the first of five passes
+    edges = fb_edges(inputs + [8.5e-9], [1.8e-9], 10e-9)
+    assert dtc_figures.edges_lost(edges, 5) == 4
+
+
+def test_edges_lost_refuses_a_short_or_garbled_train():
+    edges = fb_edges([1e-9, 3e-9], [1.8e-9, 3.8e-9], 5e-9)
+    with pytest.raises(ValueError):
+        dtc_figures.edges_lost(edges, 3)
+    with pytest.raises(ValueError):
+        dtc_figures.edges_lost(edges, 0)
+    with pytest.raises(ValueError):
+        dtc_figures.edges_lost(edges, 2.5)
+    with pytest.raises(ValueError):
+        dtc_figures.edges_lost([], 1)
+
+
+def falling(starts, stop, width=0.5e-9):
+    """A unit output: high, low for width after each start."""
+    time, wave = pulses(starts, width, stop)
+    return time, VDD - wave
+
+
+def test_reset_margins_known_answers():
+    inputs = [1e-9, 4e-9]
+    time, p0 = pulses(inputs, 0.5e-9, 7e-9)
+    _, early = falling([1.9e-9, 4.9e-9], 7e-9)
+    _, late = falling([2.2e-9, 5.3e-9], 7e-9)
+    _, reset = pulses([2.3e-9, 5.2e-9], 0.2e-9, 7e-9)
+    margins = dtc_figures.reset_margins(time, p0, [early, late], reset, VDD)
+    print("reset margins:", margins)
+    assert margins == pytest.approx([0.1e-9, -0.1e-9], abs=0.2e-12)
+
+    # a pulse before the train is left out
+    later = dtc_figures.reset_margins(time, p0, [early, late], reset, VDD, after=2e-9)
+    assert later == pytest.approx(margins[1:], abs=1e-15)
+
+    # the order of the outputs does not matter
+    assert dtc_figures.reset_margins(time, p0, [late, early], reset, VDD) == pytest.approx(margins, abs=1e-15)
+
+
+def test_reset_margins_refuse_a_missing_reset_or_firing():
+    inputs = [1e-9, 4e-9]
+    time, p0 = pulses(inputs, 0.5e-9, 7e-9)
+    _, late = falling([2.2e-9, 5.3e-9], 7e-9)
+    _, once = pulses([2.3e-9], 0.2e-9, 7e-9)
+    with pytest.raises(ValueError):
+        dtc_figures.reset_margins(time, p0, [late], once, VDD)
+    _, reset = pulses([2.3e-9, 5.5e-9], 0.2e-9, 7e-9)
+    _, missing = falling([2.2e-9], 7e-9)
+    with pytest.raises(ValueError):
+        dtc_figures.reset_margins(time, p0, [late, missing], reset, VDD)
+    with pytest.raises(ValueError):
+        dtc_figures.reset_margins(time, p0, [], reset, VDD)

@@ -45,6 +45,11 @@ STEP_LIMIT_LSB = 2.0
 # Least width and INL are taken at 4 GHz, in one run with that frequency's code steps
 WIDTH_FREQUENCY = 4.0e9
 
+# Top band with VCTRL at vdd: the band that band search picks for the highest target, at the frequency
+# its ring runs with VCTRL at vdd, with RANGE for that band and the target's N
+TOP_CODES = (0, 0, 4, 8, 16, 127)
+TOP_GUESS_RATIO = 1.08
+
 # All-code run: a conversion ends when the common reset has emptied the ramps, about
 # 3T + 0.9 ns after P0 rises at ss, so the next P0 may come 3T + RECOVERY after it.
 # Codes 0 and 127 at that spacing must repeat their delays at the acquisition spacing.
@@ -188,7 +193,9 @@ def run_train(setup, title, train, range_bits):
                 raise
             progress(f"{title}: step collapsed at {step * 1e12:.2f} ps, again with a smaller step")
     drop_repeated_end(folder / "waves.txt")
-    data = waves.read(folder / "waves.txt", ["v(p0)", "v(fb)", "v(p1)", "i(vdtc)"], min_rows=100)
+    data = waves.read(folder / "waves.txt", ["v(p0)", "v(fb)", "v(p1)", "i(vdtc)", "v(xdtc.do_reset)",
+                                             "v(xdtc.xstage6.early_b)", "v(xdtc.xstage6.middle_b)",
+                                             "v(xdtc.xstage6.late_b)"], min_rows=100)
     if data["time"][-1] < 0.999 * stop:
         raise BenchError(f"{title}: waveform ends at {data['time'][-1]:.4e} s before {stop:.4e} s")
     return data
@@ -278,6 +285,13 @@ class BandSearch:
             self.curves[band] = (f_low, f_high)
             progress(f"band {band}: {f_low / 1e9:.3f} to {f_high / 1e9:.3f} GHz")
         return self.curves[band]
+
+    def top(self, band):
+        """Frequency of a band with VCTRL at vdd, from one run of the ring."""
+        vdd = self.sweep.setup.vdd
+        found = self.sweep.staircase(band, [vdd], [TOP_GUESS_RATIO * self.curve(band)[1]], f"top{band}")[0]
+        progress(f"band {band} at {vdd} V: {found / 1e9:.3f} GHz, CPU {self.sweep.setup.cpu[f'top{band}']:.0f} s")
+        return found
 
     def pick(self, target):
         """Replay the logic's band search, running only the bands that it counts."""
@@ -372,6 +386,34 @@ def run_case(setup, freq_hz, band, stepped, all_codes=False):
     return result
 
 
+def run_top_band(setup, freq_hz, band):
+    """Codes through phase3 at the top band's frequency with VCTRL at vdd: edges lost and the reset margin."""
+    n = int(GAIN_FREQUENCIES[-1] // FREF)
+    bits = range_table.range_bits(band, n)
+    train = Train(freq_hz, TOP_CODES)
+    title = "train_top"
+    progress(f"{title}: band {band} at {freq_hz / 1e9:.3f} GHz, N {n}, RANGE {bits}, {len(train.codes) + 1} pulses")
+    edges, data, peak = measure_train(setup, title, train, bits)
+    progress(f"{title}: FB peak before the first input {peak * 1e3:.1f} mV, CPU {setup.cpu[title]:.0f} s")
+    for code, edge in zip(train.codes, edges):
+        delay = f"{edge['delay'] * 1e12:.1f} ps" if edge["delay"] is not None else "none"
+        progress(f"  {title} code {code}: {delay}, edges {edge['counts']}")
+    result = {"freq": freq_hz, "band": band, "range": bits,
+              "lost": dtc_figures.edges_lost(edges, len(train.codes))}
+
+    # The margin needs a firing and a reset in every pulse, which a run that lost edges may not have
+    if result["lost"] == 0:
+        margins = dtc_figures.reset_margins(data["time"], data["v(p0)"],
+                                            [data[f"v(xdtc.xstage6.{unit}_b)"] for unit in ("early", "middle", "late")],
+                                            data["v(xdtc.do_reset)"], setup.vdd, after=edges[0]["input"] - EDGE_TIME)
+        if len(margins) != len(edges):
+            raise BenchError(f"{title}: {len(margins)} reset margins for {len(edges)} pulses")
+        result["margin"] = measure.worst(margins, "min")
+        progress(f"{title}: reset starts {result['margin'] * 1e12:.1f} ps after stage 6's last unit fires at the latest")
+    progress(f"{title}: {result['lost']} of {len(train.codes)} edges lost")
+    return result
+
+
 def inl(setup, delays):
     """Endpoint INL over all 128 codes, in LSB, with every code's error kept in inl.txt."""
     delays = np.asarray(delays, dtype=float)
@@ -399,15 +441,19 @@ def main():
     progress(f"corner {setup.corner}, folder {setup.folder}")
 
     # Take each frequency's band from band search on the ring, and RANGE from the logic's table
+    search = BandSearch(setup)
     if args.bands:
         bands = dict(zip(GAIN_FREQUENCIES, (int(band) for band in args.bands.split(","))))
         if len(bands) != len(GAIN_FREQUENCIES):
             raise BenchError("--bands needs three bands")
     else:
-        search = BandSearch(setup)
         bands = {freq_hz: search.pick(freq_hz) for freq_hz in GAIN_FREQUENCIES}
         progress(f"band search: {', '.join(f'band {band} at {freq / 1e9:.1f} GHz' for freq, band in bands.items())}, "
                  f"CPU {search.sweep.cpu:.0f} s")
+
+    # Take the top band's frequency with VCTRL at vdd from its own ring run
+    top_band = bands[GAIN_FREQUENCIES[-1]]
+    top_freq = search.top(top_band)
 
     # Add the all-code run only where the INL row is judged, because it costs most of the bench
     all_codes = args.all_codes or judged_at("dtc_inl", setup.corner)
@@ -418,7 +464,9 @@ def main():
         jobs = {freq_hz: pool.submit(run_case, setup, freq_hz, bands[freq_hz], freq_hz in STEP_FREQUENCIES,
                                      all_codes and freq_hz == WIDTH_FREQUENCY)
                 for freq_hz in sorted(GAIN_FREQUENCIES, key=lambda f: f != WIDTH_FREQUENCY)}
+        top_job = pool.submit(run_top_band, setup, top_freq, top_band)
         results = [jobs[freq_hz].result() for freq_hz in GAIN_FREQUENCIES]
+        top = top_job.result()
 
     for result in results:
         progress(f"{result['freq'] / 1e9:.1f} GHz: RANGE {result['range']}, gain error {result['gain_error']:.3f} %, "
@@ -437,6 +485,11 @@ def main():
     report("width_margin", measure.worst([2 / result["freq"] / result["least_width"] for result in stepped], "min"))
     if all_codes:
         report("inl_lsb", next(result["inl"] for result in results if "inl" in result))
+    progress(f"top band {top['band']} at {top['freq'] / 1e9:.3f} GHz with VCTRL at vdd, RANGE {top['range']}, "
+             f"codes {', '.join(str(code) for code in TOP_CODES)}")
+    report("top_band_edges_lost", top["lost"])
+    if "margin" in top:
+        report("top_band_reset_margin_ps", top["margin"] * 1e12)
 
     # Count every ngspice run, retried ones too, which setup.cpu keeps only once a name
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

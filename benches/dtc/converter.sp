@@ -96,5 +96,6 @@ wrdata waves.txt v(p0) v(p05) v(p1) v(fbclk) v(fb) v(xdtc.code_clock) v(xdtc.do_
 + v(xdtc.early1_b) v(xdtc.early2_b) v(xdtc.early3_b) v(xdtc.early4_b) v(xdtc.early5_b) v(xdtc.early6_b)
 + v(xdtc.di_sel6) v(xdtc.di_sel5) v(xdtc.di_sel4) v(xdtc.di_sel3) v(xdtc.di_sel2) v(xdtc.di_sel1) v(xdtc.di_sel0)
 + v(xdtc.xstage6.xunit_late.vramp) v(xdtc.xstage1.xunit_early.vramp)
++ v(xdtc.xstage6.early_b) v(xdtc.xstage6.middle_b) v(xdtc.xstage6.late_b)
 .endc
 .end
