@@ -44,9 +44,11 @@ xstage5 early4_b late4_b di_sel1 di_sel1_b di_range1 di_range0 di_range1_b di_ra
 xstage6 early5_b late5_b di_sel0 di_sel0_b di_range1 di_range0 di_range1_b di_range0_b do_reset early6_b late6_b VDD VSS dtc_stage scale=0.03125 switch_fins=1 reset_fins=8
 
 * code clock and reset
-* A copy of the six units that carry P1 at code 127, with their banks, RANGE and loads, starts on P1's rising
-* edge and fires with stage 6's last unit at every corner. The code loads and the reset starts a delay after
-* the copy fires, once P1 has fallen too, which comes every cycle, even when a pulse is lost.
+* A replica of the path that carries P1 at code 127 starts on P1's rising edge: a copy of stage 1's late unit,
+* then one unit with 1.24 times stage 1's bank and the gate load that stands for stages 2 to 6. It switches the
+* same bank with RANGE, so it fires 6 to 10% after stage 6's last unit at every corner and crossing. The code
+* loads and the reset starts a delay after it fires, once P1 has fallen too, which comes every cycle, even
+* when a pulse is lost.
 Nnclock_in do_clock1 p1_b VSS VSS nmos_rvt l=20n nfin=1     $ 1 fin: light load on p1_b, matched on p0_b and p05_b
 Npclock_in do_clock1 p1_b VDD VDD pmos_rvt l=20n nfin=1     $ 1 fin: as above
 Nnreplica_in do_replica_in do_clock1 VSS VSS nmos_rvt l=20n nfin=2    $ 2 fins: drives four charging gates, as late0_b does
@@ -56,37 +58,34 @@ Npdummy_clock_p0 dummy_clock_p0 p0_b VDD VDD pmos_rvt l=20n nfin=1     $ 1 fin: 
 Nndummy_clock_p05 dummy_clock_p05 p05_b VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: copy of the code clock input
 Npdummy_clock_p05 dummy_clock_p05 p05_b VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: copy of the code clock input
 xreplica1 do_replica_in do_replica_in do_replica1_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=1 switch_fins=12 reset_fins=24
-xreplica2 do_replica1_b do_replica1_b do_replica2_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=0.5 switch_fins=6 reset_fins=12
-xreplica3 do_replica2_b do_replica2_b do_replica3_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=0.25 switch_fins=3 reset_fins=8
-xreplica4 do_replica3_b do_replica3_b do_replica4_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=0.125 switch_fins=2 reset_fins=8
-xreplica5 do_replica4_b do_replica4_b do_replica5_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=0.0625 switch_fins=1 reset_fins=8
-xreplica6 do_replica5_b do_replica5_b do_replica6_b di_range1 di_range0 di_range1_b di_range0_b do_reset VDD VSS pi_unit scale=0.03125 switch_fins=1 reset_fins=8
 Nnreplica_load1 VSS do_replica1_b VSS VSS nmos_rvt l=20n nfin=4    $ 4 fins: with the p side, the load of a late output's mux pair and the next stage's extra unit
 Npreplica_load1 VDD do_replica1_b VDD VDD pmos_rvt l=20n nfin=6    $ 6 fins: as above
-Nnreplica_load2 VSS do_replica2_b VSS VSS nmos_rvt l=20n nfin=4    $ as above
-Npreplica_load2 VDD do_replica2_b VDD VDD pmos_rvt l=20n nfin=6    $ as above
-Nnreplica_load3 VSS do_replica3_b VSS VSS nmos_rvt l=20n nfin=4    $ as above
-Npreplica_load3 VDD do_replica3_b VDD VDD pmos_rvt l=20n nfin=6    $ as above
-Nnreplica_load4 VSS do_replica4_b VSS VSS nmos_rvt l=20n nfin=4    $ as above
-Npreplica_load4 VDD do_replica4_b VDD VDD pmos_rvt l=20n nfin=6    $ as above
-Nnreplica_load5 VSS do_replica5_b VSS VSS nmos_rvt l=20n nfin=4    $ as above
-Npreplica_load5 VDD do_replica5_b VDD VDD pmos_rvt l=20n nfin=6    $ as above
-Nnreplica_load6 VSS do_replica6_b VSS VSS nmos_rvt l=20n nfin=4    $ as above
-Npreplica_load6 VDD do_replica6_b VDD VDD pmos_rvt l=20n nfin=6    $ as above
-Nnreplica_delay1 do_replica_delay do_replica6_b VSS VSS nmos_rvt l=20n nfin=1      $ 1 fin: the late path's muxes and the reset's margin
-Npreplica_delay1 do_replica_delay do_replica6_b VDD VDD pmos_rvt l=20n nfin=1      $ 1 fin: as above
+Npreplica2_a do_replica2_ramp do_replica1_b VDD VDD pmos_rvt l=20n nfin=2    $ 2 fins: a unit's charging device
+Npreplica2_b do_replica2_ramp do_replica1_b VDD VDD pmos_rvt l=20n nfin=2    $ identical to the A side
+Nnreplica2_reset do_replica2_ramp do_reset VSS VSS nmos_rvt l=20n nfin=48    $ 48 fins: empties the bank and the gate load together
+Creplica2_fixed do_replica2_ramp VSS {33.5f*cscale}
+Creplica2_step0 do_replica2_ramp vreplica2_bank0 {13.6f*cscale}
+Nnreplica2_switch0 vreplica2_bank0 di_range0 VSS VSS nmos_rvt l=20n nfin=12   $ 12 fins: as in stage 1
+Creplica2_step1 do_replica2_ramp vreplica2_bank1 {27.3f*cscale}
+Nnreplica2_switch1 vreplica2_bank1 di_range1 VSS VSS nmos_rvt l=20n nfin=24   $ 24 fins: as in stage 1
+Nnreplica2_tie0 vreplica2_bank0 di_range0_b do_replica2_ramp VSS nmos_rvt l=20n nfin=1   $ 1 fin: holds an unused plate at the ramp
+Nnreplica2_tie1 vreplica2_bank1 di_range1_b do_replica2_ramp VSS nmos_rvt l=20n nfin=1   $ 1 fin: as above
+Nnreplica2_load VSS do_replica2_ramp VSS VSS nmos_rvt l=20n nfin=860   $ 860 fins of gate: the device capacitance of stages 2 to 6, which cscale does not move
+xreplica2_schmitt do_replica2_ramp do_replica2_b VDD VSS schmitt
+Nnreplica_delay1 do_replica_delay do_replica2_b VSS VSS nmos_rvt l=20n nfin=1      $ 1 fin: the reset's margin
+Npreplica_delay1 do_replica_delay do_replica2_b VDD VDD pmos_rvt l=20n nfin=1      $ 1 fin: as above
 Nnreplica_delay2 do_replica_done_b do_replica_delay VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: as above
 Npreplica_delay2 do_replica_done_b do_replica_delay VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: as above
 Creplica_delay do_replica_delay VSS {1f*cscale}
 
 * code clock
 * High once the replica has fired, its delayed copy has followed and P1 is low. It falls as soon as the
-* reset has emptied the replica's last unit, without the delay.
+* reset has emptied the replica, without the delay.
 Npfire_a vfire_a do_replica_done_b VDD VDD pmos_rvt l=20n nfin=3       $ 3 fins: series stack of three
-Npfire_b vfire_b do_replica6_b vfire_a VDD pmos_rvt l=20n nfin=3       $ 3 fins: series stack of three
+Npfire_b vfire_b do_replica2_b vfire_a VDD pmos_rvt l=20n nfin=3       $ 3 fins: series stack of three
 Npfire_c code_clock do_clock1 vfire_b VDD pmos_rvt l=20n nfin=3        $ 3 fins: series stack of three
 Nnfire_a code_clock do_replica_done_b VSS VSS nmos_rvt l=20n nfin=1    $ 1 fin
-Nnfire_b code_clock do_replica6_b VSS VSS nmos_rvt l=20n nfin=1        $ 1 fin
+Nnfire_b code_clock do_replica2_b VSS VSS nmos_rvt l=20n nfin=1        $ 1 fin
 Nnfire_c code_clock do_clock1 VSS VSS nmos_rvt l=20n nfin=1            $ 1 fin
 
 * reset pulse
@@ -106,8 +105,8 @@ Npreset_nand_a do_reset_pulse do_fire_b VDD VDD pmos_rvt l=20n nfin=1          $
 Npreset_nand_b do_reset_pulse do_hold2_b VDD VDD pmos_rvt l=20n nfin=1         $ 1 fin
 Nnreset_buf1 do_reset_b do_reset_pulse VSS VSS nmos_rvt l=20n nfin=3           $ 3 fins: taper of 3
 Npreset_buf1 do_reset_b do_reset_pulse VDD VDD pmos_rvt l=20n nfin=3           $ 3 fins: taper of 3
-Nnreset_buf2 do_reset do_reset_b VSS VSS nmos_rvt l=20n nfin=10                $ 10 fins: 162 reset gate fins and the copy's 68
-Npreset_buf2 do_reset do_reset_b VDD VDD pmos_rvt l=20n nfin=10                $ 10 fins: 162 reset gate fins and the copy's 68
+Nnreset_buf2 do_reset do_reset_b VSS VSS nmos_rvt l=20n nfin=10                $ 10 fins: 162 reset gate fins and the replica's 72
+Npreset_buf2 do_reset do_reset_b VDD VDD pmos_rvt l=20n nfin=10                $ 10 fins: 162 reset gate fins and the replica's 72
 
 * Load stage 6's late output like its early output, which drives the FB buffer.
 Nndummy_late6 dummy_late6 late6_b VSS VSS nmos_rvt l=20n nfin=2     $ 2 fins: copy of the first FB buffer
@@ -131,11 +130,10 @@ Cw_di_range0 di_range0 VSS {cwire*cscale}
 Cw_do_clock1 do_clock1 VSS {cwire*cscale}
 Cw_do_replica_in do_replica_in VSS {cwire*cscale}
 Cw_do_replica1_b do_replica1_b VSS {cwire*cscale}
+Cw_do_replica2_ramp do_replica2_ramp VSS {cwire*cscale}
+Cw_vreplica2_bank0 vreplica2_bank0 VSS {cwire*cscale}
+Cw_vreplica2_bank1 vreplica2_bank1 VSS {cwire*cscale}
 Cw_do_replica2_b do_replica2_b VSS {cwire*cscale}
-Cw_do_replica3_b do_replica3_b VSS {cwire*cscale}
-Cw_do_replica4_b do_replica4_b VSS {cwire*cscale}
-Cw_do_replica5_b do_replica5_b VSS {cwire*cscale}
-Cw_do_replica6_b do_replica6_b VSS {cwire*cscale}
 Cw_do_replica_delay do_replica_delay VSS {cwire*cscale}
 Cw_do_replica_done_b do_replica_done_b VSS {cwire*cscale}
 Cw_vfire_a vfire_a VSS {cwire*cscale}

@@ -50,9 +50,10 @@ WIDTH_FREQUENCY = 4.0e9
 TOP_CODES = (0, 0, 4, 8, 16, 127)
 TOP_GUESS_RATIO = 1.08
 
-# All-code run: a conversion ends when the common reset has emptied the ramps, about
-# 3T + 0.9 ns after P0 rises at ss, so the next P0 may come 3T + RECOVERY after it.
-# Codes 0 and 127 at that spacing must repeat their delays at the acquisition spacing.
+# All-code run: a conversion ends when the common reset has emptied the ramps, at ss 1.50 ns
+# after P0 rises at 4 GHz and 1.44 ns at 5.18 GHz, within 3T + 0.95 ns, so the next P0 may come
+# 3T + RECOVERY after it. Codes 0 and 127 at that spacing must repeat their delays at the
+# acquisition spacing. The top band's codes run at that spacing too.
 RECOVERY = 0.95e-9
 REPEAT_LIMIT_LSB = 0.5
 
@@ -390,7 +391,7 @@ def run_top_band(setup, freq_hz, band):
     """Codes through phase3 at the top band's frequency with VCTRL at vdd: edges lost and the reset margin."""
     n = int(GAIN_FREQUENCIES[-1] // FREF)
     bits = range_table.range_bits(band, n)
-    train = Train(freq_hz, TOP_CODES)
+    train = Train(freq_hz, TOP_CODES, [3 / freq_hz + RECOVERY] * len(TOP_CODES))
     title = "train_top"
     progress(f"{title}: band {band} at {freq_hz / 1e9:.3f} GHz, N {n}, RANGE {bits}, {len(train.codes) + 1} pulses")
     edges, data, peak = measure_train(setup, title, train, bits)
