@@ -192,8 +192,8 @@ The last column names the run or row that covers each fix. A row listed in signo
    * - T-1
      - At ss in band 15 with VCTRL at vdd (5.18 GHz), RANGE 0, only the first pulse leaves the converter, because its reset pulse generator cannot make a pulse in the code clock's 274 to 282 ps low phase.
      - serious
-     - None yet. The reset is to become a self-timed one-shot that starts after the last stage has fired.
-     - Not built. Listed in signoff/pending as dtc_top_band.
+     - The code clock and the reset come from a replica of the late path (a copy of stage 1's late unit and one unit with the bank and device load of stages 2 to 6), started by P1 and gated by P1's fall, and the reset lasts until the replica is empty plus a fixed hold. No input's low time sets it.
+     - Project row dtc_top_band in the converter bench (edges lost at each corner's top band with VCTRL at vdd, codes 0, 0, 4, 8, 16 and 127): 0 at tt, ss and ff and at ss and −40 °C, 6 at ss before the change.
    * - T-2
      - At ff, 2.0 GHz and RANGE 3, FBCLK − FB is +30 to −468 ps over the codes, so the LMS samples EARLY inside its flop's window or from the wrong edge at low codes.
      - serious
@@ -267,5 +267,5 @@ The last column names the run or row that covers each fix. A row listed in signo
    * - P-4
      - The converter's reset starts a fixed delay after P1 falls, and 2T + D > L holds by only about 4 ps at 5.18 GHz at ss and fails at ss and −40 °C.
      - serious
-     - None yet. Comes with T-1.
-     - Not built. Listed in signoff/pending as dtc_top_band.
+     - The replica of T-1 tracks the ramps at the RANGE in use, so the reset starts after stage 6's last unit at every clock. At each corner's top band with VCTRL at vdd it starts 97 ps (ff) to 182 ps (ss) after it, which is D ≥ L − 2T + 50 ps with 47 to 132 ps to spare.
+     - Reset margin printed by the converter bench's top-band case; the replica's tracking at the four crossings in the note "Converter at the top band".

@@ -123,7 +123,7 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 - At ss the pump delivers extra down charge for about five reference cycles after a run of DN pulses, so in the whole-loop transistor run 5 of 10 cycles just after the reference steps from late to early draw charge of the wrong sign, and the lock_sign row is missed there. tt and ff show none. The cause is not found yet.
 - The pump's static offset under 10 mV of threshold mismatch reaches 3.4 ps at ss and 1.5 ps at tt at the ends of the control window, against the 1 ps that the gain trim assumes. At the control voltage of 4.0 GHz it is 1.15 ps at ss and 0.28 ps at tt. Three attempts are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop.
 - The arbiter's own offset over the same seeds is 0.22 ps at tt and 0.39 ps at ss, above its 0.2 ps share.
-- At ss in band 15 with VCTRL at vdd (5.18 GHz) the converter passes only its first edge, because its reset depends on the code clock's low time. A VCTRL overshoot to vdd in that band would stop FB until the 16 µs lock timeout reruns band search.
+- The converter's reset now comes from a replica of its slowest path and passes every edge at the top band with VCTRL at vdd (converter bench). The spur, model and loop benches have not yet run with it, so the figures above that come from them were made with the earlier reset.
 - EARLY is sampled on FBCLK, which at ff and N = 8 comes close to FB's own change at low codes, so the LMS can read EARLY in its flop's window.
 - The pump current is set by the benches from figures simulated at the corner. The logic has no ICP table yet, so with ICP left at its reset value the bandwidth at N = 12 + 2592/8192 is 7.4 to 9.0 MHz, inside the 1.5 to 12 MHz limit but away from the 5 MHz design point.
 - The fractional spur is computed with GAIN preset to the fitted span, not trimmed by the LMS from 2048, and the near-integer and near-half-integer channels are 12 to 17 dB worse than the specified one.

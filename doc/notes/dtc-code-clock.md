@@ -25,3 +25,7 @@ A pulse leaves phase3 two periods wide, so the reset comes about 3T + 0.5 ns aft
 Because the outputs no longer follow their inputs' trailing edges, the pulse keeps its width through all six stages. The least input width is now the time a stage 1 unit needs its inputs high to fire, which is the figure stated at the top of dtc.sp.
 
 With the fix, the same ss train with pulses 2.4 to 2.5 ns apart gave every FB edge once, and repeated codes gave delays within 0.1 ps of each other (schematic, converter bench at ss, RANGE 0, 2 and 4 GHz).
+
+## Later change
+
+The delay line from P1's trailing edge and the NOR pulse generator were replaced by a replica of the late path, because at the top band the generator made no pulse in the code clock's short low phase and the fixed delay no longer covered the latency (see the note "Converter at the top band"). The code still loads and the reset still starts on one edge that comes every cycle.
