@@ -47,8 +47,8 @@ xstage6 early5_b late5_b di_sel0 di_sel0_b di_range1 di_range0 di_range1_b di_ra
 * A replica of the path that carries P1 at code 127 starts on P1's rising edge: a copy of stage 1's late unit,
 * then one unit with 1.24 times stage 1's bank and the gate load that stands for stages 2 to 6. It switches the
 * same bank with RANGE, so it fires 6 to 10% after stage 6's last unit at every corner and crossing. The code
-* loads and the reset starts a delay after it fires, once P1 has fallen too, which comes every cycle, even
-* when a pulse is lost.
+* loads and the reset starts once it has fired and P1 has fallen, which comes every cycle, even when a pulse
+* is lost.
 Nnclock_in do_clock1 p1_b VSS VSS nmos_rvt l=20n nfin=1     $ 1 fin: light load on p1_b, matched on p0_b and p05_b
 Npclock_in do_clock1 p1_b VDD VDD pmos_rvt l=20n nfin=1     $ 1 fin: as above
 Nnreplica_in do_replica_in do_clock1 VSS VSS nmos_rvt l=20n nfin=2    $ 2 fins: drives four charging gates, as late0_b does
@@ -72,21 +72,12 @@ Nnreplica2_tie0 vreplica2_bank0 di_range0_b do_replica2_ramp VSS nmos_rvt l=20n 
 Nnreplica2_tie1 vreplica2_bank1 di_range1_b do_replica2_ramp VSS nmos_rvt l=20n nfin=1   $ 1 fin: as above
 Nnreplica2_load VSS do_replica2_ramp VSS VSS nmos_rvt l=20n nfin=860   $ 860 fins of gate: the device capacitance of stages 2 to 6, which cscale does not move
 xreplica2_schmitt do_replica2_ramp do_replica2_b VDD VSS schmitt
-Nnreplica_delay1 do_replica_delay do_replica2_b VSS VSS nmos_rvt l=20n nfin=1      $ 1 fin: the reset's margin
-Npreplica_delay1 do_replica_delay do_replica2_b VDD VDD pmos_rvt l=20n nfin=1      $ 1 fin: as above
-Nnreplica_delay2 do_replica_done_b do_replica_delay VSS VSS nmos_rvt l=20n nfin=1  $ 1 fin: as above
-Npreplica_delay2 do_replica_done_b do_replica_delay VDD VDD pmos_rvt l=20n nfin=1  $ 1 fin: as above
-Creplica_delay do_replica_delay VSS {1f*cscale}
 
-* code clock
-* High once the replica has fired, its delayed copy has followed and P1 is low. It falls as soon as the
-* reset has emptied the replica, without the delay.
-Npfire_a vfire_a do_replica_done_b VDD VDD pmos_rvt l=20n nfin=3       $ 3 fins: series stack of three
-Npfire_b vfire_b do_replica2_b vfire_a VDD pmos_rvt l=20n nfin=3       $ 3 fins: series stack of three
-Npfire_c code_clock do_clock1 vfire_b VDD pmos_rvt l=20n nfin=3        $ 3 fins: series stack of three
-Nnfire_a code_clock do_replica_done_b VSS VSS nmos_rvt l=20n nfin=1    $ 1 fin
-Nnfire_b code_clock do_replica2_b VSS VSS nmos_rvt l=20n nfin=1        $ 1 fin
-Nnfire_c code_clock do_clock1 VSS VSS nmos_rvt l=20n nfin=1            $ 1 fin
+* code clock, high once the replica has fired and P1 is low
+Npfire_a vfire do_replica2_b VDD VDD pmos_rvt l=20n nfin=2            $ 2 fins: series pair
+Npfire_b code_clock do_clock1 vfire VDD pmos_rvt l=20n nfin=2         $ 2 fins: series pair
+Nnfire_a code_clock do_replica2_b VSS VSS nmos_rvt l=20n nfin=1       $ 1 fin
+Nnfire_b code_clock do_clock1 VSS VSS nmos_rvt l=20n nfin=1           $ 1 fin
 
 * reset pulse
 * The reset empties the replica too, which ends the code clock, and the pulse is held for a fixed delay after
@@ -134,10 +125,7 @@ Cw_do_replica2_ramp do_replica2_ramp VSS {cwire*cscale}
 Cw_vreplica2_bank0 vreplica2_bank0 VSS {cwire*cscale}
 Cw_vreplica2_bank1 vreplica2_bank1 VSS {cwire*cscale}
 Cw_do_replica2_b do_replica2_b VSS {cwire*cscale}
-Cw_do_replica_delay do_replica_delay VSS {cwire*cscale}
-Cw_do_replica_done_b do_replica_done_b VSS {cwire*cscale}
-Cw_vfire_a vfire_a VSS {cwire*cscale}
-Cw_vfire_b vfire_b VSS {cwire*cscale}
+Cw_vfire vfire VSS {cwire*cscale}
 Cw_code_clock code_clock VSS {cwire*cscale}
 Cw_dummy_clock_p0 dummy_clock_p0 VSS {cwire*cscale}
 Cw_dummy_clock_p05 dummy_clock_p05 VSS {cwire*cscale}

@@ -50,11 +50,15 @@ WIDTH_FREQUENCY = 4.0e9
 TOP_CODES = (0, 0, 4, 8, 16, 127)
 TOP_GUESS_RATIO = 1.08
 
-# All-code run: a conversion ends when the common reset has emptied the ramps, at ss 1.50 ns
-# after P0 rises at 4 GHz and 1.44 ns at 5.18 GHz, within 3T + 0.95 ns, so the next P0 may come
-# 3T + RECOVERY after it. Codes 0 and 127 at that spacing must repeat their delays at the
-# acquisition spacing. The top band's codes run at that spacing too.
-RECOVERY = 0.95e-9
+# All-code run: a conversion ends when the common reset has emptied the ramps, 1.36 ns after P0
+# rises at 4 GHz and ss, so the next P0 may come 3T + RECOVERY after it, rounded up to whole
+# periods (6 at 4 GHz). Codes 0 and 127 at that spacing must repeat their delays at the
+# acquisition spacing.
+RECOVERY = 0.70e-9
+
+# The top band's codes come 3T + TOP_RECOVERY apart, shorter than the acquisition spacing. At ss
+# and 5.18 GHz the reset ends 1.32 ns after P0 and the next P0 comes at 1.54 ns (8 periods).
+TOP_RECOVERY = 0.95e-9
 REPEAT_LIMIT_LSB = 0.5
 
 # Largest steps, tried in turn, because the kit's models now and then stall a trap step at an
@@ -391,7 +395,7 @@ def run_top_band(setup, freq_hz, band):
     """Codes through phase3 at the top band's frequency with VCTRL at vdd: edges lost and the reset margin."""
     n = int(GAIN_FREQUENCIES[-1] // FREF)
     bits = range_table.range_bits(band, n)
-    train = Train(freq_hz, TOP_CODES, [3 / freq_hz + RECOVERY] * len(TOP_CODES))
+    train = Train(freq_hz, TOP_CODES, [3 / freq_hz + TOP_RECOVERY] * len(TOP_CODES))
     title = "train_top"
     progress(f"{title}: band {band} at {freq_hz / 1e9:.3f} GHz, N {n}, RANGE {bits}, {len(train.codes) + 1} pulses")
     edges, data, peak = measure_train(setup, title, train, bits)
