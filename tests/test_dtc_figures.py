@@ -227,8 +227,8 @@ def test_all_code_train_spacing():
     steps = np.diff(train.edges)
     assert train.codes == codes + [0] + list(range(128))
     assert list(steps[:len(codes)]) == [10] * 7 + [16, 16]
-    # 3T + 0.95 ns is 1.70 ns, rounded up to 7 periods at 4 GHz and 6 at 3.08 GHz
-    assert set(steps[len(codes):]) == {7}
+    # 3T + 0.70 ns is 1.45 ns, rounded up to 6 periods at 4 GHz and still 6 at 3.08 GHz
+    assert set(steps[len(codes):]) == {6}
     assert set(np.diff(bench.all_code_train(3.0791e9, [0, 127], [2e-9] * 2).edges)[2:]) == {6}
 
 
