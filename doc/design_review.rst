@@ -267,5 +267,5 @@ The last column names the run or row that covers each fix. A row listed in signo
    * - P-4
      - The converter's reset starts a fixed delay after P1 falls, and 2T + D > L holds by only about 4 ps at 5.18 GHz at ss and fails at ss and −40 °C.
      - serious
-     - The replica of T-1 tracks the ramps at the RANGE in use, so the reset starts after stage 6's last unit at every clock. At each corner's top band with VCTRL at vdd it starts 97 ps (ff) to 182 ps (ss) after it, which is D ≥ L − 2T + 50 ps with 47 to 132 ps to spare.
+     - The replica of T-1 tracks the ramps at the RANGE in use, so the reset starts after stage 6's last unit at every clock. At each corner's top band with VCTRL at vdd it starts 71 ps (ff) to 114 ps (ss) after it, and 108 ps at ss and −40 °C, which is D ≥ L − 2T + 50 ps with 21 to 64 ps to spare.
      - Reset margin printed by the converter bench's top-band case; the replica's tracking at the four crossings in the note "Converter at the top band".

@@ -82,3 +82,7 @@ The spur bench takes the 128 delays from the same kind of run at 3.08 GHz, led b
 The spur bench has not been run at ff. There the all-code run goes at 3 ps, so it should take about 1.7 times as long as at tt.
 
 The converter's INL at 3.08 GHz and tt is larger than at 4 GHz and ss. The row dtc_inl is judged at ss and 4 GHz only.
+
+## Later change
+
+With the converter's replica reset (see the note "Converter at the top band") the reset ends 1.36 ns after P0 at 4 GHz and ss, and the all-code conversions come 3T + 0.70 ns apart, which is 6 periods at 4 GHz and still 6 at 3.08 GHz. The note "Converter bench: CPU time" compares the INL at 6 and 7 periods.

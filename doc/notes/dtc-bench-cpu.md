@@ -85,3 +85,56 @@ The spur bench's all-code call was run at ff through model/fit.py's converter() 
 ## INL function
 
 The INL row takes the worst absolute end-point error of the 128 codes, and inl.txt holds every code's signed error, both from kerfrac.dtc_figures. The only known answer used to be a bow above the line. A copy of the figure code whose INL dropped the absolute value (run folder /work/runs/dtc/planted) passed all 13 tests of that version and fails 3 of the present ones, which add a bow below the line, single codes of both signs in both orders, the scale of the end-point step and a tilted line.
+
+## After the replica reset and the top-band case
+
+The converter's reset now comes from a replica of its slowest path (see the note "Converter at the top band"), and the bench has one more case, six codes at the corner's top band with VCTRL at vdd. Both cost CPU: the replica adds devices to every converter run, and the case adds one ring run and one train. The attempts below were made to keep the bench inside its 700 s at ss. Every run is the schematic, made while other simulations loaded the machine, so CPU seconds from different hours differ by up to about 15% for the same deck (the 2 GHz train, whose deck and time points did not change, took 59 to 80 s). The time points, which the load does not move, are given where they decide.
+
+| Attempt | Runs | Result | Kept |
+|---|---|---|---|
+| A copy of all six units that carry P1 at code 127 as the replica | Two 4 GHz trains at ss side by side, the earlier reset against the copy, 3,903 time points each (/work/runs/dtc2/c_old_ss4, c_new_ss4) | 39 s against 50 s, 28% more a time point; the bench at ss took 973 s (commit 2fe4129, its top-band case at the acquisition spacing) | no |
+| Two replica units, the second with the bank and gate load of stages 2 to 6 | The same pair of trains (/work/runs/dtc2/c_old_ss4b, c_r2_ss4) | 43 s against 47 s, 9% more a time point; the bench at ss took 817 s (commit 82d662b) | yes |
+| Top-band codes 3T + 0.95 ns apart (8 periods at 5.18 GHz) instead of the acquisition spacing (12 periods) | ss, commits 2fe4129 and 82d662b | about 4,700 against 3,589 time points; 76 s with the six-unit copy against 46 s with two units; 0 edges lost in both | yes |
+| All-code run at 6 periods a code at 4 GHz (RECOVERY 0.70 ns) with the margin delay still in the replica | One ss train of codes 0 and 127 at 1.50 ns (/work/runs/dtc2/p10_ss4) | the reset ended 1 to 7 ps after the next P0, so the spacing did not hold | no |
+| The replica without its margin delay, then the all-code run at 6 periods a code at 4 GHz | ss, the 4 GHz train alone at 7 periods (/work/runs/dtc2/allcode7_ss) against the bench at 6 periods (commit 7d97253) | 51,154 against 44,703 time points, 502 s against 442 s; figures below | yes |
+
+Without the margin delay the reset starts 114 ps after stage 6's last unit at 4 GHz and ss (71 ps at ff and 7 GHz, the least found) and ends 1.36 ns after P0, so the next P0 at 1.50 ns leaves 136 ps. A shorter reset hold was not tried, because the pulse already stops 81 ps after stage 1's largest bank at ss is empty.
+
+The 6-period spacing moves no figure beyond its accuracy. The two runs below are the same design at ss, 4 GHz and RANGE 0.
+
+| Figure | 7 periods (allcode7_ss) | 6 periods (bench, commit 7d97253) |
+|---|---|---|
+| inl_lsb | 0.3648 (+0.365 LSB at code 63) | 0.3624 (+0.362 LSB at code 63) |
+| Largest change of one code's INL | | 0.013 LSB |
+| Every code's delay | | 0.11 to 0.15 ps later |
+| Repeat of codes 0 and 127 at the short spacing | 0.175 LSB | 0.241 LSB |
+| Gain error at 4 GHz | 0.341% | 0.341% |
+| step_errors | 0 | 0 |
+| least_width_ps | 349.86 | 349.90 |
+
+At 3.08 GHz, where the spur bench runs its all-code run, 3T + 0.70 ns still rounds up to 6 periods, so that run is unchanged.
+
+## Bench before and after
+
+The bench at ss was run before and after within half an hour, at about the same load: the earlier bench from commit ad3660e in a copy of that tree (`python3 benches/dtc/bench.py --corner ss`, /work/runs/dtc2/old_ss), and the present one through `signoff sim signoff/kerfrac.toml dtc --corner ss` (commit 7d97253, run log /work/runs/dtc2/logs/dtc_ss_4_command.log).
+
+| Run | Before (ad3660e) | After (7d97253) |
+|---|---|---|
+| Band search | 74 s | 71 s |
+| Top band at VCTRL = vdd, one ring run | | 1 s |
+| 2 GHz stepped train | 49 s | 50 s |
+| 3 GHz train | 14 s | 17 s |
+| Top-band codes | | 30 s |
+| 4 GHz stepped train and all 128 codes | 425 s | 390 s |
+| cpu_s | 562 s | 560 s |
+
+| Figure | Before | After |
+|---|---|---|
+| gain_error_pct | 0.3716 | 0.3660 |
+| step_errors | 0 | 0 |
+| latency_2g_ps | 881.9 | 880.9 |
+| least_width_ps | 350.2 | 349.9 |
+| inl_lsb | 0.3719 | 0.3624 |
+| top_band_edges_lost | 6 (hand run of the earlier deck, /work/runs/dtc2/p_old_ss) | 0 |
+
+The figures moved with the reset, not with the cuts (the INL by 0.0024 LSB of the 0.0095 between the columns, see the table above). The bench now costs what it cost before the top-band case was added. In the clean-clone CI run of c584f82 the earlier bench took 718 s at ss, so at the same ratio the present one would take about 716 s there, still just over 700 s. The cuts left are small: the top-band train's tail and the lead before the first pulse are a few percent of their runs, and the all-code run already sits at the largest step and, now, at the shortest spacing that the reset allows.
