@@ -46,7 +46,8 @@ STEP_LIMIT_LSB = 2.0
 WIDTH_FREQUENCY = 4.0e9
 
 # Top band with VCTRL at vdd: the band that band search picks for the highest target, at the frequency
-# its ring runs with VCTRL at vdd, with RANGE for that band and the target's N
+# its ring runs with VCTRL at vdd, with RANGE for that band and the target's N. The ring run's guess
+# is the window's top frequency times TOP_GUESS_RATIO.
 TOP_CODES = (0, 0, 4, 8, 16, 127)
 TOP_GUESS_RATIO = 1.08
 
@@ -57,7 +58,7 @@ TOP_GUESS_RATIO = 1.08
 RECOVERY = 0.70e-9
 
 # The top band's codes come 3T + TOP_RECOVERY apart, shorter than the acquisition spacing. At ss
-# and 5.18 GHz the reset ends 1.32 ns after P0 and the next P0 comes at 1.54 ns (8 periods).
+# and 5.18 GHz the reset ends 1.31 ns after P0 and the next P0 comes at 1.54 ns (8 periods).
 TOP_RECOVERY = 0.95e-9
 REPEAT_LIMIT_LSB = 0.5
 

@@ -88,17 +88,17 @@ The INL row takes the worst absolute end-point error of the 128 codes, and inl.t
 
 ## After the replica reset and the top-band case
 
-The converter's reset now comes from a replica of its slowest path (see the note "Converter at the top band"), and the bench has one more case, six codes at the corner's top band with VCTRL at vdd. Both cost CPU: the replica adds devices to every converter run, and the case adds one ring run and one train. The attempts below were made to keep the bench inside its 700 s at ss. Every run is the schematic, made while other simulations loaded the machine, so CPU seconds from different hours differ by up to about 15% for the same deck (the 2 GHz train, whose deck and time points did not change, took 59 to 80 s). The time points, which the load does not move, are given where they decide.
+The converter's reset now comes from a replica of its slowest path (see the note "Converter at the top band"), and the bench has one more case, six codes at the corner's top band with VCTRL at vdd. Both cost CPU: the replica adds devices to every converter run, and the case adds one ring run and one train. The attempts below were made to keep the bench inside its 700 s at ss. Every run is the schematic, made while other simulations loaded the machine, so CPU seconds from different hours differ for the same deck (the earlier bench's 2 GHz train took 61 s in CI's run and 49 s here). The time points, which the load does not move, are given where they decide.
 
 | Attempt | Runs | Result | Kept |
 |---|---|---|---|
 | A copy of all six units that carry P1 at code 127 as the replica | Two 4 GHz trains at ss side by side, the earlier reset against the copy, 3,903 time points each (/work/runs/dtc2/c_old_ss4, c_new_ss4) | 39 s against 50 s, 28% more a time point; the bench at ss took 973 s (commit 2fe4129, its top-band case at the acquisition spacing) | no |
 | Two replica units, the second with the bank and gate load of stages 2 to 6 | The same pair of trains (/work/runs/dtc2/c_old_ss4b, c_r2_ss4) | 43 s against 47 s, 9% more a time point; the bench at ss took 817 s (commit 82d662b) | yes |
-| Top-band codes 3T + 0.95 ns apart (8 periods at 5.18 GHz) instead of the acquisition spacing (12 periods) | ss, commits 2fe4129 and 82d662b | about 4,700 against 3,589 time points; 76 s with the six-unit copy against 46 s with two units; 0 edges lost in both | yes |
-| All-code run at 6 periods a code at 4 GHz (RECOVERY 0.70 ns) with the margin delay still in the replica | One ss train of codes 0 and 127 at 1.50 ns (/work/runs/dtc2/p10_ss4) | the reset ended 1 to 7 ps after the next P0, so the spacing did not hold | no |
+| Top-band codes 3T + 0.95 ns apart (8 periods at 5.18 GHz) instead of the acquisition spacing (12 periods) | ss, commits 2fe4129 and 82d662b | 18.45 against 13.82 ns simulated at a 3.86 ps largest step (3,589 time points in the shorter run); 76 s with the six-unit copy against 46 s with two units; 0 edges lost in both | yes |
+| All-code run at 6 periods a code at 4 GHz (RECOVERY 0.70 ns) with a margin delay in the replica | One ss train of codes 0 and 127 at 1.50 ns with the six-unit copy, its delay on 0.5 fF and a 2 fF hold (/work/runs/dtc2/p10_ss4); the two-unit replica with its delay on 1 fF at 7 periods (/work/runs/dtc2/c_r2_ss4) | the reset ended 1 to 7 ps after the next P0 in the first, and 1.50 ns after P0 in the second, so 6 periods did not hold | no |
 | The replica without its margin delay, then the all-code run at 6 periods a code at 4 GHz | ss, the 4 GHz train alone at 7 periods (/work/runs/dtc2/allcode7_ss) against the bench at 6 periods (commit 7d97253) | 51,154 against 44,703 time points, 502 s against 442 s; figures below | yes |
 
-Without the margin delay the reset starts 114 ps after stage 6's last unit at 4 GHz and ss (71 ps at ff and 7 GHz, the least found) and ends 1.36 ns after P0, so the next P0 at 1.50 ns leaves 136 ps. A shorter reset hold was not tried, because the pulse already stops 81 ps after stage 1's largest bank at ss is empty.
+Without the margin delay the reset starts 114 ps after stage 6's last unit at 4 GHz and ss (71 ps at ff and 7 GHz, the least found) and ends 1.36 ns after P0, so the next P0 at 1.50 ns leaves 136 ps. A shorter reset hold was not tried, because at ss the pulse ends only 81 to 87 ps after stage 1's ramp is below 5 mV, at RANGE 0, 2 and 3.
 
 The 6-period spacing moves no figure beyond its accuracy. The two runs below are the same design at ss, 4 GHz and RANGE 0.
 

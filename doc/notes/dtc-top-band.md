@@ -4,7 +4,7 @@ The converter empties all 18 ramps with one reset pulse once a pulse has left th
 
 ## What was seen
 
-At ss in band 15 with VCTRL at vdd (5.18 GHz), RANGE 0, with codes 0, 0, 4, 8, 16 and 127 through phase3 at the acquisition spacing, only the pulse that loads the first code left the converter (schematic, hand run of the converter's deck from commit ad3660e, run folder /work/runs/dtc2/p_old_ss). The code clock rose 1028 to 1043 ps after each P0, but do_reset never rose after power-up, so every ramp stayed charged and every later pulse was lost. At 4.52 GHz the same deck passed every edge.
+At ss in band 15 with VCTRL at vdd (5.18 GHz), RANGE 0, with codes 0, 0, 4, 8, 16 and 127 through phase3 at the acquisition spacing, FB rose once, for the pulse that loads the first code, and stayed high (schematic, hand run of the converter's deck from commit ad3660e, run folder /work/runs/dtc2/p_old_ss). The code clock rose 1028 to 1043 ps after each P0, but do_reset never rose after power-up, so every ramp stayed charged and every later pulse was lost. At 4.52 GHz the same deck passed every edge.
 
 ## Cause
 
@@ -26,7 +26,7 @@ The delay line and the pulse generator are replaced by a replica of the path tha
 
 Both replica units reset with the converter's own units. Once do_reset has emptied the replica the code clock falls, so the reset pulse is the time to empty the replica plus a fixed hold. No input's low time sets it. The replica's bank follows RANGE, so the pulse widens with the bank it has to empty: at ss and 4 GHz it is 192, 252 and 278 ps at RANGE 0, 2 and 3, and stage 1's ramp is below 5 mV 81 to 87 ps before it ends (hand runs, /work/runs/dtc2/n_ss4, n_ss4_r2 and n_ss4_r3, the last at 3 GHz). A pulse that is lost still starts the replica through P1, so the code is loaded and the ramps are emptied on every cycle.
 
-The replica switches the same bank with RANGE, so it tracks the ramps at the RANGE in use. A single unit with the whole bank of stages 2 to 6 did not track across corners, because those stages carry device capacitance that cscale does not move: a unit with twice stage 1's bank fired 2% after the late path at ss and −40 °C but 18% before it at ff with RANGE 0. A copy of all six units tracked within 1% everywhere, but it added 96 devices and 28% to the CPU of every converter run. The gate load on the second unit gives the mix of bank and device capacitance of the later stages. The table below gives the tracking of the design as built, from single trains of the codes above in the replica-limited range, where P1 falls before stage 6's last unit fires (hand runs of the converter's deck, schematic, run folders /work/runs/dtc2/q_C and q1_C for the tracking, and m_C and n_ff7_r1 for the margin). The margin is the time from the last firing of any stage 6 unit to do_reset's rise through vdd/2, worst over the train. The ss_cold row comes from the converter bench at that crossing (below).
+The replica switches the same bank with RANGE, so it tracks the ramps at the RANGE in use. A single unit with the whole bank of stages 2 to 6 did not track across corners, because those stages carry device capacitance that cscale does not move: a unit with twice stage 1's bank fired 2% after the late path at ss and −40 °C but 11% before it at ff with RANGE 0. A copy of all six units tracked within 2% at both, but it added 96 devices and 28% to the CPU of every converter run. The gate load on the second unit gives the mix of bank and device capacitance of the later stages. The table below gives the tracking of the design as built, from single trains of the codes above in the replica-limited range, where P1 falls before stage 6's last unit fires (hand runs of the converter's deck, schematic, run folders /work/runs/dtc2/q_C and q1_C for the tracking, and m_C and n_ff7_r1 for the margin). The margin is the time from the last firing of any stage 6 unit to do_reset's rise through vdd/2, worst over the train. The ss_cold row comes from the converter bench at that crossing (below).
 
 | Corner | Clock | RANGE | Replica over the late path, from P1's rise | Reset margin |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ The replica switches the same bank with RANGE, so it tracks the ramps at the RAN
 
 These clocks lie at or above each corner's top band. The replica's delay counts from P1's rise, and the reset waits for the later of the replica and P1's fall, so at any slower clock the margin is at least the one above. The top band of every corner and crossing takes RANGE 0 on the slow side and RANGE 1 on the fast side, which are the settings above. In terms of the review's condition, D ≥ L − 2T + 50 ps holds with at least 20 ps to spare.
 
-A first build also had two 1-fin inverters on 1 fF between the replica and the code clock, for 31 ps (ff) to 80 ps (ss) more margin. They made the reset end 1.49 ns after P0 at 4 GHz and ss, too late for the all-code run's 6 periods, and were taken out (see the note "Converter bench: CPU time").
+A first build also had two 1-fin inverters on 1 fF between the replica and the code clock, for 26 ps (ff) to 69 ps (ss) more margin. They made the reset end 1.50 ns after P0 at 4 GHz and ss (/work/runs/dtc2/c_r2_ss4), too late for the all-code run's 6 periods, and were taken out (see the note "Converter bench: CPU time").
 
 At 4 GHz and ss the reset now starts 1.17 ns after P0 and ends at 1.36 ns (1.33 and 1.65 ns before), so the all-code run fits 6 periods a code instead of 7.
 
