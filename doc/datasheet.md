@@ -154,7 +154,6 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 
 - The pump's static offset under 10 mV of threshold mismatch, at the ICP that the table gives for 4.0 GHz, reaches 3.1 ps at ss, 2.2 ps at tt and 1.4 ps at ff at the ends of the control window, against the 1 ps that the gain trim assumes. At the control voltage of 4.0 GHz it is 1.24 ps at ss and 0.35 ps at tt. Three attempts are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop.
 - The arbiter's own offset over the same seeds is 0.22 ps at tt and 0.39 ps at ss, above its 0.2 ps share. After its latch change the pump bench gives 0.36, 0.35 and 0.29 ps at tt, ss and ff for the arbiter and a static offset of 2.0, 3.2 and 1.3 ps, so the offset is now missed at ff as well. The seeds' draws moved with the added devices, and the arbiter's threshold is resolved only to about 0.1 ps.
-- At ss in band 15 with VCTRL at vdd (5.18 GHz) the converter passes only its first edge, because its reset depends on the code clock's low time. A VCTRL overshoot to vdd in that band would stop FB until the 16 µs lock timeout reruns band search.
 - The arbiter decides only while REF and FB overlap, so far from lock (FB ahead by more than its own width, or behind by more than 2 ns) EARLY keeps its last decision. The LMS does not run there.
 - The ICP table was designed from the band curves and pump currents of tt, ss and ff. It has not been checked at the crossings, and the cells that none of the three corners uses (bands 0 and 1, and the ends of most rows) take the code of the nearest cell in use.
 - Near an integer channel the LMS does not stop. With the worst mismatch seed, GAIN swings by up to 64 words in each 1024-cycle pattern of the residue and drifts towards 1792 or 2304 by up to 50 words a pattern, and the fractional spur there reaches −22 to −27 dBc in the model, above the −32 dBc that the specified channel must meet. Near a half the trim holds, and the spur is −43 to −54 dBc. CAL_FAIL can then come from a channel, not from the converter's span.
