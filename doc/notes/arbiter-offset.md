@@ -98,3 +98,7 @@ The leads read at the pins also differ from the sources' leads by a few hundredt
 ## EARLY after FB falls
 
 With FB high for 0.6 ns and REF for 2 ns, FB 5 ps early, EARLY is high 0.4 and 0.8 ns after REF and low from 1.2 ns on, in the old design at ss and in the kept design at tt and ss (/work/runs/arbiter/explore/ss_late, late_tt and late_ss). Once FB falls, the mutual exclusion element grants the REF request that is still high, and the latch follows that grant. EARLY is therefore right only while FB is high. The logic samples it on FBCLK, near FB's rising edge, so the loop is not affected today, but EARLY valid 1 ns after REF (Architecture, Blocks) does not hold when FB is narrower than 1 ns, and sampling on REF's falling edge would read the wrong sign whenever FB won. The latch must then take only the first grant after both requests have been low.
+
+## With the latch that holds its decision
+
+The latch behind the element now sets only while REF is high and resets only while FB is high (see "Sampling EARLY"), which adds one 1-fin gate pair on each of REF and FB and twelve devices ahead of the pump in the bench's netlist, so every seed draws anew. The pump bench with both changes, the new bias and the logic's ICP table (`python3 benches/pfdcp/bench.py --corner C`, commit 85da43f, run folders /work/runs/sign/pfdcp2_tt, pfdcp2_ss and pfdcp2_ff, schematic) gave an arbiter offset of 0.151, 0.195 and 0.104 ps at tt, ss and ff against 0.2 ps, so the row is met at every corner, with 2.5% to spare at ss. The same bench with the element before this change and the new latch gave 0.359, 0.352 and 0.293 ps (the early-sampling branch's runs). The crossings were not run with both changes.
