@@ -56,6 +56,10 @@ The model bench runs below are `signoff sim signoff/kerfrac.toml model --corner 
 
 The bandwidths move by at most 0.6% and the least phase margin by 0.1°, all with wide margins to their rows. The CPU rises by 40 to 95 s: the detector run, the RANGE step and the two end-frequency runs. The jitter at ss rises by 0.5% because the pump's noise is scaled by the measured reset pulse (39.7 ps) in place of 32 ps. settle_us comes from the model's frequency step, which uses one latency at both ends.
 
+## With EARLY sampled on REF's falling edge
+
+The runs above used the LMS as it was before EARLY moved to REF's falling edge (note "Sampling EARLY"). With the present LMS, which takes EARLY on REF's falling edge and pairs it with the residue of the same feedback edge, the spur bench at ff (`python3 benches/spur/bench.py --corner ff`, commit 3976a24, run folder /work/runs/sign/spur_ff, model) gave −61.26 dBc with GAIN held at 2048 and −44.49 dBc after the trim, with GAIN at 2047 at the end and 2043 to 2054 over the record, against −60.77 dBc after the trim in the run above. The dead zone for the worst seed's offset was ±0.56% (±12 words) and the span error +0.52%, so GAIN wanders across the whole dead zone and the trim costs 17 dB against holding 2048 at this corner. The row still passes with 12.5 dB to spare (6.5 dB against the stretch limit). near_spur_dbc was −22.27 dBc. The bench took 995 s of CPU. tt and ss were not run by hand with the present LMS, and CI's run gives them.
+
 ## Failure: the LMS runs GAIN away near an integer
 
 ### What was seen
