@@ -17,4 +17,8 @@ Schematic runs of the transistor run alone with the scratch driver of "Transisto
 
 Every phase error moved by less than 1 ps against the runs with the code at about 35 ps. tt was not run by hand with this change; CI's run covers it.
 
-The converter bench still changes its code 150 ps after its clock edge (LOGIC_DELAY in benches/dtc/bench.py), and the power run takes its code the same way as the transistor run.
+The power run takes its code the same way as the transistor run. It runs in integer mode, where MOD and code never change, so the bench checks their timing only in fractional runs.
+
+## Converter bench
+
+The converter bench changed its code 150 ps after the CK edge that launches P1. It now changes it at the constraints' budget after that edge (the code's mid-crossing at 400 ps), read from the same file. FBCLK at the logic's port follows that CK edge by phase3's delay and FBCLK's buffer (the buffer alone is 9 to 20 ps at the crossings, from P1 to FBCLK in the converter bench's 4 GHz trains of the runs in /work/runs/early), so the bench's code still comes that much before the latest time the constraints allow. In the runs of commit 5ab517c (`python3 benches/dtc/bench.py --corner C`, run folders /work/runs/sign/dtc_tt, dtc_ss and dtc_ff, schematic) every train had 0 step errors and every other figure stayed within its accuracy of the runs with the code at 150 ps: gain error 0.700, 0.366 and 0.736% at tt, ss and ff against 0.699, 0.366 and 0.736%, INL at ss 0.3635 LSB against 0.3624 LSB, 0 edges lost at the top band, and the bench took 213, 564 and 401 s of CPU with other simulations running.
