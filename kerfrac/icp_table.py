@@ -2,7 +2,8 @@
 
 import math
 import pathlib
-import re
+
+from kerfrac import range_table
 
 SOURCE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "icp_table.sv"
 BANDS = 16
@@ -30,39 +31,9 @@ TABLE = {
     15: [6, 6, 6, 6, 6, 6, 5, 5, 5],
 }
 
-_ROW = re.compile(r"^\s*4'd(\d+):\s*row\s*=\s*\{([^}]*)\};", re.MULTILINE)
-_ENTRY = re.compile(r"^4'd(\d+)$")
-
-
 def read(path=SOURCE):
     """Table of the logic's source as {band: [ICP at N = 8 .. 16]}."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
-    if "module icp_table" not in text:
-        raise ValueError(f"{path}: no icp_table module")
-
-    # Parse one row a band, written from N = 16 down to 8
-    table = {}
-    for match in _ROW.finditer(text):
-        band = int(match.group(1))
-        entries = [entry.strip() for entry in match.group(2).split(",")]
-        if len(entries) != N_HIGH - N_LOW + 1:
-            raise ValueError(f"{path}: band {band} has {len(entries)} entries")
-        values = []
-        for entry in entries:
-            found = _ENTRY.match(entry)
-            if not found or int(found.group(1)) >= CODES:
-                raise ValueError(f"{path}: band {band}: cannot read {entry!r}")
-            values.append(int(found.group(1)))
-        if band in table or band >= BANDS:
-            raise ValueError(f"{path}: band {band} repeated or out of range")
-        table[band] = values[::-1]
-    if sorted(table) != list(range(BANDS)):
-        raise ValueError(f"{path}: rows for bands {sorted(table)}, all of 0 to {BANDS - 1} needed")
-    return table
+    return {band: values[::-1] for band, values in range_table.band_rows(path, "icp_table", 4).items()}
 
 
 def icp(band, n, table=None):

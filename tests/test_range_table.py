@@ -48,6 +48,7 @@ def test_garbled_tables_fail(tmp_path):
         "row dropped": text.replace("4'd7:  row", "// 4'd7:  row"),
         "entry dropped": text.replace("4'd3:  row = {2'd1, ", "4'd3:  row = {"),
         "bad entry": text.replace("4'd5:  row = {2'd1", "4'd5:  row = {2'd4"),
+        "wider entry": text.replace("4'd5:  row = {2'd1", "4'd5:  row = {3'd1"),
         "band repeated": text.replace("4'd6:  row", "4'd5:  row"),
         "no module": text.replace("module range_table", "module something_else"),
         "truncated": text[: len(text) // 2],

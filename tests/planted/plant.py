@@ -271,7 +271,8 @@ CHANGES = [
      "change_delays: changes past the last cycle counted"),
 
     # pump current table
-    (ICP_TABLE, 'table[band] = values[::-1]', 'table[band] = values', 1, "read: row order reversed"),
+    (ICP_TABLE, 'return {band: values[::-1] for band, values', 'return {band: values for band, values', 1,
+     "read: row order reversed"),
     (ICP_TABLE, 'min(max(n, N_LOW), N_HIGH) - N_LOW]', 'min(max(n, N_LOW), N_HIGH) - N_LOW - 1]', 1,
      "icp: column off by one"),
     (ICP_TABLE, 'return int(math.floor(value))', 'return int(round(value))', 1, "column: ratio rounded"),
@@ -378,7 +379,8 @@ CHANGES = [
     (RANGE, 'if not 0 <= band < BANDS', 'if not 0 <= band <= BANDS', 1, "range_bits: band 16 accepted"),
     (RANGE, 'if len(entries) != N_HIGH - N_LOW + 1:', 'if len(entries) > N_HIGH - N_LOW + 1:', 1,
      "read: short row accepted"),
-    (RANGE, 'if band in table or band >= BANDS:', 'if band >= BANDS:', 1, "read: repeated band accepted"),
+    (RANGE, 'if band in rows or band >= BANDS:', 'if band >= BANDS:', 1, "read: repeated band accepted"),
+    (RANGE, 'int(found.group(1)) != width', 'int(found.group(1)) < width', 1, "band_rows: a wider entry accepted"),
 
     # retune
     (RETUNE, 'return min(1 - f_mid / f_high, f_mid / f_low - 1)', 'return max(1 - f_mid / f_high, f_mid / f_low - 1)', 1,
