@@ -102,3 +102,7 @@ With FB high for 0.6 ns and REF for 2 ns, FB 5 ps early, EARLY is high 0.4 and 0
 ## With the latch that holds its decision
 
 The latch behind the element now sets only while REF is high and resets only while FB is high (see "Sampling EARLY"), which adds one 1-fin gate pair on each of REF and FB and twelve devices ahead of the pump in the bench's netlist, so every seed draws anew. The pump bench with both changes, the new bias and the logic's ICP table (`python3 benches/pfdcp/bench.py --corner C`, commit 85da43f, run folders /work/runs/sign/pfdcp2_tt, pfdcp2_ss and pfdcp2_ff, schematic) gave an arbiter offset of 0.151, 0.195 and 0.104 ps at tt, ss and ff against 0.2 ps, so the row is met at every corner, with 2.5% to spare at ss. The same bench with the element before this change and the new latch gave 0.359, 0.352 and 0.293 ps (the early-sampling branch's runs). The crossings were not run with both changes.
+
+## The settling run at ff
+
+Before the holding latch, the first attempt stopped the loop bench's settling run at ff with "Timestep too small" at 58.70 ns, as FB rose a few picoseconds ahead of REF. Just before the stop FB's edge kicked the two outputs of the element up to 0.747 and 0.754 V, above the 0.735 V supply, and with one PMOS fin each they are held high less firmly than by four. That run was made on a branch without the holding latch (decks and log in /work/runs/arbiter/loop_ff_debug). With the latch, whose set and reset gates now sit between the element and the hold latch, the whole loop bench at ff ran to the end (`python3 benches/loop/bench.py --corner ff`, commit 85da43f with the ICP table and the new bias, run folder /work/runs/sign/loop_ff, schematic): lock_error_ps 0.81, model_error_pct 2.38, count_errors 0, sign_errors 0 and cancel_error_ps 2.71, in 1301 s of CPU. Whether the collapse came from the weaker pull-up or only from the step sequence that the changed element gave was not settled, so the settling run at ff is the run to watch if this cell changes again.
