@@ -105,4 +105,4 @@ The latch behind the element now sets only while REF is high and resets only whi
 
 ## The settling run at ff
 
-Before the holding latch, the first attempt stopped the loop bench's settling run at ff with "Timestep too small" at 58.70 ns, as FB rose a few picoseconds ahead of REF. Just before the stop FB's edge kicked the two outputs of the element up to 0.747 and 0.754 V, above the 0.735 V supply, and with one PMOS fin each they are held high less firmly than by four. That run was made on a branch without the holding latch (decks and log in /work/runs/arbiter/loop_ff_debug). With the latch, whose set and reset gates now sit between the element and the hold latch, the whole loop bench at ff ran to the end (`python3 benches/loop/bench.py --corner ff`, commit 85da43f with the ICP table and the new bias, run folder /work/runs/sign/loop_ff, schematic): lock_error_ps 0.81, model_error_pct 2.38, count_errors 0, sign_errors 0 and cancel_error_ps 2.71, in 1301 s of CPU. Whether the collapse came from the weaker pull-up or only from the step sequence that the changed element gave was not settled, so the settling run at ff is the run to watch if this cell changes again.
+Before the holding latch, the first attempt stopped the loop bench's settling run at ff with "Timestep too small" at 58.70 ns, as FB rose a few picoseconds ahead of REF. Just before the stop FB's edge kicked the two outputs of the element up to 0.747 and 0.754 V, above the 0.735 V supply, and with one PMOS fin each they are held high less firmly than by four. That run was made on a branch without the holding latch (decks and log in /work/runs/arbiter/loop_ff_debug). With the latch, whose set and reset gates now sit between the element and the hold latch, the whole loop bench at ff ran to the end (`python3 benches/loop/bench.py --corner ff`, commit 969b40d with the ICP table and the new bias, run folder /work/runs/sign/loop_ff, schematic): lock_error_ps 0.81, model_error_pct 2.38, count_errors 0, sign_errors 0 and cancel_error_ps 2.71, in 1301 s of CPU. Whether the collapse came from the weaker pull-up or only from the step sequence that the changed element gave was not settled, so the settling run at ff is the run to watch if this cell changes again.
