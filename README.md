@@ -17,38 +17,38 @@ The loop removes the accumulator's phase error in time, ahead of the detector, w
 
 ## Results
 
-The table comes from the clean-clone `.ci/run` of commit c584f82 (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), written by doc/results.py from that run's folder. Worst is the corner nearest the limit, and the margin is the distance to the limit as a share of the limit (in dB for spurs). The power row is measured at tt and the converter's INL at ss, where the specification judges them. Schematic figures are transistor-level simulations of the hand-written netlists with estimated wire loads. Model figures come from the real-number model and the noise budget, fitted to block simulations of the schematic at the same corner. RTL figures come from Icarus, and the flow's from the routed layout of the logic.
+The table comes from the clean-clone `.ci/run` of commit f612b0c (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), written by doc/results.py from that run's folder. Worst is the corner nearest the limit, and the margin is the distance to the limit as a share of the limit (in dB for spurs). The power row is measured at tt and the converter's INL at ss, where the specification judges them. Schematic figures are transistor-level simulations of the hand-written netlists with estimated wire loads. Model figures come from the real-number model and the noise budget, fitted to block simulations of the schematic at the same corner. RTL figures come from Icarus, and the flow's from the routed layout of the logic.
 
 | Row | tt | ss | ff | Limit | Worst | Margin | Status |
 |---|---|---|---|---|---|---|---|
 | freq_low | 0.955 | 0.646 | 1.46 | 2 at most GHz | ff | 27% | pass |
 | freq_high | 5.74 | 4.52 | 7.09 | 4 at least GHz | ss | 13% | pass |
 | band_overlap | 20.9 | 13.2 | 26.3 | 3 at least % | ss | 340% | pass |
-| bandwidth_low | 4.02 | 4.94 | 4.33 | 1.5 at least MHz | tt | 168% | pass |
-| bandwidth_high | 6.52 | 7.37 | 6.41 | 12 at most MHz | ss | 39% | pass |
-| phase_margin | 61 | 58.9 | 56.1 | 45 at least deg | ff | 25% | pass |
-| jitter |  | 1.84 |  | 5 at most ps | ss | 63% | pass |
-| frac_spur | -64.2 | -71.4 | -57.9 | -32 at most dBc | ff | 25.9 dB | pass |
-| frac_spur_stretch | -64.2 | -71.4 | -57.9 | -38 at most dBc | ff | 19.9 dB | not in run, stretch |
-| ref_spur | -94.5 | -91.8 | -87.4 | -33 at most dBc | ff | 54.4 dB | pass |
-| dtc_inl |  | 0.372 |  | 1 at most LSB | ss | 63% | not in run, stretch |
-| duty_low | 47.7 | 47.2 | 47.7 | 46 at least % | ss | 3% | pass |
+| bandwidth_low | 4.71 | 5.07 | 4.28 | 1.5 at least MHz | ff | 186% | pass |
+| bandwidth_high | 6.57 | 7.11 | 6.13 | 12 at most MHz | ss | 41% | pass |
+| phase_margin | 61.2 | 59.3 | 56 | 45 at least deg | ff | 25% | pass |
+| jitter |  | 1.88 |  | 5 at most ps | ss | 62% | pass |
+| frac_spur | -48.8 | -52.8 | -51.1 | -32 at most dBc | tt | 16.8 dB | pass |
+| frac_spur_stretch | -48.8 | -52.8 | -51.1 | -38 at most dBc | tt | 10.8 dB | not in run, stretch |
+| ref_spur | -99.2 | -89.3 | -92.2 | -33 at most dBc | ss | 56.3 dB | pass |
+| dtc_inl |  | 0.364 |  | 1 at most LSB | ss | 64% | not in run, stretch |
+| duty_low | 47.7 | 47.2 | 47.8 | 46 at least % | ss | 3% | pass |
 | duty_high | 51.9 | 51.9 | 52.1 | 54 at most % | ff | 4% | pass |
 | divider_count | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | retime_slack | 10.8 | 17.9 | 9.09 | 0 at least ps | ff | met | pass |
-| dtc_gain | 0.711 | 0.372 | 0.725 | 10 at most % | ff | 93% | pass |
+| dtc_gain | 0.7 | 0.366 | 0.736 | 10 at most % | ff | 93% | pass |
 | dtc_code_step | 0 | 0 | 0 | 0 at most | ff | met | pass |
-| settle | 0.852 | 1.25 | 0.588 | 4 at most us | ss | 69% | pass |
-| power | 7.21 |  |  | 30 at most mW | tt | 76% | pass |
-| lock_tt | 1.4 |  |  | 10 at most ps | tt | 86% | pass |
-| lock | 1.4 | 1.07 | 0.948 | 10 at most ps | tt | 86% | pass |
+| settle | 0.856 | 1.25 | 0.716 | 4 at most us | ss | 69% | pass |
+| power | 7.23 |  |  | 30 at most mW | tt | 76% | pass |
+| lock_tt | 1.08 |  |  | 10 at most ps | tt | 89% | pass |
+| lock | 1.08 | 1.04 | 0.807 | 10 at most ps | tt | 89% | pass |
 | lock_count_tt | 0 |  |  | 0 at most | tt | met | pass |
 | lock_count | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | lock_sign_tt | 0 |  |  | 0 at most | tt | met | pass |
-| lock_sign | 0 | 5 | 0 | 0 at most | ss | missed | fail |
-| cancel_tt | 1.89 |  |  | 10 at most ps | tt | 81% | pass |
-| cancel | 1.89 | 2.5 | 2.74 | 10 at most ps | ff | 73% | pass |
-| model_agreement | 2.07 | 3.14 | 2.98 | 20 at most % | ss | 84% | pass |
+| lock_sign | 0 | 0 | 0 | 0 at most | ff | met | pass |
+| cancel_tt | 2.23 |  |  | 10 at most ps | tt | 78% | pass |
+| cancel | 2.23 | 1.97 | 2.68 | 10 at most ps | ff | 73% | pass |
+| model_agreement | 1.26 | 3.47 | 2.38 | 20 at most % | ss | 83% | pass |
 | accumulator_steps | 0 |  |  | 0 at most | tt | met | pass |
 | accumulator_carries | 0 |  |  | 0 at most | tt | met | pass |
 | accumulator_wraps | 819 |  |  | 100 at least | tt | 719% | pass |
@@ -56,23 +56,28 @@ The table comes from the clean-clone `.ci/run` of commit c584f82 (`signoff run s
 | calibration_failure | 1 |  |  | 1 at least | tt | 0% | pass |
 | reset_unknowns | 0 |  |  | 0 at most | tt | met | pass |
 | route_violations | 0 |  |  | 0 at most | tt | met | pass |
-| setup_slack | 0.151 |  |  | 0 at least ns | tt | met | pass |
-| hold_slack | 0.0267 |  |  | 0 at least ns | tt | met | pass |
+| setup_slack | 0.158 |  |  | 0 at least ns | tt | met | pass |
+| hold_slack | 0.027 |  |  | 0 at least ns | tt | met | pass |
 | ring_start | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | ring_start_mismatch | 0 | 0 | 0 | 0 at most | ff | met | pass |
+| dtc_top_band | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | ring_off | 0 | 0 | 0 | 0 at most | ff | met | pass |
-| pump_offset | 1.53 | 3.44 | 0.867 | 1 at most ps | ss | -244% | fail |
-| arbiter_offset | 0.223 | 0.385 | 0.149 | 0.2 at most ps | ss | -93% | fail |
-| pump_match | 0.345 | 0.427 | 0.973 | -2 to 2 % | ff | 51% | pass |
-| reset_pulse | 32.8 | 39.7 | 28.3 | 25 to 40 ps | ss | 1% | pass |
+| pump_offset | 1.67 | 3.74 | 0.915 | 1 at most ps | ss | -274% | fail |
+| arbiter_offset | 0.151 | 0.195 | 0.104 | 0.2 at most ps | ss | 2% | pass |
+| pump_match | 0.264 | 0.221 | 0.9 | -2 to 2 % | ff | 55% | pass |
+| reset_pulse | 32.8 | 39.7 | 28.1 | 25 to 40 ps | ss | 1% | pass |
 | detector_range | 3.5 | 3.5 | 3.5 | 3.4 at least ns | ff | 3% | pass |
 | lock_window_on_time | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | lock_window_early | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | lock_window_late | 0 | 0 | 0 | 0 at most | ff | met | pass |
-| pump_off | 60.4 | 113 | 27.7 | 200 at most nA | ss | 43% | pass |
-| retune_settle | 0.876 |  |  | 4 at most us | tt | 78% | pass |
+| pump_off | 54.8 | 104 | 26.1 | 200 at most nA | ss | 48% | pass |
+| bias_supply | 0.477 | 0.617 | 0.374 | 3 at most % | ss | 79% | pass |
+| bias_startup | 5.52e-05 | 0.00249 | 9.49e-07 | 0.1 at most % | ss | 98% | pass |
+| retune_settle | 0.86 |  |  | 4 at most us | tt | 78% | pass |
+| early_separation | 1.97e+03 | 1.95e+03 | 1.98e+03 | 200 at least ps | ss | 875% | pass |
+| early_capture | 1.28e+03 | 1.14e+03 | 1.53e+03 | 700 at least ps | ss | 63% | pass |
 
-The settling run of the loop bench has the oscillator, divider, phase3 and converter behavioural and fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The model runs the same case from the same fits, and model_agreement is the largest difference between the two phase-error records over the run, as a share of the 100 ps step. The transistor run is ten reference cycles of the whole loop on transistors (about 870 devices) at N = 15 + 2592/8192, started in lock from a running state with the reference 20 ps late for five cycles and 20 ps early for the rest, so the phase error takes both signs, the modulus crosses 15 and 16 and the converter's codes span 0 to 127. Its sign figure takes each cycle's charge from the pump's output current. The power run is the whole loop on transistors in lock at N = 16. The jitter is an estimate from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at bias points of the cycle, with a −150 dBc/Hz reference floor and 0.5 ps of converter jitter assumed. The fractional spur comes from the model at N = 12 + 2592/8192 with the converter's 128 delays measured in one stepped transient at that corner.
+The settling run of the loop bench has the oscillator, divider, phase3 and converter behavioural and fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The model runs the same case from the same fits, and model_agreement is the largest difference between the two phase-error records over the run, as a share of the 100 ps step. The transistor run is ten reference cycles of the whole loop on transistors (about 870 devices) at N = 15 + 2592/8192, started in lock from a running state with the pump enabled and settled, with the reference 20 ps late for five cycles and 20 ps early for the rest, so the phase error takes both signs, the modulus crosses 15 and 16 and the converter's codes span 0 to 127. MOD and the code reach the divider and converter 400 ps after FBCLK, the latest that the logic's constraints allow. Its sign figure takes each cycle's charge from the pump's output current. The power run is the whole loop on transistors in lock at N = 16. ICP comes from the logic's table in every run. The jitter is an estimate from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at bias points of the cycle, with a −150 dBc/Hz reference floor and 0.5 ps of converter jitter assumed. The fractional spur comes from the model at N = 12 + 2592/8192 with the converter's 128 delays measured in one stepped transient at that corner, after the logic's own LMS has trimmed GAIN from 2048 with the worst of 20 mismatch seeds' pump and arbiter offsets.
 
 ### Rows below 20% margin
 
@@ -85,9 +90,8 @@ The design aims at 20% (or 3 dB) of margin at the worst corner. These binding ro
 | reset_pulse | 39.7 ps at ss, 1% | The reset delay is an RC of the detector, and its spread with the corner fills the 25 to 40 ps window. Project row. |
 | detector_range | 3.50 ns, 3% | With FB 3.5 ns late the pump can run for at most 3.5 ns, so this row cannot show more margin. Project row. |
 | calibration_failure | 1 | A flag that the case must raise. |
-| lock_sign | 5 cycles at ss, missed | At ss the pump delivers extra down charge for about five cycles after a run of DN pulses, so cycles just after the reference steps to early draw charge of the wrong sign. The cause is not found yet. See signoff/pending and the note "Transistor run: sign of the pump's correction". |
-| pump_offset | 3.44 ps at ss, missed | See signoff/pending. Project row. |
-| arbiter_offset | 0.385 ps at ss, missed | The plan's 0.2 ps share of the 1 ps static offset. See signoff/pending. Project row. |
+| pump_offset | 3.74 ps at ss, missed | Three recorded attempts (the note "Pump mismatch under threshold mismatch"). See signoff/pending. Project row. |
+| arbiter_offset | 0.195 ps at ss, 2% | The plan's 0.2 ps share of the 1 ps static offset. The deciding devices are split into single fins, and more fins slow the pins' edges about as much as they average (the note "Arbiter decision offset under mismatch"). Project row. |
 
 Rows whose limit is zero (counts and slacks) are given as met or missed.
 
@@ -105,25 +109,25 @@ The converter and divider ran again with every wire load doubled, as the layout 
 
 ![Routed control logic](doc/plots/layout.png)
 
-doc/plots/plots.py draws the tuning curves from the oscillator bench's logs of the same CI run, the phase noise from the model bench's phase_noise.csv at ss of that run, and the lock transient from the loop bench's settling run at tt of that run (schematic). doc/plots/layout.py draws the routed logic from a hand run of the flow bench at commit 1127823, whose settings are those of this revision. The plots need matplotlib and, for the layout, the klayout module ($PYTHON_EXE).
+doc/plots/plots.py draws the tuning curves from the oscillator bench's logs of the same CI run, the phase noise from the model bench's phase_noise.csv at ss of that run, and the lock transient from the loop bench's settling run at tt of that run (schematic). doc/plots/layout.py draws the routed logic from the flow bench of the same CI run. The plots need matplotlib and, for the layout, the klayout module ($PYTHON_EXE).
 
 ## Bench CPU
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop | 1827 | 1296 | 1677 | 2300 at tt, 1700 at ss and ff |
-| spur | 602 | 603 | 886 | 1500 |
-| dtc | 208 | 718 | 378 | 700 |
-| divider | 262 | 292 | 252 | 800 |
-| vco | 235 | 258 | 244 | 400 |
-| pfdcp | 196 | 194 | 190 | 400 |
-| buffer | 106 | 93 | 158 | 300 |
-| model | 126 | 145 | 176 | 500 |
-| flow | 809 |  |  | 2400 once |
-| logic | 29 |  |  | 120 |
+| loop | 1453 | 961 | 1281 | 2300 at tt, 1700 at ss and ff |
+| spur | 754 | 727 | 1859 | 1500 |
+| dtc | 197 | 546 | 375 | 700 |
+| divider | 210 | 233 | 198 | 800 |
+| vco | 234 | 256 | 232 | 400 |
+| pfdcp | 207 | 202 | 232 | 400 |
+| buffer | 85 | 75 | 122 | 300 |
+| model | 174 | 217 | 285 | 500 |
+| flow | 622 |  |  | 2400 once |
+| logic | 33 |  |  | 120 |
 | accumulator, reset | under 1 |  |  | 120 |
 
-CPU seconds of each bench from the same clean-clone `.ci/run`, with nothing else on the machine. Eight benches ran side by side on 8 cores, the loop bench's whole-loop runs side by side within it, and the flow on two threads. The whole run took 2191 s (36.5 minutes) and about 200 CPU-minutes: the block benches had ended 21 minutes in, the loop bench's transistor run at ff ended last, and the logic and layout faults took 131 s after it. The budgets are the plan's. The converter bench at ss is 18 s over its budget and stands in signoff/pending (block_bench_cpu). The note "CI run time" gives the cuts that brought the run down from 92 minutes.
+CPU seconds of each bench from the same clean-clone `.ci/run` of commit f612b0c, with nothing else on the machine. Eight benches ran side by side on 8 cores, the loop bench's whole-loop runs side by side within it, and the flow on two threads. The whole run took 2613 s (43.6 minutes), of which the benches took 2139 s and the four faults (the logic, layout and two circuit faults, each planted in a copy and caught) 449 s after them. The budgets are the plan's. The spur bench at ff is 359 s over its budget: its all-code converter run took 898 s of it and its channels' model runs and converter runs the rest, against 995 s for the bench at ff in a hand run of commit 3976a24, before the converter's new reset, with two other simulations on the machine. It stands in signoff/pending (block_bench_cpu). The note "CI run time" gives the cuts that brought the run down from 92 minutes.
 
 ## Running it
 
@@ -137,7 +141,7 @@ Run the typical-corner loop (the main job):
 make loop-tt
 ```
 
-In the clean-clone run of commit c584f82 the loop bench took 1827 CPU-seconds at tt, about 30 CPU-minutes. Its fits run first, and its settling, transistor and power runs then go side by side, so its wall time is well under its CPU time on a machine with three free cores. It was not timed on its own.
+In the clean-clone run of commit f612b0c the loop bench took 1453 CPU-seconds at tt, about 24 CPU-minutes. Its fits run first, and its settling, transistor and power runs then go side by side, so its wall time is well under its CPU time on a machine with three free cores. It was not timed on its own.
 
 Run the tests, which lint and build the RTL, run the pytest cases and run `signoff run signoff/kerfrac.toml` whole:
 
@@ -145,7 +149,7 @@ Run the tests, which lint and build the RTL, run the pytest cases and run `signo
 make test
 ```
 
-In the clean-clone run of commit c584f82 the whole `.ci/run` took 36.5 minutes on 8 cores, nearly all of it in signoff. Lint, synthesis and the pytest cases take under a minute, and the installation took about 10 s on this machine.
+In the clean-clone run of commit f612b0c the whole `.ci/run` took 43.6 minutes on 8 cores, nearly all of it in signoff. Lint, synthesis and the pytest cases take under a minute, and the installation took about 10 s on this machine.
 
 `.ci/run` installs the Python packages in requirements.txt, checks for the tools above, prints signoff/pending and calls `make test`.
 
@@ -153,14 +157,14 @@ Four more targets run longer studies and checks, and their results are recorded 
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make release` | `signoff run --release`, with the circuit and layout faults | the section Release check below |
+| `make release` | `signoff run --release`, the release bars with every fault | the section Release check below |
 | `make wires` | converter and divider at 1 and 2 times the wire load, tt, ss and ff | doc/wires.md |
 | `make crossings` | oscillator, pump, buffer, divider and converter benches at the four crossings | doc/crossings.md |
 | `make planted` | one-line changes planted one at a time in a copy of the figure code, each against its tests (about 10 minutes) | the note "Planted changes in the figure code" |
 
 ## Release check
 
-`make release` ran once on a clean clone of commit c584f82 (empty HOME, with the planted-change campaign on one core for its first 14 minutes) in 2921 s (49 minutes). Its verdict was SIGNOFF FAIL: the release bars allow no open item, and spec passed 45 of 48 items, with pump_offset, arbiter_offset and lock_sign missed as in CI's run. All four faults (the logic, layout and two circuit faults) were planted and caught, in 453 s.
+`make release` ran once on a clean clone of commit c584f82 (empty HOME, with the planted-change campaign on one core for its first 14 minutes) in 2921 s (49 minutes). Its verdict was SIGNOFF FAIL: the release bars allow no open item, and spec passed 45 of 48 items, with pump_offset, arbiter_offset and lock_sign missed as in CI's run. All four faults (the logic, layout and two circuit faults) were planted and caught, in 453 s. That run predates the changes up to commit f612b0c (the enabled pump in the transistor run, the ICP table, EARLY on REF's falling edge, the converter's replica reset, the bias, the LMS in the spur bench and H), and `make release` has not been run on this revision.
 
 ## Layout
 
@@ -178,4 +182,4 @@ Four more targets run longer studies and checks, and their results are recorded 
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list. The rows missed are lock_sign at ss (the pump's extra down charge after a run of DN pulses, cause not found), the static pump offset under mismatch at tt, ss and two crossings (three recorded attempts, the third met on the pump bench but not yet in the design) and the arbiter's offset against its 0.2 ps share. The two circuit faults run only with `make release`. The findings of the third landing's review that are not built yet are listed there too: the converter's self-timed reset for the top band, the logic's ICP table, the LMS run in the spur bench, the bias over the supply and H from the present bands. The pump bench's operating point at ss and −40 °C and the doubled-wire-load study with the changed retime flop are still open, and the converter bench at ss is 18 s over its CPU budget.
+Every row, cell and fault of the specification that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list. One row is missed: the static pump offset under mismatch at tt and ss, with three recorded attempts (the third met the row on the pump bench but is not in the design, because it raises the pump's noise). The LMS does not stop near an integer channel, where the model's spur reaches −22 to −26 dBc, and the fix belongs to the logic's activity gate. The pump bench's operating point at ss and −40 °C, the doubled-wire-load study with the changed retime flop, the oscillator bench's step accuracy, the pump's acquisition gain and the logic's power at its own activity are open project items.

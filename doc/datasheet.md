@@ -73,7 +73,7 @@ The sequencer biases the ring for 64 reference cycles with VCTRL held at mid-sup
 
 ## Changing frequency
 
-Write N and F in either order, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set, and check that CFG_ERR is clear. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, its count at VCTRL = vdd/2. H is 7.13%, the least half-span about that count of any band at any corner (14.80%, ff at 125 °C) less the ring's drift at vdd/2 from −40 to 125 °C (7.60%). GAIN is kept with the band, and RANGE and ICP follow the new N. Otherwise band search runs again, and LOCK returns about 8.2 µs after UPDATE. A 10% change within one band whose stored count lies between the two targets settles to 100 ppm in 0.91 µs through this sequence (logic bench, RTL and model), against 4 µs. A change of 10% that ends more than 7.13% from the stored count, such as 12.5 to 13.75 in the model's band 11, searches again and settles in about 6.3 µs.
+Write N and F in either order, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set, and check that CFG_ERR is clear. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, its count at VCTRL = vdd/2. H is 7.13%, the least half-span about that count of any band at any corner (14.80%, ff at 125 °C) less the ring's drift at vdd/2 from −40 to 125 °C (7.60%). GAIN is kept with the band, and RANGE and ICP follow the new N. Otherwise band search runs again, and LOCK returns about 8.2 µs after UPDATE. A 10% change within one band whose stored count lies between the two targets settles to 100 ppm in 0.86 µs through this sequence (logic bench, RTL and model, clean-clone CI run of f612b0c), against 4 µs. A change of 10% that ends more than 7.13% from the stored count, such as 12.5 to 13.75 in the model's band 11, searches again and settles in about 6.3 µs.
 
 While the loop runs, a loss of lock (a count window other than 64, or 16 cycles in a row with the phase outside the sampler's window) drops LOCK and returns the sequencer to acquisition. If lock does not return within 16 µs, band search runs again. This recovers a band that the die's temperature has pulled out of reach.
 
@@ -95,49 +95,53 @@ The sample needs REF's falling edge well inside the span in which EARLY holds it
 
 ## Performance
 
-Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at −40 °C with the passives at ±20%), from the clean-clone sign-off run of commit c584f82. The README's results table gives every row at every corner with its margin.
+Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at −40 °C with the passives at ±20%), from the clean-clone sign-off run of commit f612b0c. The README's results table gives every row at every corner with its margin.
 
 | Row | Worst figure | Corner | Limit | Source |
 |---|---|---|---|---|
 | Output range | 0.646 to 4.52 GHz across the bands (windows 0.2 V to vdd − 0.2 V) | ss | covers 2.0 to 4.0 GHz | schematic, oscillator bench |
 | Band overlap | 13.2% | ss | at least 3% | schematic, oscillator bench |
-| Closed-loop bandwidth, N from 8 to 16 | 4.02 to 7.37 MHz | tt, ss | 1.5 to 12 MHz | model |
-| Phase margin | 56.1° | ff | at least 45° | model |
-| Integrated jitter, 10 kHz to 100 MHz, N = 12 + 2592/8192 | 1.84 ps rms (estimate) | ss | at most 5 ps | model |
-| Fractional spur at N = 12 + 2592/8192, after the LMS trim from GAIN = 2048 | −50.5 dBc | tt | at most −32 dBc (−38 stretch) | model with the logic's LMS, the worst mismatch seed and the converter's measured delays (spur bench run by hand at tt, ss and ff at commit 5950c4f, not yet in a CI run) |
-| Worst fractional spur at 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192, after the same trim | −22.4 dBc at 11 + 8184/8192 | ff | none | the same spur bench runs (near_spur_dbc, printed with no limit), with GAIN still drifting near the integer (see Known limits) |
-| Reference spur, 4.0 GHz, integer mode | −87.4 dBc | ff | at most −33 dBc | schematic, pump bench |
+| Closed-loop bandwidth, N from 8 to 16, ICP from the logic's table | 4.28 to 7.11 MHz | ff, ss | 1.5 to 12 MHz | model |
+| Phase margin, the same sweep | 56.0° | ff | at least 45° | model |
+| Integrated jitter, 10 kHz to 100 MHz, N = 12 + 2592/8192 | 1.88 ps rms (estimate) | ss | at most 5 ps | model |
+| Fractional spur at N = 12 + 2592/8192, after the LMS trim from GAIN = 2048 | −48.8 dBc (GAIN trimmed to 2049) | tt | at most −32 dBc (−38 stretch) | model with the logic's LMS, the worst of 20 mismatch seeds' pump and arbiter offsets and the converter's measured delays, spur bench |
+| Worst fractional spur at 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192, after the same trim | −21.6 dBc | ff | none | the same spur bench runs (near_spur_dbc, printed with no limit), with GAIN still drifting near an integer (see Known limits) |
+| Reference spur, 4.0 GHz, integer mode | −89.3 dBc | ss | at most −33 dBc | schematic, pump bench |
 | Output duty over 20 mismatch seeds | 47.2 to 52.1% | ss, ff | 46 to 54% | schematic, buffer bench |
 | Divider count (moduli 8 to 16 changed every cycle at 2.0 GHz, 8 to 31 at the top band's frequency) and retime slack | 0 errors, 9.1 ps | ff | 0 errors, slack at least 0 | schematic, divider bench |
-| Converter full-scale error | 0.72% | ff | at most 10% | schematic, converter bench |
-| Converter INL at 4 GHz | 0.37 LSB | ss | at most 1 LSB (stretch) | schematic, converter bench |
-| EARLY's sample on REF's falling edge, from the ends of the arbiter's hold span | 1945 ps | ss | at least 200 ps | schematic, converter bench (runs of 4cf8cc3, after the clean-clone run) |
-| REF's falling edge to the FBCLK edges around it, in lock | 1140 ps | ss | at least 700 ps | schematic, converter bench (the same runs) |
+| Converter full-scale error | 0.74% | ff | at most 10% | schematic, converter bench |
+| Converter INL at 4 GHz | 0.36 LSB | ss | at most 1 LSB (stretch) | schematic, converter bench |
+| Converter edges lost at the top band with VCTRL at vdd | 0 | every corner | 0 | schematic, converter bench |
+| EARLY's sample on REF's falling edge, from the ends of the arbiter's hold span | 1949 ps | ss | at least 200 ps | schematic, converter bench |
+| REF's falling edge to the FBCLK edges around it, in lock | 1141 ps | ss | at least 700 ps | schematic, converter bench |
 | Settling, 10% step within one band, to 100 ppm | 1.25 µs | ss | at most 4 µs | model |
-| Settling through the UPDATE sequence | 0.91 µs | | at most 4 µs | RTL and model (logic bench at commit 26fc818) |
-| Lock, rms phase error after a 100 ps step | 1.40 ps | tt | at most 10 ps | schematic, settling run |
-| Cycle-to-cycle phase change, whole loop | 2.74 ps | ff | at most 10 ps | schematic, transistor run |
-| Model against the settling run | 3.14% | ss | at most 20% | model and schematic |
-| Power at 4.0 GHz | 7.21 mW | tt | at most 30 mW | schematic, power run |
-| Logic timing with a 5% derate | setup 0.151 ns, hold 0.027 ns, 0 routing violations | slow, fast | no negative slack, no routing violation | logic's layout |
+| Settling through the UPDATE sequence | 0.86 µs | | at most 4 µs | RTL and model, logic bench |
+| Lock, rms phase error after a 100 ps step | 1.08 ps | tt | at most 10 ps | schematic, settling run |
+| Cycle-to-cycle phase change, whole loop | 2.68 ps | ff | at most 10 ps | schematic, transistor run |
+| Pump charge of the wrong sign, whole loop, reference stepped from 20 ps late to 20 ps early | 0 cycles | every corner | 0 | schematic, transistor run |
+| Model against the settling run | 3.47% | ss | at most 20% | model and schematic |
+| Power at 4.0 GHz | 7.23 mW | tt | at most 30 mW | schematic, power run |
+| Bias current over the supply's ±5% | 0.62% | ss | at most 3% | schematic, pump bench |
+| Static offset under 10 mV of mismatch, worst of 20 seeds | 3.74 ps (arbiter alone 0.195 ps) | ss | at most 1 ps (arbiter 0.2 ps) | schematic, pump bench; missed, see Known limits |
+| Logic timing with a 5% derate | setup 0.158 ns, hold 0.027 ns, 0 routing violations | slow, fast | no negative slack, no routing violation | logic's layout |
 
 
 ## Power
 
 | Part | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Whole loop at 4.0 GHz (ring, taps, output buffer, divider, phase3, converter, detector, pump, bias) | 7.21 mW | 4.95 mW | 11.15 mW | schematic, power run of the loop bench (ss and ff from the clean-clone run of 19d4bf3, since when the power run is made at tt only) |
-| Detector, pump and lock sampler in lock at 4.0 GHz | 0.049 mW | 0.043 mW | 0.065 mW | schematic, pump bench |
-| Control logic | | 1.45 mW (slow library) | 2.38 mW (fast library) | the flow's estimate at its default switching activity, flow bench in the same run |
+| Whole loop at 4.0 GHz (ring, taps, output buffer, divider, phase3, converter, detector, pump, bias) | 7.23 mW | | | schematic, power run of the loop bench, clean-clone CI run of f612b0c (made at tt only, where the row is judged) |
+| Detector, pump, bias and lock sampler in lock at 4.0 GHz | 0.064 mW | 0.053 mW | 0.084 mW | schematic, pump bench, same run |
+| Control logic | | 1.56 mW (slow library) | 2.54 mW (fast library) | the flow's estimate at its default switching activity, flow bench in the same run |
 
-The power row is judged at tt, where the whole loop draws 7.21 mW against 30 mW. The logic is not in the loop run. Its estimate takes the tool's default activity on every net and is above the plan's budget of 1.0 mW. A breakdown of the loop's power by block has not been simulated for this revision.
+The power row is judged at tt, where the whole loop draws 7.23 mW against 30 mW. The logic is not in the loop run. Its estimate takes the tool's default activity on every net and is above the plan's budget of 1.0 mW. A breakdown of the loop's power by block has not been simulated for this revision.
 
-The figure of merit, 10 log10((jitter / 1 s)² × power / 1 mW), is −226.1 dB with the jitter estimate at ss (1.84 ps) and the power at tt (7.21 mW), both from the clean-clone run of c584f82, and −227.8 dB with the power at ss (4.95 mW, clean-clone run of 19d4bf3).
+The figure of merit, 10 log10((jitter / 1 s)² × power / 1 mW), is −225.9 dB with the jitter estimate at ss (1.88 ps) and the power at tt (7.23 mW), both from the clean-clone run of f612b0c.
 
 
 ## Phase noise and jitter
 
-The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integrated from 10 kHz to 100 MHz, the filter resistor gives 1.55 ps, the oscillator 0.88 ps, the pump and bias 0.40 ps, the converter 0.12 ps (0.5 ps of converter jitter assumed) and the reference 0.08 ps (−150 dBc/Hz assumed). These are estimates: ngspice has no periodic noise analysis, so the oscillator's part comes from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at 12 bias points of the cycle, through the loop fitted at that corner (model bench at ss, clean-clone CI run of c584f82).
+The closed-loop phase noise at ss is drawn by source below. Of the 1.88 ps integrated from 10 kHz to 100 MHz, the filter resistor gives 1.58 ps, the oscillator 0.90 ps, the pump and bias 0.48 ps, the converter 0.12 ps (0.5 ps of converter jitter assumed) and the reference 0.08 ps (−150 dBc/Hz assumed). These are estimates: ngspice has no periodic noise analysis, so the oscillator's part comes from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at 12 bias points of the cycle, through the loop fitted at that corner with the ICP that the logic's table gives (model bench at ss, clean-clone CI run of f612b0c).
 
 
 ## Plots
@@ -152,11 +156,10 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.84 ps integ
 
 ## Known limits of this revision
 
-- The pump's static offset under 10 mV of threshold mismatch, at the ICP that the table gives for 4.0 GHz, reaches 3.1 ps at ss, 2.2 ps at tt and 1.4 ps at ff at the ends of the control window, against the 1 ps that the gain trim assumes. At the control voltage of 4.0 GHz it is 1.24 ps at ss and 0.35 ps at tt. Three attempts are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop.
-- The arbiter's own offset over the same seeds is 0.22 ps at tt and 0.39 ps at ss, above its 0.2 ps share. After its latch change the pump bench gives 0.36, 0.35 and 0.29 ps at tt, ss and ff for the arbiter and a static offset of 2.0, 3.2 and 1.3 ps, so the offset is now missed at ff as well. The seeds' draws moved with the added devices, and the arbiter's threshold is resolved only to about 0.1 ps.
+- The static offset under 10 mV of threshold mismatch, worst of 20 seeds at the ICP that the table gives for 4.0 GHz, reaches 3.74 ps at ss and 1.67 ps at tt at the ends of the control window (0.91 ps at ff), against the 1 ps that the gain trim assumes. The pump's mismatch carries nearly all of it, and the arbiter's share is 0.195 ps at worst, within its 0.2 ps. Three attempts on the pump are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop. The seeds are drawn per device in netlist order, so the figure moves by about a picosecond at ss whenever a cell ahead of the pump changes its device count.
+- Near an integer channel the LMS does not stop. With the worst mismatch seed, GAIN drifts towards 1792 or 2304, and the fractional spur there reaches −21.6 to −25.8 dBc in the model over tt, ss and ff (clean-clone run of f612b0c), above the −32 dBc that the specified channel must meet. The trim holds at the specified channel and near a half. CAL_FAIL can then come from a channel, not from the converter's span.
 - The arbiter decides only while REF and FB overlap, so far from lock (FB ahead by more than its own width, or behind by more than 2 ns) EARLY keeps its last decision. The LMS does not run there.
 - The ICP table was designed from the band curves and pump currents of tt, ss and ff. It has not been checked at the crossings, and the cells that none of the three corners uses (bands 0 and 1, and the ends of most rows) take the code of the nearest cell in use.
-- Near an integer channel the LMS does not stop. With the worst mismatch seed, GAIN swings by up to 64 words in each 1024-cycle pattern of the residue and drifts towards 1792 or 2304 by up to 50 words a pattern, and the fractional spur there reaches −22 to −27 dBc in the model, above the −32 dBc that the specified channel must meet. Near a half the trim holds, and the spur is −43 to −54 dBc. CAL_FAIL can then come from a channel, not from the converter's span.
-- At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss.
+- At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss. The crossings study predates this revision's arbiter, bias, converter reset and ICP table; the converter, bias and arbiter were each run by hand at the crossings with their changes (design notes).
 - With every wire load doubled (doc/wires.md) every row held except the divider at ss, which passed in a patched copy once the retime flop's evaluate pair was widened. That flop is now in the design, but the whole study has not been rerun with it.
 - The loop's power is not broken down by block, and the logic's power is a default-activity estimate above its budget.
