@@ -141,4 +141,8 @@ The bench at ss was run before and after within half an hour, at about the same 
 | inl_lsb | 0.3719 | 0.3624 |
 | top_band_edges_lost | 6 (hand run of the earlier deck, /work/runs/dtc2/p_old_ss) | 0 |
 
-The figures moved with the reset, not with the cuts (the INL by 0.0024 LSB of the 0.0095 between the columns, see the table above). The bench now costs what it cost before the top-band case was added. In the clean-clone CI run of c584f82 the earlier bench took 718 s at ss, so at the same ratio the present one would take about 716 s there, still just over 700 s. The cuts left are small: the top-band train's tail and the lead before the first pulse are a few percent of their runs, and the all-code run already sits at the largest step and, now, at the shortest spacing that the reset allows.
+The figures moved with the reset, not with the cuts (the INL by 0.0024 LSB of the 0.0095 between the columns, see the table above). The bench now costs what it cost before the top-band case was added. In the clean-clone CI run of c584f82 the earlier bench took 718 s at ss, so at the same ratio the present one would take about 716 s there, still just over 700 s. The cuts left are small: the top-band train's tail and the time before its first pulse are a few percent of their runs, and the all-code run already sits at the largest step and, now, at the shortest spacing that the reset allows.
+
+## In CI
+
+In the clean-clone CI run of f612b0c the converter bench took 197, 546 and 375 s of CPU at tt, ss and ff, inside its 700 s at every corner, with the replica reset, the top-band case and the arbiter run for the sampling rows.
