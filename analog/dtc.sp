@@ -63,10 +63,10 @@ Npreplica_load1 VDD do_replica1_b VDD VDD pmos_rvt l=20n nfin=6    $ 6 fins: as 
 Npreplica2_a do_replica2_ramp do_replica1_b VDD VDD pmos_rvt l=20n nfin=2    $ 2 fins: a unit's charging device
 Npreplica2_b do_replica2_ramp do_replica1_b VDD VDD pmos_rvt l=20n nfin=2    $ identical to the A side
 Nnreplica2_reset do_replica2_ramp do_reset VSS VSS nmos_rvt l=20n nfin=48    $ 48 fins: empties the bank and the gate load together
-Creplica2_fixed do_replica2_ramp VSS {33.5f*cscale}
-Creplica2_step0 do_replica2_ramp vreplica2_bank0 {13.6f*cscale}
+Creplica2_fixed do_replica2_ramp VSS {33.5f*cscale}   $ 1.24 times stage 1's fixed bank, so the replica fires after stage 6
+Creplica2_step0 do_replica2_ramp vreplica2_bank0 {13.6f*cscale}   $ 1.24 times stage 1's RANGE0 step
 Nnreplica2_switch0 vreplica2_bank0 di_range0 VSS VSS nmos_rvt l=20n nfin=12   $ 12 fins: as in stage 1
-Creplica2_step1 do_replica2_ramp vreplica2_bank1 {27.3f*cscale}
+Creplica2_step1 do_replica2_ramp vreplica2_bank1 {27.3f*cscale}   $ 1.24 times stage 1's RANGE1 step
 Nnreplica2_switch1 vreplica2_bank1 di_range1 VSS VSS nmos_rvt l=20n nfin=24   $ 24 fins: as in stage 1
 Nnreplica2_tie0 vreplica2_bank0 di_range0_b do_replica2_ramp VSS nmos_rvt l=20n nfin=1   $ 1 fin: holds an unused plate at the ramp
 Nnreplica2_tie1 vreplica2_bank1 di_range1_b do_replica2_ramp VSS nmos_rvt l=20n nfin=1   $ 1 fin: as above
@@ -88,8 +88,8 @@ Nnhold1 do_hold1 do_fire_b VSS VSS nmos_rvt l=20n nfin=1                       $
 Nphold1 do_hold1 do_fire_b VDD VDD pmos_rvt l=20n nfin=1                       $ 1 fin: sets the hold time
 Nnhold2 do_hold2_b do_hold1 VSS VSS nmos_rvt l=20n nfin=1                      $ 1 fin: sets the hold time
 Nphold2 do_hold2_b do_hold1 VDD VDD pmos_rvt l=20n nfin=1                      $ 1 fin: sets the hold time
-Chold1 do_hold1 VSS {3f*cscale}
-Chold2 do_hold2_b VSS {3f*cscale}
+Chold1 do_hold1 VSS {3f*cscale}   $ with chold2, sets how long the reset is held after the replica is empty
+Chold2 do_hold2_b VSS {3f*cscale}   $ as above
 Nnreset_nand_a vreset_nand do_fire_b VSS VSS nmos_rvt l=20n nfin=2             $ 2 fins: series pair
 Nnreset_nand_b do_reset_pulse do_hold2_b vreset_nand VSS nmos_rvt l=20n nfin=2 $ 2 fins: series pair
 Npreset_nand_a do_reset_pulse do_fire_b VDD VDD pmos_rvt l=20n nfin=1          $ 1 fin

@@ -116,3 +116,29 @@ def read_raw(path):
     if np.any(np.diff(table[:, 0]) < 0):
         raise ValueError(f"{path}: {names[0]} decreases")
     return names, types, table
+
+
+def read_log(path, columns, least, stop, slack):
+    """Rows of a numeric log that a model run writes, time first, checked whole and finite.
+
+    The file must end with a newline, hold exactly `columns` columns and at least `least`
+    rows of finite values, and reach within `slack` of `stop` in its first column.
+    """
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path.name}: cannot read ({error.strerror})") from None
+    if not text.endswith("\n"):
+        raise ValueError(f"{path.name}: truncated")
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path.name}: {error}") from None
+    if rows.shape[1] != columns or rows.shape[0] < least:
+        raise ValueError(f"{path.name}: {rows.shape[0]} rows of {rows.shape[1]} columns")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path.name}: value not finite")
+    if rows[-1, 0] < stop - slack:
+        raise ValueError(f"{path.name}: ends at {rows[-1, 0] * 1e6:.3f} us of {stop * 1e6:.3f} us")
+    return rows

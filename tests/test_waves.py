@@ -236,3 +236,42 @@ def test_read_raw_lowers_names_and_refuses_infinity(tmp_path):
         path.write_bytes(raw_bytes(RAW_NAMES, RAW_TYPES, [RAW_ROWS[0], [1e-12, bad, 0.0, 0.0], RAW_ROWS[2]]))
         with pytest.raises(ValueError, match="finite"):
             waves.read_raw(path)
+
+
+# Logs written by model runs
+
+def write_log(path, rows, end="\n"):
+    path.write_text("\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + end)
+    return path
+
+
+def test_read_log_known_answer(tmp_path):
+    rows = [[k * 4e-9, 2048 + k] for k in range(10)]
+    table = waves.read_log(write_log(tmp_path / "gain", rows), 2, 10, 36e-9, 8e-9)
+    assert table.shape == (10, 2)
+    assert table[3, 1] == 2051
+    assert table[-1, 0] == pytest.approx(36e-9)
+
+
+def test_read_log_refuses_bad_logs(tmp_path):
+    rows = [[k * 4e-9, 2048 + k] for k in range(10)]
+    cases = {
+        "truncated": write_log(tmp_path / "a", rows, end=""),
+        "too few rows": write_log(tmp_path / "b", rows[:9]),
+        "wrong columns": write_log(tmp_path / "c", [row + [0.0] for row in rows]),
+        "not finite": write_log(tmp_path / "d", rows[:5] + [[20e-9, float("nan")]] + rows[6:]),
+        "ends early": write_log(tmp_path / "e", [[k * 2e-9, 1.0] for k in range(10)]),
+        "missing": tmp_path / "none",
+    }
+    for name, path in cases.items():
+        print("bad log:", name)
+        with pytest.raises(ValueError):
+            waves.read_log(path, 2, 10, 36e-9, 8e-9)
+
+
+def test_read_log_takes_the_slack_at_its_edge(tmp_path):
+    rows = [[k * 4e-9, 1.0] for k in range(10)]
+    path = write_log(tmp_path / "edge", rows)
+    waves.read_log(path, 2, 10, 44e-9, 8e-9)
+    with pytest.raises(ValueError):
+        waves.read_log(path, 2, 10, 44.1e-9, 8e-9)

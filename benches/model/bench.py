@@ -13,7 +13,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kerfrac import icp_table, measure  # noqa: E402
+from kerfrac import icp_table, measure, waves  # noqa: E402
 from kerfrac.bench import (BenchError, Setup, cpu_seconds, judged_at, progress, report,  # noqa: E402
                            require_programs, run_main)
 from model import budget, fit, phase_noise  # noqa: E402
@@ -83,19 +83,9 @@ def run_model(folder, name, n, f, plusargs, stop, defines=()):
 
 def read_trace(path, stop):
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"{path.name}: cannot read ({error.strerror})") from None
-    if not text.endswith("\n"):
-        raise BenchError(f"{path.name}: truncated")
-    rows = np.loadtxt(path, ndmin=2)
-    if rows.shape[1] != TRACE_COLUMNS or rows.shape[0] < 10:
-        raise BenchError(f"{path.name}: {rows.shape[0]} rows of {rows.shape[1]} columns")
-    if not np.all(np.isfinite(rows)):
-        raise BenchError(f"{path.name}: value not finite")
-    if rows[-1, 0] < stop - 2 * budget.TREF:
-        raise BenchError(f"{path.name}: ends at {rows[-1, 0] * 1e6:.3f} us of {stop * 1e6:.3f} us")
-    return rows
+        return waves.read_log(path, TRACE_COLUMNS, 10, stop, 2 * budget.TREF)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def plusargs_for(result, gain_word, band, range_bits, vctrl):

@@ -7,13 +7,11 @@ import pathlib
 import re
 import sys
 
-import numpy as np
-
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kerfrac import measure, phase_spectrum, trim  # noqa: E402
+from kerfrac import measure, phase_spectrum, trim, waves  # noqa: E402
 from kerfrac.bench import BenchError, Setup, cpu_seconds, load_bench, progress, report, run_main  # noqa: E402
 from model import budget, fit  # noqa: E402
 
@@ -155,17 +153,9 @@ def spur_run(setup, result, offsets, n, f, lms, locked=runner.LOCKED):
 
 def read_gain_log(path, stop):
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"{path.name}: cannot read ({error.strerror})") from None
-    if not text.endswith("\n"):
-        raise BenchError(f"{path.name}: truncated")
-    rows = np.loadtxt(path, ndmin=2)
-    if rows.shape[1] != 2 or rows.shape[0] < RECORD:
-        raise BenchError(f"{path.name}: {rows.shape[0]} rows of {rows.shape[1]} columns")
-    if rows[-1, 0] < stop - 2 * budget.TREF:
-        raise BenchError(f"{path.name}: ends at {rows[-1, 0] * 1e6:.3f} us of {stop * 1e6:.3f} us")
-    return rows
+        return waves.read_log(path, 2, RECORD, stop, 2 * budget.TREF)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def main():

@@ -60,7 +60,7 @@ While ICP_AUTO is set, which it is after reset, the logic sets the pump current 
 | 14 | 6 | 6 | 6 | 6 | 5 | 5 | 5 | 4 | 4 |
 | 15 | 6 | 6 | 6 | 6 | 6 | 6 | 5 | 5 | 5 |
 
-Clear ICP_AUTO and write ICP when you need a bandwidth other than the table's, for example a narrower loop behind a noisy reference or a wider one to suppress more of the oscillator's noise, or to hold the pump at one current while you measure the loop. The pump delivers about 2.3 µA × (ICP + 1) at tt (2.0 µA at ss, 2.9 µA at ff), and the crossover scales with it. The phase margin stays above 47° for crossovers from 2 to 7 MHz, which is about half to twice the table's current. A change of ICP_AUTO or of the ICP register reaches the pump within two REF cycles, and the ICP register keeps its value while the table is in use.
+Clear ICP_AUTO and write ICP when you need a bandwidth other than the table's, for example a narrower loop behind a noisy reference or a wider one to suppress more of the oscillator's noise, or to hold the pump at one current while you measure the loop. The pump delivers about 2.3 µA × (ICP + 1) at tt (1.8 µA at ss, 2.9 µA at ff; schematic, pump bench, clean-clone CI run of f612b0c), and the crossover scales with it. With the table's currents the model bench's sweep over N and the bands in use gives at least 56.0° of phase margin (clean-clone CI run of f612b0c); an override away from the table has not been swept, so check the margin in the model before you use one. A change of ICP_AUTO or of the ICP register reaches the pump within two REF cycles, and the ICP register keeps its value while the table is in use.
 
 ## Starting the loop
 
