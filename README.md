@@ -17,7 +17,7 @@ The loop removes the accumulator's phase error in time, ahead of the detector, w
 
 ## Results
 
-The table comes from the clean-clone `.ci/run` of commit f612b0c (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), written by doc/results.py from that run's folder. Worst is the corner nearest the limit, and the margin is the distance to the limit as a share of the limit (in dB for spurs). The power row is measured at tt and the converter's INL at ss, where the specification judges them. Schematic figures are transistor-level simulations of the hand-written netlists with estimated wire loads. Model figures come from the real-number model and the noise budget, fitted to block simulations of the schematic at the same corner. RTL figures come from Icarus, and the flow's from the routed layout of the logic.
+The table comes from the clean-clone `.ci/run` of commit b8bb117 (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), written by doc/results.py from that run's folder. Worst is the corner nearest the limit, and the margin is the distance to the limit as a share of the limit (in dB for spurs). The power row is measured at tt and the converter's INL at ss, where the specification judges them. Schematic figures are transistor-level simulations of the hand-written netlists with estimated wire loads. Model figures come from the real-number model and the noise budget, fitted to block simulations of the schematic at the same corner. RTL figures come from Icarus, and the flow's from the routed layout of the logic.
 
 | Row | tt | ss | ff | Limit | Worst | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -115,19 +115,19 @@ doc/plots/plots.py draws the tuning curves from the oscillator bench's logs of t
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop | 1453 | 961 | 1281 | 2300 at tt, 1700 at ss and ff |
-| spur | 754 | 727 | 1859 | 1500 |
-| dtc | 197 | 546 | 375 | 700 |
-| divider | 210 | 233 | 198 | 800 |
-| vco | 234 | 256 | 232 | 400 |
-| pfdcp | 207 | 202 | 232 | 400 |
-| buffer | 85 | 75 | 122 | 300 |
-| model | 174 | 217 | 285 | 500 |
-| flow | 622 |  |  | 2400 once |
+| loop | 1392 | 928 | 1236 | 2300 at tt, 1700 at ss and ff |
+| spur | 733 | 698 | 1852 | 1500 |
+| dtc | 193 | 524 | 370 | 700 |
+| divider | 206 | 229 | 193 | 800 |
+| vco | 225 | 247 | 223 | 400 |
+| pfdcp | 199 | 195 | 224 | 400 |
+| buffer | 81 | 73 | 117 | 300 |
+| model | 165 | 208 | 273 | 500 |
+| flow | 614 |  |  | 2400 once |
 | logic | 33 |  |  | 120 |
 | accumulator, reset | under 1 |  |  | 120 |
 
-CPU seconds of each bench from the same clean-clone `.ci/run` of commit f612b0c, with nothing else on the machine. Eight benches ran side by side on 8 cores, the loop bench's whole-loop runs side by side within it, and the flow on two threads. The whole run took 2613 s (43.6 minutes), of which the benches took 2139 s and the four faults (the logic, layout and two circuit faults, each planted in a copy and caught) 449 s after them. The budgets are the plan's. The spur bench at ff is 359 s over its budget: its all-code converter run took 898 s of it and its channels' model runs and converter runs the rest, against 995 s for the bench at ff in a hand run of commit 3976a24, before the converter's new reset, with two other simulations on the machine. It stands in signoff/pending (block_bench_cpu). The note "CI run time" gives the cuts that brought the run down from 92 minutes.
+CPU seconds of each bench from the same clean-clone `.ci/run` of commit b8bb117, with nothing else on the machine. Eight benches ran side by side on 8 cores, the loop bench's whole-loop runs side by side within it, and the flow on two threads. The whole run took 2593 s (43.2 minutes), of which the benches took 2123 s and the four faults (the logic, layout and two circuit faults, each planted in a copy and caught) 446 s after them. The run before it, of commit f612b0c, gave the same figures in 2613 s. The budgets are the plan's. The spur bench at ff is 352 s over its budget: its all-code converter run took 921 s of it and its channels' model runs and converter runs the rest, against 995 s for the bench at ff in a hand run of commit 3976a24, before the converter's new reset, with two other simulations on the machine. It stands in signoff/pending (block_bench_cpu). The note "CI run time" gives the cuts that brought the run down from 92 minutes.
 
 ## Running it
 
@@ -141,7 +141,7 @@ Run the typical-corner loop (the main job):
 make loop-tt
 ```
 
-In the clean-clone run of commit f612b0c the loop bench took 1453 CPU-seconds at tt, about 24 CPU-minutes. Its fits run first, and its settling, transistor and power runs then go side by side, so its wall time is well under its CPU time on a machine with three free cores. It was not timed on its own.
+In the clean-clone run of commit b8bb117 the loop bench took 1392 CPU-seconds at tt, about 23 CPU-minutes. Its fits run first, and its settling, transistor and power runs then go side by side, so its wall time is well under its CPU time on a machine with three free cores. It was not timed on its own.
 
 Run the tests, which lint and build the RTL, run the pytest cases and run `signoff run signoff/kerfrac.toml` whole:
 
@@ -149,7 +149,7 @@ Run the tests, which lint and build the RTL, run the pytest cases and run `signo
 make test
 ```
 
-In the clean-clone run of commit f612b0c the whole `.ci/run` took 43.6 minutes on 8 cores, nearly all of it in signoff. Lint, synthesis and the pytest cases take under a minute, and the installation took about 10 s on this machine.
+In the clean-clone run of commit b8bb117 the whole `.ci/run` took 43.2 minutes on 8 cores, nearly all of it in signoff. Lint, synthesis and the pytest cases take under a minute, and the installation took about 10 s on this machine.
 
 `.ci/run` installs the Python packages in requirements.txt, checks for the tools above, prints signoff/pending and calls `make test`.
 
@@ -164,7 +164,7 @@ Four more targets run longer studies and checks, and their results are recorded 
 
 ## Release check
 
-`make release` ran once on a clean clone of commit c584f82 (empty HOME, with the planted-change campaign on one core for its first 14 minutes) in 2921 s (49 minutes). Its verdict was SIGNOFF FAIL: the release bars allow no open item, and spec passed 45 of 48 items, with pump_offset, arbiter_offset and lock_sign missed as in CI's run. All four faults (the logic, layout and two circuit faults) were planted and caught, in 453 s. That run predates the changes up to commit f612b0c (the enabled pump in the transistor run, the ICP table, EARLY on REF's falling edge, the converter's replica reset, the bias, the LMS in the spur bench and H), and `make release` has not been run on this revision.
+`make release` ran once on a clean clone of commit c584f82 (empty HOME, with the planted-change campaign on one core for its first 14 minutes) in 2921 s (49 minutes). Its verdict was SIGNOFF FAIL: the release bars allow no open item, and spec passed 45 of 48 items, with pump_offset, arbiter_offset and lock_sign missed as in CI's run. All four faults (the logic, layout and two circuit faults) were planted and caught, in 453 s. That run predates the changes up to commit b8bb117 (the enabled pump in the transistor run, the ICP table, EARLY on REF's falling edge, the converter's replica reset, the bias, the LMS in the spur bench and H), and `make release` has not been run on this revision.
 
 ## Layout
 

@@ -60,7 +60,7 @@ While ICP_AUTO is set, which it is after reset, the logic sets the pump current 
 | 14 | 6 | 6 | 6 | 6 | 5 | 5 | 5 | 4 | 4 |
 | 15 | 6 | 6 | 6 | 6 | 6 | 6 | 5 | 5 | 5 |
 
-Clear ICP_AUTO and write ICP when you need a bandwidth other than the table's, for example a narrower loop behind a noisy reference or a wider one to suppress more of the oscillator's noise, or to hold the pump at one current while you measure the loop. The pump delivers about 2.3 µA × (ICP + 1) at tt (1.8 µA at ss, 2.9 µA at ff; schematic, pump bench, clean-clone CI run of f612b0c), and the crossover scales with it. With the table's currents the model bench's sweep over N and the bands in use gives at least 56.0° of phase margin (clean-clone CI run of f612b0c); an override away from the table has not been swept, so check the margin in the model before you use one. A change of ICP_AUTO or of the ICP register reaches the pump within two REF cycles, and the ICP register keeps its value while the table is in use.
+Clear ICP_AUTO and write ICP when you need a bandwidth other than the table's, for example a narrower loop behind a noisy reference or a wider one to suppress more of the oscillator's noise, or to hold the pump at one current while you measure the loop. The pump delivers about 2.3 µA × (ICP + 1) at tt (1.8 µA at ss, 2.9 µA at ff; schematic, pump bench, clean-clone CI run of b8bb117), and the crossover scales with it. With the table's currents the model bench's sweep over N and the bands in use gives at least 56.0° of phase margin (clean-clone CI run of b8bb117); an override away from the table has not been swept, so check the margin in the model before you use one. A change of ICP_AUTO or of the ICP register reaches the pump within two REF cycles, and the ICP register keeps its value while the table is in use.
 
 ## Starting the loop
 
@@ -73,7 +73,7 @@ The sequencer biases the ring for 64 reference cycles with VCTRL held at mid-sup
 
 ## Changing frequency
 
-Write N and F in either order, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set, and check that CFG_ERR is clear. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, its count at VCTRL = vdd/2. H is 7.13%, the least half-span about that count of any band at any corner (14.80%, ff at 125 °C) less the ring's drift at vdd/2 from −40 to 125 °C (7.60%). GAIN is kept with the band, and RANGE and ICP follow the new N. Otherwise band search runs again, and LOCK returns about 8.2 µs after UPDATE. A 10% change within one band whose stored count lies between the two targets settles to 100 ppm in 0.86 µs through this sequence (logic bench, RTL and model, clean-clone CI run of f612b0c), against 4 µs. A change of 10% that ends more than 7.13% from the stored count, such as 12.5 to 13.75 in the model's band 11, searches again and settles in about 6.3 µs.
+Write N and F in either order, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set, and check that CFG_ERR is clear. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, its count at VCTRL = vdd/2. H is 7.13%, the least half-span about that count of any band at any corner (14.80%, ff at 125 °C) less the ring's drift at vdd/2 from −40 to 125 °C (7.60%). GAIN is kept with the band, and RANGE and ICP follow the new N. Otherwise band search runs again, and LOCK returns about 8.2 µs after UPDATE. A 10% change within one band whose stored count lies between the two targets settles to 100 ppm in 0.86 µs through this sequence (logic bench, RTL and model, clean-clone CI run of b8bb117), against 4 µs. A change of 10% that ends more than 7.13% from the stored count, such as 12.5 to 13.75 in the model's band 11, searches again and settles in about 6.3 µs.
 
 While the loop runs, a loss of lock (a count window other than 64, or 16 cycles in a row with the phase outside the sampler's window) drops LOCK and returns the sequencer to acquisition. If lock does not return within 16 µs, band search runs again. This recovers a band that the die's temperature has pulled out of reach.
 
@@ -95,7 +95,7 @@ The sample needs REF's falling edge well inside the span in which EARLY holds it
 
 ## Performance
 
-Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at −40 °C with the passives at ±20%), from the clean-clone sign-off run of commit f612b0c. The README's results table gives every row at every corner with its margin.
+Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at −40 °C with the passives at ±20%), from the clean-clone sign-off run of commit b8bb117. The README's results table gives every row at every corner with its margin.
 
 | Row | Worst figure | Corner | Limit | Source |
 |---|---|---|---|---|
@@ -130,18 +130,18 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 
 | Part | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Whole loop at 4.0 GHz (ring, taps, output buffer, divider, phase3, converter, detector, pump, bias) | 7.23 mW | | | schematic, power run of the loop bench, clean-clone CI run of f612b0c (made at tt only, where the row is judged) |
+| Whole loop at 4.0 GHz (ring, taps, output buffer, divider, phase3, converter, detector, pump, bias) | 7.23 mW | | | schematic, power run of the loop bench, clean-clone CI run of b8bb117 (made at tt only, where the row is judged) |
 | Detector, pump, bias and lock sampler in lock at 4.0 GHz | 0.064 mW | 0.053 mW | 0.084 mW | schematic, pump bench, same run |
 | Control logic | | 1.56 mW (slow library) | 2.54 mW (fast library) | the flow's estimate at its default switching activity, flow bench in the same run |
 
 The power row is judged at tt, where the whole loop draws 7.23 mW against 30 mW. The logic is not in the loop run. Its estimate takes the tool's default activity on every net and is above the plan's budget of 1.0 mW. A breakdown of the loop's power by block has not been simulated for this revision.
 
-The figure of merit, 10 log10((jitter / 1 s)² × power / 1 mW), is −225.9 dB with the jitter estimate at ss (1.88 ps) and the power at tt (7.23 mW), both from the clean-clone run of f612b0c.
+The figure of merit, 10 log10((jitter / 1 s)² × power / 1 mW), is −225.9 dB with the jitter estimate at ss (1.88 ps) and the power at tt (7.23 mW), both from the clean-clone run of b8bb117.
 
 
 ## Phase noise and jitter
 
-The closed-loop phase noise at ss is drawn by source below. Of the 1.88 ps integrated from 10 kHz to 100 MHz, the filter resistor gives 1.58 ps, the oscillator 0.90 ps, the pump and bias 0.48 ps, the converter 0.12 ps (0.5 ps of converter jitter assumed) and the reference 0.08 ps (−150 dBc/Hz assumed). These are estimates: ngspice has no periodic noise analysis, so the oscillator's part comes from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at 12 bias points of the cycle, through the loop fitted at that corner with the ICP that the logic's table gives (model bench at ss, clean-clone CI run of f612b0c).
+The closed-loop phase noise at ss is drawn by source below. Of the 1.88 ps integrated from 10 kHz to 100 MHz, the filter resistor gives 1.58 ps, the oscillator 0.90 ps, the pump and bias 0.48 ps, the converter 0.12 ps (0.5 ps of converter jitter assumed) and the reference 0.08 ps (−150 dBc/Hz assumed). These are estimates: ngspice has no periodic noise analysis, so the oscillator's part comes from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at 12 bias points of the cycle, through the loop fitted at that corner with the ICP that the logic's table gives (model bench at ss, clean-clone CI run of b8bb117).
 
 
 ## Plots
@@ -157,7 +157,7 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.88 ps integ
 ## Known limits of this revision
 
 - The static offset under 10 mV of threshold mismatch, worst of 20 seeds at the ICP that the table gives for 4.0 GHz, reaches 3.74 ps at ss and 1.67 ps at tt at the ends of the control window (0.91 ps at ff), against the 1 ps that the gain trim assumes. The pump's mismatch carries nearly all of it, and the arbiter's share is 0.195 ps at worst, within its 0.2 ps. Three attempts on the pump are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop. The seeds are drawn per device in netlist order, so the figure moves by about a picosecond at ss whenever a cell ahead of the pump changes its device count.
-- Near an integer channel the LMS does not stop. With the worst mismatch seed, GAIN drifts towards 1792 or 2304, and the fractional spur there reaches −21.6 to −25.8 dBc in the model over tt, ss and ff (clean-clone run of f612b0c), above the −32 dBc that the specified channel must meet. The trim holds at the specified channel and near a half. CAL_FAIL can then come from a channel, not from the converter's span.
+- Near an integer channel the LMS does not stop. With the worst mismatch seed, GAIN drifts towards 1792 or 2304, and the fractional spur there reaches −21.6 to −25.8 dBc in the model over tt, ss and ff (clean-clone run of b8bb117), above the −32 dBc that the specified channel must meet. The trim holds at the specified channel and near a half. CAL_FAIL can then come from a channel, not from the converter's span.
 - The arbiter decides only while REF and FB overlap, so far from lock (FB ahead by more than its own width, or behind by more than 2 ns) EARLY keeps its last decision. The LMS does not run there.
 - The ICP table was designed from the band curves and pump currents of tt, ss and ff. It has not been checked at the crossings, and the cells that none of the three corners uses (bands 0 and 1, and the ends of most rows) take the code of the nearest cell in use.
 - At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss. The crossings study predates this revision's arbiter, bias, converter reset and ICP table; the converter, bias and arbiter were each run by hand at the crossings with their changes (design notes).
