@@ -221,3 +221,46 @@ def retune_settle(lines, trace_text, name, period=4e-9):
     if abs(settle - bench_settle) > period:
         raise ValueError(f"settling {settle * 1e6:.3f} us from the trace, {bench_settle * 1e6:.3f} us from the testbench")
     return settle
+
+
+def count_changes(count_hz, step, fref=250e6):
+    """N.F settings (N, F in 8192ths) at a band's count, and a ratio step above and below it.
+
+    Returns the start, the setting step times higher and the one step times lower. Each must
+    lie from 8.0 to 16.0.
+    """
+    if not (math.isfinite(count_hz) and math.isfinite(step) and count_hz > 0 and step > 1):
+        raise ValueError(f"count {count_hz} Hz and step {step}")
+    settings = []
+    for target in (count_hz, count_hz * step, count_hz / step):
+        code = round(target / fref * 8192)
+        if not 8 * 8192 <= code <= 16 * 8192:
+            raise ValueError(f"N.F {code / 8192:.4f} for {target / 1e9:.4f} GHz lies outside 8.0 to 16.0")
+        settings.append((code // 8192, code % 8192))
+    return settings
+
+
+RETUNE_LINE = re.compile(r"retune start_lock_s (\S+) update_s (\S+) relock_s (\S+) band_before (\d+) "
+                         r"band_after (\d+) searches (\d+) checks (\d+) gain (\d+)")
+
+
+def retune_line(lines):
+    """The one retune line of a frequency change run, as a dict of its times (s) and counts.
+
+    A LOCK that never returned reads as a relock time of -1.
+    """
+    found = [line.strip() for line in lines if line.strip().startswith("retune ")]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} retune lines, one expected")
+    match = RETUNE_LINE.fullmatch(found[0])
+    if not match:
+        raise ValueError(f"garbled retune line: {found[0]}")
+    times = [float(match.group(k)) for k in (1, 2, 3)]
+    if not all(math.isfinite(value) for value in times):
+        raise ValueError(f"retune line not finite: {found[0]}")
+    start_lock, update, relock = times
+    if not 0 < start_lock < update or (relock != -1 and relock <= update):
+        raise ValueError(f"retune line out of order: {found[0]}")
+    counts = [int(match.group(k)) for k in range(4, 9)]
+    return {"start_lock": start_lock, "update": update, "relock": relock, "band_before": counts[0],
+            "band_after": counts[1], "searches": counts[2], "checks": counts[3], "gain": counts[4]}

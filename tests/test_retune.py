@@ -329,3 +329,44 @@ def test_retune_settle_bound_is_one_reference_period():
     far = SETTLE.replace("1.026000000000e-06", "1.032000000000e-06")
     with pytest.raises(ValueError):
         retune.retune_settle([far], trace_text(time, cycles), "retune")
+
+
+# Changes from a band's count
+
+def test_count_changes_known_answer():
+    # Band 12 at tt counts 3.055 GHz at vdd/2
+    start, up, down = retune.count_changes(3.05484e9, 1.10)
+    assert start == (12, 1797)
+    assert up == (13, 3615)
+    assert down == (11, 889)
+
+
+@pytest.mark.parametrize("count_hz, step", [(3.0e9, 1.0), (3.0e9, 0.9), (math.nan, 1.1), (3.0e9, math.inf),
+                                            (-3.0e9, 1.1), (3.8e9, 1.1), (2.1e9, 1.1)])
+def test_count_changes_refuses_bad_or_out_of_range(count_hz, step):
+    with pytest.raises(ValueError):
+        retune.count_changes(count_hz, step)
+
+
+RETUNE = ("retune start_lock_s 8.5e-06 update_s 9.5e-06 relock_s 1.2e-05 band_before 12 band_after 12 "
+          "searches 0 checks 1 gain 2050")
+
+
+def test_retune_line_reads_times_and_counts():
+    record = retune.retune_line(["note", RETUNE, "model run: 1 FBCLK edges"])
+    assert record == {"start_lock": 8.5e-6, "update": 9.5e-6, "relock": 1.2e-5, "band_before": 12,
+                      "band_after": 12, "searches": 0, "checks": 1, "gain": 2050}
+    assert retune.retune_line([RETUNE.replace("1.2e-05", "-1")])["relock"] == -1
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    [RETUNE, RETUNE],
+    [RETUNE.replace("checks 1 ", "")],
+    [RETUNE.replace("1.2e-05", "nan")],
+    [RETUNE.replace("8.5e-06", "1e-05")],
+    [RETUNE.replace("1.2e-05", "9e-06")],
+])
+def test_retune_line_refuses_missing_garbled_or_disordered(lines):
+    with pytest.raises(ValueError):
+        retune.retune_line(lines)

@@ -13,7 +13,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kerfrac import icp_table, measure, waves  # noqa: E402
+from kerfrac import icp_table, measure, retune, waves  # noqa: E402
 from kerfrac.bench import (BenchError, Setup, cpu_seconds, judged_at, progress, report,  # noqa: E402
                            require_programs, run_main)
 from model import budget, fit, phase_noise  # noqa: E402
@@ -42,20 +42,32 @@ FREQUENCY_STOP = 6.0e-6
 SETTLED_PPM = 100.0
 WINDOW = 8
 
+# Frequency change through the logic: START at the count of the band in use, then 10% up or down
+RETUNE_STEP = 1.10
+RETUNE_LOCK_WAIT = 16e-6
+RETUNE_HOLD = 1e-6
+RETUNE_AFTER = 12e-6
+LMS_EN = 4
+
 SOURCES = [ROOT / "model" / "pll_model.sv", ROOT / "rtl" / "dsm.sv", ROOT / "rtl" / "scaler.sv",
            HERE / "tb_model.sv"]
 # Built in only with TB_LMS, which runs the logic's LMS in place of a fixed GAIN
 LMS_SOURCE = ROOT / "rtl" / "lms.sv"
+LOGIC = ["rst_sync", "bit_sync", "handshake", "fb_counter", "regs", "sequencer", "band_search",
+         "lock_detect", "lms", "dsm", "scaler", "range_table", "icp_table", "kerfrac_logic"]
+RETUNE_SOURCES = ([ROOT / "model" / "pll_model.sv"] + [ROOT / "rtl" / f"{name}.sv" for name in LOGIC]
+                  + [HERE / "tb_retune.sv"])
 TRACE_COLUMNS = 6
 
 
 # ---------------------------------------------------------------- model runs
 
-def compile_model(folder, name, n, f, defines=(), fitted=True):
+def compile_model(folder, name, n, f, defines=(), fitted=True, sources=None):
     """Icarus build of the model bench, with the fitted include from folder unless told otherwise."""
     binary = folder / f"{name}.vvp"
     binary.unlink(missing_ok=True)
-    sources = SOURCES + ([LMS_SOURCE] if "TB_LMS" in defines else [])
+    if sources is None:
+        sources = SOURCES + ([LMS_SOURCE] if "TB_LMS" in defines else [])
     command = ["iverilog", "-g2012", *(["-DPLL_MODEL_FIT", f"-I{folder}"] if fitted else []),
                f"-DTB_N={n}", f"-DTB_F={f}",
                *[f"-D{define}" for define in defines], "-o", str(binary), *map(str, sources)]
@@ -65,12 +77,11 @@ def compile_model(folder, name, n, f, defines=(), fitted=True):
     return binary
 
 
-def run_model(folder, name, n, f, plusargs, stop, defines=()):
-    """One model run; returns the trace rows (time, VCTRL, phase error, frequency, cycles, band)."""
-    binary = compile_model(folder, name, n, f, defines)
+def simulate(folder, name, binary, plusargs):
+    """Run one build with a fresh trace; returns the printed lines and the trace's path."""
     trace = folder / f"{name}.trace"
     trace.unlink(missing_ok=True)
-    arguments = [f"+{key}={value}" for key, value in plusargs.items()] + [f"+stop={stop:.6e}", f"+pll_trace={trace}"]
+    arguments = [f"+{key}={value}" for key, value in plusargs.items()] + [f"+pll_trace={trace}"]
     done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "Error" in done.stdout or "finish called" not in done.stdout:
@@ -78,6 +89,13 @@ def run_model(folder, name, n, f, plusargs, stop, defines=()):
     failures = re.search(r"(\d+) assertion failures", done.stdout)
     if not failures or int(failures.group(1)) != 0:
         raise BenchError(f"{name}: model assertions failed ({failures.group(0) if failures else 'no count'})")
+    return done.stdout.splitlines(), trace
+
+
+def run_model(folder, name, n, f, plusargs, stop, defines=()):
+    """One model run; returns the trace rows (time, VCTRL, phase error, frequency, cycles, band)."""
+    binary = compile_model(folder, name, n, f, defines)
+    _, trace = simulate(folder, name, binary, {**plusargs, "stop": f"{stop:.6e}"})
     return read_trace(trace, stop)
 
 
@@ -133,6 +151,40 @@ def frequency_step(folder, result, table):
     progress(f"frequency step: settled to {SETTLED_PPM:.0f} ppm in {settle * 1e6:.3f} us, "
              f"VCTRL {rows[-1, 1]:.4f} V at the end")
     return settle
+
+
+def retune_from_count(folder, result):
+    """10% changes up and down through the logic's UPDATE, from a START at the band's count.
+
+    START at the count of the band in use (its frequency at vdd/2) makes band search pick
+    that band. The logic then decides itself whether to keep the band for each change.
+    """
+    band = result["band"]
+    count_hz = result["curves"][band]["freqs"][1]
+    start, up, down = retune.count_changes(count_hz, RETUNE_STEP)
+    binary = compile_model(folder, "retune", *start, sources=RETUNE_SOURCES)
+    settles = {}
+    for name, (n1, f1) in (("up", up), ("down", down)):
+        plusargs = {"n0": start[0], "f0": start[1], "n1": n1, "f1": f1, "control": LMS_EN,
+                    "lock_wait": f"{RETUNE_LOCK_WAIT:.6e}", "hold_time": f"{RETUNE_HOLD:.6e}",
+                    "after": f"{RETUNE_AFTER:.6e}"}
+        lines, trace = simulate(folder, f"retune_{name}", binary, plusargs)
+        record = retune.retune_line(lines)
+        if record["band_before"] != band:
+            raise BenchError(f"retune {name}: START at band {band}'s count locked in band {record['band_before']}")
+        if record["relock"] < 0:
+            raise BenchError(f"retune {name}: no LOCK within {RETUNE_AFTER * 1e6:.0f} us of UPDATE")
+        rows = read_trace(trace, record["update"] + RETUNE_AFTER)
+        target_hz = fit.ratio(n1, f1) * budget.FREF
+        settles[name] = retune.settle_time(rows[:, 0], rows[:, 4], target_hz, record["update"])
+        if record["relock"] - record["update"] < settles[name] - budget.TREF:
+            raise BenchError(f"retune {name}: LOCK returned before the loop settled")
+        progress(f"retune {name}: {fit.ratio(*start) * budget.FREF / 1e9:.4f} to {target_hz / 1e9:.4f} GHz "
+                 f"(N.F {start[0]} + {start[1]}/8192 to {n1} + {f1}/8192), band {record['band_before']} to "
+                 f"{record['band_after']}, {record['searches']} band searches and {record['checks']} checks, "
+                 f"settled to 100 ppm {settles[name] * 1e6:.3f} us and LOCK {(record['relock'] - record['update']) * 1e6:.3f} us "
+                 f"after UPDATE, GAIN {record['gain']}")
+    return measure.worst(settles, "max")
 
 
 # ---------------------------------------------------------------- jitter
@@ -244,6 +296,9 @@ def main():
     settle = frequency_step(setup.folder, result, result["range_table"])
     progress("settle_us from the real-number model run with the parameters fitted at this corner")
     report("settle_us", settle * 1e6)
+    settle = retune_from_count(setup.folder, result)
+    progress("retune_count_us from the logic's RTL around the real-number model fitted at this corner")
+    report("retune_count_us", settle * 1e6)
 
     # Estimate the jitter where its row is judged
     if judged_at("jitter", setup.corner):
