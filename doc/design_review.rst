@@ -254,6 +254,11 @@ The last column names the run or row that covers each fix. A row listed in signo
      - serious
      - The reference offset steps from 20 ps late to 20 ps early within the ten cycles, cancel_error_ps leaves out the cycle pair across the step, and the sign figure refuses a run whose errors do not take both signs. The pump runs enabled and settled from the start, and the reference answers the feedback edges ahead of its ring.
      - lock_sign and cancel rows (loop bench); a copy with the pump's UP path open (tests/planted/cp_up_open.patch, a deliberate test bug) gave 6 sign errors at tt in a hand run outside CI (the note "Transistor run: sign of the pump's correction")
+   * - T-14
+     - A 10% change from a band's count lies beyond H and reruns band search, 6.6 µs.
+     - serious
+     - Beyond H the band is counted again and kept within 14.36% of that count.
+     - retune_from_count (model bench, tt, ss, ff).
    * - P-2
      - The budgets sat below single runs that no listed cut removed.
      - serious

@@ -111,6 +111,29 @@ def half_span_code(least, change, scale=1024):
     return math.floor(margin * scale)
 
 
+def check_span_code(least, window=256, scale=1024):
+    """Span that a fresh count of window reference cycles must pass, in 1/scale of the target:
+    the least half-span less one count of the window, rounded down."""
+    margin = least - 1 / window if window >= 1 else math.nan
+    if not math.isfinite(margin) or margin <= 0:
+        raise ValueError(f"half-span {least} less one count in {window} leaves no band to keep")
+    return math.floor(margin * scale)
+
+
+def reach_span_code(check_code, change, scale=1024):
+    """Distance from a stored count, in 1/scale of the target, beyond which the band lies
+    outside the fresh count's span at any temperature, rounded up.
+
+    The band's count now lies within a factor 1 + change of the stored one. Above the target
+    that leaves it beyond the check span once S > (1 + C)(1 + change) T, and below it once
+    S < (1 - C) T / (1 + change), where C is the check span. The first is the farther.
+    """
+    if not (math.isfinite(change) and change >= 0 and 0 < check_code < scale):
+        raise ValueError(f"check span {check_code}/{scale} and drift {change}")
+    # Round away the float's last bits before rounding up
+    return math.ceil(round(((1 + check_code / scale) * (1 + change) - 1) * scale, 9))
+
+
 def derive_half_span(text, pairs, scale=1024):
     """H from the oscillator bench's band tables: the least half-span about vdd/2 over every band
     and corner in the tables, less the worst drift at vdd/2 over the (cold, hot) pairs.
@@ -124,14 +147,18 @@ def derive_half_span(text, pairs, scale=1024):
     return half_span_code(least, change, scale), least, where, change, source
 
 
-RTL_HALF_SPAN = re.compile(r"parameter\s+int\s+HALF_SPAN\s*=\s*(\d+)\s*[,)\n]")
+def derive_spans(text, pairs, window=256, scale=1024):
+    """The logic's three spans from the band tables: HALF_SPAN, CHECK_SPAN and REACH_SPAN."""
+    half, least, _, change, _ = derive_half_span(text, pairs, scale)
+    check = check_span_code(least, window, scale)
+    return {"HALF_SPAN": half, "CHECK_SPAN": check, "REACH_SPAN": reach_span_code(check, change, scale)}
 
 
-def rtl_half_span(text):
-    """HALF_SPAN as set in a SystemVerilog module's parameter list; it must be set exactly once."""
-    found = RTL_HALF_SPAN.findall(text)
+def rtl_parameter(text, name):
+    """An integer parameter as set in a SystemVerilog module's parameter list; it must be set exactly once."""
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)\n]", text)
     if len(found) != 1:
-        raise ValueError(f"HALF_SPAN set {len(found)} times")
+        raise ValueError(f"{name} set {len(found)} times")
     return int(found[0])
 
 

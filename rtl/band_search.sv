@@ -5,8 +5,11 @@ module band_search #(
     parameter int COUNT_WIDTH = 12,
     parameter int WINDOW_CYCLES = 256,
     parameter int SETTLE_CYCLES = 32,
-    // H, the half-span that keeps a band, in 1024ths of the target count (set by the top)
-    parameter int HALF_SPAN = 73
+    // Spans in 1024ths of the target count, set by the top: keep on the stored count, pass a
+    // fresh count, and count again rather than search
+    parameter int HALF_SPAN = 73,
+    parameter int CHECK_SPAN = 147,
+    parameter int REACH_SPAN = 237
 ) (
     input  wire                   REF,
     input  wire                   RST_N,
@@ -22,7 +25,8 @@ module band_search #(
     output logic [3:0]            band_value,
     output logic                  done,
     output logic                  check_pass,
-    output logic                  keep
+    output logic                  keep,
+    output logic                  reach
 );
 
     localparam int TIMER_WIDTH = 9;
@@ -67,14 +71,16 @@ module band_search #(
     assign chosen_count = first_nearer ? first_count : measured;
     assign product      = PRODUCT_WIDTH'(chosen_count) * PRODUCT_WIDTH'(nf_active);
 
-    // Check a preset band against H
-    assign near_target = (WIDE'(error) << 10) <= WIDE'(HALF_SPAN) * WIDE'(TARGET);
+    // A fresh count passes when the band reaches the target at the die's present temperature
+    assign near_target = (WIDE'(error) << 10) <= WIDE'(CHECK_SPAN) * WIDE'(TARGET);
 
-    // Keep the band when the new target lies within H of its stored count. The stored
-    // count is in oscillator cycles over the window, times 8192.
+    // Compare the new target with the stored count, in oscillator cycles over the window
+    // times 8192. Within HALF_SPAN the band reaches it at any temperature, so it is kept at
+    // once. Beyond REACH_SPAN no drift can have brought it within a fresh count's span.
     assign target_new   = WIDE'(nf_new) * WIDE'(WINDOW_CYCLES);
     assign stored_error = stored > target_new ? stored - target_new : target_new - stored;
     assign keep         = (stored_error << 10) <= WIDE'(HALF_SPAN) * target_new;
+    assign reach        = (stored_error << 10) <= WIDE'(REACH_SPAN) * target_new;
 
     always_ff @(posedge REF or negedge RST_N) begin
         if (!RST_N) begin
@@ -143,7 +149,7 @@ module band_search #(
                     state <= SETTLE;
 
                     if (checking) begin
-                        // Preset band: one count decides
+                        // Preset or kept band: one count decides
                         check_pass <= near_target;
                         stored     <= WIDE'(product);
                         done       <= 1'b1;

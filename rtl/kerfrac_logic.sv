@@ -2,13 +2,17 @@
 `default_nettype none
 
 module kerfrac_logic #(
-    // H, the half-span that keeps a band on UPDATE, in 1024ths of the target. The least
-    // half-span about the vdd/2 count is 14.80% (ff process at 0.735 V and 125 C, band 15,
-    // 5.261 GHz at vdd/2 against 6.175 GHz at the window's top). The ring drifts at vdd/2 by
-    // up to 7.60% from -40 to 125 C (ff, band 14), which leaves 7.20%, so 73. Oscillator bench
-    // band tables of commit 3567c31 at tt, ss, ff, ss -40 C and ff 125 C, kept in
-    // doc/half_span_bands.csv.
+    // Spans about a band's count at vdd/2, in 1024ths of the target. The least half-span of any
+    // band at any corner is 14.80% (ff at 0.735 V and 125 C, band 15), and the ring drifts at
+    // vdd/2 by up to 7.60% from -40 to 125 C (ff, band 14), from the oscillator bench's band
+    // tables of commit 3567c31 in doc/half_span_bands.csv.
+    // HALF_SPAN keeps the band on its stored count: 14.80% less the drift, 73.
+    // CHECK_SPAN passes a fresh count: 14.80% less one count in 256, 147.
+    // REACH_SPAN bounds the changes that count the band again. A target further from the stored
+    // count lies beyond CHECK_SPAN at any temperature: (1 + 147/1024)(1 + 7.60%) - 1, 237.
     parameter int HALF_SPAN = 73,
+    parameter int CHECK_SPAN = 147,
+    parameter int REACH_SPAN = 237,
     parameter int LOCK_TIMEOUT = 4000,
     parameter int SETTLE_CYCLES = 32
 ) (
@@ -58,6 +62,7 @@ module kerfrac_logic #(
     logic                      search_done;
     logic                      check_pass;
     logic                      keep;
+    logic                      reach;
     logic                      locked;
     logic                      lock_enable;
     logic                      lock_clear;
@@ -118,7 +123,7 @@ module kerfrac_logic #(
         .REF(REF), .RST_N(ref_rst_n),
         .start(start), .update(update), .preset(preset), .lms_en(lms_en),
         .gain_write(gain_write), .n(n), .f(f),
-        .search_done(search_done), .check_pass(check_pass), .keep(keep),
+        .search_done(search_done), .check_pass(check_pass), .keep(keep), .reach(reach),
         .locked(locked), .transfer_busy(transfer_busy),
         .hold(HOLD), .cp_en(CP_EN), .accumulate(accumulate), .lms_run(lms_run),
         .lock(lock), .busy(busy), .band_done(band_done),
@@ -134,13 +139,14 @@ module kerfrac_logic #(
     );
 
     band_search #(
-        .COUNT_WIDTH(COUNT_WIDTH), .SETTLE_CYCLES(SETTLE_CYCLES), .HALF_SPAN(HALF_SPAN)
+        .COUNT_WIDTH(COUNT_WIDTH), .SETTLE_CYCLES(SETTLE_CYCLES), .HALF_SPAN(HALF_SPAN),
+        .CHECK_SPAN(CHECK_SPAN), .REACH_SPAN(REACH_SPAN)
     ) u_band_search (
         .REF(REF), .RST_N(ref_rst_n),
         .start_search(search_start), .start_check(check_start), .band(BAND),
         .nf_active({n_active, f_active}), .nf_new({n, f}), .count(count),
         .band_load(band_load), .band_value(band_value), .done(search_done),
-        .check_pass(check_pass), .keep(keep)
+        .check_pass(check_pass), .keep(keep), .reach(reach)
     );
 
     // PHASE_OK carries a sample taken after FB, which is not timed to REF

@@ -19,6 +19,7 @@ module sequencer #(
     input  wire         search_done,
     input  wire         check_pass,
     input  wire         keep,
+    input  wire         reach,
     input  wire         locked,
     input  wire         transfer_busy,
 
@@ -175,13 +176,14 @@ module sequencer #(
                         update_pending   <= 1'b0;
                         lock_clear       <= 1'b1;
                         timer            <= '0;
+                        // Keep the band, count it once more, or search
                         if (keep) begin
                             range_pending <= 1'b1;
                             state         <= ACQUIRE;
                         end else begin
                             band_done <= 1'b0;
                             waiting   <= 1'b1;
-                            state     <= SEARCH;
+                            state     <= reach ? CHECK : SEARCH;
                         end
                     end else if (state == RUN) begin
                         if (!locked) begin

@@ -197,31 +197,79 @@ def test_derive_half_span_known_answer():
 
 # RTL value
 
+def test_check_span_code_known_answers():
+    # 14.80% less one count in 256 is 14.41%, 147.6 of 1024
+    assert retune.check_span_code(0.1480) == 147
+    assert retune.check_span_code(0.25, window=100, scale=100) == 24
+
+
+@pytest.mark.parametrize("least, window", [(0.003, 256), (math.nan, 256), (0.1, 0)])
+def test_check_span_code_refuses_no_margin(least, window):
+    with pytest.raises(ValueError):
+        retune.check_span_code(least, window)
+
+
+def test_reach_span_code_known_answers():
+    # (1 + 147/1024)(1 + 7.60%) - 1 = 23.05%, 235.99 of 1024, rounded up
+    assert retune.reach_span_code(147, 0.0760) == 236
+    assert retune.reach_span_code(100, 0.0, scale=1000) == 100
+    assert retune.reach_span_code(100, 0.1, scale=1000) == 210
+
+
+def test_reach_span_leaves_a_moved_band_outside_the_check():
+    # A band counted at the reach from the target, then moved by the whole drift towards it,
+    # still lies beyond the check span, on either side
+    check, change = 147, 0.0760
+    reach = retune.reach_span_code(check, change) / 1024
+    target = 1.0
+    assert (target * (1 + reach) / (1 + change) - target) / target > check / 1024
+    assert (target - target * (1 - reach) * (1 + change)) / target > check / 1024
+
+
+@pytest.mark.parametrize("check_code, change", [(0, 0.05), (1024, 0.05), (147, -0.01), (147, math.nan)])
+def test_reach_span_code_refuses_bad_inputs(check_code, change):
+    with pytest.raises(ValueError):
+        retune.reach_span_code(check_code, change)
+
+
+def test_derive_spans_known_answer():
+    # least 7.692% and drift 2% as above: check (7.692% - 0.391%) of 1024 is 74.8, so 74, and the
+    # reach (1 + 74/1024)(1.02) - 1 = 9.37%, 95.9 of 1024, so 96
+    shares = [0.01] * 16
+    shares[11] = 0.02
+    text = table_text(band_rows(narrow=5, corner="cold"), drifted_rows(shares, "hot"))
+    assert retune.derive_spans(text, [("cold", "hot")]) == {"HALF_SPAN": 58, "CHECK_SPAN": 74, "REACH_SPAN": 96}
+
+
+# RTL value
+
 @pytest.mark.parametrize("text, value", [
     ("module m #(\n    parameter int HALF_SPAN = 129,\n    parameter int X = 1\n);", 129),
     ("module m #(\n    parameter int X = 1,\n    parameter int HALF_SPAN = 95\n);", 95),
 ])
-def test_rtl_half_span_reads_parameter(text, value):
-    assert retune.rtl_half_span(text) == value
+def test_rtl_parameter_reads_parameter(text, value):
+    assert retune.rtl_parameter(text, "HALF_SPAN") == value
 
 
 @pytest.mark.parametrize("text", [
     "module m #(parameter int X = 1);",
     "parameter int HALF_SPAN = 129,\nparameter int HALF_SPAN = 130,",
     "parameter int HALF_SPAN = x,",
+    "parameter int HALF_SPANS = 129,",
 ])
-def test_rtl_half_span_refuses_missing_or_repeated(text):
+def test_rtl_parameter_refuses_missing_or_repeated(text):
     with pytest.raises(ValueError):
-        retune.rtl_half_span(text)
+        retune.rtl_parameter(text, "HALF_SPAN")
 
 
-def test_rtl_half_span_is_derived_from_the_band_tables():
-    # The logic's H and band search's default must both equal the figure derived from the
+def test_rtl_spans_are_derived_from_the_band_tables():
+    # The logic's spans and band search's defaults must all equal the figures derived from the
     # oscillator bench's recorded band tables
     text = (ROOT / "doc" / "half_span_bands.csv").read_text()
-    code = retune.derive_half_span(text, [("ss_cold", "ss"), ("ff", "ff_125")])[0]
+    spans = retune.derive_spans(text, [("ss_cold", "ss"), ("ff", "ff_125")])
     for path in ("rtl/kerfrac_logic.sv", "rtl/band_search.sv"):
-        assert retune.rtl_half_span((ROOT / path).read_text()) == code, path
+        for name, code in spans.items():
+            assert retune.rtl_parameter((ROOT / path).read_text(), name) == code, (path, name)
 
 
 # Trace and settling

@@ -21,6 +21,7 @@ module tb_logic #(
     localparam int CASE_F_FIRST = 12;
     localparam int CASE_NEAR_H = 13;
     localparam int CASE_PAIRING = 14;
+    localparam int CASE_MOVED = 15;
 
     // Converter 5% slow for the trim, 20% slow for the failing calibration, 5% fast for the pairing
     localparam real DTC_GAIN = CASE == CASE_TRIM ? 0.95 : (CASE == CASE_CAL_FAIL ? 0.8
@@ -66,8 +67,12 @@ module tb_logic #(
 
     // Die heating: the ring slows by DRIFT_RATE of its frequency a reference cycle, to DRIFT_END.
     // The rate is far above a real die's but still leaves the loop's tracking error near 30 ps.
+    // The moved-band case stops 8% down, beyond the ring's measured drift.
     localparam real DRIFT_RATE = 2.0e-5;
-    localparam real DRIFT_END = 0.7;
+    localparam real DRIFT_END = CASE == CASE_MOVED ? 0.92 : 0.7;
+
+    // Moved-band case: aim 12% of the target above the stored count, inside the check span
+    localparam real MOVED_SHARE = 0.12;
 
     localparam logic [2:0] ADDR_N = 3'd0;
     localparam logic [2:0] ADDR_F = 3'd1;
@@ -277,7 +282,7 @@ module tb_logic #(
     bit    drift_on = 1'b0;
     real   drift_scale = 1.0;
 
-    if (CASE == CASE_DRIFT) begin : g_drift
+    if (CASE == CASE_DRIFT || CASE == CASE_MOVED) begin : g_drift
         always @(negedge ref_clk) begin
             if (drift_on && drift_scale > DRIFT_END) begin
                 drift_scale -= DRIFT_RATE;
@@ -472,13 +477,14 @@ module tb_logic #(
               $sformatf("CFG_ERR %0d, reads %0d", status[STATUS_CFG_ERR], value));
     endtask
 
-    // Change to a new N.F through band search and lock there
+    // Change to a new N.F through band search and lock there. A count of the band in use,
+    // which fails, may come first.
     task automatic search_and_lock(input string name, input int n, input int f);
         int taken;
         int earlier_searches;
         earlier_searches = searches;
         update_loop(n, f);
-        wait_cycles(100);
+        wait_cycles(400);
         check({"search_", name}, searches == earlier_searches + 1 && hold === 1'b1, $sformatf("%0d searches", searches));
         wait_lock(LOCK_WAIT_CYCLES, taken);
         check({"lock_", name}, taken >= 0 && searches == earlier_searches + 1 && int'(u_logic.n_active) == n
@@ -551,6 +557,7 @@ module tb_logic #(
             CASE_F_FIRST:      case_name = "f_first";
             CASE_NEAR_H:       case_name = "near_h";
             CASE_PAIRING:      case_name = "pairing";
+            CASE_MOVED:        case_name = "moved_band";
             default:           case_name = "unknown";
         endcase
 
@@ -881,7 +888,8 @@ module tb_logic #(
                          target_hz, settled_time - update_time);
             end
 
-            // A change by the least half-span: band search reruns and the loop locks in the next band
+            // A change by the least half-span: the band is counted again, fails the count, and band
+            // search finds the next band
             CASE_BAND_CHANGE: begin
                 start_loop(RETUNE_N0, RETUNE_F0, LMS_EN);
                 wait_lock(LOCK_WAIT_CYCLES, taken);
@@ -893,8 +901,11 @@ module tb_logic #(
                 write_reg(ADDR_F, 16'(short_f));
                 update_loop(short_n, short_f);
                 wait_cycles(100);
-                check("search_at_update", searches == 2 && hold === 1'b1,
-                      $sformatf("%0d searches, N %0d, F %0d", searches, short_n, short_f));
+                check("check_at_update", checks == 1 && searches == 1 && hold === 1'b1,
+                      $sformatf("%0d checks, %0d searches, N %0d, F %0d", checks, searches, short_n, short_f));
+                wait_cycles(300);
+                check("search_after_check", checks == 1 && searches == 2 && hold === 1'b1,
+                      $sformatf("%0d checks, %0d searches", checks, searches));
                 wait_lock(LOCK_WAIT_CYCLES, taken);
                 check("relock", taken >= 0 && searches == 2 && band == earlier + 1,
                       $sformatf("%0d cycles, %0d searches, band %0d after %0d", taken, searches, band, earlier));
@@ -984,15 +995,17 @@ module tb_logic #(
                 search_and_lock("13_75", NEAR_N1, NEAR_F1);
             end
 
-            // 12.5 to 13.75: the band is kept exactly when the new target lies within H of its
-            // stored count, and a kept band must reach the target inside its control window
+            // 12.5 to 13.75: the band is kept at once within H of its stored count, counted again
+            // within the reach, and searched again beyond it. A band kept after its count must
+            // reach the target inside its control window.
             CASE_NEAR_H: begin
                 longint stored;
                 longint target;
                 longint distance;
                 bit     expect_keep;
+                bit     expect_check;
+                bit     expect_pass;
                 real    share;
-                string  decision;
 
                 start_loop(NEAR_N0, NEAR_F0, LMS_EN);
                 wait_lock(LOCK_WAIT_CYCLES, taken);
@@ -1000,38 +1013,75 @@ module tb_logic #(
                 wait_cycles(1000);
                 earlier = band;
 
-                // Judge the change as the logic must, in counts over 256 reference cycles times 8192
+                // Judge the change as the logic must, in counts over 256 reference cycles times 8192.
+                // The model does not drift, so the fresh count equals the stored one to a count.
                 stored = longint'(u_logic.u_band_search.stored);
                 target = longint'(NEAR_N1 * 8192 + NEAR_F1) * 256;
                 distance = stored > target ? stored - target : target - stored;
                 expect_keep = distance * 1024 <= longint'(u_logic.HALF_SPAN) * target;
+                expect_check = !expect_keep && distance * 1024 <= longint'(u_logic.REACH_SPAN) * target;
+                expect_pass = (distance + stored / 256) * 1024 <= longint'(u_logic.CHECK_SPAN) * target;
                 share = real'(distance) / real'(target);
-                decision = expect_keep ? "kept" : "searched again";
-                $display("note %s stored count %.4f GHz, change %.3f%% of the target against H %.3f%%, band %0s",
+                $display("note %s stored count %.4f GHz, change %.3f%% of the target against H %.3f%%, check %.3f%%, reach %.3f%%",
                          case_name, real'(stored) / (8192.0 * 256.0) * F_REF / 1.0e9, 100.0 * share,
-                         100.0 * u_logic.HALF_SPAN / 1024.0, decision);
+                         100.0 * u_logic.HALF_SPAN / 1024.0, 100.0 * u_logic.CHECK_SPAN / 1024.0,
+                         100.0 * u_logic.REACH_SPAN / 1024.0);
+                check("clear_of_the_check_span", !expect_check || expect_pass
+                      || (distance - stored / 256) * 1024 > longint'(u_logic.CHECK_SPAN) * target, "");
 
                 write_reg(ADDR_N, 16'(NEAR_N1));
                 write_reg(ADDR_F, 16'(NEAR_F1));
                 update_loop(NEAR_N1, NEAR_F1);
                 wait_cycles(100);
-                if (expect_keep) begin
-                    check("band_kept", band == earlier && hold === 1'b0 && searches == 1,
-                          $sformatf("band %0d, %0d searches", band, searches));
+                check("decision", searches == (expect_keep || expect_check ? 1 : 2)
+                      && checks == (expect_check ? 1 : 0) && hold === !expect_keep,
+                      $sformatf("%0d searches, %0d checks, HOLD %0d", searches, checks, hold));
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                expect_keep = expect_keep || (expect_check && expect_pass);
+                check("relock", taken >= 0 && searches == (expect_keep ? 1 : 2) && (band == earlier) == expect_keep,
+                      $sformatf("%0d cycles, %0d searches, band %0d after %0d", taken, searches, band, earlier));
+                if (expect_keep)
                     check("band_reaches", u_model.band_freq(band, u_model.V_LOW) < target_hz
                           && u_model.band_freq(band, u_model.V_HIGH) > target_hz,
                           $sformatf("band %0d from %.4f to %.4f GHz", band,
                                     u_model.band_freq(band, u_model.V_LOW) / 1.0e9,
                                     u_model.band_freq(band, u_model.V_HIGH) / 1.0e9));
-                end else begin
-                    check("search_at_update", searches == 2 && hold === 1'b1, $sformatf("%0d searches", searches));
-                end
-                wait_lock(LOCK_WAIT_CYCLES, taken);
-                check("relock", taken >= 0 && searches == (expect_keep ? 1 : 2),
-                      $sformatf("%0d cycles, %0d searches, band %0d", taken, searches, band));
-                if (!expect_keep) check_band_choice("band_new");
+                else
+                    check_band_choice("band_new");
                 check_range("range_new");
                 wait_cycles(1000);
+                check_settling("settled_before_lock");
+                check_frequency("frequency");
+            end
+
+            // Die heated after band search: a change that the stored count would keep is counted
+            // again, the moved band fails its count, and band search finds a faster band
+            CASE_MOVED: begin
+                start_loop(RETUNE_N0, RETUNE_F0, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_first", taken >= 0, $sformatf("%0d cycles", taken));
+                earlier = band;
+
+                drift_on = 1'b1;
+                wait (drift_scale <= DRIFT_END);
+                wait_cycles(500);
+                check("lock_kept_while_heating", lock === 1'b1 && searches == 1,
+                      $sformatf("LOCK %0d, %0d searches, ring at %.4f", lock, searches, drift_scale));
+
+                aim_from_stored(MOVED_SHARE, short_n, short_f);
+                write_reg(ADDR_N, 16'(short_n));
+                write_reg(ADDR_F, 16'(short_f));
+                update_loop(short_n, short_f);
+                wait_cycles(100);
+                check("check_at_update", checks == 1 && searches == 1 && hold === 1'b1,
+                      $sformatf("%0d checks, %0d searches, N %0d, F %0d", checks, searches, short_n, short_f));
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("relock_after_search", taken >= 0 && checks == 1 && searches == 2 && band > earlier,
+                      $sformatf("%0d cycles, %0d checks, %0d searches, band %0d after %0d", taken, checks, searches,
+                                band, earlier));
+                check_band_choice("band_new");
+                check_range("range_new");
+                wait_cycles(AVERAGE_CYCLES);
                 check_settling("settled_before_lock");
                 check_frequency("frequency");
             end

@@ -73,7 +73,19 @@ The sequencer biases the ring for 64 reference cycles with VCTRL held at mid-sup
 
 ## Changing frequency
 
-Write N and F in either order, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set, and check that CFG_ERR is clear. LOCK drops at once. The band is kept when the new target lies within ±H of the band's stored count, its count at VCTRL = vdd/2. H is 7.13%, the least half-span about that count of any band at any corner (14.80%, ff at 125 °C) less the ring's drift at vdd/2 from −40 to 125 °C (7.60%). GAIN is kept with the band, and RANGE and ICP follow the new N. Otherwise band search runs again, and LOCK returns about 8.2 µs after UPDATE. A 10% change within one band whose stored count lies between the two targets settles to 100 ppm in 0.86 µs through this sequence (logic bench, RTL and model, clean-clone CI run of b8bb117), against 4 µs. A change of 10% that ends more than 7.13% from the stored count, such as 12.5 to 13.75 in the model's band 11, searches again and settles in about 6.3 µs.
+Write N and F in either order, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set, and check that CFG_ERR is clear. LOCK drops at once. The logic then compares the new target with the band's stored count, which is the band's frequency at VCTRL = vdd/2 as band search or the last count of the band measured it, and takes one of three paths.
+
+| Target's distance from the stored count, as a share of the target | What the logic does | Settling to 100 ppm after UPDATE |
+|---|---|---|
+| up to 7.13% (H) | Keeps the band at once, with the loop closed | 0.86 µs for a change from 11 + 4260/8192 to 12 + 5505/8192 (logic bench) |
+| 7.13% to 23.1% | Holds VCTRL at vdd/2 and counts the band once at the new N.F (about 1.2 µs). It keeps the band when that count lies within 14.36% of the target, and runs band search otherwise | 1.9 to 2.4 µs for 10% up and down from the band's count (model bench) |
+| beyond 23.1% | Runs band search | about 6.6 µs, with LOCK about 8.4 µs after UPDATE (the model bench's changes at tt when they still ran band search). A count that fails adds about 1.2 µs (7.58 µs in the logic bench's band_change case) |
+
+The spans come from the oscillator bench's band tables. Every band reaches at least 14.80% of the target either side of its count at vdd/2 at every corner (the least is band 15 at ff and 125 °C), and the ring's count drifts by up to 7.60% between −40 and 125 °C. H is 14.80% less that drift, so a band kept at once reaches its target whatever the die's temperature has done since the band was counted. A fresh count shows the band as it is now, so it needs to lie only within 14.80% less one count in 256 (14.36%). Beyond 23.1% no drift can have brought the band that close, and the logic searches without counting. GAIN is kept whenever the band is, and RANGE and ICP follow the new N.
+
+The logic knows a band's control window only through its count and these least spans, which hold at every corner. A target more than 14.36% from the band's present count therefore reruns band search even where the band's own window at that corner would reach it. A 10% change ends that far from the count only when it starts more than 6.1% above the count and moves up, or more than 3.8% below it and moves down.
+
+Settling figures are from the RTL around the real-number model. The 10% changes from the count run in the model bench at tt, ss and ff with the model fitted to the schematic at each corner (project row retune_from_count: 2.02, 2.39 and 1.88 µs, hand runs of the model bench with this revision's logic, run folders /work/runs/retune21/model_tt, model_ss and model_ff), the others in the logic bench with the model at its design values (clean-clone CI run of b8bb117).
 
 While the loop runs, a loss of lock (a count window other than 64, or 16 cycles in a row with the phase outside the sampler's window) drops LOCK and returns the sequencer to acquisition. If lock does not return within 16 µs, band search runs again. This recovers a band that the die's temperature has pulled out of reach.
 
@@ -89,7 +101,7 @@ The sample needs REF's falling edge well inside the span in which EARLY holds it
 |---|---|---|
 | LOCK | The loop is in lock at the N.F in force | Wait for it after START or UPDATE |
 | CAL_FAIL | GAIN reached 1792 or 2304 and stayed there | The converter span is out of the trim range, or N.F lies near an integer (see Known limits); the fractional spurs rise |
-| BUSY | Band search or the preset check is running | |
+| BUSY | Start-up, band search, a count of the band (preset or UPDATE) or acquisition is under way | |
 | BAND_DONE | The band is chosen and the loop is closed | |
 | CFG_ERR | The last write, or the last START or UPDATE, was refused | Check N.F and the value, and write again |
 
@@ -115,7 +127,8 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 | EARLY's sample on REF's falling edge, from the ends of the arbiter's hold span | 1949 ps | ss | at least 200 ps | schematic, converter bench |
 | REF's falling edge to the FBCLK edges around it, in lock | 1141 ps | ss | at least 700 ps | schematic, converter bench |
 | Settling, 10% step within one band, to 100 ppm | 1.25 µs | ss | at most 4 µs | model |
-| Settling through the UPDATE sequence | 0.86 µs | | at most 4 µs | RTL and model, logic bench |
+| Settling through the UPDATE sequence, band kept at once | 0.86 µs | | at most 4 µs | RTL and model, logic bench |
+| Settling through the UPDATE sequence, 10% up and down from the band's count | 2.39 µs | ss | at most 4 µs | RTL and model fitted at each corner, model bench |
 | Lock, rms phase error after a 100 ps step | 1.08 ps | tt | at most 10 ps | schematic, settling run |
 | Cycle-to-cycle phase change, whole loop | 2.68 ps | ff | at most 10 ps | schematic, transistor run |
 | Pump charge of the wrong sign, whole loop, reference stepped from 20 ps late to 20 ps early | 0 cycles | every corner | 0 | schematic, transistor run |

@@ -45,9 +45,9 @@ START and UPDATE are strobes and read back as 0. PRESET, LMS_EN and ICP_AUTO are
 | Acquire | 0 | 1 | running | lock detected, UPDATE, or 4000 cycles (16 µs) without lock |
 | Run | 0 | 1 | running, LMS on if LMS_EN | lock lost, or UPDATE |
 
-START latches N and F as the N.F in force and passes them to the FBCLK domain, and search or check waits until they have arrived. With PRESET set, the preset BAND gets one count, and the loop closes on it only when that count lies within ±H of the target. Otherwise band search runs. LOCK is asserted in Run and drops on UPDATE, on loss of lock, and on a timeout. A timeout in Acquire reruns band search with VCTRL held again. A loss of lock in Run goes back to Acquire with a fresh 4000-cycle timer, so a lock that does not return leads to band search as well.
+START latches N and F as the N.F in force and passes them to the FBCLK domain, and search or check waits until they have arrived. With PRESET set, the preset BAND gets one count, and the loop closes on it only when that count lies within CHECK_SPAN (14.36%) of the target. Otherwise band search runs. LOCK is asserted in Run and drops on UPDATE, on loss of lock, and on a timeout. A timeout in Acquire reruns band search with VCTRL held again. A loss of lock in Run goes back to Acquire with a fresh 4000-cycle timer, so a lock that does not return leads to band search as well.
 
-On UPDATE the new N.F replaces the one in force, and the band is kept when the target lies within ±H of the band's stored count. The stored count is the count of the chosen band at VCTRL = vdd/2, multiplied by the N.F in force when it was taken, so it is in oscillator cycles and can be compared with any new target (256 × N.F). H is the kerfrac_logic parameter HALF_SPAN in 1024ths of the target. Its default, 73 (7.13%), is the least half-span about the vdd/2 count of any band at any corner of the oscillator bench (14.80%, ff at 0.735 V and 125 °C, band 15) less the ring's worst drift at vdd/2 from −40 to 125 °C (7.60%, ff, band 14), and it must be derived again if the bank changes. The note "Frequency change" gives the derivation and the runs. RANGE is loaded from range_table with the band and the N in force one cycle after band search or the preset check ends and one cycle after an UPDATE that keeps the band, and at no other time. ICP is registered on every REF cycle, from icp_table with BAND and the N in force while ICP_AUTO is set and from the ICP register otherwise, so it follows each band that band search tries while the pump is off and settles with the band. The note "Pump current table" gives the table's derivation.
+On UPDATE the new N.F replaces the one in force, and the target is compared with the band's stored count. The stored count is the count of the chosen band at VCTRL = vdd/2, multiplied by the N.F in force when it was taken, so it is in oscillator cycles and can be compared with any new target (256 × N.F). Within HALF_SPAN (73/1024, 7.13%) of the target the band is kept at once. Within REACH_SPAN (237/1024) the band is counted once more at the new N.F, exactly as a preset band is, and kept when that count lies within CHECK_SPAN (147/1024) of the target. Further away band search runs. The spans are parameters of kerfrac_logic, derived from the oscillator bench's band tables (the least half-span about the vdd/2 count, 14.80%, and the ring's worst drift at vdd/2 from −40 to 125 °C, 7.60%), and must be derived again if the bank changes. The note "Frequency change" gives the derivation and the runs. RANGE is loaded from range_table with the band and the N in force one cycle after band search or a count of the band ends and one cycle after an UPDATE that keeps the band at once, and at no other time. ICP is registered on every REF cycle, from icp_table with BAND and the N in force while ICP_AUTO is set and from the ICP register otherwise, so it follows each band that band search tries while the pump is off and settles with the band. The note "Pump current table" gives the table's derivation.
 
 ## Band search
 
@@ -96,11 +96,12 @@ The logic bench closes the loop around model/pll_model.sv. Each case is built an
 | preset | design values | A right preset band locks after one count without band search, a wrong one leads to band search and the same band |
 | lock_rules | none (lock_detect alone) | Lock after 512 cycles, loss on a 65-edge window, lock kept through 15 cycles of low PHASE_OK and lost on 16, no lock with one short window in eight or with PHASE_OK low every 300 cycles |
 | retune | design values | A 10% change within one band, either side of its stored count, keeps the band and GAIN, LOCK stays low until the frequency is within 100 ppm; prints retune_settle_us |
-| band_change | design values | A change by the least half-span reruns band search at once and locks in the next band |
+| band_change | design values | A change by the least half-span counts the band once, fails the count, reruns band search and locks in the next band |
 | drift | band_scale falling to 0.7 | After a kept change, the ring slows until lock is lost in Run, band search reruns at the timeout and the loop locks in a faster band |
 | n_first | design values | From 12 + 2592/8192, N = 16 written first is held, and an UPDATE before F = 0 is refused with nothing changed; after F = 0, UPDATE searches and locks at 4.0 GHz. Out of N = 16, N = 13 then F = 6144 and UPDATE search and lock at 13.75 |
 | f_first | design values | From 12 + 2592/8192, F = 0 then N = 16 and UPDATE search and lock at 4.0 GHz. Out of N = 16, F = 6144 written first is held, and UPDATE and START before N = 13 are refused; after it, UPDATE searches and locks at 13.75 |
-| near_h | design values | 12.5 to 13.75 keeps the band exactly when the new target lies within H of the stored count, a kept band reaches the target inside its window, and the loop locks |
+| near_h | design values | 12.5 to 13.75 keeps, counts or searches as the three spans decide, a kept band reaches the target inside its window, and the loop locks |
+| moved_band | band_scale falling to 0.92 | A band slowed by 8% after its count fails the count that an UPDATE 12% above its stored count makes, and band search finds a faster band |
 | pairing | converter 5% fast, latency 100 ps at RANGE 3 | N = 8 + 4100/8192, where the residue's MSB alternates, so an update paired with the wrong edge's residue reverses: GAIN settles within 25 of 1950, no CAL_FAIL. FBCLK must come after EARLY's change on more than 1000 edges, and EARLY must never change within 200 ps of REF's falling edge while LOCK is high |
 
 On this machine the bench took 39 to 42 s of CPU and reported failures = 0, calibration_failure_raised = 1 and retune_settle_us = 0.908 (commit 26fc818, run folder /work/runs/retune/logic_h). The pairing case was added on a separate branch, where the bench took 35 s and reported the same figures with retune_settle_us = 0.876 as in the run just before it (/work/runs/early/logic_before and logic_after). In the pairing case FBCLK − FB runs from −104 to +371 ps and EARLY's least separation from REF's falling edge is 1942 ps. The same case fails with EARLY sampled on FBCLK as before (GAIN walks to 2304), with the sample paired with the next edge's residue, and with it paired with the edge before (GAIN at 2304 and CAL_FAIL raised in both), each tried on a copy of the RTL. The two branches together ran once more before CI (see the README). The retune, band_change, drift and near_h cases are described in the note "Frequency change". Changes planted one at a time in a copy of the RTL were each caught by at least one case: the LMS without its activity gate, the LMS sign reversed, EARLY paired with the next edge's residue, a CAL_FAIL counter that clears on an unclipped update, band search with the accumulator stopped, the search direction reversed, the nearer-neighbour step skipped, UPDATE always keeping the band, LOCK kept through UPDATE, no lock timeout, a preset band closed without its check, RANGE not loaded on a kept UPDATE, loss of lock only at two edges off, no loss of lock on a bad window, no PHASE_OK run, N = 16 accepted with a fraction, H at 166, a GAIN preset sent on every UPDATE, no loss of lock on a run of low PHASE_OK, a run of 8 cycles dropping lock, and no band search after a lock lost in Run.

@@ -2,15 +2,21 @@
 
 To move the clock, you write N and F and then CTRL with UPDATE set, keeping LMS_EN set in the same word. N and F are held as written and take effect only at UPDATE, so the two writes can come in any order and at any time before it. The pair is checked once, when UPDATE (or START) takes it. A pair outside 8.0 to 16.0 refuses the whole CTRL word, sets CFG_ERR and changes nothing, so the loop stays at the N.F in force. A pair that lies outside the range only between the two writes, such as 16 + 2592/8192 on the way from 12 + 2592/8192 to 16.0 with N written first, is therefore harmless.
 
-At UPDATE the sequencer makes the new N.F the one in force, passes it to the FBCLK domain and decides whether the band can stay. The band is kept when the new target count T = 256 × N.F lies within ±H of the band's stored count S, that is when |S − T| ≤ H·T. S is the count that band search or the preset check took for the chosen band with VCTRL held at vdd/2, multiplied by the N.F in force at that time, so it is in oscillator cycles over 256 reference cycles and compares directly with any new target. An UPDATE written during band search waits until the loop closes and then takes the pair that the UPDATE checked, not a later write.
+At UPDATE the sequencer makes the new N.F the one in force, passes it to the FBCLK domain and decides whether the band can stay. It compares the new target count T = 256 × N.F with the band's stored count S. S is the count that band search or the last count of the band took with VCTRL held at vdd/2, multiplied by the N.F in force at that time, so it is in oscillator cycles over 256 reference cycles and compares directly with any new target. An UPDATE written during band search waits until the loop closes and then takes the pair that the UPDATE checked, not a later write.
 
-| Step | Band kept | Band not kept |
-|---|---|---|
-| UPDATE taken | lock detection cleared, LOCK falls within 4 cycles of the CTRL write | the same |
-| Loop | stays closed, HOLD low, pump on | HOLD high, VCTRL held at vdd/2, band search with the new N.F |
-| BAND, RANGE | BAND unchanged, RANGE reloaded from the table with the new N | both set when band search ends |
-| GAIN | kept: no preset is sent, and the LMS is frozen until LOCK returns | kept in the same way |
-| LOCK | rises once lock detection holds again (eight count windows of 64 and 512 cycles of PHASE_OK, at least 2.05 µs) | the same, after band search (about 5.8 µs) |
+| Distance | Decision |
+|---|---|
+| \|S − T\| ≤ HALF_SPAN·T | The band is kept at once (`keep`) |
+| HALF_SPAN·T < \|S − T\| ≤ REACH_SPAN·T | The band is counted once more at the new N.F, as a preset band is (`reach`, sequencer state Check). It is kept when the fresh count lies within CHECK_SPAN of the target, and band search runs otherwise |
+| \|S − T\| > REACH_SPAN·T | Band search runs |
+
+| Step | Band kept at once | Band counted again | Band search |
+|---|---|---|---|
+| UPDATE taken | lock detection cleared, LOCK falls within 4 cycles of the CTRL write | the same | the same |
+| Loop | stays closed, HOLD low, pump on | HOLD high, VCTRL held at vdd/2, one count of 289 cycles with the new N.F, then closed from vdd/2 if kept | HOLD high, VCTRL held at vdd/2, band search with the new N.F |
+| BAND, RANGE | BAND unchanged, RANGE reloaded from the table with the new N | the same once the count passes, with S refreshed | both set when band search ends |
+| GAIN | kept: no preset is sent, and the LMS is frozen until LOCK returns | kept in the same way | kept in the same way |
+| LOCK | rises once lock detection holds again (eight count windows of 64 and 512 cycles of PHASE_OK, at least 2.05 µs) | the same, after the count (about 1.2 µs) | the same, after band search (about 5.8 µs) |
 
 If lock has not come 16 µs (4000 cycles) after UPDATE, band search runs again. Lock that is lost in Run (a count window other than 64, or 16 cycles in a row without PHASE_OK) drops LOCK and returns the sequencer to Acquire with a fresh 4000-cycle timer. If lock does not return in that time, band search runs again with VCTRL held. A die that heats or cools after band search moves the ring away from its stored count, and this is how the logic recovers when the band can no longer reach the target.
 
@@ -18,9 +24,17 @@ If lock has not come 16 µs (4000 cycles) after UPDATE, band search runs again. 
 
 Before this rule the register block checked each write against the other register. N = 16 was refused while F was not 0, and F other than 0 was refused while N was 16, so a move into N = 16 worked only with F written first and a move out of it only with N written first. The datasheet asked for F = 0 first, which covers the way in but not the way out, while this note already said that the writes may come in any order. Now only a word too wide for its field (N of 32 or more, F of 8192 or more) is refused at the write.
 
-## Kept-band half-span H
+## Spans
 
-H is the least half-span of any band at any corner, less the ring's drift over the temperature range. It is the HALF_SPAN parameter of kerfrac_logic (and band_search's default), in 1024ths of the target, and it is 73 (7.13%).
+The three spans are parameters of kerfrac_logic (and band_search's defaults), in 1024ths of the target.
+
+| Parameter | Value | Derivation |
+|---|---|---|
+| HALF_SPAN (H) | 73 (7.13%) | least half-span of any band at any corner, 14.80%, less the ring's worst drift at vdd/2 from −40 to 125 °C, 7.60%, rounded down |
+| CHECK_SPAN | 147 (14.36%) | least half-span less one count in 256, rounded down, because a fresh count shows the band at the die's present temperature |
+| REACH_SPAN | 237 (23.14%) | (1 + CHECK_SPAN)(1 + drift) − 1, rounded up: a band counted further than this from the target lies beyond CHECK_SPAN of it after any drift, on either side |
+
+kerfrac/retune.py derives all three from the recorded band tables (derive_spans), and tests/test_retune.py compares them with the parameters of both modules. The preset check uses CHECK_SPAN as well, since its count is fresh too.
 
 The half-span of a band is taken about its count at vdd/2, because that is where band search stores S. With the rule above, the band reaches a target above S while S/(1 − H) ≤ f_high and one below S while S/(1 + H) ≥ f_low, so its half-span is the lesser of 1 − f_mid/f_high and f_mid/f_low − 1, where f_low and f_high are at the ends of the control window (0.2 V and vdd − 0.2 V) and f_mid at vdd/2. Band 15 is the narrowest at every corner, and the top of its window sets it everywhere except at ss and −40 °C.
 
@@ -32,7 +46,7 @@ The half-span of a band is taken about its count at vdd/2, because that is where
 | ss, 0.665 V, −40 °C (ss_cold) | 3.491 | 4.072 | 5.119 | 16.65% |
 | ff, 0.735 V, 125 °C (ff_125) | 4.495 | 5.261 | 6.175 | 14.80% |
 
-The drift is the change of f_mid between −40 and 125 °C at the same process, supply and passives, as a share of the lower frequency, taken per band. Between ss_cold and ss it is 5.46 to 6.47% (worst in band 8, 5.92% in band 15), and between ff and ff_125 it is 6.10 to 7.60% (worst in band 14, 7.41% in band 15). H is therefore 14.80% − 7.60% = 7.20%, rounded down to 73/1024. kerfrac/retune.py computes every step from the recorded tables (doc/half_span_bands.csv), and a test derives H from them and compares it with both RTL parameters.
+The drift is the change of f_mid between −40 and 125 °C at the same process, supply and passives, as a share of the lower frequency, taken per band. Between ss_cold and ss it is 5.46 to 6.47% (worst in band 8, 5.92% in band 15), and between ff and ff_125 it is 6.10 to 7.60% (worst in band 14, 7.41% in band 15). H is therefore 14.80% − 7.60% = 7.20%, rounded down to 73/1024. kerfrac/retune.py computes every step from the recorded tables (doc/half_span_bands.csv).
 
 Every figure is from the schematic. The tables come from the oscillator bench at commit 3567c31, which adds vdd/2 as the last level of each band's run, so the window's ends are measured as before. tt, ss and ff ran as `signoff sim signoff/kerfrac.toml vco --corner C` (run folders /work/runs/retune/vco_tt, vco_ss and vco_ff, 286, 325 and 320 s of CPU). ss_cold and ff_125 ran the same bench's band_table function alone at those conditions (vco_ss_cold and vco_ff_125, 284 and 210 s), because only the band table is needed there and ff_125 is not one of the bench's named corners. The ends of the window at tt, ss and ff agree with the clean-clone run of c584f82 to the printed digit (ss band 15, 3.331 and 4.522 GHz), and ss_cold agrees with the crossings study (5.12 GHz at the top).
 
@@ -42,32 +56,34 @@ The rule of the plan subtracts the worst drift from the least half-span even whe
 
 The value before, 129 (12.60%), took the half-span about the centre of the window from an older band table (14.67%, ss, band 15 from 4.115 to 5.530 GHz) and a drift of 2.07% measured at tt, band 11, on an older ring. The present ring drifts three times as much at ss and ff. With 129, a band 15 counted at ff and −40 °C would be kept for targets up to 6.47 GHz, beyond its 6.175 GHz top at 125 °C, and the loop would then wait for the 16 µs timeout and band search. Before that, 166 (16.2%) was half the least span taken as a share of the band's bottom less 1%. If the band bank or the oscillator bench's table changes, H must be derived again.
 
-The narrower H keeps fewer changes. A 10% change stays in its band only when the stored count lies between the two targets, within 7.13% of the new one. The retune case used to go from 11 + 6554/8192 (2.950 GHz, 1.9% below S) to 12 + 8029/8192 (3.245 GHz, 7.3% above S). With H = 73 that change reruns band search and settles in 6.52 µs (logic bench, run folder /work/runs/retune/logic2, RTL and model), above the 4 µs row. The case now makes its 10% change on either side of S, as described below. The change from 12.5 to 13.75, which 129 kept by 0.31 points (12.29% from S against 12.60%), now reruns band search as well.
+With H alone, a 10% change stayed in its band only when the stored count lay between the two targets, and every other 10% change within a band reran band search. The note "Frequency change from a band's count" gives that failure and the count that mends it.
 
 ## Testbench cases
 
-The self-checking logic bench (`python3 benches/logic/run.py --dir DIR`) runs four cases of the frequency change around the model at its design values. Each case also keeps the checks that every case has: LOCK never high while the frequency averaged over 256 reference cycles is more than 100 ppm from the N.F in force, and no model assertion. Settling is counted over 8 reference cycles, as in the model bench's settle figure, and dated at the end of the count.
+The self-checking logic bench (`python3 benches/logic/run.py --dir DIR`) runs five cases of the frequency change around the model at its design values. Each case also keeps the checks that every case has: LOCK never high while the frequency averaged over 256 reference cycles is more than 100 ppm from the N.F in force, and no model assertion. Settling is counted over 8 reference cycles, as in the model bench's settle figure, and dated at the end of the count.
 
 | Case | Change | What must happen |
 |---|---|---|
 | retune | 11 + 4260/8192 (2.880 GHz) to 12 + 5505/8192 (3.168 GHz), 10% within band 11, 4.2% below and 5.3% above its stored count | band kept without band search, RANGE from the table, no GAIN preset and GAIN within 4 of its value before, LOCK low within 4 cycles, frequency within 100 ppm before LOCK returns, LOCK high at the end |
-| band_change | from 2.880 GHz to 14.80% above the stored count (14 + 837/8192, 3.526 GHz) | band search at once, lock in the next band, which is the nearer one, frequency within 100 ppm before LOCK returns |
+| band_change | from 2.880 GHz to 14.80% above the stored count (14 + 837/8192, 3.526 GHz) | one count of the band, which fails, then band search, lock in the next band, which is the nearer one, frequency within 100 ppm before LOCK returns |
 | drift | a kept change to 98% of the highest target H keeps (12 + 7516/8192, 3.229 GHz), then the model's band_scale falls by 2×10⁻⁵ a reference cycle to 0.7 | lock lost in Run without band search, LOCK low, band search at the timeout, lock in a faster band at the right frequency |
-| near_h | 12 + 4096/8192 (3.125 GHz) to 13 + 6144/8192 (3.4375 GHz) | the band is kept exactly when |S − T| ≤ H·T, a kept band must reach the target inside its window, and the loop locks at the new N.F with the frequency within 100 ppm before LOCK returns |
+| near_h | 12 + 4096/8192 (3.125 GHz) to 13 + 6144/8192 (3.4375 GHz) | the band is kept at once, counted again or searched again as the three spans decide, a kept band must reach the target inside its window, and the loop locks at the new N.F with the frequency within 100 ppm before LOCK returns |
+| moved_band | lock at 2.880 GHz, then band_scale falls to 0.92 with the loop in lock, then a change to 12% of the target above the stored count (13 + 5353/8192, 3.413 GHz) | one count of the band, which the slowed band fails, then band search, lock in a faster band at the right frequency |
 
 The two write-order cases, n_first and f_first, are described in the note "Control logic".
 
 The drift case moves the ring through the model's band_scale, a factor on every band's frequency that only the testbench sets. The model's bands reach from about 0.53 to 1.47 times their stored count between the rails, far beyond H, so the case slows the ring by 30%, more than the measured drift, to use up the band. The rate is far above a real die's, and it leaves the loop's tracking error near 30 ps.
 
-Results from `python3 benches/logic/run.py` at commit 26fc818 (run folder /work/runs/retune/logic_h), model at its design values, with failures = 0:
+Results from `python3 benches/logic/run.py` with the three spans (run folder /work/runs/retune21/logic_all, RTL and model at its design values), with failures = 0:
 
 | Case | Figure |
 |---|---|
-| retune | settled to 100 ppm 0.908 µs after UPDATE (retune_settle_us), LOCK back 2.718 µs after UPDATE, GAIN 2053 before and 2052 at relock |
-| band_change | band 11 to band 12, settled 6.332 µs after UPDATE, LOCK back 8.194 µs after UPDATE |
-| drift | lock lost 10338 cycles into the drift, ring at 0.7932 and VCTRL 0.615 V, band 14 found and locked 6029 cycles later, at most 29.47 ppm while LOCK was high |
-| near_h | S at 3.0151 GHz, 12.29% from the target against H of 7.13%, so band search ran; band 12, settled 6.292 µs and LOCK back 8.166 µs after UPDATE |
+| retune | settled to 100 ppm 0.860 µs after UPDATE (retune_settle_us), LOCK back 2.714 µs after UPDATE, GAIN 2051 before and 2052 at relock |
+| band_change | one count, then band 11 to band 12, settled 7.576 µs after UPDATE, LOCK back 9.422 µs after UPDATE |
+| drift | lock lost 8509 cycles into the drift, ring at 0.8298 and VCTRL 0.570 V, band 14 found and locked 6075 cycles later, at most 40.42 ppm while LOCK was high |
+| near_h | S at 3.0151 GHz, 12.29% from the target, between H (7.13%) and the reach (23.14%), so the band was counted again and kept; settled 2.100 µs and LOCK back 3.970 µs after UPDATE |
+| moved_band | ring at 0.92, one count, then band 11 to band 13, settled 7.800 µs and LOCK back 9.662 µs after UPDATE |
 
 retune_settle_us is computed from the model's trace of each reference edge by kerfrac/retune.py and must agree with the testbench's own count within one reference cycle. It is the figure to hold to the settle row's limit of 4 µs.
 
-The whole bench took 39 to 42 s of CPU for its fourteen cases on this machine.
+The whole bench took 41.6 s of CPU for its sixteen cases on this machine in that run.
