@@ -187,11 +187,14 @@ def read_trace(text):
     return table[:, 0], table[:, 1]
 
 
-def settle_time(time, cycles, target_hz, update_at, ppm=100.0, window=8):
+def settle_time(time, cycles, target_hz, update_at, ppm=100.0, window=8, open_end=False, quiet=0.0):
     """Time from UPDATE until the frequency, counted over window reference cycles, stays within ppm.
 
-    Each count is dated at its window's end. The trace must end settled and must leave
-    the band at least once after UPDATE, so a change that was never applied fails.
+    Each count is dated at its window's end. The trace must leave the band at least once
+    after UPDATE, so a change that was never applied fails. It must also end settled, and
+    stay settled for at least quiet seconds before its last count, unless open_end is set.
+    A trace that does not then gives the time from UPDATE to its last count, a bound that
+    the true settling time exceeds.
     """
     time = np.asarray(time, dtype=float)
     cycles = np.asarray(cycles, dtype=float)
@@ -209,11 +212,18 @@ def settle_time(time, cycles, target_hz, update_at, ppm=100.0, window=8):
         raise ValueError("no count window ends after UPDATE")
     error = np.abs(freq[after] / target_hz - 1) * 1e6
     if error[-1] > ppm:
+        if open_end:
+            return float(ends[-1] - update_at)
         raise ValueError(f"frequency error {error[-1]:.1f} ppm at the end")
     if np.all(error <= ppm):
         raise ValueError(f"frequency never left {ppm:.0f} ppm, so the change was not applied")
     last_out = int(np.flatnonzero(error > ppm)[-1])
-    return float(ends[after][last_out + 1] - update_at)
+    settled = float(ends[after][last_out + 1])
+    if ends[-1] - settled < quiet:
+        if open_end:
+            return float(ends[-1] - update_at)
+        raise ValueError(f"settled only {(ends[-1] - settled) * 1e6:.3f} us before the end")
+    return settled - update_at
 
 
 SETTLE_LINE = re.compile(r"settle (\w+) update_s (\S+) target_hz (\S+) settle_s (\S+)")

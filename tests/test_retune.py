@@ -303,6 +303,29 @@ def test_settle_time_known_answer(offset_ppm):
     assert settle == pytest.approx(1026e-9, abs=1e-12)
 
 
+def test_settle_time_open_end_bounds_an_unsettled_trace():
+    # The offset lasts past the record's end, so the figure is the record after UPDATE
+    time, cycles = stepped_trace(offset_until=4000e-9)
+    with pytest.raises(ValueError):
+        retune.settle_time(time, cycles, 3.3e9, 402e-9)
+    assert retune.settle_time(time, cycles, 3.3e9, 402e-9, open_end=True) == pytest.approx(2598e-9, abs=1e-12)
+
+
+def test_settle_time_open_end_still_times_a_settled_trace():
+    time, cycles = stepped_trace()
+    assert retune.settle_time(time, cycles, 3.3e9, 402e-9, open_end=True) == pytest.approx(1026e-9, abs=1e-12)
+
+
+def test_settle_time_needs_a_quiet_end():
+    # Settled at 1428 ns of a record that ends at 3000 ns: 1.572 us of quiet
+    time, cycles = stepped_trace()
+    assert retune.settle_time(time, cycles, 3.3e9, 402e-9, quiet=1.5e-6) == pytest.approx(1026e-9, abs=1e-12)
+    with pytest.raises(ValueError):
+        retune.settle_time(time, cycles, 3.3e9, 402e-9, quiet=1.6e-6)
+    assert retune.settle_time(time, cycles, 3.3e9, 402e-9, quiet=1.6e-6, open_end=True) == pytest.approx(
+        2598e-9, abs=1e-12)
+
+
 def test_settle_time_counts_from_update():
     time, cycles = stepped_trace()
     assert retune.settle_time(time, cycles, 3.3e9, 202e-9) == pytest.approx(1226e-9, abs=1e-12)

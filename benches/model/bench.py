@@ -47,7 +47,15 @@ RETUNE_STEP = 1.10
 RETUNE_LOCK_WAIT = 16e-6
 RETUNE_HOLD = 1e-6
 RETUNE_AFTER = 12e-6
+PRESET = 2
 LMS_EN = 4
+
+# Frequency change onto a channel near an integer with the LMS running, from a preset band
+# that holds both ends, judged over a record long enough to show GAIN walking away
+NEAR_START = (12, 926)
+NEAR_END = (11, 64)
+NEAR_AFTER = 20e-6
+NEAR_QUIET = 8e-6
 
 SOURCES = [ROOT / "model" / "pll_model.sv", ROOT / "rtl" / "dsm.sv", ROOT / "rtl" / "scaler.sv",
            HERE / "tb_model.sv"]
@@ -187,6 +195,39 @@ def retune_from_count(folder, result):
     return measure.worst(settles, "max")
 
 
+def retune_near_integer(folder, result):
+    """10% change from 12 + 926/8192 to 11 + 64/8192 with the logic's LMS running.
+
+    BAND is preset to the fitted band whose count lies nearest the two targets' geometric
+    mean, and START checks it with one count. A change that does not stay within 100 ppm
+    for the last 8 us of the record gives the record's length after UPDATE.
+    """
+    start_hz, end_hz = (fit.ratio(*setting) * budget.FREF for setting in (NEAR_START, NEAR_END))
+    middle = (start_hz * end_hz) ** 0.5
+    band = min(result["curves"], key=lambda known: abs(result["curves"][known]["freqs"][1] - middle))
+    binary = compile_model(folder, "retune", *NEAR_START, sources=RETUNE_SOURCES)
+    plusargs = {"n0": NEAR_START[0], "f0": NEAR_START[1], "n1": NEAR_END[0], "f1": NEAR_END[1],
+                "band": band, "control": PRESET | LMS_EN, "lock_wait": f"{RETUNE_LOCK_WAIT:.6e}",
+                "hold_time": f"{RETUNE_HOLD:.6e}", "after": f"{NEAR_AFTER:.6e}"}
+    lines, trace = simulate(folder, "retune_near_integer", binary, plusargs)
+    record = retune.retune_line(lines)
+    if record["band_before"] != band or record["searches"] != 0:
+        raise BenchError(f"retune near an integer: preset band {band}, locked in band {record['band_before']} "
+                         f"with {record['searches']} band searches after UPDATE")
+    rows = read_trace(trace, record["update"] + NEAR_AFTER)
+    settle = retune.settle_time(rows[:, 0], rows[:, 4], end_hz, record["update"], open_end=True, quiet=NEAR_QUIET)
+    unsettled = settle > NEAR_AFTER - NEAR_QUIET
+    progress(f"retune near an integer: {start_hz / 1e9:.4f} to {end_hz / 1e9:.4f} GHz in preset band {band} "
+             f"(count {result['curves'][band]['freqs'][1] / 1e9:.4f} GHz), {record['checks']} checks, GAIN "
+             f"{record['gain']} at the end, "
+             + (f"not settled to 100 ppm within the {NEAR_AFTER * 1e6:.0f} us record" if unsettled else
+                f"settled to 100 ppm {settle * 1e6:.3f} us and LOCK {(record['relock'] - record['update']) * 1e6:.3f} "
+                "us after UPDATE"))
+    if not unsettled and not 0 < record["relock"] - record["update"] - settle + budget.TREF:
+        raise BenchError("retune near an integer: LOCK returned before the loop settled, or never")
+    return settle
+
+
 # ---------------------------------------------------------------- jitter
 
 # Assumed inputs: the reference's floor and the converter's own jitter, its block budget
@@ -299,6 +340,9 @@ def main():
     settle = retune_from_count(setup.folder, result)
     progress("retune_count_us from the logic's RTL around the real-number model fitted at this corner")
     report("retune_count_us", settle * 1e6)
+    settle = retune_near_integer(setup.folder, result)
+    progress("retune_lms_us from the logic's RTL, LMS running, around the real-number model fitted at this corner")
+    report("retune_lms_us", settle * 1e6)
 
     # Estimate the jitter where its row is judged
     if judged_at("jitter", setup.corner):
