@@ -259,6 +259,11 @@ The last column names the run or row that covers each fix. A row listed in signo
      - serious
      - Beyond H the band is counted again and kept within 14.36% of that count.
      - retune_from_count (model bench, tt, ss, ff).
+   * - T-15
+     - Near an integer the LMS walks GAIN away, so a change onto 11 + 64/8192 never settles.
+     - serious
+     - The LMS trims only while the residue's sign changes at least every 8 updates.
+     - retune_near_integer (model bench), near_integer (logic bench).
    * - P-2
      - The budgets sat below single runs that no listed cut removed.
      - serious

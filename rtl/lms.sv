@@ -6,6 +6,7 @@ module lms #(
     parameter logic [11:0] GAIN_MIN = 12'd1792,
     parameter logic [11:0] GAIN_MAX = 12'd2304,
     parameter int ACTIVITY_UPDATES = 64,
+    parameter int RUN_UPDATES = 8,
     parameter int FAIL_LIMIT = 1024
 ) (
     input  wire         FBCLK,
@@ -21,9 +22,11 @@ module lms #(
     output logic        cal_fail
 );
 
-    localparam int AGE_WIDTH = $clog2(ACTIVITY_UPDATES + 1);
+    localparam int AGE_WIDTH = $clog2(RUN_UPDATES + 1);
+    localparam int QUIET_WIDTH = $clog2(ACTIVITY_UPDATES + 1);
     localparam int FAIL_WIDTH = $clog2(FAIL_LIMIT + 1);
-    localparam logic [AGE_WIDTH-1:0] AGE_MAX = AGE_WIDTH'(ACTIVITY_UPDATES);
+    localparam logic [AGE_WIDTH-1:0] AGE_MAX = AGE_WIDTH'(RUN_UPDATES);
+    localparam logic [QUIET_WIDTH-1:0] QUIET_MAX = QUIET_WIDTH'(ACTIVITY_UPDATES);
 
     logic                  msb_edge;
     logic                  msb_sample;
@@ -31,13 +34,16 @@ module lms #(
     logic                  early_sample;
     logic [AGE_WIDTH-1:0]  age_high;
     logic [AGE_WIDTH-1:0]  age_low;
+    logic [QUIET_WIDTH-1:0] quiet;
     logic                  active;
     logic                  raise;
     logic                  clipped;
     logic [FAIL_WIDTH-1:0] fail_count;
 
-    // Both residue signs seen within the last 64 updates
-    assign active = age_high != AGE_MAX && age_low != AGE_MAX;
+    // Trim only while the residue's sign has changed at least every RUN_UPDATES updates over
+    // the last ACTIVITY_UPDATES. A slower pattern lies near the loop's bandwidth, where the
+    // loop follows the residue's ramp and the static offset alone decides EARLY.
+    assign active = quiet == QUIET_MAX;
 
     // A residue above one half with the feedback edge early means the converter is short
     assign raise   = early_sample == msb_sample;
@@ -59,6 +65,7 @@ module lms #(
             early_sample <= 1'b0;
             age_high     <= AGE_MAX;
             age_low      <= AGE_MAX;
+            quiet        <= '0;
             gain         <= GAIN_RESET;
             fail_count   <= '0;
             cal_fail     <= 1'b0;
@@ -75,6 +82,10 @@ module lms #(
             else if (age_high != AGE_MAX) age_high <= age_high + 1'b1;
             if (!msb_sample)             age_low <= '0;
             else if (age_low != AGE_MAX)  age_low <= age_low + 1'b1;
+
+            // Count the updates since a sign last lasted RUN_UPDATES
+            if (age_high == AGE_MAX || age_low == AGE_MAX) quiet <= '0;
+            else if (quiet != QUIET_MAX)                  quiet <= quiet + 1'b1;
 
             // Step the gain by one, and count clipped updates
             if (gain_load) begin

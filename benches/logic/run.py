@@ -19,7 +19,8 @@ SOURCES = [f"rtl/{name}.sv" for name in RTL] + ["model/pll_model.sv", "benches/l
 
 # Case numbers of tb_logic, in the order they run
 CASES = ["integer", "trim", "calibration_failure", "band_search", "kept_band", "config_error", "preset",
-         "lock_rules", "retune", "band_change", "drift", "n_first", "f_first", "near_h", "pairing", "moved_band"]
+         "lock_rules", "retune", "band_change", "drift", "n_first", "f_first", "near_h", "pairing", "moved_band",
+         "near_integer"]
 
 # The model traces each reference cycle of the 10% change, whose settling time is a figure
 TRACED = "retune"

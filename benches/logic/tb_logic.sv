@@ -22,6 +22,7 @@ module tb_logic #(
     localparam int CASE_NEAR_H = 13;
     localparam int CASE_PAIRING = 14;
     localparam int CASE_MOVED = 15;
+    localparam int CASE_NEAR_INTEGER = 16;
 
     // Converter 5% slow for the trim, 20% slow for the failing calibration, 5% fast for the pairing
     localparam real DTC_GAIN = CASE == CASE_TRIM ? 0.95 : (CASE == CASE_CAL_FAIL ? 0.8
@@ -558,6 +559,7 @@ module tb_logic #(
             CASE_NEAR_H:       case_name = "near_h";
             CASE_PAIRING:      case_name = "pairing";
             CASE_MOVED:        case_name = "moved_band";
+            CASE_NEAR_INTEGER: case_name = "near_integer";
             default:           case_name = "unknown";
         endcase
 
@@ -583,6 +585,28 @@ module tb_logic #(
                       $sformatf("GAIN %0d, %0d changes", value, gain_changes - earlier));
                 check("no_cal_fail", cal_fail === 1'b0, "");
                 check("lock_kept", lock === 1'b1, "");
+            end
+
+            // Near an integer the residue's sign changes too slowly for the trim, so GAIN is held
+            // through a change onto 12 + 64/8192 and after it
+            CASE_NEAR_INTEGER: begin
+                start_loop(12, 2592, LMS_EN);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("lock_first", taken >= 0, $sformatf("%0d cycles", taken));
+                wait_cycles(1000);
+                write_reg(ADDR_F, 16'd64);
+                update_loop(12, 64);
+                wait_lock(LOCK_WAIT_CYCLES, taken);
+                check("relock", taken >= 0, $sformatf("%0d cycles", taken));
+                gain_before = int'(u_logic.gain_fb);
+                earlier = gain_changes;
+                wait_cycles(6000);
+                check("gain_held", int'(u_logic.gain_fb) == gain_before && gain_changes == earlier,
+                      $sformatf("GAIN %0d at relock, %0d at the end, %0d changes", gain_before, u_logic.gain_fb,
+                                gain_changes - earlier));
+                check("no_cal_fail", cal_fail === 1'b0, "");
+                check("lock_kept", lock === 1'b1, "");
+                check_frequency("frequency");
             end
 
             // Fractional mode with the converter 5% slow: GAIN moves to about 2156

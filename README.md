@@ -182,4 +182,4 @@ Four more targets run longer studies and checks, and their results are recorded 
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list. One row is missed: the static pump offset under mismatch at tt and ss, with three recorded attempts (the third met the row on the pump bench but is not in the design, because it raises the pump's noise). The LMS does not stop near an integer channel, where the model's spur reaches −22 to −26 dBc, and the fix belongs to the logic's activity gate. The pump bench's operating point at ss and −40 °C, the doubled-wire-load study with the changed retime flop, the oscillator bench's step accuracy, the pump's acquisition gain and the logic's power at its own activity are open project items.
+Every row, cell and fault of the specification that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list. One row is missed: the static pump offset under mismatch at tt and ss, with three recorded attempts (the third met the row on the pump bench but is not in the design, because it raises the pump's noise). The pump bench's operating point at ss and −40 °C, the doubled-wire-load study with the changed retime flop, the oscillator bench's step accuracy, the pump's acquisition gain and the logic's power at its own activity are open project items.

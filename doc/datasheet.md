@@ -91,7 +91,7 @@ While the loop runs, a loss of lock (a count window other than 64, or 16 cycles 
 
 ## Gain calibration
 
-An arbiter decides at each reference edge whether FB came before REF, and holds that decision on EARLY until the next edge. The logic samples EARLY on REF's falling edge, 2 ns after the rising edge at which FB sits in lock, and pairs the sample with the sign of the same edge's residue. GAIN rises by one when the feedback edge came early with the residue above one half, or late with it below, and falls by one otherwise, within 1792 to 2304. The trim runs only while LOCK is high, LMS_EN is set and the residue's sign has taken both values within the last 64 edges, so GAIN stays put in integer mode. Each update that would pass a limit counts up, and each other update counts down, and CAL_FAIL is set when the count reaches 1024.
+An arbiter decides at each reference edge whether FB came before REF, and holds that decision on EARLY until the next edge. The logic samples EARLY on REF's falling edge, 2 ns after the rising edge at which FB sits in lock, and pairs the sample with the sign of the same edge's residue. GAIN rises by one when the feedback edge came early with the residue above one half, or late with it below, and falls by one otherwise, within 1792 to 2304. The trim runs only while LOCK is high, LMS_EN is set and, over the last 64 edges, the residue's sign has changed at least every 8 edges. GAIN is therefore held in integer mode and within 576/8192 of an integer (F up to 576 or from 7616), where the residue's pattern is slow enough for the loop to follow it and the static offset alone would decide EARLY. From 586/8192 on the trim runs on every edge, and between the two it runs part of the time. A channel where GAIN is held keeps the GAIN of the last trimmed channel, or the preset. Each update that would pass a limit counts up, and each other update counts down, and CAL_FAIL is set when the count reaches 1024.
 
 The sample needs REF's falling edge well inside the span in which EARLY holds its decision. With REF at 50% duty it lies at least 1.94 ns from either end of that span at every corner, and the FBCLK edges that take it into the LMS at least 1.14 ns from it (converter bench). The arbiter decides only while REF and FB are both high, which lock always gives.
 
@@ -100,7 +100,7 @@ The sample needs REF's falling edge well inside the span in which EARLY holds it
 | Bit | Meaning | What to do |
 |---|---|---|
 | LOCK | The loop is in lock at the N.F in force | Wait for it after START or UPDATE |
-| CAL_FAIL | GAIN reached 1792 or 2304 and stayed there | The converter span is out of the trim range, or N.F lies near an integer (see Known limits); the fractional spurs rise |
+| CAL_FAIL | GAIN reached 1792 or 2304 and stayed there | The converter span is out of the trim range; the fractional spurs rise |
 | BUSY | Start-up, band search, a count of the band (preset or UPDATE) or acquisition is under way | |
 | BAND_DONE | The band is chosen and the loop is closed | |
 | CFG_ERR | The last write, or the last START or UPDATE, was refused | Check N.F and the value, and write again |
@@ -117,7 +117,7 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 | Phase margin, the same sweep | 56.0° | ff | at least 45° | model |
 | Integrated jitter, 10 kHz to 100 MHz, N = 12 + 2592/8192 | 1.88 ps rms (estimate) | ss | at most 5 ps | model |
 | Fractional spur at N = 12 + 2592/8192, after the LMS trim from GAIN = 2048 | −48.8 dBc (GAIN trimmed to 2049) | tt | at most −32 dBc (−38 stretch) | model with the logic's LMS, the worst of 20 mismatch seeds' pump and arbiter offsets and the converter's measured delays, spur bench |
-| Worst fractional spur at 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192, after the same trim | −21.6 dBc | ff | none | the same spur bench runs (near_spur_dbc, printed with no limit), with GAIN still drifting near an integer (see Known limits) |
+| Worst fractional spur at 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192, with the LMS running (GAIN held near the integer) | −43.2 dBc | ff | none | spur bench by hand at ff with this revision's logic (near_spur_dbc, printed with no limit, run folder /work/runs/retune21/spur_ff) |
 | Reference spur, 4.0 GHz, integer mode | −89.3 dBc | ss | at most −33 dBc | schematic, pump bench |
 | Output duty over 20 mismatch seeds | 47.2 to 52.1% | ss, ff | 46 to 54% | schematic, buffer bench |
 | Divider count (moduli 8 to 16 changed every cycle at 2.0 GHz, 8 to 31 at the top band's frequency) and retime slack | 0 errors, 9.1 ps | ff | 0 errors, slack at least 0 | schematic, divider bench |
@@ -170,7 +170,7 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.88 ps integ
 ## Known limits of this revision
 
 - The static offset under 10 mV of threshold mismatch, worst of 20 seeds at the ICP that the table gives for 4.0 GHz, reaches 3.74 ps at ss and 1.67 ps at tt at the ends of the control window (0.91 ps at ff), against the 1 ps that the gain trim assumes. The pump's mismatch carries nearly all of it, and the arbiter's share is 0.195 ps at worst, within its 0.2 ps. Three attempts on the pump are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop. The seeds are drawn per device in netlist order, so the figure moves by about a picosecond at ss whenever a cell ahead of the pump changes its device count.
-- Near an integer channel the LMS does not stop. With the worst mismatch seed, GAIN drifts towards 1792 or 2304, and the fractional spur there reaches −21.6 to −25.8 dBc in the model over tt, ss and ff (clean-clone run of b8bb117), above the −32 dBc that the specified channel must meet. The trim holds at the specified channel and near a half. CAL_FAIL can then come from a channel, not from the converter's span.
+- Within 576/8192 of an integer the LMS holds GAIN, so the converter's gain there is the one trimmed on the last channel outside that span, or the preset. The converter's INL pattern then falls inside the loop's bandwidth, and the worst fractional spur over 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192 is −43.2 dBc at ff in the model, with GAIN held at 2048 at the two near-integer channels (spur bench by hand with this revision's logic, run folder /work/runs/retune21/spur_ff). The specified channel must meet −32 dBc, and no row binds those channels.
 - The arbiter decides only while REF and FB overlap, so far from lock (FB ahead by more than its own width, or behind by more than 2 ns) EARLY keeps its last decision. The LMS does not run there.
 - The ICP table was designed from the band curves and pump currents of tt, ss and ff. It has not been checked at the crossings, and the cells that none of the three corners uses (bands 0 and 1, and the ends of most rows) take the code of the nearest cell in use.
 - At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss. The crossings study predates this revision's arbiter, bias, converter reset and ICP table; the converter, bias and arbiter were each run by hand at the crossings with their changes (design notes).

@@ -10,7 +10,7 @@ The control logic runs mostly on REF (250 MHz). The accumulator, the converter c
 | band_search | REF | Feedback counts over 256 cycles, binary search over four bits, nearer neighbour, keep decision on UPDATE |
 | lock_detect | REF | 64-cycle count windows and the PHASE_OK run |
 | fb_counter | FBCLK, REF falling edge | Gray-coded count of FBCLK edges, sampled on REF's falling edge |
-| lms | FBCLK, REF falling edge | Sign-sign LMS on EARLY and the residue's MSB, CAL_FAIL counter; EARLY is sampled on REF's falling edge |
+| lms | FBCLK, REF falling edge | Sign-sign LMS on EARLY and the residue's MSB, gated on the MSB changing at least every 8 updates over the last 64, CAL_FAIL counter; EARLY is sampled on REF's falling edge |
 | dsm, scaler | FBCLK | Accumulator and converter code (unchanged by the control logic) |
 | range_table | none | Interpolator range from BAND and N |
 | icp_table | none | Pump current from BAND and N |
@@ -102,6 +102,7 @@ The logic bench closes the loop around model/pll_model.sv. Each case is built an
 | f_first | design values | From 12 + 2592/8192, F = 0 then N = 16 and UPDATE search and lock at 4.0 GHz. Out of N = 16, F = 6144 written first is held, and UPDATE and START before N = 13 are refused; after it, UPDATE searches and locks at 13.75 |
 | near_h | design values | 12.5 to 13.75 keeps, counts or searches as the three spans decide, a kept band reaches the target inside its window, and the loop locks |
 | moved_band | band_scale falling to 0.92 | A band slowed by 8% after its count fails the count that an UPDATE 12% above its stored count makes, and band search finds a faster band |
+| near_integer | design values, 1 ps arbiter offset | After a change from 12 + 2592/8192 to 12 + 64/8192 GAIN does not move for 6000 cycles, no CAL_FAIL, lock kept |
 | pairing | converter 5% fast, latency 100 ps at RANGE 3 | N = 8 + 4100/8192, where the residue's MSB alternates, so an update paired with the wrong edge's residue reverses: GAIN settles within 25 of 1950, no CAL_FAIL. FBCLK must come after EARLY's change on more than 1000 edges, and EARLY must never change within 200 ps of REF's falling edge while LOCK is high |
 
 On this machine the bench took 39 to 42 s of CPU and reported failures = 0, calibration_failure_raised = 1 and retune_settle_us = 0.908 (commit 26fc818, run folder /work/runs/retune/logic_h). The pairing case was added on a separate branch, where the bench took 35 s and reported the same figures with retune_settle_us = 0.876 as in the run just before it (/work/runs/early/logic_before and logic_after). In the pairing case FBCLK − FB runs from −104 to +371 ps and EARLY's least separation from REF's falling edge is 1942 ps. The same case fails with EARLY sampled on FBCLK as before (GAIN walks to 2304), with the sample paired with the next edge's residue, and with it paired with the edge before (GAIN at 2304 and CAL_FAIL raised in both), each tried on a copy of the RTL. The two branches together ran once more before CI (see the README). The retune, band_change, drift and near_h cases are described in the note "Frequency change". Changes planted one at a time in a copy of the RTL were each caught by at least one case: the LMS without its activity gate, the LMS sign reversed, EARLY paired with the next edge's residue, a CAL_FAIL counter that clears on an unclipped update, band search with the accumulator stopped, the search direction reversed, the nearer-neighbour step skipped, UPDATE always keeping the band, LOCK kept through UPDATE, no lock timeout, a preset band closed without its check, RANGE not loaded on a kept UPDATE, loss of lock only at two edges off, no loss of lock on a bad window, no PHASE_OK run, N = 16 accepted with a fraction, H at 166, a GAIN preset sent on every UPDATE, no loss of lock on a run of low PHASE_OK, a run of 8 cycles dropping lock, and no band search after a lock lost in Run.

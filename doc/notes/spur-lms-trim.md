@@ -72,7 +72,7 @@ Near an integer the residue ramps slowly (8/8192 a cycle), its MSB changes twice
 
 ### Status
 
-Not fixed. The LMS and its activity gate are the logic's, and the later-work sketch already freezes GAIN near integer and half-integer channels. A gate that counts only the updates after a wrap, or one that needs the residue to cross both halves within 64 updates, would be candidates. near_spur_dbc reads the spur while GAIN is still moving, so it depends on the 3 µs of trim before the record and is a figure of this model run, not a settled one.
+Mended in the LMS's activity gate, which now holds GAIN within 576/8192 of an integer, where the residue's pattern is slow enough for the loop to follow (note "LMS near an integer channel"). The near-half channels still trim.
 
 ## Limits of the runs
 
