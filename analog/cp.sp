@@ -1,5 +1,6 @@
 * current-steering charge pump
-* about 2.2 uA x (ICP + 1) each way at tt (1.85 at ss, 2.8 at ff); the replica loop trims the source to the sink with the dump node at VCTRL
+* about 2.2 uA x (ICP + 1) each way at tt near ICP 3 to 6 (1.85 at ss, 2.8 at ff), less above them as nndiode's gate rises;
+* the replica loop trims the source to the sink with the dump node at VCTRL
 
 .subckt cp UP UPB DN DNB EN ICP3 ICP2 ICP1 ICP0 ISNK VCTRL VDD VSS
 

@@ -60,7 +60,7 @@ While ICP_AUTO is set, which it is after reset, the logic sets the pump current 
 | 14 | 6 | 6 | 6 | 6 | 5 | 5 | 5 | 4 | 4 |
 | 15 | 6 | 6 | 6 | 6 | 6 | 6 | 5 | 5 | 5 |
 
-Clear ICP_AUTO and write ICP when you need a bandwidth other than the table's, for example a narrower loop behind a noisy reference or a wider one to suppress more of the oscillator's noise, or to hold the pump at one current while you measure the loop. The pump delivers about 2.3 µA × (ICP + 1) at tt (1.8 µA at ss, 2.9 µA at ff; schematic, pump bench, clean-clone CI run of b8bb117), and the crossover scales with it. With the table's currents the model bench's sweep over N and the bands in use gives at least 56.0° of phase margin (clean-clone CI run of b8bb117); an override away from the table has not been swept, so check the margin in the model before you use one. A change of ICP_AUTO or of the ICP register reaches the pump within two REF cycles, and the ICP register keeps its value while the table is in use.
+Clear ICP_AUTO and write ICP when you need a bandwidth other than the table's, for example a narrower loop behind a noisy reference or a wider one to suppress more of the oscillator's noise, or to hold the pump at one current while you measure the loop. Near the table's codes, 3 to 6, the pump delivers about 2.3 µA × (ICP + 1) at tt (1.8 µA at ss, 2.9 µA at ff; schematic, pump bench, clean-clone CI run of b8bb117), and the crossover scales with it. Higher codes give increasingly less than this, because the programmed current flows into one diode whose gate voltage rises with the code and takes headroom from the pump's PMOS unit sources. The unit current at ICP 8 is already 9% below that at ICP 4 at tt (note "Pump current table"), so measure an override in the pump bench before you rely on its crossover. With the table's currents the model bench's sweep over N and the bands in use gives at least 56.0° of phase margin (clean-clone CI run of b8bb117); an override away from the table has not been swept, so check the margin in the model before you use one. A change of ICP_AUTO or of the ICP register reaches the pump within two REF cycles, and the ICP register keeps its value while the table is in use.
 
 ## Starting the loop
 
@@ -100,7 +100,7 @@ The sample needs REF's falling edge well inside the span in which EARLY holds it
 | Bit | Meaning | What to do |
 |---|---|---|
 | LOCK | The loop is in lock at the N.F in force | Wait for it after START or UPDATE |
-| CAL_FAIL | GAIN reached 1792 or 2304 and stayed there | The converter span is out of the trim range; the fractional spurs rise |
+| CAL_FAIL | Updates that would pass 1792 or 2304 outnumbered the others by 1024. A converter just outside the trim range can leave GAIN at a limit with CAL_FAIL clear | The converter span is out of the trim range; the fractional spurs rise |
 | BUSY | Start-up, band search, a count of the band (preset or UPDATE) or acquisition is under way | |
 | BAND_DONE | The band is chosen and the loop is closed | |
 | CFG_ERR | The last write, or the last START or UPDATE, was refused | Check N.F and the value, and write again |

@@ -1,6 +1,6 @@
 # Detector, pump, filter, bias, preset, arbiter and lock sampler
 
-These cells form the transistor part of the settling run. The bias sets a 10 µA reference from an ideal resistor. The pump copies it into about 2.2 µA × (ICP + 1) each way at tt, and the measured unit current times R1 is 13.2, 13.3 and 13.4 mV at tt, ss and ff, so Icp × R1 does not move with the resistor spread. The detector drives the pump, the arbiter gives the sign of the phase error to the LMS loop, and the lock sampler tells the logic whether the phase is inside its window.
+These cells form the transistor part of the settling run. The bias sets a 10 µA reference from an ideal resistor. The pump copies it into about 2.2 µA × (ICP + 1) each way at tt near the ICP table's codes, 3 to 6. Higher codes give increasingly less, because the programmed current flows into one diode whose gate voltage rises with the code and takes headroom from the PMOS unit sources. The measured unit current times R1 is 13.2, 13.3 and 13.4 mV at tt, ss and ff, so Icp × R1 does not move with the resistor spread. The detector drives the pump, the arbiter gives the sign of the phase error to the LMS loop, and the lock sampler tells the logic whether the phase is inside its window.
 
 ## Cells
 
