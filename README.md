@@ -17,7 +17,7 @@ The loop removes the accumulator's phase error in time, ahead of the detector, w
 
 ## Results
 
-The table comes from the clean-clone `.ci/run` of commit b8bb117 (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), written by doc/results.py from that run's folder. Worst is the corner nearest the limit, and the margin is the distance to the limit as a share of the limit (in dB for spurs). The power row is measured at tt and the converter's INL at ss, where the specification judges them. Schematic figures are transistor-level simulations of the hand-written netlists with estimated wire loads. Model figures come from the real-number model and the noise budget, fitted to block simulations of the schematic at the same corner. RTL figures come from Icarus, and the flow's from the routed layout of the logic.
+The table comes from the clean-clone `.ci/run` of commit 0c918ce (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), written by doc/results.py from that run's folder. Worst is the corner nearest the limit, and the margin is the distance to the limit as a share of the limit (in dB for spurs). The power row is measured at tt and the converter's INL at ss, where the specification judges them. Schematic figures are transistor-level simulations of the hand-written netlists with estimated wire loads. Model figures come from the real-number model and the noise budget, fitted to block simulations of the schematic at the same corner. RTL figures come from Icarus, and the flow's from the routed layout of the logic.
 
 | Row | tt | ss | ff | Limit | Worst | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,8 +56,8 @@ The table comes from the clean-clone `.ci/run` of commit b8bb117 (`signoff run s
 | calibration_failure | 1 |  |  | 1 at least | tt | 0% | pass |
 | reset_unknowns | 0 |  |  | 0 at most | tt | met | pass |
 | route_violations | 0 |  |  | 0 at most | tt | met | pass |
-| setup_slack | 0.158 |  |  | 0 at least ns | tt | met | pass |
-| hold_slack | 0.027 |  |  | 0 at least ns | tt | met | pass |
+| setup_slack | 0.159 |  |  | 0 at least ns | tt | met | pass |
+| hold_slack | 0.0261 |  |  | 0 at least ns | tt | met | pass |
 | ring_start | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | ring_start_mismatch | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | dtc_top_band | 0 | 0 | 0 | 0 at most | ff | met | pass |
@@ -74,10 +74,12 @@ The table comes from the clean-clone `.ci/run` of commit b8bb117 (`signoff run s
 | bias_supply | 0.477 | 0.617 | 0.374 | 3 at most % | ss | 79% | pass |
 | bias_startup | 5.52e-05 | 0.00249 | 9.49e-07 | 0.1 at most % | ss | 98% | pass |
 | retune_settle | 0.86 |  |  | 4 at most us | tt | 78% | pass |
+| retune_from_count | 2.02 | 2.39 | 1.88 | 4 at most us | ss | 40% | pass |
+| retune_near_integer | 1.96 | 1.24 | 0.656 | 4 at most us | tt | 51% | pass |
 | early_separation | 1.97e+03 | 1.95e+03 | 1.98e+03 | 200 at least ps | ss | 875% | pass |
 | early_capture | 1.28e+03 | 1.14e+03 | 1.53e+03 | 700 at least ps | ss | 63% | pass |
 
-The settling run of the loop bench has the oscillator, divider, phase3 and converter behavioural and fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The model runs the same case from the same fits, and model_agreement is the largest difference between the two phase-error records over the run, as a share of the 100 ps step. The transistor run is ten reference cycles of the whole loop on transistors (about 870 devices) at N = 15 + 2592/8192, started in lock from a running state with the pump enabled and settled, with the reference 20 ps late for five cycles and 20 ps early for the rest, so the phase error takes both signs, the modulus crosses 15 and 16 and the converter's codes span 0 to 127. MOD and the code reach the divider and converter 400 ps after FBCLK, the latest that the logic's constraints allow. Its sign figure takes each cycle's charge from the pump's output current. The power run is the whole loop on transistors in lock at N = 16. ICP comes from the logic's table in every run. The jitter is an estimate from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at bias points of the cycle, with a −150 dBc/Hz reference floor and 0.5 ps of converter jitter assumed. The fractional spur comes from the model at N = 12 + 2592/8192 with the converter's 128 delays measured in one stepped transient at that corner, after the logic's own LMS has trimmed GAIN from 2048 with the worst of 20 mismatch seeds' pump and arbiter offsets.
+The settling run of the loop bench has the oscillator, divider, phase3 and converter behavioural and fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The model runs the same case from the same fits, and model_agreement is the largest difference between the two phase-error records over the run, as a share of the 100 ps step. The transistor run is ten reference cycles of the whole loop on transistors (about 870 devices) at N = 15 + 2592/8192, started in lock from a running state with the pump enabled and settled, with the reference 20 ps late for five cycles and 20 ps early for the rest, so the phase error takes both signs, the modulus crosses 15 and 16 and the converter's codes span 0 to 127. MOD and the code reach the divider and converter 400 ps after FBCLK, the latest that the logic's constraints allow. Its sign figure takes each cycle's charge from the pump's output current. The power run is the whole loop on transistors in lock at N = 16. ICP comes from the logic's table in every run. The jitter is an estimate from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at bias points of the cycle, with a −150 dBc/Hz reference floor and 0.5 ps of converter jitter assumed. The fractional spur comes from the model at N = 12 + 2592/8192 with the converter's 128 delays measured in one stepped transient at that corner, after the logic's own LMS has trimmed GAIN from 2048 with the worst of 20 mismatch seeds' pump and arbiter offsets. The two retune rows run the logic's RTL around the model fitted at each corner: a 10% change up and one down from a START at the band's count, with the logic's own keep decision, and a change from 12 + 926/8192 to 11 + 64/8192 with the LMS running.
 
 ### Rows below 20% margin
 
@@ -109,25 +111,25 @@ The converter and divider ran again with every wire load doubled, as the layout 
 
 ![Routed control logic](doc/plots/layout.png)
 
-doc/plots/plots.py draws the tuning curves from the oscillator bench's logs of the same CI run, the phase noise from the model bench's phase_noise.csv at ss of that run, and the lock transient from the loop bench's settling run at tt of that run (schematic). doc/plots/layout.py draws the routed logic from the flow bench of the same CI run. The plots need matplotlib and, for the layout, the klayout module ($PYTHON_EXE).
+doc/plots/plots.py drew the tuning curves from the oscillator bench's logs of the clean-clone CI run of b8bb117, the phase noise from the model bench's phase_noise.csv at ss of that run, and the lock transient from the loop bench's settling run at tt of that run (schematic). The analog blocks have not changed since, and the run of 0c918ce gave the same figures for them. doc/plots/layout.py drew the routed logic from the flow bench of the CI run of 0c918ce. The plots need matplotlib and, for the layout, the klayout module ($PYTHON_EXE).
 
 ## Bench CPU
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop | 1392 | 928 | 1236 | 2300 at tt, 1700 at ss and ff |
-| spur | 733 | 698 | 1852 | 1500 |
-| dtc | 193 | 524 | 370 | 700 |
-| divider | 206 | 229 | 193 | 800 |
-| vco | 225 | 247 | 223 | 400 |
-| pfdcp | 199 | 195 | 224 | 400 |
-| buffer | 81 | 73 | 117 | 300 |
-| model | 165 | 208 | 273 | 500 |
-| flow | 614 |  |  | 2400 once |
-| logic | 33 |  |  | 120 |
+| loop | 1539 | 1027 | 1367 | 2300 at tt, 1700 at ss and ff |
+| spur | 828 | 796 | 1990 | 1500 |
+| dtc | 212 | 602 | 394 | 700 |
+| divider | 222 | 246 | 204 | 800 |
+| vco | 252 | 272 | 248 | 400 |
+| pfdcp | 215 | 212 | 243 | 400 |
+| buffer | 89 | 80 | 136 | 300 |
+| model | 195 | 245 | 310 | 500 |
+| flow | 687 |  |  | 2400 once |
+| logic | 41 |  |  | 120 |
 | accumulator, reset | under 1 |  |  | 120 |
 
-CPU seconds of each bench from the same clean-clone `.ci/run` of commit b8bb117, with nothing else on the machine. Eight benches ran side by side on 8 cores, the loop bench's whole-loop runs side by side within it, and the flow on two threads. The whole run took 2593 s (43.2 minutes), of which the benches took 2123 s and the four faults (the logic, layout and two circuit faults, each planted in a copy and caught) 446 s after them. The run before it, of commit f612b0c, gave the same figures in 2613 s. The budgets are the plan's. The spur bench at ff is 352 s over its budget: its all-code converter run took 921 s of it and its channels' model runs and converter runs the rest, against 995 s for the bench at ff in a hand run of commit 3976a24, before the converter's new reset, with two other simulations on the machine. It stands in signoff/pending (block_bench_cpu). The note "CI run time" gives the cuts that brought the run down from 92 minutes.
+CPU seconds of each bench from the same clean-clone `.ci/run` of commit 0c918ce, with nothing else on the machine. Eight benches ran side by side on 8 cores, the loop bench's whole-loop runs side by side within it, and the flow on two threads. The whole run took 2833 s (47.2 minutes), of which the benches took 2299 s and the four faults (the logic, layout and two circuit faults, each planted in a copy and caught) 508 s after them. The earlier run of b8bb117 took 2593 s with the same benches but for the model bench's two retune runs (about 5 s a corner) and the logic bench's three new cases. The budgets are the plan's. The spur bench at ff is 490 s over its budget: its all-code converter run took 972 s of it and its seeds, channels' converter runs and model runs the rest. It stands in signoff/pending (block_bench_cpu). The note "CI run time" gives the cuts that brought the run down from 92 minutes.
 
 ## Running it
 
@@ -141,7 +143,7 @@ Run the typical-corner loop (the main job):
 make loop-tt
 ```
 
-In the clean-clone run of commit b8bb117 the loop bench took 1392 CPU-seconds at tt, about 23 CPU-minutes. Its fits run first, and its settling, transistor and power runs then go side by side, so its wall time is well under its CPU time on a machine with three free cores. It was not timed on its own.
+In the clean-clone run of commit 0c918ce the loop bench took 1539 CPU-seconds at tt, about 26 CPU-minutes. Its fits run first, and its settling, transistor and power runs then go side by side, so its wall time is well under its CPU time on a machine with three free cores. It was not timed on its own.
 
 Run the tests, which lint and build the RTL, run the pytest cases and run `signoff run signoff/kerfrac.toml` whole:
 
@@ -149,7 +151,7 @@ Run the tests, which lint and build the RTL, run the pytest cases and run `signo
 make test
 ```
 
-In the clean-clone run of commit b8bb117 the whole `.ci/run` took 43.2 minutes on 8 cores, nearly all of it in signoff. Lint, synthesis and the pytest cases take under a minute, and the installation took about 10 s on this machine.
+In the clean-clone run of commit 0c918ce the whole `.ci/run` took 47.2 minutes on 8 cores, nearly all of it in signoff. Lint, synthesis and the pytest cases take under a minute, and the installation took about 10 s on this machine.
 
 `.ci/run` installs the Python packages in requirements.txt, checks for the tools above, prints signoff/pending and calls `make test`.
 
@@ -164,7 +166,7 @@ Four more targets run longer studies and checks, and their results are recorded 
 
 ## Release check
 
-`make release` ran once on a clean clone of commit c584f82 (empty HOME, with the planted-change campaign on one core for its first 14 minutes) in 2921 s (49 minutes). Its verdict was SIGNOFF FAIL: the release bars allow no open item, and spec passed 45 of 48 items, with pump_offset, arbiter_offset and lock_sign missed as in CI's run. All four faults (the logic, layout and two circuit faults) were planted and caught, in 453 s. That run predates the changes up to commit b8bb117 (the enabled pump in the transistor run, the ICP table, EARLY on REF's falling edge, the converter's replica reset, the bias, the LMS in the spur bench and H), and `make release` has not been run on this revision.
+`make release` ran once on a clean clone of commit c584f82 (empty HOME, with the planted-change campaign on one core for its first 14 minutes) in 2921 s (49 minutes). Its verdict was SIGNOFF FAIL: the release bars allow no open item, and spec passed 45 of 48 items, with pump_offset, arbiter_offset and lock_sign missed as in CI's run. All four faults (the logic, layout and two circuit faults) were planted and caught, in 453 s. That run predates the changes up to commit 0c918ce (the enabled pump in the transistor run, the ICP table, EARLY on REF's falling edge, the converter's replica reset, the bias, the LMS in the spur bench and its activity gate, and the band's count at UPDATE), and `make release` has not been run on this revision.
 
 ## Layout
 
