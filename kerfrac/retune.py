@@ -301,3 +301,47 @@ def retune_line(lines):
     counts = [int(match.group(k)) for k in range(4, 9)]
     return {"start_lock": start_lock, "update": update, "relock": relock, "band_before": counts[0],
             "band_after": counts[1], "searches": counts[2], "checks": counts[3], "gain": counts[4]}
+
+
+def window_changes(freqs, below_hz, above_hz, step, depths=(0.70, 0.82, 0.85), guard=0.005, fref=250e6):
+    """N.F settings (N, F in 8192ths) of three changes by a ratio step that end inside a band's
+    control window, far from its count.
+
+    freqs holds the band's frequencies at the bottom of the window, at vdd/2 (its count) and
+    at the top, and below_hz and above_hz the counts of the bands either side. Band search
+    gives the band every START between the means of its count and its neighbours' counts.
+    Each depth is the share of the way from the count to the window's edge at which a change
+    ends:
+
+    - up: START the step below the target at the first depth above the count
+    - down: START the step above the target at the second depth below the count
+    - twice: START at the count, or lower so that two steps up end at the third depth
+
+    A START that band search would not give the band, within guard, is moved inside that
+    range and its change ends nearer the count. Returns {"up": [start, end], "down": [start,
+    end], "twice": [start, middle, end]}.
+    """
+    values = (*freqs, below_hz, above_hz, step, guard, fref, *depths)
+    if len(freqs) != 3 or len(depths) != 3 or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"band {freqs}, neighbours {below_hz} and {above_hz}, step {step}, depths {depths}")
+    f_low, count, f_high = freqs
+    if not (f_low < count < f_high and below_hz < count < above_hz and step > 1 and 0 <= guard < 0.1
+            and all(0 < depth < 1 for depth in depths)):
+        raise ValueError(f"band {freqs}, neighbours {below_hz} and {above_hz}, step {step}, depths {depths}")
+    highest = (count + above_hz) / 2 * (1 - guard)
+    lowest = (below_hz + count) / 2 * (1 + guard)
+
+    up = min((count + depths[0] * (f_high - count)) / step, highest)
+    down = max((count - depths[1] * (count - f_low)) * step, lowest)
+    twice = max(min(count, (count + depths[2] * (f_high - count)) / step ** 2), lowest)
+    chains = {"up": [up, up * step], "down": [down, down / step], "twice": [twice, twice * step, twice * step ** 2]}
+
+    settings = {}
+    for name, chain in chains.items():
+        codes = [round(target / fref * 8192) for target in chain]
+        if not all(8 * 8192 <= code <= 16 * 8192 for code in codes):
+            raise ValueError(f"{name}: N.F outside 8.0 to 16.0 for {[f'{t / 1e9:.4f}' for t in chain]} GHz")
+        if not f_low <= codes[-1] * fref / 8192 <= f_high:
+            raise ValueError(f"{name}: the change ends outside the band's window")
+        settings[name] = [(code // 8192, code % 8192) for code in codes]
+    return settings

@@ -419,6 +419,56 @@ def test_count_changes_refuses_bad_or_out_of_range(count_hz, step):
         retune.count_changes(count_hz, step)
 
 
+# Band 12 at tt: window ends and count, and the counts of bands 11 and 13
+BAND12 = ((2.5535e9, 3.0550e9, 3.8078e9), 2.698e9, 3.499e9)
+
+
+def test_window_changes_known_answer():
+    changes = retune.window_changes(*BAND12, 1.10)
+    assert changes["up"] == [(13, 207), (14, 2686)]
+    assert changes["down"] == [(11, 5182), (10, 4711)]
+    assert changes["twice"] == [(12, 1757), (13, 3571), (14, 6386)]
+
+
+def test_window_changes_end_at_their_depths():
+    (f_low, count, f_high), below, above = BAND12
+    changes = retune.window_changes(*BAND12, 1.10)
+    end = {name: (chain[-1][0] + chain[-1][1] / 8192) * 250e6 for name, chain in changes.items()}
+    assert (end["up"] - count) / (f_high - count) == pytest.approx(0.70, abs=1e-3)
+    assert (count - end["down"]) / (count - f_low) == pytest.approx(0.82, abs=1e-3)
+    assert (end["twice"] - count) / (f_high - count) <= 0.85 + 1e-3
+
+
+def test_window_changes_keep_start_inside_the_search_range():
+    # A band whose next band lies close above: the up START moves down to the mean of the two counts
+    (f_low, count, f_high), below, _ = BAND12
+    changes = retune.window_changes((f_low, count, f_high), below, 3.2e9, 1.10)
+    start = (changes["up"][0][0] + changes["up"][0][1] / 8192) * 250e6
+    assert start == pytest.approx((count + 3.2e9) / 2 * 0.995, rel=1e-4)
+    assert abs(changes["up"][1][0] * 8192 + changes["up"][1][1] - start * 1.1 / 250e6 * 8192) < 1.01
+
+
+def test_window_changes_start_twice_below_the_count_in_a_short_window():
+    # The top lies 15% above the count, so two 10% steps start below the count
+    changes = retune.window_changes((2.6e9, 3.0e9, 3.45e9), 2.4e9, 3.5e9, 1.10)
+    start = changes["twice"][0][0] + changes["twice"][0][1] / 8192
+    assert start * 250e6 == pytest.approx((3.0e9 + 0.85 * 0.45e9) / 1.21, rel=1e-4)
+
+
+@pytest.mark.parametrize("freqs, below, above, step", [
+    ((2.5e9, 3.0e9), 2.7e9, 3.5e9, 1.1),
+    ((3.1e9, 3.0e9, 3.8e9), 2.7e9, 3.5e9, 1.1),
+    ((2.5e9, 3.0e9, 3.8e9), 3.1e9, 3.5e9, 1.1),
+    ((2.5e9, 3.0e9, 3.8e9), 2.7e9, math.nan, 1.1),
+    ((2.5e9, 3.0e9, 3.8e9), 2.7e9, 3.5e9, 1.0),
+    ((2.5e9, 3.0e9, math.inf), 2.7e9, 3.5e9, 1.1),
+    ((1.2e9, 1.5e9, 1.9e9), 1.3e9, 1.7e9, 1.1),
+])
+def test_window_changes_refuses_bad_bands(freqs, below, above, step):
+    with pytest.raises(ValueError):
+        retune.window_changes(freqs, below, above, step)
+
+
 RETUNE = ("retune start_lock_s 8.5e-06 update_s 9.5e-06 relock_s 1.2e-05 band_before 12 band_after 12 "
           "searches 0 checks 1 gain 2050")
 

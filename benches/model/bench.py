@@ -195,6 +195,54 @@ def retune_from_count(folder, result):
     return measure.worst(settles, "max")
 
 
+def retune_in_window(folder, result):
+    """10% changes that end inside the band's control window far from its count, through UPDATE.
+
+    The band is the one the fit picks. One change goes up from high in the band's search
+    range, one down from low in it, and one goes up twice from its count, each ending most of
+    the way to the window's edge (retune.window_changes). The logic decides itself whether
+    to keep the band. Returns the settling time after the last UPDATE of each.
+    """
+    band = result["band"]
+    curves = result["curves"]
+    if band - 1 not in curves or band + 1 not in curves:
+        raise BenchError(f"retune in the window: band {band} needs both neighbours fitted, {sorted(curves)} are")
+    try:
+        changes = retune.window_changes(curves[band]["freqs"], curves[band - 1]["freqs"][1],
+                                        curves[band + 1]["freqs"][1], RETUNE_STEP)
+    except ValueError as error:
+        raise BenchError(f"retune in the window: {error}") from None
+    settles = {}
+    for name, chain in changes.items():
+        binary = compile_model(folder, f"window_{name}", *chain[0], sources=RETUNE_SOURCES)
+        plusargs = {"n0": chain[0][0], "f0": chain[0][1], "n1": chain[1][0], "f1": chain[1][1], "control": LMS_EN,
+                    "lock_wait": f"{RETUNE_LOCK_WAIT:.6e}", "hold_time": f"{RETUNE_HOLD:.6e}",
+                    "after": f"{RETUNE_AFTER:.6e}"}
+        if len(chain) == 3:
+            plusargs.update({"n2": chain[2][0], "f2": chain[2][1]})
+        lines, trace = simulate(folder, f"window_{name}", binary, plusargs)
+        record = retune.retune_line(lines)
+        if record["band_before"] != band:
+            raise BenchError(f"window {name}: START at {fit.ratio(*chain[0]):.5f} locked in band "
+                             f"{record['band_before']}, not {band}")
+        if record["relock"] < 0:
+            raise BenchError(f"window {name}: no LOCK within {RETUNE_AFTER * 1e6:.0f} us of UPDATE")
+        rows = read_trace(trace, record["update"] + RETUNE_AFTER)
+        target_hz = fit.ratio(*chain[-1]) * budget.FREF
+        settles[name] = retune.settle_time(rows[:, 0], rows[:, 4], target_hz, record["update"])
+        if record["relock"] - record["update"] < settles[name] - budget.TREF:
+            raise BenchError(f"window {name}: LOCK returned before the loop settled")
+        count_hz = curves[band]["freqs"][1]
+        progress(f"window {name}: N.F " + " to ".join(f"{n} + {f}/8192" for n, f in chain)
+                 + f", last target {target_hz / 1e9:.4f} GHz, {100 * (target_hz / count_hz - 1):+.1f}% from band "
+                 f"{band}'s count {count_hz / 1e9:.4f} GHz (window {curves[band]['freqs'][0] / 1e9:.4f} to "
+                 f"{curves[band]['freqs'][2] / 1e9:.4f} GHz), band {record['band_before']} to {record['band_after']}, "
+                 f"{record['searches']} band searches and {record['checks']} checks, settled to 100 ppm "
+                 f"{settles[name] * 1e6:.3f} us and LOCK {(record['relock'] - record['update']) * 1e6:.3f} us after "
+                 "the last UPDATE")
+    return settles
+
+
 def retune_near_integer(folder, result):
     """10% change from 12 + 926/8192 to 11 + 64/8192 with the logic's LMS running.
 
@@ -340,6 +388,11 @@ def main():
     settle = retune_from_count(setup.folder, result)
     progress("retune_count_us from the logic's RTL around the real-number model fitted at this corner")
     report("retune_count_us", settle * 1e6)
+    settles = retune_in_window(setup.folder, result)
+    progress("retune_window_up_us, retune_window_down_us and retune_window_twice_us from the logic's RTL around "
+             "the real-number model fitted at this corner")
+    for name in ("up", "down", "twice"):
+        report(f"retune_window_{name}_us", settles[name] * 1e6)
     settle = retune_near_integer(setup.folder, result)
     progress("retune_lms_us from the logic's RTL, LMS running, around the real-number model fitted at this corner")
     report("retune_lms_us", settle * 1e6)

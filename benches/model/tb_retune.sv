@@ -65,9 +65,24 @@ module tb_retune;
         if (lock === 1'b1) came = $realtime;
     endtask
 
+    // Write N.F and UPDATE, and return the reference edge that takes UPDATE
+    task automatic update_to(input int n_new, input int f_new, input int control, output real taken);
+        write_reg(ADDR_N, 16'(n_new));
+        write_reg(ADDR_F, 16'(f_new));
+        @(negedge ref_clk);
+        cfg_we = 1'b1;
+        cfg_addr = ADDR_CTRL;
+        cfg_wdata = UPDATE | ICP_AUTO | 16'(control);
+        @(posedge ref_clk);
+        taken = $realtime;
+        @(negedge ref_clk);
+        cfg_we = 1'b0;
+    endtask
+
     initial begin
-        int n0, f0, n1, f1, preset_band, control, searches_before, checks_before, band_before;
+        int n0, f0, n1, f1, n2, f2, preset_band, control, searches_before, checks_before, band_before;
         real start_lock, update_at, relock, lock_wait, hold_time, after;
+        bit second;
 
         if (!($value$plusargs("n0=%d", n0) && $value$plusargs("f0=%d", f0) && $value$plusargs("n1=%d", n1)
               && $value$plusargs("f1=%d", f1) && $value$plusargs("control=%d", control)
@@ -77,6 +92,7 @@ module tb_retune;
             $finish;
         end
         if (!$value$plusargs("band=%d", preset_band)) preset_band = -1;
+        second = $value$plusargs("n2=%d", n2) && $value$plusargs("f2=%d", f2);
 
         // Reset from an unknown level before the model reads its inputs, then release it on REF
         #(0.5e-12);
@@ -97,21 +113,26 @@ module tb_retune;
             $finish;
         end
         #(hold_time);
+
+        // With a second change, make the first and wait for LOCK again
+        if (second) begin
+            update_to(n1, f1, control, update_at);
+            repeat (8) @(posedge ref_clk);
+            wait_lock(update_at + after, relock);
+            if (relock < 0.0) begin
+                $display("Error: tb_retune: no LOCK within %.3e s of the first UPDATE", after);
+                $finish;
+            end
+            #(hold_time);
+            n1 = n2;
+            f1 = f2;
+        end
         band_before = int'(band);
         searches_before = searches;
         checks_before = checks;
 
         // Change N.F, timed at the reference edge that takes UPDATE
-        write_reg(ADDR_N, 16'(n1));
-        write_reg(ADDR_F, 16'(f1));
-        @(negedge ref_clk);
-        cfg_we = 1'b1;
-        cfg_addr = ADDR_CTRL;
-        cfg_wdata = UPDATE | ICP_AUTO | 16'(control);
-        @(posedge ref_clk);
-        update_at = $realtime;
-        @(negedge ref_clk);
-        cfg_we = 1'b0;
+        update_to(n1, f1, control, update_at);
 
         // LOCK must drop, and may return only once the loop has settled
         repeat (8) @(posedge ref_clk);
