@@ -257,13 +257,18 @@ The last column names the run or row that covers each fix. A row listed in signo
    * - T-14
      - A 10% change from a band's count lies beyond H and reruns band search, 6.6 µs.
      - serious
-     - Beyond H the band is counted again and kept within 14.36% of that count.
+     - Beyond H the band is counted again before any band search, now at the window's edge (T-16).
      - retune_from_count (model bench, tt, ss, ff).
    * - T-15
      - Near an integer the LMS walks GAIN away, so a change onto 11 + 64/8192 never settles.
      - serious
      - The LMS trims only while the residue's sign changes at least every 8 updates.
      - retune_near_integer (model bench), near_integer (logic bench).
+   * - T-16
+     - A 10% change inside the window but beyond 14.36% of the count reruns band search.
+     - serious
+     - The band is counted at the window's edge towards the target, kept if it reaches it.
+     - retune_window rows (model bench); band_change, near_h (logic bench).
    * - P-2
      - The budgets sat below single runs that no listed cut removed.
      - serious

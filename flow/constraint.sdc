@@ -32,7 +32,7 @@ set_load 2 [all_outputs]
 set port_budget [expr {0.2 * $ref_period}]
 set_input_delay $port_budget -clock REF [get_ports {CFG_WE CFG_ADDR[*] CFG_WDATA[*]}]
 set_output_delay $port_budget -clock REF \
-    [get_ports {CFG_RDATA[*] LOCK CAL_FAIL BAND[*] ICP[*] CP_EN HOLD RANGE[*]}]
+    [get_ports {CFG_RDATA[*] LOCK CAL_FAIL BAND[*] ICP[*] CP_EN HOLD HOLD_HIGH HOLD_LOW RANGE[*]}]
 
 # Arbiter decision
 # EARLY is valid 1 ns after REF and never changes before the next REF edge. REF's

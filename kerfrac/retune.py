@@ -120,18 +120,30 @@ def check_span_code(least, window=256, scale=1024):
     return math.floor(margin * scale)
 
 
-def reach_span_code(check_code, change, scale=1024):
-    """Distance from a stored count, in 1/scale of the target, beyond which the band lies
-    outside the fresh count's span at any temperature, rounded up.
+def widest_reach(rows):
+    """Largest reach of any band at any corner from its count at vdd/2 to the window's top and
+    to its bottom, each as a share of the count: (f_high / f_mid - 1, 1 - f_low / f_mid)."""
+    ups = {(corner, band): f_high / f_mid - 1 for corner, band, _, f_mid, f_high in rows}
+    downs = {(corner, band): 1 - f_low / f_mid for corner, band, f_low, f_mid, _ in rows}
+    return measure.worst(ups, "max"), measure.worst(downs, "max")
 
-    The band's count now lies within a factor 1 + change of the stored one. Above the target
-    that leaves it beyond the check span once S > (1 + C)(1 + change) T, and below it once
-    S < (1 - C) T / (1 + change), where C is the check span. The first is the farther.
+
+def reach_span_code(up, down, change, scale=1024):
+    """Distance from a stored count, in 1/scale of the target, beyond which no band's control
+    window reaches the target at any temperature, rounded up.
+
+    The band's count now lies within a factor 1 + change of the stored count S. Its top then
+    lies at most S (1 + change)(1 + up) and its bottom at least S (1 - down) / (1 + change), so
+    a target T above S lies beyond the top once (T - S) / T > 1 - 1 / ((1 + change)(1 + up)),
+    and one below S beyond the bottom once (S - T) / T > (1 + change) / (1 - down) - 1. The
+    logic compares |S - T| with one span on both sides, so the span is the larger.
     """
-    if not (math.isfinite(change) and change >= 0 and 0 < check_code < scale):
-        raise ValueError(f"check span {check_code}/{scale} and drift {change}")
+    if not (all(math.isfinite(value) for value in (up, down, change)) and up > 0 and 0 < down < 1 and change >= 0):
+        raise ValueError(f"reach {up} up and {down} down, drift {change}")
+    above = 1 - 1 / ((1 + change) * (1 + up))
+    below = (1 + change) / (1 - down) - 1
     # Round away the float's last bits before rounding up
-    return math.ceil(round(((1 + check_code / scale) * (1 + change) - 1) * scale, 9))
+    return math.ceil(round(max(above, below) * scale, 9))
 
 
 def derive_half_span(text, pairs, scale=1024):
@@ -150,8 +162,9 @@ def derive_half_span(text, pairs, scale=1024):
 def derive_spans(text, pairs, window=256, scale=1024):
     """The logic's three spans from the band tables: HALF_SPAN, CHECK_SPAN and REACH_SPAN."""
     half, least, _, change, _ = derive_half_span(text, pairs, scale)
-    check = check_span_code(least, window, scale)
-    return {"HALF_SPAN": half, "CHECK_SPAN": check, "REACH_SPAN": reach_span_code(check, change, scale)}
+    up, down = widest_reach(band_table(text))
+    return {"HALF_SPAN": half, "CHECK_SPAN": check_span_code(least, window, scale),
+            "REACH_SPAN": reach_span_code(up, down, change, scale)}
 
 
 def rtl_parameter(text, name):

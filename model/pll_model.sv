@@ -66,6 +66,8 @@ module pll_model #(
     parameter real C1 = `PLL_C1,
     parameter real C2 = `PLL_C2,
     parameter real HOLD_TAU = 15e-9,
+    parameter real HOLD_LOW_SHARE = 0.3,
+    parameter real HOLD_HIGH_SHARE = 0.7,
     parameter real VCTRL_INIT = `PLL_VDD / 2,
 
     // oscillator window; design band law used where no band is fitted
@@ -106,6 +108,8 @@ module pll_model #(
     input  logic [3:0] icp,
     input  logic       cp_en,
     input  logic       hold,
+    input  logic       hold_high,
+    input  logic       hold_low,
     input  logic [4:0] mod,
     input  logic [6:0] residue,
     input  logic [1:0] range_bits
@@ -177,10 +181,11 @@ module pll_model #(
 
     // Exact update of R1 + C1 with C2 shunt under a constant current; returns v2, or v1 if c1_node
     function automatic real filter_step(input real dt, input real a1, input real a2, input bit c1_node);
-        real total, charge, tau, target, diff, fade;
-        if (hold === 1'b1) begin
+        real total, charge, tau, target, diff, fade, level;
+        if (hold === 1'b1 || hold_high === 1'b1 || hold_low === 1'b1) begin
+            level = hold === 1'b1 ? VDD / 2.0 : (hold_high === 1'b1 ? HOLD_HIGH_SHARE : HOLD_LOW_SHARE) * VDD;
             fade = $exp(-dt / HOLD_TAU);
-            return VDD / 2.0 + ((c1_node ? a1 : a2) - VDD / 2.0) * fade;
+            return level + ((c1_node ? a1 : a2) - level) * fade;
         end
         total = C1 + C2;
         charge = C1 * a1 + C2 * a2 + i_net * dt;
@@ -199,7 +204,8 @@ module pll_model #(
             v1 = a1;
             t_state = t;
         end
-        if ($isunknown(icp) || $isunknown(cp_en) || $isunknown(hold)) fail("ICP, CP_EN or HOLD unknown");
+        if ($isunknown(icp) || $isunknown(cp_en) || $isunknown({hold, hold_high, hold_low}))
+            fail("ICP, CP_EN or a hold unknown");
         i_net = pump_current(v2);
         vctrl = v2;
         if (v2 < -1e-3 || v2 > VDD + 1e-3) fail($sformatf("VCTRL %.4f V outside the rails", v2));
@@ -432,7 +438,7 @@ module pll_model #(
     end
 
     // Preset, pump enable and current changes move the filter's source
-    always @(hold or cp_en or icp) if (ready) advance($realtime);
+    always @(hold or hold_high or hold_low or cp_en or icp) if (ready) advance($realtime);
 
 
 endmodule

@@ -6,16 +6,18 @@ module band_search #(
     parameter int WINDOW_CYCLES = 256,
     parameter int SETTLE_CYCLES = 32,
     // Spans in 1024ths of the target count, set by the top: keep on the stored count, pass a
-    // fresh count, and count again rather than search
+    // preset band's count, and count at the window's edge rather than search
     parameter int HALF_SPAN = 73,
     parameter int CHECK_SPAN = 147,
-    parameter int REACH_SPAN = 237
+    parameter int REACH_SPAN = 335
 ) (
     input  wire                   REF,
     input  wire                   RST_N,
 
     input  wire                   start_search,
     input  wire                   start_check,
+    input  wire                   check_edge,
+    input  wire                   check_up,
     input  wire  [3:0]            band,
     input  wire  [17:0]           nf_active,
     input  wire  [17:0]           nf_new,
@@ -26,7 +28,8 @@ module band_search #(
     output logic                  done,
     output logic                  check_pass,
     output logic                  keep,
-    output logic                  reach
+    output logic                  reach,
+    output logic                  above
 );
 
     localparam int TIMER_WIDTH = 9;
@@ -71,16 +74,17 @@ module band_search #(
     assign chosen_count = first_nearer ? first_count : measured;
     assign product      = PRODUCT_WIDTH'(chosen_count) * PRODUCT_WIDTH'(nf_active);
 
-    // A fresh count passes when the band reaches the target at the die's present temperature
+    // A preset band's count passes when the band reaches the target at the die's present temperature
     assign near_target = (WIDE'(error) << 10) <= WIDE'(CHECK_SPAN) * WIDE'(TARGET);
 
     // Compare the new target with the stored count, in oscillator cycles over the window
     // times 8192. Within HALF_SPAN the band reaches it at any temperature, so it is kept at
-    // once. Beyond REACH_SPAN no drift can have brought it within a fresh count's span.
+    // once. Beyond REACH_SPAN no band's window reaches it at any temperature.
     assign target_new   = WIDE'(nf_new) * WIDE'(WINDOW_CYCLES);
     assign stored_error = stored > target_new ? stored - target_new : target_new - stored;
     assign keep         = (stored_error << 10) <= WIDE'(HALF_SPAN) * target_new;
     assign reach        = (stored_error << 10) <= WIDE'(REACH_SPAN) * target_new;
+    assign above        = target_new > stored;
 
     always_ff @(posedge REF or negedge RST_N) begin
         if (!RST_N) begin
@@ -148,8 +152,15 @@ module band_search #(
                 DECIDE: begin
                     state <= SETTLE;
 
-                    if (checking) begin
-                        // Preset or kept band: one count decides
+                    if (checking && check_edge) begin
+                        // Counted at the window's edge towards the target: the band reaches the
+                        // target when the edge lies beyond it by at least one count. The stored
+                        // count stays that at vdd/2.
+                        check_pass <= check_up ? measured > TARGET : measured < TARGET;
+                        done       <= 1'b1;
+                        state      <= IDLE;
+                    end else if (checking) begin
+                        // Preset band: one count at vdd/2 decides
                         check_pass <= near_target;
                         stored     <= WIDE'(product);
                         done       <= 1'b1;

@@ -7,12 +7,14 @@ module kerfrac_logic #(
     // vdd/2 by up to 7.60% from -40 to 125 C (ff, band 14), from the oscillator bench's band
     // tables of commit 3567c31 in doc/half_span_bands.csv.
     // HALF_SPAN keeps the band on its stored count: 14.80% less the drift, 73.
-    // CHECK_SPAN passes a fresh count: 14.80% less one count in 256, 147.
-    // REACH_SPAN bounds the changes that count the band again. A target further from the stored
-    // count lies beyond CHECK_SPAN at any temperature: (1 + 147/1024)(1 + 7.60%) - 1, 237.
+    // CHECK_SPAN passes a preset band's count: 14.80% less one count in 256, 147.
+    // REACH_SPAN bounds the changes that count the band at the window's edge. The widest window
+    // reaches 28.07% above its count (ff, band 7) and 18.86% below it (ff, band 0), so a target
+    // further from the stored count lies outside every window at any temperature:
+    // (1 + 7.60%) / (1 - 18.86%) - 1, 335.
     parameter int HALF_SPAN = 73,
     parameter int CHECK_SPAN = 147,
-    parameter int REACH_SPAN = 237,
+    parameter int REACH_SPAN = 335,
     parameter int LOCK_TIMEOUT = 4000,
     parameter int SETTLE_CYCLES = 32
 ) (
@@ -29,6 +31,8 @@ module kerfrac_logic #(
     output logic [3:0]  ICP,
     output logic        CP_EN,
     output logic        HOLD,
+    output logic        HOLD_HIGH,
+    output logic        HOLD_LOW,
     output logic [4:0]  MOD,
     output logic [6:0]  RESIDUE,
     output logic [1:0]  RANGE,
@@ -63,6 +67,9 @@ module kerfrac_logic #(
     logic                      check_pass;
     logic                      keep;
     logic                      reach;
+    logic                      above;
+    logic                      check_edge;
+    logic                      check_up;
     logic                      locked;
     logic                      lock_enable;
     logic                      lock_clear;
@@ -124,11 +131,11 @@ module kerfrac_logic #(
         .start(start), .update(update), .preset(preset), .lms_en(lms_en),
         .gain_write(gain_write), .n(n), .f(f),
         .search_done(search_done), .check_pass(check_pass), .keep(keep), .reach(reach),
-        .locked(locked), .transfer_busy(transfer_busy),
-        .hold(HOLD), .cp_en(CP_EN), .accumulate(accumulate), .lms_run(lms_run),
+        .above(above), .locked(locked), .transfer_busy(transfer_busy),
+        .hold(HOLD), .hold_high(HOLD_HIGH), .hold_low(HOLD_LOW), .cp_en(CP_EN), .accumulate(accumulate), .lms_run(lms_run),
         .lock(lock), .busy(busy), .band_done(band_done),
         .search_start(search_start), .check_start(check_start),
-        .lock_enable(lock_enable), .lock_clear(lock_clear), .range_load(range_load),
+        .check_edge(check_edge), .check_up(check_up), .lock_enable(lock_enable), .lock_clear(lock_clear), .range_load(range_load),
         .n_active(n_active), .f_active(f_active),
         .transfer_send(transfer_send), .transfer_gain(transfer_gain)
     );
@@ -143,10 +150,11 @@ module kerfrac_logic #(
         .CHECK_SPAN(CHECK_SPAN), .REACH_SPAN(REACH_SPAN)
     ) u_band_search (
         .REF(REF), .RST_N(ref_rst_n),
-        .start_search(search_start), .start_check(check_start), .band(BAND),
+        .start_search(search_start), .start_check(check_start), .check_edge(check_edge),
+        .check_up(check_up), .band(BAND),
         .nf_active({n_active, f_active}), .nf_new({n, f}), .count(count),
         .band_load(band_load), .band_value(band_value), .done(search_done),
-        .check_pass(check_pass), .keep(keep), .reach(reach)
+        .check_pass(check_pass), .keep(keep), .reach(reach), .above(above)
     );
 
     // PHASE_OK carries a sample taken after FB, which is not timed to REF

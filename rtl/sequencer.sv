@@ -20,10 +20,13 @@ module sequencer #(
     input  wire         check_pass,
     input  wire         keep,
     input  wire         reach,
+    input  wire         above,
     input  wire         locked,
     input  wire         transfer_busy,
 
     output logic        hold,
+    output logic        hold_high,
+    output logic        hold_low,
     output logic        cp_en,
     output logic        accumulate,
     output logic        lms_run,
@@ -32,6 +35,8 @@ module sequencer #(
     output logic        band_done,
     output logic        search_start,
     output logic        check_start,
+    output logic        check_edge,
+    output logic        check_up,
     output logic        lock_enable,
     output logic        lock_clear,
     output logic        range_load,
@@ -59,8 +64,10 @@ module sequencer #(
     logic                   range_pending;
     logic                   take_update;
     logic                   closed;
+    logic                   edge_hold;
 
     assign closed      = state == ACQUIRE || state == RUN;
+    assign edge_hold   = state == CHECK && check_edge;
     assign take_update = closed && (update || update_pending);
 
     assign busy        = state != IDLE && state != RUN;
@@ -70,12 +77,16 @@ module sequencer #(
     always_ff @(posedge REF or negedge RST_N) begin
         if (!RST_N) begin
             hold       <= 1'b1;
+            hold_high  <= 1'b0;
+            hold_low   <= 1'b0;
             cp_en      <= 1'b0;
             accumulate <= 1'b0;
             lms_run    <= 1'b0;
             lock       <= 1'b0;
         end else begin
-            hold       <= !closed;
+            hold       <= !closed && !edge_hold;
+            hold_high  <= edge_hold && check_up;
+            hold_low   <= edge_hold && !check_up;
             cp_en      <= closed;
             accumulate <= state == SEARCH || state == CHECK || closed;
             lms_run    <= state == RUN && lms_en;
@@ -95,6 +106,8 @@ module sequencer #(
             band_done        <= 1'b0;
             search_start     <= 1'b0;
             check_start      <= 1'b0;
+            check_edge       <= 1'b0;
+            check_up         <= 1'b0;
             lock_clear       <= 1'b0;
             range_load       <= 1'b0;
             n_active         <= 5'd12;
@@ -139,9 +152,10 @@ module sequencer #(
                 BIAS: begin
                     timer <= timer + 1'b1;
                     if (timer == TIMER_WIDTH'(BIAS_CYCLES - 1)) begin
-                        timer   <= '0;
-                        waiting <= 1'b1;
-                        state   <= preset ? CHECK : SEARCH;
+                        timer      <= '0;
+                        waiting    <= 1'b1;
+                        check_edge <= 1'b0;
+                        state      <= preset ? CHECK : SEARCH;
                     end
                 end
 
@@ -160,9 +174,10 @@ module sequencer #(
                             timer         <= '0;
                             state         <= ACQUIRE;
                         end else begin
-                            band_done <= 1'b0;
-                            waiting   <= 1'b1;
-                            state     <= SEARCH;
+                            band_done  <= 1'b0;
+                            waiting    <= 1'b1;
+                            check_edge <= 1'b0;
+                            state      <= SEARCH;
                         end
                     end
                 end
@@ -176,14 +191,16 @@ module sequencer #(
                         update_pending   <= 1'b0;
                         lock_clear       <= 1'b1;
                         timer            <= '0;
-                        // Keep the band, count it once more, or search
+                        // Keep the band, count it at the window's edge towards the target, or search
                         if (keep) begin
                             range_pending <= 1'b1;
                             state         <= ACQUIRE;
                         end else begin
-                            band_done <= 1'b0;
-                            waiting   <= 1'b1;
-                            state     <= reach ? CHECK : SEARCH;
+                            band_done  <= 1'b0;
+                            waiting    <= 1'b1;
+                            check_edge <= reach;
+                            check_up   <= above;
+                            state      <= reach ? CHECK : SEARCH;
                         end
                     end else if (state == RUN) begin
                         if (!locked) begin

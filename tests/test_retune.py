@@ -209,36 +209,54 @@ def test_check_span_code_refuses_no_margin(least, window):
         retune.check_span_code(least, window)
 
 
-def test_reach_span_code_known_answers():
-    # (1 + 147/1024)(1 + 7.60%) - 1 = 23.05%, 235.99 of 1024, rounded up
-    assert retune.reach_span_code(147, 0.0760) == 236
-    assert retune.reach_span_code(100, 0.0, scale=1000) == 100
-    assert retune.reach_span_code(100, 0.1, scale=1000) == 210
+def test_widest_reach_known_answer():
+    # Bands from 2.0 through 2.4 to 3.0 GHz reach 25% up and 16.7% down; the narrow band less up
+    up, down = retune.widest_reach(retune.band_table(table_text(band_rows(narrow=5))))
+    assert up == pytest.approx(0.25, abs=1e-5)
+    assert down == pytest.approx(1 - 2.0 / 2.4, abs=1e-5)
 
 
-def test_reach_span_leaves_a_moved_band_outside_the_check():
-    # A band counted at the reach from the target, then moved by the whole drift towards it,
-    # still lies beyond the check span, on either side
-    check, change = 147, 0.0760
-    reach = retune.reach_span_code(check, change) / 1024
-    target = 1.0
-    assert (target * (1 + reach) / (1 + change) - target) / target > check / 1024
-    assert (target - target * (1 - reach) * (1 + change)) / target > check / 1024
-
-
-@pytest.mark.parametrize("check_code, change", [(0, 0.05), (1024, 0.05), (147, -0.01), (147, math.nan)])
-def test_reach_span_code_refuses_bad_inputs(check_code, change):
+def test_widest_reach_refuses_empty():
     with pytest.raises(ValueError):
-        retune.reach_span_code(check_code, change)
+        retune.widest_reach([])
+
+
+def test_reach_span_code_known_answers():
+    # Up: 1 - 1/(1.076 x 1.281) = 27.43%; down: 1.076/(1 - 0.189) - 1 = 32.68%, 334.6 of 1024
+    assert retune.reach_span_code(0.281, 0.189, 0.076) == 335
+    assert retune.reach_span_code(0.25, 0.2, 0.0, scale=1000) == 250
+    assert retune.reach_span_code(0.5, 0.1, 0.0, scale=1000) == 334
+    # The side above sets it: 1 - 1/(1.05 x 1.5) = 36.51%, 373.9 of 1024
+    assert retune.reach_span_code(0.5, 0.1, 0.05) == 374
+
+
+def test_reach_span_leaves_every_window_short_of_a_farther_target():
+    # A band counted at the reach from the target, then moved by the whole drift towards it,
+    # still does not reach the target with its widest window, on either side
+    up, down, change = 0.281, 0.189, 0.076
+    reach = retune.reach_span_code(up, down, change) / 1024
+    target = 1.0
+    below = target * (1 - reach)
+    assert below * (1 + change) * (1 + up) < target
+    above = target * (1 + reach)
+    assert above / (1 + change) * (1 - down) > target
+
+
+@pytest.mark.parametrize("up, down, change", [(0.0, 0.2, 0.05), (0.2, 1.0, 0.05), (0.2, 0.2, -0.01),
+                                              (0.2, 0.2, math.nan), (math.inf, 0.2, 0.05)])
+def test_reach_span_code_refuses_bad_inputs(up, down, change):
+    with pytest.raises(ValueError):
+        retune.reach_span_code(up, down, change)
 
 
 def test_derive_spans_known_answer():
-    # least 7.692% and drift 2% as above: check (7.692% - 0.391%) of 1024 is 74.8, so 74, and the
-    # reach (1 + 74/1024)(1.02) - 1 = 9.37%, 95.9 of 1024, so 96
+    # least 7.692% and drift 2% as above: check (7.692% - 0.391%) of 1024 is 74.8, so 74; the
+    # widest reach is 25% up and, in band 11 moved up by 2%, 1 - 2.0/2.448 = 18.3% down, so the reach
+    # is 1.02/(1 - 0.183) - 1 = 24.85%, 254.5 of 1024, so 255
     shares = [0.01] * 16
     shares[11] = 0.02
     text = table_text(band_rows(narrow=5, corner="cold"), drifted_rows(shares, "hot"))
-    assert retune.derive_spans(text, [("cold", "hot")]) == {"HALF_SPAN": 58, "CHECK_SPAN": 74, "REACH_SPAN": 96}
+    assert retune.derive_spans(text, [("cold", "hot")]) == {"HALF_SPAN": 58, "CHECK_SPAN": 74, "REACH_SPAN": 255}
 
 
 # RTL value
@@ -453,6 +471,12 @@ def test_window_changes_start_twice_below_the_count_in_a_short_window():
     changes = retune.window_changes((2.6e9, 3.0e9, 3.45e9), 2.4e9, 3.5e9, 1.10)
     start = changes["twice"][0][0] + changes["twice"][0][1] / 8192
     assert start * 250e6 == pytest.approx((3.0e9 + 0.85 * 0.45e9) / 1.21, rel=1e-4)
+
+
+def test_window_changes_refuses_a_window_too_short_for_two_steps():
+    # Band search gives the band nothing below 2.965 GHz, and two steps from there end above 3.3 GHz
+    with pytest.raises(ValueError):
+        retune.window_changes((2.95e9, 3.0e9, 3.3e9), 2.9e9, 3.5e9, 1.10)
 
 
 @pytest.mark.parametrize("freqs, below, above, step", [

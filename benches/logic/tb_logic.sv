@@ -62,9 +62,8 @@ module tb_logic #(
     localparam int NEAR_N1 = 13;
     localparam int NEAR_F1 = 6144;
 
-    // Least half-span about the vdd/2 count of any band at any corner in the oscillator bench's
-    // tables. A target this far from a band's stored count must never keep the band.
-    localparam real LEAST_HALF_SPAN = 0.1480;
+    // Band-change case: aim this share beyond the top of the band's control window
+    localparam real BEYOND_WINDOW = 0.01;
 
     // Die heating: the ring slows by DRIFT_RATE of its frequency a reference cycle, to DRIFT_END.
     // The rate is far above a real die's but still leaves the loop's tracking error near 30 ps.
@@ -72,7 +71,8 @@ module tb_logic #(
     localparam real DRIFT_RATE = 2.0e-5;
     localparam real DRIFT_END = CASE == CASE_MOVED ? 0.92 : 0.7;
 
-    // Moved-band case: aim 12% of the target above the stored count, inside the check span
+    // Moved-band case: aim 12% of the target above the stored count, which the band reaches
+    // before the die heats and no longer after
     localparam real MOVED_SHARE = 0.12;
 
     localparam logic [2:0] ADDR_N = 3'd0;
@@ -102,7 +102,7 @@ module tb_logic #(
     wire  [3:0]  band;
     wire  [3:0]  icp;
     wire         cp_en;
-    wire         hold;
+    wire         hold, hold_high, hold_low;
     wire  [4:0]  mod;
     wire  [6:0]  residue;
     wire  [1:0]  range_bits;
@@ -119,7 +119,7 @@ module tb_logic #(
         .DTC_GAIN(DTC_GAIN), .DTC_LATENCY(DTC_LATENCY), .DTC_RANGE(DTC_RANGE), .BBPD_OFFSET(BBPD_OFFSET)
     ) u_model (
         .ref_clk(ref_clk), .fbclk(fbclk), .early(early), .phase_ok(phase_ok),
-        .band(band), .icp(icp), .cp_en(cp_en), .hold(hold), .mod(mod), .residue(residue),
+        .band(band), .icp(icp), .cp_en(cp_en), .hold(hold), .hold_high(hold_high), .hold_low(hold_low), .mod(mod), .residue(residue),
         .range_bits(range_bits)
     );
 
@@ -127,7 +127,7 @@ module tb_logic #(
         .REF(ref_clk), .RST_N(rst_n),
         .CFG_WE(cfg_we), .CFG_ADDR(cfg_addr), .CFG_WDATA(cfg_wdata), .CFG_RDATA(cfg_rdata),
         .LOCK(lock), .CAL_FAIL(cal_fail),
-        .BAND(band), .ICP(icp), .CP_EN(cp_en), .HOLD(hold), .MOD(mod), .RESIDUE(residue),
+        .BAND(band), .ICP(icp), .CP_EN(cp_en), .HOLD(hold), .HOLD_HIGH(hold_high), .HOLD_LOW(hold_low), .MOD(mod), .RESIDUE(residue),
         .RANGE(range_bits), .FBCLK(fbclk), .EARLY(early), .PHASE_OK(phase_ok)
     );
 
@@ -333,8 +333,13 @@ module tb_logic #(
         take_lead(fbclk_time - fb_time);
     end
 
-    // Count each release of HOLD, which closes the loop
-    always @(negedge hold) if (rst_n === 1'b1) closes += 1;
+    // Count each close of the loop
+    always @(posedge cp_en) if (rst_n === 1'b1) closes += 1;
+
+    // Flag two holds at once, sampled away from REF's rising edge
+    always @(negedge ref_clk)
+        if (int'(hold === 1'b1) + int'(hold_high === 1'b1) + int'(hold_low === 1'b1) > 1)
+            check("one_hold", 1'b0, $sformatf("HOLD %0d, HOLD_HIGH %0d, HOLD_LOW %0d", hold, hold_high, hold_low));
 
     // Register access on REF's falling edge
     task automatic write_reg(input logic [2:0] address, input logic [15:0] data);
@@ -493,6 +498,36 @@ module tb_logic #(
               $sformatf("%0d cycles, %0d searches, N.F in force %0d + %0d/8192", taken, searches,
                         u_logic.n_active, u_logic.f_active));
         check_band_choice({"band_", name});
+        check_range({"range_", name});
+        wait_cycles(AVERAGE_CYCLES);
+        check_frequency({"frequency_", name});
+    endtask
+
+    // A change that the band in use reaches: one count at the window's edge, the band kept
+    task automatic count_and_keep(input string name, input int n, input int f);
+        int taken;
+        int earlier_searches;
+        int earlier_checks;
+        int earlier_band;
+        earlier_searches = searches;
+        earlier_checks = checks;
+        earlier_band = band;
+        update_loop(n, f);
+        wait_cycles(100);
+        check({"count_", name}, checks == earlier_checks + 1 && searches == earlier_searches && hold === 1'b0
+              && (hold_high === 1'b1) != (hold_low === 1'b1),
+              $sformatf("%0d checks, %0d searches, HOLD %0d, HOLD_HIGH %0d, HOLD_LOW %0d", checks, searches, hold,
+                        hold_high, hold_low));
+        wait_lock(LOCK_WAIT_CYCLES, taken);
+        check({"lock_", name}, taken >= 0 && searches == earlier_searches && band == earlier_band
+              && int'(u_logic.n_active) == n && int'(u_logic.f_active) == f,
+              $sformatf("%0d cycles, %0d searches, band %0d after %0d, N.F in force %0d + %0d/8192", taken, searches,
+                        band, earlier_band, u_logic.n_active, u_logic.f_active));
+        check({"band_reaches_", name}, u_model.band_freq(band, u_model.V_LOW) < target_hz
+              && u_model.band_freq(band, u_model.V_HIGH) > target_hz,
+              $sformatf("band %0d from %.4f to %.4f GHz for %.4f GHz", band,
+                        u_model.band_freq(band, u_model.V_LOW) / 1.0e9,
+                        u_model.band_freq(band, u_model.V_HIGH) / 1.0e9, target_hz / 1.0e9));
         check_range({"range_", name});
         wait_cycles(AVERAGE_CYCLES);
         check_frequency({"frequency_", name});
@@ -912,23 +947,28 @@ module tb_logic #(
                          target_hz, settled_time - update_time);
             end
 
-            // A change by the least half-span: the band is counted again, fails the count, and band
-            // search finds the next band
+            // A change just beyond the top of the band's control window: the band is counted at the
+            // window's top, fails the count, and band search finds the next band
             CASE_BAND_CHANGE: begin
+                real beyond_nf;
+
                 start_loop(RETUNE_N0, RETUNE_F0, LMS_EN);
                 wait_lock(LOCK_WAIT_CYCLES, taken);
                 check("lock_first", taken >= 0, $sformatf("%0d cycles", taken));
                 earlier = band;
 
-                aim_from_stored(LEAST_HALF_SPAN, short_n, short_f);
+                beyond_nf = u_model.band_freq(band, u_model.V_HIGH) * (1.0 + BEYOND_WINDOW) / F_REF;
+                short_n = int'($floor(beyond_nf));
+                short_f = int'((beyond_nf - short_n) * 8192.0);
                 write_reg(ADDR_N, 16'(short_n));
                 write_reg(ADDR_F, 16'(short_f));
                 update_loop(short_n, short_f);
                 wait_cycles(100);
-                check("check_at_update", checks == 1 && searches == 1 && hold === 1'b1,
-                      $sformatf("%0d checks, %0d searches, N %0d, F %0d", checks, searches, short_n, short_f));
+                check("check_at_update", checks == 1 && searches == 1 && hold_high === 1'b1 && hold === 1'b0,
+                      $sformatf("%0d checks, %0d searches, HOLD_HIGH %0d, N %0d, F %0d", checks, searches,
+                                hold_high, short_n, short_f));
                 wait_cycles(300);
-                check("search_after_check", checks == 1 && searches == 2 && hold === 1'b1,
+                check("search_after_check", checks == 1 && searches == 2 && hold === 1'b1 && hold_high === 1'b0,
                       $sformatf("%0d checks, %0d searches", checks, searches));
                 wait_lock(LOCK_WAIT_CYCLES, taken);
                 check("relock", taken >= 0 && searches == 2 && band == earlier + 1,
@@ -978,7 +1018,8 @@ module tb_logic #(
             end
 
             // Into and out of N = 16 with N written first: the pair is held between the writes
-            // where it lies outside 8.0 to 16.0, and an UPDATE there is refused
+            // where it lies outside 8.0 to 16.0, and an UPDATE there is refused. Band search finds
+            // the band for N = 16, which still reaches 13.75 at the bottom of its window.
             CASE_N_FIRST: begin
                 start_loop(12, 2592, LMS_EN);
                 wait_lock(LOCK_WAIT_CYCLES, taken);
@@ -995,7 +1036,7 @@ module tb_logic #(
                 check_held("n_out_of_16", ADDR_N, 16'(NEAR_N1));
                 write_reg(ADDR_F, 16'(NEAR_F1));
                 check_held("f_out_of_16", ADDR_F, 16'(NEAR_F1));
-                search_and_lock("13_75", NEAR_N1, NEAR_F1);
+                count_and_keep("13_75", NEAR_N1, NEAR_F1);
             end
 
             // Into and out of N = 16 with F written first
@@ -1016,12 +1057,12 @@ module tb_logic #(
                 check_refused("start_refused", START | LMS_EN, 16, 0, 2);
                 write_reg(ADDR_N, 16'(NEAR_N1));
                 check_held("n_out_of_16", ADDR_N, 16'(NEAR_N1));
-                search_and_lock("13_75", NEAR_N1, NEAR_F1);
+                count_and_keep("13_75", NEAR_N1, NEAR_F1);
             end
 
-            // 12.5 to 13.75: the band is kept at once within H of its stored count, counted again
-            // within the reach, and searched again beyond it. A band kept after its count must
-            // reach the target inside its control window.
+            // 12.5 to 13.75: the band is kept at once within H of its stored count, counted at the
+            // window's edge towards the target within the reach, and searched again beyond it. A
+            // band kept after its count must reach the target inside its control window.
             CASE_NEAR_H: begin
                 longint stored;
                 longint target;
@@ -1030,6 +1071,8 @@ module tb_logic #(
                 bit     expect_check;
                 bit     expect_pass;
                 real    share;
+                real    edge_hz;
+                real    edge_count;
 
                 start_loop(NEAR_N0, NEAR_F0, LMS_EN);
                 wait_lock(LOCK_WAIT_CYCLES, taken);
@@ -1037,29 +1080,32 @@ module tb_logic #(
                 wait_cycles(1000);
                 earlier = band;
 
-                // Judge the change as the logic must, in counts over 256 reference cycles times 8192.
-                // The model does not drift, so the fresh count equals the stored one to a count.
+                // Judge the change as the logic must, in counts over 256 reference cycles times 8192,
+                // and the count at the window's edge from the model's band at the hold level
                 stored = longint'(u_logic.u_band_search.stored);
                 target = longint'(NEAR_N1 * 8192 + NEAR_F1) * 256;
                 distance = stored > target ? stored - target : target - stored;
                 expect_keep = distance * 1024 <= longint'(u_logic.HALF_SPAN) * target;
                 expect_check = !expect_keep && distance * 1024 <= longint'(u_logic.REACH_SPAN) * target;
-                expect_pass = (distance + stored / 256) * 1024 <= longint'(u_logic.CHECK_SPAN) * target;
+                edge_hz = u_model.band_freq(band, (target > stored ? u_model.HOLD_HIGH_SHARE : u_model.HOLD_LOW_SHARE)
+                                                  * u_model.VDD);
+                edge_count = 256.0 * edge_hz / (real'(target) / (8192.0 * 256.0) * F_REF);
+                expect_pass = target > stored ? edge_count > 257.0 : edge_count < 255.0;
                 share = real'(distance) / real'(target);
-                $display("note %s stored count %.4f GHz, change %.3f%% of the target against H %.3f%%, check %.3f%%, reach %.3f%%",
+                $display("note %s stored count %.4f GHz, change %.3f%% of the target against H %.3f%% and reach %.3f%%, count %.2f at the window's edge",
                          case_name, real'(stored) / (8192.0 * 256.0) * F_REF / 1.0e9, 100.0 * share,
-                         100.0 * u_logic.HALF_SPAN / 1024.0, 100.0 * u_logic.CHECK_SPAN / 1024.0,
-                         100.0 * u_logic.REACH_SPAN / 1024.0);
-                check("clear_of_the_check_span", !expect_check || expect_pass
-                      || (distance - stored / 256) * 1024 > longint'(u_logic.CHECK_SPAN) * target, "");
+                         100.0 * u_logic.HALF_SPAN / 1024.0, 100.0 * u_logic.REACH_SPAN / 1024.0, edge_count);
+                check("clear_of_the_edge", !expect_check || edge_count > 258.0 || edge_count < 254.0, "");
 
                 write_reg(ADDR_N, 16'(NEAR_N1));
                 write_reg(ADDR_F, 16'(NEAR_F1));
                 update_loop(NEAR_N1, NEAR_F1);
                 wait_cycles(100);
                 check("decision", searches == (expect_keep || expect_check ? 1 : 2)
-                      && checks == (expect_check ? 1 : 0) && hold === !expect_keep,
-                      $sformatf("%0d searches, %0d checks, HOLD %0d", searches, checks, hold));
+                      && checks == (expect_check ? 1 : 0) && hold === (!expect_keep && !expect_check)
+                      && hold_high === (expect_check && target > stored) && hold_low === (expect_check && target < stored),
+                      $sformatf("%0d searches, %0d checks, HOLD %0d, HOLD_HIGH %0d, HOLD_LOW %0d", searches, checks,
+                                hold, hold_high, hold_low));
                 wait_lock(LOCK_WAIT_CYCLES, taken);
                 expect_keep = expect_keep || (expect_check && expect_pass);
                 check("relock", taken >= 0 && searches == (expect_keep ? 1 : 2) && (band == earlier) == expect_keep,
@@ -1078,8 +1124,8 @@ module tb_logic #(
                 check_frequency("frequency");
             end
 
-            // Die heated after band search: a change that the stored count would keep is counted
-            // again, the moved band fails its count, and band search finds a faster band
+            // Die heated after band search: a change that the band reached before is counted at the
+            // window's top, the moved band fails the count, and band search finds a faster band
             CASE_MOVED: begin
                 start_loop(RETUNE_N0, RETUNE_F0, LMS_EN);
                 wait_lock(LOCK_WAIT_CYCLES, taken);
@@ -1097,7 +1143,7 @@ module tb_logic #(
                 write_reg(ADDR_F, 16'(short_f));
                 update_loop(short_n, short_f);
                 wait_cycles(100);
-                check("check_at_update", checks == 1 && searches == 1 && hold === 1'b1,
+                check("check_at_update", checks == 1 && searches == 1 && hold_high === 1'b1,
                       $sformatf("%0d checks, %0d searches, N %0d, F %0d", checks, searches, short_n, short_f));
                 wait_lock(LOCK_WAIT_CYCLES, taken);
                 check("relock_after_search", taken >= 0 && checks == 1 && searches == 2 && band > earlier,

@@ -311,13 +311,15 @@ xbias isnk VDD 0 bias
 xpfd REF FB up up_b dn dn_b VDD 0 pfd
 xcp up up_b dn dn_b cp_en {bus('icp', 4)} isnk VCTRL VDD 0 cp
 xlf VCTRL 0 lf
-xvset hold VCTRL VDD 0 vset
+xvset hold hold_high hold_low VCTRL VDD 0 vset
 xbbpd REF FB early VDD 0 bbpd
 xlockdet REF FB up dn phase_ok VDD 0 lockdet
 Cw_early early 0 {{1f*cscale}}
 Cw_phase_ok phase_ok 0 {{1f*cscale}}
 {static_bits('icp', icp, 4)}
 Vhold hold 0 {hold_level}
+Vhold_high hold_high 0 0
+Vhold_low hold_low 0 0
 {"" if cp_enable is None else f"Vcp_en cp_en 0 {cp_enable}"}
 """
 

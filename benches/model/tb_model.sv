@@ -32,7 +32,7 @@ module tb_model;
 
     pll_model #(.REF_ALIGN(1'b1), .REF_STEP(`TB_REF_STEP), .REF_STEP_AT(`TB_REF_STEP_AT)) dut (
         .ref_clk(ref_clk), .fbclk(fbclk), .early(early), .phase_ok(phase_ok),
-        .band(band), .icp(icp), .cp_en(1'b1), .hold(1'b0),
+        .band(band), .icp(icp), .cp_en(1'b1), .hold(1'b0), .hold_high(1'b0), .hold_low(1'b0),
         .mod(mod), .residue(residue), .range_bits(range_bits)
     );
 

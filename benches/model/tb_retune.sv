@@ -15,7 +15,7 @@ module tb_retune;
 
     wire         ref_clk, fbclk, early, phase_ok;
     wire  [3:0]  band, icp;
-    wire         cp_en, hold;
+    wire         cp_en, hold, hold_high, hold_low;
     wire  [4:0]  mod;
     wire  [6:0]  residue;
     wire  [1:0]  range_bits;
@@ -29,7 +29,7 @@ module tb_retune;
 
     pll_model u_model (
         .ref_clk(ref_clk), .fbclk(fbclk), .early(early), .phase_ok(phase_ok),
-        .band(band), .icp(icp), .cp_en(cp_en), .hold(hold), .mod(mod), .residue(residue),
+        .band(band), .icp(icp), .cp_en(cp_en), .hold(hold), .hold_high(hold_high), .hold_low(hold_low), .mod(mod), .residue(residue),
         .range_bits(range_bits)
     );
 
@@ -37,7 +37,7 @@ module tb_retune;
         .REF(ref_clk), .RST_N(rst_n),
         .CFG_WE(cfg_we), .CFG_ADDR(cfg_addr), .CFG_WDATA(cfg_wdata), .CFG_RDATA(cfg_rdata),
         .LOCK(lock), .CAL_FAIL(cal_fail),
-        .BAND(band), .ICP(icp), .CP_EN(cp_en), .HOLD(hold), .MOD(mod), .RESIDUE(residue),
+        .BAND(band), .ICP(icp), .CP_EN(cp_en), .HOLD(hold), .HOLD_HIGH(hold_high), .HOLD_LOW(hold_low), .MOD(mod), .RESIDUE(residue),
         .RANGE(range_bits), .FBCLK(fbclk), .EARLY(early), .PHASE_OK(phase_ok)
     );
 

@@ -58,6 +58,9 @@ START_STATE = ".ic v(xpfd.do_up_b)={vdd} v(xpfd.do_dn_b)={vdd}\n"
 # Lock run length in reference cycles
 LOCK_CYCLES = 4
 
+# Preset levels in the order of the cell's hold ports, as shares of vdd
+VSET_LEVELS = {"mid": 0.5, "high": 0.7, "low": 0.3}
+
 # Bias over the supply: a start from zero to the low end, then a slow sweep to the high end
 SUPPLY_LOW = 0.665
 SUPPLY_NOMINAL = 0.700
@@ -455,11 +458,11 @@ Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xbias isnk vdd 0 bias
 Xcp up upb dn dnb en icp3 icp2 icp1 icp0 isnk vctrl vdd 0 cp
 Xlf vctrl 0 lf
-Xvset hold vctrl vdd 0 vset
+Xvset hold hold_high hold_low vctrl vdd 0 vset
 Xbbpd ref fb early vdd 0 bbpd
 Xlockdet ref fb up dn phase_ok vdd 0 lockdet
 {RING_LOAD}.ic v(vctrl)={vctrl:.5f} v(xlf.vc1)={vctrl:.5f}
-{START_STATE.format(vdd=vdd)}""" + static_inputs(vdd, [("en", 1), ("hold", 0)] + icp_bits(icp))
+{START_STATE.format(vdd=vdd)}""" + static_inputs(vdd, [("en", 1), ("hold", 0), ("hold_high", 0), ("hold_low", 0)] + icp_bits(icp))
     lines = [f"wrdata {name}.txt v(vctrl) v(ref) v(fb)"]
     retry(setup, name, lambda step: deck + control(stop, step, lines), outputs=[f"{name}.txt"])
     try:
@@ -570,36 +573,54 @@ Xlf vctrl 0 lf
     return spread, share
 
 
-def vset_settle(setup, start_high):
-    """VCTRL 100 ns after HOLD rises, from a rail, with the filter on it."""
+def vset_holds(level, hold, idle):
+    """HOLD, HOLD_HIGH and HOLD_LOW of the preset: the named level's on hold, the others on idle."""
+    return " ".join(hold if port == level else idle for port in VSET_LEVELS)
+
+
+def vset_settle(setup, level, start_high):
+    """VCTRL less the level's target 100 ns after its hold rises, from a rail, with the filter on it."""
     vdd = setup.vdd
     initial = vdd if start_high else 0.0
-    deck = preamble(setup, "preset from " + ("vdd" if start_high else "ground"))
+    rail = "vdd" if start_high else "ground"
+    deck = preamble(setup, f"preset {level} level from {rail}")
     deck += f"""
 Vhold hold_src 0 pwl(0 0 2n 0 2.02n {vdd})
 Xhold_drive hold_src hold vdrive 0 bench_driver
-Xvset hold vctrl vdd 0 vset
+Xvset {vset_holds(level, "hold", "idle")} vctrl vdd 0 vset
 Xlf vctrl 0 lf
 .ic v(vctrl)={initial} v(xlf.vc1)={initial}
-"""
+""" + static_inputs(vdd, [("idle", 0)])
     lines = [f"meas tran hold_rise when v(hold)={vdd / 2} rise=1",
              "meas tran vctrl_100 find v(vctrl) at=102.1n"]
     # Start at 5 ps: the solver stalled on the HOLD edge at 100 ps at tt and at 20 ps at ff
-    log = retry(setup, "vset_" + ("high" if start_high else "low"), lambda step: deck + control(103e-9, step, lines),
+    log = retry(setup, f"vset_{level}_from_{rail}", lambda step: deck + control(103e-9, step, lines),
                 steps=("5p", "1p"))
     m = measures(log, ["hold_rise", "vctrl_100"])
-    return m["vctrl_100"] - vdd / 2
+    return m["vctrl_100"] - VSET_LEVELS[level] * vdd
+
+
+def vset_level(setup):
+    """Held level less its target for each hold, without the filter, from the operating point."""
+    vdd = setup.vdd
+    deck = preamble(setup, "preset static levels")
+    deck += static_inputs(vdd, [("on", 1), ("off", 0)])
+    deck += "".join(f"Xvset_{level} {vset_holds(level, 'on', 'off')} v{level} vdd 0 vset\n" for level in VSET_LEVELS)
+    lines = [f"meas tran level_{level} find v(v{level}) at=9n" for level in VSET_LEVELS]
+    log = setup.run("vset_level", deck + control(10e-9, "50p", lines))
+    m = measures(log, [f"level_{level}" for level in VSET_LEVELS])
+    return {level: m[f"level_{level}"] - share * vdd for level, share in VSET_LEVELS.items()}
 
 
 def vset_leak(setup):
-    """Current into the preset with HOLD low at both ends of the control window."""
+    """Current into the preset with all three holds low at both ends of the control window."""
     vdd = setup.vdd
     deck = preamble(setup, "preset leakage")
     deck += f"""
 Vhold hold_src 0 0
 Xhold_drive hold_src hold vdrive 0 bench_driver
-Xvset_low hold vlow vdd 0 vset
-Xvset_high hold vhigh vdd 0 vset
+Xvset_low hold hold hold vlow vdd 0 vset
+Xvset_high hold hold hold vhigh vdd 0 vset
 Vlow vlow 0 0.2
 Vhigh vhigh 0 {vdd - 0.2}
 """
@@ -705,7 +726,16 @@ def main():
     spread, share = bias_supply(setup)
     report("bias_supply_pct", spread)
     report("bias_startup_pct", share)
-    report("vset_error_mv", measure.worst([vset_settle(setup, high) * 1e3 for high in (False, True)], "abs"))
+
+    # Settle each level from the far rail, the mid level from both
+    progress("preset: settling with the filter, static levels and leakage")
+    settles = {f"{level} from {'vdd' if high else 'ground'}": vset_settle(setup, level, high)
+               for level, high in (("mid", False), ("mid", True), ("low", True), ("high", False))}
+    progress("preset 100 ns after the hold: " + ", ".join(f"{key} {error * 1e3:+.2f} mV" for key, error in settles.items()))
+    report("vset_error_mv", measure.worst([error * 1e3 for error in settles.values()], "abs"))
+    levels = vset_level(setup)
+    progress("preset static levels: " + ", ".join(f"{level} {error * 1e3:+.2f} mV" for level, error in levels.items()))
+    report("vset_level_error_mv", measure.worst([abs(error) * 1e3 for error in levels.values()], "max"))
     report("vset_leak_na", vset_leak(setup) * 1e9)
 
     cpu = sum(setup.cpu.values())

@@ -15,7 +15,7 @@ from kerfrac.logic_figures import LogicOutputError, unknown_outputs  # noqa: E40
 RTL = ["rst_sync", "bit_sync", "handshake", "fb_counter", "regs", "sequencer", "band_search",
        "lock_detect", "lms", "dsm", "scaler", "range_table", "icp_table", "kerfrac_logic"]
 SOURCES = [f"rtl/{name}.sv" for name in RTL] + ["benches/reset/tb_reset.sv"]
-OUTPUT_BITS = 42
+OUTPUT_BITS = 44
 ADDRESSES = 8
 LABELS = (["reset_no_clock"]
           + [f"reset_ref_addr{a}" for a in range(ADDRESSES)]

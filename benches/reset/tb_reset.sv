@@ -6,7 +6,7 @@ module tb_reset;
 
     localparam int REF_HALF = 2000;
     localparam int FB_HALF = 1500;
-    localparam int OUTPUT_BITS = 42;
+    localparam int OUTPUT_BITS = 44;
 
     logic        ref_clk = 1'b0;
     logic        fbclk = 1'b0;
@@ -24,7 +24,7 @@ module tb_reset;
     wire  [3:0]  band;
     wire  [3:0]  icp;
     wire         cp_en;
-    wire         hold;
+    wire         hold, hold_high, hold_low;
     wire  [4:0]  mod;
     wire  [6:0]  residue;
     wire  [1:0]  range_bits;
@@ -33,7 +33,7 @@ module tb_reset;
         .REF(ref_clk), .RST_N(rst_n),
         .CFG_WE(cfg_we), .CFG_ADDR(cfg_addr), .CFG_WDATA(cfg_wdata), .CFG_RDATA(cfg_rdata),
         .LOCK(lock), .CAL_FAIL(cal_fail),
-        .BAND(band), .ICP(icp), .CP_EN(cp_en), .HOLD(hold), .MOD(mod), .RESIDUE(residue),
+        .BAND(band), .ICP(icp), .CP_EN(cp_en), .HOLD(hold), .HOLD_HIGH(hold_high), .HOLD_LOW(hold_low), .MOD(mod), .RESIDUE(residue),
         .RANGE(range_bits), .FBCLK(fbclk), .EARLY(early), .PHASE_OK(phase_ok)
     );
 
@@ -44,7 +44,7 @@ module tb_reset;
     task automatic check(input string label);
         logic [OUTPUT_BITS-1:0] outputs;
         logic [OUTPUT_BITS-1:0] unknown;
-        outputs = {cfg_rdata, lock, cal_fail, band, icp, cp_en, hold, mod, residue, range_bits};
+        outputs = {cfg_rdata, lock, cal_fail, band, icp, cp_en, hold, hold_high, hold_low, mod, residue, range_bits};
         for (int i = 0; i < OUTPUT_BITS; i++) unknown[i] = outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
         $display("check %s %b", label, unknown);
     endtask

@@ -19,7 +19,7 @@ This revision is a schematic on ASAP7 predictive models at 0.7 V ±5%, from −4
 | CAL_FAIL | out | 1 | Converter gain calibration out of range, on REF |
 | VDD, VSS | supply | | 0.7 V ±5% |
 
-Inside the IP the logic drives the analog blocks through BAND (4 bits, oscillator band), ICP (4 bits, pump current), CP_EN, HOLD, MOD (5 bits, modulus N + carry), RESIDUE (7 bits, converter code) and RANGE (2 bits, interpolator capacitor bank), and reads FBCLK, EARLY and PHASE_OK.
+Inside the IP the logic drives the analog blocks through BAND (4 bits, oscillator band), ICP (4 bits, pump current), CP_EN, HOLD, HOLD_HIGH and HOLD_LOW (VCTRL held at vdd/2, 0.7 × VDD or 0.3 × VDD), MOD (5 bits, modulus N + carry), RESIDUE (7 bits, converter code) and RANGE (2 bits, interpolator capacitor bank), and reads FBCLK, EARLY and PHASE_OK.
 
 ## Registers
 
@@ -73,19 +73,28 @@ The sequencer biases the ring for 64 reference cycles with VCTRL held at mid-sup
 
 ## Changing frequency
 
-Write N and F in either order, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set, and check that CFG_ERR is clear. LOCK drops at once. The logic then compares the new target with the band's stored count, which is the band's frequency at VCTRL = vdd/2 as band search or the last count of the band measured it, and takes one of three paths.
+Write N and F in either order, then write CTRL with UPDATE (and LMS_EN and ICP_AUTO) set, and check that CFG_ERR is clear. LOCK drops at once. The logic then compares the new target with the band's stored count, which is the band's frequency at VCTRL = vdd/2 as band search or the preset check last measured it, and takes one of three paths.
 
 | Target's distance from the stored count, as a share of the target | What the logic does | Settling to 100 ppm after UPDATE |
 |---|---|---|
 | up to 7.13% (H) | Keeps the band at once, with the loop closed | 0.86 µs for a change from 11 + 4260/8192 to 12 + 5505/8192 (logic bench) |
-| 7.13% to 23.1% | Holds VCTRL at vdd/2 and counts the band once at the new N.F (about 1.2 µs). It keeps the band when that count lies within 14.36% of the target, and runs band search otherwise | 1.88 to 2.39 µs for 10% up and down from the band's count (model bench) |
-| beyond 23.1% | Runs band search | about 6.6 µs, with LOCK about 8.4 µs after UPDATE (the model bench's changes at tt when they still ran band search). A count that fails adds about 1.2 µs (7.58 µs in the logic bench's band_change case) |
+| 7.13% to 32.7% | Holds VCTRL at the edge of the control window on the target's side and counts the band once at the new N.F (about 1.2 µs). It keeps the band when the band passes the target there, and runs band search otherwise | 1.52 to 2.35 µs for the model bench's five changes at tt, ss and ff |
+| beyond 32.7% | Runs band search | about 6.6 µs, with LOCK about 8.4 µs after UPDATE (the model bench's changes at tt when they still ran band search). A count that fails adds about 1.2 µs (7.70 µs in the logic bench's band_change case) |
 
-The spans come from the oscillator bench's band tables. Every band reaches at least 14.80% of the target either side of its count at vdd/2 at every corner (the least is band 15 at ff and 125 °C), and the ring's count drifts by up to 7.60% between −40 and 125 °C. H is 14.80% less that drift, so a band kept at once reaches its target whatever the die's temperature has done since the band was counted. A fresh count shows the band as it is now, so it needs to lie only within 14.80% less one count in 256 (14.36%). Beyond 23.1% no drift can have brought the band that close, and the logic searches without counting. GAIN is kept whenever the band is, and RANGE and ICP follow the new N.
+The count at the window's edge shows whether the band reaches the target inside its control window (0.2 V to VDD − 0.2 V) at the die's present temperature and supply. The preset holds VCTRL at 0.7 × VDD for a target above the stored count and at 0.3 × VDD for one below it. These are the window's edges at 0.665 V, and they lie 10 mV inside the window at 0.7 V and 20 mV inside at 0.735 V, so a band is never kept for a target that it reaches only outside its window. A target between the hold level and the window's edge, or within one count in 256 of the level, reruns band search. A band that temperature has moved away from the target fails the count in the same way.
 
-The logic knows a band's control window only through its count and these least spans, which hold at every corner. A target more than 14.36% from the band's present count therefore reruns band search even where the band's own window at that corner would reach it. A 10% change ends that far from the count only when it starts more than 6.1% above the count and moves up, or more than 3.8% below it and moves down.
+The spans come from the oscillator bench's band tables. Every band reaches at least 14.80% of the target either side of its count at vdd/2 at every corner (the least is band 15 at ff and 125 °C), and the ring's count drifts by up to 7.60% between −40 and 125 °C. H is 14.80% less that drift, so a band kept at once reaches its target whatever the die's temperature has done since the band was counted. No band's window reaches beyond 28.07% above its count or 18.86% below it at any corner, so beyond 32.7%, with the drift, no band can reach the target, and the logic searches without counting. GAIN is kept whenever the band is, and RANGE and ICP follow the new N.
 
-Settling figures are from the RTL around the real-number model. The 10% changes from the count run in the model bench at tt, ss and ff with the model fitted to the schematic at each corner (project row retune_from_count: 2.02, 2.39 and 1.88 µs, clean-clone CI run of 0c918ce), the others in the logic bench with the model at its design values (clean-clone CI run of 0c918ce).
+Settling figures are from the RTL around the real-number model. The model bench runs at tt, ss and ff with the model fitted to the schematic at each corner. Its changes are 10% up and down from the band's count (project row retune_from_count) and three changes that end far from the count inside the window: up from high in the band's search range, down from low in it, and twice up from the count (project rows retune_window_up, retune_window_down and retune_window_twice, ending 17.3%, 13.5% and 20.9% from band 12's count at tt). Each kept its band after one count.
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| retune_from_count (µs) | 2.04 | 2.35 | 1.97 |
+| retune_window_up (µs) | 1.81 | 2.18 | 1.89 |
+| retune_window_down (µs) | 1.82 | 2.10 | 1.80 |
+| retune_window_twice (µs) | 1.52 | 2.05 | 1.75 |
+
+These come from hand runs of the model bench on the present logic (run folders /work/runs/i26/model_tt, model_ss and model_ff). The other cases run in the logic bench with the model at its design values (note "Frequency change").
 
 While the loop runs, a loss of lock (a count window other than 64, or 16 cycles in a row with the phase outside the sampler's window) drops LOCK and returns the sequencer to acquisition. If lock does not return within 16 µs, band search runs again. This recovers a band that the die's temperature has pulled out of reach.
 

@@ -37,17 +37,17 @@ START and UPDATE are strobes and read back as 0. PRESET, LMS_EN and ICP_AUTO are
 
 ## Sequence
 
-| State | HOLD | CP_EN | Accumulator | Leaves when |
+| State | Hold | CP_EN | Accumulator | Leaves when |
 |---|---|---|---|---|
-| Idle | 1 | 0 | stopped | START |
-| Bias | 1 | 0 | stopped | 64 cycles |
-| Search or check | 1 | 0 | running at the N.F in force | band search done, or the preset check done |
-| Acquire | 0 | 1 | running | lock detected, UPDATE, or 4000 cycles (16 µs) without lock |
-| Run | 0 | 1 | running, LMS on if LMS_EN | lock lost, or UPDATE |
+| Idle | HOLD | 0 | stopped | START |
+| Bias | HOLD | 0 | stopped | 64 cycles |
+| Search or check | HOLD, or HOLD_HIGH or HOLD_LOW for a count at the window's edge after UPDATE | 0 | running at the N.F in force | band search done, or the count done |
+| Acquire | none | 1 | running | lock detected, UPDATE, or 4000 cycles (16 µs) without lock |
+| Run | none | 1 | running, LMS on if LMS_EN | lock lost, or UPDATE |
 
 START latches N and F as the N.F in force and passes them to the FBCLK domain, and search or check waits until they have arrived. With PRESET set, the preset BAND gets one count, and the loop closes on it only when that count lies within CHECK_SPAN (14.36%) of the target. Otherwise band search runs. LOCK is asserted in Run and drops on UPDATE, on loss of lock, and on a timeout. A timeout in Acquire reruns band search with VCTRL held again. A loss of lock in Run goes back to Acquire with a fresh 4000-cycle timer, so a lock that does not return leads to band search as well.
 
-On UPDATE the new N.F replaces the one in force, and the target is compared with the band's stored count. The stored count is the count of the chosen band at VCTRL = vdd/2, multiplied by the N.F in force when it was taken, so it is in oscillator cycles and can be compared with any new target (256 × N.F). Within HALF_SPAN (73/1024, 7.13%) of the target the band is kept at once. Within REACH_SPAN (237/1024) the band is counted once more at the new N.F, exactly as a preset band is, and kept when that count lies within CHECK_SPAN (147/1024) of the target. Further away band search runs. The spans are parameters of kerfrac_logic, derived from the oscillator bench's band tables (the least half-span about the vdd/2 count, 14.80%, and the ring's worst drift at vdd/2 from −40 to 125 °C, 7.60%), and must be derived again if the bank changes. The note "Frequency change" gives the derivation and the runs. RANGE is loaded from range_table with the band and the N in force one cycle after band search or a count of the band ends and one cycle after an UPDATE that keeps the band at once, and at no other time. ICP is registered on every REF cycle, from icp_table with BAND and the N in force while ICP_AUTO is set and from the ICP register otherwise, so it follows each band that band search tries while the pump is off and settles with the band. The note "Pump current table" gives the table's derivation.
+On UPDATE the new N.F replaces the one in force, and the target is compared with the band's stored count. The stored count is the count of the chosen band at VCTRL = vdd/2, multiplied by the N.F in force when it was taken, so it is in oscillator cycles and can be compared with any new target (256 × N.F). Within HALF_SPAN (73/1024, 7.13%) of the target the band is kept at once. Within REACH_SPAN (335/1024) the band is counted once at the new N.F with VCTRL held at the control window's edge on the target's side (HOLD_HIGH, 0.7 × VDD, when the target lies above the stored count, HOLD_LOW, 0.3 × VDD, when it lies below), and kept when that count passes 256 by at least one towards the target. The stored count is not changed by that count. Further away band search runs. The spans are parameters of kerfrac_logic, derived from the oscillator bench's band tables (the least half-span about the vdd/2 count, 14.80%, the widest window of any band, 28.07% above and 18.86% below its count, and the ring's worst drift at vdd/2 from −40 to 125 °C, 7.60%), and must be derived again if the bank changes. The sequencer registers the three holds, so exactly one is high while the loop is open and none while it is closed. The note "Frequency change" gives the derivation and the runs. RANGE is loaded from range_table with the band and the N in force one cycle after band search or a count of the band ends and one cycle after an UPDATE that keeps the band at once, and at no other time. ICP is registered on every REF cycle, from icp_table with BAND and the N in force while ICP_AUTO is set and from the ICP register otherwise, so it follows each band that band search tries while the pump is off and settles with the band. The note "Pump current table" gives the table's derivation.
 
 ## Band search
 

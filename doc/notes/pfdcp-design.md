@@ -11,7 +11,7 @@ These cells form the transistor part of the settling run. The bias sets a 10 µA
 | cp | UP UPB DN DNB EN ICP3 ICP2 ICP1 ICP0 ISNK VCTRL VDD VSS | parent of cp_amp | 35 |
 | cp_amp | INP INN OUT VDD VSS | leaf | 16 |
 | lf | VCTRL VSS | leaf | 0 |
-| vset | HOLD VCTRL VDD VSS | leaf | 8 |
+| vset | HOLD HOLD_HIGH HOLD_LOW VCTRL VDD VSS | leaf | 18 |
 | bbpd | REF FB EARLY VDD VSS | leaf | 40 |
 | lockdet | REF FB UP DN PHASE_OK VDD VSS | leaf | 34 |
 
@@ -25,7 +25,7 @@ The detector has two resettable flops whose nodes are all held statically by wea
 
 The pump steers a source and a sink between VCTRL and a dump node. While no pulse is on, both currents flow into the dump node, and cp_amp moves the source gate until that node sits at VCTRL. The source therefore equals the sink at the present VCTRL, and the dump node needs no buffer. The source and the sink are cascoded, so the amplifier's offset moves the current less, and each side of the amplifier is four devices in parallel. With EN low, the sink bias is pulled to VSS and the unit branch is opened, and the replica loop then turns the source off. The pump's own inverters buffer EN and ICP.
 
-The preset drives VCTRL to vdd/2 through a transmission gate while HOLD is high. Each half of the gate has its own divider, so that with HOLD low both halves are held past off and the leakage stays below 1 nA at every corner. The dividers draw 1.2 mA, only while HOLD is high.
+The preset drives VCTRL to vdd/2 through a transmission gate while HOLD is high. Each half of the gate has its own divider, so that with HOLD low both halves are held past off. HOLD_LOW and HOLD_HIGH drive VCTRL to 0.3 × VDD and 0.7 × VDD, the control window's edges at 0.665 V, each through one pass device from its own divider, which the control logic uses to count a band at the window's edge (note "Preset edge levels"). Each divider draws about 1 mA, only while its hold is high.
 
 The arbiter is a NAND mutual exclusion element followed by a NAND set-reset latch. Its two halves are identical and loaded alike. The request NMOS and the cross-coupled NMOS, which set the decision, are five and eight single-fin devices in parallel to average their threshold offsets, and each pin carries only one request PMOS besides, because every fin on REF and FB slows the edge over which a threshold offset becomes a time offset. EARLY is high when FB rose first, and it holds until the next decision (but see "Arbiter decision offset under mismatch" for what it does when FB falls before REF).
 
@@ -60,7 +60,7 @@ The figures come from the schematic, with `python3 benches/pfdcp/bench.py --corn
 | Largest change of the bias current from 0.700 V, supply 0.665 to 0.735 V (%) | 0.48 | 0.62 | 0.37 |
 | Start-up device current over the bias current, same sweep (%) | 0.00006 | 0.0025 | 0.000001 |
 | VCTRL error 100 ns after HOLD (mV) | 14.6 | 15.8 | 12.7 |
-| Preset leakage with HOLD low (nA) | 0.09 | 0.90 | 0.15 |
+| Preset leakage with HOLD low, cell before the edge levels (nA) | 0.09 | 0.90 | 0.15 |
 | ngspice CPU of the bench (s) | 290 | 390 | 349 |
 
 The four bias rows come from the runs of the present bias (note "Bias current over the supply"), the others from the runs above. The static offset misses its 1 ps over the whole control window at tt and ss, and at ss also at the VCTRL for 4.0 GHz (see the note on pump mismatch). The current with EN low is the switch nodes being charged between VCTRL and the idle dump node at each pulse, about 0.1 fC a pulse. While the pump is off, HOLD keeps VCTRL at vdd/2 through the preset, so this moves VCTRL by well under 0.1 mV.

@@ -24,4 +24,4 @@ The count costs 289 reference cycles and the loop then closes from vdd/2, so a c
 
 Each change kept its band after one count, with no band search (RTL around the model fitted at each corner, hand runs of the model bench with the mended logic, run folders /work/runs/retune21/model_tt, model_ss and model_ff). The two runs add about 5 s of CPU to the model bench at each corner. The logic bench gained the moved_band case, in which a band slowed by 8% after its count fails the count, and its band_change and near_h cases now follow the three paths. The stock flow on the mended logic gave 0 routing violations, 0.155 ns of setup slack and 0.026 ns of hold slack (flow bench, run folder /work/runs/retune21/flow, 806 s of CPU).
 
-The logic still knows a band's window only through its count and the least spans over all corners. A target more than 14.36% from the band's present count reruns band search even where that band's own window at the corner would reach it.
+A change that ended more than 14.36% from the band's count still reran band search, even where the band's own window reached the target. The note "Frequency change inside the band's window" gives that failure and the count at the window's edge that replaced the count at vdd/2 on this path.
