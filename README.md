@@ -17,7 +17,7 @@ The loop removes the accumulator's phase error in time, ahead of the detector, w
 
 ## Results
 
-The table comes from the clean-clone `.ci/run` of commit 0c918ce (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), written by doc/results.py from that run's folder. Worst is the corner nearest the limit, and the margin is the distance to the limit as a share of the limit (in dB for spurs). The power row is measured at tt and the converter's INL at ss, where the specification judges them. Schematic figures are transistor-level simulations of the hand-written netlists with estimated wire loads. Model figures come from the real-number model and the noise budget, fitted to block simulations of the schematic at the same corner. RTL figures come from Icarus, and the flow's from the routed layout of the logic.
+The table comes from the clean-clone `.ci/run` of commit 87f07a9 (`signoff run signoff/kerfrac.toml`, every bench at tt, ss and ff), written by doc/results.py from that run's folder. Worst is the corner nearest the limit, and the margin is the distance to the limit as a share of the limit (in dB for spurs). The power row is measured at tt and the converter's INL at ss, where the specification judges them. Schematic figures are transistor-level simulations of the hand-written netlists with estimated wire loads. Model figures come from the real-number model and the noise budget, fitted to block simulations of the schematic at the same corner. RTL figures come from Icarus, and the flow's from the routed layout of the logic.
 
 | Row | tt | ss | ff | Limit | Worst | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The table comes from the clean-clone `.ci/run` of commit 0c918ce (`signoff run s
 | bandwidth_high | 6.57 | 7.11 | 6.13 | 12 at most MHz | ss | 41% | pass |
 | phase_margin | 61.2 | 59.3 | 56 | 45 at least deg | ff | 25% | pass |
 | jitter |  | 1.88 |  | 5 at most ps | ss | 62% | pass |
-| frac_spur | -48.8 | -52.8 | -51.1 | -32 at most dBc | tt | 16.8 dB | pass |
-| frac_spur_stretch | -48.8 | -52.8 | -51.1 | -38 at most dBc | tt | 10.8 dB | not in run, stretch |
-| ref_spur | -99.2 | -89.3 | -92.2 | -33 at most dBc | ss | 56.3 dB | pass |
+| frac_spur | -57.6 | -53.7 | -52.6 | -32 at most dBc | ff | 20.6 dB | pass |
+| frac_spur_stretch | -57.6 | -53.7 | -52.6 | -38 at most dBc | ff | 14.6 dB | not in run, stretch |
+| ref_spur | -99.2 | -89.3 | -92 | -33 at most dBc | ss | 56.3 dB | pass |
 | dtc_inl |  | 0.364 |  | 1 at most LSB | ss | 64% | not in run, stretch |
 | duty_low | 47.7 | 47.2 | 47.8 | 46 at least % | ss | 3% | pass |
 | duty_high | 51.9 | 51.9 | 52.1 | 54 at most % | ff | 4% | pass |
@@ -41,14 +41,14 @@ The table comes from the clean-clone `.ci/run` of commit 0c918ce (`signoff run s
 | settle | 0.856 | 1.25 | 0.716 | 4 at most us | ss | 69% | pass |
 | power | 7.23 |  |  | 30 at most mW | tt | 76% | pass |
 | lock_tt | 1.08 |  |  | 10 at most ps | tt | 89% | pass |
-| lock | 1.08 | 1.04 | 0.807 | 10 at most ps | tt | 89% | pass |
+| lock | 1.08 | 1.04 | 0.805 | 10 at most ps | tt | 89% | pass |
 | lock_count_tt | 0 |  |  | 0 at most | tt | met | pass |
 | lock_count | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | lock_sign_tt | 0 |  |  | 0 at most | tt | met | pass |
 | lock_sign | 0 | 0 | 0 | 0 at most | ff | met | pass |
-| cancel_tt | 2.23 |  |  | 10 at most ps | tt | 78% | pass |
-| cancel | 2.23 | 1.97 | 2.68 | 10 at most ps | ff | 73% | pass |
-| model_agreement | 1.26 | 3.47 | 2.38 | 20 at most % | ss | 83% | pass |
+| cancel_tt | 2.25 |  |  | 10 at most ps | tt | 77% | pass |
+| cancel | 2.25 | 1.88 | 2.58 | 10 at most ps | ff | 74% | pass |
+| model_agreement | 1.25 | 3.46 | 2.38 | 20 at most % | ss | 83% | pass |
 | accumulator_steps | 0 |  |  | 0 at most | tt | met | pass |
 | accumulator_carries | 0 |  |  | 0 at most | tt | met | pass |
 | accumulator_wraps | 819 |  |  | 100 at least | tt | 719% | pass |
@@ -56,14 +56,14 @@ The table comes from the clean-clone `.ci/run` of commit 0c918ce (`signoff run s
 | calibration_failure | 1 |  |  | 1 at least | tt | 0% | pass |
 | reset_unknowns | 0 |  |  | 0 at most | tt | met | pass |
 | route_violations | 0 |  |  | 0 at most | tt | met | pass |
-| setup_slack | 0.159 |  |  | 0 at least ns | tt | met | pass |
-| hold_slack | 0.0261 |  |  | 0 at least ns | tt | met | pass |
+| setup_slack | 0.158 |  |  | 0 at least ns | tt | met | pass |
+| hold_slack | 0.0263 |  |  | 0 at least ns | tt | met | pass |
 | ring_start | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | ring_start_mismatch | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | dtc_top_band | 0 | 0 | 0 | 0 at most | ff | met | pass |
 | ring_off | 0 | 0 | 0 | 0 at most | ff | met | pass |
-| pump_offset | 1.67 | 3.74 | 0.915 | 1 at most ps | ss | -274% | fail |
-| arbiter_offset | 0.151 | 0.195 | 0.104 | 0.2 at most ps | ss | 2% | pass |
+| pump_offset | 1.54 | 2.62 | 0.867 | 1 at most ps | ss | -162% | fail |
+| arbiter_offset | 0.0932 | 0.199 | 0.0992 | 0.2 at most ps | ss | 1% | pass |
 | pump_match | 0.264 | 0.221 | 0.9 | -2 to 2 % | ff | 55% | pass |
 | reset_pulse | 32.8 | 39.7 | 28.1 | 25 to 40 ps | ss | 1% | pass |
 | detector_range | 3.5 | 3.5 | 3.5 | 3.4 at least ns | ff | 3% | pass |
@@ -74,12 +74,15 @@ The table comes from the clean-clone `.ci/run` of commit 0c918ce (`signoff run s
 | bias_supply | 0.477 | 0.617 | 0.374 | 3 at most % | ss | 79% | pass |
 | bias_startup | 5.52e-05 | 0.00249 | 9.49e-07 | 0.1 at most % | ss | 98% | pass |
 | retune_settle | 0.86 |  |  | 4 at most us | tt | 78% | pass |
-| retune_from_count | 2.02 | 2.39 | 1.88 | 4 at most us | ss | 40% | pass |
-| retune_near_integer | 1.96 | 1.24 | 0.656 | 4 at most us | tt | 51% | pass |
+| retune_from_count | 2.04 | 2.35 | 1.97 | 4 at most us | ss | 41% | pass |
+| retune_window_up | 1.81 | 2.18 | 1.89 | 4 at most us | ss | 46% | pass |
+| retune_window_down | 1.82 | 2.1 | 1.8 | 4 at most us | ss | 48% | pass |
+| retune_window_twice | 1.52 | 2.05 | 1.75 | 4 at most us | ss | 49% | pass |
+| retune_near_integer | 1.93 | 1.24 | 0.656 | 4 at most us | tt | 52% | pass |
 | early_separation | 1.97e+03 | 1.95e+03 | 1.98e+03 | 200 at least ps | ss | 875% | pass |
 | early_capture | 1.28e+03 | 1.14e+03 | 1.53e+03 | 700 at least ps | ss | 63% | pass |
 
-The settling run of the loop bench has the oscillator, divider, phase3 and converter behavioural and fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The model runs the same case from the same fits, and model_agreement is the largest difference between the two phase-error records over the run, as a share of the 100 ps step. The transistor run is ten reference cycles of the whole loop on transistors (about 870 devices) at N = 15 + 2592/8192, started in lock from a running state with the pump enabled and settled, with the reference 20 ps late for five cycles and 20 ps early for the rest, so the phase error takes both signs, the modulus crosses 15 and 16 and the converter's codes span 0 to 127. MOD and the code reach the divider and converter 400 ps after FBCLK, the latest that the logic's constraints allow. Its sign figure takes each cycle's charge from the pump's output current. The power run is the whole loop on transistors in lock at N = 16. ICP comes from the logic's table in every run. The jitter is an estimate from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at bias points of the cycle, with a −150 dBc/Hz reference floor and 0.5 ps of converter jitter assumed. The fractional spur comes from the model at N = 12 + 2592/8192 with the converter's 128 delays measured in one stepped transient at that corner, after the logic's own LMS has trimmed GAIN from 2048 with the worst of 20 mismatch seeds' pump and arbiter offsets. The two retune rows run the logic's RTL around the model fitted at each corner: a 10% change up and one down from a START at the band's count, with the logic's own keep decision, and a change from 12 + 926/8192 to 11 + 64/8192 with the LMS running.
+The settling run of the loop bench has the oscillator, divider, phase3 and converter behavioural and fitted at the corner, with the detector, pump, filter, vset, bias, arbiter and lock sampler on transistors. The model runs the same case from the same fits, and model_agreement is the largest difference between the two phase-error records over the run, as a share of the 100 ps step. The transistor run is ten reference cycles of the whole loop on transistors (about 870 devices) at N = 15 + 2592/8192, started in lock from a running state with the pump enabled and settled, with the reference 20 ps late for five cycles and 20 ps early for the rest, so the phase error takes both signs, the modulus crosses 15 and 16 and the converter's codes span 0 to 127. MOD and the code reach the divider and converter 400 ps after FBCLK, the latest that the logic's constraints allow. Its sign figure takes each cycle's charge from the pump's output current. The power run is the whole loop on transistors in lock at N = 16. ICP comes from the logic's table in every run. The jitter is an estimate from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at bias points of the cycle, with a −150 dBc/Hz reference floor and 0.5 ps of converter jitter assumed. The fractional spur comes from the model at N = 12 + 2592/8192 with the converter's 128 delays measured in one stepped transient at that corner, after the logic's own LMS has trimmed GAIN from 2048 with the worst of 20 mismatch seeds' pump and arbiter offsets. The five retune rows of the model bench run the logic's RTL around the model fitted at each corner, with the logic's own keep decision: a 10% change up and one down from a START at the band's count, three changes that end inside the band's control window far from its count (up from high in the band's search range, down from low in it, and twice up from the count), and a change from 12 + 926/8192 to 11 + 64/8192 with the LMS running.
 
 ### Rows below 20% margin
 
@@ -92,8 +95,8 @@ The design aims at 20% (or 3 dB) of margin at the worst corner. These binding ro
 | reset_pulse | 39.7 ps at ss, 1% | The reset delay is an RC of the detector, and its spread with the corner fills the 25 to 40 ps window. Project row. |
 | detector_range | 3.50 ns, 3% | With FB 3.5 ns late the pump can run for at most 3.5 ns, so this row cannot show more margin. Project row. |
 | calibration_failure | 1 | A flag that the case must raise. |
-| pump_offset | 3.74 ps at ss, missed | Three recorded attempts (the note "Pump mismatch under threshold mismatch"). See signoff/pending. Project row. |
-| arbiter_offset | 0.195 ps at ss, 2% | The plan's 0.2 ps share of the 1 ps static offset. The deciding devices are split into single fins, and more fins slow the pins' edges about as much as they average (the note "Arbiter decision offset under mismatch"). Project row. |
+| pump_offset | 2.62 ps at ss, missed | Three recorded attempts (the note "Pump mismatch under threshold mismatch"). See signoff/pending. Project row. |
+| arbiter_offset | 0.199 ps at ss, 1% | The plan's 0.2 ps share of the 1 ps static offset. The deciding devices are split into single fins, and more fins slow the pins' edges about as much as they average (the note "Arbiter decision offset under mismatch"). Project row. |
 
 Rows whose limit is zero (counts and slacks) are given as met or missed.
 
@@ -111,25 +114,25 @@ The converter and divider ran again with every wire load doubled, as the layout 
 
 ![Routed control logic](doc/plots/layout.png)
 
-doc/plots/plots.py drew the tuning curves from the oscillator bench's logs of the clean-clone CI run of b8bb117, the phase noise from the model bench's phase_noise.csv at ss of that run, and the lock transient from the loop bench's settling run at tt of that run (schematic). The analog blocks have not changed since, and the run of 0c918ce gave the same figures for them. doc/plots/layout.py drew the routed logic from the flow bench of the CI run of 0c918ce. The plots need matplotlib and, for the layout, the klayout module ($PYTHON_EXE).
+doc/plots/plots.py drew the tuning curves from the oscillator bench's logs of the clean-clone CI run of b8bb117, the phase noise from the model bench's phase_noise.csv at ss of that run, and the lock transient from the loop bench's settling run at tt of that run (schematic). The runs since gave the same figures for them (the preset cell's new levels do not enter these plots). doc/plots/layout.py drew the routed logic from the flow bench of the CI run of 87f07a9. The plots need matplotlib and, for the layout, the klayout module ($PYTHON_EXE).
 
 ## Bench CPU
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop | 1539 | 1027 | 1367 | 2300 at tt, 1700 at ss and ff |
-| spur | 828 | 796 | 1990 | 1500 |
-| dtc | 212 | 602 | 394 | 700 |
-| divider | 222 | 246 | 204 | 800 |
-| vco | 252 | 272 | 248 | 400 |
-| pfdcp | 215 | 212 | 243 | 400 |
-| buffer | 89 | 80 | 136 | 300 |
-| model | 195 | 245 | 310 | 500 |
-| flow | 687 |  |  | 2400 once |
-| logic | 41 |  |  | 120 |
+| loop | 1852 | 1234 | 1592 | 2300 at tt, 1700 at ss and ff |
+| spur | 948 | 905 | 2221 | 1500 |
+| dtc | 233 | 650 | 444 | 700 |
+| divider | 253 | 291 | 243 | 800 |
+| vco | 307 | 315 | 297 | 400 |
+| pfdcp | 259 | 252 | 287 | 400 |
+| buffer | 89 | 91 | 159 | 300 |
+| model | 252 | 303 | 383 | 500 |
+| flow | 839 |  |  | 2400 once |
+| logic | 56 |  |  | 120 |
 | accumulator, reset | under 1 |  |  | 120 |
 
-CPU seconds of each bench from the same clean-clone `.ci/run` of commit 0c918ce, with nothing else on the machine. Eight benches ran side by side on 8 cores, the loop bench's whole-loop runs side by side within it, and the flow on two threads. The whole run took 2833 s (47.2 minutes), of which the benches took 2299 s and the four faults (the logic, layout and two circuit faults, each planted in a copy and caught) 508 s after them. The earlier run of b8bb117 took 2593 s with the same benches but for the model bench's two retune runs (about 5 s a corner) and the logic bench's three new cases. The budgets are the plan's. The spur bench at ff is 490 s over its budget: its all-code converter run took 972 s of it and its seeds, channels' converter runs and model runs the rest. It stands in signoff/pending (block_bench_cpu). The note "CI run time" gives the cuts that brought the run down from 92 minutes.
+CPU seconds of each bench from the same clean-clone `.ci/run` of commit 87f07a9, with nothing else on the machine. Eight benches ran side by side on 8 cores, the loop bench's whole-loop runs side by side within it, and the flow on two threads. The whole run took 3155 s (52.6 minutes), of which signoff's benches took 2618 s and the four faults (the logic, layout and two circuit faults, each planted in a copy and caught) 510 s after them, so it misses the 50 minutes that CI must hold. The run of 0c918ce took 2833 s with the same benches but for the model bench's three window changes (about 10 s a corner) and the pump bench's two added preset runs (about 9 s a corner), and every bench took 8 to 22% longer in this run than in that one, with no cause found in the benches. The budgets are the plan's. The spur bench at ff, the last bench to finish, is 721 s over its budget, and the run's length follows it. It stands in signoff/pending (block_bench_cpu). The note "CI run time" gives the cuts that brought the run down from 92 minutes.
 
 ## Running it
 
@@ -143,7 +146,7 @@ Run the typical-corner loop (the main job):
 make loop-tt
 ```
 
-In the clean-clone run of commit 0c918ce the loop bench took 1539 CPU-seconds at tt, about 26 CPU-minutes. Its fits run first, and its settling, transistor and power runs then go side by side, so its wall time is well under its CPU time on a machine with three free cores. It was not timed on its own.
+In the clean-clone run of commit 87f07a9 the loop bench took 1852 CPU-seconds at tt, about 31 CPU-minutes (1659 s in a hand run of the same bench with two other benches on the machine). Its fits run first, and its settling, transistor and power runs then go side by side, so its wall time is well under its CPU time on a machine with three free cores. It was not timed on its own.
 
 Run the tests, which lint and build the RTL, run the pytest cases and run `signoff run signoff/kerfrac.toml` whole:
 
@@ -151,7 +154,7 @@ Run the tests, which lint and build the RTL, run the pytest cases and run `signo
 make test
 ```
 
-In the clean-clone run of commit 0c918ce the whole `.ci/run` took 47.2 minutes on 8 cores, nearly all of it in signoff. Lint, synthesis and the pytest cases take under a minute, and the installation took about 10 s on this machine.
+In the clean-clone run of commit 87f07a9 the whole `.ci/run` took 52.6 minutes on 8 cores, over the 50 minutes that it must hold (see Bench CPU), nearly all of it in signoff. Lint, synthesis and the pytest cases take under a minute, and the installation took about 10 s on this machine.
 
 `.ci/run` installs the Python packages in requirements.txt, checks for the tools above, prints signoff/pending and calls `make test`.
 
@@ -166,7 +169,7 @@ Four more targets run longer studies and checks, and their results are recorded 
 
 ## Release check
 
-`make release` ran once on a clean clone of commit c584f82 (empty HOME, with the planted-change campaign on one core for its first 14 minutes) in 2921 s (49 minutes). Its verdict was SIGNOFF FAIL: the release bars allow no open item, and spec passed 45 of 48 items, with pump_offset, arbiter_offset and lock_sign missed as in CI's run. All four faults (the logic, layout and two circuit faults) were planted and caught, in 453 s. That run predates the changes up to commit 0c918ce (the enabled pump in the transistor run, the ICP table, EARLY on REF's falling edge, the converter's replica reset, the bias, the LMS in the spur bench and its activity gate, and the band's count at UPDATE), and `make release` has not been run on this revision.
+`make release` ran once on a clean clone of commit c584f82 (empty HOME, with the planted-change campaign on one core for its first 14 minutes) in 2921 s (49 minutes). Its verdict was SIGNOFF FAIL: the release bars allow no open item, and spec passed 45 of 48 items, with pump_offset, arbiter_offset and lock_sign missed as in CI's run. All four faults (the logic, layout and two circuit faults) were planted and caught, in 453 s. That run predates the changes up to commit 87f07a9 (the enabled pump in the transistor run, the ICP table, EARLY on REF's falling edge, the converter's replica reset, the bias, the LMS in the spur bench and its activity gate, and the band's count at the control window's edge at UPDATE), and `make release` has not been run on this revision.
 
 ## Layout
 

@@ -60,7 +60,7 @@ While ICP_AUTO is set, which it is after reset, the logic sets the pump current 
 | 14 | 6 | 6 | 6 | 6 | 5 | 5 | 5 | 4 | 4 |
 | 15 | 6 | 6 | 6 | 6 | 6 | 6 | 5 | 5 | 5 |
 
-Clear ICP_AUTO and write ICP when you need a bandwidth other than the table's, for example a narrower loop behind a noisy reference or a wider one to suppress more of the oscillator's noise, or to hold the pump at one current while you measure the loop. Near the table's codes, 3 to 6, the pump delivers about 2.3 µA × (ICP + 1) at tt (1.8 µA at ss, 2.9 µA at ff; schematic, pump bench, clean-clone CI run of 0c918ce), and the crossover scales with it. Higher codes give increasingly less than this, because the programmed current flows into one diode whose gate voltage rises with the code and takes headroom from the pump's PMOS unit sources. The unit current at ICP 8 is already 9% below that at ICP 4 at tt (note "Pump current table"), so measure an override in the pump bench before you rely on its crossover. With the table's currents the model bench's sweep over N and the bands in use gives at least 56.0° of phase margin (clean-clone CI run of 0c918ce); an override away from the table has not been swept, so check the margin in the model before you use one. A change of ICP_AUTO or of the ICP register reaches the pump within two REF cycles, and the ICP register keeps its value while the table is in use.
+Clear ICP_AUTO and write ICP when you need a bandwidth other than the table's, for example a narrower loop behind a noisy reference or a wider one to suppress more of the oscillator's noise, or to hold the pump at one current while you measure the loop. Near the table's codes, 3 to 6, the pump delivers about 2.3 µA × (ICP + 1) at tt (1.8 µA at ss, 2.9 µA at ff; schematic, pump bench, clean-clone CI run of 87f07a9), and the crossover scales with it. Higher codes give increasingly less than this, because the programmed current flows into one diode whose gate voltage rises with the code and takes headroom from the pump's PMOS unit sources. The unit current at ICP 8 is already 9% below that at ICP 4 at tt (note "Pump current table"), so measure an override in the pump bench before you rely on its crossover. With the table's currents the model bench's sweep over N and the bands in use gives at least 56.0° of phase margin (clean-clone CI run of 87f07a9); an override away from the table has not been swept, so check the margin in the model before you use one. A change of ICP_AUTO or of the ICP register reaches the pump within two REF cycles, and the ICP register keeps its value while the table is in use.
 
 ## Starting the loop
 
@@ -94,7 +94,7 @@ Settling figures are from the RTL around the real-number model. The model bench 
 | retune_window_down (µs) | 1.82 | 2.10 | 1.80 |
 | retune_window_twice (µs) | 1.52 | 2.05 | 1.75 |
 
-These come from hand runs of the model bench on the present logic (run folders /work/runs/i26/model_tt, model_ss and model_ff). The other cases run in the logic bench with the model at its design values (note "Frequency change").
+These come from the clean-clone CI run of 87f07a9, and hand runs of the model bench on the same logic gave the same figures. The other cases run in the logic bench with the model at its design values in the same CI run (note "Frequency change").
 
 While the loop runs, a loss of lock (a count window other than 64, or 16 cycles in a row with the phase outside the sampler's window) drops LOCK and returns the sequencer to acquisition. If lock does not return within 16 µs, band search runs again. This recovers a band that the die's temperature has pulled out of reach.
 
@@ -116,7 +116,7 @@ The sample needs REF's falling edge well inside the span in which EARLY holds it
 
 ## Performance
 
-Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at −40 °C with the passives at ±20%), from the clean-clone sign-off run of commit 0c918ce. The README's results table gives every row at every corner with its margin.
+Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at −40 °C with the passives at ±20%), from the clean-clone sign-off run of commit 87f07a9. The README's results table gives every row at every corner with its margin.
 
 | Row | Worst figure | Corner | Limit | Source |
 |---|---|---|---|---|
@@ -125,8 +125,8 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 | Closed-loop bandwidth, N from 8 to 16, ICP from the logic's table | 4.28 to 7.11 MHz | ff, ss | 1.5 to 12 MHz | model |
 | Phase margin, the same sweep | 56.0° | ff | at least 45° | model |
 | Integrated jitter, 10 kHz to 100 MHz, N = 12 + 2592/8192 | 1.88 ps rms (estimate) | ss | at most 5 ps | model |
-| Fractional spur at N = 12 + 2592/8192, after the LMS trim from GAIN = 2048 | −48.8 dBc (GAIN trimmed to 2049) | tt | at most −32 dBc (−38 stretch) | model with the logic's LMS, the worst of 20 mismatch seeds' pump and arbiter offsets and the converter's measured delays, spur bench |
-| Worst fractional spur at 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192, with the LMS running (GAIN held near the integer) | −43.2 dBc | ff | none | model, the same spur bench runs (near_spur_dbc, printed with no limit) |
+| Fractional spur at N = 12 + 2592/8192, after the LMS trim from GAIN = 2048 | −52.6 dBc (GAIN trimmed to 2055) | ff | at most −32 dBc (−38 stretch) | model with the logic's LMS, the worst of 20 mismatch seeds' pump and arbiter offsets and the converter's measured delays, spur bench |
+| Worst fractional spur at 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192, with the LMS running (GAIN held near the integer) | −42.5 dBc | tt | none | model, the same spur bench runs (near_spur_dbc, printed with no limit) |
 | Reference spur, 4.0 GHz, integer mode | −89.3 dBc | ss | at most −33 dBc | schematic, pump bench |
 | Output duty over 20 mismatch seeds | 47.2 to 52.1% | ss, ff | 46 to 54% | schematic, buffer bench |
 | Divider count (moduli 8 to 16 changed every cycle at 2.0 GHz, 8 to 31 at the top band's frequency) and retime slack | 0 errors, 9.1 ps | ff | 0 errors, slack at least 0 | schematic, divider bench |
@@ -137,34 +137,35 @@ Worst figure over tt, ss and ff (0.7 V at 25 °C, 0.665 V at 125 °C, 0.735 V at
 | REF's falling edge to the FBCLK edges around it, in lock | 1141 ps | ss | at least 700 ps | schematic, converter bench |
 | Settling, 10% step within one band, to 100 ppm | 1.25 µs | ss | at most 4 µs | model |
 | Settling through the UPDATE sequence, band kept at once | 0.86 µs | | at most 4 µs | RTL and model, logic bench |
-| Settling through the UPDATE sequence, 10% up and down from the band's count | 2.39 µs | ss | at most 4 µs | RTL and model fitted at each corner, model bench |
-| Settling through the UPDATE sequence with the LMS running, 12 + 926/8192 to 11 + 64/8192 | 1.96 µs | tt | at most 4 µs | RTL and model fitted at each corner, model bench |
+| Settling through the UPDATE sequence, 10% up and down from the band's count | 2.35 µs | ss | at most 4 µs | RTL and model fitted at each corner, model bench |
+| Settling through the UPDATE sequence, three changes that end inside the band's window far from its count | 2.18 µs | ss | at most 4 µs | RTL and model fitted at each corner, model bench |
+| Settling through the UPDATE sequence with the LMS running, 12 + 926/8192 to 11 + 64/8192 | 1.93 µs | tt | at most 4 µs | RTL and model fitted at each corner, model bench |
 | Lock, rms phase error after a 100 ps step | 1.08 ps | tt | at most 10 ps | schematic, settling run |
-| Cycle-to-cycle phase change, whole loop | 2.68 ps | ff | at most 10 ps | schematic, transistor run |
+| Cycle-to-cycle phase change, whole loop | 2.58 ps | ff | at most 10 ps | schematic, transistor run |
 | Pump charge of the wrong sign, whole loop, reference stepped from 20 ps late to 20 ps early | 0 cycles | every corner | 0 | schematic, transistor run |
-| Model against the settling run | 3.47% | ss | at most 20% | model and schematic |
+| Model against the settling run | 3.46% | ss | at most 20% | model and schematic |
 | Power at 4.0 GHz | 7.23 mW | tt | at most 30 mW | schematic, power run |
 | Bias current over the supply's ±5% | 0.62% | ss | at most 3% | schematic, pump bench |
-| Static offset under 10 mV of mismatch, worst of 20 seeds | 3.74 ps (arbiter alone 0.195 ps) | ss | at most 1 ps (arbiter 0.2 ps) | schematic, pump bench; missed, see Known limits |
-| Logic timing with a 5% derate | setup 0.159 ns, hold 0.026 ns, 0 routing violations | slow, fast | no negative slack, no routing violation | logic's layout |
+| Static offset under 10 mV of mismatch, worst of 20 seeds | 2.62 ps (arbiter alone 0.199 ps) | ss | at most 1 ps (arbiter 0.2 ps) | schematic, pump bench; missed, see Known limits |
+| Logic timing with a 5% derate | setup 0.158 ns, hold 0.026 ns, 0 routing violations | slow, fast | no negative slack, no routing violation | logic's layout |
 
 
 ## Power
 
 | Part | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Whole loop at 4.0 GHz (ring, taps, output buffer, divider, phase3, converter, detector, pump, bias) | 7.23 mW | | | schematic, power run of the loop bench, clean-clone CI run of 0c918ce (made at tt only, where the row is judged) |
+| Whole loop at 4.0 GHz (ring, taps, output buffer, divider, phase3, converter, detector, pump, bias) | 7.23 mW | | | schematic, power run of the loop bench, clean-clone CI run of 87f07a9 (made at tt only, where the row is judged) |
 | Detector, pump, bias and lock sampler in lock at 4.0 GHz | 0.064 mW | 0.053 mW | 0.084 mW | schematic, pump bench, same run |
-| Control logic | | 1.82 mW (slow library) | 2.96 mW (fast library) | the flow's estimate at its default switching activity, flow bench in the same run |
+| Control logic | | 2.15 mW (slow library) | 3.50 mW (fast library) | the flow's estimate at its default switching activity, flow bench in the same run |
 
 The power row is judged at tt, where the whole loop draws 7.23 mW against 30 mW. The logic is not in the loop run. Its estimate takes the tool's default activity on every net and is above the plan's budget of 1.0 mW. A breakdown of the loop's power by block has not been simulated for this revision.
 
-The figure of merit, 10 log10((jitter / 1 s)² × power / 1 mW), is −225.9 dB with the jitter estimate at ss (1.88 ps) and the power at tt (7.23 mW), both from the clean-clone run of 0c918ce.
+The figure of merit, 10 log10((jitter / 1 s)² × power / 1 mW), is −225.9 dB with the jitter estimate at ss (1.88 ps) and the power at tt (7.23 mW), both from the clean-clone run of 87f07a9.
 
 
 ## Phase noise and jitter
 
-The closed-loop phase noise at ss is drawn by source below. Of the 1.88 ps integrated from 10 kHz to 100 MHz, the filter resistor gives 1.58 ps, the oscillator 0.90 ps, the pump and bias 0.48 ps, the converter 0.12 ps (0.5 ps of converter jitter assumed) and the reference 0.08 ps (−150 dBc/Hz assumed). These are estimates: ngspice has no periodic noise analysis, so the oscillator's part comes from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at 12 bias points of the cycle, through the loop fitted at that corner with the ICP that the logic's table gives (model bench at ss, clean-clone CI run of 0c918ce).
+The closed-loop phase noise at ss is drawn by source below. Of the 1.88 ps integrated from 10 kHz to 100 MHz, the filter resistor gives 1.58 ps, the oscillator 0.90 ps, the pump and bias 0.48 ps, the converter 0.12 ps (0.5 ps of converter jitter assumed) and the reference 0.08 ps (−150 dBc/Hz assumed). These are estimates: ngspice has no periodic noise analysis, so the oscillator's part comes from impulse sensitivities (charge kicks in one ring transient) and device noise from .noise at 12 bias points of the cycle, through the loop fitted at that corner with the ICP that the logic's table gives (model bench at ss, clean-clone CI run of 87f07a9).
 
 
 ## Plots
@@ -179,8 +180,8 @@ The closed-loop phase noise at ss is drawn by source below. Of the 1.88 ps integ
 
 ## Known limits of this revision
 
-- The static offset under 10 mV of threshold mismatch, worst of 20 seeds at the ICP that the table gives for 4.0 GHz, reaches 3.74 ps at ss and 1.67 ps at tt at the ends of the control window (0.91 ps at ff), against the 1 ps that the gain trim assumes. The pump's mismatch carries nearly all of it, and the arbiter's share is 0.195 ps at worst, within its 0.2 ps. Three attempts on the pump are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop. The seeds are drawn per device in netlist order, so the figure moves by about a picosecond at ss whenever a cell ahead of the pump changes its device count.
-- Within 576/8192 of an integer the LMS holds GAIN, so the converter's gain there is the one trimmed on the last channel outside that span, or the preset. The converter's INL pattern then falls inside the loop's bandwidth, and the worst fractional spur over 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192 is −43.3, −49.2 and −43.2 dBc at tt, ss and ff in the model, with GAIN held at 2048 at the two near-integer channels (spur bench, clean-clone CI run of 0c918ce). The specified channel must meet −32 dBc, and no row binds those channels.
+- The static offset under 10 mV of threshold mismatch, worst of 20 seeds at the ICP that the table gives for 4.0 GHz, reaches 2.62 ps at ss and 1.54 ps at tt at the ends of the control window (0.87 ps at ff), against the 1 ps that the gain trim assumes. The pump's mismatch carries nearly all of it, and the arbiter's share is 0.199 ps at worst, within its 0.2 ps. Three attempts on the pump are recorded in the design notes, and the third meets 1 ps in the pump bench but is not yet in the design, because it raises the pump's noise and has not run in the loop. The seeds are drawn per device in netlist order, so the figure moves by about a picosecond at ss whenever a cell ahead of the pump changes its device count.
+- Within 576/8192 of an integer the LMS holds GAIN, so the converter's gain there is the one trimmed on the last channel outside that span, or the preset. The converter's INL pattern then falls inside the loop's bandwidth, and the worst fractional spur over 11 + 8184/8192, 12 + 8/8192, 12 + 4088/8192 and 12 + 4104/8192 is −42.5, −50.1 and −42.8 dBc at tt, ss and ff in the model, with GAIN held at 2048 at the two near-integer channels (spur bench, clean-clone CI run of 87f07a9). The specified channel must meet −32 dBc, and no row binds those channels.
 - The arbiter decides only while REF and FB overlap, so far from lock (FB ahead by more than its own width, or behind by more than 2 ns) EARLY keeps its last decision. The LMS does not run there.
 - The ICP table was designed from the band curves and pump currents of tt, ss and ff. It has not been checked at the crossings, and the cells that none of the three corners uses (bands 0 and 1, and the ends of most rows) take the code of the nearest cell in use.
 - At the crossings (doc/crossings.md) every block works, but the pump bench finds no DC operating point at ss and −40 °C, and the pump offset is missed at two crossings as at tt and ss. The crossings study predates this revision's arbiter, bias, converter reset and ICP table; the converter, bias and arbiter were each run by hand at the crossings with their changes (design notes).

@@ -21,7 +21,16 @@ The keep decision judged a fresh count at vdd/2 against one span, the least half
 1. A fresh count at vdd/2, kept within CHECK_SPAN (14.36%) of the target. This is the rule that failed above. It met the rows that start at the band's count (retune_from_count) but not a change that ends further out.
 2. A count at the window's edge. Beyond H the logic now holds VCTRL at the edge of the control window on the target's side and counts the band once at the new N.F. The preset cell has two more levels for it, 0.3 × VDD (HOLD_LOW) and 0.7 × VDD (HOLD_HIGH), which are the window's edges (0.2 V and VDD − 0.2 V) at 0.665 V and lie inside the window at higher supplies. The band is kept when the count passes 256 by at least one (up) or stays below it by at least one (down), that is when the band reaches the target inside its window at the die's present temperature and supply. A band that temperature has moved fails the count and band search follows, as before. The stored count stays the one at vdd/2. REACH_SPAN is now derived from the widest window of any band at any corner (28.07% above its count and 18.86% below it, both ff at −40 °C) and the drift, (1 + 7.60%)/(1 − 18.86%) − 1 = 32.7%, so that no target that any band could reach goes to band search without a count.
 
-The second attempt met the rows. At tt the three cases keep band 12 after one count and settle in 1.81, 1.82 and 1.52 µs, and retune_from_count's two changes in 2.04 and 1.98 µs (RTL around the model fitted at tt, run folder /work/runs/i26/model_tt, the fitted bench's retune runs repeated on the mended logic). The loop closes from the edge level, which lies nearer such a target than vdd/2 does.
+The second attempt met the rows. At tt the three cases keep band 12 after one count and settle in 1.81, 1.82 and 1.52 µs, and retune_from_count's two changes in 2.04 and 1.98 µs (RTL around the model fitted at tt, run folder /work/runs/i26/model_tt, the fitted bench's retune runs repeated on the mended logic). The loop closes from the edge level, which lies nearer such a target than vdd/2 does. The clean-clone CI run of 87f07a9 gave the same figures at tt and these at every corner (RTL around the model fitted at each corner), each with the band kept after one count:
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| retune_window_up (µs) | 1.81 | 2.18 | 1.89 |
+| retune_window_down (µs) | 1.82 | 2.10 | 1.80 |
+| retune_window_twice (µs) | 1.52 | 2.05 | 1.75 |
+| retune_from_count (µs) | 2.04 | 2.35 | 1.97 |
+
+At ss and ff the cases end nearer the count than at tt (12.9%, 11.2% and 15.7% at ss, 14.1%, 12.0% and 21.0% at ff), because band 14's window at ss reaches only 18.5% above its count and band 9's search range at ff ends 4.2% above its count.
 
 ## Cost
 
