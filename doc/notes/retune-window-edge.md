@@ -30,7 +30,7 @@ The second attempt met the rows. At tt the three cases keep band 12 after one co
 | retune_window_twice (µs) | 1.52 | 2.05 | 1.75 |
 | retune_from_count (µs) | 2.04 | 2.35 | 1.97 |
 
-At ss and ff the cases end nearer the count than at tt (12.9%, 11.2% and 15.7% at ss, 14.1%, 12.0% and 21.0% at ff), because band 14's window at ss reaches only 18.5% above its count and band 9's search range at ff ends 4.2% above its count.
+At ss and ff the cases end nearer the count than at tt (12.9%, 11.2% and 15.7% at ss, 14.1%, 12.0% and 21.0% at ff), because band 14's window at ss reaches only 18.5% above its count and band 9's search range at ff ends 4.3% above its count.
 
 ## Cost
 
