@@ -16,14 +16,14 @@ Nnhigh_inv  di_high_b  HOLD_HIGH  VSS   VSS  nmos_rvt  l=20n nfin=1   $ 1 fin: s
 Nphigh_inv  di_high_b  HOLD_HIGH  VDD   VDD  pmos_rvt  l=20n nfin=1   $ 1 fin: same
 
 * divider for the NMOS half, at VDD with HOLD low
-Rtop_n      VDD        vhalf_n    {600*rscale}
-Rbottom_n   vhalf_n    vbottom    {480*rscale}
+Rtop_n      VDD        vhalf_n    {600*rscale}                        $ half of 1.2 kohm, which leaves 300 ohm behind the pass gate's half
+Rbottom_n   vhalf_n    vbottom    {480*rscale}                        $ half of 1.2 kohm less the switch
 Nndiv_sw    vbottom    di_hold    VSS   VSS  nmos_slvt l=20n nfin=32  $ 32 fins: about 120 ohm, taken out of the bottom resistor
 
 * divider for the PMOS half, at VSS with HOLD low
 Npdiv_sw    vtop       di_hold_b  VDD   VDD  pmos_slvt l=20n nfin=48  $ 48 fins: about 120 ohm, taken out of the top resistor
-Rtop_p      vtop       vhalf_p    {480*rscale}
-Rbottom_p   vhalf_p    VSS        {600*rscale}
+Rtop_p      vtop       vhalf_p    {480*rscale}                        $ half of 1.2 kohm less the switch
+Rbottom_p   vhalf_p    VSS        {600*rscale}                        $ half of 1.2 kohm, which leaves 300 ohm behind the pass gate's half
 
 * divider for the low level, at VDD with HOLD_LOW low
 Rtop_low     VDD        vlow       {560*rscale}                         $ 0.7 of 800 ohm, which leaves 170 ohm behind the low pass
